@@ -3,7 +3,7 @@ VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: size netlist layout signoff test check clean
+.PHONY: size netlist layout char signoff test check clean
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
@@ -17,6 +17,14 @@ size: $(PYTHON)
 
 netlist: $(PYTHON)
 	$(PYTHON) -m godwit netlist --kit $(KIT)
+
+# every condition of both kits, the comparisons with a second run, and doc/characterisation.md
+char: $(PYTHON)
+	$(PYTHON) -m godwit char --kit sky130
+	$(PYTHON) -m godwit char --kit sg13g2
+	$(PYTHON) -m godwit compare --kit sky130
+	$(PYTHON) -m godwit compare --kit sg13g2
+	$(PYTHON) -m godwit char-doc
 
 layout: $(PYTHON)
 	mkdir -p build/gds/devices

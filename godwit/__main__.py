@@ -2,6 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
+from .char import run as run_char
+from .chardoc import write as write_char_doc
+from .compare import comparisons_text, compare as run_compare
 from .errors import GodwitError
 from .kits import kit as find_kit
 from .netlist import check_views, write_views
@@ -38,6 +41,29 @@ def check(args):
     print(f"godwit check: the views in {folder} are those of its sizing.json")
 
 
+def char(args):
+    conditions = args.condition.split(",") if args.condition else None
+    devices = args.device.split(",") if args.device else None
+    run_char(args.kit, args.root, jobs=args.jobs, only_conditions=conditions, only_devices=devices)
+
+
+def compare(args):
+    kit_name = args.kit
+    rows = run_compare(kit_name, args.root, Path(args.root) / "build" / "compare" / kit_name)
+    target = Path(args.root) / "char" / kit_name / "comparisons.csv"
+    target.write_text(comparisons_text(kit_name, rows))
+    for device, figure, point, tabled, simulated, error, bound, unit in rows:
+        mark = "within" if abs(error) <= bound else "OUTSIDE"
+        print(f"godwit compare: {device} {figure}: {tabled:.4g} against {simulated:.4g}, "
+              f"{error:+.2f} {unit}, {mark} {bound:g} {unit} ({point})")
+    print(f"godwit compare: wrote {target}")
+
+
+def char_doc(args):
+    files = write_char_doc(args.root)
+    print(f"godwit char-doc: wrote {', '.join(sorted(files))}")
+
+
 def times(args):
     print(report(args.folder))
 
@@ -50,6 +76,17 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("--kit", default="sky130")
         command.set_defaults(action=action)
+    command = commands.add_parser("char", help="characterise the kit's devices in ngspice and write char/<kit>/")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
+    command.add_argument("--condition", help="comma-separated conditions to run (default: all)")
+    command.add_argument("--device", help="comma-separated devices to run (default: both)")
+    command.set_defaults(action=char)
+    command = commands.add_parser("compare", help="hold each kind of tabled figure against a second ngspice run")
+    command.add_argument("--kit", default="sky130")
+    command.set_defaults(action=compare)
+    command = commands.add_parser("char-doc", help="write doc/characterisation.md and its plots from char/")
+    command.set_defaults(action=char_doc)
     command = commands.add_parser("times", help="print the time of each bench and fault of a signoff run")
     command.add_argument("folder", help="the run's folder, such as build/signoff/ldo_sky130")
     command.set_defaults(action=times)

@@ -24,9 +24,10 @@ KITS = {
 }
 
 
-def kit(name):
+def kit(name, built=True):
+    """The kit of that name; built=False also admits a kit whose regulator is not built yet."""
     if name not in KITS:
         raise GodwitError(f"--kit: unknown kit {name!r}; the kits are {', '.join(KITS)}")
-    if not KITS[name].built:
+    if built and not KITS[name].built:
         raise GodwitError(f"--kit: the {name} regulator is not built yet")
     return KITS[name]

@@ -1,0 +1,502 @@
+import math
+import os
+import re
+import shutil
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .errors import GodwitError
+from .kits import kit as find_kit
+
+# Every voltage in the tables is a magnitude referred to the source (VGS, VDS, VSB for
+# NMOS, VSG, VSD, VBS for PMOS), and every current and conductance is positive.
+COLUMNS = ("l", "vds", "vsb", "vgs", "id_w", "gm_id", "gds_id", "vth", "vdsat")
+SUMMARY = ("device", "condition", "process", "temp", "vdd", "l", "vds", "vth", "vth_model",
+           "beta_prime", "id_bias", "kf", "af", "svg_10hz")
+OVERDRIVE = 0.2
+FINE_STEP = 0.001
+NOISE_POINTS = (10.0, 1e3, 1e8)
+MAX_TABLE_BYTES = 1_000_000
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+ROOM = 27
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    polarity: int
+
+
+@dataclass(frozen=True)
+class Setup:
+    kit: str
+    limits: str
+    supply: float
+    library: str
+    sections: dict
+    devices: tuple
+    lengths: tuple
+    vds: tuple
+    vsb: tuple
+    vgs_max: float
+    vgs_step: float
+    width: float
+    vds_threshold: float
+    instance: str
+    probe: str
+    params: dict
+    spiceinit: str | None
+    environment: dict
+
+
+def _setups():
+    sky130, sg13g2 = find_kit("sky130", built=False), find_kit("sg13g2", built=False)
+    return {
+        "sky130": Setup(
+            kit="sky130", limits="signoff/ldo_sky130.limits.toml", supply=1.8,
+            library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+            sections={name: name for name in PROCESSES},
+            devices=(Device("nfet_01v8", sky130.nfet, 1), Device("pfet_01v8", sky130.pfet, -1)),
+            lengths=(0.15, 0.18, 0.22, 0.27, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 4.0, 8.0),
+            vds=(0.05, 0.15, 0.3, 0.6, 1.0, 1.9), vsb=(0.0, 0.3, 0.6),
+            vgs_max=1.9, vgs_step=0.025, width=10.0, vds_threshold=0.9,
+            instance="{name} {d} {g} {s} {b} {model} W={w:g} L={l:g} nf=1",
+            probe="@m.{name}.m{model}[{param}]",
+            params={"id": "id", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat"},
+            spiceinit=None, environment={}),
+        "sg13g2": Setup(
+            kit="sg13g2", limits="signoff/ldo_sg13g2.limits.toml", supply=1.2,
+            library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+            sections={name: f"mos_{name}" for name in PROCESSES},
+            devices=(Device("sg13_lv_nmos", sg13g2.nfet, 1), Device("sg13_lv_pmos", sg13g2.pfet, -1)),
+            lengths=(0.13, 0.16, 0.2, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 4.0, 8.0),
+            vds=(0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.3), vsb=(0.0, 0.3, 0.6),
+            vgs_max=1.3, vgs_step=0.025, width=10.0, vds_threshold=0.6,
+            instance="{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng=1",
+            probe="@n.{name}.n{model}[{param}]",
+            params={"id": "ids", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss"},
+            spiceinit="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+            environment={"PDK": "ihp-sg13g2"}),
+    }
+
+
+def setup(name):
+    find_kit(name, built=False)
+    return _setups()[name]
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def conditions(setup, root):
+    """The locked corners of the kit's limits file, then each process corner at nominal supply and 27 C."""
+    path = Path(root) / setup.limits
+    if not path.is_file():
+        raise GodwitError(f"{path}: no such file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise GodwitError(f"{path}: not valid TOML ({error})") from None
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise GodwitError(f"{path}: missing key corner")
+    found = []
+    for index, corner in enumerate(corners):
+        if not isinstance(corner, dict):
+            raise GodwitError(f"{path}: corner[{index}] is not a table")
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise GodwitError(f"{path}: missing key corner[{index}].{key}")
+        name, process = corner["name"], corner["process"]
+        if process not in setup.sections:
+            raise GodwitError(f"{path}: corner {name}: process {process!r} is not one of {', '.join(setup.sections)}")
+        for key in ("vdd", "temp"):
+            value = corner[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise GodwitError(f"{path}: corner {name}: {key} must be a number, not {value!r}")
+        found.append(Condition(str(name), process, float(corner["vdd"]), float(corner["temp"])))
+    for process in PROCESSES:
+        if any(c.process == process and c.vdd == setup.supply and c.temp == ROOM for c in found):
+            continue
+        if any(c.name == process for c in found):
+            raise GodwitError(f"{path}: corner {process} is not {process} at {setup.supply} V and {ROOM} C, "
+                              "so the process corner of that name can't be added")
+        found.append(Condition(process, process, setup.supply, ROOM))
+    names = [c.name for c in found]
+    if len(set(names)) != len(names):
+        raise GodwitError(f"{path}: corner names repeat: {', '.join(names)}")
+    return found
+
+
+# ngspice through spicelib
+
+def _expand(text):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise GodwitError("PDK_ROOT: not set; the kits' models are found through it")
+    return text.replace("$PDK_ROOT", pdk_root)
+
+
+def _simulator(setup):
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise GodwitError("ngspice: not on PATH")
+    environment = {"OMP_NUM_THREADS": "1", **setup.environment}
+
+    class Ngspice(NGspiceSimulator):
+        spice_exe = ["env", *(f"{key}={value}" for key, value in environment.items()), ngspice]
+        _compatibility_mode = ""
+
+    return Ngspice
+
+
+def prepare(setup, folder):
+    """A clean run folder, with the kit's spiceinit and one thread per ngspice run."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    text = ""
+    if setup.spiceinit:
+        source = Path(_expand(setup.spiceinit))
+        if not source.is_file():
+            raise GodwitError(f"{source}: no such file; the {setup.kit} models need it")
+        text = source.read_text()
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    return folder
+
+
+def run_deck(setup, folder, name, text, outputs):
+    """Run one deck in folder and return {output file: {trace: array}}."""
+    from spicelib import RawRead
+
+    folder = Path(folder).resolve()
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    status = _simulator(setup).run(deck, cwd=folder, exe_log=True)
+    log = deck.with_suffix(".exe.log")
+    if status != 0:
+        raise GodwitError(f"{deck}: ngspice ended with status {status}; see {log}")
+    found = {}
+    for output in outputs:
+        path = folder / output
+        if not path.is_file():
+            raise GodwitError(f"{deck}: ngspice wrote no {output}; see {log}")
+        raw = RawRead(str(path), verbose=False)
+        traces = {}
+        for trace in raw.get_trace_names():
+            bare = re.sub(r"^[iv]\((.*)\)$", r"\1", trace)
+            traces[bare] = np.real(np.asarray(raw.get_trace(trace).get_wave(), dtype=complex))
+        found[output] = traces
+    return found
+
+
+def _trace(setup, traces, deck, name, param, model):
+    key = setup.probe.format(name=name, model=model, param=setup.params[param])
+    if key not in traces:
+        raise GodwitError(f"{deck}: no trace {key} in the results")
+    values = np.abs(traces[key])
+    if not np.all(np.isfinite(values)):
+        raise GodwitError(f"{deck}: trace {key} is not finite")
+    return values
+
+
+def _header(setup, condition, device, title):
+    library = _expand(setup.library)
+    return [f"* {title}: {device.name} at {condition.name}",
+            f".lib {library} {setup.sections[condition.process]}",
+            f".temp {condition.temp:g}"]
+
+
+def _instance(setup, device, name, d, g, s, b, length):
+    return setup.instance.format(name=name, d=d, g=g, s=s, b=b, model=device.model, w=setup.width, l=length)
+
+
+def sweep_deck(setup, condition, device):
+    p = device.polarity
+    lines = _header(setup, condition, device, "gm/ID tables")
+    lines.append("vg g 0 0")
+    lines += [f"vd{j} d{j} 0 {p * vds:g}" for j, vds in enumerate(setup.vds)]
+    lines += [f"vb{k} b{k} 0 {-p * vsb:g}" for k, vsb in enumerate(setup.vsb)]
+    saves = []
+    for i, length in enumerate(setup.lengths):
+        for j in range(len(setup.vds)):
+            for k in range(len(setup.vsb)):
+                name = f"x{i}_{j}_{k}"
+                lines.append(_instance(setup, device, name, f"d{j}", "g", "0", f"b{k}", length))
+                saves += [setup.probe.format(name=name, model=device.model, param=setup.params[param])
+                          for param in ("id", "gm", "gds", "vth", "vdsat")]
+    lines += [".save " + " ".join(saves[n:n + 5]) for n in range(0, len(saves), 5)]
+    lines.append(f".dc vg 0 {p * setup.vgs_max:g} {p * setup.vgs_step:g}")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def threshold_deck(setup, condition, device):
+    p = device.polarity
+    lines = _header(setup, condition, device, "threshold sweep")
+    lines += ["vg g 0 0", f"vd d 0 {p * setup.vds_threshold:g}"]
+    for i, length in enumerate(setup.lengths):
+        lines.append(_instance(setup, device, f"x{i}", "d", "g", "0", "0", length))
+    lines.append(".save " + " ".join(setup.probe.format(name=f"x{i}", model=device.model, param=setup.params["id"])
+                                     for i in range(len(setup.lengths))))
+    lines.append(f".dc vg 0 {p * setup.vgs_max:g} {p * FINE_STEP:g}")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def bias_deck(setup, condition, device, points, noise=True):
+    """Operating point, and input-referred noise if asked, of one device per point (W, L, VGS, VDS, VSB).
+
+    The drain current is read through a current-controlled source, which is noiseless,
+    so the input noise referred to the gate source is the device's own.
+    """
+    p = device.polarity
+    lines = _header(setup, condition, device, "operating point and noise")
+    for i, (width, length, vgs, vds, vsb) in enumerate(points):
+        lines += [f"vg{i} g{i} 0 dc {p * vgs:.6f} ac 1",
+                  f"vd{i} d{i} 0 {p * vds:.6f}",
+                  f"vb{i} b{i} 0 {-p * vsb:.6f}",
+                  setup.instance.format(name=f"x{i}", d=f"d{i}", g=f"g{i}", s="0", b=f"b{i}",
+                                        model=device.model, w=width, l=length),
+                  f"h{i} o{i} 0 vd{i} 1"]
+    lines += [".control", "op"]
+    vectors = []
+    for i in range(len(points)):
+        for param in ("id", "gm", "gds", "vth"):
+            probe = setup.probe.format(name=f"x{i}", model=device.model, param=setup.params[param])
+            lines.append(f"let {param}{i} = {probe}")
+            vectors.append(f"{param}{i}")
+    lines.append("write operating.raw " + " ".join(vectors))
+    if noise:
+        for i in range(len(points)):
+            lines += [f"noise v(o{i}) vg{i} dec 1 1 1e8", f"setplot noise{2 * i + 1}",
+                      f"write noise{i}.raw inoise_spectrum"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operate(setup, condition, device, folder, points, noise=True):
+    """Run bias_deck and return, per point, its |ID|, gm, gds, model VTH and, with noise, its spectrum."""
+    outputs = ["operating.raw"] + ([f"noise{i}.raw" for i in range(len(points))] if noise else [])
+    results = run_deck(setup, folder, "bias", bias_deck(setup, condition, device, points, noise), outputs)
+    found = []
+    for i in range(len(points)):
+        values = {param: abs(float(results["operating.raw"][f"{param}{i}"][0])) for param in ("id", "gm", "gds", "vth")}
+        if noise:
+            values["frequency"] = results[f"noise{i}.raw"]["frequency"]
+            values["density"] = results[f"noise{i}.raw"]["inoise_spectrum"]
+        found.append(values)
+    return found
+
+
+# extraction
+
+def threshold(vgs, current):
+    """VTH where the tangent to sqrt(ID) at its steepest point meets zero, and the VGS of that point."""
+    vgs, root = np.asarray(vgs, float), np.sqrt(np.abs(np.asarray(current, float)))
+    if vgs.ndim != 1 or vgs.size < 3 or vgs.size != root.size or not np.all(np.diff(vgs) > 0):
+        raise GodwitError("threshold: VGS must rise through at least three points, one current each")
+    slope = np.diff(root) / np.diff(vgs)
+    steepest = int(np.argmax(slope))
+    if slope[steepest] <= 0:
+        raise GodwitError("threshold: sqrt(ID) never rises with VGS")
+    middle = 0.5 * (vgs[steepest] + vgs[steepest + 1])
+    level = 0.5 * (root[steepest] + root[steepest + 1])
+    return middle - level / slope[steepest], middle
+
+
+def flicker(frequency, density, width, length):
+    """kf and af of S(f) = kf / (W L f^af), fitted at 10 Hz and 1 kHz after the white floor at 100 MHz.
+
+    density is the input-referred noise in V/sqrt(Hz); kf comes out in V^2 um^2.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    power = {}
+    for point in NOISE_POINTS:
+        match = np.flatnonzero(np.isclose(frequency, point, rtol=1e-6))
+        if match.size != 1:
+            raise GodwitError(f"flicker: no noise point at {point:g} Hz")
+        power[point] = density[match[0]] ** 2
+    low, high, white = (power[point] for point in NOISE_POINTS)
+    low, high = low - white, high - white
+    if low <= 0 or high <= 0 or low <= high:
+        raise GodwitError("flicker: the density does not fall from 10 Hz to 1 kHz above its white floor")
+    af = math.log10(low / high) / math.log10(NOISE_POINTS[1] / NOISE_POINTS[0])
+    kf = low * NOISE_POINTS[0] ** af * width * length
+    return kf, af
+
+
+def characterise(setup, condition, device, folder):
+    """Tables and summary rows of one device at one condition."""
+    folder = prepare(setup, folder)
+    started = time.monotonic()
+
+    results = run_deck(setup, folder, "sweep", sweep_deck(setup, condition, device), ["sweep.raw"])["sweep.raw"]
+    vgs = np.abs(results["v-sweep"])
+    rows = []
+    for i, length in enumerate(setup.lengths):
+        for j, vds in enumerate(setup.vds):
+            for k, vsb in enumerate(setup.vsb):
+                name = f"x{i}_{j}_{k}"
+                values = {param: _trace(setup, results, folder / "sweep.sp", name, param, device.model)
+                          for param in ("id", "gm", "gds", "vth", "vdsat")}
+                current = values["id"]
+                if np.any(current <= 0):
+                    raise GodwitError(f"{folder / 'sweep.sp'}: {name} carries no current at some VGS")
+                for n, gate in enumerate(vgs):
+                    rows.append((length, vds, vsb, gate, current[n] / (setup.width * 1e-6),
+                                 values["gm"][n] / current[n], values["gds"][n] / current[n],
+                                 values["vth"][n], values["vdsat"][n]))
+
+    results = run_deck(setup, folder, "threshold", threshold_deck(setup, condition, device),
+                       ["threshold.raw"])["threshold.raw"]
+    fine = np.abs(results["v-sweep"])
+    thresholds = []
+    for i, length in enumerate(setup.lengths):
+        current = _trace(setup, results, folder / "threshold.sp", f"x{i}", "id", device.model)
+        vth, steepest = threshold(fine, current)
+        if steepest - vth >= setup.vds_threshold:
+            raise GodwitError(f"{folder / 'threshold.sp'}: L {length:g}: the steepest point is not saturated")
+        thresholds.append(vth)
+
+    points = [(setup.width, length, vth + OVERDRIVE, setup.vds_threshold, 0.0)
+              for length, vth in zip(setup.lengths, thresholds)]
+    found = operate(setup, condition, device, folder, points)
+    summary = []
+    for length, vth, values in zip(setup.lengths, thresholds, found):
+        kf, af = flicker(values["frequency"], values["density"], setup.width, length)
+        beta = 2 * values["id"] * length / (setup.width * OVERDRIVE ** 2)
+        density = float(np.interp(10.0, values["frequency"], values["density"]))
+        summary.append({"device": device.name, "condition": condition.name, "process": condition.process,
+                        "temp": condition.temp, "vdd": condition.vdd, "l": length, "vds": setup.vds_threshold,
+                        "vth": vth, "vth_model": values["vth"], "beta_prime": beta, "id_bias": values["id"],
+                        "kf": kf, "af": af, "svg_10hz": density})
+    return rows, summary, time.monotonic() - started
+
+
+# files
+
+def _format(value):
+    return f"{value:.5g}"
+
+
+def table_text(setup, condition, device, rows):
+    head = [f"# written by godwit char --kit {setup.kit}",
+            f"# {device.model} at {condition.name} ({condition.process}, {condition.temp:g} C, vdd {condition.vdd:g} V), "
+            f"W {setup.width:g} um in one finger; l in um, voltages in V as source-referred magnitudes, "
+            "id_w in A/m, gm_id and gds_id in 1/V",
+            ",".join(COLUMNS)]
+    body = [",".join(_format(value) for value in row) for row in rows]
+    text = "\n".join(head + body) + "\n"
+    if len(text.encode()) > MAX_TABLE_BYTES:
+        raise GodwitError(f"char/{setup.kit}/{condition.name}/{device.name}.csv: {len(text)} bytes, over the "
+                          f"{MAX_TABLE_BYTES} allowed; the grid is too fine")
+    return text
+
+
+SUMMARY_UNITS = ("# l in um; vds, vth and vth_model in V as magnitudes; beta_prime in A/V^2 for drawn W/L; "
+                 "id_bias in A at VGS = vth + 0.2 V for W 10 um; kf in V^2 um^2 with S(f) = kf / (W L f^af); "
+                 "svg_10hz in V/sqrt(Hz) for W 10 um")
+
+
+def summary_text(setup, rows):
+    head = [f"# written by godwit char --kit {setup.kit}", SUMMARY_UNITS, ",".join(SUMMARY)]
+    body = [",".join(row[key] if isinstance(row[key], str) else _format(row[key]) for key in SUMMARY)
+            for row in rows]
+    return "\n".join(head + body) + "\n"
+
+
+def read_summary(path):
+    """Rows of a summary file, each a dict with floats for the figures."""
+    path = Path(path)
+    if not path.is_file():
+        raise GodwitError(f"{path}: no such file; run godwit char")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0].split(",") != list(SUMMARY):
+        raise GodwitError(f"{path}: the header is not {','.join(SUMMARY)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(SUMMARY):
+            raise GodwitError(f"{path}: row {number} has {len(fields)} fields, not {len(SUMMARY)}")
+        row = dict(zip(SUMMARY, fields))
+        for key in SUMMARY[3:]:
+            try:
+                row[key] = float(row[key])
+            except ValueError:
+                raise GodwitError(f"{path}: row {number}: {key} is not a number ({row[key]!r})") from None
+            if not math.isfinite(row[key]):
+                raise GodwitError(f"{path}: row {number}: {key} is not finite")
+        rows.append(row)
+    return rows
+
+
+def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work=None, say=print):
+    """Characterise a kit and write char/<kit>/. Nothing is written unless every run succeeds."""
+    setup_ = setup(kit_name)
+    root = Path(root)
+    every = conditions(setup_, root)
+    chosen = every
+    if only_conditions:
+        unknown = [name for name in only_conditions if name not in {c.name for c in every}]
+        if unknown:
+            raise GodwitError(f"--condition: unknown condition {', '.join(unknown)}; "
+                              f"the conditions are {', '.join(c.name for c in every)}")
+        chosen = [c for c in every if c.name in only_conditions]
+    devices = setup_.devices
+    if only_devices:
+        unknown = [name for name in only_devices if name not in {d.name for d in devices}]
+        if unknown:
+            raise GodwitError(f"--device: unknown device {', '.join(unknown)}; "
+                              f"the devices are {', '.join(d.name for d in devices)}")
+        devices = [d for d in devices if d.name in only_devices]
+    target = root / "char" / kit_name
+    previous = []
+    if only_conditions or only_devices:
+        summary_path = target / "summary.csv"
+        if summary_path.exists():
+            previous = read_summary(summary_path)
+
+    work = Path(work) if work else root / "build" / "char" / kit_name
+    jobs = jobs or os.cpu_count() or 1
+    tasks = [(condition, device) for condition in chosen for device in devices]
+    say(f"godwit char: {kit_name}, {len(tasks)} runs of device and condition on {jobs} workers")
+    done = []
+
+    def task(item):
+        condition, device = item
+        result = characterise(setup_, condition, device, work / condition.name / device.name)
+        done.append(item)
+        say(f"godwit char: {kit_name} {condition.name} {device.name} done in {result[2]:.1f} s "
+            f"({len(done)} of {len(tasks)})")
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(task, tasks))
+
+    texts = {}
+    summary = [row for row in previous
+               if not any(row["condition"] == c.name and row["device"] == d.name for c, d in tasks)]
+    for (condition, device), (rows, rows_summary, _) in zip(tasks, results):
+        texts[target / condition.name / f"{device.name}.csv"] = table_text(setup_, condition, device, rows)
+        summary += rows_summary
+    order = {c.name: n for n, c in enumerate(every)}
+    names = {d.name: n for n, d in enumerate(setup_.devices)}
+    summary.sort(key=lambda row: (names.get(row["device"], 99), order.get(row["condition"], 99), row["l"]))
+    texts[target / "summary.csv"] = summary_text(setup_, summary)
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    say(f"godwit char: wrote {len(texts) - 1} tables and {target / 'summary.csv'}")

@@ -1,0 +1,188 @@
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .char import OVERDRIVE, read_summary, setup as char_setup
+from .errors import GodwitError
+from .tables import load
+
+KITS = ("sky130", "sg13g2")
+TITLES = {"sky130": "SKY130", "sg13g2": "IHP SG13G2"}
+PLOT_VDS = 0.6
+PLOT_LENGTHS = {"sky130": (0.15, 0.27, 0.5, 1.0, 2.0, 8.0), "sg13g2": (0.13, 0.25, 0.5, 1.0, 2.0, 8.0)}
+COLOURS = ("#1b5e9b", "#c0392b", "#2e8b57", "#8e44ad", "#d4a017", "#555555")
+GENERATOR = "godwit char-doc"
+
+
+def plot(table, lengths, title):
+    """SVG text of gm/ID against ID/W, one curve per length, at VDS = PLOT_VDS and VSB = 0."""
+    width, height, left, right, top, bottom = 640, 420, 60, 150, 30, 50
+    x_low, x_high, y_high = -2.0, 3.0, 35.0
+
+    def x(value):
+        return left + (math.log10(value) - x_low) / (x_high - x_low) * (width - left - right)
+
+    def y(value):
+        return height - bottom - value / y_high * (height - top - bottom)
+
+    parts = [f"<!-- written by {GENERATOR} -->",
+             f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+             f'font-family="sans-serif" font-size="12">',
+             f'<rect width="{width}" height="{height}" fill="white"/>',
+             f'<text x="{left}" y="18">{title}</text>']
+    for decade in range(int(x_low), int(x_high) + 1):
+        position = x(10.0 ** decade)
+        parts.append(f'<line x1="{position:.1f}" y1="{top}" x2="{position:.1f}" y2="{height - bottom}" stroke="#ddd"/>')
+        parts.append(f'<text x="{position:.1f}" y="{height - bottom + 16}" text-anchor="middle">1e{decade}</text>')
+    for level in range(0, int(y_high) + 1, 5):
+        position = y(level)
+        parts.append(f'<line x1="{left}" y1="{position:.1f}" x2="{width - right}" y2="{position:.1f}" stroke="#ddd"/>')
+        parts.append(f'<text x="{left - 6}" y="{position + 4:.1f}" text-anchor="end">{level}</text>')
+    parts.append(f'<text x="{(left + width - right) / 2}" y="{height - 12}" text-anchor="middle">ID/W (A/m)</text>')
+    parts.append(f'<text x="16" y="{(top + height - bottom) / 2}" text-anchor="middle" '
+                 f'transform="rotate(-90 16 {(top + height - bottom) / 2})">gm/ID (1/V)</text>')
+    for n, (length, colour) in enumerate(zip(lengths, COLOURS)):
+        gates = table.axes["vgs"]
+        found = table._evaluate(length, PLOT_VDS, 0.0, gates)
+        keep = (found["id_w"] >= 10.0 ** x_low) & (found["id_w"] <= 10.0 ** x_high)
+        points = " L ".join(f"{x(current):.1f} {y(min(ratio, y_high)):.1f}"
+                            for current, ratio in zip(found["id_w"][keep], found["gm_id"][keep]))
+        parts.append(f'<path d="M {points}" fill="none" stroke="{colour}" stroke-width="1.6"/>')
+        parts.append(f'<line x1="{width - right + 12}" y1="{top + 14 + 18 * n}" x2="{width - right + 32}" '
+                     f'y2="{top + 14 + 18 * n}" stroke="{colour}" stroke-width="2"/>')
+        parts.append(f'<text x="{width - right + 38}" y="{top + 18 + 18 * n}">L {length:g} um</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+def _grid(rows, key, lengths, scale, digits):
+    conditions = list(dict.fromkeys(row["condition"] for row in rows))
+    head = ["| condition | " + " | ".join(f"L {length:g}" for length in lengths) + " |",
+            "|---|" + "---|" * len(lengths)]
+    body = []
+    for condition in conditions:
+        values = {row["l"]: row[key] for row in rows if row["condition"] == condition}
+        body.append(f"| {condition} | " + " | ".join(f"{values[length] * scale:.{digits}f}" for length in lengths) + " |")
+    return head + body
+
+
+def _comparisons(root, kit):
+    path = Path(root) / "char" / kit / "comparisons.csv"
+    if not path.is_file():
+        raise GodwitError(f"{path}: no such file; run godwit compare --kit {kit}")
+    with open(path) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise GodwitError(f"{path}: no rows")
+    lines = ["| device | figure | point | tabled | simulated | error | bound |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['device']} | {row['figure']} | {row['point']} | {float(row['tabled']):.4g} | "
+                     f"{float(row['simulated']):.4g} | {float(row['error']):+.2f} {row['unit']} | "
+                     f"{float(row['bound']):g} {row['unit']} |")
+    return lines
+
+
+def document(root):
+    """The text of doc/characterisation.md and of each plot, by path relative to root."""
+    root = Path(root)
+    files = {}
+    text = [f"<!-- written by {GENERATOR} from char/sky130 and char/sg13g2 -->",
+            "# Device characterisation",
+            "",
+            "The sizing tool reads device data that it measures itself in ngspice. `godwit char --kit K` "
+            "sweeps each core device of a kit at every condition and writes `char/<kit>/<condition>/<device>.csv` "
+            "and `char/<kit>/summary.csv`. `godwit compare --kit K` holds each kind of figure against a second "
+            "simulation at one point and writes `char/<kit>/comparisons.csv`. Every figure below is read from "
+            "those files, so it comes from the last `godwit char` and `godwit compare` runs of the kit.",
+            "",
+            "## Method",
+            "",
+            "Each device is drawn 10 um wide in one finger. The conditions are the three corners of the locked "
+            "limits file and the process corners tt, ss, ff, sf and fs at nominal supply and 27 C. Every voltage "
+            "is a magnitude referred to the source, so PMOS figures read as VSG, VSD and VBS.",
+            "",
+            "The threshold VTH is where the tangent to the square root of the drain current, at its steepest "
+            "point, meets zero. The drain current comes from a 1 mV sweep of VGS with VSB = 0 and VDS at half "
+            "the nominal supply (0.9 V on SKY130, 0.6 V on SG13G2), and the steepest point is checked to lie in "
+            f"saturation. beta-prime is 2 ID L / (W VOV^2) from one operating point at VOV = {OVERDRIVE:g} V above "
+            "that threshold, with the drawn W and L. At the same bias a .noise run gives the input-referred "
+            "density S(f), and the flicker coefficient kf and exponent af fit S(f) = kf / (W L f^af) at 10 Hz "
+            "and 1 kHz after the white floor at 100 MHz is removed. The drain current is read through a "
+            "current-controlled source, which adds no noise.",
+            "",
+            "The gm/ID tables hold ID/W, gm/ID, gds/ID, the model's vth and its saturation voltage against VGS "
+            "in 25 mV steps, at each tabled length, drain voltage and source-bulk voltage. The lookup reads the "
+            "eight tabled curves around a query in log L, VDS and VSB at the same distance above each curve's "
+            "own constant-current threshold (ID = 100 nA W/L), and blends them linearly. A query outside the "
+            "grid is refused.",
+            ""]
+    for kit in KITS:
+        setup = char_setup(kit)
+        rows = read_summary(root / "char" / kit / "summary.csv")
+        lengths = PLOT_LENGTHS[kit]
+        text += [f"## {TITLES[kit]}", "",
+                 f"Lengths {', '.join(f'{length:g}' for length in setup.lengths)} um; VDS "
+                 f"{', '.join(f'{value:g}' for value in setup.vds)} V; VSB {', '.join(f'{value:g}' for value in setup.vsb)} V; "
+                 f"VGS 0 to {setup.vgs_max:g} V. The summary holds every length; the tables below show six.", ""]
+        tables = load(root, kit, "tt")
+        for device in setup.devices:
+            mine = [row for row in rows if row["device"] == device.name]
+            if not mine:
+                raise GodwitError(f"{root / 'char' / kit / 'summary.csv'}: no rows for {device.name}")
+            text += [f"### {device.name}", "", "VTH in V:", ""]
+            text += _grid(mine, "vth", lengths, 1, 3)
+            text += ["", "beta-prime in uA/V^2:", ""]
+            text += _grid(mine, "beta_prime", lengths, 1e6, 1)
+            text += ["", "Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):", ""]
+            text += _grid(mine, "kf", lengths, 1e10, 2)
+            name = f"char/{kit}_{device.name}_gmid.svg"
+            files[f"doc/{name}"] = plot(tables[device.name], PLOT_LENGTHS[kit],
+                                        f"{device.name} at tt, VDS {PLOT_VDS:g} V, VSB 0")
+            text += ["", f"![gm/ID of {device.name} at tt]({name})", ""]
+        text += ["### Against a second simulation", ""]
+        text += _comparisons(root, kit)
+        text.append("")
+    gaps = [1e3 * (row["vth"] - row["vth_model"]) for kit in KITS
+            for row in read_summary(root / "char" / kit / "summary.csv") if row["condition"] == "tt" and row["l"] == 1.0]
+    text += ["## How the threshold differs from ngspice's vth", "",
+             "The tabled VTH is a property of the drain current, while ngspice's vth is the model's own threshold "
+             f"at the bias. At tt and 1 um the extrapolated VTH lies {min(gaps):+.0f} to {max(gaps):+.0f} mV from "
+             "the model's vth on the four devices. The mobility falls as the overdrive rises, so the square root "
+             "of the current is steepest just above threshold and its tangent there meets zero below the model's "
+             "threshold. A weak-inversion tail alone does not move the intercept. At SKY130's shortest lengths "
+             "the gap grows (see the table below), because the current includes the drain's lowering of the "
+             "barrier at VDS 0.9 V while the model's vth barely changes "
+             "with VDS.", ""]
+    tables = load(root, "sky130", "tt")
+    table = tables["nfet_01v8"]
+    low, high = table.axes["vds"][0], table.axes["vds"][-1]
+    rows = read_summary(root / "char" / "sky130" / "summary.csv")
+    text += ["| nfet_01v8 at tt, L (um) | VTH (V) | vth at VDS 0.9 V (V) | table's vth at VDS "
+             f"{low:g} V | at VDS {high:g} V |", "|---|---|---|---|---|"]
+    for row in rows:
+        if row["device"] == "nfet_01v8" and row["condition"] == "tt" and row["l"] in (0.15, 0.35, 1.0, 8.0):
+            index = int(np.flatnonzero(np.isclose(table.axes["l"], row["l"]))[0])
+            vgs = int(np.argmin(abs(table.axes["vgs"] - (row["vth"] + OVERDRIVE))))
+            model = table._curves["vth"]
+            text.append(f"| {row['l']:g} | {row['vth']:.3f} | {row['vth_model']:.3f} | "
+                        f"{model[index, 0, 0, vgs]:.3f} | {model[index, -1, 0, vgs]:.3f} |")
+    text += ["", "## Limits", "",
+             "Every table is drawn at 10 um per finger, so narrow fingers (such as the start-up device of 0.42 um) "
+             "are sized without their narrow-width shift. On SKY130 the interpolated gm/ID between tabled lengths "
+             "below 0.35 um can miss a direct operating point by more than 2 %, because the threshold there moves "
+             "by over 100 mV between neighbouring lengths. That case is kept as a failing test and listed in "
+             "`signoff/pending` as `godwit:miss:gmid_short_length`.",
+             ""]
+    files["doc/characterisation.md"] = "\n".join(text)
+    return files
+
+
+def write(root):
+    files = document(root)
+    for name, text in files.items():
+        path = Path(root) / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return files

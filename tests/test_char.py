@@ -1,0 +1,382 @@
+import csv
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from godwit.char import COLUMNS, SUMMARY, flicker, read_summary, setup, threshold
+from godwit.compare import compare
+from godwit.errors import GodwitError
+from godwit.tables import Summary, load, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAR = ROOT / "char"
+KITS = ("sky130", "sg13g2")
+
+
+def godwit(root, *args):
+    return subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), *args],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def limits_root(tmp_path, kit="sky130", edit=None):
+    """A project root holding only the kit's limits file, edited if asked."""
+    (tmp_path / "signoff").mkdir()
+    name = f"ldo_{kit}.limits.toml"
+    text = (ROOT / "signoff" / name).read_text()
+    (tmp_path / "signoff" / name).write_text(edit(text) if edit else text)
+    return tmp_path
+
+
+# threshold extraction
+
+def test_threshold_of_a_square_law_curve():
+    vgs = np.arange(0.0, 1.8, 0.001)
+    current = 1e-4 * np.clip(vgs - 0.45, 0, None) ** 2
+    vth, steepest = threshold(vgs, current)
+    assert vth == pytest.approx(0.45, abs=1e-3)
+    assert steepest > 0.45
+
+
+@pytest.mark.parametrize("theta", [0.0, 0.8])
+def test_threshold_of_a_curve_with_a_subthreshold_tail(theta):
+    vgs = np.arange(0.0, 1.8, 0.001)
+    overdrive = vgs - 0.5
+    smooth = 2 * 0.04 * np.log1p(np.exp(overdrive / (2 * 0.04)))
+    current = 2e-4 * smooth ** 2 / (1 + theta * smooth)
+    vth, _ = threshold(vgs, current)
+    if theta == 0:
+        assert vth == pytest.approx(0.5, abs=2e-3)
+    else:
+        # mobility falling with overdrive moves the steepest point down, and its tangent meets zero lower
+        assert 0.4 < vth < 0.49
+
+
+@pytest.mark.parametrize("steeper_first", [True, False])
+def test_threshold_takes_the_steeper_of_two_segments(steeper_first):
+    vgs = np.arange(0.0, 2.0, 0.001)
+    # sqrt(ID) rises with slope 1 on one segment and 3 on the other
+    slopes = (3.0, 1.0) if steeper_first else (1.0, 3.0)
+    root = np.where(vgs < 0.4, 0.0,
+                    np.where(vgs < 1.0, slopes[0] * (vgs - 0.4), slopes[0] * 0.6 + slopes[1] * (vgs - 1.0)))
+    vth, steepest = threshold(vgs, root ** 2)
+    if steeper_first:
+        assert vth == pytest.approx(0.4, abs=2e-3) and steepest < 1.0
+    else:
+        assert vth == pytest.approx(1.0 - 0.6 / 3.0, abs=2e-3) and steepest > 1.0
+
+
+@pytest.mark.parametrize("vgs, current", [
+    ([0.0, 0.1], [0.0, 1e-6]),
+    ([0.0, 0.2, 0.1], [0.0, 1e-6, 2e-6]),
+    ([0.0, 0.1, 0.2], [1e-6, 1e-6, 1e-6]),
+])
+def test_threshold_refuses_a_curve_it_cannot_read(vgs, current):
+    with pytest.raises(GodwitError):
+        threshold(vgs, current)
+
+
+# flicker coefficient
+
+def spectrum(kf, af, width, length, white):
+    frequency = 10.0 ** np.arange(0, 9)
+    return frequency, np.sqrt(kf / (width * length * frequency ** af) + white)
+
+
+@pytest.mark.parametrize("af", [0.84, 1.0])
+def test_flicker_recovers_a_known_coefficient(af):
+    frequency, density = spectrum(3e-10, af, 10.0, 2.0, 1e-16)
+    kf, found = flicker(frequency, density, 10.0, 2.0)
+    assert found == pytest.approx(af, rel=1e-3)
+    assert kf == pytest.approx(3e-10, rel=1e-2)
+
+
+def test_flicker_refuses_a_missing_point():
+    frequency, density = spectrum(3e-10, 1.0, 10.0, 2.0, 1e-16)
+    keep = ~np.isclose(frequency, 1e3)
+    with pytest.raises(GodwitError, match="1000 Hz"):
+        flicker(frequency[keep], density[keep], 10.0, 2.0)
+
+
+def test_flicker_refuses_a_white_spectrum():
+    frequency = 10.0 ** np.arange(0, 9)
+    with pytest.raises(GodwitError, match="does not fall"):
+        flicker(frequency, np.full(frequency.shape, 1e-8), 10.0, 2.0)
+
+
+# synthetic tables
+
+def write_table(path, peak=0.6, lengths=(0.5, 1.0)):
+    """A small table whose gm/ID rises to a peak at VGS = peak and falls after it."""
+    rows = []
+    for l in lengths:
+        for vds in (0.1, 0.5):
+            for vsb in (0.0, 0.3):
+                for vgs in np.round(np.arange(0.0, 1.5001, 0.025), 3):
+                    smooth = 0.08 * math.log1p(math.exp((vgs - 0.4 - 0.1 * vsb) / 0.08))
+                    id_w = 1e-9 + 20.0 * smooth ** 2 / l
+                    gm_id = 25.0 - 40.0 * (vgs - peak) ** 2
+                    rows.append((l, vds, vsb, vgs, id_w, gm_id, 0.1 / l, 0.4 + 0.1 * vsb, 0.05 + smooth))
+    lines = ["# written by godwit char --kit test", ",".join(COLUMNS)]
+    lines += [",".join(f"{value:.6g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("peak", [0.3, 0.9])
+def test_gm_id_is_found_above_the_peak(tmp_path, peak):
+    table = read_table(write_table(tmp_path / "device.csv", peak=peak))
+    vgs = table.vgs_for(15.0, 0.5, 0.1, 0.0)
+    assert vgs == pytest.approx(peak + math.sqrt(10.0 / 40.0), abs=2e-3)
+    assert vgs > peak
+
+
+def test_lookup_sizes_for_a_current(tmp_path):
+    table = read_table(write_table(tmp_path / "device.csv"))
+    point = table.point(10e-6, 1.0, 0.5, 0.0, vgs=0.8)
+    found = table.at(1.0, 0.5, 0.0, 0.8)
+    assert point.w == pytest.approx(10e-6 / found["id_w"] * 1e6)
+    assert point.gm == pytest.approx(found["gm_id"] * 10e-6)
+    assert point.gds == pytest.approx(0.1 * 10e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("query", [
+    dict(l=0.499, vds=0.3, vsb=0.1, vgs=0.7),
+    dict(l=1.001, vds=0.3, vsb=0.1, vgs=0.7),
+    dict(l=0.7, vds=0.099, vsb=0.1, vgs=0.7),
+    dict(l=0.7, vds=0.501, vsb=0.1, vgs=0.7),
+    dict(l=0.7, vds=0.3, vsb=-0.001, vgs=0.7),
+    dict(l=0.7, vds=0.3, vsb=0.301, vgs=0.7),
+    dict(l=0.7, vds=0.3, vsb=0.1, vgs=-0.001),
+    dict(l=0.7, vds=0.3, vsb=0.1, vgs=1.501),
+])
+def test_lookup_outside_the_table_is_refused(tmp_path, query):
+    table = read_table(write_table(tmp_path / "device.csv"))
+    with pytest.raises(GodwitError, match="outside the table's range"):
+        table.at(**query)
+
+
+@pytest.mark.parametrize("gm_id", [25.01, 25.0 - 40.0 * 0.9 ** 2 - 0.01])
+def test_gm_id_outside_the_table_is_refused(tmp_path, gm_id):
+    table = read_table(write_table(tmp_path / "device.csv"))
+    with pytest.raises(GodwitError, match="gm/ID .* outside the table's range"):
+        table.vgs_for(gm_id, 0.7, 0.3, 0.0)
+
+
+GARBLE = {
+    "not_a_number": (lambda lines: lines[:5] + [lines[5].replace(",", ",x", 1)] + lines[6:], "row"),
+    "short_row": (lambda lines: lines[:5] + [lines[5].rsplit(",", 1)[0]] + lines[6:], "fields"),
+    "missing_row": (lambda lines: lines[:5] + lines[6:], "grid"),
+    "repeated_row": (lambda lines: lines[:5] + [lines[4]] + lines[6:], "grid"),
+    "header": (lambda lines: [lines[0], lines[1].replace("gm_id", "gmid")] + lines[2:], "header"),
+    "no_generator": (lambda lines: lines[1:], "godwit char"),
+    "not_finite": (lambda lines: lines[:5] + [lines[5].rsplit(",", 1)[0] + ",nan"] + lines[6:], "finite"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLE))
+def test_garbled_table_names_the_file(tmp_path, garble):
+    path = write_table(tmp_path / "device.csv")
+    edit, words = GARBLE[garble]
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(GodwitError, match=words) as error:
+        read_table(path)
+    assert str(path) in str(error.value)
+
+
+def test_missing_table_names_the_file(tmp_path):
+    folder = tmp_path / "char" / "sky130" / "tt"
+    folder.mkdir(parents=True)
+    write_table(folder / "nfet_01v8.csv")
+    with pytest.raises(GodwitError, match="pfet_01v8.csv: no such file"):
+        load(tmp_path, "sky130", "tt")
+
+
+def test_missing_condition_names_the_folder(tmp_path):
+    with pytest.raises(GodwitError, match="char/sky130/nocorner: no such condition"):
+        load(tmp_path, "sky130", "nocorner")
+
+
+# summary
+
+def test_summary_interpolates_in_log_length_in_either_row_order(tmp_path):
+    rows = [["nfet_01v8", "tt", "tt", "27", "1.8", l, "0.9", vth, vth, "2e-4", "1e-5", "3e-10", "1", "1e-6"]
+            for l, vth in (("1", "0.6"), ("4", "0.4"))]
+    for order in (rows, rows[::-1]):
+        path = tmp_path / "summary.csv"
+        path.write_text("# written by godwit char --kit sky130\n" + ",".join(SUMMARY) + "\n"
+                        + "\n".join(",".join(row) for row in order) + "\n")
+        assert Summary(path).value("nfet_01v8", "tt", "vth", 2.0) == pytest.approx(0.5)
+        with pytest.raises(GodwitError, match="outside the summary's range"):
+            Summary(path).value("nfet_01v8", "tt", "vth", 4.01)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("beta_prime", "beta"), "header"),
+    (lambda text: text.replace(",0.9,", ",x,", 1), "vds is not a number"),
+    (lambda text: text.replace(",0.9,", ",", 1), "fields"),
+])
+def test_garbled_summary_names_the_file(tmp_path, edit, words):
+    path = tmp_path / "summary.csv"
+    path.write_text(edit((CHAR / "sky130" / "summary.csv").read_text()))
+    with pytest.raises(GodwitError, match=words) as error:
+        read_summary(path)
+    assert str(path) in str(error.value)
+
+
+# the command's refusals, before any run
+
+def test_unknown_kit_is_refused(tmp_path):
+    root = limits_root(tmp_path)
+    result = godwit(root, "char", "--kit", "nokit")
+    assert result.returncode == 2
+    assert "--kit" in result.stderr and "nokit" in result.stderr
+    assert not (root / "char").exists()
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace('process = "ss"\n', "", 1), "corner[1].process"),
+    (lambda text: text.replace("vdd = 1.89\n", "", 1), "corner[2].vdd"),
+    (lambda text: text.replace("[[corner]]", "[[corners]]"), "missing key corner"),
+    (lambda text: text.replace('process = "ss"', 'process = "zz"', 1), "process 'zz'"),
+    (lambda text: text.replace("temp = 125", 'temp = "hot"', 1), "temp must be a number"),
+    (lambda text: text.replace("[[corner]]", "[[corner", 1), "not valid TOML"),
+])
+def test_bad_corner_names_the_file_and_key(tmp_path, edit, words):
+    root = limits_root(tmp_path, edit=edit)
+    result = godwit(root, "char", "--kit", "sky130")
+    assert result.returncode == 2
+    assert "ldo_sky130.limits.toml" in result.stderr and words in result.stderr, result.stderr
+    assert not (root / "char").exists()
+
+
+def test_missing_limits_file_is_named(tmp_path):
+    result = godwit(tmp_path, "char", "--kit", "sg13g2")
+    assert result.returncode == 2
+    assert "ldo_sg13g2.limits.toml: no such file" in result.stderr
+    assert not (tmp_path / "char").exists()
+
+
+@pytest.mark.parametrize("option, value", [("--condition", "nocorner"), ("--device", "nodevice")])
+def test_unknown_condition_or_device_is_refused(tmp_path, option, value):
+    root = limits_root(tmp_path)
+    result = godwit(root, "char", "--kit", "sky130", option, value)
+    assert result.returncode == 2
+    assert option in result.stderr and value in result.stderr
+    assert not (root / "char").exists()
+
+
+def test_every_condition_is_tabled():
+    for kit in KITS:
+        names = {f"{device.name}.csv" for device in setup(kit).devices}
+        conditions = sorted(path.name for path in (CHAR / kit).iterdir() if path.is_dir())
+        assert conditions == sorted(["tt", "slow_hot", "fast_cold", "ss", "ff", "sf", "fs"])
+        for condition in conditions:
+            files = {path.name for path in (CHAR / kit / condition).iterdir()}
+            assert files == names, (kit, condition)
+            for name in files:
+                assert (CHAR / kit / condition / name).stat().st_size <= 1_000_000
+        summary = read_summary(CHAR / kit / "summary.csv")
+        assert len(summary) == len(conditions) * len(names) * len(setup(kit).lengths)
+
+
+# the committed tables are rebuilt from source, one condition of one device per kit
+
+REBUILD = {"sky130": ("slow_hot", "pfet_01v8"), "sg13g2": ("fast_cold", "sg13_lv_nmos")}
+# every value is printed to five digits, so a rebuild may differ by one unit in the last
+REBUILD_TOLERANCE = 2e-4
+
+
+def numbers(path):
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    return lines[0], [line.split(",") for line in lines[1:]]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_rebuilt_table_equals_the_committed_one(tmp_path, kit):
+    condition, device = REBUILD[kit]
+    root = limits_root(tmp_path, kit)
+    result = godwit(root, "char", "--kit", kit, "--condition", condition, "--device", device, "--jobs", "1")
+    assert result.returncode == 0, result.stderr
+    assert f"{kit} {condition} {device} done" in result.stdout
+    fresh_header, fresh = numbers(root / "char" / kit / condition / f"{device}.csv")
+    committed_header, committed = numbers(CHAR / kit / condition / f"{device}.csv")
+    assert fresh_header == committed_header and len(fresh) == len(committed)
+    assert np.allclose(np.array(fresh, float), np.array(committed, float), rtol=REBUILD_TOLERANCE, atol=0)
+
+    ours = [row for row in read_summary(root / "char" / kit / "summary.csv")]
+    theirs = [row for row in read_summary(CHAR / kit / "summary.csv")
+              if row["condition"] == condition and row["device"] == device]
+    assert len(ours) == len(theirs) == len(setup(kit).lengths)
+    for mine, other in zip(ours, theirs):
+        for key in SUMMARY[3:]:
+            assert mine[key] == pytest.approx(other[key], rel=REBUILD_TOLERANCE), (key, mine["l"])
+
+
+# each kind of figure against a second simulation
+
+@pytest.fixture(scope="module", params=KITS)
+def comparison(request, tmp_path_factory):
+    kit = request.param
+    return kit, compare(kit, ROOT, tmp_path_factory.mktemp(f"compare_{kit}"))
+
+
+def test_each_figure_is_within_its_bound(comparison):
+    kit, rows = comparison
+    figures = {(row[0], row[1]) for row in rows}
+    assert figures == {(device.name, figure) for device in setup(kit).devices
+                       for figure in ("vth", "beta_prime", "gm_id", "flicker")}
+    bounds = {"vth": 50, "beta_prime": 10, "gm_id": 2, "flicker": 20}
+    for device, figure, point, tabled, simulated, error, bound, unit in rows:
+        assert bound == bounds[figure]
+        assert abs(error) <= bound, f"{kit} {device} {figure}: {error:+.2f} {unit} at {point}"
+
+
+def test_committed_comparisons_are_those_of_a_fresh_run(comparison):
+    kit, rows = comparison
+    with open(CHAR / kit / "comparisons.csv") as handle:
+        committed = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    assert len(committed) == len(rows)
+    for row, fresh in zip(committed, rows):
+        assert (row["device"], row["figure"]) == fresh[:2]
+        assert float(row["tabled"]) == pytest.approx(fresh[3], rel=1e-4)
+        assert float(row["simulated"]) == pytest.approx(fresh[4], rel=1e-4)
+
+
+def test_vth_error_has_the_sense_it_is_given_in(comparison):
+    kit, rows = comparison
+    for device, figure, point, tabled, simulated, error, bound, unit in rows:
+        if figure == "vth":
+            assert error == pytest.approx(1e3 * (tabled - simulated))
+        else:
+            assert error == pytest.approx(100 * (tabled / simulated - 1))
+
+
+# between SKY130's shortest lengths the threshold moves by over 100 mV, and the
+# interpolated gm/ID misses a direct operating point by about 3.5 %
+SHORT = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:gmid_short_length in signoff/pending")
+
+
+@SHORT
+def test_gm_id_between_short_lengths_is_within_two_percent(tmp_path):
+    from godwit.char import Condition, operate, prepare
+
+    kit_setup = setup("sky130")
+    device = next(device for device in kit_setup.devices if device.name == "pfet_01v8")
+    length, vds, vsb = 0.165, 0.45, 0.15
+    vgs = Summary(CHAR / "sky130" / "summary.csv").value(device.name, "tt", "vth", length) + 0.2123
+    found = operate(kit_setup, Condition("tt", "tt", 1.8, 27), device, prepare(kit_setup, tmp_path / "run"),
+                    [(kit_setup.width, length, vgs, vds, vsb)], noise=False)[0]
+    tabled = load(ROOT, "sky130", "tt")[device.name].at(length, vds, vsb, vgs)["gm_id"]
+    assert abs(100 * (tabled / (found["gm"] / found["id"]) - 1)) <= 2
+
+
+def test_committed_document_is_that_of_the_committed_tables():
+    from godwit.chardoc import document
+
+    for name, text in document(ROOT).items():
+        assert (ROOT / name).read_text() == text, name

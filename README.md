@@ -9,6 +9,8 @@ godwit-sizer sizes, draws and signs off a low-dropout regulator that feeds the b
 
 Both commands set themselves up on a fresh machine: they create a Python environment in build/venv and install the package `godwit` with numpy, scipy, spicelib, pytest and klayout from PyPI, where every package that the project needs is served. `.ci/run` installs the system tools where they are missing and then runs `make check`.
 
+`make char` measures the device tables of both kits in ngspice (`char/`), holds each kind of tabled figure against a second simulation and writes `doc/characterisation.md`. The committed tables took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine. It is not part of `make check`, whose tests rebuild one condition of one device per kit and compare it with the committed table.
+
 ## Tools
 
 | tool | use |
@@ -25,10 +27,11 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 
 | folder | contents |
 |---|---|
-| godwit/ | the sizing and netlisting tool |
+| godwit/ | the characterisation, sizing and netlisting tool |
+| char/ | device tables and their summary for each kit and condition, written by `godwit char` |
 | design/sky130/ | the hand sizing (`first_sizing.toml`, `first_sizing.md`) and the views written from it |
 | benches/ | ngspice testbenches, shared by both kits |
 | layout/sky130/ | Magic device generation and the KLayout placement script |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | the design review |
+| doc/ | the design review and the device characterisation |
 | tests/ | pytest tests, their cases and fixtures |

@@ -1,0 +1,221 @@
+<!-- written by godwit char-doc from char/sky130 and char/sg13g2 -->
+# Device characterisation
+
+The sizing tool reads device data that it measures itself in ngspice. `godwit char --kit K` sweeps each core device of a kit at every condition and writes `char/<kit>/<condition>/<device>.csv` and `char/<kit>/summary.csv`. `godwit compare --kit K` holds each kind of figure against a second simulation at one point and writes `char/<kit>/comparisons.csv`. Every figure below is read from those files, so it comes from the last `godwit char` and `godwit compare` runs of the kit.
+
+## Method
+
+Each device is drawn 10 um wide in one finger. The conditions are the three corners of the locked limits file and the process corners tt, ss, ff, sf and fs at nominal supply and 27 C. Every voltage is a magnitude referred to the source, so PMOS figures read as VSG, VSD and VBS.
+
+The threshold VTH is where the tangent to the square root of the drain current, at its steepest point, meets zero. The drain current comes from a 1 mV sweep of VGS with VSB = 0 and VDS at half the nominal supply (0.9 V on SKY130, 0.6 V on SG13G2), and the steepest point is checked to lie in saturation. beta-prime is 2 ID L / (W VOV^2) from one operating point at VOV = 0.2 V above that threshold, with the drawn W and L. At the same bias a .noise run gives the input-referred density S(f), and the flicker coefficient kf and exponent af fit S(f) = kf / (W L f^af) at 10 Hz and 1 kHz after the white floor at 100 MHz is removed. The drain current is read through a current-controlled source, which adds no noise.
+
+The gm/ID tables hold ID/W, gm/ID, gds/ID, the model's vth and its saturation voltage against VGS in 25 mV steps, at each tabled length, drain voltage and source-bulk voltage. The lookup reads the eight tabled curves around a query in log L, VDS and VSB at the same distance above each curve's own constant-current threshold (ID = 100 nA W/L), and blends them linearly. A query outside the grid is refused.
+
+## SKY130
+
+Lengths 0.15, 0.18, 0.22, 0.27, 0.35, 0.5, 0.7, 1, 1.4, 2, 4, 8 um; VDS 0.05, 0.15, 0.3, 0.6, 1, 1.9 V; VSB 0, 0.3, 0.6 V; VGS 0 to 1.9 V. The summary holds every length; the tables below show six.
+
+### nfet_01v8
+
+VTH in V:
+
+| condition | L 0.15 | L 0.27 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 0.615 | 0.627 | 0.597 | 0.569 | 0.546 | 0.519 |
+| slow_hot | 0.581 | 0.577 | 0.552 | 0.521 | 0.489 | 0.465 |
+| fast_cold | 0.644 | 0.666 | 0.633 | 0.606 | 0.586 | 0.562 |
+| ss | 0.645 | 0.641 | 0.613 | 0.584 | 0.561 | 0.534 |
+| ff | 0.588 | 0.614 | 0.581 | 0.554 | 0.531 | 0.505 |
+| sf | 0.577 | 0.595 | 0.568 | 0.541 | 0.518 | 0.493 |
+| fs | 0.653 | 0.660 | 0.627 | 0.597 | 0.573 | 0.546 |
+
+beta-prime in uA/V^2:
+
+| condition | L 0.15 | L 0.27 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 181.2 | 223.0 | 229.5 | 238.8 | 248.3 | 232.3 |
+| slow_hot | 134.2 | 155.6 | 157.9 | 169.5 | 169.0 | 159.0 |
+| fast_cold | 360.6 | 309.4 | 327.4 | 338.0 | 351.2 | 337.7 |
+| ss | 170.0 | 213.3 | 223.3 | 234.6 | 245.2 | 230.1 |
+| ff | 227.4 | 233.4 | 235.8 | 243.0 | 251.5 | 234.4 |
+| sf | 182.1 | 223.0 | 230.3 | 239.9 | 249.6 | 233.6 |
+| fs | 179.9 | 222.6 | 228.4 | 237.5 | 246.9 | 230.8 |
+
+Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):
+
+| condition | L 0.15 | L 0.27 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 1.89 | 1.82 | 2.62 | 3.18 | 3.23 | 3.30 |
+| slow_hot | 1.62 | 1.88 | 2.63 | 3.18 | 3.17 | 3.28 |
+| fast_cold | 1.87 | 1.64 | 2.41 | 3.03 | 3.27 | 3.27 |
+| ss | 1.61 | 1.82 | 2.60 | 3.17 | 3.23 | 3.31 |
+| ff | 2.06 | 1.83 | 2.64 | 3.19 | 3.23 | 3.28 |
+| sf | 1.87 | 1.82 | 2.61 | 3.17 | 3.23 | 3.29 |
+| fs | 1.90 | 1.83 | 2.63 | 3.19 | 3.24 | 3.30 |
+
+![gm/ID of nfet_01v8 at tt](char/sky130_nfet_01v8_gmid.svg)
+
+### pfet_01v8
+
+VTH in V:
+
+| condition | L 0.15 | L 0.27 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 0.651 | 0.883 | 0.954 | 0.995 | 1.015 | 1.026 |
+| slow_hot | 0.518 | 0.716 | 0.788 | 0.841 | 0.861 | 0.877 |
+| fast_cold | 0.710 | 0.990 | 1.062 | 1.096 | 1.115 | 1.123 |
+| ss | 0.733 | 0.907 | 0.968 | 1.007 | 1.026 | 1.036 |
+| ff | 0.540 | 0.858 | 0.939 | 0.983 | 1.004 | 1.016 |
+| sf | 0.728 | 0.942 | 1.002 | 1.037 | 1.054 | 1.062 |
+| fs | 0.575 | 0.824 | 0.905 | 0.953 | 0.976 | 0.990 |
+
+beta-prime in uA/V^2:
+
+| condition | L 0.15 | L 0.27 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 44.7 | 59.0 | 62.7 | 65.1 | 64.9 | 63.1 |
+| slow_hot | 35.9 | 45.1 | 47.6 | 48.0 | 48.7 | 48.2 |
+| fast_cold | 53.6 | 76.1 | 81.6 | 85.9 | 84.9 | 81.8 |
+| ss | 45.7 | 56.7 | 61.0 | 63.9 | 64.1 | 62.5 |
+| ff | 40.8 | 61.3 | 64.5 | 66.3 | 65.8 | 63.7 |
+| sf | 45.6 | 58.4 | 62.0 | 64.2 | 64.1 | 62.4 |
+| fs | 43.3 | 59.3 | 63.3 | 65.8 | 65.7 | 63.8 |
+
+Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):
+
+| condition | L 0.15 | L 0.27 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 0.55 | 0.82 | 1.30 | 1.82 | 2.16 | 1.96 |
+| slow_hot | 0.58 | 0.95 | 1.50 | 2.15 | 2.61 | 2.34 |
+| fast_cold | 0.51 | 0.77 | 1.23 | 1.69 | 1.93 | 1.73 |
+| ss | 0.52 | 0.82 | 1.29 | 1.82 | 2.16 | 1.97 |
+| ff | 0.55 | 0.81 | 1.30 | 1.83 | 2.16 | 1.96 |
+| sf | 0.56 | 0.82 | 1.30 | 1.82 | 2.16 | 1.96 |
+| fs | 0.53 | 0.81 | 1.30 | 1.82 | 2.16 | 1.97 |
+
+![gm/ID of pfet_01v8 at tt](char/sky130_pfet_01v8_gmid.svg)
+
+### Against a second simulation
+
+| device | figure | point | tabled | simulated | error | bound |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | vth | L 1 um, VDS 0.9 V, against ngspice's vth at VGS = VTH + 0.2 V | 0.5689 | 0.5872 | -18.28 mV | 50 mV |
+| nfet_01v8 | beta_prime | ID at L 1 um, W 10 um, VGS = VTH + 0.3 V | 0.0001075 | 0.0001071 | +0.35 % | 10 % |
+| nfet_01v8 | gm_id | L 0.84 um, VDS 0.45 V, VSB 0.15 V, VGS 0.6812 V | 18.04 | 18.15 | -0.58 % | 2 % |
+| nfet_01v8 | flicker | S at 10 Hz, W 4 um, L 1.5 um, VGS = VTH + 0.2 V | 7.77e-12 | 7.767e-12 | +0.03 % | 20 % |
+| pfet_01v8 | vth | L 1 um, VDS 0.9 V, against ngspice's vth at VGS = VTH + 0.2 V | 0.9952 | 1.03 | -35.31 mV | 50 mV |
+| pfet_01v8 | beta_prime | ID at L 1 um, W 10 um, VGS = VTH + 0.3 V | 2.928e-05 | 2.887e-05 | +1.44 % | 10 % |
+| pfet_01v8 | gm_id | L 0.84 um, VDS 0.45 V, VSB 0.15 V, VGS 1.1075 V | 14.74 | 14.87 | -0.92 % | 2 % |
+| pfet_01v8 | flicker | S at 10 Hz, W 4 um, L 1.5 um, VGS = VTH + 0.2 V | 3.403e-12 | 3.596e-12 | -5.37 % | 20 % |
+
+## IHP SG13G2
+
+Lengths 0.13, 0.16, 0.2, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 4, 8 um; VDS 0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.3 V; VSB 0, 0.3, 0.6 V; VGS 0 to 1.3 V. The summary holds every length; the tables below show six.
+
+### sg13_lv_nmos
+
+VTH in V:
+
+| condition | L 0.13 | L 0.25 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 0.407 | 0.294 | 0.240 | 0.212 | 0.195 | 0.172 |
+| slow_hot | 0.374 | 0.257 | 0.202 | 0.172 | 0.151 | 0.120 |
+| fast_cold | 0.408 | 0.297 | 0.246 | 0.221 | 0.207 | 0.191 |
+| ss | 0.451 | 0.339 | 0.284 | 0.254 | 0.233 | 0.202 |
+| ff | 0.359 | 0.246 | 0.196 | 0.172 | 0.159 | 0.143 |
+| sf | 0.429 | 0.316 | 0.262 | 0.233 | 0.214 | 0.187 |
+| fs | 0.383 | 0.270 | 0.218 | 0.192 | 0.177 | 0.157 |
+
+beta-prime in uA/V^2:
+
+| condition | L 0.13 | L 0.25 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 211.3 | 264.4 | 312.7 | 338.7 | 352.9 | 365.8 |
+| slow_hot | 143.3 | 164.4 | 184.2 | 194.2 | 200.0 | 205.8 |
+| fast_cold | 264.5 | 366.1 | 465.5 | 525.4 | 559.4 | 589.2 |
+| ss | 191.9 | 246.1 | 295.9 | 324.8 | 340.8 | 355.0 |
+| ff | 226.4 | 277.0 | 325.2 | 350.5 | 364.5 | 377.6 |
+| sf | 201.1 | 255.2 | 304.3 | 331.8 | 346.8 | 360.4 |
+| fs | 219.2 | 270.9 | 319.1 | 344.6 | 358.7 | 371.7 |
+
+Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):
+
+| condition | L 0.13 | L 0.25 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 1.19 | 1.83 | 2.26 | 2.48 | 2.60 | 2.66 |
+| slow_hot | 1.83 | 2.72 | 3.33 | 3.66 | 3.82 | 3.85 |
+| fast_cold | 0.80 | 1.25 | 1.57 | 1.73 | 1.82 | 1.87 |
+| ss | 1.29 | 1.98 | 2.44 | 2.68 | 2.80 | 2.86 |
+| ff | 1.10 | 1.69 | 2.09 | 2.30 | 2.41 | 2.46 |
+| sf | 1.24 | 1.90 | 2.35 | 2.58 | 2.70 | 2.76 |
+| fs | 1.15 | 1.76 | 2.18 | 2.39 | 2.50 | 2.56 |
+
+![gm/ID of sg13_lv_nmos at tt](char/sg13g2_sg13_lv_nmos_gmid.svg)
+
+### sg13_lv_pmos
+
+VTH in V:
+
+| condition | L 0.13 | L 0.25 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 0.388 | 0.366 | 0.346 | 0.336 | 0.331 | 0.330 |
+| slow_hot | 0.376 | 0.340 | 0.321 | 0.311 | 0.308 | 0.307 |
+| fast_cold | 0.377 | 0.358 | 0.335 | 0.323 | 0.318 | 0.315 |
+| ss | 0.454 | 0.413 | 0.393 | 0.384 | 0.380 | 0.379 |
+| ff | 0.334 | 0.321 | 0.299 | 0.287 | 0.282 | 0.280 |
+| sf | 0.361 | 0.343 | 0.323 | 0.312 | 0.307 | 0.305 |
+| fs | 0.421 | 0.389 | 0.369 | 0.360 | 0.356 | 0.354 |
+
+beta-prime in uA/V^2:
+
+| condition | L 0.13 | L 0.25 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 76.3 | 69.1 | 72.2 | 74.5 | 75.6 | 76.0 |
+| slow_hot | 56.8 | 52.2 | 53.3 | 54.5 | 55.1 | 55.6 |
+| fast_cold | 99.6 | 88.3 | 93.0 | 96.3 | 97.4 | 97.1 |
+| ss | 71.0 | 67.2 | 71.3 | 74.3 | 75.8 | 76.6 |
+| ff | 86.8 | 73.4 | 74.5 | 76.0 | 76.5 | 76.5 |
+| sf | 81.1 | 71.2 | 73.3 | 75.2 | 76.1 | 76.2 |
+| fs | 73.6 | 68.2 | 71.8 | 74.4 | 75.7 | 76.3 |
+
+Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):
+
+| condition | L 0.13 | L 0.25 | L 0.5 | L 1 | L 2 | L 8 |
+|---|---|---|---|---|---|---|
+| tt | 7.17 | 6.65 | 6.79 | 6.95 | 7.05 | 6.71 |
+| slow_hot | 10.11 | 9.31 | 9.48 | 9.68 | 9.80 | 9.13 |
+| fast_cold | 5.22 | 4.88 | 5.01 | 5.15 | 5.23 | 5.05 |
+| ss | 7.67 | 7.10 | 7.24 | 7.40 | 7.50 | 7.17 |
+| ff | 6.69 | 6.20 | 6.34 | 6.50 | 6.60 | 6.27 |
+| sf | 6.93 | 6.42 | 6.56 | 6.72 | 6.82 | 6.49 |
+| fs | 7.42 | 6.87 | 7.01 | 7.17 | 7.27 | 6.94 |
+
+![gm/ID of sg13_lv_pmos at tt](char/sg13g2_sg13_lv_pmos_gmid.svg)
+
+### Against a second simulation
+
+| device | figure | point | tabled | simulated | error | bound |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | vth | L 1 um, VDS 0.6 V, against ngspice's vth at VGS = VTH + 0.2 V | 0.2123 | 0.2203 | -7.98 mV | 50 mV |
+| sg13_lv_nmos | beta_prime | ID at L 1 um, W 10 um, VGS = VTH + 0.3 V | 0.0001524 | 0.0001471 | +3.63 % | 10 % |
+| sg13_lv_nmos | gm_id | L 0.84 um, VDS 0.375 V, VSB 0.15 V, VGS 0.3246 V | 15.56 | 15.55 | +0.07 % | 2 % |
+| sg13_lv_nmos | flicker | S at 10 Hz, W 4 um, L 1.5 um, VGS = VTH + 0.2 V | 4.268e-12 | 4.185e-12 | +1.97 % | 20 % |
+| sg13_lv_pmos | vth | L 1 um, VDS 0.6 V, against ngspice's vth at VGS = VTH + 0.2 V | 0.3358 | 0.3542 | -18.37 mV | 50 mV |
+| sg13_lv_pmos | beta_prime | ID at L 1 um, W 10 um, VGS = VTH + 0.3 V | 3.352e-05 | 3.294e-05 | +1.78 % | 10 % |
+| sg13_lv_pmos | gm_id | L 0.84 um, VDS 0.375 V, VSB 0.15 V, VGS 0.4481 V | 16.65 | 16.71 | -0.35 % | 2 % |
+| sg13_lv_pmos | flicker | S at 10 Hz, W 4 um, L 1.5 um, VGS = VTH + 0.2 V | 1.169e-11 | 1.177e-11 | -0.65 % | 20 % |
+
+## How the threshold differs from ngspice's vth
+
+The tabled VTH is a property of the drain current, while ngspice's vth is the model's own threshold at the bias. At tt and 1 um the extrapolated VTH lies -35 to -8 mV from the model's vth on the four devices. The mobility falls as the overdrive rises, so the square root of the current is steepest just above threshold and its tangent there meets zero below the model's threshold. A weak-inversion tail alone does not move the intercept. At SKY130's shortest lengths the gap grows (see the table below), because the current includes the drain's lowering of the barrier at VDS 0.9 V while the model's vth barely changes with VDS.
+
+| nfet_01v8 at tt, L (um) | VTH (V) | vth at VDS 0.9 V (V) | table's vth at VDS 0.05 V | at VDS 1.9 V |
+|---|---|---|---|---|
+| 0.15 | 0.615 | 0.726 | 0.727 | 0.726 |
+| 0.35 | 0.607 | 0.636 | 0.639 | 0.632 |
+| 1 | 0.569 | 0.587 | 0.587 | 0.587 |
+| 8 | 0.519 | 0.526 | 0.526 | 0.526 |
+
+## Limits
+
+Every table is drawn at 10 um per finger, so narrow fingers (such as the start-up device of 0.42 um) are sized without their narrow-width shift. On SKY130 the interpolated gm/ID between tabled lengths below 0.35 um can miss a direct operating point by more than 2 %, because the threshold there moves by over 100 mV between neighbouring lengths. That case is kept as a failing test and listed in `signoff/pending` as `godwit:miss:gmid_short_length`.
