@@ -471,6 +471,8 @@ def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work
 
     work = Path(work) if work else root / "build" / "char" / kit_name
     jobs = jobs or os.cpu_count() or 1
+    if jobs < 1:
+        raise GodwitError(f"--jobs: {jobs} is not a number of workers")
     tasks = [(condition, device) for condition in chosen for device in devices]
     say(f"godwit char: {kit_name}, {len(tasks)} runs of device and condition on {jobs} workers")
     done = []

@@ -2,8 +2,6 @@ import csv
 import math
 from pathlib import Path
 
-import numpy as np
-
 from .char import OVERDRIVE, read_summary, setup as char_setup
 from .errors import GodwitError
 from .tables import load
@@ -45,7 +43,7 @@ def plot(table, lengths, title):
                  f'transform="rotate(-90 16 {(top + height - bottom) / 2})">gm/ID (1/V)</text>')
     for n, (length, colour) in enumerate(zip(lengths, COLOURS)):
         gates = table.axes["vgs"]
-        found = table._evaluate(length, PLOT_VDS, 0.0, gates)
+        found = table.curve(length, PLOT_VDS, 0.0, gates)
         keep = (found["id_w"] >= 10.0 ** x_low) & (found["id_w"] <= 10.0 ** x_high)
         points = " L ".join(f"{x(current):.1f} {y(min(ratio, y_high)):.1f}"
                             for current, ratio in zip(found["id_w"][keep], found["gm_id"][keep]))
@@ -163,11 +161,10 @@ def document(root):
              f"{low:g} V | at VDS {high:g} V |", "|---|---|---|---|---|"]
     for row in rows:
         if row["device"] == "nfet_01v8" and row["condition"] == "tt" and row["l"] in (0.15, 0.35, 1.0, 8.0):
-            index = int(np.flatnonzero(np.isclose(table.axes["l"], row["l"]))[0])
-            vgs = int(np.argmin(abs(table.axes["vgs"] - (row["vth"] + OVERDRIVE))))
-            model = table._curves["vth"]
+            gate = row["vth"] + OVERDRIVE
+            model = [table.curve(row["l"], vds, 0.0, gate)["vth"][0] for vds in (low, high)]
             text.append(f"| {row['l']:g} | {row['vth']:.3f} | {row['vth_model']:.3f} | "
-                        f"{model[index, 0, 0, vgs]:.3f} | {model[index, -1, 0, vgs]:.3f} |")
+                        f"{model[0]:.3f} | {model[1]:.3f} |")
     text += ["", "## Limits", "",
              "Every table is drawn at 10 um per finger, so narrow fingers (such as the start-up device of 0.42 um) "
              "are sized without their narrow-width shift. On SKY130 the interpolated gm/ID between tabled lengths "

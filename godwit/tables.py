@@ -67,7 +67,7 @@ class Table:
             found.append(((upper - 1, 1 - weight), (upper, weight)))
         return found
 
-    def _evaluate(self, l, vds, vsb, vgs):
+    def curve(self, l, vds, vsb, vgs):
         """Figures at each VGS; NaN where a bracketing curve would be read outside its VGS range."""
         vgs = np.atleast_1d(np.asarray(vgs, float))
         corners = [((i, j, k), wi * wj * wk) for i, wi in self._brackets(l, vds, vsb)[0]
@@ -98,7 +98,7 @@ class Table:
     def at(self, l, vds, vsb, vgs):
         """ID/W (A/m), gm/ID, gds/ID (1/V), VTH and the saturation voltage (V) at one bias."""
         l, vds, vsb, vgs = (self._within(name, value) for name, value in zip(AXES, (l, vds, vsb, vgs)))
-        found = {name: float(value[0]) for name, value in self._evaluate(l, vds, vsb, vgs).items()}
+        found = {name: float(value[0]) for name, value in self.curve(l, vds, vsb, vgs).items()}
         if not all(math.isfinite(value) for value in found.values()):
             raise GodwitError(f"{self.path}: {self.device} VGS {vgs:g} at L {l:g} falls outside the VGS range "
                               "of a bracketing length once the thresholds are aligned")
@@ -108,7 +108,7 @@ class Table:
         """The VGS at which gm/ID falls to the given value, on the side above its peak."""
         l, vds, vsb = (self._within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
         gates = self.axes["vgs"]
-        curve = self._evaluate(l, vds, vsb, gates)["gm_id"]
+        curve = self.curve(l, vds, vsb, gates)["gm_id"]
         usable = np.isfinite(curve)
         gates, curve = gates[usable], curve[usable]
         peak = int(np.argmax(curve))
@@ -121,7 +121,7 @@ class Table:
             return float(gates[peak])
 
         def excess(vgs):
-            return self._evaluate(l, vds, vsb, vgs)["gm_id"][0] - gm_id
+            return self.curve(l, vds, vsb, vgs)["gm_id"][0] - gm_id
 
         return float(brentq(excess, gates[below - 1], gates[below], xtol=1e-9))
 

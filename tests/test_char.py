@@ -261,7 +261,7 @@ def test_missing_limits_file_is_named(tmp_path):
     assert not (tmp_path / "char").exists()
 
 
-@pytest.mark.parametrize("option, value", [("--condition", "nocorner"), ("--device", "nodevice")])
+@pytest.mark.parametrize("option, value", [("--condition", "nocorner"), ("--device", "nodevice"), ("--jobs", "-1")])
 def test_unknown_condition_or_device_is_refused(tmp_path, option, value):
     root = limits_root(tmp_path)
     result = godwit(root, "char", "--kit", "sky130", option, value)
