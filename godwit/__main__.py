@@ -52,11 +52,16 @@ def compare(args):
     rows = run_compare(kit_name, args.root, Path(args.root) / "build" / "compare" / kit_name)
     target = Path(args.root) / "char" / kit_name / "comparisons.csv"
     target.write_text(comparisons_text(kit_name, rows))
+    outside = []
     for device, figure, point, tabled, simulated, error, bound, unit in rows:
         mark = "within" if abs(error) <= bound else "OUTSIDE"
+        if mark == "OUTSIDE":
+            outside.append(f"{device} {figure}")
         print(f"godwit compare: {device} {figure}: {tabled:.4g} against {simulated:.4g}, "
               f"{error:+.2f} {unit}, {mark} {bound:g} {unit} ({point})")
     print(f"godwit compare: wrote {target}")
+    if outside:
+        raise GodwitError(f"{target}: outside its bound: {', '.join(outside)}")
 
 
 def char_doc(args):

@@ -3,14 +3,13 @@ import os
 import re
 import shutil
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .errors import GodwitError
+from .errors import GodwitError, read_toml
 from .kits import kit as find_kit
 
 # Every voltage in the tables is a magnitude referred to the source (VGS, VDS, VSB for
@@ -102,12 +101,7 @@ class Condition:
 def conditions(setup, root):
     """The locked corners of the kit's limits file, then each process corner at nominal supply and 27 C."""
     path = Path(root) / setup.limits
-    if not path.is_file():
-        raise GodwitError(f"{path}: no such file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise GodwitError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path)
     corners = data.get("corner")
     if not isinstance(corners, list) or not corners:
         raise GodwitError(f"{path}: missing key corner")
@@ -400,8 +394,9 @@ def table_text(setup, condition, device, rows):
             ",".join(COLUMNS)]
     body = [",".join(_format(value) for value in row) for row in rows]
     text = "\n".join(head + body) + "\n"
-    if len(text.encode()) > MAX_TABLE_BYTES:
-        raise GodwitError(f"char/{setup.kit}/{condition.name}/{device.name}.csv: {len(text)} bytes, over the "
+    size = len(text.encode())
+    if size > MAX_TABLE_BYTES:
+        raise GodwitError(f"char/{setup.kit}/{condition.name}/{device.name}.csv: {size} bytes, over the "
                           f"{MAX_TABLE_BYTES} allowed; the grid is too fine")
     return text
 
@@ -418,29 +413,47 @@ def summary_text(setup, rows):
     return "\n".join(head + body) + "\n"
 
 
-def read_summary(path):
-    """Rows of a summary file, each a dict with floats for the figures."""
+def read_rows(path, columns, text_columns=0):
+    """Rows of a file written by godwit char, checked against its header, with floats after the text columns."""
     path = Path(path)
     if not path.is_file():
         raise GodwitError(f"{path}: no such file; run godwit char")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line and not line.startswith("#")]
-    if not lines or lines[0].split(",") != list(SUMMARY):
-        raise GodwitError(f"{path}: the header is not {','.join(SUMMARY)}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith("# written by godwit char"):
+        raise GodwitError(f"{path}: the first line does not name godwit char")
+    body = [line for line in lines if line and not line.startswith("#")]
+    if not body or body[0].split(",") != list(columns):
+        raise GodwitError(f"{path}: the header is not {','.join(columns)}")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(body[1:], start=2):
         fields = line.split(",")
-        if len(fields) != len(SUMMARY):
-            raise GodwitError(f"{path}: row {number} has {len(fields)} fields, not {len(SUMMARY)}")
-        row = dict(zip(SUMMARY, fields))
-        for key in SUMMARY[3:]:
+        if len(fields) != len(columns):
+            raise GodwitError(f"{path}: row {number} has {len(fields)} fields, not {len(columns)}")
+        for index in range(text_columns, len(columns)):
             try:
-                row[key] = float(row[key])
+                fields[index] = float(fields[index])
             except ValueError:
-                raise GodwitError(f"{path}: row {number}: {key} is not a number ({row[key]!r})") from None
-            if not math.isfinite(row[key]):
-                raise GodwitError(f"{path}: row {number}: {key} is not finite")
-        rows.append(row)
+                raise GodwitError(f"{path}: row {number}: {columns[index]} is not a number ({fields[index]!r})") from None
+            if not math.isfinite(fields[index]):
+                raise GodwitError(f"{path}: row {number}: {columns[index]} is not finite")
+        rows.append(fields)
     return rows
+
+
+def read_summary(path):
+    """Rows of a summary file, each a dict with floats for the figures."""
+    return [dict(zip(SUMMARY, row)) for row in read_rows(path, SUMMARY, text_columns=3)]
+
+
+def _pick(option, items, names):
+    """The items named on the command line, or all of them; an unknown name is refused."""
+    if not names:
+        return items
+    unknown = [name for name in names if name not in {item.name for item in items}]
+    if unknown:
+        raise GodwitError(f"--{option}: unknown {option} {', '.join(unknown)}; "
+                          f"the {option}s are {', '.join(item.name for item in items)}")
+    return [item for item in items if item.name in names]
 
 
 def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work=None, say=print):
@@ -448,20 +461,8 @@ def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work
     setup_ = setup(kit_name)
     root = Path(root)
     every = conditions(setup_, root)
-    chosen = every
-    if only_conditions:
-        unknown = [name for name in only_conditions if name not in {c.name for c in every}]
-        if unknown:
-            raise GodwitError(f"--condition: unknown condition {', '.join(unknown)}; "
-                              f"the conditions are {', '.join(c.name for c in every)}")
-        chosen = [c for c in every if c.name in only_conditions]
-    devices = setup_.devices
-    if only_devices:
-        unknown = [name for name in only_devices if name not in {d.name for d in devices}]
-        if unknown:
-            raise GodwitError(f"--device: unknown device {', '.join(unknown)}; "
-                              f"the devices are {', '.join(d.name for d in devices)}")
-        devices = [d for d in devices if d.name in only_devices]
+    chosen = _pick("condition", every, only_conditions)
+    devices = _pick("device", setup_.devices, only_devices)
     target = root / "char" / kit_name
     previous = []
     if only_conditions or only_devices:
@@ -470,7 +471,8 @@ def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work
             previous = read_summary(summary_path)
 
     work = Path(work) if work else root / "build" / "char" / kit_name
-    jobs = jobs or os.cpu_count() or 1
+    if jobs is None:
+        jobs = os.cpu_count() or 1
     if jobs < 1:
         raise GodwitError(f"--jobs: {jobs} is not a number of workers")
     tasks = [(condition, device) for condition in chosen for device in devices]

@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 
 from .char import OVERDRIVE, read_summary, setup as char_setup
+from .compare import FIELDS
 from .errors import GodwitError
 from .tables import load
 
@@ -71,14 +72,20 @@ def _comparisons(root, kit):
     if not path.is_file():
         raise GodwitError(f"{path}: no such file; run godwit compare --kit {kit}")
     with open(path) as handle:
-        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+        rows = list(reader)
+        if tuple(reader.fieldnames or ()) != FIELDS:
+            raise GodwitError(f"{path}: the header is not {','.join(FIELDS)}")
     if not rows:
         raise GodwitError(f"{path}: no rows")
     lines = ["| device | figure | point | tabled | simulated | error | bound |", "|---|---|---|---|---|---|---|"]
-    for row in rows:
-        lines.append(f"| {row['device']} | {row['figure']} | {row['point']} | {float(row['tabled']):.4g} | "
-                     f"{float(row['simulated']):.4g} | {float(row['error']):+.2f} {row['unit']} | "
-                     f"{float(row['bound']):g} {row['unit']} |")
+    for number, row in enumerate(rows, start=2):
+        try:
+            tabled, simulated, error, bound = (float(row[key]) for key in ("tabled", "simulated", "error", "bound"))
+        except (TypeError, ValueError):
+            raise GodwitError(f"{path}: row {number} holds a figure that is not a number") from None
+        lines.append(f"| {row['device']} | {row['figure']} | {row['point']} | {tabled:.4g} | "
+                     f"{simulated:.4g} | {error:+.2f} {row['unit']} | {bound:g} {row['unit']} |")
     return lines
 
 

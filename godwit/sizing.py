@@ -1,9 +1,8 @@
 import json
 import math
-import tomllib
 from pathlib import Path
 
-from .errors import GodwitError
+from .errors import GodwitError, read_toml
 from .kits import kit as find_kit
 from .netlist import BIAS, OTA
 
@@ -73,13 +72,7 @@ def _validate(path, data):
 
 def read_first_sizing(path):
     path = Path(path)
-    if not path.is_file():
-        raise GodwitError(f"{path}: no such file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise GodwitError(f"{path}: not valid TOML ({error})") from None
-    return _validate(path, data)
+    return _validate(path, read_toml(path))
 
 
 def write_sizing(sizing, path):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .char import COLUMNS, setup as char_setup
+from .char import COLUMNS, read_rows, read_summary, setup as char_setup
 from .errors import GodwitError
 
 AXES = COLUMNS[:4]
@@ -70,8 +70,8 @@ class Table:
     def curve(self, l, vds, vsb, vgs):
         """Figures at each VGS; NaN where a bracketing curve would be read outside its VGS range."""
         vgs = np.atleast_1d(np.asarray(vgs, float))
-        corners = [((i, j, k), wi * wj * wk) for i, wi in self._brackets(l, vds, vsb)[0]
-                   for j, wj in self._brackets(l, vds, vsb)[1] for k, wk in self._brackets(l, vds, vsb)[2]]
+        lengths, drains, bodies = self._brackets(l, vds, vsb)
+        corners = [((i, j, k), wi * wj * wk) for i, wi in lengths for j, wj in drains for k, wk in bodies]
         corners = [(index, weight) for index, weight in corners if weight > 0]
         threshold = sum(weight * self._thresholds[index] for index, weight in corners)
         gates = self.axes["vgs"]
@@ -142,26 +142,7 @@ class Table:
 def read_table(path):
     """A table file checked for its header, its numbers and a whole grid."""
     path = Path(path)
-    if not path.is_file():
-        raise GodwitError(f"{path}: no such file; run godwit char")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].startswith("# written by godwit char"):
-        raise GodwitError(f"{path}: the first line does not name godwit char")
-    body = [line for line in lines if line and not line.startswith("#")]
-    if not body or body[0].split(",") != list(COLUMNS):
-        raise GodwitError(f"{path}: the header is not {','.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(body[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(COLUMNS):
-            raise GodwitError(f"{path}: row {number} has {len(fields)} fields, not {len(COLUMNS)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise GodwitError(f"{path}: row {number} holds a field that is not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise GodwitError(f"{path}: row {number} holds a value that is not finite")
-        rows.append(row)
+    rows = read_rows(path, COLUMNS)
     if not rows:
         raise GodwitError(f"{path}: no rows")
     data = np.array(rows)
@@ -196,8 +177,6 @@ class Summary:
     """VTH, beta-prime and flicker figures of a kit by device, condition and length."""
 
     def __init__(self, path):
-        from .char import read_summary
-
         self.path = Path(path)
         self.rows = read_summary(self.path)
 

@@ -76,7 +76,7 @@ def test_threshold_takes_the_steeper_of_two_segments(steeper_first):
     ([0.0, 0.1, 0.2], [1e-6, 1e-6, 1e-6]),
 ])
 def test_threshold_refuses_a_curve_it_cannot_read(vgs, current):
-    with pytest.raises(GodwitError):
+    with pytest.raises(GodwitError, match="threshold: "):
         threshold(vgs, current)
 
 
@@ -139,7 +139,8 @@ def test_lookup_sizes_for_a_current(tmp_path):
     table = read_table(write_table(tmp_path / "device.csv"))
     point = table.point(10e-6, 1.0, 0.5, 0.0, vgs=0.8)
     found = table.at(1.0, 0.5, 0.0, 0.8)
-    assert point.w == pytest.approx(10e-6 / found["id_w"] * 1e6)
+    smooth = 0.08 * math.log1p(math.exp((0.8 - 0.4) / 0.08))
+    assert point.w == pytest.approx(10e-6 / (1e-9 + 20.0 * smooth ** 2) * 1e6, rel=1e-5)
     assert point.gm == pytest.approx(found["gm_id"] * 10e-6)
     assert point.gds == pytest.approx(0.1 * 10e-6, rel=1e-6)
 
@@ -219,6 +220,8 @@ def test_summary_interpolates_in_log_length_in_either_row_order(tmp_path):
     (lambda text: text.replace("beta_prime", "beta"), "header"),
     (lambda text: text.replace(",0.9,", ",x,", 1), "vds is not a number"),
     (lambda text: text.replace(",0.9,", ",", 1), "fields"),
+    (lambda text: text.replace(",0.9,", ",inf,", 1), "vds is not finite"),
+    (lambda text: text.split("\n", 1)[1], "godwit char"),
 ])
 def test_garbled_summary_names_the_file(tmp_path, edit, words):
     path = tmp_path / "summary.csv"
@@ -261,8 +264,10 @@ def test_missing_limits_file_is_named(tmp_path):
     assert not (tmp_path / "char").exists()
 
 
-@pytest.mark.parametrize("option, value", [("--condition", "nocorner"), ("--device", "nodevice"), ("--jobs", "-1")])
-def test_unknown_condition_or_device_is_refused(tmp_path, option, value):
+@pytest.mark.parametrize("option, value", [
+    ("--condition", "nocorner"), ("--device", "nodevice"), ("--jobs", "-1"), ("--jobs", "0"),
+])
+def test_bad_option_is_refused(tmp_path, option, value):
     root = limits_root(tmp_path)
     result = godwit(root, "char", "--kit", "sky130", option, value)
     assert result.returncode == 2
@@ -347,6 +352,19 @@ def test_committed_comparisons_are_those_of_a_fresh_run(comparison):
         assert float(row["simulated"]) == pytest.approx(fresh[4], rel=1e-4)
 
 
+@pytest.mark.parametrize("error, status", [(9.99, 0), (10.01, 2), (-10.01, 2)])
+def test_compare_fails_when_a_figure_is_outside_its_bound(tmp_path, monkeypatch, capsys, error, status):
+    import godwit.__main__ as cli
+
+    rows = [("nfet_01v8", "vth", "point", 0.6, 0.61, -10.0, 50, "mV"),
+            ("nfet_01v8", "beta_prime", "point", 1.0, 1.0, error, 10, "%")]
+    monkeypatch.setattr(cli, "run_compare", lambda kit, root, work: rows)
+    (tmp_path / "char" / "sky130").mkdir(parents=True)
+    assert cli.main(["--root", str(tmp_path), "compare", "--kit", "sky130"]) == status
+    if status:
+        assert "comparisons.csv: outside its bound: nfet_01v8 beta_prime" in capsys.readouterr().err
+
+
 def test_vth_error_has_the_sense_it_is_given_in(comparison):
     kit, rows = comparison
     for device, figure, point, tabled, simulated, error, bound, unit in rows:
@@ -373,6 +391,23 @@ def test_gm_id_between_short_lengths_is_within_two_percent(tmp_path):
                     [(kit_setup.width, length, vgs, vds, vsb)], noise=False)[0]
     tabled = load(ROOT, "sky130", "tt")[device.name].at(length, vds, vsb, vgs)["gm_id"]
     assert abs(100 * (tabled / (found["gm"] / found["id"]) - 1)) <= 2
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace(",simulated,", ",second,", 1), "header"),
+    (lambda text: text.replace(",50,mV", ",fifty,mV", 1), "row 2"),
+    (lambda text: "\n".join(line for line in text.splitlines() if line.startswith("#") or "bound" in line), "no rows"),
+])
+def test_garbled_comparisons_name_the_file(tmp_path, edit, words):
+    from godwit.chardoc import document
+
+    for kit in KITS:
+        shutil.copytree(CHAR / kit, tmp_path / "char" / kit)
+    path = tmp_path / "char" / "sg13g2" / "comparisons.csv"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(GodwitError, match=words) as error:
+        document(tmp_path)
+    assert str(path) in str(error.value)
 
 
 def test_committed_document_is_that_of_the_committed_tables():
