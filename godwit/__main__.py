@@ -42,8 +42,8 @@ def check(args):
 
 
 def char(args):
-    conditions = args.condition.split(",") if args.condition else None
-    devices = args.device.split(",") if args.device else None
+    conditions = args.condition.split(",") if args.condition is not None else None
+    devices = args.device.split(",") if args.device is not None else None
     run_char(args.kit, args.root, jobs=args.jobs, only_conditions=conditions, only_devices=devices)
 
 

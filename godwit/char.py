@@ -46,6 +46,7 @@ class Setup:
     vgs_max: float
     vgs_step: float
     width: float
+    width_min: float
     vds_threshold: float
     instance: str
     probe: str
@@ -64,7 +65,7 @@ def _setups():
             devices=(Device("nfet_01v8", sky130.nfet, 1), Device("pfet_01v8", sky130.pfet, -1)),
             lengths=(0.15, 0.18, 0.22, 0.27, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 4.0, 8.0),
             vds=(0.05, 0.15, 0.3, 0.6, 1.0, 1.9), vsb=(0.0, 0.3, 0.6),
-            vgs_max=1.9, vgs_step=0.025, width=10.0, vds_threshold=0.9,
+            vgs_max=1.9, vgs_step=0.025, width=10.0, width_min=0.42, vds_threshold=0.9,
             instance="{name} {d} {g} {s} {b} {model} W={w:g} L={l:g} nf=1",
             probe="@m.{name}.m{model}[{param}]",
             params={"id": "id", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat"},
@@ -76,7 +77,7 @@ def _setups():
             devices=(Device("sg13_lv_nmos", sg13g2.nfet, 1), Device("sg13_lv_pmos", sg13g2.pfet, -1)),
             lengths=(0.13, 0.16, 0.2, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 4.0, 8.0),
             vds=(0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.3), vsb=(0.0, 0.3, 0.6),
-            vgs_max=1.3, vgs_step=0.025, width=10.0, vds_threshold=0.6,
+            vgs_max=1.3, vgs_step=0.025, width=10.0, width_min=0.15, vds_threshold=0.6,
             instance="{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng=1",
             probe="@n.{name}.n{model}[{param}]",
             params={"id": "ids", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss"},
@@ -441,13 +442,29 @@ def read_rows(path, columns, text_columns=0):
 
 
 def read_summary(path):
-    """Rows of a summary file, each a dict with floats for the figures."""
-    return [dict(zip(SUMMARY, row)) for row in read_rows(path, SUMMARY, text_columns=3)]
+    """Rows of a summary file, each a dict with floats for the figures, every group on the same lengths."""
+    rows = [dict(zip(SUMMARY, row)) for row in read_rows(path, SUMMARY, text_columns=3)]
+    groups, conditions = {}, {}
+    for row in rows:
+        lengths = groups.setdefault((row["device"], row["condition"]), [])
+        if row["l"] in lengths:
+            raise GodwitError(f"{path}: {row['device']} at {row['condition']} holds L {row['l']:g} twice")
+        lengths.append(row["l"])
+        where = (row["process"], row["temp"], row["vdd"])
+        if conditions.setdefault(row["condition"], where) != where:
+            raise GodwitError(f"{path}: condition {row['condition']} is given as more than one process, "
+                              "temperature or supply")
+    every = {tuple(sorted(lengths)) for lengths in groups.values()}
+    if len(every) > 1:
+        group, lengths = min(groups.items(), key=lambda item: len(item[1]))
+        raise GodwitError(f"{path}: {group[0]} at {group[1]} holds {len(lengths)} lengths, not those of the "
+                          "other devices and conditions")
+    return rows
 
 
 def _pick(option, items, names):
     """The items named on the command line, or all of them; an unknown name is refused."""
-    if not names:
+    if names is None:
         return items
     unknown = [name for name in names if name not in {item.name for item in items}]
     if unknown:

@@ -173,11 +173,22 @@ def document(root):
             text.append(f"| {row['l']:g} | {row['vth']:.3f} | {row['vth_model']:.3f} | "
                         f"{model[0]:.3f} | {model[1]:.3f} |")
     text += ["", "## Limits", "",
-             "Every table is drawn at 10 um per finger, so narrow fingers (such as the start-up device of 0.42 um) "
-             "are sized without their narrow-width shift. On SKY130 the interpolated gm/ID between tabled lengths "
-             "below 0.35 um can miss a direct operating point by more than 2 %, because the threshold there moves "
-             "by over 100 mV between neighbouring lengths. That case is kept as a failing test and listed in "
-             "`signoff/pending` as `godwit:miss:gmid_short_length`.",
+             "The lookup is held to 2 % of a direct operating point at one off-grid point per device. A probe of "
+             "the tables found four kinds of miss, each kept as failing tests and listed in `signoff/pending`:",
+             "",
+             "| miss | where | largest error seen |",
+             "|---|---|---|",
+             "| `godwit:miss:gmid_short_length` | gm/ID between SKY130 lengths below 0.35 um, where the threshold "
+             "moves by over 100 mV between neighbouring lengths | 3.5 % |",
+             "| `godwit:miss:gmid_vds_midpoint` | gm/ID between tabled drain voltages near the saturation edge | 6.9 % |",
+             "| `godwit:miss:narrow_width` | drain current of a width sized well below the tabled 10 um finger | 22.5 % |",
+             "| `godwit:miss:flicker_other_sizes` | 10 Hz density predicted by kf and af at other sizes | 23 % |",
+             "",
+             "The extracted VTH is held to ngspice's vth within 50 mV at 1 um only. At SKY130's shortest lengths "
+             "the two differ by up to 112 mV (nfet_01v8 at tt and 0.15 um), for the reason given above. Far below "
+             "threshold the drain current of the PMOS devices at high VBS is junction leakage, and the tabled gm/ID "
+             "there is meaningless, so the gm/ID lookup only reads curves above a thousandth of the threshold "
+             "current.",
              ""]
     files["doc/characterisation.md"] = "\n".join(text)
     return files

@@ -45,6 +45,7 @@ class Table:
         self.path = Path(path)
         self.device = self.path.stem
         self.axes = axes
+        self.width_min = 0.0
         self._curves = {name: np.log(values[name]) if name in LOGARITHMIC else values[name] for name in FIGURES}
         density = np.log(values["id_w"] * axes["l"][:, None, None, None])
         self._thresholds = np.apply_along_axis(self._threshold, -1, density)
@@ -67,12 +68,20 @@ class Table:
             found.append(((upper - 1, 1 - weight), (upper, weight)))
         return found
 
+    def _corners(self, l, vds, vsb):
+        lengths, drains, bodies = self._brackets(l, vds, vsb)
+        corners = [((i, j, k), wi * wj * wk) for i, wi in lengths for j, wj in drains for k, wk in bodies]
+        return [(index, weight) for index, weight in corners if weight > 0]
+
+    def threshold(self, l, vds, vsb):
+        """The constant-current threshold (ID = 100 nA W/L) at one bias, blended like the figures."""
+        l, vds, vsb = (self._within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
+        return float(sum(weight * self._thresholds[index] for index, weight in self._corners(l, vds, vsb)))
+
     def curve(self, l, vds, vsb, vgs):
         """Figures at each VGS; NaN where a bracketing curve would be read outside its VGS range."""
         vgs = np.atleast_1d(np.asarray(vgs, float))
-        lengths, drains, bodies = self._brackets(l, vds, vsb)
-        corners = [((i, j, k), wi * wj * wk) for i, wi in lengths for j, wj in drains for k, wk in bodies]
-        corners = [(index, weight) for index, weight in corners if weight > 0]
+        corners = self._corners(l, vds, vsb)
         threshold = sum(weight * self._thresholds[index] for index, weight in corners)
         gates = self.axes["vgs"]
         low, high = gates[0], gates[-1]
@@ -108,8 +117,14 @@ class Table:
         """The VGS at which gm/ID falls to the given value, on the side above its peak."""
         l, vds, vsb = (self._within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
         gates = self.axes["vgs"]
-        curve = self.curve(l, vds, vsb, gates)["gm_id"]
-        usable = np.isfinite(curve)
+        found = self.curve(l, vds, vsb, gates)
+        curve = found["gm_id"]
+        # Far below threshold the drain current is junction leakage, and gm/ID there can spike
+        # to hundreds, so the peak is sought only above a thousandth of the threshold current.
+        usable = np.isfinite(curve) & (found["id_w"] * l >= THRESHOLD_DENSITY * 1e-3)
+        if not np.any(usable):
+            raise GodwitError(f"{self.path}: {self.device} carries no current above leakage at L {l:g}, "
+                              f"VDS {vds:g}, VSB {vsb:g}")
         gates, curve = gates[usable], curve[usable]
         peak = int(np.argmax(curve))
         falling = curve[peak:]
@@ -129,12 +144,15 @@ class Table:
         """Size the device for a drain current (A) from either its gm/ID or its VGS."""
         if (gm_id is None) == (vgs is None):
             raise GodwitError(f"{self.path}: give either gm/ID or VGS, not both or neither")
-        if not current > 0:
+        if not (current > 0 and math.isfinite(current)):
             raise GodwitError(f"{self.path}: {self.device} drain current must be positive, not {current!r}")
         if vgs is None:
             vgs = self.vgs_for(gm_id, l, vds, vsb)
         found = self.at(l, vds, vsb, vgs)
         width = current / found["id_w"] * 1e6
+        if width < self.width_min:
+            raise GodwitError(f"{self.path}: {self.device} W {width:.4g} um for {current:g} A is below the kit's "
+                              f"minimum of {self.width_min:g} um")
         return Point(w=width, l=l, id=current, vgs=vgs, vds=vds, vsb=vsb, gm=found["gm_id"] * current,
                      gds=found["gds_id"] * current, gm_id=found["gm_id"], vth=found["vth"], vdsat=found["vdsat"])
 
@@ -158,7 +176,7 @@ def read_table(path):
     if not np.array_equal(data[:, :len(AXES)], expected):
         raise GodwitError(f"{path}: the rows do not fill the grid of {' x '.join(map(str, shape))} once each")
     values = {name: data[:, len(AXES) + n].reshape(shape) for n, name in enumerate(FIGURES)}
-    for name in LOGARITHMIC:
+    for name in (*LOGARITHMIC, "gm_id", "vdsat"):
         if np.any(values[name] <= 0):
             raise GodwitError(f"{path}: {name} must be positive throughout")
     return Table(path, axes, values)
@@ -168,9 +186,18 @@ def load(root, kit, condition):
     """The tables of every device of a kit at one condition, by device name."""
     setup = char_setup(kit)
     folder = Path(root) / "char" / kit / condition
-    if not folder.is_dir():
+    if not condition or not folder.is_dir():
         raise GodwitError(f"{folder}: no such condition; run godwit char --kit {kit}")
-    return {device.name: read_table(folder / f"{device.name}.csv") for device in setup.devices}
+    tables = {}
+    for device in setup.devices:
+        path = folder / f"{device.name}.csv"
+        table = read_table(path)
+        lines = path.read_text(errors="replace").splitlines()[:2]
+        if lines[0].split()[-1] != kit or len(lines) < 2 or f" at {condition} (" not in lines[1]:
+            raise GodwitError(f"{path}: its first lines do not name kit {kit} and condition {condition}")
+        table.width_min = setup.width_min
+        tables[device.name] = table
+    return tables
 
 
 class Summary:

@@ -110,7 +110,7 @@ def test_flicker_refuses_a_white_spectrum():
 
 # synthetic tables
 
-def write_table(path, peak=0.6, lengths=(0.5, 1.0)):
+def write_table(path, peak=0.6, lengths=(0.5, 1.0), kit="test", condition="test"):
     """A small table whose gm/ID rises to a peak at VGS = peak and falls after it."""
     rows = []
     for l in lengths:
@@ -119,9 +119,9 @@ def write_table(path, peak=0.6, lengths=(0.5, 1.0)):
                 for vgs in np.round(np.arange(0.0, 1.5001, 0.025), 3):
                     smooth = 0.08 * math.log1p(math.exp((vgs - 0.4 - 0.1 * vsb) / 0.08))
                     id_w = 1e-9 + 20.0 * smooth ** 2 / l
-                    gm_id = 25.0 - 40.0 * (vgs - peak) ** 2
+                    gm_id = max(25.0 - 40.0 * (vgs - peak) ** 2, 0.5)
                     rows.append((l, vds, vsb, vgs, id_w, gm_id, 0.1 / l, 0.4 + 0.1 * vsb, 0.05 + smooth))
-    lines = ["# written by godwit char --kit test", ",".join(COLUMNS)]
+    lines = [f"# written by godwit char --kit {kit}", f"# synthetic device at {condition} (test)", ",".join(COLUMNS)]
     lines += [",".join(f"{value:.6g}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -161,7 +161,7 @@ def test_lookup_outside_the_table_is_refused(tmp_path, query):
         table.at(**query)
 
 
-@pytest.mark.parametrize("gm_id", [25.01, 25.0 - 40.0 * 0.9 ** 2 - 0.01])
+@pytest.mark.parametrize("gm_id", [25.01, 0.49])
 def test_gm_id_outside_the_table_is_refused(tmp_path, gm_id):
     table = read_table(write_table(tmp_path / "device.csv"))
     with pytest.raises(GodwitError, match="gm/ID .* outside the table's range"):
@@ -173,7 +173,7 @@ GARBLE = {
     "short_row": (lambda lines: lines[:5] + [lines[5].rsplit(",", 1)[0]] + lines[6:], "fields"),
     "missing_row": (lambda lines: lines[:5] + lines[6:], "grid"),
     "repeated_row": (lambda lines: lines[:5] + [lines[4]] + lines[6:], "grid"),
-    "header": (lambda lines: [lines[0], lines[1].replace("gm_id", "gmid")] + lines[2:], "header"),
+    "header": (lambda lines: lines[:2] + [lines[2].replace("gm_id", "gmid")] + lines[3:], "header"),
     "no_generator": (lambda lines: lines[1:], "godwit char"),
     "not_finite": (lambda lines: lines[:5] + [lines[5].rsplit(",", 1)[0] + ",nan"] + lines[6:], "finite"),
 }
@@ -192,9 +192,39 @@ def test_garbled_table_names_the_file(tmp_path, garble):
 def test_missing_table_names_the_file(tmp_path):
     folder = tmp_path / "char" / "sky130" / "tt"
     folder.mkdir(parents=True)
-    write_table(folder / "nfet_01v8.csv")
+    write_table(folder / "nfet_01v8.csv", kit="sky130", condition="tt")
     with pytest.raises(GodwitError, match="pfet_01v8.csv: no such file"):
         load(tmp_path, "sky130", "tt")
+
+
+@pytest.mark.parametrize("kit, condition", [("sg13g2", "tt"), ("sky130", "ss"), ("sky130", "t")])
+def test_table_of_another_kit_or_condition_is_refused(tmp_path, kit, condition):
+    folder = tmp_path / "char" / "sky130" / "tt"
+    folder.mkdir(parents=True)
+    for device in setup("sky130").devices:
+        write_table(folder / f"{device.name}.csv", kit=kit, condition=condition)
+    with pytest.raises(GodwitError, match="do not name kit sky130 and condition tt"):
+        load(tmp_path, "sky130", "tt")
+
+
+def test_empty_condition_is_refused():
+    with pytest.raises(GodwitError, match="no such condition"):
+        load(ROOT, "sky130", "")
+
+
+@pytest.mark.parametrize("current", [1e-9, math.inf, -1e-6])
+def test_width_below_the_kit_minimum_or_a_bad_current_is_refused(current):
+    table = load(ROOT, "sky130", "tt")["nfet_01v8"]
+    with pytest.raises(GodwitError, match="minimum of 0.42 um|must be positive"):
+        table.point(current, 1.0, 0.9, 0.0, gm_id=10)
+
+
+def test_gm_id_far_below_threshold_is_not_taken_for_the_peak():
+    table = load(ROOT, "sg13g2", "tt")["sg13_lv_pmos"]
+    point = table.point(1e-6, 1.0, 1.3, 0.6, gm_id=10)
+    assert point.vgs > table.threshold(1.0, 1.3, 0.6)
+    with pytest.raises(GodwitError, match="gm/ID 100 is outside"):
+        table.point(1e-6, 1.0, 1.3, 0.6, gm_id=100)
 
 
 def test_missing_condition_names_the_folder(tmp_path):
@@ -222,6 +252,10 @@ def test_summary_interpolates_in_log_length_in_either_row_order(tmp_path):
     (lambda text: text.replace(",0.9,", ",", 1), "fields"),
     (lambda text: text.replace(",0.9,", ",inf,", 1), "vds is not finite"),
     (lambda text: text.split("\n", 1)[1], "godwit char"),
+    (lambda text: text + text.splitlines()[3] + "\n", "holds L 0.15 twice"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("nfet_01v8,tt,tt,27,1.8,1,")) + "\n",
+     "nfet_01v8 at tt holds 11 lengths"),
+    (lambda text: text.replace("nfet_01v8,tt,tt,27,1.8,1,", "nfet_01v8,tt,ff,27,1.8,1,", 1), "condition tt"),
 ])
 def test_garbled_summary_names_the_file(tmp_path, edit, words):
     path = tmp_path / "summary.csv"
@@ -266,6 +300,7 @@ def test_missing_limits_file_is_named(tmp_path):
 
 @pytest.mark.parametrize("option, value", [
     ("--condition", "nocorner"), ("--device", "nodevice"), ("--jobs", "-1"), ("--jobs", "0"),
+    ("--condition", ""), ("--device", ""),
 ])
 def test_bad_option_is_refused(tmp_path, option, value):
     root = limits_root(tmp_path)
@@ -415,3 +450,64 @@ def test_committed_document_is_that_of_the_committed_tables():
 
     for name, text in document(ROOT).items():
         assert (ROOT / name).read_text() == text, name
+
+
+# cases where the lookup misses a direct operating point, found by probing the tables
+
+def direct(kit, device_name, points, noise=False, folder=None):
+    from godwit.char import Condition, operate, prepare
+
+    kit_setup = setup(kit)
+    device = next(device for device in kit_setup.devices if device.name == device_name)
+    condition = Condition("tt", "tt", kit_setup.supply, 27)
+    return operate(kit_setup, condition, device, prepare(kit_setup, folder), points, noise=noise)
+
+
+VDS_MIDPOINT = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:gmid_vds_midpoint in signoff/pending")
+
+
+@VDS_MIDPOINT
+@pytest.mark.parametrize("kit, device, l, vds, vgs", [
+    ("sky130", "nfet_01v8", 1.0, 0.1, 0.6482),
+    ("sky130", "nfet_01v8", 4.0, 0.45, 1.0065),
+    ("sky130", "pfet_01v8", 4.0, 0.45, 1.5339),
+    ("sg13g2", "sg13_lv_nmos", 4.0, 0.225, 0.4422),
+])
+def test_gm_id_between_tabled_drain_voltages_is_within_two_percent(tmp_path, kit, device, l, vds, vgs):
+    found = direct(kit, device, [(10.0, l, vgs, vds, 0.0)], folder=tmp_path / "run")[0]
+    tabled = load(ROOT, kit, "tt")[device].at(l, vds, 0.0, vgs)["gm_id"]
+    assert abs(100 * (tabled / (found["gm"] / found["id"]) - 1)) <= 2
+
+
+NARROW = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:narrow_width in signoff/pending")
+
+
+@NARROW
+@pytest.mark.parametrize("kit, device, current, l, vds, vsb, gm_id", [
+    ("sky130", "nfet_01v8", 10e-6, 1.0, 0.45, 0.0, 5.0),
+    ("sg13g2", "sg13_lv_nmos", 10e-6, 0.84, 0.375, 0.15, 15.5),
+])
+def test_sized_width_carries_its_current(tmp_path, kit, device, current, l, vds, vsb, gm_id):
+    point = load(ROOT, kit, "tt")[device].point(current, l, vds, vsb, gm_id=gm_id)
+    found = direct(kit, device, [(point.w, l, point.vgs, vds, vsb)], folder=tmp_path / "run")[0]
+    assert found["id"] == pytest.approx(current, rel=0.02)
+
+
+FLICKER = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:flicker_other_sizes in signoff/pending")
+
+
+@FLICKER
+@pytest.mark.parametrize("kit, device, width, length", [
+    ("sky130", "nfet_01v8", 1.0, 0.165),
+    ("sky130", "pfet_01v8", 0.5, 1.5),
+    ("sg13g2", "sg13_lv_pmos", 40.0, 1.5),
+    ("sg13g2", "sg13_lv_pmos", 100.0, 8.0),
+])
+def test_flicker_coefficient_predicts_other_sizes_within_twenty_percent(tmp_path, kit, device, width, length):
+    summary = Summary(CHAR / kit / "summary.csv")
+    vgs = summary.value(device, "tt", "vth", length) + 0.2
+    vds = setup(kit).vds_threshold
+    found = direct(kit, device, [(width, length, vgs, vds, 0.0)], noise=True, folder=tmp_path / "run")[0]
+    at10 = float(found["density"][np.flatnonzero(np.isclose(found["frequency"], 10.0))[0]]) ** 2
+    kf, af = (summary.value(device, "tt", key, length) for key in ("kf", "af"))
+    assert abs(100 * (kf / (width * length * 10.0 ** af) / at10 - 1)) <= 20
