@@ -8,12 +8,21 @@ from .compare import comparisons_text, compare as run_compare
 from .errors import GodwitError
 from .kits import kit as find_kit
 from .netlist import check_views, write_views
+from .operating import run as run_operating
+from .passives import run as run_passives
+from .devices import MODELS
+from .report import write_measured, write_square
 from .sizing import read_first_sizing, read_sizing, write_sizing
 from .times import report
 
 
 def size(args):
     kit = find_kit(args.kit)
+    if args.path is not None:
+        if args.path not in MODELS:
+            raise GodwitError(f"--path: unknown path {args.path!r}; the paths are {', '.join(MODELS)}")
+        write_square(args.root, kit.name)
+        return
     source = Path(args.root) / "design" / kit.name / "first_sizing.toml"
     sizing = read_first_sizing(source)
     if sizing["kit"] != kit.name:
@@ -64,6 +73,21 @@ def compare(args):
         raise GodwitError(f"{target}: outside its bound: {', '.join(outside)}")
 
 
+def measured(args):
+    kit = find_kit(args.kit)
+    target = Path(args.root) / "design" / kit.name / "first_cut_measured.csv"
+    count = write_measured(args.run, target, args.commit)
+    print(f"godwit measured: wrote {count} figures to {target}")
+
+
+def passives(args):
+    run_passives(args.kit, args.root)
+
+
+def operating(args):
+    run_operating(args.kit, args.root)
+
+
 def char_doc(args):
     files = write_char_doc(args.root)
     print(f"godwit char-doc: wrote {', '.join(sorted(files))}")
@@ -81,6 +105,13 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("--kit", default="sky130")
         command.set_defaults(action=action)
+        if name == "size":
+            command.add_argument("--path", help="size by a device model (square) instead of the first cut")
+    command = commands.add_parser("measured", help="copy a signoff run's figures of the first cut into design/<kit>/")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--run", required=True, help="the run's folder, such as build/signoff/ldo_sky130")
+    command.add_argument("--commit", required=True, help="the commit that the run was made on")
+    command.set_defaults(action=measured)
     command = commands.add_parser("char", help="characterise the kit's devices in ngspice and write char/<kit>/")
     command.add_argument("--kit", default="sky130")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
@@ -90,6 +121,12 @@ def main(argv=None):
     command = commands.add_parser("compare", help="hold each kind of tabled figure against a second ngspice run")
     command.add_argument("--kit", default="sky130")
     command.set_defaults(action=compare)
+    command = commands.add_parser("passives", help="measure the passives and the pass gate capacitances at each corner in ngspice")
+    command.add_argument("--kit", default="sky130")
+    command.set_defaults(action=passives)
+    command = commands.add_parser("operating", help="solve rfc_ldo at each corner and load in ngspice and write its operating points")
+    command.add_argument("--kit", default="sky130")
+    command.set_defaults(action=operating)
     command = commands.add_parser("char-doc", help="write doc/characterisation.md and its plots from char/")
     command.set_defaults(action=char_doc)
     command = commands.add_parser("times", help="print the time of each bench and fault of a signoff run")

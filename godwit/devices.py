@@ -1,0 +1,85 @@
+import math
+from pathlib import Path
+
+from .char import setup as char_setup
+from .errors import GodwitError
+from .tables import Point, Summary, load
+
+
+class SquareLaw:
+    """Devices sized from VTH and beta-prime of the summary, ID = beta'/2 W/L VOV^2.
+
+    The summary holds VTH at VSB = 0 only, so the threshold's shift with VSB is read from the
+    gm/ID tables' constant-current thresholds, and gds/ID is read from the tables at the same
+    overdrive. The saturation voltage is the overdrive. A VDS or VSB outside the tables is read
+    at the nearest edge of the grid for those two corrections alone, so that a device driven out
+    of saturation still gets a figure and is caught by its saturation check.
+    """
+
+    name = "square"
+
+    def __init__(self, root, kit):
+        self.root = Path(root)
+        self.kit = kit
+        self.summary = Summary(self.root / "char" / kit / "summary.csv")
+        self.devices = {("nfet" if device.polarity > 0 else "pfet"): device.name
+                        for device in char_setup(kit).devices}
+        self._tables = {}
+
+    def _table(self, role, corner):
+        if corner not in self._tables:
+            self._tables[corner] = load(self.root, self.kit, corner)
+        return self._tables[corner][self.devices[role]]
+
+    def _edge(self, table, name, value):
+        grid = table.axes[name]
+        return min(max(value, float(grid[0])), float(grid[-1]))
+
+    def vth(self, role, corner, l, vds, vsb):
+        table = self._table(role, corner)
+        vds, vsb = self._edge(table, "vds", vds), self._edge(table, "vsb", vsb)
+        shift = table.threshold(l, vds, vsb) - table.threshold(l, vds, 0.0)
+        return self.summary.value(self.devices[role], corner, "vth", l) + shift
+
+    def flicker(self, role, corner, l):
+        """kf (V^2 um^2) and af of the gate-referred flicker density kf / (W L f^af)."""
+        device = self.devices[role]
+        return self.summary.value(device, corner, "kf", l), self.summary.value(device, corner, "af", l)
+
+    def _point(self, role, corner, w, l, current, vds, vsb, overdrive):
+        vth = self.vth(role, corner, l, vds, vsb)
+        table = self._table(role, corner)
+        drain, body = self._edge(table, "vds", vds), self._edge(table, "vsb", vsb)
+        gate = table.threshold(l, drain, body) + overdrive
+        gds_id = table.at(l, drain, body, min(gate, float(table.axes["vgs"][-1])))["gds_id"]
+        return Point(w=w, l=l, id=current, vgs=vth + overdrive, vds=vds, vsb=vsb, gm=2 * current / overdrive,
+                     gds=gds_id * current, gm_id=2 / overdrive, vth=vth, vdsat=overdrive)
+
+    def size(self, role, corner, current, l, vds, vsb, overdrive=None, gm_id=None):
+        """W and the bias of a device that carries current at the given overdrive or gm/ID."""
+        if (overdrive is None) == (gm_id is None):
+            raise GodwitError("size: give either an overdrive or a gm/ID, not both or neither")
+        if overdrive is None:
+            overdrive = 2 / gm_id
+        if not overdrive > 0 or not current > 0:
+            raise GodwitError(f"size: {role} needs a positive current and overdrive, not {current!r} and {overdrive!r}")
+        beta = self.summary.value(self.devices[role], corner, "beta_prime", l)
+        width = 2 * current * l / (beta * overdrive ** 2)
+        return self._point(role, corner, width, l, current, vds, vsb, overdrive)
+
+    def bias(self, role, corner, w, l, current, vds, vsb):
+        """The bias of a drawn device that carries current."""
+        if not current > 0 or not w > 0:
+            raise GodwitError(f"bias: {role} needs a positive current and width, not {current!r} and {w!r}")
+        beta = self.summary.value(self.devices[role], corner, "beta_prime", l)
+        overdrive = math.sqrt(2 * current * l / (beta * w))
+        return self._point(role, corner, w, l, current, vds, vsb, overdrive)
+
+
+MODELS = {"square": SquareLaw}
+
+
+def model(name, root, kit):
+    if name not in MODELS:
+        raise GodwitError(f"--path: unknown path {name!r}; the paths are {', '.join(MODELS)}")
+    return MODELS[name](root, kit)

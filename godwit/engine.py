@@ -1,0 +1,769 @@
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .errors import GodwitError
+
+BOLTZMANN = 1.380649e-23
+GAMMA = 2 / 3
+KELVIN = 273.15
+RF = 1e9
+NOISE_BAND = (10.0, 1e5)
+GRID = 0.01
+# (group, role, current share, devices); the share is of Ib, and the mirror outputs are K copies
+OTA_GROUPS = (
+    ("input", "pfet", "half", ("M1a", "M1b", "M2a", "M2b")),
+    ("mirror", "nfet", "half", ("M3b", "M4b")),
+    ("mirror_cascode", "nfet", "half", ("M11", "M12")),
+    ("fold_cascode", "nfet", "branch", ("M5", "M6")),
+    ("load_cascode", "pfet", "branch", ("M7", "M8")),
+    ("load", "pfet", "branch", ("M9", "M10")),
+)
+ROLES = {
+    "M0": "pfet", "M1a": "pfet", "M1b": "pfet", "M2a": "pfet", "M2b": "pfet", "M3a": "nfet", "M3b": "nfet",
+    "M4a": "nfet", "M4b": "nfet", "M11": "nfet", "M12": "nfet", "M5": "nfet", "M6": "nfet", "M7": "pfet",
+    "M8": "pfet", "M9": "pfet", "M10": "pfet", "MB1": "nfet", "MB2": "nfet", "MB3": "pfet", "MB4": "pfet",
+    "MS1": "pfet", "MS2": "nfet", "MS3": "nfet", "MB5": "pfet", "MB6": "nfet", "MB7": "pfet", "MB8": "nfet",
+    "MB9": "nfet", "MB10": "pfet", "MP": "pfet",
+}
+# gain from each device's drain-current noise to the OTA output current, in units of 1 or K
+NOISE_PATHS = {"M1a": 1, "M2a": 1, "M1b": "K", "M2b": "K", "M3a": 1, "M4a": 1, "M3b": "K", "M4b": "K",
+               "M9": 1, "M10": 1}
+
+
+@dataclass(frozen=True)
+class Check:
+    """One inequality of the sizing at one corner, with its margin (negative when it fails)."""
+    name: str
+    rule: str
+    corner: str
+    load: float | None
+    value: float
+    limit: float
+    sense: str
+    unit: str
+
+    @property
+    def margin(self):
+        return self.value - self.limit if self.sense == "min" else self.limit - self.value
+
+    @property
+    def met(self):
+        return self.margin >= 0
+
+    def text(self):
+        where = self.corner + (f", {self.load * 1e3:g} mA" if self.load is not None else "")
+        sign = ">=" if self.sense == "min" else "<="
+        return (f"{self.name}: {self.rule}, {self.value:.4g} {sign} {self.limit:.4g} {self.unit} at {where} "
+                f"(margin {self.margin:+.4g} {self.unit})")
+
+
+def require(checks, name, rule, corner, load, value, limit, sense, unit):
+    if sense not in ("min", "max") or not math.isfinite(limit):
+        raise GodwitError(f"{name}: a check needs a finite limit and a sense of min or max")
+    check = Check(name, rule, corner, load, float(value) if math.isfinite(value) else -math.inf
+                  if sense == "min" else math.inf, limit, sense, unit)
+    checks.append(check)
+    return check
+
+
+def snap(value, grid=GRID):
+    """Round a dimension up to the grid."""
+    return math.ceil(value / grid - 1e-9) * grid
+
+
+def kit_parameter(name):
+    """A parameter of the SKY130 model library, read from models_global.spice."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GodwitError("PDK_ROOT: not set; the kit's mismatch coefficients are read through it")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    if not path.is_file():
+        raise GodwitError(f"{path}: no such file")
+    match = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", path.read_text(errors="replace"))
+    if not match:
+        raise GodwitError(f"{path}: no parameter {name}")
+    return float(match.group(1))
+
+
+# sizes
+
+@dataclass
+class Sizing:
+    """Every size of rfc_ldo, in the layout of sizing.json."""
+    kit: str
+    vout: float
+    vdd: float
+    iload_max: float
+    devices: dict
+    passes: dict
+    divider: dict
+    compensation: dict
+    bias: dict
+    vref: float
+    notes: dict = field(default_factory=dict)
+
+    def as_json(self):
+        return {"kit": self.kit, "vout": self.vout, "vdd": self.vdd, "iload_max": self.iload_max,
+                "divider": self.divider, "compensation": self.compensation, "pass": self.passes, "bias": self.bias,
+                "devices": self.devices, "vref": self.vref}
+
+
+def _device(w, l, finger, copies=1):
+    """W, L and fingers of a device of total width w, or copies of it."""
+    fingers = max(1, math.ceil(w / finger - 1e-9))
+    per_finger = snap(w / fingers)
+    return {"w": round(per_finger * fingers * copies, 4), "l": l, "nf": fingers * copies}
+
+
+def read_first_cut(path):
+    """The first cut's sizes from its sizing.json, in the engine's form."""
+    from .sizing import read_sizing
+
+    data = read_sizing(path)
+    passes = dict(data["pass"])
+    return Sizing(kit=data["kit"], vout=data["vout"], vdd=data["vdd"], iload_max=data["iload_max"],
+                  devices=data["devices"], passes=passes, divider=data["divider"],
+                  compensation=data["compensation"], bias=data["bias"], vref=data["vref"])
+
+
+# the circuit at one corner
+
+class Circuit:
+    """Operating point, windows and small-signal figures of a sized rfc_ldo at each corner."""
+
+    def __init__(self, spec, model, passives, sizing):
+        self.spec = spec
+        self.design = spec.design
+        self.model = model
+        self.passives = passives
+        self.sizing = sizing
+        self.k = spec.design["k"]
+        self.corners = {corner.name: corner for corner in spec.corners}
+        tail, mirror = sizing.devices["M0"], sizing.devices["MB4"]
+        if tail["l"] != mirror["l"]:
+            raise GodwitError(f"M0 (L {tail['l']:g} um) and MB4 (L {mirror['l']:g} um) must share a length to mirror")
+        self.tail_units = tail["w"] / mirror["w"]
+
+    def device(self, name, corner, current, vds, vsb):
+        if name == "MP":
+            size = {"w": self.sizing.passes["w"] * self.sizing.passes["instances"], "l": self.sizing.passes["l"]}
+        else:
+            size = self.sizing.devices[name]
+        return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb)
+
+    def resistor(self, corner, element, length):
+        return (self.passives.value(corner, element, "ohm_end")
+                + self.passives.value(corner, element, "ohm_per_um") * length)
+
+    def bias_resistor(self, corner):
+        return self.resistor(corner, "res_xhigh_po_1p41", self.sizing.bias["rs_length"])
+
+    def unit_current(self, corner):
+        """The beta multiplier's current: VGS(MB1) - VGS(MB2) = I Rs, with MB2's body effect."""
+        rs = self.bias_resistor(corner)
+
+        def excess(current):
+            first = self.device("MB1", corner, current, 0.5, 0.0).vgs
+            second = self.device("MB2", corner, current, 0.5, min(current * rs, 0.6)).vgs
+            return first - second - current * rs
+
+        high = 0.5 / rs
+        if not excess(1e-9) > 0 > excess(high):
+            raise GodwitError(f"bias generator at {corner}: no current between 1 nA and {high * 1e6:.3g} uA "
+                              "satisfies VGS(MB1) - VGS(MB2) = I Rs")
+        return brentq(excess, 1e-9, high, xtol=1e-13)
+
+    def _source(self, name, corner, current, gate, nfet=True, start=0.2):
+        """Source node of a follower from its gate, with the body effect at that source."""
+        node = start
+        for _ in range(30):
+            vsb = min(max(node if nfet else self.vdd(corner) - node, 0.0), 0.6)
+            vgs = self.device(name, corner, current, 0.5, vsb).vgs
+            node = gate - vgs if nfet else gate + vgs
+        return node
+
+    def vdd(self, corner):
+        return self.corners[corner].vdd
+
+    def operate(self, corner, vref, load):
+        """Node voltages and every device's bias at one corner and load."""
+        vdd = self.vdd(corner)
+        unit = self.unit_current(corner)
+        ib = self.tail_units * unit / 2
+        half, branch = ib / 2, (self.k - 1) * ib / 2
+        rs = unit * self.bias_resistor(corner)
+        nodes = {"vdd": vdd, "vref": vref, "vout": self.sizing.vout, "rs": rs}
+        nodes["vn"] = self.device("MB1", corner, unit, 0.5, 0.0).vgs
+        nodes["vbp1"] = vdd - self.device("MB4", corner, unit, 0.5, 0.0).vgs
+        nodes["vbn1"] = self.device("MB8", corner, unit, 0.5, 0.0).vgs
+        nodes["vbn2"] = self.device("MB6", corner, unit, 0.5, 0.0).vgs
+        nodes["vbp2"] = vdd - self.device("MB10", corner, unit, 0.5, 0.0).vgs
+        nodes["ga"] = nodes["gb"] = self.device("M3b", corner, half, 0.5, 0.0).vgs
+        nodes["sa"] = nodes["sb"] = self._source("M11", corner, half, nodes["vbn1"])
+        nodes["na"] = self._source("M5", corner, branch, nodes["vbn2"])
+        nodes["nb"] = self._source("M6", corner, branch, nodes["vbn2"])
+        nodes["d7"] = vdd - self.device("M9", corner, branch, 0.5, 0.0).vgs
+        nodes["s9"] = nodes["s10"] = self._source("M7", corner, branch, nodes["vbp2"], nfet=False, start=vdd - 0.2)
+        nodes["tail"] = vref + self.device("M1a", corner, half, 0.5, 0.0).vgs
+        nodes["ng"] = nodes["pg"] = vdd - self.device("MP", corner, load, vdd - self.sizing.vout, 0.0).vgs
+        nodes["su"] = 0.0
+
+        n = nodes
+        # name: current, VDS, VSB, drain-gate tie
+        table = {
+            "M0": (2 * ib, vdd - n["tail"], 0.0), "M1a": (half, n["tail"] - n["na"], 0.0),
+            "M1b": (half, n["tail"] - n["gb"], 0.0), "M2a": (half, n["tail"] - n["nb"], 0.0),
+            "M2b": (half, n["tail"] - n["ga"], 0.0), "M3a": (self.k * half, n["na"], 0.0),
+            "M3b": (half, n["sa"], 0.0), "M4a": (self.k * half, n["nb"], 0.0), "M4b": (half, n["sb"], 0.0),
+            "M11": (half, n["ga"] - n["sa"], n["sa"]), "M12": (half, n["gb"] - n["sb"], n["sb"]),
+            "M5": (branch, n["d7"] - n["na"], n["na"]), "M6": (branch, n["ng"] - n["nb"], n["nb"]),
+            "M7": (branch, n["s9"] - n["d7"], vdd - n["s9"]), "M8": (branch, n["s10"] - n["ng"], vdd - n["s10"]),
+            "M9": (branch, vdd - n["s9"], 0.0), "M10": (branch, vdd - n["s10"], 0.0),
+            "MB1": (unit, n["vn"], 0.0), "MB2": (unit, n["vbp1"] - rs, rs), "MB3": (unit, vdd - n["vn"], 0.0),
+            "MB4": (unit, vdd - n["vbp1"], 0.0), "MB5": (unit, vdd - n["vbn2"], 0.0),
+            "MB6": (unit, n["vbn2"], 0.0), "MB7": (unit, vdd - n["vbn1"], 0.0), "MB8": (unit, n["vbn1"], 0.0),
+            "MB9": (unit, n["vbp2"], 0.0), "MB10": (unit, vdd - n["vbp2"], 0.0),
+            "MP": (load, vdd - self.sizing.vout, 0.0),
+        }
+        devices = {name: self.device(name, corner, current, vds, min(max(vsb, 0.0), 0.6))
+                   for name, (current, vds, vsb) in table.items()}
+        # the start-up pull-up MS1 has its gate at vss, so it conducts VSG = VDD all the time
+        devices["MS1"] = self._startup_leak(corner)
+        return {"unit": unit, "ib": ib, "half": half, "branch": branch, "nodes": nodes, "devices": devices}
+
+    def _startup_leak(self, corner):
+        size = self.design["startup"]["MS1"]
+        from .tables import Point
+
+        vdd = self.vdd(corner)
+        vth = self.model.vth("pfet", corner, size["l"], vdd, 0.0)
+        beta = self.model.summary.value(self.model.devices["pfet"], corner, "beta_prime", size["l"])
+        overdrive = vdd - vth
+        current = beta / 2 * size["w"] / size["l"] * overdrive ** 2
+        return Point(w=size["w"], l=size["l"], id=current, vgs=vdd, vds=vdd, vsb=0.0, gm=2 * current / overdrive,
+                     gds=0.0, gm_id=2 / overdrive, vth=vth, vdsat=overdrive)
+
+    # windows
+
+    def windows(self, corner, state):
+        """Edges of the common-mode input, the OTA output and the four bias potentials on the drawn circuit."""
+        vdd = self.vdd(corner)
+        half, branch = state["half"], state["branch"]
+        d = state["devices"]
+        n = state["nodes"]
+        clip = lambda low, high: (max(low, 0.0), min(high, vdd))
+        vth_in = d["M1a"].vth
+        found = {}
+        found["cm_a"] = (max(n["na"], n["nb"]) - vth_in, vdd - d["M0"].vdsat - d["M1a"].vgs)
+        found["cm_b"] = (max(n["ga"], n["gb"]) - vth_in, vdd - d["M0"].vdsat - d["M1b"].vgs)
+        found["cm"] = (max(found["cm_a"][0], found["cm_b"][0]), min(found["cm_a"][1], found["cm_b"][1]))
+        found["out"] = (n["nb"] + d["M6"].vdsat, n["s10"] - d["M8"].vdsat)
+        found["out_thesis"] = (d["M4a"].vdsat + d["M6"].vdsat, vdd - d["M10"].vdsat - d["M8"].vdsat)
+
+        edge = d["M3b"].vdsat
+        low = edge + self.device("M11", corner, half, 0.5, edge).vgs
+        edge = n["ga"] - d["M11"].vdsat
+        high = n["ga"] + self.device("M11", corner, half, 0.5, min(edge, 0.6)).vth
+        found["vbn1"] = clip(low, high)
+
+        edge = d["M3a"].vdsat
+        low = edge + self.device("M5", corner, branch, 0.5, edge).vgs
+        edge = n["d7"] - d["M5"].vdsat
+        high = n["d7"] + self.device("M5", corner, branch, 0.5, min(edge, 0.6)).vth
+        found["vbn2"] = clip(low, high)
+
+        edge = n["d7"] + d["M7"].vdsat
+        low = n["d7"] - self.device("M7", corner, branch, 0.5, min(vdd - edge, 0.6)).vth
+        edge = vdd - d["M9"].vdsat
+        high = edge - self.device("M7", corner, branch, 0.5, min(vdd - edge, 0.6)).vgs
+        found["vbp2"] = clip(low, high)
+
+        found["vbp1"] = clip(n["tail"] - d["M0"].vth, vdd - d["M0"].vth)
+        return found
+
+    # small signal
+
+    def ota(self, corner, state):
+        d = state["devices"]
+        gm = (self.k + 1) * d["M1a"].gm
+        down = d["M6"].gds * (d["M4a"].gds + d["M2a"].gds) / d["M6"].gm
+        up = d["M8"].gds * d["M10"].gds / d["M8"].gm
+        return gm, up, down
+
+    def capacitances(self, corner):
+        width = self.sizing.passes["w"] * self.sizing.passes["instances"]
+        total = self.passives.value(corner, "pfet_01v8", "cgg_total") * width
+        drain = self.passives.value(corner, "pfet_01v8", "cgd_total") * width
+        return total - drain, drain
+
+    def elements(self, corner):
+        comp = self.sizing.compensation
+        unit = (self.passives.value(corner, "cap_mim_m3_1", "f_per_um2") * comp["cc_width"] * comp["cc_length"]
+                + self.passives.value(corner, "cap_mim_m3_1", "f_per_um") * 2 * (comp["cc_width"] + comp["cc_length"]))
+        divider = self.sizing.divider
+        element = self.divider_element()
+        total = divider["units"] * self.resistor(corner, element, divider["unit_length"])
+        return {"cc": comp["cc_units"] * unit, "rz": self.resistor(corner, "res_high_po_1p41", comp["rz_length"]),
+                "rdamp": self.resistor(corner, "res_high_po_1p41", comp["rdamp_length"]), "divider": total,
+                "ratio": divider["units_in"] / divider["units"]}
+
+    def divider_element(self):
+        width = self.sizing.divider.get("unit_width", 2.85)
+        return {1.41: "res_xhigh_po_1p41", 2.85: "res_xhigh_po_2p85"}.get(width) or self._no_element(width)
+
+    def _no_element(self, width):
+        raise GodwitError(f"divider: no measured res_xhigh_po of width {width:g} um")
+
+    def response(self, corner, state, load, frequencies, supply=False):
+        """Loop gain (supply=False) or the supply-to-output transfer with the loop closed, by nodal analysis.
+
+        Nodes: ng, cz (between Rz and Cc), pg and vout. The OTA is a transconductance into ng
+        with its output conductance split between vdd and ground; MP is gm and gds from vdd.
+        """
+        gm, up, down = self.ota(corner, state)
+        e = self.elements(corner)
+        cgs, cgd = self.capacitances(corner)
+        mp = state["devices"]["MP"]
+        cout = self.design["cout"]
+        found = []
+        for frequency in np.atleast_1d(frequencies):
+            s = 2j * math.pi * frequency
+            y = np.zeros((4, 4), complex)
+            i = np.zeros(4, complex)
+            ng, cz, pg, out = range(4)
+
+            def stamp(a, b, admittance):
+                y[a, a] += admittance
+                if b is not None:
+                    y[b, b] += admittance
+                    y[a, b] -= admittance
+                    y[b, a] -= admittance
+
+            stamp(ng, None, up + down)
+            stamp(ng, cz, 1 / e["rz"])
+            stamp(cz, out, s * e["cc"])
+            stamp(ng, pg, 1 / e["rdamp"])
+            stamp(pg, None, s * cgs)
+            stamp(pg, out, s * cgd)
+            stamp(out, None, s * cout + 1 / e["divider"])
+            y[out, pg] += mp.gm
+            y[out, out] += mp.gds
+            if supply:
+                i[ng] += up
+                i[pg] += s * cgs
+                i[out] += mp.gm + mp.gds
+                y[ng, out] -= gm * e["ratio"]
+                found.append(np.linalg.solve(y, i)[out])
+            else:
+                i[ng] += gm
+                found.append(-e["ratio"] * np.linalg.solve(y, i)[out])
+        return np.array(found)
+
+    def loop(self, corner, state, load):
+        """Crossover, phase margin, gain margin, and loop gain and PSRR at 10 kHz."""
+        frequencies = np.logspace(0, 9, 1801)
+        gain = self.response(corner, state, load, frequencies)
+        magnitude = np.abs(gain)
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        above = np.flatnonzero(magnitude >= 1)
+        if above.size == 0 or above[-1] == len(frequencies) - 1:
+            raise GodwitError(f"loop at {corner} and {load * 1e3:g} mA: the loop gain does not cross unity "
+                              "below 1 GHz")
+        n = above[-1]
+        fraction = math.log(magnitude[n]) / math.log(magnitude[n] / magnitude[n + 1])
+        crossover = 10 ** (math.log10(frequencies[n]) + fraction * (math.log10(frequencies[n + 1])
+                                                                     - math.log10(frequencies[n])))
+        margin = 180 + phase[n] + fraction * (phase[n + 1] - phase[n])
+        below = np.flatnonzero(phase <= -180)
+        gain_margin = -20 * math.log10(magnitude[below[0]]) if below.size else math.inf
+        at = np.array([1e4])
+        loop_10k = abs(self.response(corner, state, load, at)[0])
+        psrr = -20 * math.log10(abs(self.response(corner, state, load, at, supply=True)[0]))
+        return {"crossover": crossover, "phase_margin": margin, "gain_margin": gain_margin,
+                "loop_10k_db": 20 * math.log10(loop_10k), "psrr_10k_db": psrr,
+                "dc_gain_db": 20 * math.log10(magnitude[0])}
+
+    # noise
+
+    def noise_terms(self, corner, state, frequencies):
+        """Input-referred thermal and flicker densities (V^2/Hz) of each OTA device at each frequency."""
+        temperature = self.corners[corner].temp + KELVIN
+        d = state["devices"]
+        gm, _, _ = self.ota(corner, state)
+        terms = {}
+        for name, path in NOISE_PATHS.items():
+            share = (self.k if path == "K" else 1) ** 2 / gm ** 2
+            device = d[name]
+            kf, af = self.model.flicker(ROLES[name], corner, device.l)
+            thermal = np.full_like(frequencies, 4 * BOLTZMANN * temperature * GAMMA * device.gm * share)
+            flicker = device.gm ** 2 * kf / (device.w * device.l * frequencies ** af) * share
+            terms[name] = (thermal, flicker)
+        return terms
+
+    def noise(self, corner, state):
+        """Input-referred OTA noise at 10 Hz and 10 kHz, and the output noise over 10 Hz to 100 kHz by contributor."""
+        temperature = self.corners[corner].temp + KELVIN
+        e = self.elements(corner)
+        ratio = e["ratio"]
+        frequencies = np.logspace(math.log10(NOISE_BAND[0]), math.log10(NOISE_BAND[1]), 801)
+        densities = {name: thermal + flicker for name, (thermal, flicker) in
+                     self.noise_terms(corner, state, frequencies).items()}
+        densities["divider"] = np.full_like(frequencies, 4 * BOLTZMANN * temperature * e["divider"] * ratio * (1 - ratio))
+        output = {name: math.sqrt(np.trapezoid(density, frequencies)) / ratio for name, density in densities.items()}
+        points = np.array([10.0, 1e4])
+        terms = self.noise_terms(corner, state, points)
+        density = {point: {"thermal": math.sqrt(sum(term[0][n] for term in terms.values())),
+                           "flicker": math.sqrt(sum(term[1][n] for term in terms.values()))}
+                   for n, point in enumerate(points)}
+        return {"output": output, "total": math.sqrt(sum(value ** 2 for value in output.values())),
+                "density": density}
+
+    def quiescent(self, corner, state):
+        unit = state["unit"]
+        e = self.elements(corner)
+        parts = {"OTA": (self.k + 1) * state["ib"], "bias": 5 * unit, "start-up": state["devices"]["MS1"].id,
+                 "divider": self.sizing.vout / e["divider"]}
+        return parts
+
+    def area(self):
+        s = self.sizing
+        active = sum(size["w"] * size["l"] for size in s.devices.values())
+        active += s.passes["w"] * s.passes["instances"] * s.passes["l"]
+        comp = s.compensation
+        capacitor = comp["cc_units"] * comp["cc_width"] * comp["cc_length"]
+        width = s.divider.get("unit_width", 2.85)
+        resistors = (s.divider["units"] * width * s.divider["unit_length"]
+                     + 1.41 * (s.bias["rs_length"] + comp["rz_length"] + comp["rdamp_length"]))
+        parts = {"devices": active, "Cc": capacitor, "resistors": resistors}
+        return parts, sum(parts.values()) * self.design["area"]["layout_factor"]
+
+
+# sizing
+
+def _copies(size, copies):
+    return {"w": round(size["w"] * copies, 4), "l": size["l"], "nf": size["nf"] * copies}
+
+
+def _length(circuit, corner, element, resistance, name):
+    end = circuit.passives.value(corner, element, "ohm_end")
+    per_um = circuit.passives.value(corner, element, "ohm_per_um")
+    length = snap((resistance - end) / per_um)
+    if length < 1.0:
+        raise GodwitError(f"{name}: {resistance:.4g} ohm needs a {element} of {length:.3g} um, shorter than 1 um")
+    return round(length, 2)
+
+
+def _leg(model, role, corner, current, length, potential, width_min, name, finger):
+    """A diode-connected leg whose VGS at current equals the potential."""
+    vth = model.vth(role, corner, length, potential, 0.0)
+    overdrive = potential - vth
+    if overdrive < 0.05:
+        raise GodwitError(f"{name}: the potential of {potential:.3f} V leaves {overdrive * 1e3:.0f} mV above VTH "
+                          f"({vth:.3f} V), less than the 50 mV that strong inversion needs")
+    width = model.size(role, corner, current, length, potential, 0.0, overdrive=overdrive).w
+    if width < width_min:
+        raise GodwitError(f"{name}: W {width:.3g} um at L {length:g} um is below the minimum of {width_min:g} um; "
+                          "lengthen the leg")
+    return _device(width, length, finger)
+
+
+def first_sizes(spec, model):
+    """OTA and bias devices from the branch current and the chosen overdrives, at tt."""
+    d = spec.design
+    k, ib = d["k"], d["ib"]
+    bias = d["bias"]
+    unit = 2 * ib / bias["tail_units"]
+    currents = {"half": ib / 2, "branch": (k - 1) * ib / 2}
+    finger = d["ota"]["finger"]
+    devices = {}
+    for group, role, share, names in OTA_GROUPS:
+        choice = d["ota"][group]
+        width = model.size(role, "tt", currents[share], choice["l"], 0.5, 0.0, overdrive=choice["overdrive"]).w
+        for name in names:
+            devices[name] = _device(width, choice["l"], finger)
+    devices["M3a"] = _copies(devices["M3b"], k)
+    devices["M4a"] = _copies(devices["M4b"], k)
+
+    width = model.size("pfet", "tt", unit, bias["mirror_l"], 0.5, 0.0, overdrive=bias["mirror_overdrive"]).w
+    mirror = _device(width, bias["mirror_l"], finger)
+    for name in ("MB3", "MB4", "MB5", "MB7"):
+        devices[name] = dict(mirror)
+    devices["M0"] = _copies(mirror, bias["tail_units"])
+    width = model.size("nfet", "tt", unit, bias["l"], 0.5, 0.0, overdrive=bias["overdrive"]).w
+    diode = _device(width, bias["l"], finger)
+    devices["MB1"], devices["MB9"] = dict(diode), dict(diode)
+    devices["MB2"] = _copies(diode, bias["ratio"])
+    for name, size in d["startup"].items():
+        devices[name] = dict(size)
+    # the legs are sized once the windows are known
+    for name in ("MB6", "MB8", "MB10"):
+        devices[name] = dict(diode)
+    return devices, unit
+
+
+def bias_resistance(circuit, unit):
+    """Rs that makes the beta multiplier carry unit at tt, with MB2's body effect."""
+    resistance = 0.0
+    for _ in range(50):
+        first = circuit.device("MB1", "tt", unit, 0.5, 0.0).vgs
+        second = circuit.device("MB2", "tt", unit, 0.5, min(unit * resistance, 0.6)).vgs
+        resistance = (first - second) / unit
+    if not resistance > 0:
+        raise GodwitError("bias generator: VGS(MB1) does not exceed VGS(MB2), so no Rs sets the current")
+    return resistance
+
+
+def worst_pass_width(spec, model, corners, load, length, margin, vout):
+    """The pass-device width for saturation with margin at the load, at the corner that needs the most."""
+    widths = {}
+    for corner in corners:
+        vsd = corner.vdd - vout
+        overdrive = vsd - margin
+        if overdrive <= 0.02:
+            raise GodwitError(f"{spec.path}: pass device at {corner.name}: VSD {vsd:.3f} V leaves no overdrive "
+                              f"above the {margin * 1e3:.0f} mV saturation margin")
+        widths[corner.name] = model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=overdrive).w
+    worst = max(widths, key=widths.get)
+    return worst, widths[worst], widths
+
+
+def divider_candidates(spec, circuit, states, windows):
+    """Whole-unit dividers whose vref lies inside every corner's window, with their spread and noise."""
+    d = spec.design
+    margin = d["margins"]["saturation"]
+    low = max(window["cm"][0] for window in windows.values()) + margin
+    high = min(window["cm"][1] for window in windows.values()) - margin
+    if not low < high:
+        worst = max(windows, key=lambda name: windows[name]["cm"][0])
+        raise GodwitError(f"common-mode window: the highest lower edge plus margin ({low:.3f} V, at {worst}) "
+                          f"does not lie below the lowest upper edge less margin ({high:.3f} V)")
+    vout = spec.design["vout"]
+    least = d["divider"]["raise"] * vout / (d["divider"]["fraction"] * d["load"][0])
+    spread = kit_parameter("sw_mm_sky130_fd_pr__res_xhigh_po")
+    found = []
+    for units in range(2, d["divider"]["units_max"] + 1):
+        for units_in in range(1, units):
+            vref = vout * units_in / units
+            if not low <= vref <= high:
+                continue
+            ratio = units_in / units
+            for width in sorted(d["divider"]["widths"]):
+                element = {1.41: "res_xhigh_po_1p41", 2.85: "res_xhigh_po_2p85"}.get(width)
+                if element is None:
+                    raise GodwitError(f"{spec.path}: divider.widths: no measured res_xhigh_po of width {width:g} um")
+                length = _length(circuit, "tt", element, least / units, "divider unit")
+                sigma = (1 - ratio) * spread / math.sqrt(width * length) * math.sqrt(1 / units_in + 1 / (units - units_in))
+                if sigma <= d["divider"]["ratio_spread"]:
+                    found.append({"units": units, "units_in": units_in, "unit_length": length, "unit_width": width,
+                                  "vref": vref, "spread": sigma})
+                    break
+    if not found:
+        raise GodwitError(f"divider: no whole-unit divider of at most {d['divider']['units_max']} units puts vref "
+                          f"inside {low:.3f} to {high:.3f} V with a ratio spread of at most "
+                          f"{d['divider']['ratio_spread'] * 100:g} %")
+    middle = (low + high) / 2
+    found.sort(key=lambda item: (abs(item["vref"] - middle), item["units"]))
+    return found, (low, high)
+
+
+def size(spec, model, passives, say=print):
+    """Every size of rfc_ldo from the specification, and the reasons for the choices."""
+    d = spec.design
+    margin = d["margins"]["saturation"]
+    devices, unit = first_sizes(spec, model)
+    sizing = Sizing(kit=d["kit"], vout=d["vout"], vdd=d["vdd"], iload_max=d["load"][1], devices=devices,
+                    passes={"instances": 1, "w": d["pass"]["finger"] * d["pass"]["fingers"], "l": d["pass"]["l"],
+                            "nf": d["pass"]["fingers"]},
+                    divider={"unit_length": 57.0, "units": 7, "units_in": 2, "unit_width": 2.85},
+                    compensation={"cc_units": 10, "cc_width": d["compensation"]["cc_width"],
+                                  "cc_length": d["compensation"]["cc_length"], "rz_length": 10.0,
+                                  "rdamp_length": 5.0},
+                    bias={"rs_length": 10.0}, vref=0.4)
+    circuit = Circuit(spec, model, passives, sizing)
+    notes = {}
+
+    # bias resistor
+    resistance = bias_resistance(circuit, unit)
+    sizing.bias["rs_length"] = _length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs")
+    notes["rs"] = resistance
+    say(f"godwit size: Rs {resistance / 1e3:.2f} kOhm for a unit current of {unit * 1e6:.3g} uA")
+
+    # pass device
+    worst, width, widths = worst_pass_width(spec, model, spec.corners, d["load"][1], d["pass"]["l"], margin, d["vout"])
+    fingers = math.ceil(width / d["pass"]["finger"] - 1e-9)
+    instances = math.ceil(fingers / d["pass"]["fingers"] - 1e-9)
+    sizing.passes = {"instances": instances, "w": round(d["pass"]["finger"] * d["pass"]["fingers"], 4),
+                     "l": d["pass"]["l"], "nf": d["pass"]["fingers"]}
+    notes["pass"] = {"worst": worst, "width": width, "widths": widths}
+    say(f"godwit size: MP needs {width:.0f} um at {worst}; {instances} instances of {sizing.passes['w']:g} um")
+
+    # bias legs at the middle of their windows at tt
+    state = circuit.operate("tt", sizing.vref, d["load"][0])
+    window = circuit.windows("tt", state)
+    targets = {name: sum(window[name]) / 2 for name in ("vbn1", "vbn2", "vbp2")}
+    leg = d["bias"]
+    devices["MB8"] = _leg(model, "nfet", "tt", unit, leg["leg_l"], targets["vbn1"], leg["width_min"], "MB8 (Vbn1)",
+                          d["ota"]["finger"])
+    devices["MB6"] = _leg(model, "nfet", "tt", unit, leg["leg_l"], targets["vbn2"], leg["width_min"], "MB6 (Vbn2)",
+                          d["ota"]["finger"])
+    devices["MB10"] = _leg(model, "pfet", "tt", unit, leg["vbp2_l"], d["vdd"] - targets["vbp2"], leg["width_min"],
+                           "MB10 (Vbp2)", d["ota"]["finger"])
+    notes["targets"] = targets
+    say("godwit size: Vbn1 {vbn1:.3f} V, Vbn2 {vbn2:.3f} V, Vbp2 {vbp2:.3f} V at tt".format(**targets))
+
+    # divider, nearest the middle of the common-mode window among those that keep the noise row
+    states = {corner.name: circuit.operate(corner.name, sizing.vref, d["load"][1]) for corner in spec.corners}
+    windows = {name: circuit.windows(name, state) for name, state in states.items()}
+    candidates, window = divider_candidates(spec, circuit, states, windows)
+    noise_row = spec.rows["noise"]
+    bound = noise_row.limit * (1 - d["margins"]["noise"])
+    chosen, passed_over = None, []
+    for candidate in candidates:
+        sizing.divider = {key: candidate[key] for key in ("unit_length", "units", "units_in", "unit_width")}
+        worst_noise = max((circuit.noise(name, state)["total"] * 1e6, name) for name, state in states.items())
+        if worst_noise[0] <= bound:
+            chosen = candidate
+            break
+        passed_over.append((candidate, worst_noise))
+    if chosen is None:
+        candidate, (value, corner) = passed_over[0]
+        raise GodwitError(f"divider: no divider keeps the output noise within {bound:.1f} uV (the noise row of "
+                          f"{noise_row.limit:g} uV less {d['margins']['noise'] * 100:g} %); the nearest the middle, "
+                          f"{candidate['units_in']}/{candidate['units']}, gives {value:.1f} uV at {corner}")
+    sizing.vref = round(chosen["vref"], 6)
+    notes["divider"] = {"chosen": chosen, "passed_over": passed_over, "window": window}
+    say(f"godwit size: divider {chosen['units_in']}/{chosen['units']} of {chosen['unit_width']:g} um x "
+        f"{chosen['unit_length']:g} um, vref {sizing.vref:.4f} V in the window {window[0]:.3f} to {window[1]:.3f} V")
+
+    # compensation
+    state = circuit.operate("tt", sizing.vref, d["load"][0])
+    gm, _, _ = circuit.ota("tt", state)
+    ratio = chosen["units_in"] / chosen["units"]
+    cc = ratio * gm / (2 * math.pi * d["crossover"])
+    comp = d["compensation"]
+    unit_c = (passives.value("tt", "cap_mim_m3_1", "f_per_um2") * comp["cc_width"] * comp["cc_length"]
+              + passives.value("tt", "cap_mim_m3_1", "f_per_um") * 2 * (comp["cc_width"] + comp["cc_length"]))
+    sizing.compensation["cc_units"] = max(1, round(cc / unit_c))
+    cc = sizing.compensation["cc_units"] * unit_c
+    rz = d["cout"] / (state["devices"]["MP"].gm * cc)
+    sizing.compensation["rz_length"] = _length(circuit, "tt", "res_high_po_1p41", rz, "Rz")
+    say(f"godwit size: Cc {sizing.compensation['cc_units']} units ({cc * 1e12:.2f} pF), Rz {rz / 1e3:.2f} kOhm "
+        f"for its zero at the {d['load'][0] * 1e3:g} mA output pole")
+
+    limits = {}
+    for corner in spec.corners:
+        state = circuit.operate(corner.name, sizing.vref, d["load"][0])
+        gm, _, _ = circuit.ota(corner.name, state)
+        e = circuit.elements(corner.name)
+        cgs, cgd = circuit.capacitances(corner.name)
+        crossover = ratio * gm / (2 * math.pi * e["cc"])
+        high = 1 / (2 * math.pi * comp["damping_pole"] * crossover * (cgs + cgd))
+        low = comp["damping_rf"] / (2 * math.pi * RF * cgd) if cgd > 0 else 0.0
+        limits[corner.name] = (low, high)
+    low = max(value[0] for value in limits.values())
+    high = min(value[1] for value in limits.values())
+    rdamp = math.sqrt(low * high) if low <= high else high
+    sizing.compensation["rdamp_length"] = _length(circuit, "tt", "res_high_po_1p41", rdamp, "Rdamp")
+    notes["rdamp"] = {"limits": limits, "low": low, "high": high, "value": rdamp}
+    notes["cc"], notes["rz"] = cc, rz
+    say(f"godwit size: Rdamp {rdamp / 1e3:.2f} kOhm between {low / 1e3:.2f} kOhm (RF) and {high / 1e3:.2f} kOhm "
+        "(damping pole)")
+    sizing.notes = notes
+    return sizing
+
+
+# analysis
+
+def analyse(spec, circuit):
+    """Every figure of a sized rfc_ldo at each locked corner, and the checks that hold it to the specification."""
+    d = spec.design
+    margin = d["margins"]["saturation"]
+    sizing = circuit.sizing
+    vref = sizing.vref
+    loads = sorted({d["load"][0], d["load"][1], *(load for row in spec.rows.values() for load in row.loads)})
+    checks, corners = [], {}
+    for corner in spec.corners:
+        name = corner.name
+        states = {load: circuit.operate(name, vref, load) for load in loads}
+        first = states[d["load"][0]]
+        window = circuit.windows(name, first)
+        found = {"states": states, "windows": window, "loops": {}, "noise": {}}
+
+        for load in (d["load"][0], d["load"][1]):
+            for device, point in states[load]["devices"].items():
+                if device == "MS1" or (device != "MP" and device not in ("M6", "M8") and load != d["load"][0]):
+                    continue
+                require(checks, f"saturation {device}", "VDS - VDSsat >= margin", name, load,
+                        point.vds - point.vdsat, margin, "min", "V")
+        low, high = window["cm"]
+        require(checks, "common mode, lower edge", "vref - Vin,min >= margin", name, None, vref - low, margin, "min", "V")
+        require(checks, "common mode, upper edge", "Vin,max - vref >= margin", name, None, high - vref, margin,
+                "min", "V")
+        low, high = window["out"]
+        for load in (d["load"][0], d["load"][1]):
+            gate = states[load]["nodes"]["ng"]
+            require(checks, "OTA output, gate reserve", "ng - Vout,min >= margin", name, load, gate - low, margin,
+                    "min", "V")
+            require(checks, "OTA output, headroom", "Vout,max - ng >= margin", name, load, high - gate, margin,
+                    "min", "V")
+        nodes = first["nodes"]
+        for potential in ("vbp1", "vbp2", "vbn1", "vbn2"):
+            low, high = window[potential]
+            value = nodes[potential]
+            require(checks, f"{potential} window, lower edge", f"{potential} - min >= margin", name, None,
+                    value - low, margin, "min", "V")
+            require(checks, f"{potential} window, upper edge", f"max - {potential} >= margin", name, None,
+                    high - value, margin, "min", "V")
+
+        row = spec.rows["phase_margin"]
+        for load in row.loads:
+            loop = circuit.loop(name, states[load], load)
+            found["loops"][load] = loop
+            require(checks, "phase margin", f"PM >= {row.limit:g} + {d['margins']['phase']:g} deg", name, load,
+                    loop["phase_margin"], row.limit + d["margins"]["phase"], "min", "deg")
+        row = spec.rows["psrr"]
+        for load in row.loads:
+            loop = found["loops"].get(load) or circuit.loop(name, states[load], load)
+            found["loops"][load] = loop
+            require(checks, "PSRR at 10 kHz", f"PSRR >= {row.limit:g} + {d['margins']['psrr']:g} dB", name, load,
+                    loop["psrr_10k_db"], row.limit + d["margins"]["psrr"], "min", "dB")
+        row = spec.rows["noise"]
+        for load in row.loads:
+            noise = circuit.noise(name, states[load])
+            found["noise"][load] = noise
+            require(checks, "output noise", f"noise <= {row.limit:g} uV less {d['margins']['noise'] * 100:g} %",
+                    name, load, noise["total"] * 1e6, row.limit * (1 - d["margins"]["noise"]), "max", "uV")
+        row = spec.rows["quiescent"]
+        parts = circuit.quiescent(name, first)
+        found["quiescent"] = parts
+        require(checks, "quiescent current", f"Iq <= {row.limit:g} uA", name, None, sum(parts.values()) * 1e6,
+                row.limit, "max", "uA")
+
+        e = circuit.elements(name)
+        found["elements"] = e
+        found["elements_rs"] = circuit.bias_resistor(name)
+        least = d["divider"]["fraction"] * d["load"][0]
+        require(checks, "divider current", f"Vout / (Rf + Rin) <= {d['divider']['fraction'] * 100:g} % of the "
+                f"{d['load'][0] * 1e3:g} mA load", name, None, sizing.vout / e["divider"] * 1e6, least * 1e6, "max", "uA")
+        cgs, cgd = circuit.capacitances(name)
+        for load in row.loads[:1]:
+            crossover = found["loops"][min(found["loops"])]["crossover"]
+            pole = 1 / (2 * math.pi * e["rdamp"] * (cgs + cgd))
+            require(checks, "damping pole", f"1/(2 pi Rdamp Cg) >= {d['compensation']['damping_pole']:g} x crossover",
+                    name, None, pole / crossover, d["compensation"]["damping_pole"], "min", "")
+        corners[name] = found
+
+    parts, area = circuit.area()
+    row = spec.rows["area"]
+    require(checks, "area", f"area <= {row.limit:g} um2", "all", None, area, row.limit, "max", "um2")
+    return {"corners": corners, "checks": checks, "area": (parts, area), "loads": loads}
+
+
+def failures(result):
+    return [check for check in result["checks"] if not check.met]

@@ -1,0 +1,185 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import GodwitError, read_toml
+from .kits import kit as find_kit
+
+NUMBER, WHOLE, TEXT, PAIR, LIST, DEVICE, SIZE = "number", "whole", "text", "pair", "list", "device", "size"
+SCHEMA = {
+    "kit": TEXT, "limits": TEXT, "vdd": NUMBER, "vout": NUMBER, "load": PAIR, "cout": NUMBER,
+    "k": WHOLE, "ib": NUMBER, "crossover": NUMBER,
+    "margins": {"saturation": NUMBER, "phase": NUMBER, "psrr": NUMBER, "noise": NUMBER},
+    "divider": {"fraction": NUMBER, "raise": NUMBER, "ratio_spread": NUMBER, "units_max": WHOLE, "widths": LIST},
+    "compensation": {"cc_width": NUMBER, "cc_length": NUMBER, "damping_pole": NUMBER, "damping_rf": NUMBER},
+    "pass": {"l": NUMBER, "finger": NUMBER, "fingers": WHOLE},
+    "bias": {"tail_units": WHOLE, "ratio": WHOLE, "overdrive": NUMBER, "l": NUMBER, "mirror_overdrive": NUMBER,
+             "mirror_l": NUMBER, "leg_l": NUMBER, "vbp2_l": NUMBER, "width_min": NUMBER},
+    "ota": {"finger": NUMBER, "input": DEVICE, "mirror": DEVICE, "mirror_cascode": DEVICE,
+            "fold_cascode": DEVICE, "load_cascode": DEVICE, "load": DEVICE},
+    "startup": {"MS1": SIZE, "MS2": SIZE, "MS3": SIZE},
+    "area": {"layout_factor": NUMBER},
+}
+# rows of the limits file that the engine holds its predictions to
+ROWS = {"phase_margin": "min", "psrr": "min", "noise": "max", "quiescent": "max", "area": "max"}
+SUFFIX = {"": 1.0, "u": 1e-6, "m": 1e-3}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    limit: float
+    sense: str
+    loads: tuple
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: Path
+    limits_path: Path
+    design: dict
+    corners: tuple
+    rows: dict
+
+    def __getitem__(self, key):
+        return self.design[key]
+
+
+def _number(path, key, value, whole=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise GodwitError(f"{path}: {key} must be a positive number, not {value!r}")
+    if whole and value != int(value):
+        raise GodwitError(f"{path}: {key} must be a whole number, not {value!r}")
+    return int(value) if whole else float(value)
+
+
+def _check(path, schema, data, prefix=""):
+    if not isinstance(data, dict):
+        raise GodwitError(f"{path}: {prefix.rstrip('.') or 'the file'} must be a table")
+    found = {}
+    for key, kind in schema.items():
+        name = prefix + key
+        if key not in data:
+            raise GodwitError(f"{path}: missing key {name}")
+        value = data[key]
+        if isinstance(kind, dict):
+            found[key] = _check(path, kind, value, name + ".")
+        elif kind == TEXT:
+            if not isinstance(value, str) or not value:
+                raise GodwitError(f"{path}: {name} must be a text, not {value!r}")
+            found[key] = value
+        elif kind in (NUMBER, WHOLE):
+            found[key] = _number(path, name, value, kind == WHOLE)
+        elif kind in (PAIR, LIST):
+            if not isinstance(value, list) or not value or (kind == PAIR and len(value) != 2):
+                raise GodwitError(f"{path}: {name} must be a list of {'two ' if kind == PAIR else ''}numbers")
+            found[key] = tuple(_number(path, f"{name}[{n}]", item) for n, item in enumerate(value))
+            if kind == PAIR and not found[key][0] < found[key][1]:
+                raise GodwitError(f"{path}: {name} must rise, not {value!r}")
+        elif kind == DEVICE:
+            found[key] = _check(path, {"l": NUMBER, "overdrive": NUMBER}, value, name + ".")
+        elif kind == SIZE:
+            size = _check(path, {"w": NUMBER, "l": NUMBER, "nf": WHOLE}, value, name + ".")
+            found[key] = size
+    for key in data:
+        if key not in schema:
+            raise GodwitError(f"{path}: unknown key {prefix}{key}")
+    return found
+
+
+def _current(path, key, text):
+    """A load such as "20m" in A."""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        return float(text)
+    if isinstance(text, str) and text and text[-1] in SUFFIX and text[:-1]:
+        body, scale = text[:-1], SUFFIX[text[-1]]
+    else:
+        body, scale = text, 1.0
+    try:
+        return float(body) * scale
+    except (TypeError, ValueError):
+        raise GodwitError(f"{path}: {key} is not a current: {text!r}") from None
+
+
+def read_limits(path):
+    """The corners and the rows that the engine predicts, from a limits file."""
+    data = read_toml(path)
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise GodwitError(f"{path}: missing key corner")
+    found = []
+    for index, corner in enumerate(corners):
+        if not isinstance(corner, dict):
+            raise GodwitError(f"{path}: corner[{index}] is not a table")
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise GodwitError(f"{path}: missing key corner[{index}].{key}")
+        for key in ("vdd", "temp"):
+            value = corner[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise GodwitError(f"{path}: corner[{index}].{key} must be a number, not {value!r}")
+        found.append(Corner(str(corner["name"]), str(corner["process"]), float(corner["vdd"]), float(corner["temp"]),
+                            str(corner.get("res", "typical")), str(corner.get("cap", "typical"))))
+    names = [corner.name for corner in found]
+    if len(set(names)) != len(names):
+        raise GodwitError(f"{path}: corner names repeat: {', '.join(names)}")
+
+    rows = {}
+    specs = data.get("spec")
+    if not isinstance(specs, list):
+        raise GodwitError(f"{path}: missing key spec")
+    by_name = {row.get("name"): row for row in specs if isinstance(row, dict)}
+    for name, sense in ROWS.items():
+        row = by_name.get(name)
+        if row is None:
+            raise GodwitError(f"{path}: missing key spec.{name}")
+        if sense not in row:
+            raise GodwitError(f"{path}: missing key spec.{name}.{sense}")
+        limit = row[sense]
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+            raise GodwitError(f"{path}: spec.{name}.{sense} must be a number, not {limit!r}")
+        loads = row.get("at", {}).get("iload", []) if isinstance(row.get("at", {}), dict) else None
+        if not isinstance(loads, list):
+            raise GodwitError(f"{path}: spec.{name}.at.iload must be a list")
+        loads = tuple(_current(path, f"spec.{name}.at.iload[{n}]", item) for n, item in enumerate(loads))
+        rows[name] = Row(name, float(limit), sense, loads)
+    return tuple(found), rows
+
+
+def read_spec(root, kit_name):
+    """The design choices of a kit and the corners and limits that they are held to."""
+    kit = find_kit(kit_name)
+    root = Path(root)
+    path = root / "specs" / f"{kit.name}.toml"
+    design = _check(path, SCHEMA, read_toml(path))
+    if design["kit"] != kit.name:
+        raise GodwitError(f"{path}: kit is {design['kit']!r}, not {kit.name!r}")
+    if not 2 <= design["k"] <= 4:
+        raise GodwitError(f"{path}: k must lie from 2 to 4, not {design['k']}")
+    if design["vout"] >= design["vdd"]:
+        raise GodwitError(f"{path}: vout ({design['vout']:g} V) must lie below vdd ({design['vdd']:g} V)")
+    limits_path = root / design["limits"]
+    corners, rows = read_limits(limits_path)
+    nominal = [corner for corner in corners if corner.name == "tt"]
+    if not nominal:
+        raise GodwitError(f"{limits_path}: missing key corner tt")
+    if nominal[0].vdd != design["vdd"]:
+        raise GodwitError(f"{path}: vdd is {design['vdd']:g} V, but corner tt of {limits_path} is at "
+                          f"{nominal[0].vdd:g} V")
+    low, high = design["load"]
+    for row in rows.values():
+        for load in row.loads:
+            if not low <= load <= high:
+                raise GodwitError(f"{limits_path}: spec.{row.name} is held at {load * 1e3:g} mA, outside the load "
+                                  f"range of {path} ({low * 1e3:g} to {high * 1e3:g} mA)")
+    return Spec(path, limits_path, design, corners, rows)
