@@ -3,7 +3,7 @@ VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: size netlist layout char signoff test check clean
+.PHONY: size netlist operating layout char signoff test check clean
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
@@ -14,6 +14,7 @@ $(VENV)/bin/python: pyproject.toml
 size: $(PYTHON)
 	$(PYTHON) -m godwit size --kit $(KIT)
 	$(PYTHON) -m godwit netlist --kit $(KIT)
+	$(PYTHON) -m godwit size --kit $(KIT) --path square
 
 netlist: $(PYTHON)
 	$(PYTHON) -m godwit netlist --kit $(KIT)
@@ -22,9 +23,14 @@ netlist: $(PYTHON)
 char: $(PYTHON)
 	$(PYTHON) -m godwit char --kit sky130
 	$(PYTHON) -m godwit char --kit sg13g2
+	$(PYTHON) -m godwit passives --kit sky130
 	$(PYTHON) -m godwit compare --kit sky130
 	$(PYTHON) -m godwit compare --kit sg13g2
 	$(PYTHON) -m godwit char-doc
+
+# the first cut's operating points at each corner, which the sizing report compares with its predictions
+operating: $(PYTHON)
+	$(PYTHON) -m godwit operating --kit $(KIT)
 
 layout: $(PYTHON)
 	mkdir -p build/gds/devices

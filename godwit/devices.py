@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 from .char import setup as char_setup
 from .errors import GodwitError
 from .tables import Point, Summary, load
@@ -12,8 +14,9 @@ class SquareLaw:
     The summary holds VTH at VSB = 0 only, so the threshold's shift with VSB is read from the
     gm/ID tables' constant-current thresholds, and gds/ID is read from the tables at the same
     overdrive. The saturation voltage is the overdrive. A VDS or VSB outside the tables is read
-    at the nearest edge of the grid for those two corrections alone, so that a device driven out
-    of saturation still gets a figure and is caught by its saturation check.
+    at the nearest edge of the grid for those two corrections alone, and so is a gate voltage beyond
+    the tabled curves, so that a device driven out of saturation still gets a figure and is caught
+    by its saturation check.
     """
 
     name = "square"
@@ -51,7 +54,9 @@ class SquareLaw:
         table = self._table(role, corner)
         drain, body = self._edge(table, "vds", vds), self._edge(table, "vsb", vsb)
         gate = table.threshold(l, drain, body) + overdrive
-        gds_id = table.at(l, drain, body, min(gate, float(table.axes["vgs"][-1])))["gds_id"]
+        found = table.curve(l, drain, body, table.axes["vgs"])
+        valid = np.isfinite(found["gds_id"])
+        gds_id = float(np.interp(gate, table.axes["vgs"][valid], found["gds_id"][valid]))
         return Point(w=w, l=l, id=current, vgs=vth + overdrive, vds=vds, vsb=vsb, gm=2 * current / overdrive,
                      gds=gds_id * current, gm_id=2 / overdrive, vth=vth, vdsat=overdrive)
 
@@ -76,6 +81,13 @@ class SquareLaw:
         return self._point(role, corner, w, l, current, vds, vsb, overdrive)
 
 
+    def current(self, role, corner, w, l, vgs, vds, vsb):
+        """The drain current of a drawn device at a gate voltage, zero below threshold."""
+        beta = self.summary.value(self.devices[role], corner, "beta_prime", l)
+        overdrive = vgs - self.vth(role, corner, l, vds, vsb)
+        return beta / 2 * w / l * overdrive ** 2 if overdrive > 0 else 0.0
+
+
 MODELS = {"square": SquareLaw}
 
 
@@ -83,3 +95,17 @@ def model(name, root, kit):
     if name not in MODELS:
         raise GodwitError(f"--path: unknown path {name!r}; the paths are {', '.join(MODELS)}")
     return MODELS[name](root, kit)
+
+
+def check_corners(root, kit, corners, source):
+    """Every corner of the limits file is characterised, at the process, temperature and supply it names."""
+    summary = Summary(Path(root) / "char" / kit / "summary.csv")
+    for corner in corners:
+        for device in char_setup(kit).devices:
+            rows = [row for row in summary.rows if row["device"] == device.name and row["condition"] == corner.name]
+            if not rows:
+                raise GodwitError(f"{summary.path}: no rows for {device.name} at corner {corner.name}")
+            found = (rows[0]["process"], rows[0]["temp"], rows[0]["vdd"])
+            if found != (corner.process, corner.temp, corner.vdd):
+                raise GodwitError(f"{summary.path}: corner {corner.name} is {found[0]}, {found[1]:g} C, "
+                                  f"{found[2]:g} V, not as in {source}")

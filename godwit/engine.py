@@ -238,16 +238,12 @@ class Circuit:
         return {"unit": unit, "ib": ib, "half": half, "branch": branch, "nodes": nodes, "devices": devices}
 
     def _startup_leak(self, corner):
-        size = self.design["startup"]["MS1"]
-        from .tables import Point
-
+        size = self.sizing.devices["MS1"]
         vdd = self.vdd(corner)
-        vth = self.model.vth("pfet", corner, size["l"], vdd, 0.0)
-        beta = self.model.summary.value(self.model.devices["pfet"], corner, "beta_prime", size["l"])
-        overdrive = vdd - vth
-        current = beta / 2 * size["w"] / size["l"] * overdrive ** 2
-        return Point(w=size["w"], l=size["l"], id=current, vgs=vdd, vds=vdd, vsb=0.0, gm=2 * current / overdrive,
-                     gds=0.0, gm_id=2 / overdrive, vth=vth, vdsat=overdrive)
+        current = self.model.current("pfet", corner, size["w"], size["l"], vdd, vdd, 0.0)
+        if not current > 0:
+            raise GodwitError(f"start-up at {corner}: MS1 does not conduct with its gate at ground")
+        return self.model.bias("pfet", corner, size["w"], size["l"], current, vdd, 0.0)
 
     # windows
 
@@ -533,16 +529,29 @@ def worst_pass_width(spec, model, corners, load, length, margin, vout):
     return worst, widths[worst], widths
 
 
+def common_window(windows, margin):
+    """The window that every corner allows, less the margin at each edge."""
+    low = max(window[0] for window in windows.values()) + margin
+    high = min(window[1] for window in windows.values()) - margin
+    if not low < high:
+        lowest = max(windows, key=lambda name: windows[name][0])
+        highest = min(windows, key=lambda name: windows[name][1])
+        raise GodwitError(f"common-mode window: the highest lower edge plus margin ({low:.3f} V, at {lowest}) "
+                          f"does not lie below the lowest upper edge less margin ({high:.3f} V, at {highest})")
+    return low, high
+
+
+def damping_bounds(limits):
+    """Rdamp's bounds over the corners: above every RF bound and below every damping-pole bound."""
+    low = max(value[0] for value in limits.values())
+    high = min(value[1] for value in limits.values())
+    return low, high, (math.sqrt(low * high) if 0 < low <= high else high)
+
+
 def divider_candidates(spec, circuit, states, windows):
     """Whole-unit dividers whose vref lies inside every corner's window, with their spread and noise."""
     d = spec.design
-    margin = d["margins"]["saturation"]
-    low = max(window["cm"][0] for window in windows.values()) + margin
-    high = min(window["cm"][1] for window in windows.values()) - margin
-    if not low < high:
-        worst = max(windows, key=lambda name: windows[name]["cm"][0])
-        raise GodwitError(f"common-mode window: the highest lower edge plus margin ({low:.3f} V, at {worst}) "
-                          f"does not lie below the lowest upper edge less margin ({high:.3f} V)")
+    low, high = common_window({name: window["cm"] for name, window in windows.items()}, d["margins"]["saturation"])
     vout = spec.design["vout"]
     least = d["divider"]["raise"] * vout / (d["divider"]["fraction"] * d["load"][0])
     spread = kit_parameter("sw_mm_sky130_fd_pr__res_xhigh_po")
@@ -666,9 +675,7 @@ def size(spec, model, passives, say=print):
         high = 1 / (2 * math.pi * comp["damping_pole"] * crossover * (cgs + cgd))
         low = comp["damping_rf"] / (2 * math.pi * RF * cgd) if cgd > 0 else 0.0
         limits[corner.name] = (low, high)
-    low = max(value[0] for value in limits.values())
-    high = min(value[1] for value in limits.values())
-    rdamp = math.sqrt(low * high) if low <= high else high
+    low, high, rdamp = damping_bounds(limits)
     sizing.compensation["rdamp_length"] = _length(circuit, "tt", "res_high_po_1p41", rdamp, "Rdamp")
     notes["rdamp"] = {"limits": limits, "low": low, "high": high, "value": rdamp}
     notes["cc"], notes["rz"] = cc, rz

@@ -472,7 +472,7 @@ def write_square(root, kit_name, say=print):
     """Size rfc_ldo on the square-law path and write its sizing and report; nothing is written on failure."""
     import json
 
-    from .devices import model as device_model
+    from .devices import check_corners, model as device_model
     from .engine import Circuit, analyse, read_first_cut, size
     from .operating import load_operating
     from .passives import load_passives
@@ -483,14 +483,7 @@ def write_square(root, kit_name, say=print):
     model = device_model("square", root, kit_name)
     passives = load_passives(root, kit_name)
     folder = root / "design" / kit_name
-    for corner in spec.corners:
-        for device in model.devices.values():
-            row = [row for row in model.summary.rows if row["device"] == device and row["condition"] == corner.name]
-            if not row:
-                raise GodwitError(f"{model.summary.path}: no rows for {device} at corner {corner.name}")
-            if (row[0]["process"], row[0]["temp"], row[0]["vdd"]) != (corner.process, corner.temp, corner.vdd):
-                raise GodwitError(f"{model.summary.path}: corner {corner.name} is {row[0]['process']}, "
-                                  f"{row[0]['temp']:g} C, {row[0]['vdd']:g} V, not as in {spec.limits_path}")
+    check_corners(root, kit_name, spec.corners, spec.limits_path)
     sizing = size(spec, model, passives, say=say)
     result = analyse(spec, Circuit(spec, model, passives, sizing))
     check_feasible(result, spec.path)

@@ -1,0 +1,421 @@
+import json
+import math
+import shutil
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from godwit.devices import SquareLaw
+from godwit.engine import (Check, Circuit, Sizing, analyse, common_window, damping_bounds, failures, require,
+                           worst_pass_width)
+from godwit.errors import GodwitError
+from godwit.passives import load_passives
+from godwit.spec import Corner, read_spec
+from godwit.tables import Point
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "sky130"
+OUTPUTS = ("sizing_square.json", "sizing_report.md")
+
+
+def godwit(root, *args):
+    return subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), *args],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def project(tmp_path):
+    """A project root with the engine's inputs; the large tables are linked, the rest copied."""
+    for name in ("specs", "signoff"):
+        shutil.copytree(ROOT / name, tmp_path / name)
+    (tmp_path / "design" / "sky130").mkdir(parents=True)
+    for name in ("sizing.json", "first_cut_measured.csv", "operating.csv"):
+        shutil.copy(DESIGN / name, tmp_path / "design" / "sky130" / name)
+    char = tmp_path / "char" / "sky130"
+    char.mkdir(parents=True)
+    for path in (ROOT / "char" / "sky130").iterdir():
+        if path.is_dir():
+            (char / path.name).symlink_to(path)
+        else:
+            shutil.copy(path, char / path.name)
+    return tmp_path
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new, 1))
+
+
+def nothing_written(root):
+    return not any((root / "design" / "sky130" / name).exists() for name in OUTPUTS)
+
+
+# the committed sizing
+
+@pytest.fixture(scope="module")
+def engine():
+    spec = read_spec(ROOT, "sky130")
+    model = SquareLaw(ROOT, "sky130")
+    passives = load_passives(ROOT, "sky130")
+    data = json.loads((DESIGN / "sizing_square.json").read_text())
+    sizing = Sizing(kit=data["kit"], vout=data["vout"], vdd=data["vdd"], iload_max=data["iload_max"],
+                    devices=data["devices"], passes=data["pass"], divider=data["divider"],
+                    compensation=data["compensation"], bias=data["bias"], vref=data["vref"])
+    return spec, model, passives, sizing, analyse(spec, Circuit(spec, model, passives, sizing))
+
+
+def test_committed_sizing_and_report_are_those_of_a_fresh_run(tmp_path):
+    root = project(tmp_path)
+    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    assert result.returncode == 0, result.stderr
+    for name in OUTPUTS:
+        assert (root / "design" / "sky130" / name).read_text() == (DESIGN / name).read_text(), name
+
+
+def test_every_check_of_the_committed_sizing_is_met(engine):
+    *_, result = engine
+    assert result["checks"] and not failures(result)
+    names = {check.name for check in result["checks"]}
+    for name in ("phase margin", "PSRR at 10 kHz", "output noise", "quiescent current", "area",
+                 "common mode, lower edge", "common mode, upper edge", "OTA output, gate reserve",
+                 "vbn1 window, lower edge", "vbp2 window, upper edge", "saturation MP", "damping pole",
+                 "divider current"):
+        assert name in names, name
+    assert {check.corner for check in result["checks"]} == {"tt", "slow_hot", "fast_cold", "all"}
+
+
+# a check and its margin
+
+@pytest.mark.parametrize("sense, value, met", [
+    ("min", 0.0501, True), ("min", 0.0499, False), ("max", 0.0499, True), ("max", 0.0501, False),
+])
+def test_check_just_past_its_limit_on_each_side(sense, value, met):
+    checks = []
+    check = require(checks, "saturation M5", "VDS - VDSsat >= margin", "tt", 0.001, value, 0.05, sense, "V")
+    assert check.met is met and checks == [check]
+    assert math.copysign(1, check.margin) == (1 if met else -1)
+    assert "at tt, 1 mA" in check.text()
+
+
+def test_a_check_that_cannot_be_evaluated_fails():
+    checks = []
+    assert not require(checks, "phase margin", "PM", "tt", None, math.nan, 50, "min", "deg").met
+    assert not require(checks, "output noise", "noise", "tt", None, math.nan, 72, "max", "uV").met
+    with pytest.raises(GodwitError):
+        require(checks, "area", "area", "all", None, 1.0, math.nan, "max", "um2")
+
+
+# each constraint of the specification, just inside and just outside its limit
+
+def limited(engine, row, limit):
+    spec, model, passives, sizing, _ = engine
+    rows = dict(spec.rows)
+    rows[row] = replace(rows[row], limit=limit)
+    edited = replace(spec, rows=rows)
+    return analyse(edited, Circuit(edited, model, passives, sizing))
+
+
+@pytest.mark.parametrize("row, name, key", [
+    ("phase_margin", "phase margin", "phase"),
+    ("psrr", "PSRR at 10 kHz", "psrr"),
+    ("noise", "output noise", "noise"),
+    ("quiescent", "quiescent current", None),
+    ("area", "area", None),
+])
+def test_each_row_is_held_just_inside_and_just_outside(engine, row, name, key):
+    spec, *_, result = engine
+    worst = min((check for check in result["checks"] if check.name == name), key=lambda check: check.margin)
+    margins = spec.design["margins"]
+    limit = spec.rows[row].limit
+    step = 1e-3 * abs(limit)
+    if row in ("phase_margin", "psrr"):
+        inside, outside = worst.value - margins[key] - step, worst.value - margins[key] + step
+    elif row == "noise":
+        inside, outside = worst.value / (1 - margins[key]) + step, worst.value / (1 - margins[key]) - step
+    else:
+        inside, outside = worst.value + step, worst.value - step
+    assert not [check for check in failures(limited(engine, row, inside)) if check.name == name]
+    failed = [check for check in failures(limited(engine, row, outside)) if check.name == name]
+    assert failed and failed[0].corner == worst.corner and failed[0].load == worst.load
+
+
+@pytest.mark.parametrize("name", [
+    "saturation MP", "common mode, upper edge", "OTA output, headroom", "vbn2 window, lower edge",
+    "vbp1 window, lower edge",
+])
+def test_each_saturation_edge_is_held_just_inside_and_just_outside(engine, name):
+    spec, model, passives, sizing, result = engine
+    worst = min((check for check in result["checks"] if check.name == name), key=lambda check: check.margin)
+    for margin, met in ((worst.value - 1e-4, True), (worst.value + 1e-4, False)):
+        design = dict(spec.design)
+        design["margins"] = dict(design["margins"], saturation=margin)
+        edited = replace(spec, design=design)
+        found = analyse(edited, Circuit(edited, model, passives, sizing))
+        check = next(check for check in found["checks"] if check.name == name and check.corner == worst.corner
+                     and check.load == worst.load)
+        assert check.met is met
+
+
+# picks of a worst corner, a tightest window and a bound
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tightest_common_mode_window_in_either_order(order):
+    windows = {"tt": (0.10, 0.60), "slow_hot": (0.05, 0.55), "fast_cold": (0.20, 0.70)}
+    windows = dict(list(windows.items())[::order])
+    assert common_window(windows, 0.05) == pytest.approx((0.25, 0.50))
+    with pytest.raises(GodwitError, match="fast_cold.*slow_hot"):
+        common_window(windows, 0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_damping_bounds_in_either_order(order):
+    limits = dict(list({"tt": (1e3, 4e3), "slow_hot": (2e3, 3e3), "fast_cold": (0.0, 5e3)}.items())[::order])
+    low, high, value = damping_bounds(limits)
+    assert (low, high) == (2e3, 3e3) and value == pytest.approx(math.sqrt(6e6))
+    low, high, value = damping_bounds({"tt": (0.0, 3e3)})
+    assert value == 3e3
+    low, high, value = damping_bounds({"tt": (5e3, 3e3)})
+    assert value == 3e3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pass_device_is_sized_at_the_corner_with_least_headroom_in_either_order(engine, order):
+    spec, model, *_ = engine
+    corners = list(spec.corners)[::order]
+    worst, width, widths = worst_pass_width(spec, model, corners, 0.02, 0.15, 0.05, 1.4)
+    assert worst == "slow_hot" and width == max(widths.values()) and len(set(widths.values())) == 3
+    squeezed = [replace(corner, vdd=1.48) if corner.name == "fast_cold" else corner for corner in corners]
+    worst, width, widths = worst_pass_width(spec, model, squeezed, 0.02, 0.15, 0.05, 1.4)
+    assert worst == "fast_cold"
+
+
+# windows and edges against a hand calculation
+
+class Ideal:
+    """Square-law devices with fixed thresholds and no body effect, for hand calculation."""
+
+    name = "ideal"
+    beta = {"nfet": 200e-6, "pfet": 50e-6}
+    threshold = {"nfet": 0.5, "pfet": 0.8}
+
+    def vth(self, role, corner, l, vds, vsb):
+        return self.threshold[role]
+
+    def bias(self, role, corner, w, l, current, vds, vsb):
+        overdrive = math.sqrt(2 * current * l / (self.beta[role] * w))
+        vth = self.threshold[role]
+        return Point(w=w, l=l, id=current, vgs=vth + overdrive, vds=vds, vsb=vsb, gm=2 * current / overdrive,
+                     gds=0.01 * current, gm_id=2 / overdrive, vth=vth, vdsat=overdrive)
+
+    def current(self, role, corner, w, l, vgs, vds, vsb):
+        return self.beta[role] / 2 * w / l * max(vgs - self.threshold[role], 0) ** 2
+
+    def flicker(self, role, corner, l):
+        return 1e-10, 1.0
+
+
+def device(w, l):
+    return {"w": w, "l": l, "nf": 1}
+
+
+HAND = {
+    # unit 2 uA, tail 24 uA, Ib 12 uA, Ib/2 6 uA, branch (K - 1) Ib / 2 = 12 uA
+    "M0": device(24, 1), "MB4": device(2, 1), "MB3": device(2, 1), "MB5": device(2, 1), "MB7": device(2, 1),
+    "M1a": device(24, 1), "M1b": device(24, 1), "M2a": device(24, 1), "M2b": device(24, 1),
+    "M3b": device(1.5, 1), "M4b": device(1.5, 1), "M3a": device(4.5, 1), "M4a": device(4.5, 1),
+    "M11": device(6, 1), "M12": device(6, 1), "M5": device(3, 1), "M6": device(3, 1),
+    "M7": device(48, 1), "M8": device(48, 1), "M9": device(12, 1), "M10": device(12, 1),
+    "MB1": device(1, 1), "MB2": device(4, 1), "MB9": device(1, 1),
+    "MB8": device(0.8, 10), "MB6": device(1, 18), "MB10": device(1, 2),
+    "MS1": device(0.42, 8), "MS2": device(10, 0.5), "MS3": device(1, 1),
+}
+
+
+@pytest.fixture
+def hand(engine):
+    spec, _, passives, sizing, _ = engine
+    hand_sizing = replace(sizing, devices=HAND, vref=0.4)
+    circuit = Circuit(spec, Ideal(), passives, hand_sizing)
+    circuit.unit_current = lambda corner: 2e-6
+    state = circuit.operate("tt", 0.4, 0.001)
+    return circuit, state, circuit.windows("tt", state)
+
+
+def test_node_voltages_by_hand(hand):
+    _, state, _ = hand
+    n = state["nodes"]
+    # VOV: M3b 0.2, M11 0.1, M5 0.2, M9 0.2, M7 0.1, M1a 0.1, M0 0.2, MB8 0.5, MB6 0.6, MB10 0.4
+    assert state["half"] == pytest.approx(6e-6) and state["branch"] == pytest.approx(12e-6)
+    assert n["vbn1"] == pytest.approx(1.0) and n["vbn2"] == pytest.approx(1.1) and n["vbp2"] == pytest.approx(0.6)
+    assert n["ga"] == pytest.approx(0.7) and n["sa"] == pytest.approx(0.4) and n["na"] == pytest.approx(0.4)
+    assert n["d7"] == pytest.approx(0.8) and n["s9"] == pytest.approx(1.5) and n["tail"] == pytest.approx(1.3)
+
+
+def test_common_mode_edges_by_hand(hand):
+    _, _, w = hand
+    # a half: na - |VTHP| = 0.4 - 0.8; b half: VGS(M3b) - |VTHP| = 0.7 - 0.8; upper: VDD - VOV0 - VSG1 = 1.8 - 0.2 - 0.9
+    assert w["cm_a"] == pytest.approx((-0.4, 0.7))
+    assert w["cm_b"] == pytest.approx((-0.1, 0.7))
+    assert w["cm"] == pytest.approx((-0.1, 0.7))
+
+
+def test_output_range_by_hand(hand):
+    _, _, w = hand
+    # floor nb + VOV6 = 0.4 + 0.2; ceiling s10 - VOV8 = 1.5 - 0.1; equation 3.4: VOV4a + VOV6, VDD - VOV10 - VOV8
+    assert w["out"] == pytest.approx((0.6, 1.4))
+    assert w["out_thesis"] == pytest.approx((0.4, 1.5))
+
+
+def test_bias_windows_by_hand(hand):
+    _, _, w = hand
+    # Vbn1: VOV3b + VGS11 = 0.2 + 0.6, VGS3b + VTHN = 0.7 + 0.5
+    assert w["vbn1"] == pytest.approx((0.8, 1.2))
+    # Vbn2: VOV3a + VGS5 = 0.2 + 0.7, VDD - VSG9 + VTHN = 0.8 + 0.5
+    assert w["vbn2"] == pytest.approx((0.9, 1.3))
+    # Vbp2: VDD - VSG9 - |VTHP| = 0.0, VDD - VOV9 - VSG7 = 1.8 - 0.2 - 0.9
+    assert w["vbp2"] == pytest.approx((0.0, 0.7), abs=1e-9)
+    # Vbp1: tail - |VTHP| = 1.3 - 0.8, VDD - |VTHP| = 1.0
+    assert w["vbp1"] == pytest.approx((0.5, 1.0))
+
+
+# bad input stops the command and writes nothing
+
+@pytest.mark.parametrize("args, words", [
+    (("--kit", "nokit", "--path", "square"), "unknown kit 'nokit'"),
+    (("--kit", "sky130", "--path", "nopath"), "unknown path 'nopath'"),
+])
+def test_unknown_kit_or_path_is_refused(tmp_path, args, words):
+    root = project(tmp_path)
+    result = godwit(root, "size", *args)
+    assert result.returncode == 2 and words in result.stderr
+    assert nothing_written(root)
+
+
+SPEC_EDITS = [
+    ("specs/sky130.toml", "crossover = 2.0e6\n", "", "missing key crossover"),
+    ("specs/sky130.toml", "[margins]", "[margins", "not valid TOML"),
+    ("specs/sky130.toml", "k = 3\n", "k = 5\n", "k must lie from 2 to 4"),
+    ("specs/sky130.toml", "ib = 15e-6\n", "ib = -15e-6\n", "ib must be a positive number"),
+    ("specs/sky130.toml", "[area]", "[area]\nspare = 1", "unknown key area.spare"),
+    ("specs/sky130.toml", "vdd = 1.8\n", "vdd = 1.7\n", "corner tt of"),
+    ("specs/sky130.toml", "load = [0.001, 0.020]", "load = [0.001, 0.010]", "outside the load range"),
+    ("specs/sky130.toml", 'input = { l = 1.0, overdrive = 0.1 }', 'input = { l = 1.0 }', "missing key ota.input.overdrive"),
+    ("signoff/ldo_sky130.limits.toml", 'name = "tt"', 'name = "typical"', "missing key corner tt"),
+    ("signoff/ldo_sky130.limits.toml", 'name = "phase_margin"', 'name = "pm"', "missing key spec.phase_margin"),
+    ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}', 'at = {iload = ["1m", "x"]}',
+     "spec.phase_margin.at.iload[1] is not a current"),
+    ("char/sky130/summary.csv", ",beta_prime,", ",beta,", "summary.csv: the header"),
+    ("char/sky130/passives.csv", "tt,cap_mim_m3_1,f_per_um2", "tt,cap_mim_m3_1,f_per_um3", "corner tt, cap_mim_m3_1 f_per_um2"),
+]
+
+
+@pytest.mark.parametrize("name, old, new, words", SPEC_EDITS)
+def test_bad_input_names_the_file_and_key(tmp_path, name, old, new, words):
+    root = project(tmp_path)
+    edit(root / name, old, new)
+    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    assert result.returncode == 2, result.stdout
+    assert Path(name).name in result.stderr and words in result.stderr, result.stderr
+    assert nothing_written(root)
+
+
+@pytest.mark.parametrize("name", ["specs/sky130.toml", "char/sky130/summary.csv", "char/sky130/passives.csv",
+                                  "design/sky130/operating.csv", "design/sky130/first_cut_measured.csv"])
+def test_missing_input_is_named(tmp_path, name):
+    root = project(tmp_path)
+    (root / name).unlink()
+    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    assert result.returncode == 2 and f"{Path(name).name}: no such file" in result.stderr, result.stderr
+    assert nothing_written(root)
+
+
+def test_missing_corner_in_the_tables_is_named(tmp_path):
+    root = project(tmp_path)
+    path = root / "char" / "sky130" / "summary.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if ",slow_hot," not in line))
+    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    assert result.returncode == 2 and "at corner slow_hot" in result.stderr, result.stderr
+    assert nothing_written(root)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('name = "noise"\nfigure = "noise.vn_uvrms"\nmax = 80', 'name = "noise"\nfigure = "noise.vn_uvrms"\nmax = 40',
+     "no divider keeps the output noise within 36.0 uV"),
+    ('figure = "stb.pm_deg"\nmin = 45', 'figure = "stb.pm_deg"\nmin = 85', "phase margin: PM >= 85 + 5 deg"),
+    ('figure = "iq.iq_ua"\nmax = 300', 'figure = "iq.iq_ua"\nmax = 60', "quiescent current: Iq <= 60 uA"),
+])
+def test_infeasible_specification_names_the_inequality_and_the_corner(tmp_path, old, new, words):
+    root = project(tmp_path)
+    edit(root / "signoff" / "ldo_sky130.limits.toml", old, new)
+    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    assert result.returncode == 2 and words in result.stderr, result.stderr
+    assert " at tt" in result.stderr or " at slow_hot" in result.stderr or " at fast_cold" in result.stderr
+    assert nothing_written(root)
+
+
+def test_corner_of_another_process_in_the_tables_is_refused(engine, tmp_path):
+    from godwit.devices import check_corners
+
+    spec, *_ = engine
+    corners = [replace(corner, temp=100.0) if corner.name == "slow_hot" else corner for corner in spec.corners]
+    with pytest.raises(GodwitError, match="corner slow_hot is ss, 125 C, 1.71 V, not as in"):
+        check_corners(ROOT, "sky130", corners, "limits")
+    assert isinstance(corners[0], Corner)
+
+
+# the square-law predictions for the first cut against its measured figures, one point per kind
+
+@pytest.fixture(scope="module")
+def first_cut(engine):
+    from godwit.engine import read_first_cut
+    from godwit.operating import load_operating
+    from godwit.report import operating_map, read_measured
+
+    spec, model, passives, *_ = engine
+    sizing = read_first_cut(DESIGN / "sizing.json")
+    result = analyse(spec, Circuit(spec, model, passives, sizing))
+    measured, _ = read_measured(DESIGN / "first_cut_measured.csv")
+    operating = operating_map(load_operating(ROOT, "sky130"), ["tt"], [0.001])
+    return result, measured, operating
+
+
+SQUARE = {name: pytest.mark.xfail(strict=True, reason=f"listed as godwit:miss:square_{name} in signoff/pending")
+          for name in ("gm", "phase_margin", "psrr", "quiescent")}
+
+
+def test_predicted_output_noise_of_the_first_cut_is_within_thirty_percent(first_cut):
+    result, measured, _ = first_cut
+    predicted = result["corners"]["tt"]["noise"][0.02]["total"] * 1e6
+    assert predicted == pytest.approx(measured[("noise", "tt", 0.02)], rel=0.30)
+
+
+@SQUARE["gm"]
+@pytest.mark.parametrize("device", ["M1a", "MP"])
+def test_predicted_gm_of_the_first_cut_is_within_the_proof_bound(first_cut, device):
+    result, _, operating = first_cut
+    predicted = result["corners"]["tt"]["states"][0.001]["devices"][device].gm
+    assert predicted == pytest.approx(operating[("tt", 0.001, device)]["gm"], rel=0.25)
+
+
+@SQUARE["phase_margin"]
+def test_predicted_phase_margin_of_the_first_cut_is_within_ten_degrees(first_cut):
+    result, measured, _ = first_cut
+    predicted = result["corners"]["tt"]["loops"][0.001]["phase_margin"]
+    assert predicted == pytest.approx(measured[("phase_margin", "tt", 0.001)], abs=10)
+
+
+@SQUARE["psrr"]
+def test_predicted_psrr_of_the_first_cut_is_within_three_decibels(first_cut):
+    result, measured, _ = first_cut
+    predicted = result["corners"]["tt"]["loops"][0.001]["psrr_10k_db"]
+    assert predicted == pytest.approx(measured[("psrr", "tt", 0.001)], abs=3)
+
+
+@SQUARE["quiescent"]
+def test_predicted_quiescent_current_of_the_first_cut_is_within_a_quarter(first_cut):
+    result, measured, _ = first_cut
+    predicted = sum(result["corners"]["tt"]["quiescent"].values()) * 1e6
+    assert predicted == pytest.approx(measured[("quiescent", "tt", 0.001)], rel=0.25)

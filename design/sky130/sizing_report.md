@@ -282,7 +282,7 @@ The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and v
 | slow_hot | 5 | 1.59 | 100.2 | 57.9 | 43.5 | 43.5 |
 | slow_hot | 20 | 1.47 | 103.3 | 59.9 | 42.9 | 42.9 |
 | fast_cold | 1 | 2.41 | 82.8 | 57.8 | 47.6 | 47.6 |
-| fast_cold | 5 | 2.35 | 95.4 | 58.8 | 47.1 | 47.1 |
+| fast_cold | 5 | 2.34 | 95.4 | 58.8 | 47.1 | 47.1 |
 | fast_cold | 20 | 2.24 | 99.7 | 60.5 | 46.7 | 46.7 |
 
 ## Quiescent current and area
@@ -303,13 +303,13 @@ The engine holds 163 inequalities at the three corners, and every one is met. Th
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
-| PSRR at 10 kHz | slow_hot 20 mA | 42.92 dB | 42 | +0.92 |
+| PSRR at 10 kHz | slow_hot 20 mA | 42.92 dB | 42 | +0.919 |
 | saturation MP | slow_hot 20 mA | 0.05138 V | 0.05 | +0.00138 |
 | PSRR at 10 kHz | slow_hot 1 mA | 43.83 dB | 42 | +1.83 |
 | PSRR at 10 kHz | tt 20 mA | 44.76 dB | 42 | +2.76 |
 | PSRR at 10 kHz | tt 1 mA | 45.63 dB | 42 | +3.63 |
 | output noise | slow_hot 20 mA | 65.4 uV | 72 | +6.6 |
-| PSRR at 10 kHz | fast_cold 20 mA | 46.68 dB | 42 | +4.68 |
+| PSRR at 10 kHz | fast_cold 20 mA | 46.67 dB | 42 | +4.67 |
 | PSRR at 10 kHz | fast_cold 1 mA | 47.62 dB | 42 | +5.62 |
 | OTA output, headroom | slow_hot 1 mA | 0.05736 V | 0.05 | +0.00736 |
 | saturation M8 | slow_hot 1 mA | 0.05736 V | 0.05 | +0.00736 |
