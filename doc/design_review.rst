@@ -135,3 +135,93 @@ The reader checked ten departures from the plan: the 2/7 divider and vref of 0.4
      - open
 
 The reader also noted that the check of a regulating operating point looks only at fb (20 mV there is 70 mV at vout), and that a retry from a nodeset taken from the sizing would be a better first step than repeating gmin and source stepping. Both are noted for the benches and were not changed here. The plan's sentence that every signed figure is printed as a magnitude no longer describes the benches, which print pm_deg, gm_db, psrr_db and vout_dev_pct with their signs. The noise stretch of 30 uV is out of reach with a noise gain of 3.5, because the divider alone gives 28 to 42 uV.
+
+Review of the sizing engine
+---------------------------
+
+The square-law sizing engine (the specification reader, the device-model interface, the circuit's windows, loop, noise and budgets, the sizing procedure and its report) was read by a reader who had only the locked specification, the task and the plan, and who ran ``godwit size --kit sky130 --path square`` on edited copies of the inputs. The reader worked on commit 832ef72, before the engine's tests were committed. Twelve cases were raised. Each row names the test in ``tests/test_engine.py`` that now covers it, and figures come from ``godwit size --kit sky130 --path square`` on the commit that carries this record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 1
+     - No test exercised the engine: no case just past a limit, no worst-corner pick in both orders, no hand calculation of a window or an edge.
+     - blocks a row of the task
+     - The engine's tests were written with it and committed after the reading began.
+     - ``tests/test_engine.py``: each row and five saturation edges just inside and outside, the picks in both orders, node voltages, common-mode edges, output range and every bias window by hand
+     - fixed
+   * - 2
+     - With the fast_cold corner deleted from the limits file the engine wrote a sizing and reported three corners.
+     - blocks a row of the task
+     - The limits reader requires the corners tt, slow_hot and fast_cold and names the missing one.
+     - ``test_bad_input_names_the_file_and_key`` (fast_cold renamed)
+     - fixed
+   * - 3
+     - A gm/ID model could not take the square law's place: the start-up leak, the bias legs and the pass device assumed VGS = VTH + VOV and VDSsat = VOV, the command always built the square-law model, and a device could only be given an overdrive.
+     - blocks the next path
+     - The interface gains a VGS mode of ``size`` and a ``current`` method, and is written down as ``DeviceModel``. The start-up leak goes through ``current`` and ``bias``, the legs through ``size(vgs=)``, and MP's width is solved for its saturation voltage. ``--path`` chooses the model, and a device group may give gm_id instead of an overdrive.
+     - ``test_gm_id_choice_sizes_like_the_overdrive_it_stands_for``, ``test_node_voltages_by_hand`` (a second model, ``Ideal``, plugs in)
+     - fixed
+   * - 4
+     - The Vbp2 window took only M7's edge, but M8's drain is ng, which sits near 1.1 V at 1 mA. At slow_hot M8's edge lay at 0.171 V where the report printed 0.000 V. The legs were placed at the middle of the tt windows only, and a saturation margin of 60 mV made the sizing fail by 0.8 mV where a different placement met every check.
+     - wrong figure
+     - M8's edge at the lightest load is part of the Vbp2 window. Each leg is placed where the smallest margin to its window's edges over the three corners is largest.
+     - ``test_bias_windows_by_hand`` (Vbp2's lower edge is M8's), ``test_corner_order_does_not_change_the_sizing``
+     - fixed
+   * - 5
+     - The divider was sized for 280 kOhm at tt only, so fast_cold had 238 kOhm, and the divider-current check compared 5.9 uA with 50 uA, which cannot fail.
+     - wrong figure
+     - The unit length is set by the corner of least resistance, and a second check holds Rf + Rin to at least 280 kOhm at every corner.
+     - ``test_every_check_of_the_committed_sizing_is_met`` (divider resistance), 280.02 kOhm at fast_cold
+     - fixed
+   * - 6
+     - The damping-pole check was made under the load list of the quiescent row, so removing that row's loads dropped it, and it used the crossover at the lightest load.
+     - check that can pass without running
+     - The check runs once per corner against the highest crossover of the phase-margin loads.
+     - ``test_every_check_of_the_committed_sizing_is_met``
+     - fixed
+   * - 7
+     - A row without its load list gave no phase-margin check, or a traceback for the noise row.
+     - check that can pass without running
+     - Every row that is held at loads must give them, and a missing list stops the engine naming the file and the key.
+     - ``test_bad_input_names_the_file_and_key`` (phase_margin without ``at``)
+     - fixed
+   * - 8
+     - A corner's res or cap setting edited in the limits file changed nothing, because the passives file did not record what it was measured at.
+     - wrong figure
+     - ``godwit passives`` records each corner's supply, temperature and res and cap levels, and the engine refuses passives measured at another setting. The three corner readers of the project are now one.
+     - ``test_passives_measured_at_another_corner_are_refused``
+     - fixed
+   * - 9
+     - The square law gives MP a gm/ID of 38 to 42 at 1 mA, beyond the weak-inversion limit, so Rz comes out near 1.9 kOhm instead of about 4.8 kOhm, the phase margin at 1 mA is predicted 37 deg too high and the PSRR 2.5 to 3.8 dB too high. The new sizing keeps only 0.9 dB of PSRR margin at slow_hot and 20 mA.
+     - wrong figure (square-law path)
+     - Kept as a property of the square law, which the gm/ID path replaces for the netlist. Each miss is listed in the report and in ``signoff/pending``.
+     - ``godwit:miss:square_gm``, ``square_phase_margin``, ``square_psrr`` and ``square_quiescent``, each a strict-xfail case
+     - open
+   * - 10
+     - The RF bound of Rdamp was reported but never checked. With the measured Cgd it asks for 15.6 kOhm, while the damping-pole bound allows 2.33 kOhm.
+     - check that can pass without running
+     - The bounds cross, so the damping bound is kept and the RF bound is written as a failing case.
+     - ``godwit:miss:rdamp_rf_bound``, ``test_rdamp_exceeds_its_rf_bound`` (strict xfail)
+     - open
+   * - 11
+     - The K table said that the input pair's noise falls with K while its figures rose, and its column mixed a density with its square root.
+     - wrong figure
+     - The text says that the density rises slowly with K at a fixed gm1, and the column is the density ratio.
+     - ``design/sky130/sizing_report.md``
+     - fixed
+   * - 12
+     - Four messages named the wrong candidate or the wrong file: the noise stop quoted the divider nearest the middle instead of the least noisy one, the divider stop did not say that the ratio spread failed, a PSRR stop named only the design choices, and a closed common-mode window named one corner.
+     - unclear message
+     - The noise stop quotes the least noisy divider, the divider stop says how many candidates lay inside the window and that the spread failed, a failed check names both the design file and the limits file, and the window stop names both corners.
+     - ``test_infeasible_specification_names_the_inequality_and_the_corner``, ``test_tightest_common_mode_window_in_either_order``
+     - fixed
+
+The reader found these sound: a clean stop naming the file and the key, with nothing written, for an unknown kit, a missing or garbled summary, a missing corner folder or passives row, garbled limits, a missing key of the design choices, an output above the supply, a missing measured file and an unset PDK_ROOT. Reversing the corners in the limits file gave the same sizing. The common-mode edges of M1b and M2b at tt agreed with the reader's hand calculation from the summary (-0.291 to 0.580 V), and so did the Vbn1, Vbn2 and Vbp1 edges, the output range and the noise gains of 1 and K. The reader did not run ngspice or the tests, and did not check the area estimate or the equation notes against the thesis.

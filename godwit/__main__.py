@@ -11,7 +11,7 @@ from .netlist import check_views, write_views
 from .operating import run as run_operating
 from .passives import run as run_passives
 from .devices import MODELS
-from .report import write_measured, write_square
+from .report import write_measured, write_path
 from .sizing import read_first_sizing, read_sizing, write_sizing
 from .times import report
 
@@ -21,7 +21,7 @@ def size(args):
     if args.path is not None:
         if args.path not in MODELS:
             raise GodwitError(f"--path: unknown path {args.path!r}; the paths are {', '.join(MODELS)}")
-        write_square(args.root, kit.name)
+        write_path(args.root, kit.name, args.path)
         return
     source = Path(args.root) / "design" / kit.name / "first_sizing.toml"
     sizing = read_first_sizing(source)

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import GodwitError, read_toml
+from .errors import GodwitError
 from .kits import kit as find_kit
+from .spec import read_corners
 
 # Every voltage in the tables is a magnitude referred to the source (VGS, VDS, VSB for
 # NMOS, VSG, VSD, VBS for PMOS), and every current and conductance is positive.
@@ -102,25 +103,8 @@ class Condition:
 def conditions(setup, root):
     """The locked corners of the kit's limits file, then each process corner at nominal supply and 27 C."""
     path = Path(root) / setup.limits
-    data = read_toml(path)
-    corners = data.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise GodwitError(f"{path}: missing key corner")
-    found = []
-    for index, corner in enumerate(corners):
-        if not isinstance(corner, dict):
-            raise GodwitError(f"{path}: corner[{index}] is not a table")
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in corner:
-                raise GodwitError(f"{path}: missing key corner[{index}].{key}")
-        name, process = corner["name"], corner["process"]
-        if process not in setup.sections:
-            raise GodwitError(f"{path}: corner {name}: process {process!r} is not one of {', '.join(setup.sections)}")
-        for key in ("vdd", "temp"):
-            value = corner[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise GodwitError(f"{path}: corner {name}: {key} must be a number, not {value!r}")
-        found.append(Condition(str(name), process, float(corner["vdd"]), float(corner["temp"])))
+    found = [Condition(corner.name, corner.process, corner.vdd, corner.temp)
+             for corner in read_corners(path, processes=tuple(setup.sections))]
     for process in PROCESSES:
         if any(c.process == process and c.vdd == setup.supply and c.temp == ROOM for c in found):
             continue

@@ -8,7 +8,21 @@ from .errors import GodwitError
 from .tables import Point, Summary, load
 
 
-class SquareLaw:
+class DeviceModel:
+    """What the sizing engine asks of a device model, for a role (nfet or pfet) at a corner.
+
+    size(role, corner, current, l, vds, vsb, overdrive= | gm_id= | vgs=) and
+    bias(role, corner, w, l, current, vds, vsb) return a Point (W, VGS, gm, gds, gm/ID, VTH, VDSsat);
+    current(role, corner, w, l, vgs, vds, vsb) gives the drain current at a gate voltage;
+    vth(role, corner, l, vds, vsb) and flicker(role, corner, l) give the threshold and kf, af.
+    name and method name the path and describe it in the report.
+    """
+
+    name = ""
+    method = ""
+
+
+class SquareLaw(DeviceModel):
     """Devices sized from VTH and beta-prime of the summary, ID = beta'/2 W/L VOV^2.
 
     The summary holds VTH at VSB = 0 only, so the threshold's shift with VSB is read from the
@@ -20,6 +34,10 @@ class SquareLaw:
     """
 
     name = "square"
+    method = ("Devices follow the square law, ID = beta'/2 W/L VOV^2, with VTH and beta-prime read per length "
+              "and corner from the summary. The summary holds VTH at VSB = 0 only, so the threshold's shift with "
+              "VSB and gds/ID are read from the gm/ID tables of the same corner. The saturation voltage is the "
+              "overdrive.")
 
     def __init__(self, root, kit):
         self.root = Path(root)
@@ -60,12 +78,14 @@ class SquareLaw:
         return Point(w=w, l=l, id=current, vgs=vth + overdrive, vds=vds, vsb=vsb, gm=2 * current / overdrive,
                      gds=gds_id * current, gm_id=2 / overdrive, vth=vth, vdsat=overdrive)
 
-    def size(self, role, corner, current, l, vds, vsb, overdrive=None, gm_id=None):
-        """W and the bias of a device that carries current at the given overdrive or gm/ID."""
-        if (overdrive is None) == (gm_id is None):
-            raise GodwitError("size: give either an overdrive or a gm/ID, not both or neither")
-        if overdrive is None:
+    def size(self, role, corner, current, l, vds, vsb, overdrive=None, gm_id=None, vgs=None):
+        """W and the bias of a device that carries current at the given overdrive, gm/ID or VGS."""
+        if sum(value is not None for value in (overdrive, gm_id, vgs)) != 1:
+            raise GodwitError("size: give exactly one of an overdrive, a gm/ID and a VGS")
+        if gm_id is not None:
             overdrive = 2 / gm_id
+        elif vgs is not None:
+            overdrive = vgs - self.vth(role, corner, l, vds, vsb)
         if not overdrive > 0 or not current > 0:
             raise GodwitError(f"size: {role} needs a positive current and overdrive, not {current!r} and {overdrive!r}")
         beta = self.summary.value(self.devices[role], corner, "beta_prime", l)

@@ -276,6 +276,9 @@ class Circuit:
 
         edge = n["d7"] + d["M7"].vdsat
         low = n["d7"] - self.device("M7", corner, branch, 0.5, min(vdd - edge, 0.6)).vth
+        # M8's drain is ng, highest at the lightest load, so its edge can lie above M7's
+        edge = n["ng"] + d["M8"].vdsat
+        low = max(low, n["ng"] - self.device("M8", corner, branch, 0.5, min(max(vdd - edge, 0.0), 0.6)).vth)
         edge = vdd - d["M9"].vdsat
         high = edge - self.device("M7", corner, branch, 0.5, min(vdd - edge, 0.6)).vgs
         found["vbp2"] = clip(low, high)
@@ -458,15 +461,41 @@ def _length(circuit, corner, element, resistance, name):
 def _leg(model, role, corner, current, length, potential, width_min, name, finger):
     """A diode-connected leg whose VGS at current equals the potential."""
     vth = model.vth(role, corner, length, potential, 0.0)
-    overdrive = potential - vth
-    if overdrive < 0.05:
-        raise GodwitError(f"{name}: the potential of {potential:.3f} V leaves {overdrive * 1e3:.0f} mV above VTH "
-                          f"({vth:.3f} V), less than the 50 mV that strong inversion needs")
-    width = model.size(role, corner, current, length, potential, 0.0, overdrive=overdrive).w
+    if potential - vth < 0.05:
+        raise GodwitError(f"{name}: the potential of {potential:.3f} V leaves {(potential - vth) * 1e3:.0f} mV above "
+                          f"VTH ({vth:.3f} V), less than the 50 mV that strong inversion needs")
+    width = model.size(role, corner, current, length, potential, 0.0, vgs=potential).w
     if width < width_min:
         raise GodwitError(f"{name}: W {width:.3g} um at L {length:g} um is below the minimum of {width_min:g} um; "
                           "lengthen the leg")
     return _device(width, length, finger)
+
+
+def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
+    """The leg whose potential keeps the largest margin to its window's edges at every corner."""
+    d = spec.design
+    model = circuit.model
+    low, high = windows["tt"]
+    best = None
+    for n in range(1, points - 1):
+        target = low + (high - low) * n / (points - 1)
+        gate = target if role == "nfet" else d["vdd"] - target
+        try:
+            size = _leg(model, role, "tt", circuit.unit_current("tt"), length, gate, d["bias"]["width_min"],
+                        f"{name} ({potential})", d["ota"]["finger"])
+        except GodwitError:
+            continue
+        margins = []
+        for corner, (edge_low, edge_high) in windows.items():
+            vgs = model.bias(role, corner, size["w"], size["l"], circuit.unit_current(corner), gate, 0.0).vgs
+            value = vgs if role == "nfet" else circuit.vdd(corner) - vgs
+            margins.append(min(value - edge_low, edge_high - value))
+        if best is None or min(margins) > best[0]:
+            best = (min(margins), size, target)
+    if best is None:
+        raise GodwitError(f"{name}: no leg of L {length:g} um and W of at least {d['bias']['width_min']:g} um puts "
+                          f"{potential} inside {low:.3f} to {high:.3f} V at tt")
+    return best[1], best[2]
 
 
 def first_sizes(spec, model):
@@ -479,10 +508,11 @@ def first_sizes(spec, model):
     finger = d["ota"]["finger"]
     devices = {}
     for group, role, share, names in OTA_GROUPS:
-        choice = d["ota"][group]
-        width = model.size(role, "tt", currents[share], choice["l"], 0.5, 0.0, overdrive=choice["overdrive"]).w
+        choice = dict(d["ota"][group])
+        length = choice.pop("l")
+        width = model.size(role, "tt", currents[share], length, 0.5, 0.0, **choice).w
         for name in names:
-            devices[name] = _device(width, choice["l"], finger)
+            devices[name] = _device(width, length, finger)
     devices["M3a"] = _copies(devices["M3b"], k)
     devices["M4a"] = _copies(devices["M4b"], k)
 
@@ -524,7 +554,12 @@ def worst_pass_width(spec, model, corners, load, length, margin, vout):
         if overdrive <= 0.02:
             raise GodwitError(f"{spec.path}: pass device at {corner.name}: VSD {vsd:.3f} V leaves no overdrive "
                               f"above the {margin * 1e3:.0f} mV saturation margin")
-        widths[corner.name] = model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=overdrive).w
+        # the overdrive whose saturation voltage leaves the margin, which is the overdrive itself in the square law
+        def excess(value):
+            return model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=value).vdsat - overdrive
+
+        chosen = brentq(excess, 1e-3, 1.0, xtol=1e-7) if excess(1e-3) < 0 < excess(1.0) else overdrive
+        widths[corner.name] = model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=chosen).w
     worst = max(widths, key=widths.get)
     return worst, widths[worst], widths
 
@@ -555,27 +590,29 @@ def divider_candidates(spec, circuit, states, windows):
     vout = spec.design["vout"]
     least = d["divider"]["raise"] * vout / (d["divider"]["fraction"] * d["load"][0])
     spread = kit_parameter("sw_mm_sky130_fd_pr__res_xhigh_po")
-    found = []
+    found, inside = [], 0
     for units in range(2, d["divider"]["units_max"] + 1):
         for units_in in range(1, units):
             vref = vout * units_in / units
             if not low <= vref <= high:
                 continue
+            inside += 1
             ratio = units_in / units
             for width in sorted(d["divider"]["widths"]):
                 element = {1.41: "res_xhigh_po_1p41", 2.85: "res_xhigh_po_2p85"}.get(width)
                 if element is None:
                     raise GodwitError(f"{spec.path}: divider.widths: no measured res_xhigh_po of width {width:g} um")
-                length = _length(circuit, "tt", element, least / units, "divider unit")
+                length = max(_length(circuit, corner.name, element, least / units, "divider unit")
+                             for corner in spec.corners)
                 sigma = (1 - ratio) * spread / math.sqrt(width * length) * math.sqrt(1 / units_in + 1 / (units - units_in))
                 if sigma <= d["divider"]["ratio_spread"]:
                     found.append({"units": units, "units_in": units_in, "unit_length": length, "unit_width": width,
                                   "vref": vref, "spread": sigma})
                     break
     if not found:
-        raise GodwitError(f"divider: no whole-unit divider of at most {d['divider']['units_max']} units puts vref "
-                          f"inside {low:.3f} to {high:.3f} V with a ratio spread of at most "
-                          f"{d['divider']['ratio_spread'] * 100:g} %")
+        raise GodwitError(f"divider: of the {inside} whole-unit dividers of at most {d['divider']['units_max']} "
+                          f"units that put vref inside {low:.3f} to {high:.3f} V, none keeps the ratio spread within "
+                          f"{d['divider']['ratio_spread'] * 100:g} % at the widths of divider.widths")
     middle = (low + high) / 2
     found.sort(key=lambda item: (abs(item["vref"] - middle), item["units"]))
     return found, (low, high)
@@ -612,17 +649,15 @@ def size(spec, model, passives, say=print):
     notes["pass"] = {"worst": worst, "width": width, "widths": widths}
     say(f"godwit size: MP needs {width:.0f} um at {worst}; {instances} instances of {sizing.passes['w']:g} um")
 
-    # bias legs at the middle of their windows at tt
-    state = circuit.operate("tt", sizing.vref, d["load"][0])
-    window = circuit.windows("tt", state)
-    targets = {name: sum(window[name]) / 2 for name in ("vbn1", "vbn2", "vbp2")}
+    # bias legs placed for the largest margin to the edges of every corner's window
+    windows = {corner.name: circuit.windows(corner.name, circuit.operate(corner.name, sizing.vref, d["load"][0]))
+               for corner in spec.corners}
     leg = d["bias"]
-    devices["MB8"] = _leg(model, "nfet", "tt", unit, leg["leg_l"], targets["vbn1"], leg["width_min"], "MB8 (Vbn1)",
-                          d["ota"]["finger"])
-    devices["MB6"] = _leg(model, "nfet", "tt", unit, leg["leg_l"], targets["vbn2"], leg["width_min"], "MB6 (Vbn2)",
-                          d["ota"]["finger"])
-    devices["MB10"] = _leg(model, "pfet", "tt", unit, leg["vbp2_l"], d["vdd"] - targets["vbp2"], leg["width_min"],
-                           "MB10 (Vbp2)", d["ota"]["finger"])
+    targets = {}
+    for name, potential, role, length in (("MB8", "vbn1", "nfet", leg["leg_l"]), ("MB6", "vbn2", "nfet", leg["leg_l"]),
+                                          ("MB10", "vbp2", "pfet", leg["vbp2_l"])):
+        devices[name], targets[potential] = place_leg(spec, circuit, name, potential, role, length,
+                                                      {corner: window[potential] for corner, window in windows.items()})
     notes["targets"] = targets
     say("godwit size: Vbn1 {vbn1:.3f} V, Vbn2 {vbn2:.3f} V, Vbp2 {vbp2:.3f} V at tt".format(**targets))
 
@@ -641,9 +676,9 @@ def size(spec, model, passives, say=print):
             break
         passed_over.append((candidate, worst_noise))
     if chosen is None:
-        candidate, (value, corner) = passed_over[0]
+        candidate, (value, corner) = min(passed_over, key=lambda item: item[1][0])
         raise GodwitError(f"divider: no divider keeps the output noise within {bound:.1f} uV (the noise row of "
-                          f"{noise_row.limit:g} uV less {d['margins']['noise'] * 100:g} %); the nearest the middle, "
+                          f"{noise_row.limit:g} uV less {d['margins']['noise'] * 100:g} %); the least noisy, "
                           f"{candidate['units_in']}/{candidate['units']}, gives {value:.1f} uV at {corner}")
     sizing.vref = round(chosen["vref"], 6)
     notes["divider"] = {"chosen": chosen, "passed_over": passed_over, "window": window}
@@ -759,11 +794,13 @@ def analyse(spec, circuit):
         require(checks, "divider current", f"Vout / (Rf + Rin) <= {d['divider']['fraction'] * 100:g} % of the "
                 f"{d['load'][0] * 1e3:g} mA load", name, None, sizing.vout / e["divider"] * 1e6, least * 1e6, "max", "uA")
         cgs, cgd = circuit.capacitances(name)
-        for load in row.loads[:1]:
-            crossover = found["loops"][min(found["loops"])]["crossover"]
-            pole = 1 / (2 * math.pi * e["rdamp"] * (cgs + cgd))
-            require(checks, "damping pole", f"1/(2 pi Rdamp Cg) >= {d['compensation']['damping_pole']:g} x crossover",
-                    name, None, pole / crossover, d["compensation"]["damping_pole"], "min", "")
+        crossover = max(loop["crossover"] for loop in found["loops"].values())
+        pole = 1 / (2 * math.pi * e["rdamp"] * (cgs + cgd))
+        require(checks, "damping pole", f"1/(2 pi Rdamp Cg) >= {d['compensation']['damping_pole']:g} x crossover",
+                name, None, pole / crossover, d["compensation"]["damping_pole"], "min", "")
+        require(checks, "divider resistance", f"Rf + Rin >= {d['divider']['raise']:g} x Vout / "
+                f"({d['divider']['fraction'] * 100:g} % of {d['load'][0] * 1e3:g} mA)", name, None, e["divider"] / 1e3,
+                d["divider"]["raise"] * sizing.vout / least / 1e3, "min", "kOhm")
         corners[name] = found
 
     parts, area = circuit.area()

@@ -1,13 +1,13 @@
 import math
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .char import PROCESSES, _expand, prepare, run_deck, setup as char_setup
-from .errors import GodwitError, read_toml
+from .errors import GodwitError
 from .kits import kit as find_kit
+from .spec import read_corners
 
 MODELS = {"sky130": "$PDK_ROOT/sky130A/libs.tech/combined"}
 PREFIX = "sky130_fd_pr__"
@@ -29,8 +29,10 @@ VSD = 0.4
 
 # the parameter files say nom where the rescap files say typical
 LEVELS = {"typical": "nom", "high": "high", "low": "low"}
+SETTINGS = {"low": -1, "typical": 0, "high": 1}
 
-UNITS = (f"# resistors: R = ohm_end + ohm_per_um L from L {RESISTOR_LENGTHS[0]:g} and {RESISTOR_LENGTHS[1]:g} um "
+UNITS = ("# corner: the supply, temperature and res and cap levels measured at (low -1, typical 0, high 1); "
+         f"resistors: R = ohm_end + ohm_per_um L from L {RESISTOR_LENGTHS[0]:g} and {RESISTOR_LENGTHS[1]:g} um "
          f"with {RESISTOR_VOLTAGE:g} V across and the body at the low end; "
          f"{MIM}: C = f_per_um2 W L + f_per_um 2 (W + L) in F from {MIM_SIDES[0]:g} and {MIM_SIDES[1]:g} um squares "
          f"at {FREQUENCY / 1e6:g} MHz; {PASS}: W {PASS_WIDTH:g} um, L {PASS_LENGTH:g} um, one finger, "
@@ -40,16 +42,6 @@ UNITS = (f"# resistors: R = ohm_end + ohm_per_um L from L {RESISTOR_LENGTHS[0]:g
          "cgd_total = -dQg/dVd)")
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-
-
 def _check_kit(name):
     find_kit(name, built=False)
     if name not in MODELS:
@@ -57,39 +49,8 @@ def _check_kit(name):
 
 
 def corners(setup, root):
-    """The locked corners of the kit's limits file; a corner without res or cap is typical in it."""
-    path = Path(root) / setup.limits
-    data = read_toml(path)
-    tables = data.get("corner")
-    if not isinstance(tables, list) or not tables:
-        raise GodwitError(f"{path}: missing key corner")
-    found = []
-    for index, table in enumerate(tables):
-        if not isinstance(table, dict):
-            raise GodwitError(f"{path}: corner[{index}] is not a table")
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in table:
-                raise GodwitError(f"{path}: missing key corner[{index}].{key}")
-        name = table["name"]
-        if not isinstance(name, str) or not name:
-            raise GodwitError(f"{path}: corner[{index}].name must be a word, not {name!r}")
-        if table["process"] not in PROCESSES:
-            raise GodwitError(f"{path}: corner {name}: process {table['process']!r} is not one of "
-                              f"{', '.join(PROCESSES)}")
-        for key in ("vdd", "temp"):
-            value = table[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise GodwitError(f"{path}: corner {name}: {key} must be a number, not {value!r}")
-        for key in ("res", "cap"):
-            level = table.get(key, "typical")
-            if not isinstance(level, str) or level not in LEVELS:
-                raise GodwitError(f"{path}: corner {name}: {key} {level!r} is not one of {', '.join(LEVELS)}")
-        found.append(Corner(name, table["process"], float(table["vdd"]), float(table["temp"]),
-                            table.get("res", "typical"), table.get("cap", "typical")))
-    names = [corner.name for corner in found]
-    if len(set(names)) != len(names):
-        raise GodwitError(f"{path}: corner names repeat: {', '.join(names)}")
-    return found
+    """The locked corners of the kit's limits file."""
+    return read_corners(Path(root) / setup.limits, processes=PROCESSES, levels=tuple(LEVELS))
 
 
 def includes(kit, corner):
@@ -271,6 +232,9 @@ def run(kit, root, say=print):
     for number, corner in enumerate(chosen, start=1):
         started = time.monotonic()
         found = measure(setup, corner, root / "build" / "passives" / kit / corner.name)
+        rows += [(corner.name, "corner", "vdd", corner.vdd, "V"), (corner.name, "corner", "temp", corner.temp, "C"),
+                 (corner.name, "corner", "res", SETTINGS[corner.res], "level"),
+                 (corner.name, "corner", "cap", SETTINGS[corner.cap], "level")]
         rows += [(corner.name, *row) for row in found]
         say(f"godwit passives: {kit} {corner.name} done in {time.monotonic() - started:.1f} s "
             f"({number} of {len(chosen)})")
@@ -279,3 +243,14 @@ def run(kit, root, say=print):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(passives_text(kit, rows))
     say(f"godwit passives: wrote {target}")
+
+
+def check_settings(passives, corners):
+    """Every corner of the limits file was measured at its own supply, temperature and res and cap levels."""
+    for corner in corners:
+        wanted = {"vdd": corner.vdd, "temp": corner.temp, "res": SETTINGS[corner.res], "cap": SETTINGS[corner.cap]}
+        for key, value in wanted.items():
+            if passives.value(corner.name, "corner", key) != value:
+                raise GodwitError(f"{passives.path}: corner {corner.name} was measured at {key} "
+                                  f"{passives.value(corner.name, 'corner', key):g}, not the {value:g} of the limits "
+                                  "file; run godwit passives")

@@ -97,12 +97,10 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
     low, high = d["load"]
     corners = [corner.name for corner in spec.corners]
     lines = [f"<!-- written by {names['command']} -->",
-             f"# Sizing of rfc_ldo on SKY130, {model.name}-law path", "",
+             f"# Sizing of rfc_ldo on SKY130, {model.name} path", "",
              f"`{names['command']}` sizes every device of `rfc_ldo` from the design choices in `{names['spec']}` "
-             f"and holds the result to the corners and limits of `{names['limits']}`. Devices follow the square "
-             "law, ID = beta'/2 W/L VOV^2, with VTH and beta-prime read per length and corner from "
-             f"`{names['summary']}`. The summary holds VTH at VSB = 0 only, so the threshold's shift with VSB "
-             "and gds/ID are read from the gm/ID tables of the same corner. Passive values and the pass "
+             f"and holds the result to the corners and limits of `{names['limits']}`. {model.method} The summary "
+             f"is `{names['summary']}`. Passive values and the pass "
              f"device's gate capacitances come from `{names['passives']}`. The sizes are written to "
              f"`{names['target']}`. The committed netlist is still the first cut of `{names['first_cut']}`.", "",
              "Every figure below is the engine's prediction unless a column says it was measured. Measured "
@@ -134,7 +132,7 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
             rows.append([name, f"{one.id * 1e6:.4g}", f"{one.vgs:.3f}", f"{one.vds:.3f}", f"{full.vds:.3f}",
                          f"{one.vdsat:.3f}", _mv(one.vds - one.vdsat), _mv(full.vds - full.vdsat)])
         lines += [f"At {corner} ({_corner(spec, corner)}), VDS and the saturation margin VDS - VDSsat at "
-                  f"{low * 1e3:g} and {high * 1e3:g} mA (mV); VGS and VDS are magnitudes:", ""]
+                  f"{low * 1e3:g} and {high * 1e3:g} mA (mV). VGS and VDS are magnitudes.", ""]
         lines += _table(["device", "ID (uA)", "VGS (V)", f"VDS {low * 1e3:g} mA", f"VDS {high * 1e3:g} mA",
                          "VOV (V)", f"margin {low * 1e3:g} mA", f"margin {high * 1e3:g} mA"], rows)
 
@@ -142,11 +140,11 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
     notes = sizing.notes
     lines += ["## Pass device", "",
               f"MP is sized for {high * 1e3:g} mA with {d['margins']['saturation'] * 1e3:g} mV of saturation margin "
-              f"at the corner with the least VSD. The widths needed were "
+              f"at the corner that needs the widest device. The widths needed were "
               + ", ".join(f"{width:.0f} um at {corner}" for corner, width in notes["pass"]["widths"].items())
               + f", so {notes['pass']['worst']} sets it, and {sizing.passes['instances']} instances of "
-              f"{sizing.passes['w']:g} um are drawn. The gate reserve is ng less the OTA's output floor; the "
-              "last column is the reserve that a quarter of MP would leave at the full load.", ""]
+              f"{sizing.passes['w']:g} um are drawn. The gate reserve is ng less the OTA's output floor, and the "
+              "last column gives the reserve that a quarter of MP would leave at the full load.", ""]
     rows = []
     for corner in corners:
         found = result["corners"][corner]
@@ -234,19 +232,21 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
     rows = []
     for k in (2, 3, 4):
         current = (k + 1) * d["ib"]
-        factor = math.sqrt((1 + k ** 2) / (k + 1) ** 2 * 2)
+        factor = 2 * (1 + k ** 2) / (k + 1) ** 2
         rows.append([k, f"{(k + 1) * gm1 * 1e6:.0f}", f"{current * 1e6:.0f}", f"{factor:.3f}"])
     lines += [f"K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and the thermal noise "
-              "of the four input devices referred to the input, 8kT gamma (1 + K^2) / ((K + 1)^2 gm1), which "
-              f"falls slowly with K. At tt and Ib = {d['ib'] * 1e6:g} uA (K = {d['k']} is drawn):", ""]
-    lines += _table(["K", "OTA gm (uS)", "OTA current (uA)", "input-pair noise, relative to 4kT gamma / gm1"], rows)
+              "density of the four input devices referred to the input, 8kT gamma (1 + K^2) / ((K + 1)^2 gm1), "
+              "which rises slowly with K at a fixed gm1, because the b devices reach the output through the K:1 "
+              f"mirrors. At tt and Ib = {d['ib'] * 1e6:g} uA (K = {d['k']} is drawn):", ""]
+    lines += _table(["K", "OTA gm (uS)", "OTA current (uA)", "input-pair noise density over 4kT gamma / gm1"],
+                    rows)
 
     # noise
     lines += ["## Noise", "",
               f"The OTA's noise is referred to its input through the gain of each device's drain current to the "
-              "output (1 for M1a, M2a, M3a, M4a, M9 and M10; K for M1b, M2b, M3b and M4b, whose current is "
-              "mirrored), with gamma = 2/3 and the flicker coefficients of the summary. The cascodes and the tail "
-              "are left out, because their noise is degenerated or common-mode, and so are the bias generator "
+              "output, which is 1 for M1a, M2a, M3a, M4a, M9 and M10 and K for M1b, M2b, M3b and M4b, whose "
+              "current is mirrored. It uses gamma = 2/3 and the flicker coefficients of the summary. The "
+              "cascodes and the tail are left out, because their noise is degenerated or common-mode, and so are the bias generator "
               "and MP, whose noise the loop suppresses. The divider's thermal noise is added at fb. Below the "
               "crossover the output noise is the input noise over the divider ratio.", ""]
     rows = []
@@ -308,7 +308,8 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
         lines += [f"The two bounds cross, so Rdamp is set at the damping bound, {rd['value'] / 1e3:.2f} kOhm "
                   f"({sizing.compensation['rdamp_length']:g} um), and the RF bound is not met. The measured Cgd of "
                   "the pass device is small in saturation (the gate current at 1 MHz, overlap included), so the "
-                  "RF bound is large. The rf bench measures the effect directly.", ""]
+                  "RF bound is large. The 1 GHz injection bench that would measure the effect is not built yet, "
+                  "and the miss is listed in `signoff/pending` as `godwit:miss:rdamp_rf_bound`.", ""]
     else:
         lines += [f"Rdamp is the geometric mean of the two bounds, {rd['value'] / 1e3:.2f} kOhm "
                   f"({sizing.compensation['rdamp_length']:g} um).", ""]
@@ -376,7 +377,7 @@ def _first_cut(spec, result, measured, operating, names, low, high):
              f"than the proof's bounds (gm {BOUNDS['gm']:g} %, phase margin {BOUNDS['phase_margin']:g} deg, PSRR "
              f"{BOUNDS['psrr']:g} dB, noise {BOUNDS['noise']:g} %, and the gm bound for the quiescent current) "
              "is listed at the end. The common-mode edges are "
-             "not measured on the first cut; the proof sweeps them.", ""]
+             "not measured on the first cut, because the proof sweeps them.", ""]
     misses = []
     rows = []
     for corner in corners:
@@ -468,33 +469,34 @@ def operating_map(operating, corners, loads):
     return found
 
 
-def write_square(root, kit_name, say=print):
-    """Size rfc_ldo on the square-law path and write its sizing and report; nothing is written on failure."""
+def write_path(root, kit_name, path="square", say=print):
+    """Size rfc_ldo on a path and write its sizing and report; nothing is written on failure."""
     import json
 
     from .devices import check_corners, model as device_model
     from .engine import Circuit, analyse, read_first_cut, size
     from .operating import load_operating
-    from .passives import load_passives
+    from .passives import check_settings, load_passives
     from .spec import read_spec
 
     root = Path(root)
     spec = read_spec(root, kit_name)
-    model = device_model("square", root, kit_name)
+    model = device_model(path, root, kit_name)
     passives = load_passives(root, kit_name)
+    check_settings(passives, spec.corners)
     folder = root / "design" / kit_name
     check_corners(root, kit_name, spec.corners, spec.limits_path)
     sizing = size(spec, model, passives, say=say)
     result = analyse(spec, Circuit(spec, model, passives, sizing))
-    check_feasible(result, spec.path)
+    check_feasible(result, f"{spec.path} held to {spec.limits_path}")
 
     first_cut = read_first_cut(folder / "sizing.json")
     first_result = analyse(spec, Circuit(spec, model, passives, first_cut))
     measured, measured_run = read_measured(folder / "first_cut_measured.csv")
     operating = load_operating(root, kit_name)
-    names = {"command": f"godwit size --kit {kit_name} --path square", "spec": f"specs/{kit_name}.toml",
+    names = {"command": f"godwit size --kit {kit_name} --path {path}", "spec": f"specs/{kit_name}.toml",
              "limits": str(spec.limits_path.relative_to(root)), "summary": f"char/{kit_name}/summary.csv",
-             "passives": f"char/{kit_name}/passives.csv", "target": f"design/{kit_name}/sizing_square.json",
+             "passives": f"char/{kit_name}/passives.csv", "target": f"design/{kit_name}/sizing_{path}.json",
              "first_cut": f"design/{kit_name}/sizing.json", "measured": f"design/{kit_name}/first_cut_measured.csv",
              "measured_run": measured_run.split("(", 1)[-1].rstrip(")") if "(" in measured_run else measured_run,
              "operating": f"design/{kit_name}/operating.csv"}
@@ -502,7 +504,7 @@ def write_square(root, kit_name, say=print):
     text = document(spec, model, sizing, result, first_cut, first_result, measured,
                     operating_map(operating, [corner.name for corner in spec.corners], loads), names)
     data = {"generator": names["command"], **sizing.as_json()}
-    (folder / "sizing_square.json").write_text(json.dumps(data, indent=1) + "\n")
+    (folder / f"sizing_{path}.json").write_text(json.dumps(data, indent=1) + "\n")
     (folder / "sizing_report.md").write_text(text + "\n")
-    say(f"godwit size: wrote {folder / 'sizing_square.json'} and {folder / 'sizing_report.md'}")
+    say(f"godwit size: wrote {folder / f'sizing_{path}.json'} and {folder / 'sizing_report.md'}")
     return sizing, result

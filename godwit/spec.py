@@ -23,6 +23,8 @@ SCHEMA = {
 # rows of the limits file that the engine holds its predictions to
 ROWS = {"phase_margin": "min", "psrr": "min", "noise": "max", "quiescent": "max", "area": "max"}
 SUFFIX = {"": 1.0, "u": 1e-6, "m": 1e-3}
+LOADED = ("phase_margin", "psrr", "noise", "quiescent")
+CORNERS = ("tt", "slow_hot", "fast_cold")
 
 
 @dataclass(frozen=True)
@@ -87,7 +89,10 @@ def _check(path, schema, data, prefix=""):
             if kind == PAIR and not found[key][0] < found[key][1]:
                 raise GodwitError(f"{path}: {name} must rise, not {value!r}")
         elif kind == DEVICE:
-            found[key] = _check(path, {"l": NUMBER, "overdrive": NUMBER}, value, name + ".")
+            choice = [item for item in ("overdrive", "gm_id") if isinstance(value, dict) and item in value]
+            if len(choice) != 1:
+                raise GodwitError(f"{path}: {name} must give its l and exactly one of overdrive and gm_id")
+            found[key] = _check(path, {"l": NUMBER, choice[0]: NUMBER}, value, name + ".")
         elif kind == SIZE:
             size = _check(path, {"w": NUMBER, "l": NUMBER, "nf": WHOLE}, value, name + ".")
             found[key] = size
@@ -111,28 +116,50 @@ def _current(path, key, text):
         raise GodwitError(f"{path}: {key} is not a current: {text!r}") from None
 
 
-def read_limits(path):
-    """The corners and the rows that the engine predicts, from a limits file."""
-    data = read_toml(path)
-    corners = data.get("corner")
-    if not isinstance(corners, list) or not corners:
+def read_corners(path, data=None, processes=None, levels=None):
+    """The [[corner]] tables of a limits file; a corner without res or cap is typical in it."""
+    data = read_toml(path) if data is None else data
+    tables = data.get("corner")
+    if not isinstance(tables, list) or not tables:
         raise GodwitError(f"{path}: missing key corner")
     found = []
-    for index, corner in enumerate(corners):
-        if not isinstance(corner, dict):
+    for index, table in enumerate(tables):
+        if not isinstance(table, dict):
             raise GodwitError(f"{path}: corner[{index}] is not a table")
         for key in ("name", "process", "vdd", "temp"):
-            if key not in corner:
+            if key not in table:
                 raise GodwitError(f"{path}: missing key corner[{index}].{key}")
+        name = table["name"]
+        if not isinstance(name, str) or not name:
+            raise GodwitError(f"{path}: corner[{index}].name must be a word, not {name!r}")
+        if processes is not None and table["process"] not in processes:
+            raise GodwitError(f"{path}: corner {name}: process {table['process']!r} is not one of "
+                              f"{', '.join(processes)}")
         for key in ("vdd", "temp"):
-            value = corner[key]
+            value = table[key]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise GodwitError(f"{path}: corner[{index}].{key} must be a number, not {value!r}")
-        found.append(Corner(str(corner["name"]), str(corner["process"]), float(corner["vdd"]), float(corner["temp"]),
-                            str(corner.get("res", "typical")), str(corner.get("cap", "typical"))))
+                raise GodwitError(f"{path}: corner {name}: {key} must be a number, not {value!r}")
+        for key in ("res", "cap"):
+            level = table.get(key, "typical")
+            if not isinstance(level, str) or (levels is not None and level not in levels):
+                allowed = ", ".join(levels) if levels else "a named level"
+                raise GodwitError(f"{path}: corner {name}: {key} {level!r} is not one of {allowed}")
+        found.append(Corner(name, str(table["process"]), float(table["vdd"]), float(table["temp"]),
+                            table.get("res", "typical"), table.get("cap", "typical")))
     names = [corner.name for corner in found]
     if len(set(names)) != len(names):
         raise GodwitError(f"{path}: corner names repeat: {', '.join(names)}")
+    return found
+
+
+def read_limits(path):
+    """The corners and the rows that the engine predicts, from a limits file."""
+    data = read_toml(path)
+    found = read_corners(path, data)
+    names = [corner.name for corner in found]
+    for name in CORNERS:
+        if name not in names:
+            raise GodwitError(f"{path}: missing key corner {name}")
 
     rows = {}
     specs = data.get("spec")
@@ -148,9 +175,10 @@ def read_limits(path):
         limit = row[sense]
         if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
             raise GodwitError(f"{path}: spec.{name}.{sense} must be a number, not {limit!r}")
-        loads = row.get("at", {}).get("iload", []) if isinstance(row.get("at", {}), dict) else None
-        if not isinstance(loads, list):
-            raise GodwitError(f"{path}: spec.{name}.at.iload must be a list")
+        loads = row.get("at", {}).get("iload") if isinstance(row.get("at", {}), dict) else None
+        if name in LOADED and not (isinstance(loads, list) and loads):
+            raise GodwitError(f"{path}: missing key spec.{name}.at.iload, the loads that the row is held at")
+        loads = loads or []
         loads = tuple(_current(path, f"spec.{name}.at.iload[{n}]", item) for n, item in enumerate(loads))
         rows[name] = Row(name, float(limit), sense, loads)
     return tuple(found), rows
@@ -171,8 +199,6 @@ def read_spec(root, kit_name):
     limits_path = root / design["limits"]
     corners, rows = read_limits(limits_path)
     nominal = [corner for corner in corners if corner.name == "tt"]
-    if not nominal:
-        raise GodwitError(f"{limits_path}: missing key corner tt")
     if nominal[0].vdd != design["vdd"]:
         raise GodwitError(f"{path}: vdd is {design['vdd']:g} V, but corner tt of {limits_path} is at "
                           f"{nominal[0].vdd:g} V")

@@ -82,7 +82,7 @@ def test_every_check_of_the_committed_sizing_is_met(engine):
     for name in ("phase margin", "PSRR at 10 kHz", "output noise", "quiescent current", "area",
                  "common mode, lower edge", "common mode, upper edge", "OTA output, gate reserve",
                  "vbn1 window, lower edge", "vbp2 window, upper edge", "saturation MP", "damping pole",
-                 "divider current"):
+                 "divider current", "divider resistance"):
         assert name in names, name
     assert {check.corner for check in result["checks"]} == {"tt", "slow_hot", "fast_cold", "all"}
 
@@ -275,8 +275,9 @@ def test_bias_windows_by_hand(hand):
     assert w["vbn1"] == pytest.approx((0.8, 1.2))
     # Vbn2: VOV3a + VGS5 = 0.2 + 0.7, VDD - VSG9 + VTHN = 0.8 + 0.5
     assert w["vbn2"] == pytest.approx((0.9, 1.3))
-    # Vbp2: VDD - VSG9 - |VTHP| = 0.0, VDD - VOV9 - VSG7 = 1.8 - 0.2 - 0.9
-    assert w["vbp2"] == pytest.approx((0.0, 0.7), abs=1e-9)
+    # Vbp2: M7's edge VDD - VSG9 - |VTHP| = 0.0 lies below M8's, ng - |VTHP| with ng = VDD - VSG(MP) at 1 mA,
+    # MP 2500 um by 0.15 um: VOV sqrt(2 1 mA 0.15 / (50 uA/V^2 2500)) = 0.04899; upper VDD - VOV9 - VSG7 = 0.7
+    assert w["vbp2"] == pytest.approx((1.8 - 0.8 - 0.04899 - 0.8, 0.7), abs=1e-5)
     # Vbp1: tail - |VTHP| = 1.3 - 0.8, VDD - |VTHP| = 1.0
     assert w["vbp1"] == pytest.approx((0.5, 1.0))
 
@@ -302,8 +303,15 @@ SPEC_EDITS = [
     ("specs/sky130.toml", "[area]", "[area]\nspare = 1", "unknown key area.spare"),
     ("specs/sky130.toml", "vdd = 1.8\n", "vdd = 1.7\n", "corner tt of"),
     ("specs/sky130.toml", "load = [0.001, 0.020]", "load = [0.001, 0.010]", "outside the load range"),
-    ("specs/sky130.toml", 'input = { l = 1.0, overdrive = 0.1 }', 'input = { l = 1.0 }', "missing key ota.input.overdrive"),
+    ("specs/sky130.toml", 'input = { l = 1.0, overdrive = 0.1 }', 'input = { overdrive = 0.1 }', "missing key ota.input.l"),
+    ("specs/sky130.toml", 'input = { l = 1.0, overdrive = 0.1 }', 'input = { l = 1.0 }',
+     "ota.input must give its l and exactly one of overdrive and gm_id"),
     ("signoff/ldo_sky130.limits.toml", 'name = "tt"', 'name = "typical"', "missing key corner tt"),
+    ("signoff/ldo_sky130.limits.toml", 'name = "fast_cold"', 'name = "cold"', "missing key corner fast_cold"),
+    ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}\n', "",
+     "missing key spec.phase_margin.at.iload"),
+    ("specs/sky130.toml", 'input = { l = 1.0, overdrive = 0.1 }', 'input = { l = 1.0, overdrive = 0.1, gm_id = 20 }',
+     "ota.input must give its l and exactly one of overdrive and gm_id"),
     ("signoff/ldo_sky130.limits.toml", 'name = "phase_margin"', 'name = "pm"', "missing key spec.phase_margin"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}', 'at = {iload = ["1m", "x"]}',
      "spec.phase_margin.at.iload[1] is not a current"),
@@ -419,3 +427,51 @@ def test_predicted_quiescent_current_of_the_first_cut_is_within_a_quarter(first_
     result, measured, _ = first_cut
     predicted = sum(result["corners"]["tt"]["quiescent"].values()) * 1e6
     assert predicted == pytest.approx(measured[("quiescent", "tt", 0.001)], rel=0.25)
+
+
+def test_gm_id_choice_sizes_like_the_overdrive_it_stands_for(engine):
+    from godwit.engine import first_sizes
+
+    spec, model, *_ = engine
+    design = dict(spec.design)
+    design["ota"] = dict(design["ota"], input={"l": 1.0, "gm_id": 20.0})
+    devices, _ = first_sizes(replace(spec, design=design), model)
+    reference, _ = first_sizes(spec, model)
+    assert devices["M1a"] == reference["M1a"]
+
+
+def test_corner_order_does_not_change_the_sizing(engine):
+    from godwit.engine import size
+
+    spec, model, passives, sizing, _ = engine
+    reversed_spec = replace(spec, corners=tuple(reversed(spec.corners)))
+    assert size(reversed_spec, model, passives, say=lambda text: None).as_json() == sizing.as_json()
+
+
+# weaknesses found by the design review, kept as failing cases
+
+REVIEW = {name: pytest.mark.xfail(strict=True, reason=f"listed as godwit:miss:{name} in signoff/pending")
+          for name in ("rdamp_rf_bound",)}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('res = "high"', 'res = "low"', "corner slow_hot was measured at res 1, not the -1"),
+    ('cap = "low"', 'cap = "typical"', "corner fast_cold was measured at cap -1, not the 0"),
+    ("temp = 125", "temp = 100", "corner slow_hot was measured at temp 125, not the 100"),
+])
+def test_passives_measured_at_another_corner_are_refused(tmp_path, old, new, words):
+    root = project(tmp_path)
+    edit(root / "signoff" / "ldo_sky130.limits.toml", old, new)
+    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    assert result.returncode == 2 and "passives.csv" in result.stderr and words in result.stderr, result.stderr
+    assert nothing_written(root)
+
+
+@REVIEW["rdamp_rf_bound"]
+def test_rdamp_exceeds_its_rf_bound(engine):
+    *_, sizing, _ = engine
+    from godwit.engine import size
+
+    spec, model, passives, *_ = engine
+    notes = size(spec, model, passives, say=lambda text: None).notes["rdamp"]
+    assert notes["value"] >= notes["low"]
