@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import GodwitError
+from .files import read_rows
 from .kits import kit as find_kit
 from .spec import read_corners
 
@@ -398,36 +399,9 @@ def summary_text(setup, rows):
     return "\n".join(head + body) + "\n"
 
 
-def read_rows(path, columns, text_columns=0):
-    """Rows of a file written by godwit char, checked against its header, with floats after the text columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise GodwitError(f"{path}: no such file; run godwit char")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].startswith("# written by godwit char"):
-        raise GodwitError(f"{path}: the first line does not name godwit char")
-    body = [line for line in lines if line and not line.startswith("#")]
-    if not body or body[0].split(",") != list(columns):
-        raise GodwitError(f"{path}: the header is not {','.join(columns)}")
-    rows = []
-    for number, line in enumerate(body[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(columns):
-            raise GodwitError(f"{path}: row {number} has {len(fields)} fields, not {len(columns)}")
-        for index in range(text_columns, len(columns)):
-            try:
-                fields[index] = float(fields[index])
-            except ValueError:
-                raise GodwitError(f"{path}: row {number}: {columns[index]} is not a number ({fields[index]!r})") from None
-            if not math.isfinite(fields[index]):
-                raise GodwitError(f"{path}: row {number}: {columns[index]} is not finite")
-        rows.append(fields)
-    return rows
-
-
 def read_summary(path):
     """Rows of a summary file, each a dict with floats for the figures, every group on the same lengths."""
-    rows = [dict(zip(SUMMARY, row)) for row in read_rows(path, SUMMARY, text_columns=3)]
+    rows = [dict(zip(SUMMARY, row)) for row in read_rows(path, SUMMARY, "godwit char", range(3, len(SUMMARY)))]
     groups, conditions = {}, {}
     for row in rows:
         lengths = groups.setdefault((row["device"], row["condition"]), [])

@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -15,3 +16,12 @@ def read_toml(path):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise GodwitError(f"{path}: not valid TOML ({error})") from None
+
+
+def positive(path, key, value, whole=False):
+    """A positive finite number of a file's key, or a GodwitError naming both."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise GodwitError(f"{path}: {key} must be a positive number, not {value!r}")
+    if whole and value != int(value):
+        raise GodwitError(f"{path}: {key} must be a whole number, not {value!r}")
+    return int(value) if whole else float(value)

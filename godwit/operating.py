@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .char import prepare, run_deck, setup as char_setup
 from .errors import GodwitError
+from .files import read_rows
 from .kits import kit as find_kit
 from .passives import corners, includes
 
@@ -242,37 +243,13 @@ def operating_text(kit, source, rows):
 
 def read_operating(path):
     """Rows of an operating file as (corner, load, kind, name, quantity, value), checked line by line."""
-    path = Path(path)
-    if not path.is_file():
-        raise GodwitError(f"{path}: no such file; run godwit operating")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].startswith("# written by godwit operating --kit "):
-        raise GodwitError(f"{path}: the first line does not name godwit operating")
-    body = [(number, line) for number, line in enumerate(lines, start=1) if line and not line.startswith("#")]
-    if not body or body[0][1] != ",".join(FIELDS):
-        raise GodwitError(f"{path}: the header is not {','.join(FIELDS)}")
-    rows, seen = [], set()
-    for number, line in body[1:]:
-        fields = line.split(",")
-        if len(fields) != len(FIELDS):
-            raise GodwitError(f"{path}: line {number} has {len(fields)} fields, not {len(FIELDS)}")
-        corner, load, kind, name, quantity, text = fields
-        if kind not in KINDS:
-            raise GodwitError(f"{path}: line {number}: kind {kind!r} is not one of {', '.join(KINDS)}")
-        if not all((corner, load, name, quantity)):
-            raise GodwitError(f"{path}: line {number} has an empty field")
-        try:
-            value = float(text)
-        except ValueError:
-            raise GodwitError(f"{path}: line {number}: value is not a number ({text!r})") from None
-        if not math.isfinite(value):
-            raise GodwitError(f"{path}: line {number}: value is not finite")
-        key = (corner, load, kind, name, quantity)
-        if key in seen:
-            raise GodwitError(f"{path}: line {number}: {corner} {load} {name} {quantity} repeats")
-        seen.add(key)
-        rows.append((corner, load, kind, name, quantity, value))
-    return rows
+    rows = read_rows(path, FIELDS, "godwit operating --kit ", numeric=(5,), key=(0, 1, 2, 3, 4))
+    for number, row in enumerate(rows, start=2):
+        if row[2] not in KINDS:
+            raise GodwitError(f"{path}: row {number}: kind {row[2]!r} is not one of {', '.join(KINDS)}")
+        if not all(row[:5]):
+            raise GodwitError(f"{path}: row {number} has an empty field")
+    return [tuple(row) for row in rows]
 
 
 class Operating:

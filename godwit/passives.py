@@ -6,6 +6,7 @@ import numpy as np
 
 from .char import PROCESSES, _expand, prepare, run_deck, setup as char_setup
 from .errors import GodwitError
+from .files import read_rows
 from .kits import kit as find_kit
 from .spec import read_corners
 
@@ -168,32 +169,8 @@ def passives_text(kit, rows):
 
 def read_passives(path):
     """Rows of a passives file as (corner, element, quantity, value, unit), checked line by line."""
-    path = Path(path)
-    if not path.is_file():
-        raise GodwitError(f"{path}: no such file; run godwit passives")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].startswith("# written by godwit passives --kit "):
-        raise GodwitError(f"{path}: the first line does not name godwit passives")
-    body = [(number, line) for number, line in enumerate(lines, start=1) if line and not line.startswith("#")]
-    if not body or body[0][1] != ",".join(FIELDS):
-        raise GodwitError(f"{path}: the header is not {','.join(FIELDS)}")
-    rows, seen = [], set()
-    for number, line in body[1:]:
-        fields = line.split(",")
-        if len(fields) != len(FIELDS):
-            raise GodwitError(f"{path}: line {number} has {len(fields)} fields, not {len(FIELDS)}")
-        corner, element, quantity, text, unit = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise GodwitError(f"{path}: line {number}: value is not a number ({text!r})") from None
-        if not math.isfinite(value):
-            raise GodwitError(f"{path}: line {number}: value is not finite")
-        if (corner, element, quantity) in seen:
-            raise GodwitError(f"{path}: line {number}: {corner} {element} {quantity} repeats")
-        seen.add((corner, element, quantity))
-        rows.append((corner, element, quantity, value, unit))
-    return rows
+    rows = read_rows(path, FIELDS, "godwit passives --kit ", numeric=(3,), key=(0, 1, 2))
+    return [tuple(row) for row in rows]
 
 
 class Passives:

@@ -1,9 +1,9 @@
 import csv
-import math
 from pathlib import Path
 
 from .engine import NOISE_PATHS, ROLES, failures
 from .errors import GodwitError
+from .files import read_rows
 
 # bounds of the proof, and of the design review's comparison with the benches
 BOUNDS = {"gm": 25.0, "cm_edge": 0.05, "phase_margin": 10.0, "psrr": 3.0, "noise": 30.0}
@@ -11,31 +11,20 @@ ORDER = ("M0", "M1a", "M1b", "M2a", "M2b", "M3a", "M3b", "M4a", "M4b", "M11", "M
          "M9", "M10", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MS1", "MS2", "MS3",
          "MP")
 MEASURED = ("phase_margin", "psrr", "noise", "quiescent", "area")
+MEASURED_FIELDS = ("row", "corner", "load", "value", "unit")
 POTENTIALS = ("vbp1", "vbp2", "vbn1", "vbn2")
 
 
 def read_measured(path):
     """Figures of a signoff run of the first cut, as {(row, corner, load): value}."""
-    path = Path(path)
-    if not path.is_file():
-        raise GodwitError(f"{path}: no such file; run godwit measured")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].startswith("# written by godwit measured"):
-        raise GodwitError(f"{path}: the first line does not name godwit measured")
-    body = [line for line in lines if line and not line.startswith("#")]
-    if not body or body[0] != "row,corner,load,value,unit":
-        raise GodwitError(f"{path}: the header is not row,corner,load,value,unit")
+    rows = read_rows(path, MEASURED_FIELDS, "godwit measured", numeric=(3,), key=(0, 1, 2))
     found = {}
-    for number, line in enumerate(body[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != 5:
-            raise GodwitError(f"{path}: row {number} has {len(fields)} fields, not 5")
-        row, corner, load, value, _ = fields
+    for row, corner, load, value, _ in rows:
         try:
-            found[(row, corner, float(load) if load else None)] = float(value)
+            found[(row, corner, float(load) if load else None)] = value
         except ValueError:
-            raise GodwitError(f"{path}: row {number} holds a load or value that is not a number") from None
-    return found, lines[0][2:]
+            raise GodwitError(f"{path}: {row} at {corner}: the load {load!r} is not a number") from None
+    return found, Path(path).read_text().splitlines()[0][2:]
 
 
 def write_measured(folder, target, commit):
@@ -243,7 +232,7 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
 
     # noise
     lines += ["## Noise", "",
-              f"The OTA's noise is referred to its input through the gain of each device's drain current to the "
+              "The OTA's noise is referred to its input through the gain of each device's drain current to the "
               "output, which is 1 for M1a, M2a, M3a, M4a, M9 and M10 and K for M1b, M2b, M3b and M4b, whose "
               "current is mirrored. It uses gamma = 2/3 and the flicker coefficients of the summary. The "
               "cascodes and the tail are left out, because their noise is degenerated or common-mode, and so are the bias generator "

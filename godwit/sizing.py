@@ -1,8 +1,7 @@
 import json
-import math
 from pathlib import Path
 
-from .errors import GodwitError, read_toml
+from .errors import GodwitError, positive, read_toml
 from .kits import kit as find_kit
 from .netlist import BIAS, OTA
 
@@ -15,14 +14,6 @@ SECTIONS = {
 WHOLE = {"units", "units_in", "cc_units", "instances", "nf"}
 
 
-def _number(path, key, value, whole=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise GodwitError(f"{path}: {key} must be a positive number, not {value!r}")
-    if whole and value != int(value):
-        raise GodwitError(f"{path}: {key} must be a whole number, not {value!r}")
-    return int(value) if whole else float(value)
-
-
 def _validate(path, data):
     sizing = {}
     for key in ("kit", "vout", "vdd", "iload_max"):
@@ -31,7 +22,7 @@ def _validate(path, data):
     find_kit(data["kit"])
     sizing["kit"] = data["kit"]
     for key in ("vout", "vdd", "iload_max"):
-        sizing[key] = _number(path, key, data[key])
+        sizing[key] = positive(path, key, data[key])
     for section, keys in SECTIONS.items():
         table = data.get(section)
         if not isinstance(table, dict):
@@ -40,7 +31,7 @@ def _validate(path, data):
         for key in keys:
             if key not in table:
                 raise GodwitError(f"{path}: missing key {section}.{key}")
-            sizing[section][key] = _number(path, f"{section}.{key}", table[key], key in WHOLE)
+            sizing[section][key] = positive(path, f"{section}.{key}", table[key], key in WHOLE)
         for key in table:
             if key not in keys:
                 raise GodwitError(f"{path}: unknown key {section}.{key}")
@@ -59,9 +50,9 @@ def _validate(path, data):
         if not isinstance(entry, dict) or set(entry) != {"w", "l", "nf"}:
             raise GodwitError(f"{path}: devices.{name} must hold exactly w, l and nf")
         sizing["devices"][name] = {
-            "w": _number(path, f"devices.{name}.w", entry["w"]),
-            "l": _number(path, f"devices.{name}.l", entry["l"]),
-            "nf": _number(path, f"devices.{name}.nf", entry["nf"], True),
+            "w": positive(path, f"devices.{name}.w", entry["w"]),
+            "l": positive(path, f"devices.{name}.l", entry["l"]),
+            "nf": positive(path, f"devices.{name}.nf", entry["nf"], True),
         }
     for name in devices:
         if name not in names:

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import GodwitError, read_toml
+from .errors import GodwitError, positive, read_toml
 from .kits import kit as find_kit
 
 NUMBER, WHOLE, TEXT, PAIR, LIST, DEVICE, SIZE = "number", "whole", "text", "pair", "list", "device", "size"
@@ -57,14 +57,6 @@ class Spec:
         return self.design[key]
 
 
-def _number(path, key, value, whole=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise GodwitError(f"{path}: {key} must be a positive number, not {value!r}")
-    if whole and value != int(value):
-        raise GodwitError(f"{path}: {key} must be a whole number, not {value!r}")
-    return int(value) if whole else float(value)
-
-
 def _check(path, schema, data, prefix=""):
     if not isinstance(data, dict):
         raise GodwitError(f"{path}: {prefix.rstrip('.') or 'the file'} must be a table")
@@ -81,11 +73,11 @@ def _check(path, schema, data, prefix=""):
                 raise GodwitError(f"{path}: {name} must be a text, not {value!r}")
             found[key] = value
         elif kind in (NUMBER, WHOLE):
-            found[key] = _number(path, name, value, kind == WHOLE)
+            found[key] = positive(path, name, value, kind == WHOLE)
         elif kind in (PAIR, LIST):
             if not isinstance(value, list) or not value or (kind == PAIR and len(value) != 2):
                 raise GodwitError(f"{path}: {name} must be a list of {'two ' if kind == PAIR else ''}numbers")
-            found[key] = tuple(_number(path, f"{name}[{n}]", item) for n, item in enumerate(value))
+            found[key] = tuple(positive(path, f"{name}[{n}]", item) for n, item in enumerate(value))
             if kind == PAIR and not found[key][0] < found[key][1]:
                 raise GodwitError(f"{path}: {name} must rise, not {value!r}")
         elif kind == DEVICE:

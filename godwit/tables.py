@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .char import COLUMNS, read_rows, read_summary, setup as char_setup
+from .char import COLUMNS, read_summary, setup as char_setup
 from .errors import GodwitError
+from .files import read_rows
 
 AXES = COLUMNS[:4]
 FIGURES = COLUMNS[4:]
@@ -160,7 +161,7 @@ class Table:
 def read_table(path):
     """A table file checked for its header, its numbers and a whole grid."""
     path = Path(path)
-    rows = read_rows(path, COLUMNS)
+    rows = read_rows(path, COLUMNS, "godwit char", range(len(COLUMNS)))
     if not rows:
         raise GodwitError(f"{path}: no rows")
     data = np.array(rows)

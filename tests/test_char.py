@@ -169,7 +169,7 @@ def test_gm_id_outside_the_table_is_refused(tmp_path, gm_id):
 
 
 GARBLE = {
-    "not_a_number": (lambda lines: lines[:5] + [lines[5].replace(",", ",x", 1)] + lines[6:], "row"),
+    "not_a_number": (lambda lines: lines[:5] + [lines[5].replace(",", ",x", 1)] + lines[6:], "line 6: vds is not a number"),
     "short_row": (lambda lines: lines[:5] + [lines[5].rsplit(",", 1)[0]] + lines[6:], "fields"),
     "missing_row": (lambda lines: lines[:5] + lines[6:], "grid"),
     "repeated_row": (lambda lines: lines[:5] + [lines[4]] + lines[6:], "grid"),

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from godwit.devices import SquareLaw
-from godwit.engine import (Check, Circuit, Sizing, analyse, common_window, damping_bounds, failures, require,
+from godwit.engine import (Circuit, Sizing, analyse, common_window, damping_bounds, failures, require,
                            worst_pass_width)
 from godwit.errors import GodwitError
 from godwit.passives import load_passives

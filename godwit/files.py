@@ -1,0 +1,42 @@
+import math
+from pathlib import Path
+
+from .errors import GodwitError
+
+
+def read_rows(path, columns, generator, numeric, key=None):
+    """Rows of a CSV file that a godwit command wrote, checked line by line.
+
+    The first line must name the generator, and the header must be columns. The columns at the
+    indices in numeric are read as finite floats, and the columns at the indices in key may not
+    repeat together.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise GodwitError(f"{path}: no such file; run {generator}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith(f"# written by {generator}"):
+        raise GodwitError(f"{path}: the first line does not name {generator}")
+    body = [(number, line) for number, line in enumerate(lines, start=1) if line and not line.startswith("#")]
+    if not body or body[0][1].split(",") != list(columns):
+        raise GodwitError(f"{path}: the header is not {','.join(columns)}")
+    rows, seen = [], set()
+    for number, line in body[1:]:
+        fields = line.split(",")
+        if len(fields) != len(columns):
+            raise GodwitError(f"{path}: line {number} has {len(fields)} fields, not {len(columns)}")
+        for index in numeric:
+            try:
+                fields[index] = float(fields[index])
+            except ValueError:
+                raise GodwitError(f"{path}: line {number}: {columns[index]} is not a number ({fields[index]!r})") \
+                    from None
+            if not math.isfinite(fields[index]):
+                raise GodwitError(f"{path}: line {number}: {columns[index]} is not finite")
+        if key is not None:
+            found = tuple(fields[index] for index in key)
+            if found in seen:
+                raise GodwitError(f"{path}: line {number}: {' '.join(map(str, found))} repeats")
+            seen.add(found)
+        rows.append(fields)
+    return rows
