@@ -8,6 +8,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .errors import GodwitError
+from .kits import kit as find_kit
+from .sizing import read_sizing
 
 BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3
@@ -15,6 +17,8 @@ KELVIN = 273.15
 RF = 1e9
 NOISE_BAND = (10.0, 1e5)
 GRID = 0.01
+# the measured divider elements by drawn width
+DIVIDER_ELEMENTS = {1.41: "res_xhigh_po_1p41", 2.85: "res_xhigh_po_2p85"}
 # (group, role, current share, devices); the share is of Ib, and the mirror outputs are K copies
 OTA_GROUPS = (
     ("input", "pfet", "half", ("M1a", "M1b", "M2a", "M2b")),
@@ -114,21 +118,22 @@ class Sizing:
                 "devices": self.devices, "vref": self.vref}
 
 
-def _device(w, l, finger, copies=1):
-    """W, L and fingers of a device of total width w, or copies of it."""
+def _device(w, l, finger):
+    """W, L and fingers of a device of total width w, in fingers no wider than finger."""
     fingers = max(1, math.ceil(w / finger - 1e-9))
     per_finger = snap(w / fingers)
-    return {"w": round(per_finger * fingers * copies, 4), "l": l, "nf": fingers * copies}
+    return {"w": round(per_finger * fingers, 4), "l": l, "nf": fingers}
 
 
 def read_first_cut(path):
-    """The first cut's sizes from its sizing.json, in the engine's form."""
-    from .sizing import read_sizing
-
+    """The first cut's sizes from its sizing.json, in the engine's form, with the kit's divider unit."""
     data = read_sizing(path)
-    passes = dict(data["pass"])
+    element = find_kit(data["kit"]).divider_resistor
+    width = {name: width for width, name in DIVIDER_ELEMENTS.items()}.get(element.removeprefix("sky130_fd_pr__"))
+    if width is None:
+        raise GodwitError(f"{path}: no measured divider element {element}")
     return Sizing(kit=data["kit"], vout=data["vout"], vdd=data["vdd"], iload_max=data["iload_max"],
-                  devices=data["devices"], passes=passes, divider=data["divider"],
+                  devices=data["devices"], passes=dict(data["pass"]), divider={**data["divider"], "unit_width": width},
                   compensation=data["compensation"], bias=data["bias"], vref=data["vref"])
 
 
@@ -215,7 +220,7 @@ class Circuit:
         nodes["su"] = 0.0
 
         n = nodes
-        # name: current, VDS, VSB, drain-gate tie
+        # name: current, VDS, VSB
         table = {
             "M0": (2 * ib, vdd - n["tail"], 0.0), "M1a": (half, n["tail"] - n["na"], 0.0),
             "M1b": (half, n["tail"] - n["gb"], 0.0), "M2a": (half, n["tail"] - n["nb"], 0.0),
@@ -313,8 +318,8 @@ class Circuit:
                 "ratio": divider["units_in"] / divider["units"]}
 
     def divider_element(self):
-        width = self.sizing.divider.get("unit_width", 2.85)
-        return {1.41: "res_xhigh_po_1p41", 2.85: "res_xhigh_po_2p85"}.get(width) or self._no_element(width)
+        width = self.sizing.divider["unit_width"]
+        return DIVIDER_ELEMENTS.get(width) or self._no_element(width)
 
     def _no_element(self, width):
         raise GodwitError(f"divider: no measured res_xhigh_po of width {width:g} um")
@@ -436,7 +441,7 @@ class Circuit:
         active += s.passes["w"] * s.passes["instances"] * s.passes["l"]
         comp = s.compensation
         capacitor = comp["cc_units"] * comp["cc_width"] * comp["cc_length"]
-        width = s.divider.get("unit_width", 2.85)
+        width = s.divider["unit_width"]
         resistors = (s.divider["units"] * width * s.divider["unit_length"]
                      + 1.41 * (s.bias["rs_length"] + comp["rz_length"] + comp["rdamp_length"]))
         parts = {"devices": active, "Cc": capacitor, "resistors": resistors}
@@ -599,7 +604,7 @@ def divider_candidates(spec, circuit, states, windows):
             inside += 1
             ratio = units_in / units
             for width in sorted(d["divider"]["widths"]):
-                element = {1.41: "res_xhigh_po_1p41", 2.85: "res_xhigh_po_2p85"}.get(width)
+                element = DIVIDER_ELEMENTS.get(width)
                 if element is None:
                     raise GodwitError(f"{spec.path}: divider.widths: no measured res_xhigh_po of width {width:g} um")
                 length = max(_length(circuit, corner.name, element, least / units, "divider unit")
