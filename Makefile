@@ -14,7 +14,6 @@ $(VENV)/bin/python: pyproject.toml
 size: $(PYTHON)
 	$(PYTHON) -m godwit size --kit $(KIT)
 	$(PYTHON) -m godwit netlist --kit $(KIT)
-	$(PYTHON) -m godwit size --kit $(KIT) --path square
 
 netlist: $(PYTHON)
 	$(PYTHON) -m godwit netlist --kit $(KIT)

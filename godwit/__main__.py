@@ -10,26 +10,14 @@ from .kits import kit as find_kit
 from .netlist import check_views, write_views
 from .operating import run as run_operating
 from .passives import run as run_passives
-from .devices import MODELS
-from .report import write_measured, write_path
-from .sizing import read_first_sizing, read_sizing, write_sizing
+from .report import write_measured, write_sizings
+from .sizing import read_sizing
 from .times import report
 
 
 def size(args):
     kit = find_kit(args.kit)
-    if args.path is not None:
-        if args.path not in MODELS:
-            raise GodwitError(f"--path: unknown path {args.path!r}; the paths are {', '.join(MODELS)}")
-        write_path(args.root, kit.name, args.path)
-        return
-    source = Path(args.root) / "design" / kit.name / "first_sizing.toml"
-    sizing = read_first_sizing(source)
-    if sizing["kit"] != kit.name:
-        raise GodwitError(f"{source}: kit is {sizing['kit']!r}, not {kit.name!r}")
-    target = Path(args.root) / "design" / kit.name / "sizing.json"
-    write_sizing(sizing, target)
-    print(f"godwit size: wrote {target}")
+    write_sizings(args.root, kit.name)
 
 
 def _design(args):
@@ -74,9 +62,18 @@ def compare(args):
 
 
 def measured(args):
+    import hashlib
+
     kit = find_kit(args.kit)
-    target = Path(args.root) / "design" / kit.name / "first_cut_measured.csv"
-    count = write_measured(args.run, target, args.commit)
+    folder = Path(args.root) / "design" / kit.name
+    if args.first_cut:
+        target, digest = folder / "first_cut_measured.csv", None
+    else:
+        source = folder / "sizing.json"
+        if not source.is_file():
+            raise GodwitError(f"{source}: no such file; run godwit size first")
+        target, digest = folder / "measured.csv", hashlib.sha256(source.read_bytes()).hexdigest()[:12]
+    count = write_measured(args.run, target, args.commit, digest)
     print(f"godwit measured: wrote {count} figures to {target}")
 
 
@@ -85,7 +82,7 @@ def passives(args):
 
 
 def operating(args):
-    run_operating(args.kit, args.root)
+    run_operating(args.kit, args.root, first_cut=args.first_cut)
 
 
 def char_doc(args):
@@ -105,12 +102,11 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("--kit", default="sky130")
         command.set_defaults(action=action)
-        if name == "size":
-            command.add_argument("--path", help="size by a device model (square) instead of the first cut")
     command = commands.add_parser("measured", help="copy a signoff run's figures of the first cut into design/<kit>/")
     command.add_argument("--kit", default="sky130")
     command.add_argument("--run", required=True, help="the run's folder, such as build/signoff/ldo_sky130")
     command.add_argument("--commit", required=True, help="the commit that the run was made on")
+    command.add_argument("--first-cut", action="store_true", help="the run was made on the hand sizing")
     command.set_defaults(action=measured)
     command = commands.add_parser("char", help="characterise the kit's devices in ngspice and write char/<kit>/")
     command.add_argument("--kit", default="sky130")
@@ -126,6 +122,7 @@ def main(argv=None):
     command.set_defaults(action=passives)
     command = commands.add_parser("operating", help="solve rfc_ldo at each corner and load in ngspice and write its operating points")
     command.add_argument("--kit", default="sky130")
+    command.add_argument("--first-cut", action="store_true", help="solve the hand sizing of first_sizing.toml")
     command.set_defaults(action=operating)
     command = commands.add_parser("char-doc", help="write doc/characterisation.md and its plots from char/")
     command.set_defaults(action=char_doc)

@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from .char import setup as char_setup
 from .errors import GodwitError
@@ -108,7 +109,81 @@ class SquareLaw(DeviceModel):
         return beta / 2 * w / l * overdrive ** 2 if overdrive > 0 else 0.0
 
 
-MODELS = {"square": SquareLaw}
+class GmId(DeviceModel):
+    """Devices read from the measured gm/ID tables of each corner, by interpolation.
+
+    A lookup outside a table's range stops the tool with the device, the quantity and the range.
+    The saturation voltage is the larger of VGS - VTH and the model's own vdsat, as the proof
+    measures it, and VTH is the model's vth read from the tables.
+    """
+
+    name = "gmid"
+    method = ("Devices are read from the gm/ID tables of each corner by interpolation in log L, VDS and VSB at "
+              "the same distance above each tabled curve's constant-current threshold. VTH is the model's vth "
+              "from the tables, and the saturation voltage is the larger of VGS - VTH and the model's vdsat. "
+              "The flicker coefficients come from the summary.")
+
+    def __init__(self, root, kit):
+        self.root = Path(root)
+        self.kit = kit
+        self.summary = Summary(self.root / "char" / kit / "summary.csv")
+        self.devices = {("nfet" if device.polarity > 0 else "pfet"): device.name
+                        for device in char_setup(kit).devices}
+        self._tables = {}
+
+    def _table(self, role, corner):
+        if corner not in self._tables:
+            self._tables[corner] = load(self.root, self.kit, corner)
+        return self._tables[corner][self.devices[role]]
+
+    def _point(self, point):
+        return Point(**{**point.__dict__, "vdsat": max(point.vdsat, point.vgs - point.vth)})
+
+    def vth(self, role, corner, l, vds, vsb):
+        table = self._table(role, corner)
+        return table.at(l, vds, vsb, table.threshold(l, vds, vsb) + 0.2)["vth"]
+
+    def flicker(self, role, corner, l):
+        device = self.devices[role]
+        return self.summary.value(device, corner, "kf", l), self.summary.value(device, corner, "af", l)
+
+    def size(self, role, corner, current, l, vds, vsb, overdrive=None, gm_id=None, vgs=None):
+        if sum(value is not None for value in (overdrive, gm_id, vgs)) != 1:
+            raise GodwitError("size: give exactly one of an overdrive, a gm/ID and a VGS")
+        table = self._table(role, corner)
+        if overdrive is not None:
+            vgs = self.vth(role, corner, l, vds, vsb) + overdrive
+        if gm_id is not None:
+            return self._point(table.point(current, l, vds, vsb, gm_id=gm_id))
+        return self._point(table.point(current, l, vds, vsb, vgs=vgs))
+
+    def current(self, role, corner, w, l, vgs, vds, vsb):
+        return self._table(role, corner).at(l, vds, vsb, vgs)["id_w"] * w * 1e-6
+
+    def bias(self, role, corner, w, l, current, vds, vsb):
+        table = self._table(role, corner)
+        gates = table.axes["vgs"]
+        density = table.curve(l, vds, vsb, gates)["id_w"]
+        usable = np.isfinite(density)
+        gates, density = gates[usable], density[usable]
+        wanted = current / (w * 1e-6)
+        if not density[0] < wanted < density[-1]:
+            raise GodwitError(f"{table.path}: {table.device} ID {current:.4g} A at W {w:g} um, L {l:g} um, "
+                              f"VDS {vds:g} V, VSB {vsb:g} V is outside the table's range "
+                              f"{density[0] * w * 1e-6:.4g} to {density[-1] * w * 1e-6:.4g} A")
+        above = int(np.argmax(density >= wanted))
+
+        def excess(gate):
+            return math.log(table.at(l, vds, vsb, gate)["id_w"] / wanted)
+
+        gate = brentq(excess, float(gates[above - 1]), float(gates[above]), xtol=1e-9)
+        found = table.at(l, vds, vsb, gate)
+        return self._point(Point(w=w, l=l, id=current, vgs=gate, vds=vds, vsb=vsb, gm=found["gm_id"] * current,
+                                 gds=found["gds_id"] * current, gm_id=found["gm_id"], vth=found["vth"],
+                                 vdsat=found["vdsat"]))
+
+
+MODELS = {"square": SquareLaw, "gmid": GmId}
 
 
 def model(name, root, kit):

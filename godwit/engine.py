@@ -9,7 +9,8 @@ from scipy.optimize import brentq
 
 from .errors import GodwitError
 from .kits import kit as find_kit
-from .sizing import read_sizing
+from .sizing import read_first_sizing
+from .tables import Point
 
 BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3
@@ -125,16 +126,20 @@ def _device(w, l, finger):
     return {"w": round(per_finger * fingers, 4), "l": l, "nf": fingers}
 
 
-def read_first_cut(path):
-    """The first cut's sizes from its sizing.json, in the engine's form, with the kit's divider unit."""
-    data = read_sizing(path)
+def as_sizing(data, source):
+    """Sizes in the form of sizing.json as the engine's Sizing, with the kit's divider unit."""
     element = find_kit(data["kit"]).divider_resistor
     width = {name: width for width, name in DIVIDER_ELEMENTS.items()}.get(element.removeprefix("sky130_fd_pr__"))
     if width is None:
-        raise GodwitError(f"{path}: no measured divider element {element}")
+        raise GodwitError(f"{source}: no measured divider element {element}")
     return Sizing(kit=data["kit"], vout=data["vout"], vdd=data["vdd"], iload_max=data["iload_max"],
                   devices=data["devices"], passes=dict(data["pass"]), divider={**data["divider"], "unit_width": width},
                   compensation=data["compensation"], bias=data["bias"], vref=data["vref"])
+
+
+def read_first_cut(path):
+    """The hand sizing of first_sizing.toml in the engine's form."""
+    return as_sizing(read_first_sizing(path), path)
 
 
 # the circuit at one corner
@@ -196,8 +201,11 @@ class Circuit:
     def vdd(self, corner):
         return self.corners[corner].vdd
 
-    def operate(self, corner, vref, load):
-        """Node voltages and every device's bias at one corner and load."""
+    def operate(self, corner, vref, load, potentials=None):
+        """Node voltages and every device's bias at one corner and load.
+
+        potentials, if given, sets Vbn1, Vbn2 and Vbp2 instead of the legs, before the legs are sized.
+        """
         vdd = self.vdd(corner)
         unit = self.unit_current(corner)
         ib = self.tail_units * unit / 2
@@ -206,14 +214,17 @@ class Circuit:
         nodes = {"vdd": vdd, "vref": vref, "vout": self.sizing.vout, "rs": rs}
         nodes["vn"] = self.device("MB1", corner, unit, 0.5, 0.0).vgs
         nodes["vbp1"] = vdd - self.device("MB4", corner, unit, 0.5, 0.0).vgs
-        nodes["vbn1"] = self.device("MB8", corner, unit, 0.5, 0.0).vgs
-        nodes["vbn2"] = self.device("MB6", corner, unit, 0.5, 0.0).vgs
-        nodes["vbp2"] = vdd - self.device("MB10", corner, unit, 0.5, 0.0).vgs
         nodes["ga"] = nodes["gb"] = self.device("M3b", corner, half, 0.5, 0.0).vgs
+        nodes["d7"] = vdd - self.device("M9", corner, branch, 0.5, 0.0).vgs
+        if potentials is None:
+            nodes["vbn1"] = self.device("MB8", corner, unit, 0.5, 0.0).vgs
+            nodes["vbn2"] = self.device("MB6", corner, unit, 0.5, 0.0).vgs
+            nodes["vbp2"] = vdd - self.device("MB10", corner, unit, 0.5, 0.0).vgs
+        else:
+            nodes.update(potentials(nodes))
         nodes["sa"] = nodes["sb"] = self._source("M11", corner, half, nodes["vbn1"])
         nodes["na"] = self._source("M5", corner, branch, nodes["vbn2"])
         nodes["nb"] = self._source("M6", corner, branch, nodes["vbn2"])
-        nodes["d7"] = vdd - self.device("M9", corner, branch, 0.5, 0.0).vgs
         nodes["s9"] = nodes["s10"] = self._source("M7", corner, branch, nodes["vbp2"], nfet=False, start=vdd - 0.2)
         nodes["tail"] = vref + self.device("M1a", corner, half, 0.5, 0.0).vgs
         nodes["ng"] = nodes["pg"] = vdd - self.device("MP", corner, load, vdd - self.sizing.vout, 0.0).vgs
@@ -248,7 +259,9 @@ class Circuit:
         current = self.model.current("pfet", corner, size["w"], size["l"], vdd, vdd, 0.0)
         if not current > 0:
             raise GodwitError(f"start-up at {corner}: MS1 does not conduct with its gate at ground")
-        return self.model.bias("pfet", corner, size["w"], size["l"], current, vdd, 0.0)
+        # only the current counts, in the quiescent budget; MS1 sits deep in saturation
+        return Point(w=size["w"], l=size["l"], id=current, vgs=vdd, vds=vdd, vsb=0.0, gm=0.0, gds=0.0, gm_id=0.0,
+                     vth=self.model.vth("pfet", corner, size["l"], vdd, 0.0), vdsat=0.0)
 
     # windows
 
@@ -300,6 +313,19 @@ class Circuit:
         up = d["M8"].gds * d["M10"].gds / d["M8"].gm
         return gm, up, down
 
+    def mirror_poles(self, corner, state):
+        """Angular frequencies of the poles at the K:1 mirror gates (ga, gb) and the PMOS mirror gate (d7)."""
+        d = state["devices"]
+        area = lambda *names: sum(self.sizing.devices[name]["w"] * self.sizing.devices[name]["l"] for name in names)
+        mirror = self.passives.value(corner, "nfet_01v8_mirror", "cgg_per_um2") * area("M3a", "M3b")
+        load = self.passives.value(corner, "pfet_01v8_load", "cgg_per_um2") * area("M9", "M10")
+        return {"mirror": d["M3b"].gm / mirror, "load": d["M9"].gm / load}
+
+    def input_capacitance(self, corner):
+        """The capacitance at fb: M1a and M1b, each with its source on the tail, which follows half of fb."""
+        size = self.sizing.devices["M1a"]
+        return self.passives.value(corner, "pfet_01v8_input", "cgg_per_um2") * size["w"] * size["l"]
+
     def capacitances(self, corner):
         width = self.sizing.passes["w"] * self.sizing.passes["instances"]
         total = self.passives.value(corner, "pfet_01v8", "cgg_total") * width
@@ -330,14 +356,22 @@ class Circuit:
         Nodes: ng, cz (between Rz and Cc), pg and vout. The OTA is a transconductance into ng
         with its output conductance split between vdd and ground; MP is gm and gds from vdd.
         """
-        gm, up, down = self.ota(corner, state)
+        gm_dc, up, down = self.ota(corner, state)
+        poles = self.mirror_poles(corner, state)
         e = self.elements(corner)
         cgs, cgd = self.capacitances(corner)
         mp = state["devices"]["MP"]
         cout = self.design["cout"]
+        tap = e["divider"] * e["ratio"] * (1 - e["ratio"])
         found = []
         for frequency in np.atleast_1d(frequencies):
             s = 2j * math.pi * frequency
+            # the divider's tap drives the input devices' gate capacitance, a pole near the crossover
+            ratio = e["ratio"] / (1 + s * tap * self.input_capacitance(corner))
+            # Half of Gm reaches ng through the K:1 mirrors, whose long gates give a pole at ga and gb,
+            # and half of each part passes the PMOS mirror at d7.
+            mirrored = (1 + self.k / (1 + s / poles["mirror"])) / (self.k + 1)
+            gm = gm_dc * (mirrored + mirrored / (1 + s / poles["load"])) / 2
             y = np.zeros((4, 4), complex)
             i = np.zeros(4, complex)
             ng, cz, pg, out = range(4)
@@ -362,11 +396,11 @@ class Circuit:
                 i[ng] += up
                 i[pg] += s * cgs
                 i[out] += mp.gm + mp.gds
-                y[ng, out] -= gm * e["ratio"]
+                y[ng, out] -= gm * ratio
                 found.append(np.linalg.solve(y, i)[out])
             else:
                 i[ng] += gm
-                found.append(-e["ratio"] * np.linalg.solve(y, i)[out])
+                found.append(-ratio * np.linalg.solve(y, i)[out])
         return np.array(found)
 
     def loop(self, corner, state, load):
@@ -654,8 +688,13 @@ def size(spec, model, passives, say=print):
     notes["pass"] = {"worst": worst, "width": width, "widths": widths}
     say(f"godwit size: MP needs {width:.0f} um at {worst}; {instances} instances of {sizing.passes['w']:g} um")
 
-    # bias legs placed for the largest margin to the edges of every corner's window
-    windows = {corner.name: circuit.windows(corner.name, circuit.operate(corner.name, sizing.vref, d["load"][0]))
+    # Bias legs placed for the largest margin to the edges of every corner's window. The windows
+    # are read with the potentials set a few hundred mV inside the rails of their devices.
+    def guesses(nodes):
+        return {"vbn1": nodes["ga"] + 0.4, "vbn2": nodes["ga"] + 0.4, "vbp2": nodes["d7"] - 0.35}
+
+    windows = {corner.name: circuit.windows(corner.name, circuit.operate(corner.name, sizing.vref, d["load"][0],
+                                                                         potentials=guesses))
                for corner in spec.corners}
     leg = d["bias"]
     targets = {}

@@ -276,23 +276,38 @@ class Operating:
         return self._values[key]
 
 
-def load_operating(root, kit):
+def target_name(first_cut):
+    return "first_cut_operating.csv" if first_cut else "operating.csv"
+
+
+def load_operating(root, kit, first_cut=False):
     find_kit(kit)
-    return Operating(Path(root) / "design" / kit / "operating.csv")
+    return Operating(Path(root) / "design" / kit / target_name(first_cut))
 
 
-def run(kit_name, root, say=print):
+def run(kit_name, root, first_cut=False, say=print):
     """Solve rfc_ldo at every locked corner and load and write design/<kit>/operating.csv.
 
-    Nothing is written unless every run succeeds.
+    With first_cut, the netlist is written from the hand sizing of first_sizing.toml into build/
+    and the file is first_cut_operating.csv. Nothing is written unless every run succeeds.
     """
+    from .netlist import write_views
+    from .sizing import read_first_sizing
+
     kit = find_kit(kit_name)
     setup = char_setup(kit_name)
     root = Path(root)
     chosen = corners(setup, root)
     for corner in chosen:
         includes(kit_name, corner)
-    folder = root / "design" / kit_name
+    design = root / "design" / kit_name
+    folder = design
+    source = f"design/{kit_name}/{CELL}.spice"
+    if first_cut:
+        folder = root / "build" / "first_cut" / kit_name
+        write_views(read_first_sizing(design / "first_sizing.toml"), kit, folder,
+                    f"design/{kit_name}/first_sizing.toml")
+        source = f"design/{kit_name}/first_sizing.toml"
     cell = read_cell(folder / f"{CELL}.spice", kit)
     vout, vref = read_bench(folder / "bench.inc")
 
@@ -307,6 +322,6 @@ def run(kit_name, root, say=print):
         say(f"godwit operating: {kit_name} {corner.name} {load}A done in {time.monotonic() - started:.1f} s "
             f"({number} of {len(runs)})")
 
-    target = folder / "operating.csv"
-    target.write_text(operating_text(kit_name, f"design/{kit_name}/{CELL}.spice", devices + nodes))
+    target = design / target_name(first_cut)
+    target.write_text(operating_text(kit_name, source, devices + nodes))
     say(f"godwit operating: wrote {target}")

@@ -27,6 +27,10 @@ PASS_WIDTH = 10.0
 PASS_LENGTH = 0.15
 VSG = 0.9
 VSD = 0.4
+# gate capacitance devices: type, |VGS| and |VDS|, near the OTA's own biases
+GATES = {"input": ("pfet_01v8", 1.0, 1.0), "mirror": ("nfet_01v8", 0.75, 0.3), "load": ("pfet_01v8", 1.15, 0.25)}
+GATE_WIDTH = 10.0
+GATE_LENGTH = 1.0
 
 # the parameter files say nom where the rescap files say typical
 LEVELS = {"typical": "nom", "high": "high", "low": "low"}
@@ -40,7 +44,10 @@ UNITS = ("# corner: the supply, temperature and res and cap levels measured at (
          f"VSG {VSG:g} V and VSD {VSD:g} V from the corner's supply, capacitances in F per um of width, "
          "cgg and cgd the magnitudes of the BSIM4 operating-point values (intrinsic, no overlap), "
          f"cgg_total and cgd_total from the gate current at {FREQUENCY / 1e6:g} MHz (overlap included, "
-         "cgd_total = -dQg/dVd)")
+         "cgd_total = -dQg/dVd); "
+         f"pfet_01v8_input, nfet_01v8_mirror and pfet_01v8_load: the gate capacitance of W {GATE_WIDTH:g} um, "
+         f"L {GATE_LENGTH:g} um per um^2 of gate, overlap included, at |VGS| and |VDS| of "
+         + ", ".join(f"{vgs:g} and {vds:g} V" for _, vgs, vds in GATES.values()))
 
 
 def _check_kit(name):
@@ -106,6 +113,18 @@ def deck(kit, corner):
               f"vg g 0 dc {gate:.6g} ac 1", f"vd d 0 {drain:.6g}", f"xm d g s s {device}",
               f"vgn gn 0 {gate:.6g}", f"vdn dn 0 dc {drain:.6g} ac 1", f"xn dn gn s s {device}"]
 
+    # devices of the OTA driven at their gates: the input device, which loads the divider's tap,
+    # and a mirror device of each type, whose gates load the mirror nodes
+    lines.append("* gate capacitances")
+    for name, (model, vgs, vds) in GATES.items():
+        device = f"{PREFIX}{model} w={GATE_WIDTH:g} l={GATE_LENGTH:g} nf=1"
+        if model.startswith("pfet"):
+            lines += [f"vg{name} g{name} 0 dc {corner.vdd - vgs:.6g} ac 1", f"vd{name} d{name} 0 {corner.vdd - vds:.6g}",
+                      f"x{name} d{name} g{name} s s {device}"]
+        else:
+            lines += [f"vg{name} g{name} 0 dc {vgs:.6g} ac 1", f"vd{name} d{name} 0 {vds:.6g}",
+                      f"x{name} d{name} g{name} 0 0 {device}"]
+
     count = len(RESISTORS) * len(RESISTOR_LENGTHS)
     lines += [".control", "op"]
     lines += [f"let ir{i} = i(vr{i})" for i in range(count)]
@@ -113,8 +132,10 @@ def deck(kit, corner):
     lines.append("write operating.raw " + " ".join(f"ir{i}" for i in range(count)) + " cgg cgd")
     lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
     lines += [f"let ic{i} = imag(i(vc{i}))" for i in range(len(MIM_SIDES))]
-    lines += ["let igate = imag(i(vg))", "let idrain = imag(i(vgn))",
-              "write ac.raw " + " ".join(f"ic{i}" for i in range(len(MIM_SIDES))) + " igate idrain",
+    lines += ["let igate = imag(i(vg))", "let idrain = imag(i(vgn))"]
+    lines += [f"let i{name} = imag(i(vg{name}))" for name in GATES]
+    lines += ["write ac.raw " + " ".join(f"ic{i}" for i in range(len(MIM_SIDES))) + " igate idrain "
+              + " ".join(f"i{name}" for name in GATES),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -158,6 +179,9 @@ def measure(setup, corner, folder):
         rows.append((PASS, param, abs(_value(results, "operating.raw", param, path)) / PASS_WIDTH, "F/um"))
     rows.append((PASS, "cgg_total", -_value(results, "ac.raw", "igate", path) / omega / PASS_WIDTH, "F/um"))
     rows.append((PASS, "cgd_total", _value(results, "ac.raw", "idrain", path) / omega / PASS_WIDTH, "F/um"))
+    for name, (model, _, _) in GATES.items():
+        rows.append((f"{model}_{name}", "cgg_per_um2", -_value(results, "ac.raw", f"i{name}", path) / omega
+                     / (GATE_WIDTH * GATE_LENGTH), "F/um^2"))
     return rows
 
 

@@ -1,7 +1,8 @@
 import csv
+from dataclasses import dataclass
 from pathlib import Path
 
-from .engine import NOISE_PATHS, ROLES, failures
+from .engine import DIVIDER_ELEMENTS, NOISE_PATHS, ROLES, failures
 from .errors import GodwitError
 from .files import read_rows
 
@@ -10,7 +11,7 @@ BOUNDS = {"gm": 25.0, "cm_edge": 0.05, "phase_margin": 10.0, "psrr": 3.0, "noise
 ORDER = ("M0", "M1a", "M1b", "M2a", "M2b", "M3a", "M3b", "M4a", "M4b", "M11", "M12", "M5", "M6", "M7", "M8",
          "M9", "M10", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MS1", "MS2", "MS3",
          "MP")
-MEASURED = ("phase_margin", "psrr", "noise", "quiescent", "area")
+MEASURED = ("phase_margin", "psrr", "noise", "quiescent", "area", "accuracy")
 MEASURED_FIELDS = ("row", "corner", "load", "value", "unit")
 POTENTIALS = ("vbp1", "vbp2", "vbn1", "vbn2")
 
@@ -27,13 +28,17 @@ def read_measured(path):
     return found, Path(path).read_text().splitlines()[0][2:]
 
 
-def write_measured(folder, target, commit):
-    """Copy the figures of the rows that the engine predicts from a signoff run's spec/values.csv."""
+def write_measured(folder, target, commit, sizing=None):
+    """Copy the figures of the rows that the engine predicts from a signoff run's spec/values.csv.
+
+    The accuracy row keeps the largest deviation of each corner, and sizing, the digest of the
+    sizing.json that was measured, goes into the first line.
+    """
     folder = Path(folder)
     source = folder / "spec" / "values.csv"
     if not source.is_file():
         raise GodwitError(f"{source}: no such file; run signoff run first")
-    rows = []
+    rows, worst_deviation = [], {}
     with open(source) as handle:
         reader = csv.DictReader(handle)
         if not reader.fieldnames or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
@@ -52,12 +57,18 @@ def write_measured(folder, target, commit):
                 value = float(entry["value"])
             except ValueError:
                 raise GodwitError(f"{source}: {entry['row']} at {entry['where']}: the value is not a number") from None
+            if entry["row"] == "accuracy":
+                worst = worst_deviation.get(corner)
+                worst_deviation[corner] = value if worst is None or abs(value) > abs(worst) else worst
+                continue
             rows.append(f"{entry['row']},{corner},{load},{value:.6g},{entry['unit']}")
+    rows += [f"accuracy,{corner},,{value:.6g},%" for corner, value in worst_deviation.items()]
     missing = [row for row in MEASURED if not any(line.startswith(row + ",") for line in rows)]
     if missing:
         raise GodwitError(f"{source}: no figure of {', '.join(missing)}")
-    text = (f"# written by godwit measured from {folder} (signoff run signoff/ldo_sky130.toml on commit {commit}, "
-            "layout netlist with C extraction)\nrow,corner,load,value,unit\n" + "\n".join(rows) + "\n")
+    measured = f", sizing {sizing}" if sizing else ""
+    text = (f"# written by godwit measured from {folder} (signoff run signoff/ldo_sky130.toml on commit {commit}"
+            f"{measured}, layout netlist with C extraction)\nrow,corner,load,value,unit\n" + "\n".join(rows) + "\n")
     Path(target).write_text(text)
     return len(rows)
 
@@ -80,77 +91,135 @@ def _where(check):
     return check.corner + (f" {check.load * 1e3:g} mA" if check.load is not None else "")
 
 
-def document(spec, model, sizing, result, first_cut, first_result, measured, operating, names):
-    """The text of the sizing report."""
+@dataclass
+class Sized:
+    """One path's sizing and its analysis, or the reason it found none."""
+    name: str
+    model: object
+    sizing: object = None
+    result: dict = None
+    error: str = None
+
+
+def _label(path):
+    return {"gmid": "gm/ID", "square": "square law"}.get(path.name, path.name)
+
+
+def _pass_size(sizing):
+    return {"w": sizing.passes["w"] * sizing.passes["instances"], "l": sizing.passes["l"],
+            "nf": sizing.passes["nf"] * sizing.passes["instances"]}
+
+
+def _sizes(sizing, name):
+    if sizing is None:
+        return "none"
+    return _size(_pass_size(sizing) if name == "MP" else sizing.devices[name])
+
+
+def _device_at(path, corner, load, name):
+    if path.result is None:
+        return None
+    return path.result["corners"][corner]["states"][load]["devices"].get(name)
+
+
+def _cell(value, form, scale=1.0):
+    return "" if value is None else format(value * scale, form)
+
+
+def _difference(main, other, form, scale=1.0, relative=False):
+    if main is None or other is None:
+        return ""
+    if relative:
+        return format(100 * (main / other - 1), "+.0f") if other else ""
+    return format((main - other) * scale, form)
+
+
+def document(spec, paths, first_cut, first, measured_first, operating_first, measured, names):
+    """The text of the sizing report, the gm/ID path beside the square-law path."""
     d = spec.design
     low, high = d["load"]
     corners = [corner.name for corner in spec.corners]
+    main, other = paths["gmid"], paths["square"]
+    sizing, result = main.sizing, main.result
     lines = [f"<!-- written by {names['command']} -->",
-             f"# Sizing of rfc_ldo on SKY130, {model.name} path", "",
-             f"`{names['command']}` sizes every device of `rfc_ldo` from the design choices in `{names['spec']}` "
-             f"and holds the result to the corners and limits of `{names['limits']}`. {model.method} The summary "
-             f"is `{names['summary']}`. Passive values and the pass "
-             f"device's gate capacitances come from `{names['passives']}`. The sizes are written to "
-             f"`{names['target']}`. The committed netlist is still the first cut of `{names['first_cut']}`.", "",
-             "Every figure below is the engine's prediction unless a column says it was measured. Measured "
-             f"figures of the first cut come from `{names['measured']}` ({names['measured_run']}) and from the "
-             f"ngspice operating points in `{names['operating']}`.", ""]
+             "# Sizing of rfc_ldo on SKY130", "",
+             f"`{names['command']}` sizes every device of `rfc_ldo` twice from the design choices in "
+             f"`{names['spec']}`, and holds both results to the corners and limits of `{names['limits']}`. The "
+             f"gm/ID path writes `{names['target']}`, from which the netlist, the testbench values and the layout "
+             f"are built. The square-law path writes `{names['square']}` beside it and is reported here for "
+             "comparison. It gates nothing.", "",
+             f"- gm/ID path: {main.model.method}",
+             f"- Square-law path: {other.model.method}", "",
+             f"Both paths read `{names['summary']}` and `{names['passives']}` (passive values and gate "
+             "capacitances measured at each corner). Every figure below is a prediction unless a column says "
+             "it was measured.", ""]
+    if other.error:
+        lines += [f"The square-law path found no sizing: {other.error}. Its columns are empty.", ""]
 
     # devices
     lines += ["## Devices", "",
               f"The OTA branch current Ib is {d['ib'] * 1e6:g} uA with K = {d['k']}, so each input device carries "
               f"Ib/2 and each folded branch (K - 1) Ib/2. The tail M0 is {d['bias']['tail_units']} units of MB4. "
-              "Sizes are W / L / nf in um.", ""]
-    tt = result["corners"]["tt"]["states"][low]["devices"]
+              f"Sizes are W / L / nf in um. The first cut is the hand sizing of `{names['first_cut']}`.", ""]
     rows = []
     for name in ORDER:
-        size = {"w": sizing.passes["w"] * sizing.passes["instances"], "l": sizing.passes["l"],
-                "nf": sizing.passes["nf"] * sizing.passes["instances"]} if name == "MP" else sizing.devices[name]
-        old = {"w": first_cut.passes["w"] * first_cut.passes["instances"], "l": first_cut.passes["l"],
-               "nf": first_cut.passes["nf"] * first_cut.passes["instances"]} if name == "MP" else first_cut.devices[name]
-        current = f"{tt[name].id * 1e6:.3g}" if name in tt else "off"
-        rows.append([name, ROLES[name], _size(size), _size(old), current])
-    lines += _table(["device", "type", "this sizing", "first cut", "ID at tt (uA)"], rows)
+        point = _device_at(main, "tt", low, name)
+        rows.append([name, ROLES[name], _sizes(sizing, name), _sizes(other.sizing, name), _sizes(first_cut, name),
+                     _cell(point.id if point else None, ".3g", 1e6) or "off"])
+    lines += _table(["device", "type", "gm/ID path", "square-law path", "first cut", "ID at tt (uA)"], rows)
     for corner in corners:
-        states = result["corners"][corner]["states"]
         rows = []
         for name in ORDER:
-            if name not in states[low]["devices"] or name == "MS1":
+            one, full = _device_at(main, corner, low, name), _device_at(main, corner, high, name)
+            if one is None or name == "MS1":
                 continue
-            one, full = states[low]["devices"][name], states[high]["devices"][name]
-            rows.append([name, f"{one.id * 1e6:.4g}", f"{one.vgs:.3f}", f"{one.vds:.3f}", f"{full.vds:.3f}",
-                         f"{one.vdsat:.3f}", _mv(one.vds - one.vdsat), _mv(full.vds - full.vdsat)])
-        lines += [f"At {corner} ({_corner(spec, corner)}), VDS and the saturation margin VDS - VDSsat at "
-                  f"{low * 1e3:g} and {high * 1e3:g} mA (mV). VGS and VDS are magnitudes.", ""]
-        lines += _table(["device", "ID (uA)", "VGS (V)", f"VDS {low * 1e3:g} mA", f"VDS {high * 1e3:g} mA",
-                         "VOV (V)", f"margin {low * 1e3:g} mA", f"margin {high * 1e3:g} mA"], rows)
+            alt, alt_full = _device_at(other, corner, low, name), _device_at(other, corner, high, name)
+            rows.append([name, f"{one.id * 1e6:.4g}", f"{one.vgs:.3f}", _cell(alt.vgs if alt else None, ".3f"),
+                         _difference(one.vgs, alt.vgs if alt else None, ".0f", 1e3), f"{one.vds:.3f}",
+                         f"{one.vdsat:.3f}", _mv(one.vds - one.vdsat), _mv(full.vds - full.vdsat),
+                         _cell(alt_full.vds - alt_full.vdsat if alt_full else None, ".0f", 1e3),
+                         f"{one.gm * 1e6:.4g}", _cell(alt.gm if alt else None, ".4g", 1e6),
+                         _difference(one.gm, alt.gm if alt else None, "", relative=True)])
+        lines += [f"At {corner} ({_corner(spec, corner)}): ID, VDS and VDSsat of the gm/ID path at {low * 1e3:g} mA, "
+                  f"VGS and gm of both paths with the gm/ID path's difference, and the saturation margin "
+                  f"VDS - VDSsat (mV) of both paths at {low * 1e3:g} and {high * 1e3:g} mA. VGS and VDS are "
+                  "magnitudes.", ""]
+        lines += _table(["device", "ID (uA)", "VGS gm/ID (V)", "VGS square", "diff (mV)", "VDS (V)", "VDSsat (V)",
+                         f"margin {low * 1e3:g} mA", f"margin {high * 1e3:g} mA", f"square {high * 1e3:g} mA",
+                         "gm gm/ID (uS)", "gm square", "diff (%)"], rows)
 
     # pass device
-    notes = sizing.notes
     lines += ["## Pass device", "",
               f"MP is sized for {high * 1e3:g} mA with {d['margins']['saturation'] * 1e3:g} mV of saturation margin "
-              f"at the corner that needs the widest device. The widths needed were "
-              + ", ".join(f"{width:.0f} um at {corner}" for corner, width in notes["pass"]["widths"].items())
-              + f", so {notes['pass']['worst']} sets it, and {sizing.passes['instances']} instances of "
-              f"{sizing.passes['w']:g} um are drawn. The gate reserve is ng less the OTA's output floor, and the "
-              "last column gives the reserve that a quarter of MP would leave at the full load.", ""]
+              "at the corner that needs the widest device:", ""]
+    rows = []
+    for path in (main, other):
+        if path.sizing is None:
+            continue
+        notes = path.sizing.notes["pass"]
+        rows.append([_label(path), ", ".join(f"{width:.0f} at {corner}" for corner, width in notes["widths"].items()),
+                     notes["worst"], f"{path.sizing.passes['instances']} x {path.sizing.passes['w']:g}"])
+    lines += _table(["path", "widths needed (um)", "set by", "drawn (um)"], rows)
+    lines += ["The gate reserve is ng less the OTA's output floor, and the last column gives the reserve that a "
+              "quarter of MP would leave at the full load on the gm/ID path.", ""]
     rows = []
     for corner in corners:
-        found = result["corners"][corner]
-        floor = found["windows"]["out"][0]
+        floor = result["corners"][corner]["windows"]["out"][0]
         for load in (low, high):
-            state = found["states"][load]
+            state = result["corners"][corner]["states"][load]
             mp = state["devices"]["MP"]
-            quarter = _quarter(model, corner, sizing, load, spec)
-            rows.append([corner, f"{load * 1e3:g}", f"{mp.vgs:.3f}", f"{state['nodes']['ng']:.3f}", _mv(mp.vds - mp.vdsat),
-                         _mv(state["nodes"]["ng"] - floor), _mv(spec.corners[corners.index(corner)].vdd - quarter - floor)
-                         if load == high else ""])
-    lines += _table(["corner", "load (mA)", "VSG (V)", "ng (V)", "saturation margin (mV)", "gate reserve (mV)",
-                     "reserve of a quarter MP (mV)"], rows)
+            alt = _device_at(other, corner, load, "MP")
+            quarter = _quarter(main.model, corner, sizing, load, spec) if load == high else None
+            vdd = next(item.vdd for item in spec.corners if item.name == corner)
+            rows.append([corner, f"{load * 1e3:g}", f"{mp.vgs:.3f}", _cell(alt.vgs if alt else None, ".3f"),
+                         f"{state['nodes']['ng']:.3f}", _mv(mp.vds - mp.vdsat), _mv(state["nodes"]["ng"] - floor),
+                         _mv(vdd - quarter - floor) if quarter is not None else ""])
+    lines += _table(["corner", "load (mA)", "VSG gm/ID (V)", "VSG square", "ng (V)", "saturation margin (mV)",
+                     "gate reserve (mV)", "reserve of a quarter MP (mV)"], rows)
 
     # windows
     lines += ["## Common-mode input window", "",
-              "The edges are those of the drawn circuit at each corner: the lower edge of a half is where its "
+              "The edges are those of the drawn circuit at each corner. The lower edge of a half is where its "
               "input device leaves saturation (its drain, the folding node na or nb for M1a/M2a and the mirror "
               "gate ga or gb for M1b/M2b, less |VTHP|), and the upper edge is where M0 leaves saturation. The "
               "input devices sit in their own well on the tail node, so their |VTHP| carries no body effect. "
@@ -159,10 +228,11 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
     rows = []
     for corner in corners:
         w = result["corners"][corner]["windows"]
+        alt = other.result["corners"][corner]["windows"]["cm"] if other.result else None
         rows.append([corner, f"{w['cm_a'][0]:.3f} to {w['cm_a'][1]:.3f}", f"{w['cm_b'][0]:.3f} to {w['cm_b'][1]:.3f}",
-                     f"{w['cm'][0]:.3f} to {w['cm'][1]:.3f}", f"{sizing.vref:.4f}",
-                     _mv(sizing.vref - w["cm"][0]), _mv(w["cm"][1] - sizing.vref)])
-    lines += _table(["corner", "M1a/M2a", "M1b/M2b", "window", "vref", "above the floor (mV)",
+                     f"{w['cm'][0]:.3f} to {w['cm'][1]:.3f}", f"{alt[0]:.3f} to {alt[1]:.3f}" if alt else "",
+                     f"{sizing.vref:.4f}", _mv(sizing.vref - w["cm"][0]), _mv(w["cm"][1] - sizing.vref)])
+    lines += _table(["corner", "M1a/M2a", "M1b/M2b", "window", "window, square law", "vref", "above the floor (mV)",
                      "below the ceiling (mV)"], rows)
 
     lines += ["## OTA output range", "",
@@ -173,28 +243,35 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
     for corner in corners:
         found = result["corners"][corner]
         w = found["windows"]
-        rows.append([corner, f"{w['out'][0]:.3f} to {w['out'][1]:.3f}", f"{w['out_thesis'][0]:.3f} to "
-                     f"{w['out_thesis'][1]:.3f}", f"{found['states'][low]['nodes']['ng']:.3f}",
-                     f"{found['states'][high]['nodes']['ng']:.3f}"])
-    lines += _table(["corner", "drawn circuit", "equation 3.4", f"ng at {low * 1e3:g} mA", f"ng at {high * 1e3:g} mA"],
-                    rows)
+        alt = other.result["corners"][corner]["windows"]["out"] if other.result else None
+        rows.append([corner, f"{w['out'][0]:.3f} to {w['out'][1]:.3f}", f"{alt[0]:.3f} to {alt[1]:.3f}" if alt else "",
+                     f"{w['out_thesis'][0]:.3f} to {w['out_thesis'][1]:.3f}",
+                     f"{found['states'][low]['nodes']['ng']:.3f}", f"{found['states'][high]['nodes']['ng']:.3f}"])
+    lines += _table(["corner", "drawn circuit", "square law", "equation 3.4", f"ng at {low * 1e3:g} mA",
+                     f"ng at {high * 1e3:g} mA"], rows)
 
     # bias
     lines += ["## Bias potentials", "",
               "Each window is bounded by the saturation edges of the devices that the potential biases, with the "
               "body effect of each cascode at its edge. Vbp1 sets M0's current, so its window runs from the tail "
-              "voltage at vref less |VTHP| (M0 at the edge of saturation) to VDD - |VTHP| (M0 off). Vbn1, Vbn2 "
-              "and Vbp2 are set at the middle of their windows at tt by the diode legs MB8, MB6 and MB10, which "
-              "carry the unit current. Windows running past a rail are cut at it. Values in V.", ""]
+              "voltage at vref less |VTHP| (M0 at the edge of saturation) to VDD - |VTHP| (M0 off). The lower edge "
+              "of Vbp2 is the higher of M7's edge and M8's, whose drain is ng, at the lightest load. Vbn1, Vbn2 "
+              "and Vbp2 are set by the diode legs MB8, MB6 and MB10, which carry the unit current, each placed "
+              "where its smallest margin over the three corners is largest. Windows running past a rail are cut "
+              "at it. Values in V.", ""]
     rows = []
     for corner in corners:
         found = result["corners"][corner]
         nodes = found["states"][low]["nodes"]
+        alt = other.result["corners"][corner] if other.result else None
         for potential in POTENTIALS:
             a, b = found["windows"][potential]
             value = nodes[potential]
-            rows.append([corner, potential, f"{a:.3f} to {b:.3f}", f"{value:.3f}", _mv(value - a), _mv(b - value)])
-    lines += _table(["corner", "potential", "window", "value", "above (mV)", "below (mV)"], rows)
+            rows.append([corner, potential, f"{a:.3f} to {b:.3f}", f"{value:.3f}", _mv(value - a), _mv(b - value),
+                         (f"{alt['windows'][potential][0]:.3f} to {alt['windows'][potential][1]:.3f}" if alt else ""),
+                         _cell(alt["states"][low]["nodes"][potential] if alt else None, ".3f")])
+    lines += _table(["corner", "potential", "window", "value", "above (mV)", "below (mV)", "window, square law",
+                     "value, square law"], rows)
     lines += ["Where the printed equations of the reference thesis (section 3.1.3) and their derivations "
               "disagree, the derivation is used:", "",
               "- Equations 3.5 and 3.6 print Vbp1 = VDD - sqrt(4Ib/betaP - |VTHP|). Solving "
@@ -208,25 +285,24 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
               "M8, and M9 and M10, carry the same current. Equations 3.10 and 3.11 differ in the same way.",
               "- The printed forms use one VTHN. On the drawn circuit M11, M12, M5 and M6 have their sources "
               "above ground, so their thresholds carry the body effect.", ""]
-    unit_rows = []
+    rows = []
     for corner in corners:
         state = result["corners"][corner]["states"][low]
-        unit_rows.append([corner, f"{state['unit'] * 1e6:.3f}", f"{2 * state['ib'] * 1e6:.2f}",
-                          f"{result['corners'][corner]['elements_rs'] / 1e3:.2f}"])
+        alt = other.result["corners"][corner]["states"][low] if other.result else None
+        rows.append([corner, f"{state['unit'] * 1e6:.3f}", _cell(alt["unit"] if alt else None, ".3f", 1e6),
+                     f"{2 * state['ib'] * 1e6:.2f}", f"{result['corners'][corner]['elements_rs'] / 1e3:.2f}"])
     lines += [f"The beta multiplier (MB1 and MB2 of ratio {d['bias']['ratio']}) sets the unit current through Rs "
-              f"(res_xhigh_po_1p41, {sizing.bias['rs_length']:g} um, {notes['rs'] / 1e3:.2f} kOhm at tt), "
-              "with MB2's body effect:", ""]
-    lines += _table(["corner", "unit current (uA)", "tail current 2Ib (uA)", "Rs (kOhm)"], unit_rows)
-    gm1 = tt["M1a"].gm
+              f"(res_xhigh_po_1p41, {sizing.bias['rs_length']:g} um on the gm/ID path), with MB2's body effect:", ""]
+    lines += _table(["corner", "unit current (uA)", "square law", "tail current 2Ib (uA)", "Rs (kOhm)"], rows)
+    gm1 = result["corners"]["tt"]["states"][low]["devices"]["M1a"].gm
     rows = []
     for k in (2, 3, 4):
-        current = (k + 1) * d["ib"]
-        factor = 2 * (1 + k ** 2) / (k + 1) ** 2
-        rows.append([k, f"{(k + 1) * gm1 * 1e6:.0f}", f"{current * 1e6:.0f}", f"{factor:.3f}"])
+        rows.append([k, f"{(k + 1) * gm1 * 1e6:.0f}", f"{(k + 1) * d['ib'] * 1e6:.0f}",
+                     f"{2 * (1 + k ** 2) / (k + 1) ** 2:.3f}"])
     lines += [f"K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and the thermal noise "
               "density of the four input devices referred to the input, 8kT gamma (1 + K^2) / ((K + 1)^2 gm1), "
               "which rises slowly with K at a fixed gm1, because the b devices reach the output through the K:1 "
-              f"mirrors. At tt and Ib = {d['ib'] * 1e6:g} uA (K = {d['k']} is drawn):", ""]
+              f"mirrors. At tt and Ib = {d['ib'] * 1e6:g} uA on the gm/ID path (K = {d['k']} is drawn):", ""]
     lines += _table(["K", "OTA gm (uS)", "OTA current (uA)", "input-pair noise density over 4kT gamma / gm1"],
                     rows)
 
@@ -235,112 +311,148 @@ def document(spec, model, sizing, result, first_cut, first_result, measured, ope
               "The OTA's noise is referred to its input through the gain of each device's drain current to the "
               "output, which is 1 for M1a, M2a, M3a, M4a, M9 and M10 and K for M1b, M2b, M3b and M4b, whose "
               "current is mirrored. It uses gamma = 2/3 and the flicker coefficients of the summary. The "
-              "cascodes and the tail are left out, because their noise is degenerated or common-mode, and so are the bias generator "
-              "and MP, whose noise the loop suppresses. The divider's thermal noise is added at fb. Below the "
-              "crossover the output noise is the input noise over the divider ratio.", ""]
+              "cascodes and the tail are left out, because their noise is degenerated or common-mode, and so "
+              "are the bias generator and MP, whose noise the loop suppresses. The divider's thermal noise is "
+              "added at fb. Below the crossover the output noise is the input noise over the divider ratio.", ""]
     rows = []
     for corner in corners:
         noise = result["corners"][corner]["noise"][high]
         density = noise["density"]
+        alt = other.result["corners"][corner]["noise"][high]["total"] if other.result else None
         rows.append([corner, f"{density[10.0]['thermal'] * 1e9:.1f}", f"{density[10.0]['flicker'] * 1e9:.1f}",
                      f"{density[1e4]['thermal'] * 1e9:.1f}", f"{density[1e4]['flicker'] * 1e9:.1f}",
-                     f"{noise['total'] * 1e6:.1f}"])
-    lines += _table(["corner", "thermal 10 Hz (nV/rtHz)", "flicker 10 Hz", "thermal 10 kHz", "flicker 10 kHz",
-                     f"output, 10 Hz to 100 kHz at {high * 1e3:g} mA (uV)"], rows)
-    names_noise = list(NOISE_PATHS) + ["divider"]
-    rows = [[name] + [f"{result['corners'][corner]['noise'][high]['output'][name] * 1e6:.1f}" for corner in corners]
-            for name in names_noise]
-    lines += ["Output noise by contributor (uV, 10 Hz to 100 kHz):", ""]
-    lines += _table(["contributor"] + corners, rows)
+                     f"{noise['total'] * 1e6:.1f}", _cell(alt, ".1f", 1e6),
+                     _difference(noise["total"], alt, "", relative=True)])
+    lines += [f"Input-referred densities of the gm/ID path (nV/rtHz), and the output noise from 10 Hz to 100 kHz at "
+              f"{high * 1e3:g} mA (uV) of both paths:", ""]
+    lines += _table(["corner", "thermal 10 Hz", "flicker 10 Hz", "thermal 10 kHz", "flicker 10 kHz",
+                     "output gm/ID", "output square", "diff (%)"], rows)
+    rows = []
+    for name in list(NOISE_PATHS) + ["divider"]:
+        row = [name]
+        for corner in corners:
+            row.append(f"{result['corners'][corner]['noise'][high]['output'][name] * 1e6:.1f}")
+            row.append(_cell(other.result["corners"][corner]["noise"][high]["output"][name] if other.result else None,
+                             ".1f", 1e6))
+        rows.append(row)
+    lines += ["Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law path:", ""]
+    lines += _table(["contributor"] + [f"{corner} {label}" for corner in corners for label in ("gm/ID", "square")],
+                    rows)
 
     # divider
-    chosen = notes["divider"]["chosen"]
-    window = notes["divider"]["window"]
     least = d["divider"]["raise"] * d["vout"] / (d["divider"]["fraction"] * low)
     lines += ["## Divider", "",
               f"The divider may draw at most {d['divider']['fraction'] * 100:g} % of the {low * 1e3:g} mA minimum "
               f"load, so Rf + Rin is at least {least / d['divider']['raise'] / 1e3:g} kOhm, raised "
-              f"{d['divider']['raise']:g} times to {least / 1e3:g} kOhm. It is drawn from N equal units of "
-              f"res_xhigh_po with n_in in Rin, and vref = Vout n_in / N. Of the whole-unit dividers with at most "
-              f"{d['divider']['units_max']} units whose vref lies {d['margins']['saturation'] * 1e3:g} mV inside the "
-              f"common-mode window of every corner ({window[0]:.3f} to {window[1]:.3f} V), the one nearest the "
-              "middle is taken among those that keep the predicted output noise within the noise row less its "
-              "margin. The unit width is the narrowest measured one whose ratio spread, (1 - n_in/N) "
-              "A / sqrt(W L) sqrt(1/n_in + 1/(N - n_in)) with A from the kit's mismatch parameter "
-              "sw_mm_sky130_fd_pr__res_xhigh_po, stays within "
+              f"{d['divider']['raise']:g} times to {least / 1e3:g} kOhm at every corner. It is drawn from N equal "
+              "units of res_xhigh_po with n_in in Rin, and vref = Vout n_in / N. Of the whole-unit dividers with at "
+              f"most {d['divider']['units_max']} units whose vref lies {d['margins']['saturation'] * 1e3:g} mV inside "
+              "the common-mode window of every corner, the one nearest the middle is taken among those that keep "
+              "the predicted output noise within the noise row less its margin. The unit width is the narrowest "
+              "measured one whose ratio spread, (1 - n_in/N) A / sqrt(W L) sqrt(1/n_in + 1/(N - n_in)) with A from "
+              "the kit's mismatch parameter sw_mm_sky130_fd_pr__res_xhigh_po, stays within "
               f"{d['divider']['ratio_spread'] * 100:g} %.", ""]
-    rows = [[f"{item['units_in']}/{item['units']}", f"{item['vref']:.3f}", f"{value:.1f} at {corner}"]
-            for item, (value, corner) in notes["divider"]["passed_over"]]
-    if rows:
-        lines += ["Passed over, nearer the middle but noisier than the row allows (uV):", ""]
-        lines += _table(["n_in/N", "vref (V)", "output noise"], rows)
+    rows = []
+    for path in (main, other):
+        if path.sizing is None:
+            continue
+        notes = path.sizing.notes["divider"]
+        chosen = notes["chosen"]
+        passed = ", ".join(f"{item['units_in']}/{item['units']} ({value:.1f} uV at {corner})"
+                           for item, (value, corner) in notes["passed_over"])
+        rows.append([_label(path), f"{notes['window'][0]:.3f} to {notes['window'][1]:.3f}",
+                     f"{chosen['units_in']}/{chosen['units']}", f"{chosen['unit_width']:g} x {chosen['unit_length']:g}",
+                     f"{path.sizing.vref:.4f}", f"{chosen['spread'] * 100:.3f}", passed or "none"])
+    lines += _table(["path", "window with margin (V)", "n_in/N", "unit (um)", "vref (V)", "ratio spread (%)",
+                     "passed over for noise"], rows)
     rows = [[corner, f"{result['corners'][corner]['elements']['divider'] / 1e3:.1f}",
              f"{d['vout'] / result['corners'][corner]['elements']['divider'] * 1e6:.2f}"] for corner in corners]
-    lines += [f"Chosen: {chosen['units_in']}/{chosen['units']}, units of {chosen['unit_width']:g} um by "
-              f"{chosen['unit_length']:g} um, vref {sizing.vref:.4f} V, ratio spread "
-              f"{chosen['spread'] * 100:.3f} % (one sigma).", ""]
-    lines += _table(["corner", "Rf + Rin (kOhm)", "current (uA)"], rows)
+    lines += _table(["corner", "Rf + Rin, gm/ID path (kOhm)", "current (uA)"], rows)
 
     # loop
-    e = result["corners"]["tt"]["elements"]
-    rd = notes["rdamp"]
     lines += ["## Compensation and loop", "",
-              f"Cc is set for a crossover of {d['crossover'] / 1e6:g} MHz at tt from (Rin/(Rf + Rin)) Gm / "
-              f"(2 pi Cc): {sizing.compensation['cc_units']} units of cap_mim_m3_1 "
-              f"{d['compensation']['cc_width']:g} um by {d['compensation']['cc_length']:g} um, {e['cc'] * 1e12:.2f} pF. "
-              f"Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at {low * 1e3:g} mA and tt: "
-              f"{e['rz'] / 1e3:.2f} kOhm ({sizing.compensation['rz_length']:g} um of res_high_po_1p41). Rdamp must "
-              f"keep its pole with the pass gate's capacitance at least {d['compensation']['damping_pole']:g} times "
-              f"above the crossover at every corner (at most {rd['high'] / 1e3:.2f} kOhm), and should exceed "
-              f"{d['compensation']['damping_rf']:g} / (2 pi 1 GHz Cgd) (at least {rd['low'] / 1e3:.2f} kOhm).", ""]
-    if rd["low"] > rd["high"]:
-        lines += [f"The two bounds cross, so Rdamp is set at the damping bound, {rd['value'] / 1e3:.2f} kOhm "
-                  f"({sizing.compensation['rdamp_length']:g} um), and the RF bound is not met. The measured Cgd of "
-                  "the pass device is small in saturation (the gate current at 1 MHz, overlap included), so the "
-                  "RF bound is large. The 1 GHz injection bench that would measure the effect is not built yet, "
-                  "and the miss is listed in `signoff/pending` as `godwit:miss:rdamp_rf_bound`.", ""]
-    else:
-        lines += [f"Rdamp is the geometric mean of the two bounds, {rd['value'] / 1e3:.2f} kOhm "
-                  f"({sizing.compensation['rdamp_length']:g} um).", ""]
+              f"Cc is set for a crossover of {d['crossover'] / 1e6:g} MHz at tt from (Rin/(Rf + Rin)) Gm / (2 pi Cc) "
+              f"in units of cap_mim_m3_1 {d['compensation']['cc_width']:g} um by {d['compensation']['cc_length']:g} "
+              f"um. Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at {low * 1e3:g} mA and tt. "
+              f"Rdamp must keep its pole with the pass gate's capacitance at least "
+              f"{d['compensation']['damping_pole']:g} times above the crossover at every corner, and should exceed "
+              f"{d['compensation']['damping_rf']:g} / (2 pi 1 GHz Cgd).", ""]
+    rows = []
+    for path in (main, other):
+        if path.sizing is None:
+            continue
+        comp, e, rd = path.sizing.compensation, path.result["corners"]["tt"]["elements"], path.sizing.notes["rdamp"]
+        rows.append([_label(path), f"{comp['cc_units']} ({e['cc'] * 1e12:.2f} pF)",
+                     f"{comp['rz_length']:g} ({e['rz'] / 1e3:.2f} kOhm)",
+                     f"{comp['rdamp_length']:g} ({e['rdamp'] / 1e3:.2f} kOhm)",
+                     f"{rd['low'] / 1e3:.2f} to {rd['high'] / 1e3:.2f}"])
+    lines += _table(["path", "Cc units", "Rz length (um)", "Rdamp length (um)", "Rdamp bounds, RF to damping (kOhm)"],
+                    rows)
+    if main.sizing.notes["rdamp"]["low"] > main.sizing.notes["rdamp"]["high"]:
+        lines += ["The two bounds of Rdamp cross, so it is set at the damping bound and the RF bound is not met. "
+                  "The measured Cgd of the pass device is small in saturation (the gate current at 1 MHz, overlap "
+                  "included), so the RF bound is large. The 1 GHz injection bench that would measure the effect "
+                  "is not built yet, and the miss is listed in `signoff/pending` as `godwit:miss:rdamp_rf_bound`.",
+                  ""]
     lines += ["The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and vout, with the "
               "OTA as a transconductance whose output conductance is split between vdd and ground, MP as gm and "
               "gds, its gate capacitances from the passives file, 1 nF at the output and the divider as a load. "
-              "The crossover is the last unity crossing below 1 GHz.", ""]
+              "Three poles that the first cut's signoff run showed to matter are included: the divider's tap "
+              "resistance with the input devices' gate capacitance, the K:1 mirror gates (ga, gb) and the PMOS "
+              "mirror gate (d7), each gate capacitance from its measured value per area. The crossover is the last "
+              "unity crossing below 1 GHz.", ""]
     rows = []
     for corner in corners:
         for load, loop in sorted(result["corners"][corner]["loops"].items()):
-            rows.append([corner, f"{load * 1e3:g}", f"{loop['crossover'] / 1e6:.2f}", f"{loop['phase_margin']:.1f}",
-                         f"{loop['gain_margin']:.1f}", f"{loop['loop_10k_db']:.1f}", f"{loop['psrr_10k_db']:.1f}"])
-    lines += _table(["corner", "load (mA)", "crossover (MHz)", "phase margin (deg)", "gain margin (dB)",
-                     "loop gain at 10 kHz (dB)", "PSRR at 10 kHz (dB)"], rows)
+            alt = other.result["corners"][corner]["loops"][load] if other.result else None
+            rows.append([corner, f"{load * 1e3:g}", f"{loop['crossover'] / 1e6:.2f}",
+                         _cell(alt["crossover"] if alt else None, ".2f", 1e-6), f"{loop['phase_margin']:.1f}",
+                         _cell(alt["phase_margin"] if alt else None, ".1f"),
+                         _difference(loop["phase_margin"], alt["phase_margin"] if alt else None, "+.1f"),
+                         f"{loop['gain_margin']:.1f}", f"{loop['loop_10k_db']:.1f}", f"{loop['psrr_10k_db']:.1f}",
+                         _cell(alt["psrr_10k_db"] if alt else None, ".1f"),
+                         _difference(loop["psrr_10k_db"], alt["psrr_10k_db"] if alt else None, "+.1f")])
+    lines += _table(["corner", "load (mA)", "crossover (MHz)", "square", "PM (deg)", "square", "diff",
+                     "gain margin (dB)", "loop gain 10 kHz (dB)", "PSRR 10 kHz (dB)", "square", "diff"], rows)
 
     # current and area
     rows = []
     for corner in corners:
         parts = result["corners"][corner]["quiescent"]
+        alt = sum(other.result["corners"][corner]["quiescent"].values()) if other.result else None
         rows.append([corner] + [f"{value * 1e6:.1f}" for value in parts.values()]
-                    + [f"{sum(parts.values()) * 1e6:.1f}"])
-    first_parts = list(result["corners"]["tt"]["quiescent"])
+                    + [f"{sum(parts.values()) * 1e6:.1f}", _cell(alt, ".1f", 1e6)])
     lines += ["## Quiescent current and area", "",
               "The bias generator carries five unit currents (MB1, MB2 and the legs MB5, MB7 and MB9), and the "
-              "start-up pull-up MS1 conducts with its gate at ground. Currents in uA:", ""]
-    lines += _table(["corner"] + first_parts + ["total"], rows)
+              "start-up pull-up MS1 conducts with its gate at ground. Currents of the gm/ID path in uA, with the "
+              "square-law total:", ""]
+    lines += _table(["corner"] + list(result["corners"]["tt"]["quiescent"]) + ["total", "square"], rows)
     parts, area = result["area"]
+    alt_area = other.result["area"][1] if other.result else None
     lines += [f"The area estimate is the drawn area of the devices ({parts['devices']:.0f} um2), the capacitor "
               f"({parts['Cc']:.0f} um2) and the resistors ({parts['resistors']:.0f} um2), times a layout factor of "
-              f"{d['area']['layout_factor']:g} for wiring, spacing, guard rings and taps: {area:.0f} um2. The "
-              "factor is the ratio of the first cut's measured cell area to the same sum for its sizes.", ""]
+              f"{d['area']['layout_factor']:g} for wiring, spacing, guard rings and taps: {area:.0f} um2 on the "
+              f"gm/ID path and {_cell(alt_area, '.0f') or 'none'} um2 on the square-law path. The factor is the "
+              "ratio of the first cut's measured cell area to the same sum for its sizes, so it is a calibration "
+              "and not a prediction.", ""]
 
     # checks
     checks = sorted(result["checks"], key=lambda check: check.margin / (abs(check.limit) or 1.0))
     lines += ["## Checks", "",
-              f"The engine holds {len(result['checks'])} inequalities at the three corners, and every one is met. "
-              "The ten with the least relative margin:", ""]
+              f"The gm/ID path holds {len(result['checks'])} inequalities at the three corners, and every one is "
+              "met. The ten with the least relative margin:", ""]
     lines += _table(["check", "where", "value", "limit", "margin"],
                     [[check.name, _where(check), f"{check.value:.4g} {check.unit}", f"{check.limit:.4g}",
                       f"{check.margin:+.3g}"] for check in checks[:10]])
+    if other.result:
+        failed = failures(other.result)
+        lines += [f"The square-law path holds {len(other.result['checks'])} inequalities by its own model, and "
+                  + (f"{len(failed)} fail:" if failed else "every one is met."), ""]
+        lines += [f"- {check.text()}" for check in failed] + ([""] if failed else [])
 
-    lines += _first_cut(spec, first_result, measured, operating, names, low, high)
+    if measured is not None:
+        lines += _against_run(spec, result, measured, names, low, high)
+    lines += _first_cut(spec, paths, first, measured_first, operating_first, names, low, high)
     return "\n".join(lines)
 
 
@@ -356,75 +468,135 @@ def _quarter(model, corner, sizing, load, spec):
     return model.bias("pfet", corner, width, sizing.passes["l"], load, vdd - sizing.vout, 0.0).vgs
 
 
-def _first_cut(spec, result, measured, operating, names, low, high):
-    """The engine's predictions for the first cut against what was measured on it."""
+def _deviation(result, corner):
+    """The output deviation that the loop's DC gain leaves, the worst of the loads (%)."""
+    loops = result["corners"][corner]["loops"]
+    return min(-100 / (1 + 10 ** (loop["dc_gain_db"] / 20)) for loop in loops.values())
+
+
+def _against_run(spec, result, measured, names, low, high):
+    """The gm/ID path's predictions for its own sizing against the signoff run of that sizing."""
     corners = [corner.name for corner in spec.corners]
-    lines = ["## Predictions against the first cut", "",
-             "The same engine was run on the first cut's sizes, and its predictions are set against the "
-             f"figures that `{names['measured_run']}` measured on the first cut's layout and against the ngspice "
-             f"operating points of `{names['operating']}` (schematic netlist). A prediction that misses by more "
-             f"than the proof's bounds (gm {BOUNDS['gm']:g} %, phase margin {BOUNDS['phase_margin']:g} deg, PSRR "
-             f"{BOUNDS['psrr']:g} dB, noise {BOUNDS['noise']:g} %, and the gm bound for the quiescent current) "
-             "is listed at the end. The common-mode edges are "
-             "not measured on the first cut, because the proof sweeps them.", ""]
-    misses = []
+    lines = ["## Predictions against the signoff run", "",
+             f"The figures that the signoff run measures, predicted by the gm/ID path for this sizing and measured "
+             f"by {names['run']} (`{names['measured']}`). The error is the prediction less the measured figure. The "
+             "output deviation is predicted from the loop's DC gain alone, and the measured one is the largest "
+             "deviation over the load bench's currents.", ""]
     rows = []
     for corner in corners:
         found = result["corners"][corner]
         for load, loop in sorted(found["loops"].items()):
-            pm = measured.get(("phase_margin", corner, load))
-            psrr = measured.get(("psrr", corner, load))
-            rows.append([corner, f"{load * 1e3:g}", f"{loop['phase_margin']:.1f}", _figure(pm, ".1f"),
-                         f"{loop['psrr_10k_db']:.1f}", _figure(psrr, ".1f")])
-            if pm is not None and abs(loop["phase_margin"] - pm) > BOUNDS["phase_margin"]:
-                misses.append(f"phase margin at {corner} and {load * 1e3:g} mA: {loop['phase_margin']:.1f} deg "
-                              f"predicted, {pm:.1f} deg measured")
-            if psrr is not None and abs(loop["psrr_10k_db"] - psrr) > BOUNDS["psrr"]:
-                misses.append(f"PSRR at {corner} and {load * 1e3:g} mA: {loop['psrr_10k_db']:.1f} dB predicted, "
-                              f"{psrr:.1f} dB measured")
-    lines += _table(["corner", "load (mA)", "PM predicted (deg)", "PM measured", "PSRR predicted (dB)",
-                     "PSRR measured"], rows)
+            for row, key, unit in (("phase_margin", "phase_margin", "deg"), ("psrr", "psrr_10k_db", "dB")):
+                value = measured.get((row, corner, load))
+                if value is not None:
+                    rows.append([corner, f"{load * 1e3:g}", row, f"{loop[key]:.2f}", f"{value:.2f}",
+                                 f"{loop[key] - value:+.2f} {unit}"])
+        value = measured.get(("noise", corner, high))
+        if value is not None:
+            noise = found["noise"][high]["total"] * 1e6
+            rows.append([corner, f"{high * 1e3:g}", "noise", f"{noise:.2f}", f"{value:.2f}",
+                         f"{100 * (noise / value - 1):+.1f} %"])
+        value = measured.get(("quiescent", corner, low))
+        if value is not None:
+            iq = sum(found["quiescent"].values()) * 1e6
+            rows.append([corner, f"{low * 1e3:g}", "quiescent", f"{iq:.2f}", f"{value:.2f}",
+                         f"{100 * (iq / value - 1):+.1f} %"])
+        value = measured.get(("accuracy", corner, None))
+        if value is not None:
+            deviation = _deviation(result, corner)
+            rows.append([corner, "all", "accuracy", f"{deviation:.4f}", f"{value:.4f}",
+                         f"{deviation - value:+.4f} %"])
+    lines += _table(["corner", "load (mA)", "row", "predicted", "measured", "error"], rows)
+    area = measured.get(("area", "all", None))
+    if area is not None:
+        lines += [f"Cell area: {result['area'][1]:.0f} um2 estimated, {area:.0f} um2 measured.", ""]
+    return lines
+
+
+def _first_cut(spec, paths, first, measured, operating, names, low, high):
+    """Both paths' predictions for the first cut against what was measured on it."""
+    corners = [corner.name for corner in spec.corners]
+    labels = [_label(paths[name]) for name in first]
+    lines = ["## Predictions against the first cut", "",
+             "Both paths were run on the first cut's sizes, and their predictions are set against the figures "
+             f"that {names['first_run']} measured on the first cut's layout (`{names['first_measured']}`) and "
+             f"against the ngspice operating points of `{names['first_operating']}` (schematic netlist). A "
+             f"prediction that misses by more than the proof's bounds (gm {BOUNDS['gm']:g} %, phase margin "
+             f"{BOUNDS['phase_margin']:g} deg, PSRR {BOUNDS['psrr']:g} dB, noise {BOUNDS['noise']:g} %, and the gm "
+             "bound for the quiescent current) is listed at the end. The common-mode edges are not measured on "
+             "the first cut, because the proof sweeps them.", ""]
+    misses = {name: [] for name in first}
     rows = []
     for corner in corners:
-        found = result["corners"][corner]
-        noise = found["noise"][high]["total"] * 1e6
-        iq = sum(found["quiescent"].values()) * 1e6
+        for load in sorted(first["gmid"]["corners"][corner]["loops"]):
+            pm = measured.get(("phase_margin", corner, load))
+            psrr = measured.get(("psrr", corner, load))
+            row = [corner, f"{load * 1e3:g}", _figure(pm, ".1f")]
+            for name, result in first.items():
+                loop = result["corners"][corner]["loops"][load]
+                row.append(f"{loop['phase_margin']:.1f}")
+                if pm is not None and abs(loop["phase_margin"] - pm) > BOUNDS["phase_margin"]:
+                    misses[name].append(f"phase margin at {corner} and {load * 1e3:g} mA: "
+                                        f"{loop['phase_margin']:.1f} deg predicted, {pm:.1f} deg measured")
+            row.append(_figure(psrr, ".1f"))
+            for name, result in first.items():
+                loop = result["corners"][corner]["loops"][load]
+                row.append(f"{loop['psrr_10k_db']:.1f}")
+                if psrr is not None and abs(loop["psrr_10k_db"] - psrr) > BOUNDS["psrr"]:
+                    misses[name].append(f"PSRR at {corner} and {load * 1e3:g} mA: {loop['psrr_10k_db']:.1f} dB "
+                                        f"predicted, {psrr:.1f} dB measured")
+            rows.append(row)
+    lines += _table(["corner", "load (mA)", "PM measured (deg)"] + labels + ["PSRR measured (dB)"] + labels, rows)
+    rows = []
+    for corner in corners:
         noise_measured = measured.get(("noise", corner, high))
         iq_measured = measured.get(("quiescent", corner, low))
-        rows.append([corner, f"{noise:.1f}", _figure(noise_measured, ".1f"), f"{iq:.1f}", _figure(iq_measured, ".1f")])
-        if noise_measured is not None and abs(noise / noise_measured - 1) * 100 > BOUNDS["noise"]:
-            misses.append(f"output noise at {corner}: {noise:.1f} uV predicted, {noise_measured:.1f} uV measured")
-        if iq_measured is not None and abs(iq / iq_measured - 1) * 100 > BOUNDS["gm"]:
-            misses.append(f"quiescent current at {corner}: {iq:.1f} uA predicted, {iq_measured:.1f} uA measured")
-    lines += _table(["corner", f"noise at {high * 1e3:g} mA predicted (uV)", "measured", "Iq predicted (uA)",
-                     "measured"], rows)
-    area = result["area"][1]
-    area_measured = measured.get(("area", "all", None))
-    lines += [f"Cell area: {area:.0f} um2 predicted, {_figure(area_measured, '.0f')} um2 measured.", ""]
-
+        row = [corner, _figure(noise_measured, ".1f")]
+        for name, result in first.items():
+            noise = result["corners"][corner]["noise"][high]["total"] * 1e6
+            row.append(f"{noise:.1f}")
+            if noise_measured is not None and abs(noise / noise_measured - 1) * 100 > BOUNDS["noise"]:
+                misses[name].append(f"output noise at {corner}: {noise:.1f} uV predicted, {noise_measured:.1f} uV "
+                                    "measured")
+        row.append(_figure(iq_measured, ".1f"))
+        for name, result in first.items():
+            iq = sum(result["corners"][corner]["quiescent"].values()) * 1e6
+            row.append(f"{iq:.1f}")
+            if iq_measured is not None and abs(iq / iq_measured - 1) * 100 > BOUNDS["gm"]:
+                misses[name].append(f"quiescent current at {corner}: {iq:.1f} uA predicted, {iq_measured:.1f} uA "
+                                    "measured")
+        rows.append(row)
+    lines += _table(["corner", f"noise at {high * 1e3:g} mA measured (uV)"] + labels + ["Iq measured (uA)"] + labels,
+                    rows)
     rows = []
-    states = result["corners"]["tt"]["states"][low]["devices"]
     for name in ORDER:
-        if name not in states or name == "MS1" or ("tt", low, name) not in operating:
+        if name == "MS1" or ("tt", low, name) not in operating:
             continue
-        point = states[name]
         actual = operating[("tt", low, name)]
-        error = 100 * (point.gm / actual["gm"] - 1)
-        rows.append([name, f"{point.vgs:.3f}", f"{actual['vgs']:.3f}", f"{point.gm * 1e6:.1f}",
-                     f"{actual['gm'] * 1e6:.1f}", f"{error:+.0f}"])
-        if abs(error) > BOUNDS["gm"]:
-            misses.append(f"gm of {name} at tt and {low * 1e3:g} mA: {point.gm * 1e6:.1f} uS predicted, "
-                          f"{actual['gm'] * 1e6:.1f} uS in ngspice ({error:+.0f} %)")
+        row = [name, f"{actual['vgs']:.3f}"]
+        points = {path: result["corners"]["tt"]["states"][low]["devices"].get(path_name)
+                  for path, result in first.items() for path_name in [name]}
+        if any(point is None for point in points.values()):
+            continue
+        row += [f"{point.vgs:.3f}" for point in points.values()]
+        row.append(f"{actual['gm'] * 1e6:.1f}")
+        for path, point in points.items():
+            error = 100 * (point.gm / actual["gm"] - 1)
+            row.append(f"{point.gm * 1e6:.1f} ({error:+.0f} %)")
+            if abs(error) > BOUNDS["gm"]:
+                misses[path].append(f"gm of {name} at tt and {low * 1e3:g} mA: {point.gm * 1e6:.1f} uS predicted, "
+                                    f"{actual['gm'] * 1e6:.1f} uS in ngspice ({error:+.0f} %)")
+        rows.append(row)
     lines += [f"Device bias at tt and {low * 1e3:g} mA:", ""]
-    lines += _table(["device", "VGS predicted (V)", "VGS in ngspice", "gm predicted (uS)", "gm in ngspice",
-                     "gm error (%)"], rows)
+    lines += _table(["device", "VGS in ngspice (V)"] + labels + ["gm in ngspice (uS)"] + labels, rows)
     lines += ["### Misses", ""]
-    if misses:
-        lines += [f"{len(misses)} predictions of the square-law path miss the first cut's measured figures:", ""]
-        lines += [f"- {miss}" for miss in misses]
-    else:
-        lines += ["No prediction misses its bound."]
-    lines.append("")
+    for name, found in misses.items():
+        label = _label(paths[name])
+        if found:
+            lines += [f"{len(found)} predictions of the {label} path miss the first cut's measured figures:", ""]
+            lines += [f"- {miss}" for miss in found] + [""]
+        else:
+            lines += [f"No prediction of the {label} path misses its bound.", ""]
     return lines
 
 
@@ -458,42 +630,96 @@ def operating_map(operating, corners, loads):
     return found
 
 
-def write_path(root, kit_name, path="square", say=print):
-    """Size rfc_ldo on a path and write its sizing and report; nothing is written on failure."""
+def sizing_data(sized, kit):
+    """The gm/ID path's sizes in the form of sizing.json, checked as the netlist writer reads them."""
+    from .sizing import validate
+
+    width = sized.divider["unit_width"]
+    element = kit.divider_resistor.removeprefix("sky130_fd_pr__")
+    if DIVIDER_ELEMENTS.get(width) != element:
+        raise GodwitError(f"divider: the sizing chose units {width:g} um wide, but the {kit.name} netlist draws "
+                          f"{element}")
+    data = {"kit": sized.kit, "vout": sized.vout, "vdd": sized.vdd, "iload_max": sized.iload_max,
+            "divider": {key: sized.divider[key] for key in ("unit_length", "units", "units_in")},
+            "compensation": sized.compensation, "pass": sized.passes, "bias": sized.bias, "devices": sized.devices}
+    return validate(f"design/{kit.name}/sizing.json", data)
+
+
+def write_sizings(root, kit_name, say=print):
+    """Size rfc_ldo on both paths; write sizing.json from the gm/ID path, sizing_square.json and the report.
+
+    Nothing is written unless the gm/ID path meets every check.
+    """
+    import hashlib
     import json
 
-    from .devices import check_corners, model as device_model
+    from .devices import GmId, SquareLaw, check_corners
     from .engine import Circuit, analyse, read_first_cut, size
+    from .kits import kit as find_kit
     from .operating import load_operating
     from .passives import check_settings, load_passives
+    from .sizing import write_sizing
     from .spec import read_spec
 
     root = Path(root)
+    kit = find_kit(kit_name)
     spec = read_spec(root, kit_name)
-    model = device_model(path, root, kit_name)
     passives = load_passives(root, kit_name)
     check_settings(passives, spec.corners)
-    folder = root / "design" / kit_name
     check_corners(root, kit_name, spec.corners, spec.limits_path)
-    sizing = size(spec, model, passives, say=say)
-    result = analyse(spec, Circuit(spec, model, passives, sizing))
-    check_feasible(result, f"{spec.path} held to {spec.limits_path}")
+    folder = root / "design" / kit_name
+    where = f"{spec.path} held to {spec.limits_path}"
+    first_cut = read_first_cut(folder / "first_sizing.toml")
+    measured_first, first_run = read_measured(folder / "first_cut_measured.csv")
+    operating_first = operating_map(load_operating(root, kit_name, first_cut=True),
+                                    [corner.name for corner in spec.corners], tuple(spec.design["load"]))
 
-    first_cut = read_first_cut(folder / "sizing.json")
-    first_result = analyse(spec, Circuit(spec, model, passives, first_cut))
-    measured, measured_run = read_measured(folder / "first_cut_measured.csv")
-    operating = load_operating(root, kit_name)
-    names = {"command": f"godwit size --kit {kit_name} --path {path}", "spec": f"specs/{kit_name}.toml",
+    paths = {"gmid": Sized("gmid", GmId(root, kit_name)), "square": Sized("square", SquareLaw(root, kit_name))}
+    main = paths["gmid"]
+    say("godwit size: gm/ID path")
+    main.sizing = size(spec, main.model, passives, say=say)
+    main.result = analyse(spec, Circuit(spec, main.model, passives, main.sizing))
+    check_feasible(main.result, where)
+    data = sizing_data(main.sizing, kit)
+    other = paths["square"]
+    say("godwit size: square-law path")
+    try:
+        other.sizing = size(spec, other.model, passives, say=say)
+        other.result = analyse(spec, Circuit(spec, other.model, passives, other.sizing))
+    except GodwitError as error:
+        other.error = str(error)
+        say(f"godwit size: the square-law path found no sizing: {error}")
+
+    first = {name: analyse(spec, Circuit(spec, path.model, passives, first_cut)) for name, path in paths.items()}
+    sizing_text = json.dumps({"generator": f"godwit size --kit {kit_name}", **data}, indent=1) + "\n"
+    digest = hashlib.sha256(sizing_text.encode()).hexdigest()[:12]
+    measured, run = None, None
+    if (folder / "measured.csv").is_file():
+        measured, run = read_measured(folder / "measured.csv")
+        if f"sizing {digest}" not in run:
+            say(f"godwit size: {folder / 'measured.csv'} was measured on another sizing, so the report leaves it out")
+            measured = None
+    names = {"command": f"godwit size --kit {kit_name}", "spec": f"specs/{kit_name}.toml",
              "limits": str(spec.limits_path.relative_to(root)), "summary": f"char/{kit_name}/summary.csv",
-             "passives": f"char/{kit_name}/passives.csv", "target": f"design/{kit_name}/sizing_{path}.json",
-             "first_cut": f"design/{kit_name}/sizing.json", "measured": f"design/{kit_name}/first_cut_measured.csv",
-             "measured_run": measured_run.split("(", 1)[-1].rstrip(")") if "(" in measured_run else measured_run,
-             "operating": f"design/{kit_name}/operating.csv"}
-    loads = (spec.design["load"][0], spec.design["load"][1])
-    text = document(spec, model, sizing, result, first_cut, first_result, measured,
-                    operating_map(operating, [corner.name for corner in spec.corners], loads), names)
-    data = {"generator": names["command"], **sizing.as_json()}
-    (folder / f"sizing_{path}.json").write_text(json.dumps(data, indent=1) + "\n")
+             "passives": f"char/{kit_name}/passives.csv", "target": f"design/{kit_name}/sizing.json",
+             "square": f"design/{kit_name}/sizing_square.json", "first_cut": f"design/{kit_name}/first_sizing.toml",
+             "first_measured": f"design/{kit_name}/first_cut_measured.csv", "first_run": _run_name(first_run),
+             "first_operating": f"design/{kit_name}/first_cut_operating.csv",
+             "measured": f"design/{kit_name}/measured.csv", "run": _run_name(run) if run else ""}
+    text = document(spec, paths, first_cut, first, measured_first, operating_first, measured, names)
+
+    write_sizing(data, folder / "sizing.json")
+    if other.sizing is not None:
+        (folder / "sizing_square.json").write_text(
+            json.dumps({"generator": f"godwit size --kit {kit_name}", **other.sizing.as_json()}, indent=1) + "\n")
+    elif (folder / "sizing_square.json").exists():
+        (folder / "sizing_square.json").unlink()
     (folder / "sizing_report.md").write_text(text + "\n")
-    say(f"godwit size: wrote {folder / f'sizing_{path}.json'} and {folder / 'sizing_report.md'}")
-    return sizing, result
+    say(f"godwit size: wrote {folder / 'sizing.json'} (sizing {digest}), {folder / 'sizing_square.json'} and "
+        f"{folder / 'sizing_report.md'}")
+    return paths
+
+
+def _run_name(first_line):
+    """The run named in a measured file's first line."""
+    return first_line.split("(", 1)[-1].rstrip(")") if "(" in first_line else first_line

@@ -61,6 +61,11 @@ def _validate(path, data):
     return sizing
 
 
+def validate(path, data):
+    """Sizes in the form of sizing.json, checked key by key, with vref from the divider."""
+    return _validate(path, data)
+
+
 def read_first_sizing(path):
     path = Path(path)
     return _validate(path, read_toml(path))

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from godwit.devices import SquareLaw
-from godwit.engine import (Circuit, Sizing, analyse, common_window, damping_bounds, failures, require,
+from godwit.devices import GmId, SquareLaw
+from godwit.engine import (Circuit, analyse, as_sizing, common_window, damping_bounds, failures, require,
                            worst_pass_width)
 from godwit.errors import GodwitError
 from godwit.passives import load_passives
@@ -18,29 +18,13 @@ from godwit.tables import Point
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130"
-OUTPUTS = ("sizing_square.json", "sizing_report.md")
+OUTPUTS = ("sizing.json", "sizing_square.json", "sizing_report.md")
+SIZE = ("size", "--kit", "sky130")
 
 
 def godwit(root, *args):
     return subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), *args],
                           cwd=ROOT, capture_output=True, text=True)
-
-
-def project(tmp_path):
-    """A project root with the engine's inputs; the large tables are linked, the rest copied."""
-    for name in ("specs", "signoff"):
-        shutil.copytree(ROOT / name, tmp_path / name)
-    (tmp_path / "design" / "sky130").mkdir(parents=True)
-    for name in ("sizing.json", "first_cut_measured.csv", "operating.csv"):
-        shutil.copy(DESIGN / name, tmp_path / "design" / "sky130" / name)
-    char = tmp_path / "char" / "sky130"
-    char.mkdir(parents=True)
-    for path in (ROOT / "char" / "sky130").iterdir():
-        if path.is_dir():
-            (char / path.name).symlink_to(path)
-        else:
-            shutil.copy(path, char / path.name)
-    return tmp_path
 
 
 def edit(path, old, new):
@@ -53,30 +37,36 @@ def nothing_written(root):
     return not any((root / "design" / "sky130" / name).exists() for name in OUTPUTS)
 
 
-# the committed sizing
+# the committed sizings; the checks' mechanics are tested on the square-law path, which is quicker
 
-@pytest.fixture(scope="module")
-def engine():
+def committed(model, name):
     spec = read_spec(ROOT, "sky130")
-    model = SquareLaw(ROOT, "sky130")
     passives = load_passives(ROOT, "sky130")
-    data = json.loads((DESIGN / "sizing_square.json").read_text())
-    sizing = Sizing(kit=data["kit"], vout=data["vout"], vdd=data["vdd"], iload_max=data["iload_max"],
-                    devices=data["devices"], passes=data["pass"], divider=data["divider"],
-                    compensation=data["compensation"], bias=data["bias"], vref=data["vref"])
+    data = json.loads((DESIGN / name).read_text())
+    sizing = as_sizing(data, DESIGN / name)
     return spec, model, passives, sizing, analyse(spec, Circuit(spec, model, passives, sizing))
 
 
-def test_committed_sizing_and_report_are_those_of_a_fresh_run(tmp_path):
-    root = project(tmp_path)
-    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+@pytest.fixture(scope="module")
+def engine():
+    return committed(SquareLaw(ROOT, "sky130"), "sizing_square.json")
+
+
+@pytest.fixture(scope="module")
+def gmid():
+    return committed(GmId(ROOT, "sky130"), "sizing.json")
+
+
+def test_committed_sizing_and_report_are_those_of_a_fresh_run(sizing_project):
+    root = sizing_project
+    result = godwit(root, *SIZE)
     assert result.returncode == 0, result.stderr
     for name in OUTPUTS:
         assert (root / "design" / "sky130" / name).read_text() == (DESIGN / name).read_text(), name
 
 
-def test_every_check_of_the_committed_sizing_is_met(engine):
-    *_, result = engine
+def test_every_check_of_the_committed_sizing_is_met(gmid):
+    *_, result = gmid
     assert result["checks"] and not failures(result)
     names = {check.name for check in result["checks"]}
     for name in ("phase margin", "PSRR at 10 kHz", "output noise", "quiescent current", "area",
@@ -284,33 +274,56 @@ def test_bias_windows_by_hand(hand):
 
 # bad input stops the command and writes nothing
 
-@pytest.mark.parametrize("args, words", [
-    (("--kit", "nokit", "--path", "square"), "unknown kit 'nokit'"),
-    (("--kit", "sky130", "--path", "nopath"), "unknown path 'nopath'"),
-])
-def test_unknown_kit_or_path_is_refused(tmp_path, args, words):
-    root = project(tmp_path)
-    result = godwit(root, "size", *args)
-    assert result.returncode == 2 and words in result.stderr
+def test_unknown_kit_is_refused(sizing_project):
+    root = sizing_project
+    result = godwit(root, "size", "--kit", "nokit")
+    assert result.returncode == 2 and "unknown kit 'nokit'" in result.stderr
     assert nothing_written(root)
+
+
+def test_missing_table_stops_the_gm_id_path(sizing_project):
+    root = sizing_project
+    folder = root / "char" / "sky130" / "tt"
+    folder.unlink()
+    folder.mkdir()
+    shutil.copy(ROOT / "char" / "sky130" / "tt" / "pfet_01v8.csv", folder)
+    result = godwit(root, *SIZE)
+    assert result.returncode == 2 and "tt/nfet_01v8.csv: no such file" in result.stderr, result.stderr
+    assert nothing_written(root)
+
+
+@pytest.mark.parametrize("query, words", [
+    (dict(l=0.149), "l 0.149 is outside the table's range 0.15 to 8"),
+    (dict(l=8.01), "l 8.01 is outside the table's range 0.15 to 8"),
+    (dict(vds=0.049), "vds 0.049 is outside the table's range 0.05 to 1.9"),
+    (dict(vsb=0.601), "vsb 0.601 is outside the table's range 0 to 0.6"),
+])
+def test_gm_id_path_refuses_a_lookup_just_outside_a_table(gmid, query, words):
+    _, model, *_ = gmid
+    point = dict(l=1.0, vds=0.5, vsb=0.0, **{})
+    point.update(query)
+    with pytest.raises(GodwitError, match=words):
+        model.size("nfet", "tt", 10e-6, point["l"], point["vds"], point["vsb"], gm_id=12.0)
+    with pytest.raises(GodwitError, match=words):
+        model.bias("nfet", "tt", 10.0, point["l"], 10e-6, point["vds"], point["vsb"])
 
 
 SPEC_EDITS = [
     ("specs/sky130.toml", "crossover = 2.0e6\n", "", "missing key crossover"),
     ("specs/sky130.toml", "[margins]", "[margins", "not valid TOML"),
     ("specs/sky130.toml", "k = 3\n", "k = 5\n", "k must lie from 2 to 4"),
-    ("specs/sky130.toml", "ib = 15e-6\n", "ib = -15e-6\n", "ib must be a positive number"),
+    ("specs/sky130.toml", "ib = 17e-6\n", "ib = -17e-6\n", "ib must be a positive number"),
     ("specs/sky130.toml", "[area]", "[area]\nspare = 1", "unknown key area.spare"),
     ("specs/sky130.toml", "vdd = 1.8\n", "vdd = 1.7\n", "corner tt of"),
     ("specs/sky130.toml", "load = [0.001, 0.020]", "load = [0.001, 0.010]", "outside the load range"),
-    ("specs/sky130.toml", 'input = { l = 1.0, overdrive = 0.1 }', 'input = { overdrive = 0.1 }', "missing key ota.input.l"),
-    ("specs/sky130.toml", 'input = { l = 1.0, overdrive = 0.1 }', 'input = { l = 1.0 }',
+    ("specs/sky130.toml", 'input = { l = 1.0, gm_id = 16.4 }', 'input = { gm_id = 16.4 }', "missing key ota.input.l"),
+    ("specs/sky130.toml", 'input = { l = 1.0, gm_id = 16.4 }', 'input = { l = 1.0 }',
      "ota.input must give its l and exactly one of overdrive and gm_id"),
     ("signoff/ldo_sky130.limits.toml", 'name = "tt"', 'name = "typical"', "missing key corner tt"),
     ("signoff/ldo_sky130.limits.toml", 'name = "fast_cold"', 'name = "cold"', "missing key corner fast_cold"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}\n', "",
      "missing key spec.phase_margin.at.iload"),
-    ("specs/sky130.toml", 'input = { l = 1.0, overdrive = 0.1 }', 'input = { l = 1.0, overdrive = 0.1, gm_id = 20 }',
+    ("specs/sky130.toml", 'input = { l = 1.0, gm_id = 16.4 }', 'input = { l = 1.0, overdrive = 0.1, gm_id = 16.4 }',
      "ota.input must give its l and exactly one of overdrive and gm_id"),
     ("signoff/ldo_sky130.limits.toml", 'name = "phase_margin"', 'name = "pm"', "missing key spec.phase_margin"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}', 'at = {iload = ["1m", "x"]}',
@@ -321,50 +334,50 @@ SPEC_EDITS = [
 
 
 @pytest.mark.parametrize("name, old, new, words", SPEC_EDITS)
-def test_bad_input_names_the_file_and_key(tmp_path, name, old, new, words):
-    root = project(tmp_path)
+def test_bad_input_names_the_file_and_key(sizing_project, name, old, new, words):
+    root = sizing_project
     edit(root / name, old, new)
-    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    result = godwit(root, *SIZE)
     assert result.returncode == 2, result.stdout
     assert Path(name).name in result.stderr and words in result.stderr, result.stderr
     assert nothing_written(root)
 
 
 @pytest.mark.parametrize("name", ["specs/sky130.toml", "char/sky130/summary.csv", "char/sky130/passives.csv",
-                                  "design/sky130/operating.csv", "design/sky130/first_cut_measured.csv"])
-def test_missing_input_is_named(tmp_path, name):
-    root = project(tmp_path)
+                                  "design/sky130/first_cut_operating.csv", "design/sky130/first_cut_measured.csv"])
+def test_missing_input_is_named(sizing_project, name):
+    root = sizing_project
     (root / name).unlink()
-    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    result = godwit(root, *SIZE)
     assert result.returncode == 2 and f"{Path(name).name}: no such file" in result.stderr, result.stderr
     assert nothing_written(root)
 
 
-def test_missing_corner_in_the_tables_is_named(tmp_path):
-    root = project(tmp_path)
+def test_missing_corner_in_the_tables_is_named(sizing_project):
+    root = sizing_project
     path = root / "char" / "sky130" / "summary.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if ",slow_hot," not in line))
-    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    result = godwit(root, *SIZE)
     assert result.returncode == 2 and "at corner slow_hot" in result.stderr, result.stderr
     assert nothing_written(root)
 
 
 @pytest.mark.parametrize("old, new, words", [
     ('name = "noise"\nfigure = "noise.vn_uvrms"\nmax = 80', 'name = "noise"\nfigure = "noise.vn_uvrms"\nmax = 40',
-     "no divider keeps the output noise within 36.0 uV"),
+     "no divider keeps the output noise within 34.0 uV"),
     ('figure = "stb.pm_deg"\nmin = 45', 'figure = "stb.pm_deg"\nmin = 85', "phase margin: PM >= 85 + 5 deg"),
     ('figure = "iq.iq_ua"\nmax = 300', 'figure = "iq.iq_ua"\nmax = 60', "quiescent current: Iq <= 60 uA"),
 ])
-def test_infeasible_specification_names_the_inequality_and_the_corner(tmp_path, old, new, words):
-    root = project(tmp_path)
+def test_infeasible_specification_names_the_inequality_and_the_corner(sizing_project, old, new, words):
+    root = sizing_project
     edit(root / "signoff" / "ldo_sky130.limits.toml", old, new)
-    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    result = godwit(root, *SIZE)
     assert result.returncode == 2 and words in result.stderr, result.stderr
     assert " at tt" in result.stderr or " at slow_hot" in result.stderr or " at fast_cold" in result.stderr
     assert nothing_written(root)
 
 
-def test_corner_of_another_process_in_the_tables_is_refused(engine, tmp_path):
+def test_corner_of_another_process_in_the_tables_is_refused(engine):
     from godwit.devices import check_corners
 
     spec, *_ = engine
@@ -383,19 +396,20 @@ def first_cut(engine):
     from godwit.report import operating_map, read_measured
 
     spec, model, passives, *_ = engine
-    sizing = read_first_cut(DESIGN / "sizing.json")
+    sizing = read_first_cut(DESIGN / "first_sizing.toml")
     result = analyse(spec, Circuit(spec, model, passives, sizing))
+    gmid_result = analyse(spec, Circuit(spec, GmId(ROOT, "sky130"), passives, sizing))
     measured, _ = read_measured(DESIGN / "first_cut_measured.csv")
-    operating = operating_map(load_operating(ROOT, "sky130"), ["tt"], [0.001])
-    return result, measured, operating
+    operating = operating_map(load_operating(ROOT, "sky130", first_cut=True), ["tt"], [0.001])
+    return result, measured, operating, gmid_result
 
 
 SQUARE = {name: pytest.mark.xfail(strict=True, reason=f"listed as godwit:miss:square_{name} in signoff/pending")
-          for name in ("gm", "phase_margin", "psrr", "quiescent")}
+          for name in ("gm", "psrr", "quiescent")}
 
 
 def test_predicted_output_noise_of_the_first_cut_is_within_thirty_percent(first_cut):
-    result, measured, _ = first_cut
+    result, measured, *_ = first_cut
     predicted = result["corners"]["tt"]["noise"][0.02]["total"] * 1e6
     assert predicted == pytest.approx(measured[("noise", "tt", 0.02)], rel=0.30)
 
@@ -403,28 +417,27 @@ def test_predicted_output_noise_of_the_first_cut_is_within_thirty_percent(first_
 @SQUARE["gm"]
 @pytest.mark.parametrize("device", ["M1a", "MP"])
 def test_predicted_gm_of_the_first_cut_is_within_the_proof_bound(first_cut, device):
-    result, _, operating = first_cut
+    result, _, operating, _ = first_cut
     predicted = result["corners"]["tt"]["states"][0.001]["devices"][device].gm
     assert predicted == pytest.approx(operating[("tt", 0.001, device)]["gm"], rel=0.25)
 
 
-@SQUARE["phase_margin"]
 def test_predicted_phase_margin_of_the_first_cut_is_within_ten_degrees(first_cut):
-    result, measured, _ = first_cut
+    result, measured, *_ = first_cut
     predicted = result["corners"]["tt"]["loops"][0.001]["phase_margin"]
     assert predicted == pytest.approx(measured[("phase_margin", "tt", 0.001)], abs=10)
 
 
 @SQUARE["psrr"]
 def test_predicted_psrr_of_the_first_cut_is_within_three_decibels(first_cut):
-    result, measured, _ = first_cut
+    result, measured, *_ = first_cut
     predicted = result["corners"]["tt"]["loops"][0.001]["psrr_10k_db"]
     assert predicted == pytest.approx(measured[("psrr", "tt", 0.001)], abs=3)
 
 
 @SQUARE["quiescent"]
 def test_predicted_quiescent_current_of_the_first_cut_is_within_a_quarter(first_cut):
-    result, measured, _ = first_cut
+    result, measured, *_ = first_cut
     predicted = sum(result["corners"]["tt"]["quiescent"].values()) * 1e6
     assert predicted == pytest.approx(measured[("quiescent", "tt", 0.001)], rel=0.25)
 
@@ -434,7 +447,7 @@ def test_gm_id_choice_sizes_like_the_overdrive_it_stands_for(engine):
 
     spec, model, *_ = engine
     design = dict(spec.design)
-    design["ota"] = dict(design["ota"], input={"l": 1.0, "gm_id": 20.0})
+    design["ota"] = dict(design["ota"], input={"l": 1.0, "overdrive": 2 / 16.4})
     devices, _ = first_sizes(replace(spec, design=design), model)
     reference, _ = first_sizes(spec, model)
     assert devices["M1a"] == reference["M1a"]
@@ -459,10 +472,10 @@ REVIEW = {name: pytest.mark.xfail(strict=True, reason=f"listed as godwit:miss:{n
     ('cap = "low"', 'cap = "typical"', "corner fast_cold was measured at cap -1, not the 0"),
     ("temp = 125", "temp = 100", "corner slow_hot was measured at temp 125, not the 100"),
 ])
-def test_passives_measured_at_another_corner_are_refused(tmp_path, old, new, words):
-    root = project(tmp_path)
+def test_passives_measured_at_another_corner_are_refused(sizing_project, old, new, words):
+    root = sizing_project
     edit(root / "signoff" / "ldo_sky130.limits.toml", old, new)
-    result = godwit(root, "size", "--kit", "sky130", "--path", "square")
+    result = godwit(root, *SIZE)
     assert result.returncode == 2 and "passives.csv" in result.stderr and words in result.stderr, result.stderr
     assert nothing_written(root)
 
@@ -475,3 +488,28 @@ def test_rdamp_exceeds_its_rf_bound(engine):
     spec, model, passives, *_ = engine
     notes = size(spec, model, passives, say=lambda text: None).notes["rdamp"]
     assert notes["value"] >= notes["low"]
+
+
+@pytest.mark.parametrize("device", ["M1a", "MP"])
+def test_gm_id_path_predicts_gm_of_the_first_cut_within_five_percent(first_cut, device):
+    _, _, operating, result = first_cut
+    predicted = result["corners"]["tt"]["states"][0.001]["devices"][device].gm
+    assert predicted == pytest.approx(operating[("tt", 0.001, device)]["gm"], rel=0.05)
+
+
+def test_gm_id_path_predicts_the_first_cut_at_tt_within_the_benches_bounds(first_cut):
+    _, measured, _, result = first_cut
+    for load in (0.001, 0.02):
+        loop = result["corners"]["tt"]["loops"][load]
+        assert loop["phase_margin"] == pytest.approx(measured[("phase_margin", "tt", load)], abs=10)
+        assert loop["psrr_10k_db"] == pytest.approx(measured[("psrr", "tt", load)], abs=3)
+    predicted = result["corners"]["tt"]["noise"][0.02]["total"] * 1e6
+    assert predicted == pytest.approx(measured[("noise", "tt", 0.02)], rel=0.30)
+
+
+@pytest.mark.xfail(strict=True, reason="listed as godwit:miss:gmid_phase_margin_fast_cold in signoff/pending")
+def test_gm_id_path_predicts_the_first_cut_phase_margin_at_fast_cold_within_ten_degrees(first_cut):
+    _, measured, _, result = first_cut
+    for load in (0.001, 0.005, 0.02):
+        loop = result["corners"]["fast_cold"]["loops"][load]
+        assert loop["phase_margin"] == pytest.approx(measured[("phase_margin", "fast_cold", load)], abs=10)

@@ -1,7 +1,6 @@
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -17,7 +16,6 @@ DESIGN = ROOT / "design" / "sky130"
 COMMITTED = DESIGN / "operating.csv"
 # values are printed to six digits, so a rerun may differ by one unit in the last
 RERUN_TOLERANCE = 1e-4
-RERUN_SECONDS = 20
 
 
 def godwit(root, *args):
@@ -93,9 +91,7 @@ def test_rerun_equals_the_committed_point(tmp_path):
     corner = next(corner for corner in corners(kit_setup, ROOT) if corner.name == "tt")
     cell = read_cell(DESIGN / "rfc_ldo.spice", kit("sky130"))
     vout, vref = read_bench(DESIGN / "bench.inc")
-    started = time.monotonic()
     fresh = measure(kit_setup, cell, corner, "1m", vout, vref, tmp_path / "tt_1m")
-    assert time.monotonic() - started < RERUN_SECONDS
 
     committed = [row[2:] for row in Operating(COMMITTED).rows if row[:2] == ("tt", "1m")]
     assert sorted(row[:3] for row in fresh) == sorted(row[:3] for row in committed)

@@ -17,17 +17,26 @@ def godwit(root, *args):
 
 
 @pytest.fixture
-def project(tmp_path):
-    folder = tmp_path / "design" / "sky130"
-    folder.mkdir(parents=True)
-    shutil.copy(DESIGN / "first_sizing.toml", folder)
-    return tmp_path
+def project(sizing_project):
+    return sizing_project
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    """One run of godwit size and godwit netlist, which the tests below copy from."""
+    from conftest import copy_project
+
+    root = copy_project(tmp_path_factory.mktemp("sized"))
+    result = godwit(root, "size", "--kit", "sky130")
+    assert result.returncode == 0, result.stderr
+    assert godwit(root, "netlist", "--kit", "sky130").returncode == 0
+    return root
 
 
 @pytest.fixture
-def built(project):
-    assert godwit(project, "size", "--kit", "sky130").returncode == 0
-    assert godwit(project, "netlist", "--kit", "sky130").returncode == 0
+def built(project, sized):
+    for name in ("sizing.json", "rfc_ldo.spice", "bench.inc"):
+        shutil.copy(sized / "design" / "sky130" / name, project / "design" / "sky130" / name)
     return project
 
 
@@ -124,9 +133,9 @@ def test_netlist_without_sizing_names_the_file(project):
     assert not (project / "design" / "sky130" / "rfc_ldo.spice").exists()
 
 
-def test_garbled_sizing_names_the_file(project):
-    assert godwit(project, "size", "--kit", "sky130").returncode == 0
+def test_garbled_sizing_names_the_file(project, sized):
     path = project / "design" / "sky130" / "sizing.json"
+    shutil.copy(sized / "design" / "sky130" / "sizing.json", path)
     path.write_text(path.read_text()[:-20])
     result = godwit(project, "netlist", "--kit", "sky130")
     assert result.returncode == 2
@@ -143,7 +152,8 @@ def test_check_passes_on_fresh_views(built):
     ("bench.inc", lambda text: text.replace("vref_nom=0.4", "vref_nom=abc")),
     ("bench.inc", lambda text: text[:text.index("vref_nom") + 5]),
     ("bench.inc", lambda text: "values follow\n" + text),
-    ("rfc_ldo.spice", lambda text: text.replace("L=57", "L=56", 1)),
+    ("rfc_ldo.spice", lambda text: re.sub(r"(XR1 .* L=)(\S+)", lambda match: match.group(1) + "1" + match.group(2),
+                                          text, count=1)),
 ])
 def test_check_names_a_garbled_view(built, name, garble):
     path = built / "design" / "sky130" / name

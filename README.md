@@ -4,15 +4,15 @@ godwit-sizer sizes, draws and signs off a low-dropout regulator that feeds the b
 
 ## Commands
 
-    make size     # sizes rfc_ldo on SKY130 and writes design/sky130/ (sizing.json, rfc_ldo.spice, bench.inc,
-                  # sizing_square.json, sizing_report.md)
+    make size     # sizes rfc_ldo on SKY130 and writes design/sky130/ (sizing.json, sizing_square.json,
+                  # sizing_report.md, rfc_ldo.spice, bench.inc)
     make check    # runs the tests, builds the netlist and the layout, and runs the whole sign-off
 
 Both commands set themselves up on a fresh machine: they create a Python environment in build/venv and install the package `godwit` with numpy, scipy, spicelib, pytest and klayout from PyPI, where every package that the project needs is served. `.ci/run` installs the system tools where they are missing and then runs `make check`.
 
 `make char` measures the device tables of both kits in ngspice (`char/`), holds each kind of tabled figure against a second simulation and writes `doc/characterisation.md`. The committed tables took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine. It is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit).
 
-`make size` writes the netlist from the first cut (`design/sky130/first_sizing.toml`), and then sizes the regulator again by code on the square-law path: `godwit size --kit sky130 --path square` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, and writes `design/sky130/sizing_square.json` and `design/sky130/sizing_report.md`. The report sets the engine's predictions for the first cut against two measured sources, which are committed: `design/sky130/operating.csv`, the first cut's ngspice operating points written by `make operating`, and `design/sky130/first_cut_measured.csv`, the figures of a signoff run copied by `godwit measured --run build/signoff/ldo_sky130 --commit HASH`. `make char` also measures the passive elements and the pass device's gate capacitances at the three locked corners (`godwit passives`, `char/sky130/passives.csv`).
+`make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the three locked corners (`godwit passives`, `char/sky130/passives.csv`).
 
 ## Tools
 
@@ -33,7 +33,7 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 | godwit/ | the characterisation, sizing and netlisting tool |
 | char/ | device tables and their summary for each kit and condition, written by `godwit char` |
 | specs/ | the design choices that the sizing engine starts from, one file per kit |
-| design/sky130/ | the hand sizing (`first_sizing.toml`, `first_sizing.md`), the views written from it, and the engine's sizing and report |
+| design/sky130/ | the tool's sizing and report, the views written from it, and the hand sizing (`first_sizing.toml`, `first_sizing.md`) kept as a reference |
 | benches/ | ngspice testbenches, shared by both kits |
 | layout/sky130/ | Magic device generation and the KLayout placement script |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |

@@ -1,6 +1,6 @@
 # First sizing of rfc_ldo on SKY130
 
-The first cut of the regulator follows the nominal design point of the plan, with the changes that the corners forced. It is sized from the equations below and from single-device operating points of the kit's models, not by the sizing tool. The device figures quoted here come from `ngspice -b design/sky130/device_probe.sp` at tt and 27 C. The sizes themselves are in `first_sizing.toml`, from which `make size` writes `sizing.json`, the netlist `rfc_ldo.spice` and `bench.inc`. The sizing tool will replace this cut.
+The first cut of the regulator follows the nominal design point of the plan, with the changes that the corners forced. It is sized from the equations below and from single-device operating points of the kit's models, not by the sizing tool. The device figures quoted here come from `ngspice -b design/sky130/device_probe.sp` at tt and 27 C. The sizes themselves are in `first_sizing.toml`. The drawn block is now sized by `godwit size` (see `sizing_report.md`), and this cut stays as the hand-calculated reference that the report sets beside the tool's sizing.
 
 ## OTA current and transconductance
 
