@@ -3,7 +3,7 @@ VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: size netlist operating layout char signoff test check clean
+.PHONY: size netlist operating layout char signoff test check clean bench-size
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
@@ -43,6 +43,10 @@ signoff: $(PYTHON)
 	$(MAKE) size layout
 	signoff run signoff/ldo_sky130.toml; status=$$?; \
 	$(PYTHON) -m godwit times build/signoff/ldo_sky130 || status=1; exit $$status
+
+# the time of godwit size for each kit from the committed tables, and the ngspice runs it starts
+bench-size: $(PYTHON)
+	$(PYTHON) -m godwit bench-size
 
 # pytest's exit code 5 means that no test was collected, which must fail
 test: $(PYTHON)

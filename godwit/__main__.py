@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .bench import run as run_bench
 from .char import run as run_char
 from .chardoc import write as write_char_doc
 from .compare import comparisons_text, compare as run_compare
@@ -90,6 +91,12 @@ def char_doc(args):
     print(f"godwit char-doc: wrote {', '.join(sorted(files))}")
 
 
+def bench_size(args):
+    rows = run_bench(args.root, args.kit or ["sky130", "sg13g2"])
+    if any(seconds is None for _, seconds, _, _ in rows):
+        raise GodwitError("bench-size: a kit did not size; see the table above")
+
+
 def times(args):
     print(report(args.folder))
 
@@ -126,6 +133,9 @@ def main(argv=None):
     command.set_defaults(action=operating)
     command = commands.add_parser("char-doc", help="write doc/characterisation.md and its plots from char/")
     command.set_defaults(action=char_doc)
+    command = commands.add_parser("bench-size", help="time godwit size for each kit and count its ngspice runs")
+    command.add_argument("--kit", action="append", help="a kit to size (default: both)")
+    command.set_defaults(action=bench_size)
     command = commands.add_parser("times", help="print the time of each bench and fault of a signoff run")
     command.add_argument("folder", help="the run's folder, such as build/signoff/ldo_sky130")
     command.set_defaults(action=times)

@@ -25,6 +25,8 @@ NOISE_POINTS = (10.0, 1e3, 1e8)
 MAX_TABLE_BYTES = 1_000_000
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 ROOM = 27
+# every deck that ngspice was started on in this process, which the sizing benchmark counts
+RUNS = []
 
 
 @dataclass(frozen=True)
@@ -166,6 +168,7 @@ def run_deck(setup, folder, name, text, outputs):
     folder = Path(folder).resolve()
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    RUNS.append(deck)
     status = _simulator(setup).run(deck, cwd=folder, exe_log=True)
     log = deck.with_suffix(".exe.log")
     if status != 0:

@@ -468,7 +468,7 @@ def _quarter(model, corner, sizing, load, spec):
     return model.bias("pfet", corner, width, sizing.passes["l"], load, vdd - sizing.vout, 0.0).vgs
 
 
-def _deviation(result, corner):
+def predicted_deviation(result, corner):
     """The output deviation that the loop's DC gain leaves, the worst of the loads (%)."""
     loops = result["corners"][corner]["loops"]
     return min(-100 / (1 + 10 ** (loop["dc_gain_db"] / 20)) for loop in loops.values())
@@ -503,7 +503,7 @@ def _against_run(spec, result, measured, names, low, high):
                          f"{100 * (iq / value - 1):+.1f} %"])
         value = measured.get(("accuracy", corner, None))
         if value is not None:
-            deviation = _deviation(result, corner)
+            deviation = predicted_deviation(result, corner)
             rows.append([corner, "all", "accuracy", f"{deviation:.4f}", f"{value:.4f}",
                          f"{deviation - value:+.4f} %"])
     lines += _table(["corner", "load (mA)", "row", "predicted", "measured", "error"], rows)

@@ -513,3 +513,50 @@ def test_gm_id_path_predicts_the_first_cut_phase_margin_at_fast_cold_within_ten_
     for load in (0.001, 0.005, 0.02):
         loop = result["corners"]["fast_cold"]["loops"][load]
         assert loop["phase_margin"] == pytest.approx(measured[("phase_margin", "fast_cold", load)], abs=10)
+
+
+# the gm/ID path's predictions for its own sizing against the signoff run of that sizing
+
+@pytest.fixture(scope="module")
+def scored(gmid):
+    from godwit.report import read_measured
+
+    spec, model, passives, sizing, result = gmid
+    measured, line = read_measured(DESIGN / "measured.csv")
+    return result, measured, line
+
+
+def test_measured_figures_are_those_of_the_committed_sizing(scored):
+    import hashlib
+
+    _, _, line = scored
+    assert f"sizing {hashlib.sha256((DESIGN / 'sizing.json').read_bytes()).hexdigest()[:12]}" in line
+
+
+def test_gm_id_path_predicts_its_own_sizing_at_tt_within_the_benches_bounds(scored):
+    result, measured, _ = scored
+    for load in (0.001, 0.02):
+        loop = result["corners"]["tt"]["loops"][load]
+        assert loop["phase_margin"] == pytest.approx(measured[("phase_margin", "tt", load)], abs=10)
+        assert loop["psrr_10k_db"] == pytest.approx(measured[("psrr", "tt", load)], abs=3)
+    noise = result["corners"]["tt"]["noise"][0.02]["total"] * 1e6
+    assert noise == pytest.approx(measured[("noise", "tt", 0.02)], rel=0.30)
+    quiescent = sum(result["corners"]["tt"]["quiescent"].values()) * 1e6
+    assert quiescent == pytest.approx(measured[("quiescent", "tt", 0.001)], rel=0.25)
+
+
+@pytest.mark.xfail(strict=True, reason="listed as godwit:miss:deviation_prediction in signoff/pending")
+def test_gm_id_path_predicts_the_output_deviation_within_a_factor_of_two(scored):
+    from godwit.report import predicted_deviation
+
+    result, measured, _ = scored
+    predicted, actual = predicted_deviation(result, "tt"), measured[("accuracy", "tt", None)]
+    assert 0.5 <= predicted / actual <= 2
+
+
+@pytest.mark.xfail(strict=True, reason="listed as godwit:miss:gmid_phase_margin_fast_cold in signoff/pending")
+def test_gm_id_path_predicts_its_own_phase_margin_at_fast_cold_within_ten_degrees(scored):
+    result, measured, _ = scored
+    for load in (0.001, 0.005, 0.02):
+        loop = result["corners"]["fast_cold"]["loops"][load]
+        assert loop["phase_margin"] == pytest.approx(measured[("phase_margin", "fast_cold", load)], abs=10)

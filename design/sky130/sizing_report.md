@@ -326,6 +326,39 @@ The gm/ID path holds 166 inequalities at the three corners, and every one is met
 
 The square-law path holds 166 inequalities by its own model, and every one is met.
 
+## Predictions against the signoff run
+
+The figures that the signoff run measures, predicted by the gm/ID path for this sizing and measured by signoff run signoff/ldo_sky130.toml on commit 56a6e28, sizing 1d69f3647667, layout netlist with C extraction (`design/sky130/measured.csv`). The error is the prediction less the measured figure. The output deviation is predicted from the loop's DC gain alone, and the measured one is the largest deviation over the load bench's currents.
+
+| corner | load (mA) | row | predicted | measured | error |
+|---|---|---|---|---|---|
+| tt | 1 | phase_margin | 61.46 | 57.55 | +3.92 deg |
+| tt | 1 | psrr | 44.88 | 44.55 | +0.32 dB |
+| tt | 5 | phase_margin | 89.23 | 81.18 | +8.05 deg |
+| tt | 20 | phase_margin | 97.57 | 87.95 | +9.62 deg |
+| tt | 20 | psrr | 44.70 | 44.43 | +0.27 dB |
+| tt | 20 | noise | 56.10 | 56.93 | -1.5 % |
+| tt | 1 | quiescent | 87.31 | 84.53 | +3.3 % |
+| tt | all | accuracy | -0.0018 | -0.0262 | +0.0244 % |
+| slow_hot | 1 | phase_margin | 61.21 | 58.61 | +2.59 deg |
+| slow_hot | 1 | psrr | 43.18 | 43.05 | +0.13 dB |
+| slow_hot | 5 | phase_margin | 89.86 | 83.57 | +6.29 deg |
+| slow_hot | 20 | phase_margin | 99.75 | 91.70 | +8.05 deg |
+| slow_hot | 20 | psrr | 42.72 | 42.59 | +0.13 dB |
+| slow_hot | 20 | noise | 63.55 | 66.50 | -4.4 % |
+| slow_hot | 1 | quiescent | 94.89 | 92.87 | +2.2 % |
+| slow_hot | all | accuracy | -0.0041 | -0.0255 | +0.0214 % |
+| fast_cold | 1 | phase_margin | 60.05 | 53.32 | +6.73 deg |
+| fast_cold | 1 | psrr | 47.23 | 46.87 | +0.36 dB |
+| fast_cold | 5 | phase_margin | 87.03 | 76.01 | +11.03 deg |
+| fast_cold | 20 | phase_margin | 95.32 | 82.56 | +12.75 deg |
+| fast_cold | 20 | psrr | 47.21 | 46.88 | +0.33 dB |
+| fast_cold | 20 | noise | 49.16 | 47.72 | +3.0 % |
+| fast_cold | 1 | quiescent | 87.74 | 84.86 | +3.4 % |
+| fast_cold | all | accuracy | -0.0025 | -0.0260 | +0.0235 % |
+
+Cell area: 23704 um2 estimated, 22771 um2 measured.
+
 ## Predictions against the first cut
 
 Both paths were run on the first cut's sizes, and their predictions are set against the figures that signoff run signoff/ldo_sky130.toml on commit 9361e3b, layout netlist with C extraction measured on the first cut's layout (`design/sky130/first_cut_measured.csv`) and against the ngspice operating points of `design/sky130/first_cut_operating.csv` (schematic netlist). A prediction that misses by more than the proof's bounds (gm 25 %, phase margin 10 deg, PSRR 3 dB, noise 30 %, and the gm bound for the quiescent current) is listed at the end. The common-mode edges are not measured on the first cut, because the proof sweeps them.
