@@ -225,3 +225,57 @@ The square-law sizing engine (the specification reader, the device-model interfa
      - fixed
 
 The reader found these sound: a clean stop naming the file and the key, with nothing written, for an unknown kit, a missing or garbled summary, a missing corner folder or passives row, garbled limits, a missing key of the design choices, an output above the supply, a missing measured file and an unset PDK_ROOT. Reversing the corners in the limits file gave the same sizing. The common-mode edges of M1b and M2b at tt agreed with the reader's hand calculation from the summary (-0.291 to 0.580 V), and so did the Vbn1, Vbn2 and Vbp1 edges, the output range and the noise gains of 1 and K. The reader did not run ngspice or the tests, and did not check the area estimate or the equation notes against the thesis.
+
+Review of the gm/ID path
+------------------------
+
+The change that makes the gm/ID path write ``sizing.json``, the netlist and the layout's inputs (the gm/ID device model, the three poles added to the loop model, the side-by-side report and the new design choices) was read by a reader who had only the locked specification, the task and the plan. The reader worked on commit 56a6e28 and ran ``godwit size --kit sky130`` on eleven edited copies of the inputs, but no ngspice and no tests. Figures come from the signoff run of commit 56a6e28 (``design/sky130/measured.csv``) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 1
+     - The report was not set against the signoff run of the tool's own sizing, and the output deviation was tabulated nowhere. Against that run the gm/ID path over-predicts the phase margin at fast_cold by 11.0 deg at 5 mA and 12.8 deg at 20 mA, and predicts the deviation from the DC gain alone (-0.0018 % against -0.026 % at tt).
+     - blocks a row of the task
+     - ``design/sky130/measured.csv`` is committed with the digest of the sizing it measured, the report tabulates every measured row with its error, and the misses are listed in the report and in ``signoff/pending``.
+     - ``test_measured_figures_are_those_of_the_committed_sizing``, ``test_gm_id_path_predicts_its_own_sizing_at_tt_within_the_benches_bounds``; ``godwit:miss:gmid_phase_margin_fast_cold`` and ``godwit:miss:deviation_prediction`` (strict xfail)
+     - open
+   * - 2
+     - The sizing kept 5 deg of phase margin while the model over-predicts by 6.7 deg at fast_cold and 1 mA, so a crossover of 2.4 to 2.6 MHz would pass the tool and could measure below 45 deg.
+     - could block phase_margin
+     - The phase margin kept by the sizing is raised to 10 deg in ``specs/sky130.toml``, with the error it covers. The committed sizing does not change (its least predicted margin is 60.1 deg).
+     - ``test_infeasible_specification_names_the_inequality_and_the_corner`` (PM >= 85 + 10 deg)
+     - fixed
+   * - 3
+     - The legs MB6 and MB8 are 0.7 um wide, far below the tables' 10 um finger, and set Vbn1 87 mV higher in ngspice than predicted at tt and 69 mV at slow_hot, where M11 sits 5 mV inside triode at 1 mA.
+     - wrong figure
+     - No wider leg reaches the potential within the tables' longest length of 8 um, so the case stays listed. No locked row failed in the signoff run.
+     - ``godwit:miss:bias_leg_narrow``, ``test_bias_legs_set_vbn1_within_thirty_millivolts_of_ngspice`` (strict xfail)
+     - open
+   * - 4
+     - The engine clamped VSB to the tables' last value without saying so, for example at M7's edge of the Vbp2 window near 1.1 V.
+     - wrong figure
+     - Every clamp is recorded by device and corner, and the report lists them with the VSB that was wanted.
+     - the VSB table in ``design/sky130/sizing_report.md``
+     - fixed
+   * - 5
+     - ``GmId.bias`` answered an L below the tables with an extrapolated current range, a zero width with a traceback, and a negative overdrive with a width.
+     - unclear message
+     - The length, drain and body voltages are checked against the tables first, and a width, current or overdrive that is not positive is refused.
+     - ``test_gm_id_path_refuses_a_lookup_just_outside_a_table``
+     - fixed
+   * - 6
+     - ``godwit measured`` stamped the current sizing's digest on any run, so a run of another netlist would enter the report.
+     - wrong figure
+     - The run's recorded hash of ``design/sky130/rfc_ldo.spice`` must equal the project's, or nothing is written.
+     - the command, tried with an edited netlist
+     - fixed
+
+The reader found these sound: every edit of the design choices or the limits that should stop the tool stopped it with the file and the key and wrote nothing, lookups outside the tables were refused, and the three poles of the loop model sit on the nodes fb (67.2 kOhm with 0.250 pF, 9.5 MHz), ga and gb (87.1 uS with 1.67 pF, 8.3 MHz) and d7 (236.6 uS with 1.83 pF, 20.6 MHz) with the right devices, by the reader's hand calculation at tt.

@@ -74,7 +74,7 @@ def measured(args):
         if not source.is_file():
             raise GodwitError(f"{source}: no such file; run godwit size first")
         target, digest = folder / "measured.csv", hashlib.sha256(source.read_bytes()).hexdigest()[:12]
-    count = write_measured(args.run, target, args.commit, digest)
+    count = write_measured(args.run, target, args.commit, digest, None if args.first_cut else folder / "rfc_ldo.spice")
     print(f"godwit measured: wrote {count} figures to {target}")
 
 
@@ -94,7 +94,7 @@ def char_doc(args):
 def bench_size(args):
     rows = run_bench(args.root, args.kit or ["sky130", "sg13g2"])
     if any(seconds is None for _, seconds, _, _ in rows):
-        raise GodwitError("bench-size: a kit did not size; see the table above")
+        raise GodwitError("a kit did not size; see the table above")
 
 
 def times(args):

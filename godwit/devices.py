@@ -152,6 +152,8 @@ class GmId(DeviceModel):
             raise GodwitError("size: give exactly one of an overdrive, a gm/ID and a VGS")
         table = self._table(role, corner)
         if overdrive is not None:
+            if not overdrive > 0:
+                raise GodwitError(f"{table.path}: {table.device} needs a positive overdrive, not {overdrive!r}")
             vgs = self.vth(role, corner, l, vds, vsb) + overdrive
         if gm_id is not None:
             return self._point(table.point(current, l, vds, vsb, gm_id=gm_id))
@@ -162,6 +164,10 @@ class GmId(DeviceModel):
 
     def bias(self, role, corner, w, l, current, vds, vsb):
         table = self._table(role, corner)
+        if not (w > 0 and current > 0 and math.isfinite(w) and math.isfinite(current)):
+            raise GodwitError(f"{table.path}: {table.device} needs a positive width and current, not {w!r} and "
+                              f"{current!r}")
+        l, vds, vsb = (table.within(name, value) for name, value in (("l", l), ("vds", vds), ("vsb", vsb)))
         gates = table.axes["vgs"]
         density = table.curve(l, vds, vsb, gates)["id_w"]
         usable = np.isfinite(density)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from .char import setup as char_setup
 from .errors import GodwitError
 from .kits import kit as find_kit
 from .sizing import read_first_sizing
@@ -159,6 +160,8 @@ class Circuit:
         if tail["l"] != mirror["l"]:
             raise GodwitError(f"M0 (L {tail['l']:g} um) and MB4 (L {mirror['l']:g} um) must share a length to mirror")
         self.tail_units = tail["w"] / mirror["w"]
+        self.vsb_max = max(char_setup(spec.design["kit"]).vsb)
+        self.clamped = {}
 
     def device(self, name, corner, current, vds, vsb):
         if name == "MP":
@@ -180,7 +183,7 @@ class Circuit:
 
         def excess(current):
             first = self.device("MB1", corner, current, 0.5, 0.0).vgs
-            second = self.device("MB2", corner, current, 0.5, min(current * rs, 0.6)).vgs
+            second = self.device("MB2", corner, current, 0.5, self.body("MB2", corner, current * rs)).vgs
             return first - second - current * rs
 
         high = 0.5 / rs
@@ -193,13 +196,20 @@ class Circuit:
         """Source node of a follower from its gate, with the body effect at that source."""
         node = start
         for _ in range(30):
-            vsb = min(max(node if nfet else self.vdd(corner) - node, 0.0), 0.6)
+            vsb = self.body(name, corner, node if nfet else self.vdd(corner) - node)
             vgs = self.device(name, corner, current, 0.5, vsb).vgs
             node = gate - vgs if nfet else gate + vgs
         return node
 
     def vdd(self, corner):
         return self.corners[corner].vdd
+
+    def body(self, name, corner, vsb):
+        """A source-bulk voltage within the tables; one beyond their last VSB is read there and recorded."""
+        if vsb > self.vsb_max:
+            self.clamped[(name, corner)] = max(vsb, self.clamped.get((name, corner), 0.0))
+            return self.vsb_max
+        return max(vsb, 0.0)
 
     def operate(self, corner, vref, load, potentials=None):
         """Node voltages and every device's bias at one corner and load.
@@ -247,7 +257,7 @@ class Circuit:
             "MB9": (unit, n["vbp2"], 0.0), "MB10": (unit, vdd - n["vbp2"], 0.0),
             "MP": (load, vdd - self.sizing.vout, 0.0),
         }
-        devices = {name: self.device(name, corner, current, vds, min(max(vsb, 0.0), 0.6))
+        devices = {name: self.device(name, corner, current, vds, self.body(name, corner, vsb))
                    for name, (current, vds, vsb) in table.items()}
         # the start-up pull-up MS1 has its gate at vss, so it conducts VSG = VDD all the time
         devices["MS1"] = self._startup_leak(corner)
@@ -283,22 +293,22 @@ class Circuit:
         edge = d["M3b"].vdsat
         low = edge + self.device("M11", corner, half, 0.5, edge).vgs
         edge = n["ga"] - d["M11"].vdsat
-        high = n["ga"] + self.device("M11", corner, half, 0.5, min(edge, 0.6)).vth
+        high = n["ga"] + self.device("M11", corner, half, 0.5, self.body("M11", corner, edge)).vth
         found["vbn1"] = clip(low, high)
 
         edge = d["M3a"].vdsat
         low = edge + self.device("M5", corner, branch, 0.5, edge).vgs
         edge = n["d7"] - d["M5"].vdsat
-        high = n["d7"] + self.device("M5", corner, branch, 0.5, min(edge, 0.6)).vth
+        high = n["d7"] + self.device("M5", corner, branch, 0.5, self.body("M5", corner, edge)).vth
         found["vbn2"] = clip(low, high)
 
         edge = n["d7"] + d["M7"].vdsat
-        low = n["d7"] - self.device("M7", corner, branch, 0.5, min(vdd - edge, 0.6)).vth
+        low = n["d7"] - self.device("M7", corner, branch, 0.5, self.body("M7", corner, vdd - edge)).vth
         # M8's drain is ng, highest at the lightest load, so its edge can lie above M7's
         edge = n["ng"] + d["M8"].vdsat
-        low = max(low, n["ng"] - self.device("M8", corner, branch, 0.5, min(max(vdd - edge, 0.0), 0.6)).vth)
+        low = max(low, n["ng"] - self.device("M8", corner, branch, 0.5, self.body("M8", corner, vdd - edge)).vth)
         edge = vdd - d["M9"].vdsat
-        high = edge - self.device("M7", corner, branch, 0.5, min(vdd - edge, 0.6)).vgs
+        high = edge - self.device("M7", corner, branch, 0.5, self.body("M7", corner, vdd - edge)).vgs
         found["vbp2"] = clip(low, high)
 
         found["vbp1"] = clip(n["tail"] - d["M0"].vth, vdd - d["M0"].vth)
@@ -577,7 +587,7 @@ def bias_resistance(circuit, unit):
     resistance = 0.0
     for _ in range(50):
         first = circuit.device("MB1", "tt", unit, 0.5, 0.0).vgs
-        second = circuit.device("MB2", "tt", unit, 0.5, min(unit * resistance, 0.6)).vgs
+        second = circuit.device("MB2", "tt", unit, 0.5, circuit.body("MB2", "tt", unit * resistance)).vgs
         resistance = (first - second) / unit
     if not resistance > 0:
         raise GodwitError("bias generator: VGS(MB1) does not exceed VGS(MB2), so no Rs sets the current")
@@ -850,7 +860,8 @@ def analyse(spec, circuit):
     parts, area = circuit.area()
     row = spec.rows["area"]
     require(checks, "area", f"area <= {row.limit:g} um2", "all", None, area, row.limit, "max", "um2")
-    return {"corners": corners, "checks": checks, "area": (parts, area), "loads": loads}
+    return {"corners": corners, "checks": checks, "area": (parts, area), "loads": loads,
+            "clamped": dict(circuit.clamped), "vsb_max": circuit.vsb_max}
 
 
 def failures(result):

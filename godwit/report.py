@@ -28,16 +28,29 @@ def read_measured(path):
     return found, Path(path).read_text().splitlines()[0][2:]
 
 
-def write_measured(folder, target, commit, sizing=None):
+def write_measured(folder, target, commit, sizing=None, netlist=None):
     """Copy the figures of the rows that the engine predicts from a signoff run's spec/values.csv.
 
     The accuracy row keeps the largest deviation of each corner, and sizing, the digest of the
-    sizing.json that was measured, goes into the first line.
+    sizing.json that was measured, goes into the first line. With netlist, the run must have been
+    made on that netlist.
     """
     folder = Path(folder)
     source = folder / "spec" / "values.csv"
     if not source.is_file():
         raise GodwitError(f"{source}: no such file; run signoff run first")
+    if netlist is not None:
+        import hashlib
+        import json
+
+        report = folder / "report.json"
+        try:
+            inputs = json.loads(report.read_text())["inputs"]
+        except (OSError, ValueError, KeyError):
+            raise GodwitError(f"{report}: no inputs recorded, so the run's netlist can't be matched") from None
+        key = f"design/{Path(netlist).parent.name}/{Path(netlist).name}"
+        if inputs.get(key) != hashlib.sha256(Path(netlist).read_bytes()).hexdigest():
+            raise GodwitError(f"{report}: the run was made on another {key} than the project's")
     rows, worst_deviation = [], {}
     with open(source) as handle:
         reader = csv.DictReader(handle)
@@ -450,6 +463,13 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
                   + (f"{len(failed)} fail:" if failed else "every one is met."), ""]
         lines += [f"- {check.text()}" for check in failed] + ([""] if failed else [])
 
+    if result["clamped"]:
+        lines += [f"The tables end at VSB {result['vsb_max']:g} V. The "
+                  "gm/ID path read these bodies there, because their source sits further above the bulk (the "
+                  "largest VSB of each device and corner, V):", ""]
+        lines += _table(["device", "corner", "VSB"], [[name, corner, f"{value:.3f}"] for (name, corner), value
+                                                      in sorted(result["clamped"].items())])
+
     if measured is not None:
         lines += _against_run(spec, result, measured, names, low, high)
     lines += _first_cut(spec, paths, first, measured_first, operating_first, names, low, high)
@@ -510,6 +530,19 @@ def _against_run(spec, result, measured, names, low, high):
     area = measured.get(("area", "all", None))
     if area is not None:
         lines += [f"Cell area: {result['area'][1]:.0f} um2 estimated, {area:.0f} um2 measured.", ""]
+    misses = []
+    for corner, load, row, predicted, actual, _ in rows:
+        predicted, actual = float(predicted), float(actual)
+        limits = {"phase_margin": abs(predicted - actual) > BOUNDS["phase_margin"],
+                  "psrr": abs(predicted - actual) > BOUNDS["psrr"],
+                  "noise": abs(predicted / actual - 1) * 100 > BOUNDS["noise"],
+                  "quiescent": abs(predicted / actual - 1) * 100 > BOUNDS["gm"],
+                  "accuracy": not 0.5 <= predicted / actual <= 2}
+        if limits[row]:
+            where = f"{corner}, every load" if load == "all" else f"{corner} and {load} mA"
+            misses.append(f"{row} at {where}: {predicted:g} predicted, {actual:g} measured")
+    lines += [f"Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), "
+              f"{len(misses)} predictions miss:", ""] + [f"- {miss}" for miss in misses] + [""]
     return lines
 
 

@@ -76,7 +76,7 @@ class Table:
 
     def threshold(self, l, vds, vsb):
         """The constant-current threshold (ID = 100 nA W/L) at one bias, blended like the figures."""
-        l, vds, vsb = (self._within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
+        l, vds, vsb = (self.within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
         return float(sum(weight * self._thresholds[index] for index, weight in self._corners(l, vds, vsb)))
 
     def curve(self, l, vds, vsb, vgs):
@@ -98,7 +98,7 @@ class Table:
             found[name] = np.where(valid, value, np.nan)
         return found
 
-    def _within(self, quantity, value):
+    def within(self, quantity, value):
         low, high = float(self.axes[quantity][0]), float(self.axes[quantity][-1])
         if not math.isfinite(value) or value < low - 1e-12 or value > high + 1e-12:
             raise GodwitError(f"{self.path}: {self.device} {quantity} {value:g} is outside the table's range "
@@ -107,7 +107,7 @@ class Table:
 
     def at(self, l, vds, vsb, vgs):
         """ID/W (A/m), gm/ID, gds/ID (1/V), VTH and the saturation voltage (V) at one bias."""
-        l, vds, vsb, vgs = (self._within(name, value) for name, value in zip(AXES, (l, vds, vsb, vgs)))
+        l, vds, vsb, vgs = (self.within(name, value) for name, value in zip(AXES, (l, vds, vsb, vgs)))
         found = {name: float(value[0]) for name, value in self.curve(l, vds, vsb, vgs).items()}
         if not all(math.isfinite(value) for value in found.values()):
             raise GodwitError(f"{self.path}: {self.device} VGS {vgs:g} at L {l:g} falls outside the VGS range "
@@ -116,7 +116,7 @@ class Table:
 
     def vgs_for(self, gm_id, l, vds, vsb):
         """The VGS at which gm/ID falls to the given value, on the side above its peak."""
-        l, vds, vsb = (self._within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
+        l, vds, vsb = (self.within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
         gates = self.axes["vgs"]
         found = self.curve(l, vds, vsb, gates)
         curve = found["gm_id"]

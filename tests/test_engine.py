@@ -297,6 +297,7 @@ def test_missing_table_stops_the_gm_id_path(sizing_project):
     (dict(l=8.01), "l 8.01 is outside the table's range 0.15 to 8"),
     (dict(vds=0.049), "vds 0.049 is outside the table's range 0.05 to 1.9"),
     (dict(vsb=0.601), "vsb 0.601 is outside the table's range 0 to 0.6"),
+    (dict(l=0.1), "l 0.1 is outside the table's range 0.15 to 8"),
 ])
 def test_gm_id_path_refuses_a_lookup_just_outside_a_table(gmid, query, words):
     _, model, *_ = gmid
@@ -365,7 +366,7 @@ def test_missing_corner_in_the_tables_is_named(sizing_project):
 @pytest.mark.parametrize("old, new, words", [
     ('name = "noise"\nfigure = "noise.vn_uvrms"\nmax = 80', 'name = "noise"\nfigure = "noise.vn_uvrms"\nmax = 40',
      "no divider keeps the output noise within 34.0 uV"),
-    ('figure = "stb.pm_deg"\nmin = 45', 'figure = "stb.pm_deg"\nmin = 85', "phase margin: PM >= 85 + 5 deg"),
+    ('figure = "stb.pm_deg"\nmin = 45', 'figure = "stb.pm_deg"\nmin = 85', "phase margin: PM >= 85 + 10 deg"),
     ('figure = "iq.iq_ua"\nmax = 300', 'figure = "iq.iq_ua"\nmax = 60', "quiescent current: Iq <= 60 uA"),
 ])
 def test_infeasible_specification_names_the_inequality_and_the_corner(sizing_project, old, new, words):
@@ -560,3 +561,21 @@ def test_gm_id_path_predicts_its_own_phase_margin_at_fast_cold_within_ten_degree
     for load in (0.001, 0.005, 0.02):
         loop = result["corners"]["fast_cold"]["loops"][load]
         assert loop["phase_margin"] == pytest.approx(measured[("phase_margin", "fast_cold", load)], abs=10)
+
+
+@pytest.mark.xfail(strict=True, reason="listed as godwit:miss:bias_leg_narrow in signoff/pending")
+@pytest.mark.parametrize("corner", ["tt", "slow_hot"])
+def test_bias_legs_set_vbn1_within_thirty_millivolts_of_ngspice(gmid, corner):
+    from godwit.operating import load_operating
+
+    *_, result = gmid
+    predicted = result["corners"][corner]["states"][0.001]["nodes"]["vbn1"]
+    assert predicted == pytest.approx(load_operating(ROOT, "sky130").node(corner, "1m", "Xbias.vbn1"), abs=0.03)
+
+
+def test_gm_id_path_refuses_a_width_current_or_overdrive_that_is_not_positive(gmid):
+    _, model, *_ = gmid
+    with pytest.raises(GodwitError, match="positive width and current"):
+        model.bias("nfet", "tt", 0.0, 1.0, 10e-6, 0.5, 0.0)
+    with pytest.raises(GodwitError, match="positive overdrive"):
+        model.size("nfet", "tt", 10e-6, 1.0, 0.5, 0.0, overdrive=-0.3)

@@ -321,10 +321,21 @@ The gm/ID path holds 166 inequalities at the three corners, and every one is met
 | PSRR at 10 kHz | tt 20 mA | 44.7 dB | 42 | +2.7 |
 | output noise | slow_hot 20 mA | 63.55 uV | 68 | +4.45 |
 | PSRR at 10 kHz | tt 1 mA | 44.88 dB | 42 | +2.88 |
-| PSRR at 10 kHz | fast_cold 20 mA | 47.21 dB | 42 | +5.21 |
-| PSRR at 10 kHz | fast_cold 1 mA | 47.23 dB | 42 | +5.23 |
+| phase margin | fast_cold 1 mA | 60.05 deg | 55 | +5.05 |
+| phase margin | slow_hot 1 mA | 61.21 deg | 55 | +6.21 |
 
 The square-law path holds 166 inequalities by its own model, and every one is met.
+
+The tables end at VSB 0.6 V. The gm/ID path read these bodies there, because their source sits further above the bulk (the largest VSB of each device and corner, V):
+
+| device | corner | VSB |
+|---|---|---|
+| M11 | fast_cold | 0.625 |
+| M7 | fast_cold | 1.121 |
+| M7 | slow_hot | 0.856 |
+| M7 | tt | 1.014 |
+| M8 | fast_cold | 0.715 |
+| M8 | tt | 0.609 |
 
 ## Predictions against the signoff run
 
@@ -358,6 +369,14 @@ The figures that the signoff run measures, predicted by the gm/ID path for this 
 | fast_cold | all | accuracy | -0.0025 | -0.0260 | +0.0235 % |
 
 Cell area: 23704 um2 estimated, 22771 um2 measured.
+
+Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), 5 predictions miss:
+
+- accuracy at tt, every load: -0.0018 predicted, -0.0262 measured
+- accuracy at slow_hot, every load: -0.0041 predicted, -0.0255 measured
+- phase_margin at fast_cold and 5 mA: 87.03 predicted, 76.01 measured
+- phase_margin at fast_cold and 20 mA: 95.32 predicted, 82.56 measured
+- accuracy at fast_cold, every load: -0.0025 predicted, -0.026 measured
 
 ## Predictions against the first cut
 
