@@ -22,6 +22,24 @@ class DeviceModel:
     name = ""
     method = ""
 
+    def __init__(self, root, kit):
+        self.root = Path(root)
+        self.kit = kit
+        self.summary = Summary(self.root / "char" / kit / "summary.csv")
+        self.devices = {("nfet" if device.polarity > 0 else "pfet"): device.name
+                        for device in char_setup(kit).devices}
+        self._tables = {}
+
+    def _table(self, role, corner):
+        if corner not in self._tables:
+            self._tables[corner] = load(self.root, self.kit, corner)
+        return self._tables[corner][self.devices[role]]
+
+    def flicker(self, role, corner, l):
+        """kf (V^2 um^2) and af of the gate-referred flicker density kf / (W L f^af)."""
+        device = self.devices[role]
+        return self.summary.value(device, corner, "kf", l), self.summary.value(device, corner, "af", l)
+
 
 class SquareLaw(DeviceModel):
     """Devices sized from VTH and beta-prime of the summary, ID = beta'/2 W/L VOV^2.
@@ -40,19 +58,6 @@ class SquareLaw(DeviceModel):
               "VSB and gds/ID are read from the gm/ID tables of the same corner. The saturation voltage is the "
               "overdrive.")
 
-    def __init__(self, root, kit):
-        self.root = Path(root)
-        self.kit = kit
-        self.summary = Summary(self.root / "char" / kit / "summary.csv")
-        self.devices = {("nfet" if device.polarity > 0 else "pfet"): device.name
-                        for device in char_setup(kit).devices}
-        self._tables = {}
-
-    def _table(self, role, corner):
-        if corner not in self._tables:
-            self._tables[corner] = load(self.root, self.kit, corner)
-        return self._tables[corner][self.devices[role]]
-
     def _edge(self, table, name, value):
         grid = table.axes[name]
         return min(max(value, float(grid[0])), float(grid[-1]))
@@ -62,11 +67,6 @@ class SquareLaw(DeviceModel):
         vds, vsb = self._edge(table, "vds", vds), self._edge(table, "vsb", vsb)
         shift = table.threshold(l, vds, vsb) - table.threshold(l, vds, 0.0)
         return self.summary.value(self.devices[role], corner, "vth", l) + shift
-
-    def flicker(self, role, corner, l):
-        """kf (V^2 um^2) and af of the gate-referred flicker density kf / (W L f^af)."""
-        device = self.devices[role]
-        return self.summary.value(device, corner, "kf", l), self.summary.value(device, corner, "af", l)
 
     def _point(self, role, corner, w, l, current, vds, vsb, overdrive):
         vth = self.vth(role, corner, l, vds, vsb)
@@ -123,29 +123,12 @@ class GmId(DeviceModel):
               "from the tables, and the saturation voltage is the larger of VGS - VTH and the model's vdsat. "
               "The flicker coefficients come from the summary.")
 
-    def __init__(self, root, kit):
-        self.root = Path(root)
-        self.kit = kit
-        self.summary = Summary(self.root / "char" / kit / "summary.csv")
-        self.devices = {("nfet" if device.polarity > 0 else "pfet"): device.name
-                        for device in char_setup(kit).devices}
-        self._tables = {}
-
-    def _table(self, role, corner):
-        if corner not in self._tables:
-            self._tables[corner] = load(self.root, self.kit, corner)
-        return self._tables[corner][self.devices[role]]
-
     def _point(self, point):
         return Point(**{**point.__dict__, "vdsat": max(point.vdsat, point.vgs - point.vth)})
 
     def vth(self, role, corner, l, vds, vsb):
         table = self._table(role, corner)
         return table.at(l, vds, vsb, table.threshold(l, vds, vsb) + 0.2)["vth"]
-
-    def flicker(self, role, corner, l):
-        device = self.devices[role]
-        return self.summary.value(device, corner, "kf", l), self.summary.value(device, corner, "af", l)
 
     def size(self, role, corner, current, l, vds, vsb, overdrive=None, gm_id=None, vgs=None):
         if sum(value is not None for value in (overdrive, gm_id, vgs)) != 1:
