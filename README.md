@@ -12,7 +12,7 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 
 `make char` measures the device tables of both kits in ngspice (`char/`), holds each kind of tabled figure against a second simulation and writes `doc/characterisation.md`. The committed tables took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine. It is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit).
 
-`make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the three locked corners (`godwit passives`, `char/sky130/passives.csv`).
+`make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make bench-size` prints the time of `godwit size` for each kit from the committed tables and the number of ngspice runs it starts, which must be zero (22 s for SKY130 on this machine, SG13G2 not sized yet). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the three locked corners (`godwit passives`, `char/sky130/passives.csv`).
 
 ## Tools
 
