@@ -203,7 +203,7 @@ The square-law sizing engine (the specification reader, the device-model interfa
      - The square law gives MP a gm/ID of 38 to 42 at 1 mA, beyond the weak-inversion limit, so Rz comes out near 1.9 kOhm instead of about 4.8 kOhm, the phase margin at 1 mA is predicted 37 deg too high and the PSRR 2.5 to 3.8 dB too high. The new sizing keeps only 0.9 dB of PSRR margin at slow_hot and 20 mA.
      - wrong figure (square-law path)
      - Kept as a property of the square law, which the gm/ID path replaces for the netlist. Each miss is listed in the report and in ``signoff/pending``.
-     - ``godwit:miss:square_gm``, ``square_phase_margin``, ``square_psrr`` and ``square_quiescent``, each a strict-xfail case
+     - ``godwit:miss:square_gm``, ``square_psrr`` and ``square_quiescent``, each a strict-xfail case. The phase-margin miss of the square law closed when the loop model gained the poles named in the review of the gm/ID path, and its row was dropped.
      - open
    * - 10
      - The RF bound of Rdamp was reported but never checked. With the measured Cgd it asks for 15.6 kOhm, while the damping-pole bound allows 2.33 kOhm.

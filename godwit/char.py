@@ -187,6 +187,17 @@ def run_deck(setup, folder, name, text, outputs):
     return found
 
 
+def scalar(results, output, name, deck):
+    """The first value of a vector in one output of run_deck, refused when missing or not finite."""
+    traces = results[output]
+    if name not in traces:
+        raise GodwitError(f"{deck}: no vector {name} in {output}")
+    value = float(traces[name][0])
+    if not math.isfinite(value):
+        raise GodwitError(f"{deck}: {name} is not finite")
+    return value
+
+
 def _trace(setup, traces, deck, name, param, model):
     key = setup.probe.format(name=name, model=model, param=setup.params[param])
     if key not in traces:
@@ -276,7 +287,8 @@ def operate(setup, condition, device, folder, points, noise=True):
     results = run_deck(setup, folder, "bias", bias_deck(setup, condition, device, points, noise), outputs)
     found = []
     for i in range(len(points)):
-        values = {param: abs(float(results["operating.raw"][f"{param}{i}"][0])) for param in ("id", "gm", "gds", "vth")}
+        values = {param: abs(scalar(results, "operating.raw", f"{param}{i}", Path(folder) / "bias.sp"))
+                  for param in ("id", "gm", "gds", "vth")}
         if noise:
             values["frequency"] = results[f"noise{i}.raw"]["frequency"]
             values["density"] = results[f"noise{i}.raw"]["inoise_spectrum"]

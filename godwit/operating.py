@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .char import prepare, run_deck, setup as char_setup
+from .char import prepare, run_deck, scalar, setup as char_setup
 from .errors import GodwitError
 from .files import read_rows
 from .kits import kit as find_kit
@@ -201,17 +201,11 @@ def deck(setup, cell, corner, load, vout, vref):
 def measure(setup, cell, corner, load, vout, vref, folder):
     """Rows of one corner and load: (kind, name, quantity, value)."""
     folder = prepare(setup, folder)
-    traces = run_deck(setup, folder, CELL, deck(setup, cell, corner, load, vout, vref),
-                      ["operating.raw"])["operating.raw"]
+    results = run_deck(setup, folder, CELL, deck(setup, cell, corner, load, vout, vref), ["operating.raw"])
     path = folder / f"{CELL}.sp"
 
     def value(name):
-        if name not in traces:
-            raise GodwitError(f"{path}: no vector {name} in operating.raw")
-        found = float(traces[name][0])
-        if not math.isfinite(found):
-            raise GodwitError(f"{path}: {name} is not finite")
-        return found
+        return scalar(results, "operating.raw", name, path)
 
     names, _ = _vectors(setup, cell)
     voltages = {node: value(name) for node, name in names.items()} | {"0": 0.0}

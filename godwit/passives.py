@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .char import PROCESSES, _expand, prepare, run_deck, setup as char_setup
+from .char import PROCESSES, _expand, prepare, run_deck, scalar, setup as char_setup
 from .errors import GodwitError
 from .files import read_rows
 from .kits import kit as find_kit
@@ -140,16 +140,6 @@ def deck(kit, corner):
     return "\n".join(lines) + "\n"
 
 
-def _value(results, output, name, path):
-    traces = results[output]
-    if name not in traces:
-        raise GodwitError(f"{path}: no vector {name} in {output}")
-    value = float(traces[name][0])
-    if not math.isfinite(value):
-        raise GodwitError(f"{path}: {name} is not finite")
-    return value
-
-
 def measure(setup, corner, folder):
     """Rows of one corner: (element, quantity, value, unit)."""
     folder = prepare(setup, folder)
@@ -160,7 +150,7 @@ def measure(setup, corner, folder):
     for k, element in enumerate(RESISTORS):
         resistances = []
         for j, length in enumerate(RESISTOR_LENGTHS):
-            current = abs(_value(results, "operating.raw", f"ir{k * len(RESISTOR_LENGTHS) + j}", path))
+            current = abs(scalar(results, "operating.raw", f"ir{k * len(RESISTOR_LENGTHS) + j}", path))
             if current <= 0:
                 raise GodwitError(f"{path}: {element} at L {length:g} carries no current")
             resistances.append(RESISTOR_VOLTAGE / current)
@@ -169,18 +159,18 @@ def measure(setup, corner, folder):
                  (element, "ohm_end", resistances[0] - slope * RESISTOR_LENGTHS[0], "ohm")]
 
     omega = 2 * math.pi * FREQUENCY
-    capacitances = [abs(_value(results, "ac.raw", f"ic{i}", path)) / omega for i in range(len(MIM_SIDES))]
+    capacitances = [abs(scalar(results, "ac.raw", f"ic{i}", path)) / omega for i in range(len(MIM_SIDES))]
     terms = np.array([[side * side, 4 * side] for side in MIM_SIDES])
     area, perimeter = np.linalg.solve(terms, capacitances)
     rows += [(MIM, "f_per_um2", float(area), "F/um^2"), (MIM, "f_per_um", float(perimeter), "F/um")]
 
     # a source's current flows from its positive node through it, so the gate takes -i
     for param in ("cgg", "cgd"):
-        rows.append((PASS, param, abs(_value(results, "operating.raw", param, path)) / PASS_WIDTH, "F/um"))
-    rows.append((PASS, "cgg_total", -_value(results, "ac.raw", "igate", path) / omega / PASS_WIDTH, "F/um"))
-    rows.append((PASS, "cgd_total", _value(results, "ac.raw", "idrain", path) / omega / PASS_WIDTH, "F/um"))
+        rows.append((PASS, param, abs(scalar(results, "operating.raw", param, path)) / PASS_WIDTH, "F/um"))
+    rows.append((PASS, "cgg_total", -scalar(results, "ac.raw", "igate", path) / omega / PASS_WIDTH, "F/um"))
+    rows.append((PASS, "cgd_total", scalar(results, "ac.raw", "idrain", path) / omega / PASS_WIDTH, "F/um"))
     for name, (model, _, _) in GATES.items():
-        rows.append((f"{model}_{name}", "cgg_per_um2", -_value(results, "ac.raw", f"i{name}", path) / omega
+        rows.append((f"{model}_{name}", "cgg_per_um2", -scalar(results, "ac.raw", f"i{name}", path) / omega
                      / (GATE_WIDTH * GATE_LENGTH), "F/um^2"))
     return rows
 

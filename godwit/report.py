@@ -691,7 +691,7 @@ def write_sizings(root, kit_name, say=print):
     from .kits import kit as find_kit
     from .operating import load_operating
     from .passives import check_settings, load_passives
-    from .sizing import write_sizing
+    from .sizing import sizing_text, write_sizing
     from .spec import read_spec
 
     root = Path(root)
@@ -724,8 +724,7 @@ def write_sizings(root, kit_name, say=print):
         say(f"godwit size: the square-law path found no sizing: {error}")
 
     first = {name: analyse(spec, Circuit(spec, path.model, passives, first_cut)) for name, path in paths.items()}
-    sizing_text = json.dumps({"generator": f"godwit size --kit {kit_name}", **data}, indent=1) + "\n"
-    digest = hashlib.sha256(sizing_text.encode()).hexdigest()[:12]
+    digest = hashlib.sha256(sizing_text(data).encode()).hexdigest()[:12]
     measured, run = None, None
     if (folder / "measured.csv").is_file():
         measured, run = read_measured(folder / "measured.csv")

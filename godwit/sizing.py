@@ -71,11 +71,15 @@ def read_first_sizing(path):
     return _validate(path, read_toml(path))
 
 
+def sizing_text(sizing):
+    """The text of sizing.json, whose digest names the sizing that a signoff run measured."""
+    return json.dumps({"generator": f"godwit size --kit {sizing['kit']}", **sizing}, indent=1) + "\n"
+
+
 def write_sizing(sizing, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps({"generator": f"godwit size --kit {sizing['kit']}", **sizing}, indent=1) + "\n"
-    path.write_text(text)
+    path.write_text(sizing_text(sizing))
 
 
 def read_sizing(path):
