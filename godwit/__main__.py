@@ -17,7 +17,7 @@ from .times import report
 
 
 def size(args):
-    kit = find_kit(args.kit)
+    kit = find_kit(args.kit, built=False)
     write_sizings(args.root, kit.name)
 
 
@@ -93,8 +93,14 @@ def char_doc(args):
 
 def bench_size(args):
     rows = run_bench(args.root, args.kit or ["sky130", "sg13g2"])
-    if any(seconds is None for _, seconds, _, _ in rows):
+    if any(error for *_, error in rows):
         raise GodwitError("a kit did not size; see the table above")
+
+
+def study(args):
+    from .study import run as run_study
+
+    run_study(args.root, find_kit(args.kit, built=False).name)
 
 
 def times(args):
@@ -136,6 +142,9 @@ def main(argv=None):
     command = commands.add_parser("bench-size", help="time godwit size for each kit and count its ngspice runs")
     command.add_argument("--kit", action="append", help="a kit to size (default: both)")
     command.set_defaults(action=bench_size)
+    command = commands.add_parser("study", help="size each alternative of the specs file's [[study]] list")
+    command.add_argument("--kit", default="sky130")
+    command.set_defaults(action=study)
     command = commands.add_parser("times", help="print the time of each bench and fault of a signoff run")
     command.add_argument("folder", help="the run's folder, such as build/signoff/ldo_sky130")
     command.set_defaults(action=times)

@@ -36,10 +36,10 @@ def run(root, kits, say=print):
         try:
             write_sizings(folder, kit, say=lambda text: None)
         except GodwitError as error:
-            rows.append((kit, None, len(char.RUNS) - before, str(error)))
+            rows.append((kit, time.perf_counter() - started, len(char.RUNS) - before, str(error)))
             continue
         rows.append((kit, time.perf_counter() - started, len(char.RUNS) - before, ""))
     say("kit       seconds  ngspice runs")
     for kit, seconds, runs, error in rows:
-        say(f"{kit:8} {seconds:8.1f}  {runs:12d}" if seconds is not None else f"{kit:8}     none  {runs:12d}  {error}")
+        say(f"{kit:8} {seconds:8.1f}  {runs:12d}" + (f"  stopped: {error}" if error else ""))
     return rows

@@ -1,8 +1,5 @@
 import math
-import os
-import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -10,6 +7,7 @@ from scipy.optimize import brentq
 from .char import setup as char_setup
 from .errors import GodwitError
 from .kits import kit as find_kit
+from .mismatch import ratio_sigma, unit_sigma
 from .sizing import read_first_sizing
 from .tables import Point
 
@@ -19,8 +17,6 @@ KELVIN = 273.15
 RF = 1e9
 NOISE_BAND = (10.0, 1e5)
 GRID = 0.01
-# the measured divider elements by drawn width
-DIVIDER_ELEMENTS = {1.41: "res_xhigh_po_1p41", 2.85: "res_xhigh_po_2p85"}
 # (group, role, current share, devices); the share is of Ib, and the mirror outputs are K copies
 OTA_GROUPS = (
     ("input", "pfet", "half", ("M1a", "M1b", "M2a", "M2b")),
@@ -83,20 +79,6 @@ def snap(value, grid=GRID):
     return math.ceil(value / grid - 1e-9) * grid
 
 
-def kit_parameter(name):
-    """A parameter of the SKY130 model library, read from models_global.spice."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise GodwitError("PDK_ROOT: not set; the kit's mismatch coefficients are read through it")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice"
-    if not path.is_file():
-        raise GodwitError(f"{path}: no such file")
-    match = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", path.read_text(errors="replace"))
-    if not match:
-        raise GodwitError(f"{path}: no parameter {name}")
-    return float(match.group(1))
-
-
 # sizes
 
 @dataclass
@@ -128,11 +110,12 @@ def _device(w, l, finger):
 
 
 def as_sizing(data, source):
-    """Sizes in the form of sizing.json as the engine's Sizing, with the kit's divider unit."""
-    element = find_kit(data["kit"]).divider_resistor
-    width = {name: width for width, name in DIVIDER_ELEMENTS.items()}.get(element.removeprefix("sky130_fd_pr__"))
-    if width is None:
-        raise GodwitError(f"{source}: no measured divider element {element}")
+    """Sizes in the form of sizing.json as the engine's Sizing, with the divider unit that the kit draws."""
+    kit = find_kit(data["kit"], built=False)
+    width = kit.divider_width
+    if width not in kit.dividers:
+        raise GodwitError(f"{source}: the {kit.name} netlist draws divider units {width:g} um wide, which are "
+                          "not measured")
     return Sizing(kit=data["kit"], vout=data["vout"], vdd=data["vdd"], iload_max=data["iload_max"],
                   devices=data["devices"], passes=dict(data["pass"]), divider={**data["divider"], "unit_width": width},
                   compensation=data["compensation"], bias=data["bias"], vref=data["vref"])
@@ -154,6 +137,7 @@ class Circuit:
         self.model = model
         self.passives = passives
         self.sizing = sizing
+        self.kit = find_kit(spec.design["kit"], built=False)
         self.k = spec.design["k"]
         self.corners = {corner.name: corner for corner in spec.corners}
         tail, mirror = sizing.devices["M0"], sizing.devices["MB4"]
@@ -168,14 +152,17 @@ class Circuit:
             size = {"w": self.sizing.passes["w"] * self.sizing.passes["instances"], "l": self.sizing.passes["l"]}
         else:
             size = self.sizing.devices[name]
-        return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb)
+        try:
+            return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb)
+        except GodwitError as error:
+            raise GodwitError(f"{name} at {corner}: {error}") from None
 
     def resistor(self, corner, element, length):
         return (self.passives.value(corner, element, "ohm_end")
                 + self.passives.value(corner, element, "ohm_per_um") * length)
 
     def bias_resistor(self, corner):
-        return self.resistor(corner, "res_xhigh_po_1p41", self.sizing.bias["rs_length"])
+        return self.resistor(corner, self.kit.bias[0], self.sizing.bias["rs_length"])
 
     def unit_current(self, corner):
         """The beta multiplier's current: VGS(MB1) - VGS(MB2) = I Rs, with MB2's body effect."""
@@ -186,11 +173,13 @@ class Circuit:
             second = self.device("MB2", corner, current, 0.5, self.body("MB2", corner, current * rs)).vgs
             return first - second - current * rs
 
-        high = 0.5 / rs
-        if not excess(1e-9) > 0 > excess(high):
-            raise GodwitError(f"bias generator at {corner}: no current between 1 nA and {high * 1e6:.3g} uA "
-                              "satisfies VGS(MB1) - VGS(MB2) = I Rs")
-        return brentq(excess, 1e-9, high, xtol=1e-13)
+        # The search starts at a twentieth of the design's unit current, 2 Ib / tail_units: far
+        # below it the low-threshold SG13G2 devices leak more at VGS = 0 than the tables hold.
+        low, high = self.design["ib"] / self.design["bias"]["tail_units"] / 10, 0.5 / rs
+        if not excess(low) > 0 > excess(high):
+            raise GodwitError(f"bias generator at {corner}: no current between {low * 1e6:g} uA and "
+                              f"{high * 1e6:.3g} uA satisfies VGS(MB1) - VGS(MB2) = I Rs")
+        return brentq(excess, low, high, xtol=1e-13)
 
     def _source(self, name, corner, current, gate, nfet=True, start=0.2):
         """Source node of a follower from its gate, with the body effect at that source."""
@@ -214,7 +203,8 @@ class Circuit:
     def operate(self, corner, vref, load, potentials=None):
         """Node voltages and every device's bias at one corner and load.
 
-        potentials, if given, sets Vbn1, Vbn2 and Vbp2 instead of the legs, before the legs are sized.
+        potentials, if given, sets Vbn1, Vbn2 and Vbp2 from (nodes, corner, half, branch) instead of
+        the legs, before the legs are sized.
         """
         vdd = self.vdd(corner)
         unit = self.unit_current(corner)
@@ -231,7 +221,7 @@ class Circuit:
             nodes["vbn2"] = self.device("MB6", corner, unit, 0.5, 0.0).vgs
             nodes["vbp2"] = vdd - self.device("MB10", corner, unit, 0.5, 0.0).vgs
         else:
-            nodes.update(potentials(nodes))
+            nodes.update(potentials(nodes, corner, half, branch))
         nodes["sa"] = nodes["sb"] = self._source("M11", corner, half, nodes["vbn1"])
         nodes["na"] = self._source("M5", corner, branch, nodes["vbn2"])
         nodes["nb"] = self._source("M6", corner, branch, nodes["vbn2"])
@@ -327,38 +317,34 @@ class Circuit:
         """Angular frequencies of the poles at the K:1 mirror gates (ga, gb) and the PMOS mirror gate (d7)."""
         d = state["devices"]
         area = lambda *names: sum(self.sizing.devices[name]["w"] * self.sizing.devices[name]["l"] for name in names)
-        mirror = self.passives.value(corner, "nfet_01v8_mirror", "cgg_per_um2") * area("M3a", "M3b")
-        load = self.passives.value(corner, "pfet_01v8_load", "cgg_per_um2") * area("M9", "M10")
+        mirror = self.passives.value(corner, self.kit.gates["mirror"], "cgg_per_um2") * area("M3a", "M3b")
+        load = self.passives.value(corner, self.kit.gates["load"], "cgg_per_um2") * area("M9", "M10")
         return {"mirror": d["M3b"].gm / mirror, "load": d["M9"].gm / load}
 
     def input_capacitance(self, corner):
         """The capacitance at fb: M1a and M1b, each with its source on the tail, which follows half of fb."""
         size = self.sizing.devices["M1a"]
-        return self.passives.value(corner, "pfet_01v8_input", "cgg_per_um2") * size["w"] * size["l"]
+        return self.passives.value(corner, self.kit.gates["input"], "cgg_per_um2") * size["w"] * size["l"]
 
     def capacitances(self, corner):
         width = self.sizing.passes["w"] * self.sizing.passes["instances"]
-        total = self.passives.value(corner, "pfet_01v8", "cgg_total") * width
-        drain = self.passives.value(corner, "pfet_01v8", "cgd_total") * width
+        total = self.passives.value(corner, self.kit.pass_device, "cgg_total") * width
+        drain = self.passives.value(corner, self.kit.pass_device, "cgd_total") * width
         return total - drain, drain
 
     def elements(self, corner):
         comp = self.sizing.compensation
-        unit = (self.passives.value(corner, "cap_mim_m3_1", "f_per_um2") * comp["cc_width"] * comp["cc_length"]
-                + self.passives.value(corner, "cap_mim_m3_1", "f_per_um") * 2 * (comp["cc_width"] + comp["cc_length"]))
+        unit = capacitor_unit(self.passives, self.kit, corner, comp["cc_width"], comp["cc_length"])
+        poly = self.kit.poly[0]
         divider = self.sizing.divider
         element = self.divider_element()
         total = divider["units"] * self.resistor(corner, element, divider["unit_length"])
-        return {"cc": comp["cc_units"] * unit, "rz": self.resistor(corner, "res_high_po_1p41", comp["rz_length"]),
-                "rdamp": self.resistor(corner, "res_high_po_1p41", comp["rdamp_length"]), "divider": total,
+        return {"cc": comp["cc_units"] * unit, "rz": self.resistor(corner, poly, comp["rz_length"]),
+                "rdamp": self.resistor(corner, poly, comp["rdamp_length"]), "divider": total,
                 "ratio": divider["units_in"] / divider["units"]}
 
     def divider_element(self):
-        width = self.sizing.divider["unit_width"]
-        return DIVIDER_ELEMENTS.get(width) or self._no_element(width)
-
-    def _no_element(self, width):
-        raise GodwitError(f"divider: no measured res_xhigh_po of width {width:g} um")
+        return self.kit.divider_element(self.sizing.divider["unit_width"])
 
     def response(self, corner, state, load, frequencies, supply=False):
         """Loop gain (supply=False) or the supply-to-output transfer with the loop closed, by nodal analysis.
@@ -486,10 +472,17 @@ class Circuit:
         comp = s.compensation
         capacitor = comp["cc_units"] * comp["cc_width"] * comp["cc_length"]
         width = s.divider["unit_width"]
-        resistors = (s.divider["units"] * width * s.divider["unit_length"]
-                     + 1.41 * (s.bias["rs_length"] + comp["rz_length"] + comp["rdamp_length"]))
+        resistors = (s.divider["units"] * width * s.divider["unit_length"] + self.kit.bias[1] * s.bias["rs_length"]
+                     + self.kit.poly[1] * (comp["rz_length"] + comp["rdamp_length"]))
         parts = {"devices": active, "Cc": capacitor, "resistors": resistors}
         return parts, sum(parts.values()) * self.design["area"]["layout_factor"]
+
+
+def capacitor_unit(passives, kit, corner, width, length):
+    """The capacitance of one unit of the kit's MIM capacitor, area and perimeter."""
+    element = kit.capacitor
+    return (passives.value(corner, element, "f_per_um2") * width * length
+            + passives.value(corner, element, "f_per_um") * 2 * (width + length))
 
 
 # sizing
@@ -535,10 +528,14 @@ def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
         except GodwitError:
             continue
         margins = []
-        for corner, (edge_low, edge_high) in windows.items():
-            vgs = model.bias(role, corner, size["w"], size["l"], circuit.unit_current(corner), gate, 0.0).vgs
-            value = vgs if role == "nfet" else circuit.vdd(corner) - vgs
-            margins.append(min(value - edge_low, edge_high - value))
+        try:
+            for corner, (edge_low, edge_high) in windows.items():
+                vgs = model.bias(role, corner, size["w"], size["l"], circuit.unit_current(corner), gate, 0.0).vgs
+                value = vgs if role == "nfet" else circuit.vdd(corner) - vgs
+                margins.append(min(value - edge_low, edge_high - value))
+        except GodwitError:
+            # a leg that some corner can't bias inside the tables is not placed there
+            continue
         if best is None or min(margins) > best[0]:
             best = (min(margins), size, target)
     if best is None:
@@ -607,7 +604,9 @@ def worst_pass_width(spec, model, corners, load, length, margin, vout):
         def excess(value):
             return model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=value).vdsat - overdrive
 
-        chosen = brentq(excess, 1e-3, 1.0, xtol=1e-7) if excess(1e-3) < 0 < excess(1.0) else overdrive
+        # the search stops 10 mV below the top of the tables' gate voltage
+        top = min(1.0, char_setup(spec.design["kit"]).vgs_max - model.vth("pfet", corner.name, length, vsd, 0.0) - 0.01)
+        chosen = brentq(excess, 1e-3, top, xtol=1e-7) if excess(1e-3) < 0 < excess(top) else overdrive
         widths[corner.name] = model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=chosen).w
     worst = max(widths, key=widths.get)
     return worst, widths[worst], widths
@@ -638,7 +637,6 @@ def divider_candidates(spec, circuit, states, windows):
     low, high = common_window({name: window["cm"] for name, window in windows.items()}, d["margins"]["saturation"])
     vout = spec.design["vout"]
     least = d["divider"]["raise"] * vout / (d["divider"]["fraction"] * d["load"][0])
-    spread = kit_parameter("sw_mm_sky130_fd_pr__res_xhigh_po")
     found, inside = [], 0
     for units in range(2, d["divider"]["units_max"] + 1):
         for units_in in range(1, units):
@@ -646,14 +644,15 @@ def divider_candidates(spec, circuit, states, windows):
             if not low <= vref <= high:
                 continue
             inside += 1
-            ratio = units_in / units
             for width in sorted(d["divider"]["widths"]):
-                element = DIVIDER_ELEMENTS.get(width)
-                if element is None:
-                    raise GodwitError(f"{spec.path}: divider.widths: no measured res_xhigh_po of width {width:g} um")
+                if width not in circuit.kit.dividers:
+                    raise GodwitError(f"{spec.path}: divider.widths: no measured {circuit.kit.name} divider unit of "
+                                      f"width {width:g} um (measured: "
+                                      f"{', '.join(f'{value:g}' for value in circuit.kit.dividers)} um)")
+                element = circuit.kit.dividers[width]
                 length = max(_length(circuit, corner.name, element, least / units, "divider unit")
                              for corner in spec.corners)
-                sigma = (1 - ratio) * spread / math.sqrt(width * length) * math.sqrt(1 / units_in + 1 / (units - units_in))
+                sigma = ratio_sigma(unit_sigma(circuit.kit.name, width, length), units, units_in)
                 if sigma <= d["divider"]["ratio_spread"]:
                     found.append({"units": units, "units_in": units_in, "unit_length": length, "unit_width": width,
                                   "vref": vref, "spread": sigma})
@@ -675,7 +674,8 @@ def size(spec, model, passives, say=print):
     sizing = Sizing(kit=d["kit"], vout=d["vout"], vdd=d["vdd"], iload_max=d["load"][1], devices=devices,
                     passes={"instances": 1, "w": d["pass"]["finger"] * d["pass"]["fingers"], "l": d["pass"]["l"],
                             "nf": d["pass"]["fingers"]},
-                    divider={"unit_length": 57.0, "units": 7, "units_in": 2, "unit_width": 2.85},
+                    divider={"unit_length": 57.0, "units": 7, "units_in": 2,
+                             "unit_width": find_kit(d["kit"], built=False).divider_width},
                     compensation={"cc_units": 10, "cc_width": d["compensation"]["cc_width"],
                                   "cc_length": d["compensation"]["cc_length"], "rz_length": 10.0,
                                   "rdamp_length": 5.0},
@@ -685,7 +685,7 @@ def size(spec, model, passives, say=print):
 
     # bias resistor
     resistance = bias_resistance(circuit, unit)
-    sizing.bias["rs_length"] = _length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs")
+    sizing.bias["rs_length"] = _length(circuit, "tt", circuit.kit.bias[0], resistance, "Rs")
     notes["rs"] = resistance
     say(f"godwit size: Rs {resistance / 1e3:.2f} kOhm for a unit current of {unit * 1e6:.3g} uA")
 
@@ -699,9 +699,16 @@ def size(spec, model, passives, say=print):
     say(f"godwit size: MP needs {width:.0f} um at {worst}; {instances} instances of {sizing.passes['w']:g} um")
 
     # Bias legs placed for the largest margin to the edges of every corner's window. The windows
-    # are read with the potentials set a few hundred mV inside the rails of their devices.
-    def guesses(nodes):
-        return {"vbn1": nodes["ga"] + 0.4, "vbn2": nodes["ga"] + 0.4, "vbp2": nodes["d7"] - 0.35}
+    # are read with each potential set so that the device under its cascode has 0.1 V more than
+    # its saturation voltage across it.
+    def guesses(nodes, corner, half, branch):
+        def point(name, current):
+            return circuit.device(name, corner, current, 0.5, 0.0)
+
+        vdd = circuit.vdd(corner)
+        return {"vbn1": point("M3b", half).vdsat + 0.1 + point("M11", half).vgs,
+                "vbn2": point("M3a", circuit.k * half).vdsat + 0.1 + point("M5", branch).vgs,
+                "vbp2": vdd - point("M9", branch).vdsat - 0.1 - point("M7", branch).vgs}
 
     windows = {corner.name: circuit.windows(corner.name, circuit.operate(corner.name, sizing.vref, d["load"][0],
                                                                          potentials=guesses))
@@ -745,12 +752,11 @@ def size(spec, model, passives, say=print):
     ratio = chosen["units_in"] / chosen["units"]
     cc = ratio * gm / (2 * math.pi * d["crossover"])
     comp = d["compensation"]
-    unit_c = (passives.value("tt", "cap_mim_m3_1", "f_per_um2") * comp["cc_width"] * comp["cc_length"]
-              + passives.value("tt", "cap_mim_m3_1", "f_per_um") * 2 * (comp["cc_width"] + comp["cc_length"]))
+    unit_c = capacitor_unit(passives, circuit.kit, "tt", comp["cc_width"], comp["cc_length"])
     sizing.compensation["cc_units"] = max(1, round(cc / unit_c))
     cc = sizing.compensation["cc_units"] * unit_c
     rz = d["cout"] / (state["devices"]["MP"].gm * cc)
-    sizing.compensation["rz_length"] = _length(circuit, "tt", "res_high_po_1p41", rz, "Rz")
+    sizing.compensation["rz_length"] = _length(circuit, "tt", circuit.kit.poly[0], rz, "Rz")
     say(f"godwit size: Cc {sizing.compensation['cc_units']} units ({cc * 1e12:.2f} pF), Rz {rz / 1e3:.2f} kOhm "
         f"for its zero at the {d['load'][0] * 1e3:g} mA output pole")
 
@@ -765,7 +771,7 @@ def size(spec, model, passives, say=print):
         low = comp["damping_rf"] / (2 * math.pi * RF * cgd) if cgd > 0 else 0.0
         limits[corner.name] = (low, high)
     low, high, rdamp = damping_bounds(limits)
-    sizing.compensation["rdamp_length"] = _length(circuit, "tt", "res_high_po_1p41", rdamp, "Rdamp")
+    sizing.compensation["rdamp_length"] = _length(circuit, "tt", circuit.kit.poly[0], rdamp, "Rdamp")
     notes["rdamp"] = {"limits": limits, "low": low, "high": high, "value": rdamp}
     notes["cc"], notes["rz"] = cc, rz
     say(f"godwit size: Rdamp {rdamp / 1e3:.2f} kOhm between {low / 1e3:.2f} kOhm (RF) and {high / 1e3:.2f} kOhm "

@@ -175,10 +175,8 @@ def _vectors(setup, cell):
 def deck(setup, cell, corner, load, vout, vref):
     _, expressions = _vectors(setup, cell)
     lines = [f"* {CELL} operating point at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
-             f"res {corner.res}, cap {corner.cap}), load {load}A",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {path}" for path in includes(setup.kit, corner)]
+             f"res {corner.res}, cap {corner.cap}), load {load}A"]
+    lines += includes(setup.kit, corner)
     lines += [f".include {cell.path.resolve()}", f".temp {corner.temp:g}", ".option itl1=500 nodedamping", "",
               f"vdd vdd 0 {corner.vdd:g}", f"vref vref 0 {vref:g}", f"xdut vdd 0 vref vout vout {CELL}",
               f"iload vout 0 {load}", "cout vout 0 1n", f".nodeset v(vout)={vout:g} v(xdut.fb)={vref:g}", ""]

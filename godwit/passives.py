@@ -1,5 +1,6 @@
 import math
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,105 +11,162 @@ from .files import read_rows
 from .kits import kit as find_kit
 from .spec import read_corners
 
-MODELS = {"sky130": "$PDK_ROOT/sky130A/libs.tech/combined"}
-PREFIX = "sky130_fd_pr__"
-# ngspice applies no tc1 or tc2 to a resistor whose value is an expression, as the xhigh_po
-# body is, so the xhigh_po figures follow the res corner but not the temperature.
-RESISTORS = ("res_xhigh_po_1p41", "res_xhigh_po_2p85", "res_high_po_1p41")
-MIM = "cap_mim_m3_1"
-PASS = "pfet_01v8"
 FIELDS = ("corner", "element", "quantity", "value", "unit")
 
 RESISTOR_LENGTHS = (10.0, 50.0)
 RESISTOR_VOLTAGE = 0.1
 MIM_SIDES = (10.0, 30.0)
 FREQUENCY = 1e6
-PASS_WIDTH = 10.0
-PASS_LENGTH = 0.15
-VSG = 0.9
-VSD = 0.4
-# gate capacitance devices: type, |VGS| and |VDS|, near the OTA's own biases
-GATES = {"input": ("pfet_01v8", 1.0, 1.0), "mirror": ("nfet_01v8", 0.75, 0.3), "load": ("pfet_01v8", 1.15, 0.25)}
 GATE_WIDTH = 10.0
 GATE_LENGTH = 1.0
 
-# the parameter files say nom where the rescap files say typical
-LEVELS = {"typical": "nom", "high": "high", "low": "low"}
-SETTINGS = {"low": -1, "typical": 0, "high": 1}
 
-UNITS = ("# corner: the supply, temperature and res and cap levels measured at (low -1, typical 0, high 1); "
-         f"resistors: R = ohm_end + ohm_per_um L from L {RESISTOR_LENGTHS[0]:g} and {RESISTOR_LENGTHS[1]:g} um "
-         f"with {RESISTOR_VOLTAGE:g} V across and the body at the low end; "
-         f"{MIM}: C = f_per_um2 W L + f_per_um 2 (W + L) in F from {MIM_SIDES[0]:g} and {MIM_SIDES[1]:g} um squares "
-         f"at {FREQUENCY / 1e6:g} MHz; {PASS}: W {PASS_WIDTH:g} um, L {PASS_LENGTH:g} um, one finger, "
-         f"VSG {VSG:g} V and VSD {VSD:g} V from the corner's supply, capacitances in F per um of width, "
-         "cgg and cgd the magnitudes of the BSIM4 operating-point values (intrinsic, no overlap), "
-         f"cgg_total and cgd_total from the gate current at {FREQUENCY / 1e6:g} MHz (overlap included, "
-         "cgd_total = -dQg/dVd); "
-         f"pfet_01v8_input, nfet_01v8_mirror and pfet_01v8_load: the gate capacitance of W {GATE_WIDTH:g} um, "
-         f"L {GATE_LENGTH:g} um per um^2 of gate, overlap included, at |VGS| and |VDS| of "
-         + ", ".join(f"{vgs:g} and {vds:g} V" for _, vgs, vds in GATES.values()))
+@dataclass(frozen=True)
+class Recipe:
+    """How one kit's passives and gate capacitances are measured.
+
+    resistors maps each element of the passives file to its instance (a format of name, a, b
+    and the length l in um); levels maps the limits file's res and cap levels to the kit's
+    library names, and settings to the codes recorded in the file. gates gives each gate
+    capacitance device its type, |VGS| and |VDS|, near the OTA's own biases.
+    """
+    resistors: dict
+    mim: tuple
+    pass_device: tuple
+    pass_length: float
+    vsg: float
+    vsd: float
+    gates: dict
+    levels: dict
+    settings: dict
+    probe: str
+    note: str
+
+
+RECIPES = {
+    # ngspice applies no tc1 or tc2 to a resistor whose value is an expression, as the xhigh_po
+    # body is, so the xhigh_po figures follow the res corner but not the temperature.
+    "sky130": Recipe(
+        resistors={"res_xhigh_po_1p41": "{name} {a} {b} 0 sky130_fd_pr__res_xhigh_po_1p41 l={l:g}",
+                   "res_xhigh_po_2p85": "{name} {a} {b} 0 sky130_fd_pr__res_xhigh_po_2p85 l={l:g}",
+                   "res_high_po_1p41": "{name} {a} {b} 0 sky130_fd_pr__res_high_po_1p41 l={l:g}"},
+        mim=("cap_mim_m3_1", "{name} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"),
+        pass_device=("pfet_01v8", "sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} nf=1"), pass_length=0.15,
+        vsg=0.9, vsd=0.4,
+        gates={"input": ("pfet_01v8", "sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} nf=1", 1.0, 1.0),
+               "mirror": ("nfet_01v8", "sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} nf=1", 0.75, 0.3),
+               "load": ("pfet_01v8", "sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} nf=1", 1.15, 0.25)},
+        # the parameter files say nom where the rescap files say typical
+        levels={"typical": "nom", "high": "high", "low": "low"},
+        settings={"low": -1, "typical": 0, "high": 1},
+        probe="@m.{name}.msky130_fd_pr__pfet_01v8[{param}]",
+        note="cgg and cgd the magnitudes of the BSIM4 operating-point values (intrinsic, no overlap)"),
+    # rhigh and rppd are the kit's r3_cmc subcircuits with w and l in metres; their tc1 and tc2
+    # apply, so their figures follow both the res corner and the temperature.
+    "sg13g2": Recipe(
+        resistors={"rhigh_w2": "{name} {a} {b} 0 rhigh w=2e-6 l={l:g}e-6",
+                   "rhigh_w4": "{name} {a} {b} 0 rhigh w=4e-6 l={l:g}e-6",
+                   "rppd_w1": "{name} {a} {b} 0 rppd w=1e-6 l={l:g}e-6"},
+        mim=("cap_cmim", "{name} {a} {b} cap_cmim w={w:g}e-6 l={l:g}e-6"),
+        pass_device=("sg13_lv_pmos", "sg13_lv_pmos w={w:g}u l={l:g}u ng=1"), pass_length=0.13,
+        vsg=0.6, vsd=0.24,
+        gates={"input": ("sg13_lv_pmos", "sg13_lv_pmos w={w:g}u l={l:g}u ng=1", 0.6, 0.5),
+               "mirror": ("sg13_lv_nmos", "sg13_lv_nmos w={w:g}u l={l:g}u ng=1", 0.45, 0.25),
+               "load": ("sg13_lv_pmos", "sg13_lv_pmos w={w:g}u l={l:g}u ng=1", 0.6, 0.2)},
+        levels={"typical": "typ", "wcs": "wcs", "bcs": "bcs"},
+        settings={"bcs": -1, "typical": 0, "wcs": 1},
+        probe="@n.{name}.nsg13_lv_pmos[{param}]",
+        note="cgg and cgd the magnitudes of the PSP operating-point values (intrinsic, no overlap)"),
+}
+
+
+def units_text(kit):
+    """The second line of a passives file: what each row means and how it was measured."""
+    recipe = RECIPES[kit]
+    mim, device = recipe.mim[0], recipe.pass_device[0]
+    codes = ", ".join(f"{level} {code}" for level, code in sorted(recipe.settings.items(), key=lambda item: item[1]))
+    gates = [model + "_" + name for name, (model, *_) in recipe.gates.items()]
+    return (f"# corner: the supply, temperature and res and cap levels measured at ({codes}); "
+            f"resistors: R = ohm_end + ohm_per_um L from L {RESISTOR_LENGTHS[0]:g} and {RESISTOR_LENGTHS[1]:g} um "
+            f"with {RESISTOR_VOLTAGE:g} V across and the body at the low end; "
+            f"{mim}: C = f_per_um2 W L + f_per_um 2 (W + L) in F from {MIM_SIDES[0]:g} and {MIM_SIDES[1]:g} um squares "
+            f"at {FREQUENCY / 1e6:g} MHz; {device}: W {GATE_WIDTH:g} um, L {recipe.pass_length:g} um, one finger, "
+            f"VSG {recipe.vsg:g} V and VSD {recipe.vsd:g} V from the corner's supply, capacitances in F per um of "
+            f"width, {recipe.note}, cgg_total and cgd_total from the gate current at {FREQUENCY / 1e6:g} MHz "
+            "(overlap included, cgd_total = -dQg/dVd); "
+            f"{', '.join(gates[:-1])} and {gates[-1]}: the gate capacitance of W {GATE_WIDTH:g} um, "
+            f"L {GATE_LENGTH:g} um per um^2 of gate, overlap included, at |VGS| and |VDS| of "
+            + ", ".join(f"{vgs:g} and {vds:g} V" for _, _, vgs, vds in recipe.gates.values()))
 
 
 def _check_kit(name):
     find_kit(name, built=False)
-    if name not in MODELS:
+    if name not in RECIPES:
         raise GodwitError(f"--kit: the {name} passives are not built yet")
+    return RECIPES[name]
 
 
 def corners(setup, root):
     """The locked corners of the kit's limits file."""
-    return read_corners(Path(root) / setup.limits, processes=PROCESSES, levels=tuple(LEVELS))
+    return read_corners(Path(root) / setup.limits, processes=PROCESSES, levels=tuple(RECIPES[setup.kit].levels))
+
+
+def _checked(paths, corner):
+    for path in paths:
+        if not Path(path).is_file():
+            raise GodwitError(f"{path}: no such file; corner {corner.name} (process {corner.process}, "
+                              f"res {corner.res}, cap {corner.cap}) needs it")
+    return paths
 
 
 def includes(kit, corner):
-    """The model files of a corner, in the order of the kit's own library sections."""
-    combined = Path(_expand(MODELS[kit]))
+    """The model lines of a corner, in the order of the kit's own library sections."""
+    levels = RECIPES[kit].levels
+    if kit == "sg13g2":
+        models = Path(_expand("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"))
+        sections = ((models / "cornerMOSlv.lib", f"mos_{corner.process}"),
+                    (models / "cornerRES.lib", f"res_{levels[corner.res]}"),
+                    (models / "cornerCAP.lib", f"cap_{levels[corner.cap]}"))
+        _checked([path for path, _ in sections], corner)
+        return [f".lib {path} {section}" for path, section in sections]
+    combined = Path(_expand("$PDK_ROOT/sky130A/libs.tech/combined"))
     rescap = f"res_{corner.res}__cap_{corner.cap}"
     names = [f"continuous/parameters_fet_{corner.process}.spice",
-             f"continuous/parameters_res_{LEVELS[corner.res]}.spice",
-             f"continuous/parameters_cap_{LEVELS[corner.cap]}.spice",
+             f"continuous/parameters_res_{levels[corner.res]}.spice",
+             f"continuous/parameters_cap_{levels[corner.cap]}.spice",
              *(f"continuous/models_{group}.spice"
                for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
              f"corners/{corner.process}.spice",
              f"corners/{corner.process}/specialized_cells.spice",
              f"rescap/{rescap}.spice",
              f"rescap/{rescap}__lin.spice"]
-    paths = [combined / name for name in names]
-    for path in paths:
-        if not path.is_file():
-            raise GodwitError(f"{path}: no such file; corner {corner.name} (process {corner.process}, "
-                              f"res {corner.res}, cap {corner.cap}) needs it")
-    return paths
-
-
-def _probe(param):
-    return f"@m.xm.m{PREFIX}{PASS}[{param}]"
+    paths = _checked([combined / name for name in names], corner)
+    return [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+            ".param process_mc_factor=1", ".param mismatch_factor=1"] + [f".include {path}" for path in paths]
 
 
 def deck(kit, corner):
+    recipe = RECIPES[kit]
     lines = [f"* passives of {kit} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
-             f"res {corner.res}, cap {corner.cap})",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {path}" for path in includes(kit, corner)]
+             f"res {corner.res}, cap {corner.cap})"]
+    lines += includes(kit, corner)
     lines.append(f".temp {corner.temp:g}")
 
     lines.append("* resistors")
-    for k, element in enumerate(RESISTORS):
+    for k, instance in enumerate(recipe.resistors.values()):
         for j, length in enumerate(RESISTOR_LENGTHS):
             i = k * len(RESISTOR_LENGTHS) + j
-            lines += [f"vr{i} r{i} 0 {RESISTOR_VOLTAGE:g}", f"xr{i} r{i} 0 0 {PREFIX}{element} l={length:g}"]
+            lines += [f"vr{i} r{i} 0 {RESISTOR_VOLTAGE:g}", instance.format(name=f"xr{i}", a=f"r{i}", b="0", l=length)]
 
     lines.append("* mim capacitors")
     for i, side in enumerate(MIM_SIDES):
-        lines += [f"vc{i} c{i} 0 dc 0 ac 1", f"xc{i} c{i} 0 {PREFIX}{MIM} w={side:g} l={side:g}"]
+        lines += [f"vc{i} c{i} 0 dc 0 ac 1", recipe.mim[1].format(name=f"xc{i}", a=f"c{i}", b="0", w=side, l=side)]
 
     # The second pass device is driven at its drain, so the first one's gate current gives cgg
     # and the second one's gives cgd, both with overlap.
     lines.append("* pass device")
-    gate, drain = corner.vdd - VSG, corner.vdd - VSD
-    device = f"{PREFIX}{PASS} w={PASS_WIDTH:g} l={PASS_LENGTH:g} nf=1"
+    gate, drain = corner.vdd - recipe.vsg, corner.vdd - recipe.vsd
+    device = recipe.pass_device[1].format(w=GATE_WIDTH, l=recipe.pass_length)
     lines += [f"vs s 0 {corner.vdd:g}",
               f"vg g 0 dc {gate:.6g} ac 1", f"vd d 0 {drain:.6g}", f"xm d g s s {device}",
               f"vgn gn 0 {gate:.6g}", f"vdn dn 0 dc {drain:.6g} ac 1", f"xn dn gn s s {device}"]
@@ -116,38 +174,39 @@ def deck(kit, corner):
     # devices of the OTA driven at their gates: the input device, which loads the divider's tap,
     # and a mirror device of each type, whose gates load the mirror nodes
     lines.append("* gate capacitances")
-    for name, (model, vgs, vds) in GATES.items():
-        device = f"{PREFIX}{model} w={GATE_WIDTH:g} l={GATE_LENGTH:g} nf=1"
-        if model.startswith("pfet"):
+    for name, (model, instance, vgs, vds) in recipe.gates.items():
+        device = instance.format(w=GATE_WIDTH, l=GATE_LENGTH)
+        if model.startswith(("pfet", "sg13_lv_pmos")):
             lines += [f"vg{name} g{name} 0 dc {corner.vdd - vgs:.6g} ac 1", f"vd{name} d{name} 0 {corner.vdd - vds:.6g}",
                       f"x{name} d{name} g{name} s s {device}"]
         else:
             lines += [f"vg{name} g{name} 0 dc {vgs:.6g} ac 1", f"vd{name} d{name} 0 {vds:.6g}",
                       f"x{name} d{name} g{name} 0 0 {device}"]
 
-    count = len(RESISTORS) * len(RESISTOR_LENGTHS)
+    count = len(recipe.resistors) * len(RESISTOR_LENGTHS)
     lines += [".control", "op"]
     lines += [f"let ir{i} = i(vr{i})" for i in range(count)]
-    lines += [f"let {param} = {_probe(param)}" for param in ("cgg", "cgd")]
+    lines += [f"let {param} = {recipe.probe.format(name='xm', param=param)}" for param in ("cgg", "cgd")]
     lines.append("write operating.raw " + " ".join(f"ir{i}" for i in range(count)) + " cgg cgd")
     lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
     lines += [f"let ic{i} = imag(i(vc{i}))" for i in range(len(MIM_SIDES))]
     lines += ["let igate = imag(i(vg))", "let idrain = imag(i(vgn))"]
-    lines += [f"let i{name} = imag(i(vg{name}))" for name in GATES]
+    lines += [f"let i{name} = imag(i(vg{name}))" for name in recipe.gates]
     lines += ["write ac.raw " + " ".join(f"ic{i}" for i in range(len(MIM_SIDES))) + " igate idrain "
-              + " ".join(f"i{name}" for name in GATES),
+              + " ".join(f"i{name}" for name in recipe.gates),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measure(setup, corner, folder):
     """Rows of one corner: (element, quantity, value, unit)."""
+    recipe = RECIPES[setup.kit]
     folder = prepare(setup, folder)
     results = run_deck(setup, folder, "passives", deck(setup.kit, corner), ["operating.raw", "ac.raw"])
     path = folder / "passives.sp"
     rows = []
 
-    for k, element in enumerate(RESISTORS):
+    for k, element in enumerate(recipe.resistors):
         resistances = []
         for j, length in enumerate(RESISTOR_LENGTHS):
             current = abs(scalar(results, "operating.raw", f"ir{k * len(RESISTOR_LENGTHS) + j}", path))
@@ -159,24 +218,26 @@ def measure(setup, corner, folder):
                  (element, "ohm_end", resistances[0] - slope * RESISTOR_LENGTHS[0], "ohm")]
 
     omega = 2 * math.pi * FREQUENCY
+    mim = recipe.mim[0]
     capacitances = [abs(scalar(results, "ac.raw", f"ic{i}", path)) / omega for i in range(len(MIM_SIDES))]
     terms = np.array([[side * side, 4 * side] for side in MIM_SIDES])
     area, perimeter = np.linalg.solve(terms, capacitances)
-    rows += [(MIM, "f_per_um2", float(area), "F/um^2"), (MIM, "f_per_um", float(perimeter), "F/um")]
+    rows += [(mim, "f_per_um2", float(area), "F/um^2"), (mim, "f_per_um", float(perimeter), "F/um")]
 
     # a source's current flows from its positive node through it, so the gate takes -i
+    device = recipe.pass_device[0]
     for param in ("cgg", "cgd"):
-        rows.append((PASS, param, abs(scalar(results, "operating.raw", param, path)) / PASS_WIDTH, "F/um"))
-    rows.append((PASS, "cgg_total", -scalar(results, "ac.raw", "igate", path) / omega / PASS_WIDTH, "F/um"))
-    rows.append((PASS, "cgd_total", scalar(results, "ac.raw", "idrain", path) / omega / PASS_WIDTH, "F/um"))
-    for name, (model, _, _) in GATES.items():
+        rows.append((device, param, abs(scalar(results, "operating.raw", param, path)) / GATE_WIDTH, "F/um"))
+    rows.append((device, "cgg_total", -scalar(results, "ac.raw", "igate", path) / omega / GATE_WIDTH, "F/um"))
+    rows.append((device, "cgd_total", scalar(results, "ac.raw", "idrain", path) / omega / GATE_WIDTH, "F/um"))
+    for name, (model, *_) in recipe.gates.items():
         rows.append((f"{model}_{name}", "cgg_per_um2", -scalar(results, "ac.raw", f"i{name}", path) / omega
                      / (GATE_WIDTH * GATE_LENGTH), "F/um^2"))
     return rows
 
 
 def passives_text(kit, rows):
-    head = [f"# written by godwit passives --kit {kit}", UNITS, ",".join(FIELDS)]
+    head = [f"# written by godwit passives --kit {kit}", units_text(kit), ",".join(FIELDS)]
     body = [f"{corner},{element},{quantity},{value:.6g},{unit}" for corner, element, quantity, value, unit in rows]
     return "\n".join(head + body) + "\n"
 
@@ -194,6 +255,10 @@ class Passives:
         self.path = Path(path)
         self.rows = read_passives(self.path)
         self._values = {(corner, element, quantity): value for corner, element, quantity, value, _ in self.rows}
+        # read_rows has checked that the first line names the generator and its kit
+        self.kit = self.path.read_text().splitlines()[0].split("--kit", 1)[1].strip()
+        if self.kit not in RECIPES:
+            raise GodwitError(f"{self.path}: written for kit {self.kit!r}, whose passives are not built")
 
     def value(self, corner, element, quantity):
         key = (corner, element, quantity)
@@ -204,7 +269,10 @@ class Passives:
 
 def load_passives(root, kit):
     _check_kit(kit)
-    return Passives(Path(root) / "char" / kit / "passives.csv")
+    passives = Passives(Path(root) / "char" / kit / "passives.csv")
+    if passives.kit != kit:
+        raise GodwitError(f"{passives.path}: written for kit {passives.kit}, not {kit}")
+    return passives
 
 
 def run(kit, root, say=print):
@@ -223,9 +291,10 @@ def run(kit, root, say=print):
     for number, corner in enumerate(chosen, start=1):
         started = time.monotonic()
         found = measure(setup, corner, root / "build" / "passives" / kit / corner.name)
+        settings = RECIPES[kit].settings
         rows += [(corner.name, "corner", "vdd", corner.vdd, "V"), (corner.name, "corner", "temp", corner.temp, "C"),
-                 (corner.name, "corner", "res", SETTINGS[corner.res], "level"),
-                 (corner.name, "corner", "cap", SETTINGS[corner.cap], "level")]
+                 (corner.name, "corner", "res", settings[corner.res], "level"),
+                 (corner.name, "corner", "cap", settings[corner.cap], "level")]
         rows += [(corner.name, *row) for row in found]
         say(f"godwit passives: {kit} {corner.name} done in {time.monotonic() - started:.1f} s "
             f"({number} of {len(chosen)})")
@@ -238,8 +307,12 @@ def run(kit, root, say=print):
 
 def check_settings(passives, corners):
     """Every corner of the limits file was measured at its own supply, temperature and res and cap levels."""
+    settings = RECIPES[passives.kit].settings
     for corner in corners:
-        wanted = {"vdd": corner.vdd, "temp": corner.temp, "res": SETTINGS[corner.res], "cap": SETTINGS[corner.cap]}
+        if corner.res not in settings or corner.cap not in settings:
+            raise GodwitError(f"{passives.path}: corner {corner.name}: res {corner.res!r} or cap {corner.cap!r} is not "
+                              f"a level of the {passives.kit} passives ({', '.join(settings)})")
+        wanted = {"vdd": corner.vdd, "temp": corner.temp, "res": settings[corner.res], "cap": settings[corner.cap]}
         for key, value in wanted.items():
             if passives.value(corner.name, "corner", key) != value:
                 raise GodwitError(f"{passives.path}: corner {corner.name} was measured at {key} "

@@ -2,7 +2,8 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
-from .engine import DIVIDER_ELEMENTS, NOISE_PATHS, ROLES, failures
+from .engine import NOISE_PATHS, ROLES, failures
+from .kits import kit as find_kit
 from .errors import GodwitError
 from .files import read_rows
 
@@ -14,6 +15,10 @@ ORDER = ("M0", "M1a", "M1b", "M2a", "M2b", "M3a", "M3b", "M4a", "M4b", "M11", "M
 MEASURED = ("phase_margin", "psrr", "noise", "quiescent", "area", "accuracy")
 MEASURED_FIELDS = ("row", "corner", "load", "value", "unit")
 POTENTIALS = ("vbp1", "vbp2", "vbn1", "vbn2")
+SPREAD = {"sky130": "A / sqrt(W L), with A the kit's mismatch parameter sw_mm_sky130_fd_pr__res_xhigh_po",
+          "sg13g2": "sqrt((smm_rsh / 100)^2 / (W L) + smm_w^2 / (W^2 L) + smm_l^2 / (W L^2)) with W and L in um, "
+                    "from the parameters smm_rsh, smm_w and smm_l of the kit's model rmod_rhigh, which vary the "
+                    "sheet resistance, the width and the length independently"}
 
 
 def read_measured(path):
@@ -154,8 +159,9 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     corners = [corner.name for corner in spec.corners]
     main, other = paths["gmid"], paths["square"]
     sizing, result = main.sizing, main.result
+    kit = find_kit(d["kit"], built=False)
     lines = [f"<!-- written by {names['command']} -->",
-             "# Sizing of rfc_ldo on SKY130", "",
+             f"# Sizing of rfc_ldo on {kit.label}", "",
              f"`{names['command']}` sizes every device of `rfc_ldo` twice from the design choices in "
              f"`{names['spec']}`, and holds both results to the corners and limits of `{names['limits']}`. The "
              f"gm/ID path writes `{names['target']}`, from which the netlist, the testbench values and the layout "
@@ -173,13 +179,17 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     lines += ["## Devices", "",
               f"The OTA branch current Ib is {d['ib'] * 1e6:g} uA with K = {d['k']}, so each input device carries "
               f"Ib/2 and each folded branch (K - 1) Ib/2. The tail M0 is {d['bias']['tail_units']} units of MB4. "
-              f"Sizes are W / L / nf in um. The first cut is the hand sizing of `{names['first_cut']}`.", ""]
+              "Sizes are W / L / nf in um."
+              + (f" The first cut is the hand sizing of `{names['first_cut']}`." if first_cut else
+                 f" The {kit.label} regulator has no hand sizing, so no first-cut column is given."), ""]
     rows = []
     for name in ORDER:
         point = _device_at(main, "tt", low, name)
-        rows.append([name, ROLES[name], _sizes(sizing, name), _sizes(other.sizing, name), _sizes(first_cut, name),
-                     _cell(point.id if point else None, ".3g", 1e6) or "off"])
-    lines += _table(["device", "type", "gm/ID path", "square-law path", "first cut", "ID at tt (uA)"], rows)
+        rows.append([name, ROLES[name], _sizes(sizing, name), _sizes(other.sizing, name)]
+                    + ([_sizes(first_cut, name)] if first_cut else [])
+                    + [_cell(point.id if point else None, ".3g", 1e6) or "off"])
+    lines += _table(["device", "type", "gm/ID path", "square-law path"] + (["first cut"] if first_cut else [])
+                    + ["ID at tt (uA)"], rows)
     for corner in corners:
         rows = []
         for name in ORDER:
@@ -305,7 +315,7 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
         rows.append([corner, f"{state['unit'] * 1e6:.3f}", _cell(alt["unit"] if alt else None, ".3f", 1e6),
                      f"{2 * state['ib'] * 1e6:.2f}", f"{result['corners'][corner]['elements_rs'] / 1e3:.2f}"])
     lines += [f"The beta multiplier (MB1 and MB2 of ratio {d['bias']['ratio']}) sets the unit current through Rs "
-              f"(res_xhigh_po_1p41, {sizing.bias['rs_length']:g} um on the gm/ID path), with MB2's body effect:", ""]
+              f"({kit.bias[0]}, {sizing.bias['rs_length']:g} um on the gm/ID path), with MB2's body effect:", ""]
     lines += _table(["corner", "unit current (uA)", "square law", "tail current 2Ib (uA)", "Rs (kOhm)"], rows)
     gm1 = result["corners"]["tt"]["states"][low]["devices"]["M1a"].gm
     rows = []
@@ -358,13 +368,14 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
               f"The divider may draw at most {d['divider']['fraction'] * 100:g} % of the {low * 1e3:g} mA minimum "
               f"load, so Rf + Rin is at least {least / d['divider']['raise'] / 1e3:g} kOhm, raised "
               f"{d['divider']['raise']:g} times to {least / 1e3:g} kOhm at every corner. It is drawn from N equal "
-              "units of res_xhigh_po with n_in in Rin, and vref = Vout n_in / N. Of the whole-unit dividers with at "
+              f"units of {kit.divider_resistor.removeprefix('sky130_fd_pr__')} with n_in in Rin, and vref = Vout "
+              "n_in / N. Of the whole-unit dividers with at "
               f"most {d['divider']['units_max']} units whose vref lies {d['margins']['saturation'] * 1e3:g} mV inside "
               "the common-mode window of every corner, the one nearest the middle is taken among those that keep "
               "the predicted output noise within the noise row less its margin. The unit width is the narrowest "
-              "measured one whose ratio spread, (1 - n_in/N) A / sqrt(W L) sqrt(1/n_in + 1/(N - n_in)) with A from "
-              "the kit's mismatch parameter sw_mm_sky130_fd_pr__res_xhigh_po, stays within "
-              f"{d['divider']['ratio_spread'] * 100:g} %.", ""]
+              "measured one whose ratio spread, (1 - n_in/N) s sqrt(1/n_in + 1/(N - n_in)), stays within "
+              f"{d['divider']['ratio_spread'] * 100:g} %. The relative spread s of one unit is {SPREAD[kit.name]}.",
+              ""]
     rows = []
     for path in (main, other):
         if path.sizing is None:
@@ -385,7 +396,7 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     # loop
     lines += ["## Compensation and loop", "",
               f"Cc is set for a crossover of {d['crossover'] / 1e6:g} MHz at tt from (Rin/(Rf + Rin)) Gm / (2 pi Cc) "
-              f"in units of cap_mim_m3_1 {d['compensation']['cc_width']:g} um by {d['compensation']['cc_length']:g} "
+              f"in units of {kit.capacitor} {d['compensation']['cc_width']:g} um by {d['compensation']['cc_length']:g} "
               f"um. Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at {low * 1e3:g} mA and tt. "
               f"Rdamp must keep its pole with the pass gate's capacitance at least "
               f"{d['compensation']['damping_pole']:g} times above the crossover at every corner, and should exceed "
@@ -472,7 +483,8 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
 
     if measured is not None:
         lines += _against_run(spec, result, measured, names, low, high)
-    lines += _first_cut(spec, paths, first, measured_first, operating_first, names, low, high)
+    if first_cut:
+        lines += _first_cut(spec, paths, first, measured_first, operating_first, names, low, high)
     return "\n".join(lines)
 
 
@@ -668,10 +680,9 @@ def sizing_data(sized, kit):
     from .sizing import validate
 
     width = sized.divider["unit_width"]
-    element = kit.divider_resistor.removeprefix("sky130_fd_pr__")
-    if DIVIDER_ELEMENTS.get(width) != element:
+    if width != kit.divider_width:
         raise GodwitError(f"divider: the sizing chose units {width:g} um wide, but the {kit.name} netlist draws "
-                          f"{element}")
+                          f"{kit.divider_width:g} um units of {kit.divider_resistor}")
     data = {"kit": sized.kit, "vout": sized.vout, "vdd": sized.vdd, "iload_max": sized.iload_max,
             "divider": {key: sized.divider[key] for key in ("unit_length", "units", "units_in")},
             "compensation": sized.compensation, "pass": sized.passes, "bias": sized.bias, "devices": sized.devices}
@@ -688,24 +699,25 @@ def write_sizings(root, kit_name, say=print):
 
     from .devices import GmId, SquareLaw, check_corners
     from .engine import Circuit, analyse, read_first_cut, size
-    from .kits import kit as find_kit
     from .operating import load_operating
     from .passives import check_settings, load_passives
     from .sizing import sizing_text, write_sizing
     from .spec import read_spec
 
     root = Path(root)
-    kit = find_kit(kit_name)
+    kit = find_kit(kit_name, built=False)
     spec = read_spec(root, kit_name)
     passives = load_passives(root, kit_name)
     check_settings(passives, spec.corners)
     check_corners(root, kit_name, spec.corners, spec.limits_path)
     folder = root / "design" / kit_name
     where = f"{spec.path} held to {spec.limits_path}"
-    first_cut = read_first_cut(folder / "first_sizing.toml")
-    measured_first, first_run = read_measured(folder / "first_cut_measured.csv")
-    operating_first = operating_map(load_operating(root, kit_name, first_cut=True),
-                                    [corner.name for corner in spec.corners], tuple(spec.design["load"]))
+    first_cut, measured_first, first_run, operating_first = None, None, "", None
+    if kit.first_cut:
+        first_cut = read_first_cut(folder / "first_sizing.toml")
+        measured_first, first_run = read_measured(folder / "first_cut_measured.csv")
+        operating_first = operating_map(load_operating(root, kit_name, first_cut=True),
+                                        [corner.name for corner in spec.corners], tuple(spec.design["load"]))
 
     paths = {"gmid": Sized("gmid", GmId(root, kit_name)), "square": Sized("square", SquareLaw(root, kit_name))}
     main = paths["gmid"]
@@ -723,7 +735,8 @@ def write_sizings(root, kit_name, say=print):
         other.error = str(error)
         say(f"godwit size: the square-law path found no sizing: {error}")
 
-    first = {name: analyse(spec, Circuit(spec, path.model, passives, first_cut)) for name, path in paths.items()}
+    first = ({name: analyse(spec, Circuit(spec, path.model, passives, first_cut)) for name, path in paths.items()}
+             if first_cut else None)
     digest = hashlib.sha256(sizing_text(data).encode()).hexdigest()[:12]
     measured, run = None, None
     if (folder / "measured.csv").is_file():

@@ -19,7 +19,7 @@ def _validate(path, data):
     for key in ("kit", "vout", "vdd", "iload_max"):
         if key not in data:
             raise GodwitError(f"{path}: missing key {key}")
-    find_kit(data["kit"])
+    find_kit(data["kit"], built=False)
     sizing["kit"] = data["kit"]
     for key in ("vout", "vdd", "iload_max"):
         sizing[key] = positive(path, key, data[key])

@@ -52,6 +52,7 @@ class Spec:
     design: dict
     corners: tuple
     rows: dict
+    study: tuple = ()
 
     def __getitem__(self, key):
         return self.design[key]
@@ -176,12 +177,49 @@ def read_limits(path):
     return tuple(found), rows
 
 
+def _study(path, raw, entries):
+    """The alternatives of a [[study]] list: (name, design) with each entry's keys put over the design.
+
+    A key such as "ota.mirror" replaces that table entry; every alternative is checked as the
+    design itself is.
+    """
+    if not isinstance(entries, list) or not entries:
+        raise GodwitError(f"{path}: study must be a list of tables")
+    found, names = [], set()
+    for index, entry in enumerate(entries):
+        where = f"study[{index}]"
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not entry["name"]:
+            raise GodwitError(f"{path}: {where}.name must be a text")
+        if entry["name"] in names:
+            raise GodwitError(f"{path}: {where}.name {entry['name']!r} repeats")
+        names.add(entry["name"])
+        changed = {key: (dict(value) if isinstance(value, dict) else value) for key, value in raw.items()}
+        for key, value in entry.items():
+            if key == "name":
+                continue
+            parts = key.split(".")
+            table = changed
+            for part in parts[:-1]:
+                if not isinstance(table.get(part), dict):
+                    raise GodwitError(f"{path}: {where}: unknown key {key}")
+                table[part] = dict(table[part])
+                table = table[part]
+            if parts[-1] not in table:
+                raise GodwitError(f"{path}: {where}: unknown key {key}")
+            table[parts[-1]] = value
+        found.append((entry["name"], _check(f"{path} {where}", SCHEMA, changed)))
+    return tuple(found)
+
+
 def read_spec(root, kit_name):
     """The design choices of a kit and the corners and limits that they are held to."""
-    kit = find_kit(kit_name)
+    kit = find_kit(kit_name, built=False)
     root = Path(root)
     path = root / "specs" / f"{kit.name}.toml"
-    design = _check(path, SCHEMA, read_toml(path))
+    raw = read_toml(path)
+    entries = raw.pop("study", None)
+    design = _check(path, SCHEMA, raw)
+    study = _study(path, raw, entries) if entries is not None else ()
     if design["kit"] != kit.name:
         raise GodwitError(f"{path}: kit is {design['kit']!r}, not {kit.name!r}")
     if not 2 <= design["k"] <= 4:
@@ -200,4 +238,9 @@ def read_spec(root, kit_name):
             if not low <= load <= high:
                 raise GodwitError(f"{limits_path}: spec.{row.name} is held at {load * 1e3:g} mA, outside the load "
                                   f"range of {path} ({low * 1e3:g} to {high * 1e3:g} mA)")
-    return Spec(path, limits_path, design, corners, rows)
+    for name, choice in study:
+        if choice["kit"] != kit.name or choice["limits"] != design["limits"] or choice["vdd"] != design["vdd"]:
+            raise GodwitError(f"{path}: study {name!r} may not change kit, limits or vdd")
+        if not 2 <= choice["k"] <= 4:
+            raise GodwitError(f"{path}: study {name!r}: k must lie from 2 to 4, not {choice['k']}")
+    return Spec(path, limits_path, design, corners, rows, study)

@@ -8,17 +8,17 @@ DESIGN = ROOT / "design" / "sky130"
 INPUTS = ("first_sizing.toml", "first_cut_measured.csv", "first_cut_operating.csv", "measured.csv")
 
 
-def copy_project(root):
-    """A project root with what godwit size reads; the large tables are linked, the rest copied."""
+def copy_project(root, kit="sky130"):
+    """A project root with what godwit size reads for a kit; the large tables are linked, the rest copied."""
     for name in ("specs", "signoff"):
         shutil.copytree(ROOT / name, root / name)
-    (root / "design" / "sky130").mkdir(parents=True)
+    (root / "design" / kit).mkdir(parents=True)
     for name in INPUTS:
-        if (DESIGN / name).exists():
-            shutil.copy(DESIGN / name, root / "design" / "sky130" / name)
-    char = root / "char" / "sky130"
+        if (ROOT / "design" / kit / name).exists():
+            shutil.copy(ROOT / "design" / kit / name, root / "design" / kit / name)
+    char = root / "char" / kit
     char.mkdir(parents=True)
-    for path in (ROOT / "char" / "sky130").iterdir():
+    for path in (ROOT / "char" / kit).iterdir():
         if path.is_dir():
             (char / path.name).symlink_to(path)
         else:

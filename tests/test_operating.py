@@ -42,7 +42,7 @@ def test_garbled_file_names_the_file(tmp_path, edit, words):
 # the command's refusals, before any run
 
 @pytest.mark.parametrize("kit_name, words", [("nokit", "unknown kit 'nokit'"),
-                                             ("sg13g2", "the sg13g2 regulator is not built yet")])
+                                             ("sg13g2", "the sg13g2 regulator netlist is not built yet")])
 def test_other_kits_are_refused(tmp_path, kit_name, words):
     result = godwit(tmp_path, "operating", "--kit", kit_name)
     assert result.returncode == 2

@@ -57,8 +57,7 @@ def test_missing_row_names_the_corner_and_key(tmp_path):
 
 # the command's refusals, before any run
 
-@pytest.mark.parametrize("kit, words", [("nokit", "unknown kit 'nokit'"),
-                                        ("sg13g2", "the sg13g2 passives are not built yet")])
+@pytest.mark.parametrize("kit, words", [("nokit", "unknown kit 'nokit'")])
 def test_other_kits_are_refused(tmp_path, kit, words):
     root = limits_root(tmp_path)
     result = godwit(root, "passives", "--kit", kit)

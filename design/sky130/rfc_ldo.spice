@@ -30,11 +30,11 @@ XMS1 su vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1
 XMS2 su vn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1
 XMS3 vbp1 su vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
 XMB5 vbn2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.53 nf=1
-XMB6 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.7 nf=1
+XMB6 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.69 nf=1
 XMB7 vbn1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.53 nf=1
-XMB8 vbn1 vbn1 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.7 nf=1
+XMB8 vbn1 vbn1 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.72 nf=1
 XMB9 vbp2 vn vss vss sky130_fd_pr__nfet_01v8 L=2 W=3.52 nf=1
-XMB10 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 L=1.5 W=0.82 nf=1
+XMB10 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 L=1.5 W=0.81 nf=1
 .ends ota_bias
 
 .subckt rfc_ldo vdd vss vref vout vsense

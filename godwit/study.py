@@ -1,0 +1,106 @@
+import dataclasses
+import time
+from pathlib import Path
+
+from .errors import GodwitError
+
+def outcome(spec, model, passives):
+    """Size and analyse one set of design choices: the failed checks and the figures, or the error."""
+    from .engine import Circuit, analyse, failures, size
+
+    try:
+        sizing = size(spec, model, passives, say=lambda text: None)
+        result = analyse(spec, Circuit(spec, model, passives, sizing))
+    except GodwitError as error:
+        return {"error": str(error)}
+    return {"failed": sorted(failures(result), key=lambda check: check.margin / (abs(check.limit) or 1.0)),
+            "checks": len(result["checks"]), "figures": worst_figures(result), "sizing": sizing}
+
+
+def worst_figures(result):
+    """The worst of each predicted figure over the corners and loads of an analysis."""
+    corners = result["corners"].values()
+    return {
+        "noise": max(noise["total"] * 1e6 for found in corners for noise in found["noise"].values()),
+        "quiescent": max(sum(found["quiescent"].values()) * 1e6 for found in corners),
+        "phase_margin": min(loop["phase_margin"] for found in corners for loop in found["loops"].values()),
+        "psrr": min(loop["psrr_10k_db"] for found in corners for loop in found["loops"].values()),
+        "area": result["area"][1],
+    }
+
+
+def _changes(base, design, prefix=""):
+    """The keys of design that differ from base, as dotted names and values."""
+    found = []
+    for key, value in design.items():
+        if isinstance(value, dict) and isinstance(base.get(key), dict) and not {"l", "gm_id"} & set(value):
+            found += _changes(base[key], value, f"{prefix}{key}.")
+        elif base.get(key) != value:
+            found.append(f"{prefix}{key} = {value}")
+    return found
+
+
+def _describe(check):
+    where = check.corner + (f" {check.load * 1e3:g} mA" if check.load is not None else "")
+    scale, unit = (1e3, "mV") if check.unit == "V" else (1.0, check.unit)
+    return f"{check.name} at {where} by {-check.margin * scale:.3g} {unit}".rstrip()
+
+
+def study_text(spec, rows, command):
+    d = spec.design
+    lines = [f"<!-- written by {command} -->", f"# Study of the design choices on {d['kit']}", "",
+             f"`{command}` sizes `rfc_ldo` on the gm/ID path for the design choices of `{spec.path.name}` and for "
+             "each alternative of its `[[study]]` list, and holds every one to the same checks as `godwit size`, "
+             f"with the corners and rows of `{spec.limits_path.name}`. A row that stops before the analysis gives "
+             "the reason. Figures are predictions at the worst locked corner and load: output noise (uV), "
+             "quiescent current (uA), phase margin (deg), PSRR at 10 kHz (dB) and area (um2).", ""]
+    lines += ["| choice | changes | checks failed | noise | Iq | PM | PSRR | area |", "|---|---|---|---|---|---|---|---|"]
+    for name, changes, found in rows:
+        if "error" in found:
+            lines.append(f"| {name} | {'; '.join(changes) or 'none'} | stopped | | | | | |")
+            continue
+        f = found["figures"]
+        lines.append(f"| {name} | {'; '.join(changes) or 'none'} | {len(found['failed'])} of {found['checks']} | "
+                     f"{f['noise']:.1f} | {f['quiescent']:.1f} | {f['phase_margin']:.1f} | {f['psrr']:.1f} | "
+                     f"{f['area']:.0f} |")
+    lines += ["", "## What each choice misses", ""]
+    for name, _, found in rows:
+        if "error" in found:
+            lines += [f"- {name}: stopped: {found['error']}"]
+        elif not found["failed"]:
+            lines += [f"- {name}: every check is met."]
+        else:
+            shown = found["failed"][:8]
+            more = len(found["failed"]) - len(shown)
+            lines += [f"- {name}: " + "; ".join(_describe(check) for check in shown)
+                      + (f"; and {more} more" if more else "")]
+    return "\n".join(lines) + "\n"
+
+
+def run(root, kit_name, say=print):
+    """Size every alternative of the kit's study and write design/<kit>/study.md."""
+    from .devices import GmId, check_corners
+    from .passives import check_settings, load_passives
+    from .spec import read_spec
+
+    root = Path(root)
+    spec = read_spec(root, kit_name)
+    if not spec.study:
+        raise GodwitError(f"{spec.path}: missing key study, the alternatives to size")
+    passives = load_passives(root, kit_name)
+    check_settings(passives, spec.corners)
+    check_corners(root, kit_name, spec.corners, spec.limits_path)
+    model = GmId(root, kit_name)
+    choices = [("as specified", spec.design)] + list(spec.study)
+    rows = []
+    for number, (name, design) in enumerate(choices, start=1):
+        started = time.monotonic()
+        found = outcome(dataclasses.replace(spec, design=design, study=()), model, passives)
+        rows.append((name, _changes(spec.design, design), found))
+        state = "stopped" if "error" in found else f"{len(found['failed'])} checks failed"
+        say(f"godwit study: {name}: {state} ({number} of {len(choices)}, {time.monotonic() - started:.1f} s)")
+    target = root / "design" / kit_name / "study.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(study_text(spec, rows, f"godwit study --kit {kit_name}"))
+    say(f"godwit study: wrote {target}")
+    return rows

@@ -1,0 +1,193 @@
+"""The SG13G2 passives, the divider's mismatch model, the SG13G2 sizing's refusal and the design study."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, copy_project
+from godwit.errors import GodwitError
+from godwit.kits import kit
+from godwit.mismatch import ratio_sigma, unit_sigma
+from godwit.passives import Passives, check_settings, deck, load_passives, read_passives
+from godwit.spec import read_limits, read_spec
+from godwit.study import worst_figures
+
+COMMITTED = ROOT / "char" / "sg13g2" / "passives.csv"
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def godwit(root, *args):
+    return subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), *args], capture_output=True,
+                          text=True, cwd=ROOT)
+
+
+# passives
+
+def test_rebuilt_passives_equal_the_committed_ones(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "ldo_sg13g2.limits.toml", tmp_path / "signoff")
+    result = godwit(tmp_path, "passives", "--kit", "sg13g2")
+    assert result.returncode == 0, result.stderr
+    assert "sg13g2 fast_cold done" in result.stdout
+    fresh, committed = read_passives(tmp_path / "char" / "sg13g2" / "passives.csv"), read_passives(COMMITTED)
+    assert [row[:3] for row in fresh] == [row[:3] for row in committed]
+    for mine, other in zip(fresh, committed):
+        assert mine[3] == pytest.approx(other[3], rel=1e-4), mine[:3]
+
+
+def test_committed_passives_match_the_kit_sheet_values():
+    passives = load_passives(ROOT, "sg13g2")
+    # rhigh: 1360 ohm/sq over the effective width W - 0.04 um; rppd: 260 ohm/sq; cmim: 1.5 fF/um^2
+    assert passives.value("tt", "rhigh_w2", "ohm_per_um") == pytest.approx(1360 / 1.96, rel=0.03)
+    assert passives.value("tt", "rhigh_w4", "ohm_per_um") == pytest.approx(1360 / 3.96, rel=0.03)
+    assert passives.value("tt", "rppd_w1", "ohm_per_um") == pytest.approx(260, rel=0.03)
+    assert passives.value("tt", "cap_cmim", "f_per_um2") == pytest.approx(1.5e-15, rel=0.03)
+    # the head resistance of rhigh, rzspec 80e-6 ohm m over W at each end
+    assert passives.value("tt", "rhigh_w2", "ohm_end") == pytest.approx(2 * 80e-6 / 2e-6, rel=0.03)
+
+
+def test_corner_decks_take_the_kits_own_sections():
+    corners = {corner.name: corner for corner in read_limits(ROOT / "signoff" / "ldo_sg13g2.limits.toml")[0]}
+    text = deck("sg13g2", corners["slow_hot"])
+    for line in ("cornerMOSlv.lib mos_ss", "cornerRES.lib res_wcs", "cornerCAP.lib cap_wcs", ".temp 125"):
+        assert line in text
+    text = deck("sg13g2", corners["tt"])
+    assert "cornerRES.lib res_typ" in text and "cornerCAP.lib cap_typ" in text
+
+
+def test_passives_of_another_kit_or_level_are_refused(tmp_path):
+    path = tmp_path / "passives.csv"
+    path.write_text(COMMITTED.read_text().replace("--kit sg13g2", "--kit nokit", 1))
+    with pytest.raises(GodwitError, match="written for kit 'nokit'"):
+        Passives(path)
+    corners = [corner for corner in read_limits(ROOT / "signoff" / "ldo_sky130.limits.toml")[0]
+               if corner.name == "slow_hot"]
+    with pytest.raises(GodwitError, match="corner slow_hot: res 'high' or cap 'high' is not a level"):
+        check_settings(load_passives(ROOT, "sg13g2"), corners)
+
+
+# the divider's ratio spread
+
+def test_unit_spread_by_hand():
+    # r3_cmc: smm_rsh 5 % um, smm_w and smm_l 0.01 um^1.5 in rmod_rhigh
+    width, length = 2.0, 50.0
+    hand = math.sqrt(0.05 ** 2 / (width * length) + (0.01 / (width * math.sqrt(length))) ** 2
+                     + (0.01 / (length * math.sqrt(width))) ** 2)
+    assert unit_sigma("sg13g2", width, length) == pytest.approx(hand, rel=1e-6)
+    assert unit_sigma("sky130", 2.85, 60.0) == pytest.approx(0.0464 / math.sqrt(2.85 * 60.0), rel=1e-6)
+    # a quarter of the area doubles the spread
+    assert unit_sigma("sg13g2", 1.0, 25.0) > 1.9 * unit_sigma("sg13g2", 2.0, 50.0)
+    assert ratio_sigma(0.01, 7, 2) == pytest.approx((5 / 7) * 0.01 * math.sqrt(1 / 2 + 1 / 5))
+
+
+@pytest.mark.parametrize("kit_name, width, length", [("nokit", 2.0, 50.0), ("sg13g2", 0.0, 50.0),
+                                                     ("sg13g2", 2.0, -1.0)])
+def test_unit_spread_refuses_bad_input(kit_name, width, length):
+    with pytest.raises(GodwitError):
+        unit_sigma(kit_name, width, length)
+
+
+def test_unit_spread_without_the_model_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(GodwitError, match="resistors_mod.lib: no such file"):
+        unit_sigma("sg13g2", 2.0, 50.0)
+
+
+def test_ratio_spread_against_a_monte_carlo_run(tmp_path):
+    """400 fixed-seed samples of a 2/7 divider of rhigh 2 um by 50 um units with the kit's mismatch models."""
+    units = [f"n{i}" for i in range(1, 7)]
+    nodes = ["top"] + units[:4] + ["tap"] + units[5:] + ["0"]
+    lines = ["* ratio spread of a 2/7 rhigh divider", f".lib {MODELS}/cornerRES.lib res_typ_mismatch", "vt top 0 1"]
+    lines += [f"xr{i} {nodes[i]} {nodes[i + 1]} 0 rhigh w=2e-6 l=50e-6" for i in range(7)]
+    lines += [".control", "setseed 7", "let n = 400", "let ratios = vector(n)", "let k = 0", "while k < n",
+              "mc_source", "op", "let ratios[k] = v(tap)", "let k = k + 1", "end", "let m = mean(ratios)",
+              "let d = ratios - m", "let spread = sqrt(mean(d*d))/m", "print m spread", ".endc", ".end"]
+    (tmp_path / "mc.sp").write_text("\n".join(lines) + "\n")
+    init = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    (tmp_path / ".spiceinit").write_text(open(init).read() + "\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "mc.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
+    values = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith(("m = ", "spread = ")))
+    assert "spread" in values, result.stdout + result.stderr
+    assert float(values["m"]) == pytest.approx(2 / 7, rel=0.01)
+    predicted = ratio_sigma(unit_sigma("sg13g2", 2.0, 50.0), 7, 2)
+    assert float(values["spread"]) == pytest.approx(predicted, rel=0.15)
+
+
+# kits and the sizing
+
+def test_a_divider_width_that_was_not_measured_is_named():
+    with pytest.raises(GodwitError, match="no measured sg13g2 divider unit of width 3 um"):
+        kit("sg13g2", built=False).divider_element(3.0)
+
+
+def test_sg13g2_sizing_stops_on_its_noise_and_writes_nothing(tmp_path):
+    root = copy_project(tmp_path, "sg13g2")
+    result = godwit(root, "size", "--kit", "sg13g2")
+    assert result.returncode == 2
+    assert "divider: no divider keeps the output noise within 68.0 uV" in result.stderr, result.stderr
+    assert sorted(path.name for path in (root / "design" / "sg13g2").iterdir()) == []
+
+
+def test_nokit_is_refused_by_size_and_study(tmp_path):
+    for command in ("size", "study"):
+        result = godwit(tmp_path, command, "--kit", "nokit")
+        assert result.returncode == 2 and "unknown kit 'nokit'" in result.stderr, result.stderr
+
+
+# the study
+
+@pytest.mark.parametrize("entry, words", [
+    ('[[study]]\nname = "wrong"\n"ota.mirrors" = { l = 1.0, gm_id = 8.0 }\n', "study[0]: unknown key ota.mirrors"),
+    ('[[study]]\nname = "twice"\nk = 2\n[[study]]\nname = "twice"\nk = 4\n', "study[1].name 'twice' repeats"),
+    ('[[study]]\nname = "five"\nk = 5\n', "study 'five': k must lie from 2 to 4"),
+    ('[[study]]\nname = "other kit"\nkit = "sky130"\n', "study 'other kit' may not change kit"),
+    ('[[study]]\nname = "negative"\nib = -1e-6\n', "study[0]: ib must be a positive number"),
+    ('[[study]]\nk = 2\n', "study[0].name must be a text"),
+])
+def test_a_garbled_study_is_named(tmp_path, entry, words):
+    root = copy_project(tmp_path, "sg13g2")
+    path = root / "specs" / "sg13g2.toml"
+    text = path.read_text()
+    path.write_text(text[:text.index("[[study]]")] + entry)
+    with pytest.raises(GodwitError, match=words.replace("[", r"\[").replace("]", r"\]")):
+        read_spec(root, "sg13g2")
+
+
+def test_study_sizes_each_choice_and_says_what_it_misses(tmp_path):
+    root = copy_project(tmp_path, "sg13g2")
+    path = root / "specs" / "sg13g2.toml"
+    text = path.read_text()
+    path.write_text(text[:text.index("[[study]]")]
+                    + '[[study]]\nname = "long mirror"\n"ota.mirror" = { l = 2.0, gm_id = 6.0 }\n')
+    result = godwit(root, "study", "--kit", "sg13g2")
+    assert result.returncode == 0, result.stderr
+    assert "as specified: stopped (1 of 2" in result.stdout and "long mirror: " in result.stdout
+    text = (root / "design" / "sg13g2" / "study.md").read_text()
+    assert text.startswith("<!-- written by godwit study --kit sg13g2 -->")
+    assert "| as specified | none | stopped |" in text
+    assert "| long mirror | ota.mirror = {'l': 2.0, 'gm_id': 6.0} |" in text
+    assert "OTA output, headroom at slow_hot 1 mA by" in text
+
+
+def _result(noise, pm):
+    """An analysis with two corners whose noise and phase margin are given in that order."""
+    corners = {}
+    for name, total, margin in zip(("tt", "slow_hot"), noise, pm):
+        corners[name] = {"noise": {0.02: {"total": total * 1e-6}}, "quiescent": {"OTA": 50e-6},
+                         "loops": {0.001: {"phase_margin": margin, "psrr_10k_db": 45.0}}}
+    return {"corners": corners, "area": ({}, 1000.0)}
+
+
+@pytest.mark.parametrize("noise, pm", [((40.0, 60.0), (70.0, 50.0)), ((60.0, 40.0), (50.0, 70.0))])
+def test_worst_figures_in_both_orders(noise, pm):
+    figures = worst_figures(_result(noise, pm))
+    assert figures["noise"] == pytest.approx(60.0) and figures["phase_margin"] == 50.0
+
+
+def test_worst_figures_of_an_empty_analysis_fail():
+    with pytest.raises(ValueError):
+        worst_figures({"corners": {}, "area": ({}, 0.0)})
