@@ -666,8 +666,12 @@ def divider_candidates(spec, circuit, states, windows):
     return found, (low, high)
 
 
-def size(spec, model, passives, say=print):
-    """Every size of rfc_ldo from the specification, and the reasons for the choices."""
+def size(spec, model, passives, say=print, strict=True):
+    """Every size of rfc_ldo from the specification, and the reasons for the choices.
+
+    With strict=False a divider that misses the noise row is taken as the least noisy one, so
+    that the analysis can list every check that the choices miss.
+    """
     d = spec.design
     margin = d["margins"]["saturation"]
     devices, unit = first_sizes(spec, model)
@@ -736,6 +740,9 @@ def size(spec, model, passives, say=print):
             chosen = candidate
             break
         passed_over.append((candidate, worst_noise))
+    if chosen is None and not strict:
+        chosen = min(passed_over, key=lambda item: item[1][0])[0]
+        sizing.divider = {key: chosen[key] for key in ("unit_length", "units", "units_in", "unit_width")}
     if chosen is None:
         candidate, (value, corner) = min(passed_over, key=lambda item: item[1][0])
         raise GodwitError(f"divider: no divider keeps the output noise within {bound:.1f} uV (the noise row of "

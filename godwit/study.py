@@ -9,7 +9,7 @@ def outcome(spec, model, passives):
     from .engine import Circuit, analyse, failures, size
 
     try:
-        sizing = size(spec, model, passives, say=lambda text: None)
+        sizing = size(spec, model, passives, say=lambda text: None, strict=False)
         result = analyse(spec, Circuit(spec, model, passives, sizing))
     except GodwitError as error:
         return {"error": str(error)}
@@ -33,7 +33,9 @@ def _changes(base, design, prefix=""):
     """The keys of design that differ from base, as dotted names and values."""
     found = []
     for key, value in design.items():
-        if isinstance(value, dict) and isinstance(base.get(key), dict) and not {"l", "gm_id"} & set(value):
+        # a device's choice (its l with a gm_id or an overdrive) is shown whole
+        if isinstance(value, dict) and isinstance(base.get(key), dict) and set(value) not in ({"l", "gm_id"},
+                                                                                            {"l", "overdrive"}):
             found += _changes(base[key], value, f"{prefix}{key}.")
         elif base.get(key) != value:
             found.append(f"{prefix}{key} = {value}")
@@ -51,8 +53,9 @@ def study_text(spec, rows, command):
     lines = [f"<!-- written by {command} -->", f"# Study of the design choices on {d['kit']}", "",
              f"`{command}` sizes `rfc_ldo` on the gm/ID path for the design choices of `{spec.path.name}` and for "
              "each alternative of its `[[study]]` list, and holds every one to the same checks as `godwit size`, "
-             f"with the corners and rows of `{spec.limits_path.name}`. A row that stops before the analysis gives "
-             "the reason. Figures are predictions at the worst locked corner and load: output noise (uV), "
+             f"with the corners and rows of `{spec.limits_path.name}`. Where no divider keeps the output noise "
+             "within the noise row, the least noisy one is taken, so that every check that a choice misses is "
+             "listed. A row that stops before the analysis gives the reason. Figures are predictions at the worst locked corner and load: output noise (uV), "
              "quiescent current (uA), phase margin (deg), PSRR at 10 kHz (dB) and area (um2).", ""]
     lines += ["| choice | changes | checks failed | noise | Iq | PM | PSRR | area |", "|---|---|---|---|---|---|---|---|"]
     for name, changes, found in rows:

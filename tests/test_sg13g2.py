@@ -1,6 +1,7 @@
 """The SG13G2 passives, the divider's mismatch model, the SG13G2 sizing's refusal and the design study."""
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -162,14 +163,16 @@ def test_study_sizes_each_choice_and_says_what_it_misses(tmp_path):
     path = root / "specs" / "sg13g2.toml"
     text = path.read_text()
     path.write_text(text[:text.index("[[study]]")]
-                    + '[[study]]\nname = "long mirror"\n"ota.mirror" = { l = 2.0, gm_id = 6.0 }\n')
+                    + '[[study]]\nname = "long mirror"\n"ota.mirror" = { l = 2.0, gm_id = 6.0 }\n'
+                    + '[[study]]\nname = "long legs"\n"bias.leg_l" = 8.0\n')
     result = godwit(root, "study", "--kit", "sg13g2")
     assert result.returncode == 0, result.stderr
-    assert "as specified: stopped (1 of 2" in result.stdout and "long mirror: " in result.stdout
+    assert re.search(r"as specified: \d+ checks failed \(1 of 3", result.stdout), result.stdout
     text = (root / "design" / "sg13g2" / "study.md").read_text()
     assert text.startswith("<!-- written by godwit study --kit sg13g2 -->")
-    assert "| as specified | none | stopped |" in text
+    assert re.search(r"\| as specified \| none \| \d+ of \d+ \|", text)
     assert "| long mirror | ota.mirror = {'l': 2.0, 'gm_id': 6.0} |" in text
+    assert "| long legs | bias.leg_l = 8.0 |" in text
     assert "OTA output, headroom at slow_hot 1 mA by" in text
 
 

@@ -12,7 +12,9 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 
 `make char` measures the device tables of both kits in ngspice (`char/`), holds each kind of tabled figure against a second simulation and writes `doc/characterisation.md`. The committed tables took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine. It is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit).
 
-`make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make bench-size` prints the time of `godwit size` for each kit from the committed tables and the number of ngspice runs it starts, which must be zero (22 s for SKY130 on this machine, SG13G2 not sized yet). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the three locked corners (`godwit passives`, `char/sky130/passives.csv`).
+`make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make bench-size` prints the time of `godwit size` for each kit from the committed tables and the number of ngspice runs it starts, which must be zero. `make char` also measures the passive elements and the gate capacitances that the loop model needs at the three locked corners of each kit (`godwit passives`, `char/<kit>/passives.csv`).
+
+SG13G2 is not sized yet. `godwit size --kit sg13g2` reads `specs/sg13g2.toml` and `signoff/ldo_sg13g2.limits.toml` and stops, because no divider keeps the predicted output noise within the noise row. `godwit study --kit sg13g2` sizes the alternatives listed in that file (K, the OTA current, the K:1 mirror, the crossover and the bias legs), holds each to every check, and writes `design/sg13g2/study.md` with what each one misses. On this topology the short K:1 mirrors that the 1.14 V supply allows at slow_hot carry too much flicker noise, and longer mirrors leave devices out of saturation there.
 
 ## Tools
 
@@ -22,7 +24,7 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 | Magic and netgen | device generation, extraction and LVS |
 | KLayout (Python module klayout) | placement and wiring of the layout, DRC |
 | `signoff` | the project's sign-off, installed on the machine |
-| the SKY130 PDK in $PDK_ROOT | models, rules and device generators |
+| the SKY130 and IHP SG13G2 PDKs in $PDK_ROOT | models, rules and device generators |
 
 `signoff run signoff/ldo_sky130.toml` judges the built block. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
@@ -34,6 +36,7 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 | char/ | device tables and their summary for each kit and condition, written by `godwit char` |
 | specs/ | the design choices that the sizing engine starts from, one file per kit |
 | design/sky130/ | the tool's sizing and report, the views written from it, and the hand sizing (`first_sizing.toml`, `first_sizing.md`) kept as a reference |
+| design/sg13g2/ | the study of the SG13G2 design choices |
 | benches/ | ngspice testbenches, shared by both kits |
 | layout/sky130/ | Magic device generation and the KLayout placement script |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |

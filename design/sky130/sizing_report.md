@@ -337,6 +337,47 @@ The tables end at VSB 0.6 V. The gm/ID path read these bodies there, because the
 | M8 | fast_cold | 0.715 |
 | M8 | tt | 0.609 |
 
+## Predictions against the signoff run
+
+The figures that the signoff run measures, predicted by the gm/ID path for this sizing and measured by signoff run signoff/ldo_sky130.toml on commit e5256ce, sizing 6a4dce38bea9, layout netlist with C extraction (`design/sky130/measured.csv`). The error is the prediction less the measured figure. The output deviation is predicted from the loop's DC gain alone, and the measured one is the largest deviation over the load bench's currents.
+
+| corner | load (mA) | row | predicted | measured | error |
+|---|---|---|---|---|---|
+| tt | 1 | phase_margin | 61.46 | 57.53 | +3.93 deg |
+| tt | 1 | psrr | 44.88 | 44.56 | +0.31 dB |
+| tt | 5 | phase_margin | 89.23 | 81.18 | +8.05 deg |
+| tt | 20 | phase_margin | 97.57 | 87.94 | +9.62 deg |
+| tt | 20 | psrr | 44.70 | 44.44 | +0.26 dB |
+| tt | 20 | noise | 56.09 | 56.91 | -1.4 % |
+| tt | 1 | quiescent | 87.31 | 84.56 | +3.3 % |
+| tt | all | accuracy | -0.0018 | -0.0262 | +0.0245 % |
+| slow_hot | 1 | phase_margin | 61.20 | 58.62 | +2.57 deg |
+| slow_hot | 1 | psrr | 43.18 | 43.06 | +0.12 dB |
+| slow_hot | 5 | phase_margin | 89.85 | 83.59 | +6.27 deg |
+| slow_hot | 20 | phase_margin | 99.74 | 91.73 | +8.01 deg |
+| slow_hot | 20 | psrr | 42.72 | 42.60 | +0.12 dB |
+| slow_hot | 20 | noise | 63.54 | 66.48 | -4.4 % |
+| slow_hot | 1 | quiescent | 94.89 | 92.91 | +2.1 % |
+| slow_hot | all | accuracy | -0.0042 | -0.0254 | +0.0212 % |
+| fast_cold | 1 | phase_margin | 60.03 | 53.30 | +6.73 deg |
+| fast_cold | 1 | psrr | 47.23 | 46.88 | +0.35 dB |
+| fast_cold | 5 | phase_margin | 87.01 | 76.00 | +11.00 deg |
+| fast_cold | 20 | phase_margin | 95.29 | 82.57 | +12.72 deg |
+| fast_cold | 20 | psrr | 47.21 | 46.89 | +0.32 dB |
+| fast_cold | 20 | noise | 49.13 | 47.70 | +3.0 % |
+| fast_cold | 1 | quiescent | 87.74 | 84.90 | +3.3 % |
+| fast_cold | all | accuracy | -0.0024 | -0.0260 | +0.0236 % |
+
+Cell area: 23704 um2 estimated, 22771 um2 measured.
+
+Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), 5 predictions miss:
+
+- accuracy at tt, every load: -0.0018 predicted, -0.0262 measured
+- accuracy at slow_hot, every load: -0.0042 predicted, -0.0254 measured
+- phase_margin at fast_cold and 5 mA: 87.01 predicted, 76 measured
+- phase_margin at fast_cold and 20 mA: 95.29 predicted, 82.57 measured
+- accuracy at fast_cold, every load: -0.0024 predicted, -0.026 measured
+
 ## Predictions against the first cut
 
 Both paths were run on the first cut's sizes, and their predictions are set against the figures that signoff run signoff/ldo_sky130.toml on commit 9361e3b, layout netlist with C extraction measured on the first cut's layout (`design/sky130/first_cut_measured.csv`) and against the ngspice operating points of `design/sky130/first_cut_operating.csv` (schematic netlist). A prediction that misses by more than the proof's bounds (gm 25 %, phase margin 10 deg, PSRR 3 dB, noise 30 %, and the gm bound for the quiescent current) is listed at the end. The common-mode edges are not measured on the first cut, because the proof sweeps them.
