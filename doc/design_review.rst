@@ -279,3 +279,79 @@ The change that makes the gm/ID path write ``sizing.json``, the netlist and the 
      - fixed
 
 The reader found these sound: every edit of the design choices or the limits that should stop the tool stopped it with the file and the key and wrote nothing, lookups outside the tables were refused, and the three poles of the loop model sit on the nodes fb (67.2 kOhm with 0.250 pF, 9.5 MHz), ga and gb (87.1 uS with 1.67 pF, 8.3 MHz) and d7 (236.6 uS with 1.83 pF, 20.6 MHz) with the right devices, by the reader's hand calculation at tt.
+
+Review of the SG13G2 sizing
+---------------------------
+
+The SG13G2 part of the sizing (the kit table, the SG13G2 passives, the divider's mismatch model, ``specs/sg13g2.toml`` and ``godwit study``) was read by a reader who had only the locked specification, the task and the plan. The reader worked on commit e5256ce with the working changes that followed it, ran ``godwit size`` and ``godwit study --kit sg13g2`` on copies of the project, a harness that sized with the noise bound switched off, and ngspice decks of its own, and ran two of the tests. Ten findings were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 1
+     - The pending row blamed the K:1 mirror's threshold and the noise row, but the window that no choice closes is the top of the OTA output at slow_hot and 1 mA. MP's gate sits 0.334 V below vdd there (the reader's deck, ss, 125 C), while M10 and M8 need at least 2 x (0.135 + 0.05) V with PSP's VDSsat floor. An NMOS-input folded cascode has the same stack.
+     - wrong finding
+     - The row ``godwit:sizing:gmid`` now names the output headroom first, with the noise, PSRR and area misses of the choices as specified.
+     - ``design/sg13g2/study.md``, every row of which misses the OTA output headroom at slow_hot and 1 mA
+     - open
+   * - 2
+     - Noise alone can be met: K = 2, Ib 50 uA, input gm/ID 26 and a 0.7 um mirror at gm/ID 10 give 54 uV, which the study had not tried.
+     - wrong finding
+     - The choice is a row of the study ("chosen for noise").
+     - ``design/sg13g2/study.md``
+     - fixed
+   * - 3
+     - The saturation misses of M11, M5 and M6 at slow_hot come from the 4 um bias legs, whose potentials rise 238 mV from tt to slow_hot. Legs of 0.5 um cut the misses to 30 to 69 mV and raise the worst PSRR from 34.5 to 41.3 dB.
+     - wrong finding
+     - The choice is a row of the study ("legs of 0.5 um").
+     - ``design/sg13g2/study.md``
+     - fixed
+   * - 4
+     - The choices as specified miss area (116832 um2, Cc of 66 pF), PSRR and phase margin as well as noise, so the noise row is not the only conflict.
+     - wrong finding
+     - The pending row names them.
+     - ``design/sg13g2/study.md``
+     - fixed
+   * - 5
+     - The kit drew 4 um divider units while the engine picks the narrowest width that keeps the spread (2 um), so a feasible SG13G2 sizing would stop when written.
+     - blocks a row of the task
+     - The SG13G2 kit draws 2 um units.
+     - ``test_the_drawn_divider_width_is_one_the_engine_can_choose``
+     - fixed
+   * - 6
+     - A device driven below the tables' lowest VDS (the load at gm/ID 18) stops the tool on the table lookup, not on its saturation inequality with the shortfall.
+     - wrong message
+     - Listed as a miss.
+     - ``godwit:miss:closed_window_lookup``, ``test_a_device_driven_below_the_tables_is_named_by_its_saturation_check`` (strict xfail)
+     - open
+   * - 7
+     - A study entry could change vout, the loads or the margins, a blank name or an entry that changes nothing was accepted, and the changes column printed the whole bias table for one key.
+     - could ease a row
+     - A study entry may not change the kit, the limits, vdd, vout, the loads, cout or the margins, and must change something under a name. The changes column shows each changed key.
+     - ``test_a_garbled_study_is_named``, ``test_study_sizes_each_choice_and_says_what_it_misses``
+     - fixed
+   * - 8
+     - The engine leaves out rhigh's flicker noise: a 5/10 divider of 2 um by 29.04 um units at 0.9 V gives 9.654 uV at the tap in ngspice against 9.250 uV thermal.
+     - wrong figure
+     - Listed as a miss; about 0.6 uV of the output noise.
+     - ``godwit:miss:rhigh_flicker``, ``test_divider_noise_at_the_tap_against_ngspice`` (strict xfail)
+     - open
+   * - 9
+     - The pass device's capacitances are measured at L 0.13 um only, yet another ``pass.l`` was accepted.
+     - wrong figure
+     - A pass length other than the measured one is refused.
+     - ``test_a_pass_length_other_than_the_measured_one_is_refused``
+     - fixed
+   * - 10
+     - The passives (rhigh, rppd, cap_cmim, the pass device's cgg and cgd) and the ratio spread agreed with the reader's own decks and a 1000-sample Monte Carlo (2.094e-3 against 2.126e-3 predicted).
+     - none
+     - No change.
+     - ``test_committed_passives_match_the_kit_sheet_values``, ``test_ratio_spread_against_a_monte_carlo_run``
+     - sound

@@ -8,6 +8,7 @@ from .char import setup as char_setup
 from .errors import GodwitError
 from .kits import kit as find_kit
 from .mismatch import ratio_sigma, unit_sigma
+from .passives import RECIPES
 from .sizing import read_first_sizing
 from .tables import Point
 
@@ -138,6 +139,10 @@ class Circuit:
         self.passives = passives
         self.sizing = sizing
         self.kit = find_kit(spec.design["kit"], built=False)
+        measured = RECIPES[self.kit.name].pass_length
+        if sizing.passes["l"] != measured:
+            raise GodwitError(f"pass.l: MP is {sizing.passes['l']:g} um long, but its capacitances in "
+                              f"{passives.path} were measured at L {measured:g} um")
         self.k = spec.design["k"]
         self.corners = {corner.name: corner for corner in spec.corners}
         tail, mirror = sizing.devices["M0"], sizing.devices["MB4"]

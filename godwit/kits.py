@@ -48,7 +48,7 @@ KITS = {
                   gates={"input": "pfet_01v8_input", "mirror": "nfet_01v8_mirror", "load": "pfet_01v8_load"},
                   first_cut=True),
     "sg13g2": Kit("sg13g2", "SG13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "rppd", "rppd", "cap_cmim", False,
-                  dividers={2.0: "rhigh_w2", 4.0: "rhigh_w4"}, divider_width=4.0,
+                  dividers={2.0: "rhigh_w2", 4.0: "rhigh_w4"}, divider_width=2.0,
                   bias=("rppd_w1", 1.0), poly=("rppd_w1", 1.0), capacitor="cap_cmim",
                   pass_device="sg13_lv_pmos",
                   gates={"input": "sg13_lv_pmos_input", "mirror": "sg13_lv_nmos_mirror",

@@ -27,19 +27,19 @@ class Recipe:
 
     resistors maps each element of the passives file to its instance (a format of name, a, b
     and the length l in um); levels maps the limits file's res and cap levels to the kit's
-    library names, and settings to the codes recorded in the file. gates gives each gate
-    capacitance device its type, |VGS| and |VDS|, near the OTA's own biases.
+    library names, and settings to the codes recorded in the file. The pass device and the gate
+    capacitance devices are named as in the kit's characterisation, whose instance line and
+    probe they use; gates gives each its device, |VGS| and |VDS|, near the OTA's own biases.
     """
     resistors: dict
     mim: tuple
-    pass_device: tuple
+    pass_device: str
     pass_length: float
     vsg: float
     vsd: float
     gates: dict
     levels: dict
     settings: dict
-    probe: str
     note: str
 
 
@@ -51,15 +51,11 @@ RECIPES = {
                    "res_xhigh_po_2p85": "{name} {a} {b} 0 sky130_fd_pr__res_xhigh_po_2p85 l={l:g}",
                    "res_high_po_1p41": "{name} {a} {b} 0 sky130_fd_pr__res_high_po_1p41 l={l:g}"},
         mim=("cap_mim_m3_1", "{name} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"),
-        pass_device=("pfet_01v8", "sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} nf=1"), pass_length=0.15,
-        vsg=0.9, vsd=0.4,
-        gates={"input": ("pfet_01v8", "sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} nf=1", 1.0, 1.0),
-               "mirror": ("nfet_01v8", "sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} nf=1", 0.75, 0.3),
-               "load": ("pfet_01v8", "sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} nf=1", 1.15, 0.25)},
+        pass_device="pfet_01v8", pass_length=0.15, vsg=0.9, vsd=0.4,
+        gates={"input": ("pfet_01v8", 1.0, 1.0), "mirror": ("nfet_01v8", 0.75, 0.3), "load": ("pfet_01v8", 1.15, 0.25)},
         # the parameter files say nom where the rescap files say typical
         levels={"typical": "nom", "high": "high", "low": "low"},
         settings={"low": -1, "typical": 0, "high": 1},
-        probe="@m.{name}.msky130_fd_pr__pfet_01v8[{param}]",
         note="cgg and cgd the magnitudes of the BSIM4 operating-point values (intrinsic, no overlap)"),
     # rhigh and rppd are the kit's r3_cmc subcircuits with w and l in metres; their tc1 and tc2
     # apply, so their figures follow both the res corner and the temperature.
@@ -68,14 +64,11 @@ RECIPES = {
                    "rhigh_w4": "{name} {a} {b} 0 rhigh w=4e-6 l={l:g}e-6",
                    "rppd_w1": "{name} {a} {b} 0 rppd w=1e-6 l={l:g}e-6"},
         mim=("cap_cmim", "{name} {a} {b} cap_cmim w={w:g}e-6 l={l:g}e-6"),
-        pass_device=("sg13_lv_pmos", "sg13_lv_pmos w={w:g}u l={l:g}u ng=1"), pass_length=0.13,
-        vsg=0.6, vsd=0.24,
-        gates={"input": ("sg13_lv_pmos", "sg13_lv_pmos w={w:g}u l={l:g}u ng=1", 0.6, 0.5),
-               "mirror": ("sg13_lv_nmos", "sg13_lv_nmos w={w:g}u l={l:g}u ng=1", 0.45, 0.25),
-               "load": ("sg13_lv_pmos", "sg13_lv_pmos w={w:g}u l={l:g}u ng=1", 0.6, 0.2)},
+        pass_device="sg13_lv_pmos", pass_length=0.13, vsg=0.6, vsd=0.24,
+        gates={"input": ("sg13_lv_pmos", 0.6, 0.5), "mirror": ("sg13_lv_nmos", 0.45, 0.25),
+               "load": ("sg13_lv_pmos", 0.6, 0.2)},
         levels={"typical": "typ", "wcs": "wcs", "bcs": "bcs"},
         settings={"bcs": -1, "typical": 0, "wcs": 1},
-        probe="@n.{name}.nsg13_lv_pmos[{param}]",
         note="cgg and cgd the magnitudes of the PSP operating-point values (intrinsic, no overlap)"),
 }
 
@@ -83,7 +76,7 @@ RECIPES = {
 def units_text(kit):
     """The second line of a passives file: what each row means and how it was measured."""
     recipe = RECIPES[kit]
-    mim, device = recipe.mim[0], recipe.pass_device[0]
+    mim, device = recipe.mim[0], recipe.pass_device
     codes = ", ".join(f"{level} {code}" for level, code in sorted(recipe.settings.items(), key=lambda item: item[1]))
     gates = [model + "_" + name for name, (model, *_) in recipe.gates.items()]
     return (f"# corner: the supply, temperature and res and cap levels measured at ({codes}); "
@@ -96,7 +89,7 @@ def units_text(kit):
             "(overlap included, cgd_total = -dQg/dVd); "
             f"{', '.join(gates[:-1])} and {gates[-1]}: the gate capacitance of W {GATE_WIDTH:g} um, "
             f"L {GATE_LENGTH:g} um per um^2 of gate, overlap included, at |VGS| and |VDS| of "
-            + ", ".join(f"{vgs:g} and {vds:g} V" for _, _, vgs, vds in recipe.gates.values()))
+            + ", ".join(f"{vgs:g} and {vds:g} V" for _, vgs, vds in recipe.gates.values()))
 
 
 def _check_kit(name):
@@ -147,16 +140,23 @@ def includes(kit, corner):
 
 def deck(kit, corner):
     recipe = RECIPES[kit]
+    setup = char_setup(kit)
+    devices = {device.name: device for device in setup.devices}
+
+    def instance(name, d, g, s, b, device, length):
+        return setup.instance.format(name=name, d=d, g=g, s=s, b=b, model=devices[device].model, w=GATE_WIDTH,
+                                     l=length)
+
     lines = [f"* passives of {kit} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
              f"res {corner.res}, cap {corner.cap})"]
     lines += includes(kit, corner)
     lines.append(f".temp {corner.temp:g}")
 
     lines.append("* resistors")
-    for k, instance in enumerate(recipe.resistors.values()):
+    for k, resistor in enumerate(recipe.resistors.values()):
         for j, length in enumerate(RESISTOR_LENGTHS):
             i = k * len(RESISTOR_LENGTHS) + j
-            lines += [f"vr{i} r{i} 0 {RESISTOR_VOLTAGE:g}", instance.format(name=f"xr{i}", a=f"r{i}", b="0", l=length)]
+            lines += [f"vr{i} r{i} 0 {RESISTOR_VOLTAGE:g}", resistor.format(name=f"xr{i}", a=f"r{i}", b="0", l=length)]
 
     lines.append("* mim capacitors")
     for i, side in enumerate(MIM_SIDES):
@@ -166,27 +166,28 @@ def deck(kit, corner):
     # and the second one's gives cgd, both with overlap.
     lines.append("* pass device")
     gate, drain = corner.vdd - recipe.vsg, corner.vdd - recipe.vsd
-    device = recipe.pass_device[1].format(w=GATE_WIDTH, l=recipe.pass_length)
     lines += [f"vs s 0 {corner.vdd:g}",
-              f"vg g 0 dc {gate:.6g} ac 1", f"vd d 0 {drain:.6g}", f"xm d g s s {device}",
-              f"vgn gn 0 {gate:.6g}", f"vdn dn 0 dc {drain:.6g} ac 1", f"xn dn gn s s {device}"]
+              f"vg g 0 dc {gate:.6g} ac 1", f"vd d 0 {drain:.6g}",
+              instance("xm", "d", "g", "s", "s", recipe.pass_device, recipe.pass_length),
+              f"vgn gn 0 {gate:.6g}", f"vdn dn 0 dc {drain:.6g} ac 1",
+              instance("xn", "dn", "gn", "s", "s", recipe.pass_device, recipe.pass_length)]
 
     # devices of the OTA driven at their gates: the input device, which loads the divider's tap,
     # and a mirror device of each type, whose gates load the mirror nodes
     lines.append("* gate capacitances")
-    for name, (model, instance, vgs, vds) in recipe.gates.items():
-        device = instance.format(w=GATE_WIDTH, l=GATE_LENGTH)
-        if model.startswith(("pfet", "sg13_lv_pmos")):
+    for name, (device, vgs, vds) in recipe.gates.items():
+        if devices[device].polarity < 0:
             lines += [f"vg{name} g{name} 0 dc {corner.vdd - vgs:.6g} ac 1", f"vd{name} d{name} 0 {corner.vdd - vds:.6g}",
-                      f"x{name} d{name} g{name} s s {device}"]
+                      instance(f"x{name}", f"d{name}", f"g{name}", "s", "s", device, GATE_LENGTH)]
         else:
             lines += [f"vg{name} g{name} 0 dc {vgs:.6g} ac 1", f"vd{name} d{name} 0 {vds:.6g}",
-                      f"x{name} d{name} g{name} 0 0 {device}"]
+                      instance(f"x{name}", f"d{name}", f"g{name}", "0", "0", device, GATE_LENGTH)]
 
     count = len(recipe.resistors) * len(RESISTOR_LENGTHS)
     lines += [".control", "op"]
     lines += [f"let ir{i} = i(vr{i})" for i in range(count)]
-    lines += [f"let {param} = {recipe.probe.format(name='xm', param=param)}" for param in ("cgg", "cgd")]
+    probe = setup.probe.format(name="xm", model=devices[recipe.pass_device].model, param="{param}")
+    lines += [f"let {param} = {probe.format(param=param)}" for param in ("cgg", "cgd")]
     lines.append("write operating.raw " + " ".join(f"ir{i}" for i in range(count)) + " cgg cgd")
     lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
     lines += [f"let ic{i} = imag(i(vc{i}))" for i in range(len(MIM_SIDES))]
@@ -225,12 +226,12 @@ def measure(setup, corner, folder):
     rows += [(mim, "f_per_um2", float(area), "F/um^2"), (mim, "f_per_um", float(perimeter), "F/um")]
 
     # a source's current flows from its positive node through it, so the gate takes -i
-    device = recipe.pass_device[0]
+    device = recipe.pass_device
     for param in ("cgg", "cgd"):
         rows.append((device, param, abs(scalar(results, "operating.raw", param, path)) / GATE_WIDTH, "F/um"))
     rows.append((device, "cgg_total", -scalar(results, "ac.raw", "igate", path) / omega / GATE_WIDTH, "F/um"))
     rows.append((device, "cgd_total", scalar(results, "ac.raw", "idrain", path) / omega / GATE_WIDTH, "F/um"))
-    for name, (model, *_) in recipe.gates.items():
+    for name, (model, _, _) in recipe.gates.items():
         rows.append((f"{model}_{name}", "cgg_per_um2", -scalar(results, "ac.raw", f"i{name}", path) / omega
                      / (GATE_WIDTH * GATE_LENGTH), "F/um^2"))
     return rows

@@ -24,6 +24,8 @@ SCHEMA = {
 ROWS = {"phase_margin": "min", "psrr": "min", "noise": "max", "quiescent": "max", "area": "max"}
 SUFFIX = {"": 1.0, "u": 1e-6, "m": 1e-3}
 LOADED = ("phase_margin", "psrr", "noise", "quiescent")
+# what a [[study]] alternative may not change: the kit, its operating point and the margins kept
+FIXED = ("kit", "limits", "vdd", "vout", "load", "cout", "margins")
 CORNERS = ("tt", "slow_hot", "fast_cold")
 
 
@@ -188,8 +190,10 @@ def _study(path, raw, entries):
     found, names = [], set()
     for index, entry in enumerate(entries):
         where = f"study[{index}]"
-        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not entry["name"]:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not entry["name"].strip():
             raise GodwitError(f"{path}: {where}.name must be a text")
+        if len(entry) == 1:
+            raise GodwitError(f"{path}: {where} changes nothing")
         if entry["name"] in names:
             raise GodwitError(f"{path}: {where}.name {entry['name']!r} repeats")
         names.add(entry["name"])
@@ -198,6 +202,8 @@ def _study(path, raw, entries):
             if key == "name":
                 continue
             parts = key.split(".")
+            if parts[0] in FIXED:
+                raise GodwitError(f"{path}: {where}: {key} is held by the specification and may not change")
             table = changed
             for part in parts[:-1]:
                 if not isinstance(table.get(part), dict):
@@ -239,8 +245,6 @@ def read_spec(root, kit_name):
                 raise GodwitError(f"{limits_path}: spec.{row.name} is held at {load * 1e3:g} mA, outside the load "
                                   f"range of {path} ({low * 1e3:g} to {high * 1e3:g} mA)")
     for name, choice in study:
-        if choice["kit"] != kit.name or choice["limits"] != design["limits"] or choice["vdd"] != design["vdd"]:
-            raise GodwitError(f"{path}: study {name!r} may not change kit, limits or vdd")
         if not 2 <= choice["k"] <= 4:
             raise GodwitError(f"{path}: study {name!r}: k must lie from 2 to 4, not {choice['k']}")
     return Spec(path, limits_path, design, corners, rows, study)

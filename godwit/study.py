@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .errors import GodwitError
 
+
 def outcome(spec, model, passives):
     """Size and analyse one set of design choices: the failed checks and the figures, or the error."""
     from .engine import Circuit, analyse, failures, size

@@ -145,7 +145,13 @@ def test_nokit_is_refused_by_size_and_study(tmp_path):
     ('[[study]]\nname = "wrong"\n"ota.mirrors" = { l = 1.0, gm_id = 8.0 }\n', "study[0]: unknown key ota.mirrors"),
     ('[[study]]\nname = "twice"\nk = 2\n[[study]]\nname = "twice"\nk = 4\n', "study[1].name 'twice' repeats"),
     ('[[study]]\nname = "five"\nk = 5\n', "study 'five': k must lie from 2 to 4"),
-    ('[[study]]\nname = "other kit"\nkit = "sky130"\n', "study 'other kit' may not change kit"),
+    ('[[study]]\nname = "other kit"\nkit = "sky130"\n', "study[0]: kit is held by the specification"),
+    ('[[study]]\nname = "lower"\nvout = 0.8\n', "study[0]: vout is held by the specification"),
+    ('[[study]]\nname = "heavier"\nload = [0.005, 0.020]\n', "study[0]: load is held by the specification"),
+    ('[[study]]\nname = "thin"\n"margins.saturation" = 0.001\n',
+     "study[0]: margins.saturation is held by the specification"),
+    ('[[study]]\nname = "nothing"\n', "study[0] changes nothing"),
+    ('[[study]]\nname = " "\nk = 2\n', "study[0].name must be a text"),
     ('[[study]]\nname = "negative"\nib = -1e-6\n', "study[0]: ib must be a positive number"),
     ('[[study]]\nk = 2\n', "study[0].name must be a text"),
 ])
@@ -194,3 +200,55 @@ def test_worst_figures_in_both_orders(noise, pm):
 def test_worst_figures_of_an_empty_analysis_fail():
     with pytest.raises(ValueError):
         worst_figures({"corners": {}, "area": ({}, 0.0)})
+
+
+def test_the_drawn_divider_width_is_one_the_engine_can_choose():
+    spec = read_spec(ROOT, "sg13g2")
+    drawn = kit("sg13g2", built=False)
+    assert drawn.divider_width == min(spec.design["divider"]["widths"])
+    assert drawn.divider_width in drawn.dividers
+
+
+def test_a_pass_length_other_than_the_measured_one_is_refused(tmp_path):
+    root = copy_project(tmp_path, "sg13g2")
+    path = root / "specs" / "sg13g2.toml"
+    path.write_text(path.read_text().replace("[pass]\nl = 0.13\n", "[pass]\nl = 0.2\n", 1))
+    result = godwit(root, "size", "--kit", "sg13g2")
+    assert result.returncode == 2
+    assert "pass.l: MP is 0.2 um long, but its capacitances" in result.stderr, result.stderr
+
+
+@pytest.mark.xfail(strict=True, reason="listed as godwit:miss:closed_window_lookup in signoff/pending")
+def test_a_device_driven_below_the_tables_is_named_by_its_saturation_check(tmp_path):
+    root = copy_project(tmp_path, "sg13g2")
+    path = root / "specs" / "sg13g2.toml"
+    text = path.read_text()
+    path.write_text(text.replace("load = { l = 0.35, gm_id = 12.0 }", "load = { l = 0.35, gm_id = 18.0 }", 1))
+    result = godwit(root, "size", "--kit", "sg13g2")
+    assert result.returncode == 2
+    assert "saturation M6" in result.stderr, result.stderr
+
+
+@pytest.mark.xfail(strict=True, reason="listed as godwit:miss:rhigh_flicker in signoff/pending")
+def test_divider_noise_at_the_tap_against_ngspice(tmp_path):
+    """A 5/10 divider of rhigh 2 um by 29.04 um units at 0.9 V and tt, 10 Hz to 100 kHz at the tap."""
+    nodes = ["top"] + [f"n{i}" for i in range(1, 5)] + ["tap"] + [f"n{i}" for i in range(6, 10)] + ["0"]
+    lines = ["* noise of a 5/10 rhigh divider", f".lib {MODELS}/cornerRES.lib res_typ", ".temp 27",
+             "vt top 0 dc 0.9 ac 1"]
+    lines += [f"xr{i} {nodes[i]} {nodes[i + 1]} 0 rhigh w=2e-6 l=29.04e-6" for i in range(10)]
+    lines += [".control", "noise v(tap) vt dec 50 10 1e5", "setplot noise2", "print onoise_total", ".endc", ".end"]
+    (tmp_path / "noise.sp").write_text("\n".join(lines) + "\n")
+    init = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    (tmp_path / ".spiceinit").write_text(open(init).read() + "\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
+    found = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("onoise_total")]
+    assert found, result.stdout + result.stderr
+    simulated = float(found[0])
+
+    # the engine's divider term: 4kT R r (1 - r) over the band, R from the measured passives
+    passives = load_passives(ROOT, "sg13g2")
+    total = 10 * (passives.value("tt", "rhigh_w2", "ohm_end") + 29.04 * passives.value("tt", "rhigh_w2", "ohm_per_um"))
+    predicted = math.sqrt(4 * 1.380649e-23 * 300.15 * total * 0.25 * (1e5 - 10))
+    assert predicted == pytest.approx(9.25e-6, rel=0.02)
+    assert simulated == pytest.approx(predicted, rel=0.02)

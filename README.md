@@ -14,7 +14,7 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 
 `make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make bench-size` prints the time of `godwit size` for each kit from the committed tables and the number of ngspice runs it starts, which must be zero. `make char` also measures the passive elements and the gate capacitances that the loop model needs at the three locked corners of each kit (`godwit passives`, `char/<kit>/passives.csv`).
 
-SG13G2 is not sized yet. `godwit size --kit sg13g2` reads `specs/sg13g2.toml` and `signoff/ldo_sg13g2.limits.toml` and stops, because no divider keeps the predicted output noise within the noise row. `godwit study --kit sg13g2` sizes the alternatives listed in that file (K, the OTA current, the K:1 mirror, the crossover and the bias legs), holds each to every check, and writes `design/sg13g2/study.md` with what each one misses. On this topology the short K:1 mirrors that the 1.14 V supply allows at slow_hot carry too much flicker noise, and longer mirrors leave devices out of saturation there.
+SG13G2 is not sized yet. `godwit size --kit sg13g2` reads `specs/sg13g2.toml` and `signoff/ldo_sg13g2.limits.toml` and stops, because no divider keeps the predicted output noise within the noise row. `godwit study --kit sg13g2` sizes the alternatives listed in that file (K, the OTA current, the K:1 mirror, the crossover and the bias legs), holds each to every check, and writes `design/sg13g2/study.md` with what each one misses. No choice tried closes the OTA's output window at slow_hot and 1 mA, where the pass device leaves 0.333 V above its gate for the PMOS load and cascode, which need at least 0.37 V.
 
 ## Tools
 

@@ -14,7 +14,9 @@
 | short mirror | ota.mirror = {'l': 0.2, 'gm_id': 10.0} | 31 of 166 | 116.5 | 256.3 | 53.3 | 40.5 | 129587 |
 | mirror of 1 um | ota.mirror = {'l': 1.0, 'gm_id': 6.0} | 42 of 166 | 53.0 | 256.3 | 52.9 | 29.8 | 116855 |
 | crossover 1 MHz | crossover = 1000000.0 | stopped | | | | | |
-| legs of 8 um | bias = {'tail_units': 12, 'ratio': 4, 'overdrive': 0.11, 'l': 2.0, 'mirror_overdrive': 0.12, 'mirror_l': 1.0, 'leg_l': 8.0, 'vbp2_l': 1.5, 'width_min': 0.15} | 37 of 166 | 94.5 | 256.3 | 53.0 | 33.1 | 116882 |
+| legs of 8 um | bias.leg_l = 8.0; bias.vbp2_l = 1.5 | 37 of 166 | 94.5 | 256.3 | 53.0 | 33.1 | 116882 |
+| legs of 0.5 um | bias.leg_l = 0.5 | 38 of 166 | 92.9 | 256.3 | 53.0 | 41.3 | 116818 |
+| chosen for noise | k = 2; ib = 5e-05; ota.input = {'l': 1.0, 'gm_id': 26.0}; ota.mirror = {'l': 0.7, 'gm_id': 10.0} | 38 of 166 | 54.0 | 254.3 | 31.5 | 41.3 | 110964 |
 
 ## What each choice misses
 
@@ -28,3 +30,5 @@
 - mirror of 1 um: saturation M5 at slow_hot 1 mA by 195 mV; saturation M6 at slow_hot 20 mA by 176 mV; saturation M11 at slow_hot 1 mA by 174 mV; saturation M12 at slow_hot 1 mA by 174 mV; OTA output, gate reserve at slow_hot 20 mA by 152 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; vbn2 window, upper edge at slow_hot by 90.9 mV; and 34 more
 - crossover 1 MHz: stopped: Rz: 293.3 ohm needs a rppd_w1 of 0.87 um, shorter than 1 um
 - legs of 8 um: saturation M5 at slow_hot 1 mA by 162 mV; saturation M8 at slow_hot 1 mA by 147 mV; OTA output, headroom at slow_hot 1 mA by 147 mV; saturation M11 at slow_hot 1 mA by 146 mV; saturation M12 at slow_hot 1 mA by 146 mV; saturation M6 at slow_hot 20 mA by 144 mV; OTA output, gate reserve at slow_hot 20 mA by 127 mV; area at all by 6.69e+04 um2; and 29 more
+- legs of 0.5 um: OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M5 at slow_hot 1 mA by 68.8 mV; area at all by 6.68e+04 um2; saturation M6 at slow_hot 20 mA by 54.8 mV; OTA output, gate reserve at slow_hot 20 mA by 50.1 mV; vbp2 window, lower edge at slow_hot by 41 mV; saturation M9 at fast_cold 1 mA by 38.2 mV; and 30 more
+- chosen for noise: saturation M8 at slow_hot 1 mA by 150 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 127 mV; saturation M12 at slow_hot 1 mA by 127 mV; saturation M5 at slow_hot 1 mA by 84.1 mV; saturation M6 at slow_hot 20 mA by 69.8 mV; OTA output, gate reserve at slow_hot 20 mA by 65 mV; area at all by 6.1e+04 um2; and 30 more
