@@ -35,6 +35,10 @@ class DeviceModel:
             self._tables[corner] = load(self.root, self.kit, corner)
         return self._tables[corner][self.devices[role]]
 
+    def vdsat_floor(self, role, corner):
+        """The least saturation voltage that the model can give a device of the role, and where it comes from."""
+        raise NotImplementedError
+
     def flicker(self, role, corner, l):
         """kf (V^2 um^2) and af of the gate-referred flicker density kf / (W L f^af)."""
         device = self.devices[role]
@@ -57,6 +61,10 @@ class SquareLaw(DeviceModel):
               "and corner from the summary. The summary holds VTH at VSB = 0 only, so the threshold's shift with "
               "VSB and gds/ID are read from the gm/ID tables of the same corner. The saturation voltage is the "
               "overdrive.")
+
+    def vdsat_floor(self, role, corner):
+        # the overdrive, and with it the saturation voltage, falls to zero as the width grows
+        return 0.0, "the square law"
 
     def _edge(self, table, name, value):
         grid = table.axes[name]
@@ -125,6 +133,10 @@ class GmId(DeviceModel):
 
     def _point(self, point):
         return Point(**{**point.__dict__, "vdsat": max(point.vdsat, point.vgs - point.vth)})
+
+    def vdsat_floor(self, role, corner):
+        table = self._table(role, corner)
+        return table.vdsat_floor(), str(table.path)
 
     def vth(self, role, corner, l, vds, vsb):
         table = self._table(role, corner)

@@ -617,6 +617,41 @@ def worst_pass_width(spec, model, corners, load, length, margin, vout):
     return worst, widths[worst], widths
 
 
+def headroom_bound(spec, model, circuit):
+    """At each corner, what MP leaves between vdd and ng at the lightest load, against the least that M10
+    and M8 above ng need: twice the model's lowest saturation voltage and their two saturation margins."""
+    d = spec.design
+    margin = d["margins"]["saturation"]
+    load = d["load"][0]
+    found = {}
+    for corner in spec.corners:
+        room = circuit.device("MP", corner.name, load, corner.vdd - d["vout"], 0.0).vgs
+        floor, source = model.vdsat_floor("pfet", corner.name)
+        found[corner.name] = {"room": room, "floor": floor, "source": source, "need": 2 * floor + 2 * margin}
+    return found
+
+
+def tightest_headroom(found):
+    """The corner whose room above ng falls shortest of its need, or exceeds it least."""
+    return min(found, key=lambda name: found[name]["room"] - found[name]["need"])
+
+
+def check_headroom(spec, found):
+    """Stop when no width, length or gm/ID of M10 and M8 can open the OTA output's upper window."""
+    d = spec.design
+    corner = tightest_headroom(found)
+    f = found[corner]
+    if f["room"] < f["need"]:
+        margin = d["margins"]["saturation"]
+        raise GodwitError(
+            f"OTA output, headroom at {corner} and {d['load'][0] * 1e3:g} mA: vdd - ng >= VDSsat(M10) + "
+            f"VDSsat(M8) + 2 x {margin * 1e3:.0f} mV cannot hold. MP, sized for {margin * 1e3:.0f} mV of "
+            f"saturation margin at {d['load'][1] * 1e3:g} mA, leaves {f['room']:.3f} V between vdd and ng, while "
+            f"the least saturation voltage in {f['source']} is {f['floor']:.3f} V, so M10 and M8 need "
+            f"{f['need']:.3f} V: the window is closed by {(f['need'] - f['room']) * 1e3:.0f} mV for every width, "
+            f"length and gm/ID that the model holds, and for every K, Ib and bias")
+
+
 def common_window(windows, margin):
     """The window that every corner allows, less the margin at each edge."""
     low = max(window[0] for window in windows.values()) + margin
@@ -674,8 +709,9 @@ def divider_candidates(spec, circuit, states, windows):
 def size(spec, model, passives, say=print, strict=True):
     """Every size of rfc_ldo from the specification, and the reasons for the choices.
 
-    With strict=False a divider that misses the noise row is taken as the least noisy one, so
-    that the analysis can list every check that the choices miss.
+    With strict=False the headroom bound does not stop the sizing, and a divider that misses the
+    noise row is taken as the least noisy one, so that the analysis can list every check that the
+    choices miss.
     """
     d = spec.design
     margin = d["margins"]["saturation"]
@@ -706,6 +742,9 @@ def size(spec, model, passives, say=print, strict=True):
                      "l": d["pass"]["l"], "nf": d["pass"]["fingers"]}
     notes["pass"] = {"worst": worst, "width": width, "widths": widths}
     say(f"godwit size: MP needs {width:.0f} um at {worst}; {instances} instances of {sizing.passes['w']:g} um")
+    notes["headroom"] = headroom_bound(spec, model, circuit)
+    if strict:
+        check_headroom(spec, notes["headroom"])
 
     # Bias legs placed for the largest margin to the edges of every corner's window. The windows
     # are read with each potential set so that the device under its cascode has 0.1 V more than

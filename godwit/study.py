@@ -55,8 +55,8 @@ def study_text(spec, rows, command):
              f"`{command}` sizes `rfc_ldo` on the gm/ID path for the design choices of `{spec.path.name}` and for "
              "each alternative of its `[[study]]` list, and holds every one to the same checks as `godwit size`, "
              f"with the corners and rows of `{spec.limits_path.name}`. Where no divider keeps the output noise "
-             "within the noise row, the least noisy one is taken, so that every check that a choice misses is "
-             "listed. A row that stops before the analysis gives the reason. Figures are predictions at the worst locked corner and load: output noise (uV), "
+             "within the noise row, the least noisy one is taken, and the headroom bound at which `godwit size` stops "
+             "(below) does not stop the sizing, so that every check that a choice misses is listed. A row that stops before the analysis gives the reason. Figures are predictions at the worst locked corner and load: output noise (uV), "
              "quiescent current (uA), phase margin (deg), PSRR at 10 kHz (dB) and area (um2).", ""]
     lines += ["| choice | changes | checks failed | noise | Iq | PM | PSRR | area |", "|---|---|---|---|---|---|---|---|"]
     for name, changes, found in rows:
@@ -67,6 +67,20 @@ def study_text(spec, rows, command):
         lines.append(f"| {name} | {'; '.join(changes) or 'none'} | {len(found['failed'])} of {found['checks']} | "
                      f"{f['noise']:.1f} | {f['quiescent']:.1f} | {f['phase_margin']:.1f} | {f['psrr']:.1f} | "
                      f"{f['area']:.0f} |")
+    lines += ["", "## The bound from the tables", ""]
+    first = rows[0][2] if rows else {}
+    if "sizing" not in first:
+        lines += ["Not computed: the choices as specified stop before the pass device is sized."]
+    else:
+        lines += ["For the choices as specified: at each corner, what MP leaves between vdd and ng at "
+                  f"{d['load'][0] * 1e3:g} mA, against what M10 and M8 above ng need at the least saturation "
+                  "voltage that the pfet table of the corner holds, with their two saturation margins. No width, "
+                  "length or gm/ID of M10 and M8 needs less, and K, Ib and the bias change neither side.", "",
+                  "| corner | MP leaves (V) | least VDSsat (V) | M10 and M8 need (V) | left (mV) |",
+                  "|---|---|---|---|---|"]
+        for corner, f in first["sizing"].notes["headroom"].items():
+            lines.append(f"| {corner} | {f['room']:.3f} | {f['floor']:.3f} | {f['need']:.3f} | "
+                         f"{(f['room'] - f['need']) * 1e3:.0f} |")
     lines += ["", "## What each choice misses", ""]
     for name, _, found in rows:
         if "error" in found:

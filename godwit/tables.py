@@ -98,6 +98,18 @@ class Table:
             found[name] = np.where(valid, value, np.nan)
         return found
 
+    def vdsat_floor(self):
+        """The least saturation voltage, the larger of vdsat and VGS - VTH, anywhere in the table above leakage.
+
+        No width, length, bias or gm/ID read from this table gives a device a lower one.
+        """
+        density = np.exp(self._curves["id_w"]) * self.axes["l"][:, None, None, None]
+        saturation = np.maximum(self._curves["vdsat"], self.axes["vgs"] - self._curves["vth"])
+        usable = density >= THRESHOLD_DENSITY * 1e-3
+        if not np.any(usable):
+            raise GodwitError(f"{self.path}: {self.device} carries no current above leakage anywhere")
+        return float(saturation[usable].min())
+
     def within(self, quantity, value):
         low, high = float(self.axes[quantity][0]), float(self.axes[quantity][-1])
         if not math.isfinite(value) or value < low - 1e-12 or value > high + 1e-12:

@@ -1,4 +1,7 @@
 """The SG13G2 passives, the divider's mismatch model, the SG13G2 sizing's refusal and the design study."""
+import copy
+import csv
+import dataclasses
 import math
 import os
 import re
@@ -9,12 +12,14 @@ import sys
 import pytest
 
 from conftest import ROOT, copy_project
+from godwit.devices import GmId
+from godwit.engine import check_headroom, tightest_headroom
 from godwit.errors import GodwitError
 from godwit.kits import kit
 from godwit.mismatch import ratio_sigma, unit_sigma
 from godwit.passives import Passives, check_settings, deck, load_passives, read_passives
 from godwit.spec import read_limits, read_spec
-from godwit.study import worst_figures
+from godwit.study import outcome, worst_figures
 
 COMMITTED = ROOT / "char" / "sg13g2" / "passives.csv"
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -125,12 +130,77 @@ def test_a_divider_width_that_was_not_measured_is_named():
         kit("sg13g2", built=False).divider_element(3.0)
 
 
-def test_sg13g2_sizing_stops_on_its_noise_and_writes_nothing(tmp_path):
+def test_sg13g2_sizing_stops_on_the_closed_output_window_and_writes_nothing(tmp_path):
     root = copy_project(tmp_path, "sg13g2")
     result = godwit(root, "size", "--kit", "sg13g2")
     assert result.returncode == 2
-    assert "divider: no divider keeps the output noise within 68.0 uV" in result.stderr, result.stderr
+    assert "OTA output, headroom at slow_hot and 1 mA: vdd - ng >= VDSsat(M10) + VDSsat(M8)" in result.stderr
+    assert re.search(r"leaves 0\.3\d\d V between vdd and ng, while the least saturation voltage in "
+                     r"\S*char/sg13g2/slow_hot/sg13_lv_pmos\.csv is 0\.1\d\d V", result.stderr), result.stderr
     assert sorted(path.name for path in (root / "design" / "sg13g2").iterdir()) == []
+
+
+def test_the_least_saturation_voltage_against_the_table_read_directly():
+    """The floor that the headroom bound uses, against the CSV read row by row with the csv module."""
+    path = ROOT / "char" / "sg13g2" / "slow_hot" / "sg13_lv_pmos.csv"
+    with path.open() as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    least = min(max(float(row["vdsat"]), float(row["vgs"]) - float(row["vth"])) for row in rows
+                if float(row["id_w"]) * float(row["l"]) >= 1e-4)
+    floor, source = GmId(ROOT, "sg13g2").vdsat_floor("pfet", "slow_hot")
+    assert floor == pytest.approx(least, abs=1e-6) and source == str(path)
+    # read from the file at VDS 0.3 V: 0.149 V at L 0.13 um and 0.134 V at L 4 and 8 um
+    assert 0.12 < floor < 0.15
+
+
+def test_what_mp_leaves_at_slow_hot_against_ngspice(tmp_path):
+    """MP's VSG at slow_hot, 1 mA and VSD 0.24 V from the tables, held against a direct operating point of
+    one 10 um finger of the 600 carrying its share of the current (a 10 mV error is about 25 % in current)."""
+    from godwit.char import Condition, operate, prepare, setup
+
+    spec = read_spec(ROOT, "sg13g2")
+    corner = next(corner for corner in spec.corners if corner.name == "slow_hot")
+    vsd = corner.vdd - spec.design["vout"]
+    model = GmId(ROOT, "sg13g2")
+    point = model.bias("pfet", "slow_hot", 6000.0, 0.13, 1e-3, vsd, 0.0)
+    kit_setup = setup("sg13g2")
+    device = next(device for device in kit_setup.devices if device.polarity < 0)
+    found = operate(kit_setup, Condition("slow_hot", corner.process, corner.vdd, corner.temp), device,
+                    prepare(kit_setup, tmp_path / "run"), [(10.0, 0.13, point.vgs, vsd, 0.0)], noise=False)[0]
+    assert 0.32 < point.vgs < 0.345
+    assert found["id"] == pytest.approx(1e-3 * 10.0 / 6000.0, rel=0.15)
+
+
+def test_a_missing_table_stops_the_bound(tmp_path):
+    root = copy_project(tmp_path, "sg13g2")
+    # the copy links each condition's folder, so the folder is replaced by one without the pfet table
+    folder = root / "char" / "sg13g2" / "slow_hot"
+    folder.unlink()
+    folder.mkdir()
+    shutil.copy(ROOT / "char" / "sg13g2" / "slow_hot" / "sg13_lv_nmos.csv", folder)
+    with pytest.raises(GodwitError, match="slow_hot/sg13_lv_pmos.csv"):
+        GmId(root, "sg13g2").vdsat_floor("pfet", "slow_hot")
+
+
+def _headroom(tt_room, slow_room, need=0.369):
+    found = {"tt": tt_room, "slow_hot": slow_room}
+    return {name: {"room": room, "floor": (need - 0.1) / 2, "source": "table", "need": need}
+            for name, room in found.items()}
+
+
+@pytest.mark.parametrize("rooms, corner", [((0.40, 0.35), "slow_hot"), ((0.35, 0.40), "tt")])
+def test_the_tightest_headroom_in_both_orders(rooms, corner):
+    assert tightest_headroom(_headroom(*rooms)) == corner
+
+
+@pytest.mark.parametrize("room, closed", [(0.368, True), (0.370, False)])
+def test_the_headroom_bound_just_either_side_of_its_need(room, closed):
+    spec = read_spec(ROOT, "sg13g2")
+    if closed:
+        with pytest.raises(GodwitError, match="at slow_hot and 1 mA.*closed by 1 mV"):
+            check_headroom(spec, _headroom(0.5, room))
+    else:
+        check_headroom(spec, _headroom(0.5, room))
 
 
 def test_nokit_is_refused_by_size_and_study(tmp_path):
@@ -180,6 +250,7 @@ def test_study_sizes_each_choice_and_says_what_it_misses(tmp_path):
     assert "| long mirror | ota.mirror = {'l': 2.0, 'gm_id': 6.0} |" in text
     assert "| long legs | bias.leg_l = 8.0 |" in text
     assert "OTA output, headroom at slow_hot 1 mA by" in text
+    assert re.search(r"\| slow_hot \| 0\.3\d\d \| 0\.1\d\d \| 0\.3\d\d \| -\d+ \|", text), text
 
 
 def _result(noise, pm):
@@ -219,14 +290,15 @@ def test_a_pass_length_other_than_the_measured_one_is_refused(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed as godwit:miss:closed_window_lookup in signoff/pending")
-def test_a_device_driven_below_the_tables_is_named_by_its_saturation_check(tmp_path):
-    root = copy_project(tmp_path, "sg13g2")
-    path = root / "specs" / "sg13g2.toml"
-    text = path.read_text()
-    path.write_text(text.replace("load = { l = 0.35, gm_id = 12.0 }", "load = { l = 0.35, gm_id = 18.0 }", 1))
-    result = godwit(root, "size", "--kit", "sg13g2")
-    assert result.returncode == 2
-    assert "saturation M6" in result.stderr, result.stderr
+def test_a_device_driven_below_the_tables_is_named_by_its_saturation_check():
+    # godwit size now stops on the headroom bound first, so the study's sizing, which goes on past
+    # it, shows the case
+    spec = read_spec(ROOT, "sg13g2")
+    design = copy.deepcopy(spec.design)
+    design["ota"]["load"] = {"l": 0.35, "gm_id": 18.0}
+    found = outcome(dataclasses.replace(spec, design=design, study=()), GmId(ROOT, "sg13g2"),
+                    load_passives(ROOT, "sg13g2"))
+    assert "saturation M6" in found.get("error", ""), found.get("error")
 
 
 @pytest.mark.xfail(strict=True, reason="listed as godwit:miss:rhigh_flicker in signoff/pending")

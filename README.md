@@ -14,7 +14,7 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 
 `make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make bench-size` prints the time of `godwit size` for each kit from the committed tables and the number of ngspice runs it starts, which must be zero. `make char` also measures the passive elements and the gate capacitances that the loop model needs at the three locked corners of each kit (`godwit passives`, `char/<kit>/passives.csv`).
 
-SG13G2 is not sized yet. `godwit size --kit sg13g2` reads `specs/sg13g2.toml` and `signoff/ldo_sg13g2.limits.toml` and stops, because no divider keeps the predicted output noise within the noise row. `godwit study --kit sg13g2` sizes the alternatives listed in that file (K, the OTA current, the K:1 mirror, the crossover and the bias legs), holds each to every check, and writes `design/sg13g2/study.md` with what each one misses. No choice tried closes the OTA's output window at slow_hot and 1 mA, where the pass device leaves 0.333 V above its gate for the PMOS load and cascode, which need at least 0.37 V.
+SG13G2 is not sized. `godwit size --kit sg13g2` reads `specs/sg13g2.toml` and `signoff/ldo_sg13g2.limits.toml` and stops on the OTA output's upper window at slow_hot and 1 mA, and writes nothing. There the pass device, sized for 50 mV of saturation margin at 20 mA, leaves 0.333 V between vdd and its gate, while the PMOS load M10 and cascode M8 above the gate need 0.369 V: the least saturation voltage in the slow_hot pfet table, 0.134 V, twice, and their two 50 mV margins. No size, K, Ib or bias opens it, so opening it needs a decision on the plan's topology or margins; `signoff/pending` keeps it as `godwit:sizing:gmid`. `godwit study --kit sg13g2` sizes the alternatives listed in that file (K, the OTA current, the K:1 mirror, the crossover, the bias legs and the load devices) past that stop, holds each to every check, and writes `design/sg13g2/study.md` with the bound per corner and what each choice misses. `make bench-size` on the tree of the commit that added this paragraph (2026-12-24, one process) sized SKY130 in 26.5 s with no ngspice run, and stopped on SG13G2 after 0.4 s.
 
 ## Tools
 
