@@ -355,3 +355,61 @@ The SG13G2 part of the sizing (the kit table, the SG13G2 passives, the divider's
      - No change.
      - ``test_committed_passives_match_the_kit_sheet_values``, ``test_ratio_spread_against_a_monte_carlo_run``
      - sound
+
+Review of the SG13G2 headroom bound
+-----------------------------------
+
+The bound at which ``godwit size --kit sg13g2`` stops (commit 6179bfd) was given to a reader who had the plan, the locked SG13G2 limits and the project's files, with the task of breaking it by concrete cases. The reader ran read-only scripts against the tables and ngspice decks of its own, one at a time, and changed no file. Seven findings were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Case tried
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 1
+     - MP's VSG at slow_hot and 1 mA. The tables give 0.3332 V at 12 x 500 um and 0.3341 V at the 5883 um needed, and the reader's deck (ss, 125 C, 6000 um in 600 fingers, VSD 0.24 V) gives 0.3327 V. The divider's current adds about 0.2 mV.
+     - none
+     - No change.
+     - ``test_what_mp_leaves_at_slow_hot_against_ngspice``
+     - sound
+   * - 2
+     - A longer MP, resized for 20 mA. The threshold falls with length, so the room falls from 0.334 V at 0.13 um to 0.279 V at 0.5 um.
+     - none
+     - No change. The measured length is also the best one.
+     - ``test_a_pass_length_other_than_the_measured_one_is_refused``
+     - sound
+   * - 3
+     - A narrower MP. The room reaches 0.369 V near 3000 um, where MP keeps only 22.6 mV of margin at slow_hot and 20 mA, set by the model's vdsat of 0.19 V.
+     - none
+     - No change. MP's margin at 20 mA is the plan's.
+     - the bound's message
+     - sound
+   * - 4
+     - The floor as a lower bound. The least usable value is 0.13429 V (L 8 um, VSD 0.05 V). Points cut as leakage reach 0.13427 V, the floor is flat in VSB (M8's body effect does not lower it), interpolation blends tabled values and cannot go below it, and the reader's decks at L 20 and 50 um give 0.13424 and 0.13423 V.
+     - none
+     - No change. Lengths beyond the tables gain under 0.1 mV per device.
+     - ``test_the_least_saturation_voltage_against_the_table_read_directly``
+     - sound
+   * - 5
+     - The stack's need. Only M10 and M8 lie between vdd and ng, and Rdamp carries no DC current, so the need is two saturation voltages and two margins, 0.3686 V. The analysis lists "OTA output, headroom" and "saturation M8" at 1 mA for the same inequality, so the study shows both at 150 mV.
+     - none
+     - No change. The double listing is noted and does not enter the bound.
+     - ``test_the_headroom_bound_just_either_side_of_its_need``
+     - sound
+   * - 6
+     - Other arrangements inside the topology. M8 with its body tied to its source has the same floor, K, Ib, the bias potentials and the sizes of M8 and M10 move neither side, and MP's n-well can't go above vdd inside the block.
+     - none
+     - No change.
+     - ``design/sg13g2/study.md``
+     - sound
+   * - 7
+     - The scope of the 50 mV margin. The plan (section Proof) asks for it on every device at tt, and names slow_hot only for MP. The engine keeps it on every device at every locked corner, and at tt the bound leaves 51 mV.
+     - open question
+     - The shortfall of 35 mV comes from the margin at slow_hot. The pending row says so, and the decision belongs to the plan.
+     - ``godwit:sizing:gmid``
+     - open
