@@ -15,7 +15,8 @@ class DeviceModel:
     size(role, corner, current, l, vds, vsb, overdrive= | gm_id= | vgs=) and
     bias(role, corner, w, l, current, vds, vsb) return a Point (W, VGS, gm, gds, gm/ID, VTH, VDSsat);
     current(role, corner, w, l, vgs, vds, vsb) gives the drain current at a gate voltage;
-    vth(role, corner, l, vds, vsb) and flicker(role, corner, l) give the threshold and kf, af.
+    vth(role, corner, l, vds, vsb) and flicker(role, corner, l) give the threshold and kf, af;
+    vdsat_floor(role, corner) gives the least saturation voltage that the model can reach, and its source.
     name and method name the path and describe it in the report.
     """
 
@@ -34,10 +35,6 @@ class DeviceModel:
         if corner not in self._tables:
             self._tables[corner] = load(self.root, self.kit, corner)
         return self._tables[corner][self.devices[role]]
-
-    def vdsat_floor(self, role, corner):
-        """The least saturation voltage that the model can give a device of the role, and where it comes from."""
-        raise NotImplementedError
 
     def flicker(self, role, corner, l):
         """kf (V^2 um^2) and af of the gate-referred flicker density kf / (W L f^af)."""

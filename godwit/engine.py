@@ -139,7 +139,8 @@ class Circuit:
         self.passives = passives
         self.sizing = sizing
         self.kit = find_kit(spec.design["kit"], built=False)
-        measured = RECIPES[self.kit.name].pass_length
+        self.recipe = RECIPES[self.kit.name]
+        measured = self.recipe.pass_length
         if sizing.passes["l"] != measured:
             raise GodwitError(f"pass.l: MP is {sizing.passes['l']:g} um long, but its capacitances in "
                               f"{passives.path} were measured at L {measured:g} um")
@@ -322,19 +323,19 @@ class Circuit:
         """Angular frequencies of the poles at the K:1 mirror gates (ga, gb) and the PMOS mirror gate (d7)."""
         d = state["devices"]
         area = lambda *names: sum(self.sizing.devices[name]["w"] * self.sizing.devices[name]["l"] for name in names)
-        mirror = self.passives.value(corner, self.kit.gates["mirror"], "cgg_per_um2") * area("M3a", "M3b")
-        load = self.passives.value(corner, self.kit.gates["load"], "cgg_per_um2") * area("M9", "M10")
+        mirror = self.passives.value(corner, self.recipe.gate_element("mirror"), "cgg_per_um2") * area("M3a", "M3b")
+        load = self.passives.value(corner, self.recipe.gate_element("load"), "cgg_per_um2") * area("M9", "M10")
         return {"mirror": d["M3b"].gm / mirror, "load": d["M9"].gm / load}
 
     def input_capacitance(self, corner):
         """The capacitance at fb: M1a and M1b, each with its source on the tail, which follows half of fb."""
         size = self.sizing.devices["M1a"]
-        return self.passives.value(corner, self.kit.gates["input"], "cgg_per_um2") * size["w"] * size["l"]
+        return self.passives.value(corner, self.recipe.gate_element("input"), "cgg_per_um2") * size["w"] * size["l"]
 
     def capacitances(self, corner):
         width = self.sizing.passes["w"] * self.sizing.passes["instances"]
-        total = self.passives.value(corner, self.kit.pass_device, "cgg_total") * width
-        drain = self.passives.value(corner, self.kit.pass_device, "cgd_total") * width
+        total = self.passives.value(corner, self.recipe.pass_device, "cgg_total") * width
+        drain = self.passives.value(corner, self.recipe.pass_device, "cgd_total") * width
         return total - drain, drain
 
     def elements(self, corner):
@@ -485,7 +486,7 @@ class Circuit:
 
 def capacitor_unit(passives, kit, corner, width, length):
     """The capacitance of one unit of the kit's MIM capacitor, area and perimeter."""
-    element = kit.capacitor
+    element = RECIPES[kit.name].mim[0]
     return (passives.value(corner, element, "f_per_um2") * width * length
             + passives.value(corner, element, "f_per_um") * 2 * (width + length))
 
@@ -685,11 +686,10 @@ def divider_candidates(spec, circuit, states, windows):
                 continue
             inside += 1
             for width in sorted(d["divider"]["widths"]):
-                if width not in circuit.kit.dividers:
-                    raise GodwitError(f"{spec.path}: divider.widths: no measured {circuit.kit.name} divider unit of "
-                                      f"width {width:g} um (measured: "
-                                      f"{', '.join(f'{value:g}' for value in circuit.kit.dividers)} um)")
-                element = circuit.kit.dividers[width]
+                try:
+                    element = circuit.kit.divider_element(width)
+                except GodwitError as error:
+                    raise GodwitError(f"{spec.path}: divider.widths: {error}") from None
                 length = max(_length(circuit, corner.name, element, least / units, "divider unit")
                              for corner in spec.corners)
                 sigma = ratio_sigma(unit_sigma(circuit.kit.name, width, length), units, units_in)

@@ -5,12 +5,12 @@ from .errors import GodwitError
 
 @dataclass(frozen=True)
 class Kit:
-    """A kit's device names for the netlist, and the names of its elements in char/<kit>/passives.csv.
+    """A kit's device names for the netlist, and which elements of char/<kit>/passives.csv it draws.
 
     dividers maps each measured divider unit width (um) to its element; divider_width is the one
     that the netlist draws. bias and poly are the elements of Rs and of Rz and Rdamp, with their
-    drawn widths. gates names the gate-capacitance rows of the input, mirror and load devices.
-    first_cut is true where design/<kit>/first_sizing.toml holds a hand sizing to report beside the tool's.
+    drawn widths. first_cut is true where design/<kit>/first_sizing.toml holds a hand sizing to
+    report beside the tool's.
     """
     name: str
     label: str
@@ -25,15 +25,12 @@ class Kit:
     divider_width: float = 0.0
     bias: tuple = ()
     poly: tuple = ()
-    capacitor: str = ""
-    pass_device: str = ""
-    gates: dict = field(default_factory=dict)
     first_cut: bool = False
 
     def divider_element(self, width):
         if width not in self.dividers:
             widths = ", ".join(f"{value:g}" for value in self.dividers)
-            raise GodwitError(f"divider: no measured {self.name} divider unit of width {width:g} um; the measured "
+            raise GodwitError(f"no measured {self.name} divider unit of width {width:g} um; the measured "
                               f"widths are {widths} um")
         return self.dividers[width]
 
@@ -43,16 +40,10 @@ KITS = {
                   "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__res_xhigh_po_1p41",
                   "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__cap_mim_m3_1", True,
                   dividers={1.41: "res_xhigh_po_1p41", 2.85: "res_xhigh_po_2p85"}, divider_width=2.85,
-                  bias=("res_xhigh_po_1p41", 1.41), poly=("res_high_po_1p41", 1.41), capacitor="cap_mim_m3_1",
-                  pass_device="pfet_01v8",
-                  gates={"input": "pfet_01v8_input", "mirror": "nfet_01v8_mirror", "load": "pfet_01v8_load"},
-                  first_cut=True),
+                  bias=("res_xhigh_po_1p41", 1.41), poly=("res_high_po_1p41", 1.41), first_cut=True),
     "sg13g2": Kit("sg13g2", "SG13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "rppd", "rppd", "cap_cmim", False,
                   dividers={2.0: "rhigh_w2", 4.0: "rhigh_w4"}, divider_width=2.0,
-                  bias=("rppd_w1", 1.0), poly=("rppd_w1", 1.0), capacitor="cap_cmim",
-                  pass_device="sg13_lv_pmos",
-                  gates={"input": "sg13_lv_pmos_input", "mirror": "sg13_lv_nmos_mirror",
-                         "load": "sg13_lv_pmos_load"}),
+                  bias=("rppd_w1", 1.0), poly=("rppd_w1", 1.0)),
 }
 
 

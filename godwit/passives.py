@@ -42,6 +42,10 @@ class Recipe:
     settings: dict
     note: str
 
+    def gate_element(self, name):
+        """The passives file's element of the gate capacitance of the input, mirror or load device."""
+        return f"{self.gates[name][0]}_{name}"
+
 
 RECIPES = {
     # ngspice applies no tc1 or tc2 to a resistor whose value is an expression, as the xhigh_po
@@ -78,7 +82,7 @@ def units_text(kit):
     recipe = RECIPES[kit]
     mim, device = recipe.mim[0], recipe.pass_device
     codes = ", ".join(f"{level} {code}" for level, code in sorted(recipe.settings.items(), key=lambda item: item[1]))
-    gates = [model + "_" + name for name, (model, *_) in recipe.gates.items()]
+    gates = [recipe.gate_element(name) for name in recipe.gates]
     return (f"# corner: the supply, temperature and res and cap levels measured at ({codes}); "
             f"resistors: R = ohm_end + ohm_per_um L from L {RESISTOR_LENGTHS[0]:g} and {RESISTOR_LENGTHS[1]:g} um "
             f"with {RESISTOR_VOLTAGE:g} V across and the body at the low end; "
@@ -231,8 +235,8 @@ def measure(setup, corner, folder):
         rows.append((device, param, abs(scalar(results, "operating.raw", param, path)) / GATE_WIDTH, "F/um"))
     rows.append((device, "cgg_total", -scalar(results, "ac.raw", "igate", path) / omega / GATE_WIDTH, "F/um"))
     rows.append((device, "cgd_total", scalar(results, "ac.raw", "idrain", path) / omega / GATE_WIDTH, "F/um"))
-    for name, (model, _, _) in recipe.gates.items():
-        rows.append((f"{model}_{name}", "cgg_per_um2", -scalar(results, "ac.raw", f"i{name}", path) / omega
+    for name in recipe.gates:
+        rows.append((recipe.gate_element(name), "cgg_per_um2", -scalar(results, "ac.raw", f"i{name}", path) / omega
                      / (GATE_WIDTH * GATE_LENGTH), "F/um^2"))
     return rows
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .engine import NOISE_PATHS, ROLES, failures
 from .kits import kit as find_kit
+from .passives import RECIPES
 from .errors import GodwitError
 from .files import read_rows
 
@@ -368,7 +369,7 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
               f"The divider may draw at most {d['divider']['fraction'] * 100:g} % of the {low * 1e3:g} mA minimum "
               f"load, so Rf + Rin is at least {least / d['divider']['raise'] / 1e3:g} kOhm, raised "
               f"{d['divider']['raise']:g} times to {least / 1e3:g} kOhm at every corner. It is drawn from N equal "
-              f"units of {kit.divider_resistor.removeprefix('sky130_fd_pr__')} with n_in in Rin, and vref = Vout "
+              f"units of {kit.divider_element(kit.divider_width)} with n_in in Rin, and vref = Vout "
               "n_in / N. Of the whole-unit dividers with at "
               f"most {d['divider']['units_max']} units whose vref lies {d['margins']['saturation'] * 1e3:g} mV inside "
               "the common-mode window of every corner, the one nearest the middle is taken among those that keep "
@@ -396,7 +397,8 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     # loop
     lines += ["## Compensation and loop", "",
               f"Cc is set for a crossover of {d['crossover'] / 1e6:g} MHz at tt from (Rin/(Rf + Rin)) Gm / (2 pi Cc) "
-              f"in units of {kit.capacitor} {d['compensation']['cc_width']:g} um by {d['compensation']['cc_length']:g} "
+              f"in units of {RECIPES[kit.name].mim[0]} {d['compensation']['cc_width']:g} um by "
+              f"{d['compensation']['cc_length']:g} "
               f"um. Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at {low * 1e3:g} mA and tt. "
               f"Rdamp must keep its pole with the pass gate's capacitance at least "
               f"{d['compensation']['damping_pole']:g} times above the crossover at every corner, and should exceed "

@@ -228,8 +228,9 @@ def read_spec(root, kit_name):
     study = _study(path, raw, entries) if entries is not None else ()
     if design["kit"] != kit.name:
         raise GodwitError(f"{path}: kit is {design['kit']!r}, not {kit.name!r}")
-    if not 2 <= design["k"] <= 4:
-        raise GodwitError(f"{path}: k must lie from 2 to 4, not {design['k']}")
+    for where, choice in ((str(path), design), *((f"{path}: study {name!r}", choice) for name, choice in study)):
+        if not 2 <= choice["k"] <= 4:
+            raise GodwitError(f"{where}: k must lie from 2 to 4, not {choice['k']}")
     if design["vout"] >= design["vdd"]:
         raise GodwitError(f"{path}: vout ({design['vout']:g} V) must lie below vdd ({design['vdd']:g} V)")
     limits_path = root / design["limits"]
@@ -244,7 +245,4 @@ def read_spec(root, kit_name):
             if not low <= load <= high:
                 raise GodwitError(f"{limits_path}: spec.{row.name} is held at {load * 1e3:g} mA, outside the load "
                                   f"range of {path} ({low * 1e3:g} to {high * 1e3:g} mA)")
-    for name, choice in study:
-        if not 2 <= choice["k"] <= 4:
-            raise GodwitError(f"{path}: study {name!r}: k must lie from 2 to 4, not {choice['k']}")
     return Spec(path, limits_path, design, corners, rows, study)

@@ -25,6 +25,17 @@ COMMITTED = ROOT / "char" / "sg13g2" / "passives.csv"
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 
 
+def ngspice(folder, name, lines):
+    """Run a deck in a folder prepared as the characterisation prepares its own, and return its output."""
+    from godwit.char import prepare, setup
+
+    kit_setup = setup("sg13g2")
+    prepare(kit_setup, folder)
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, **kit_setup.environment})
+
+
 def godwit(root, *args):
     return subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), *args], capture_output=True,
                           text=True, cwd=ROOT)
@@ -89,10 +100,13 @@ def test_unit_spread_by_hand():
     assert ratio_sigma(0.01, 7, 2) == pytest.approx((5 / 7) * 0.01 * math.sqrt(1 / 2 + 1 / 5))
 
 
-@pytest.mark.parametrize("kit_name, width, length", [("nokit", 2.0, 50.0), ("sg13g2", 0.0, 50.0),
-                                                     ("sg13g2", 2.0, -1.0)])
-def test_unit_spread_refuses_bad_input(kit_name, width, length):
-    with pytest.raises(GodwitError):
+@pytest.mark.parametrize("kit_name, width, length, words", [
+    ("nokit", 2.0, 50.0, "no mismatch coefficients for kit 'nokit'"),
+    ("sg13g2", 0.0, 50.0, "W 0 um and L 50 um must be positive"),
+    ("sg13g2", 2.0, -1.0, "W 2 um and L -1 um must be positive"),
+])
+def test_unit_spread_refuses_bad_input(kit_name, width, length, words):
+    with pytest.raises(GodwitError, match=words):
         unit_sigma(kit_name, width, length)
 
 
@@ -111,11 +125,7 @@ def test_ratio_spread_against_a_monte_carlo_run(tmp_path):
     lines += [".control", "setseed 7", "let n = 400", "let ratios = vector(n)", "let k = 0", "while k < n",
               "mc_source", "op", "let ratios[k] = v(tap)", "let k = k + 1", "end", "let m = mean(ratios)",
               "let d = ratios - m", "let spread = sqrt(mean(d*d))/m", "print m spread", ".endc", ".end"]
-    (tmp_path / "mc.sp").write_text("\n".join(lines) + "\n")
-    init = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    (tmp_path / ".spiceinit").write_text(open(init).read() + "\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "mc.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
+    result = ngspice(tmp_path / "run", "mc", lines)
     values = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith(("m = ", "spread = ")))
     assert "spread" in values, result.stdout + result.stderr
     assert float(values["m"]) == pytest.approx(2 / 7, rel=0.01)
@@ -309,11 +319,7 @@ def test_divider_noise_at_the_tap_against_ngspice(tmp_path):
              "vt top 0 dc 0.9 ac 1"]
     lines += [f"xr{i} {nodes[i]} {nodes[i + 1]} 0 rhigh w=2e-6 l=29.04e-6" for i in range(10)]
     lines += [".control", "noise v(tap) vt dec 50 10 1e5", "setplot noise2", "print onoise_total", ".endc", ".end"]
-    (tmp_path / "noise.sp").write_text("\n".join(lines) + "\n")
-    init = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    (tmp_path / ".spiceinit").write_text(open(init).read() + "\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
+    result = ngspice(tmp_path / "run", "noise", lines)
     found = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("onoise_total")]
     assert found, result.stdout + result.stderr
     simulated = float(found[0])
