@@ -3,7 +3,7 @@ VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: size netlist operating layout char signoff test check clean bench-size
+.PHONY: size built netlist operating layout char signoff test check clean bench-size
 
 $(VENV)/bin/python: pyproject.toml
 	python3 -m venv $(VENV)
@@ -11,12 +11,22 @@ $(VENV)/bin/python: pyproject.toml
 	$(VENV)/bin/pip install -q -e ".[test]"
 	touch $@
 
+BUILT := build/design/$(KIT)
+
+# the committed sizing, report and views of design/$(KIT)
 size: $(PYTHON)
 	$(PYTHON) -m godwit size --kit $(KIT)
 	$(PYTHON) -m godwit netlist --kit $(KIT)
 
+# The sign-off builds its own sizing and views under build/, and signoff compares them with the
+# committed ones, so a change of the tool that moves a size fails the rebuilt check.
+built: $(PYTHON)
+	$(PYTHON) -m godwit size --kit $(KIT) --out $(BUILT)
+	$(PYTHON) -m godwit netlist --kit $(KIT) --out $(BUILT)
+
 netlist: $(PYTHON)
-	$(PYTHON) -m godwit netlist --kit $(KIT)
+	test -f $(BUILT)/sizing.json || $(PYTHON) -m godwit size --kit $(KIT) --out $(BUILT)
+	$(PYTHON) -m godwit netlist --kit $(KIT) --out $(BUILT)
 
 # every condition of both kits, the comparisons with a second run, and doc/characterisation.md
 char: $(PYTHON)
@@ -37,16 +47,16 @@ layout: $(PYTHON)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/devices.tcl < /dev/null
 	$(PYTHON) layout/sky130/rfc_ldo.py
 
-# The committed views are checked against the committed sizing before the build writes them again.
+# The committed views are checked against the committed sizing before the build writes its own.
 signoff: $(PYTHON)
 	$(PYTHON) -m godwit check --kit $(KIT)
-	$(MAKE) size layout
+	$(MAKE) built layout
 	signoff run signoff/ldo_sky130.toml; status=$$?; \
 	$(PYTHON) -m godwit times build/signoff/ldo_sky130 || status=1; exit $$status
 
 # the time of godwit size for each kit from the committed tables, and the ngspice runs it starts
 bench-size: $(PYTHON)
-	$(PYTHON) -m godwit bench-size
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m godwit bench-size
 
 # pytest's exit code 5 means that no test was collected, which must fail
 test: $(PYTHON)

@@ -1,7 +1,7 @@
 * rfc_ldo output noise from 10 Hz to 100 kHz at iload
 * Zeros stand until bench.inc is read, so that a value it lacks fails the check.
 .param vout_nom=0 vref_nom=0 ratio=0
-.include $ROOT/design/sky130/bench.inc
+.include $ROOT/build/design/sky130/bench.inc
 .csparam vout_nom={vout_nom} vref_nom={vref_nom} ratio={ratio}
 .param vdd=1.8 iload=20m
 .option itl1=500 nodedamping keepopinfo
@@ -21,7 +21,7 @@ rdivider divider_noise 0 1
 
 .control
 if vout_nom le 0 | ratio le 0 | abs(vref_nom - ratio*vout_nom) gt 1m*vout_nom
-  echo "Error: $ROOT/design/sky130/bench.inc holds no consistent vout_nom, vref_nom and ratio"
+  echo "Error: $ROOT/build/design/sky130/bench.inc holds no consistent vout_nom, vref_nom and ratio"
   quit 1
 end
 

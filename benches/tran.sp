@@ -1,7 +1,7 @@
 * rfc_ldo load step from 1 to 20 mA and back, each in 1 us
 * Zeros stand until bench.inc is read, so that a value it lacks fails the check.
 .param vout_nom=0 vref_nom=0 ratio=0
-.include $ROOT/design/sky130/bench.inc
+.include $ROOT/build/design/sky130/bench.inc
 .csparam vout_nom={vout_nom} vref_nom={vref_nom} ratio={ratio}
 .param vdd=1.8
 .option itl1=500 nodedamping
@@ -15,7 +15,7 @@ cout vout 0 1n
 
 .control
 if vout_nom le 0 | ratio le 0 | abs(vref_nom - ratio*vout_nom) gt 1m*vout_nom
-  echo "Error: $ROOT/design/sky130/bench.inc holds no consistent vout_nom, vref_nom and ratio"
+  echo "Error: $ROOT/build/design/sky130/bench.inc holds no consistent vout_nom, vref_nom and ratio"
   quit 1
 end
 

@@ -16,26 +16,31 @@ from .sizing import read_sizing
 from .times import report
 
 
+def _out(args, kit):
+    """The folder that a command writes, design/<kit> unless --out names another."""
+    return Path(args.root) / (args.out if args.out else Path("design") / kit.name)
+
+
 def size(args):
     kit = find_kit(args.kit, built=False)
-    write_sizings(args.root, kit.name)
+    write_sizings(args.root, kit.name, out=_out(args, kit))
 
 
 def _design(args):
     kit = find_kit(args.kit)
-    folder = Path(args.root) / "design" / kit.name
-    return kit, folder, read_sizing(folder / "sizing.json"), f"design/{kit.name}/sizing.json"
+    folder = _out(args, kit)
+    return kit, folder, read_sizing(folder / "sizing.json")
 
 
 def netlist(args):
-    kit, folder, sizing, source = _design(args)
-    write_views(sizing, kit, folder, source)
+    kit, folder, sizing = _design(args)
+    write_views(sizing, kit, folder)
     print(f"godwit netlist: wrote {folder / 'rfc_ldo.spice'} and {folder / 'bench.inc'}")
 
 
 def check(args):
-    kit, folder, sizing, source = _design(args)
-    check_views(sizing, kit, folder, source)
+    kit, folder, sizing = _design(args)
+    check_views(sizing, kit, folder)
     print(f"godwit check: the views in {folder} are those of its sizing.json")
 
 
@@ -92,9 +97,7 @@ def char_doc(args):
 
 
 def bench_size(args):
-    rows = run_bench(args.root, args.kit or ["sky130", "sg13g2"])
-    if any(error for *_, error in rows):
-        raise GodwitError("a kit did not size; see the table above")
+    run_bench(args.root, args.kit or ["sky130", "sg13g2"], count=args.count)
 
 
 def study(args):
@@ -114,6 +117,8 @@ def main(argv=None):
     for name, action in (("size", size), ("netlist", netlist), ("check", check)):
         command = commands.add_parser(name)
         command.add_argument("--kit", default="sky130")
+        command.add_argument("--out", help="the folder to write or check, relative to the root (default: "
+                                           "design/<kit>)")
         command.set_defaults(action=action)
     command = commands.add_parser("measured", help="copy a signoff run's figures of the first cut into design/<kit>/")
     command.add_argument("--kit", default="sky130")
@@ -139,8 +144,10 @@ def main(argv=None):
     command.set_defaults(action=operating)
     command = commands.add_parser("char-doc", help="write doc/characterisation.md and its plots from char/")
     command.set_defaults(action=char_doc)
-    command = commands.add_parser("bench-size", help="time godwit size for each kit and count its ngspice runs")
+    command = commands.add_parser("bench-size", help="time the sizing engine and godwit size for each kit against "
+                                                     "one ngspice operating point, on one core")
     command.add_argument("--kit", action="append", help="a kit to size (default: both)")
+    command.add_argument("--count", type=int, default=5, help="sizings whose median is printed (at least 5)")
     command.set_defaults(action=bench_size)
     command = commands.add_parser("study", help="size each alternative of the specs file's [[study]] list")
     command.add_argument("--kit", default="sky130")

@@ -2,7 +2,6 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 from .char import setup as char_setup
 from .errors import GodwitError
@@ -23,13 +22,23 @@ class DeviceModel:
     name = ""
     method = ""
 
-    def __init__(self, root, kit):
+    def __init__(self, root, kit, tables=None):
         self.root = Path(root)
         self.kit = kit
         self.summary = Summary(self.root / "char" / kit / "summary.csv")
         self.devices = {("nfet" if device.polarity > 0 else "pfet"): device.name
                         for device in char_setup(kit).devices}
-        self._tables = {}
+        # tables read by another model of the same kit and root, by corner
+        self._tables = {} if tables is None else tables
+        self._biases = {}
+
+    def forget(self):
+        """Empty every cache of lookups and keep the tables read, so that the next sizing is timed as the first."""
+        self._biases.clear()
+        self.summary.forget()
+        for tables in self._tables.values():
+            for table in tables.values():
+                table.forget()
 
     def _table(self, role, corner):
         if corner not in self._tables:
@@ -136,8 +145,11 @@ class GmId(DeviceModel):
         return table.vdsat_floor(), str(table.path)
 
     def vth(self, role, corner, l, vds, vsb):
-        table = self._table(role, corner)
-        return table.at(l, vds, vsb, table.threshold(l, vds, vsb) + 0.2)["vth"]
+        key = ("vth", role, corner, l, vds, vsb)
+        if key not in self._biases:
+            table = self._table(role, corner)
+            self._biases[key] = table.at(l, vds, vsb, table.threshold(l, vds, vsb) + 0.2)["vth"]
+        return self._biases[key]
 
     def size(self, role, corner, current, l, vds, vsb, overdrive=None, gm_id=None, vgs=None):
         if sum(value is not None for value in (overdrive, gm_id, vgs)) != 1:
@@ -155,30 +167,20 @@ class GmId(DeviceModel):
         return self._table(role, corner).at(l, vds, vsb, vgs)["id_w"] * w * 1e-6
 
     def bias(self, role, corner, w, l, current, vds, vsb):
-        table = self._table(role, corner)
-        if not (w > 0 and current > 0 and math.isfinite(w) and math.isfinite(current)):
-            raise GodwitError(f"{table.path}: {table.device} needs a positive width and current, not {w!r} and "
-                              f"{current!r}")
-        l, vds, vsb = (table.within(name, value) for name, value in (("l", l), ("vds", vds), ("vsb", vsb)))
-        gates = table.axes["vgs"]
-        density = table.curve(l, vds, vsb, gates)["id_w"]
-        usable = np.isfinite(density)
-        gates, density = gates[usable], density[usable]
-        wanted = current / (w * 1e-6)
-        if not density[0] < wanted < density[-1]:
-            raise GodwitError(f"{table.path}: {table.device} ID {current:.4g} A at W {w:g} um, L {l:g} um, "
-                              f"VDS {vds:g} V, VSB {vsb:g} V is outside the table's range "
-                              f"{density[0] * w * 1e-6:.4g} to {density[-1] * w * 1e-6:.4g} A")
-        above = int(np.argmax(density >= wanted))
-
-        def excess(gate):
-            return math.log(table.at(l, vds, vsb, gate)["id_w"] / wanted)
-
-        gate = brentq(excess, float(gates[above - 1]), float(gates[above]), xtol=1e-9)
-        found = table.at(l, vds, vsb, gate)
-        return self._point(Point(w=w, l=l, id=current, vgs=gate, vds=vds, vsb=vsb, gm=found["gm_id"] * current,
-                                 gds=found["gds_id"] * current, gm_id=found["gm_id"], vth=found["vth"],
-                                 vdsat=found["vdsat"]))
+        key = (role, corner, w, l, current, vds, vsb)
+        found = self._biases.get(key)
+        if found is None:
+            table = self._table(role, corner)
+            gate, figures = table.biased(current, w, l, vds, vsb)
+            l, vds, vsb = (table.within(name, value) for name, value in (("l", l), ("vds", vds), ("vsb", vsb)))
+            found = self._point(Point(w=w, l=l, id=current, vgs=gate, vds=vds, vsb=vsb,
+                                      gm=figures["gm_id"] * current, gds=figures["gds_id"] * current,
+                                      gm_id=figures["gm_id"], vth=figures["vth"], vdsat=figures["vdsat"]))
+            # bounded by count, because a search biases new devices at every point
+            if len(self._biases) >= 100000:
+                self._biases.clear()
+            self._biases[key] = found
+        return found
 
 
 MODELS = {"square": SquareLaw, "gmid": GmId}

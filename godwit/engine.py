@@ -152,6 +152,7 @@ class Circuit:
         self.tail_units = tail["w"] / mirror["w"]
         self.vsb_max = max(char_setup(spec.design["kit"]).vsb)
         self.clamped = {}
+        self._units = {}
 
     def device(self, name, corner, current, vds, vsb):
         if name == "MP":
@@ -172,6 +173,13 @@ class Circuit:
 
     def unit_current(self, corner):
         """The beta multiplier's current: VGS(MB1) - VGS(MB2) = I Rs, with MB2's body effect."""
+        first, second = self.sizing.devices["MB1"], self.sizing.devices["MB2"]
+        key = (corner, first["w"], first["l"], second["w"], second["l"], self.sizing.bias["rs_length"])
+        if key not in self._units:
+            self._units[key] = self._unit_current(corner)
+        return self._units[key]
+
+    def _unit_current(self, corner):
         rs = self.bias_resistor(corner)
 
         def excess(current):
@@ -188,12 +196,24 @@ class Circuit:
         return brentq(excess, low, high, xtol=1e-13)
 
     def _source(self, name, corner, current, gate, nfet=True, start=0.2):
-        """Source node of a follower from its gate, with the body effect at that source."""
-        node = start
-        for _ in range(30):
+        """Source node of a follower from its gate, with the body effect at that source.
+
+        The fixed point of node = gate - VGS(node) is found by Steffensen's iteration, which takes
+        the first two plain steps from start and then converges quadratically.
+        """
+        def follow(node):
             vsb = self.body(name, corner, node if nfet else self.vdd(corner) - node)
             vgs = self.device(name, corner, current, 0.5, vsb).vgs
-            node = gate - vgs if nfet else gate + vgs
+            return gate - vgs if nfet else gate + vgs
+
+        node = start
+        for _ in range(15):
+            first = follow(node)
+            second = follow(first)
+            curvature = second - 2 * first + node
+            if abs(second - first) < 1e-13 or curvature == 0:
+                return second
+            node = node - (first - node) ** 2 / curvature
         return node
 
     def vdd(self, corner):
@@ -365,45 +385,42 @@ class Circuit:
         mp = state["devices"]["MP"]
         cout = self.design["cout"]
         tap = e["divider"] * e["ratio"] * (1 - e["ratio"])
-        found = []
-        for frequency in np.atleast_1d(frequencies):
-            s = 2j * math.pi * frequency
-            # the divider's tap drives the input devices' gate capacitance, a pole near the crossover
-            ratio = e["ratio"] / (1 + s * tap * self.input_capacitance(corner))
-            # Half of Gm reaches ng through the K:1 mirrors, whose long gates give a pole at ga and gb,
-            # and half of each part passes the PMOS mirror at d7.
-            mirrored = (1 + self.k / (1 + s / poles["mirror"])) / (self.k + 1)
-            gm = gm_dc * (mirrored + mirrored / (1 + s / poles["load"])) / 2
-            y = np.zeros((4, 4), complex)
-            i = np.zeros(4, complex)
-            ng, cz, pg, out = range(4)
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, float))
+        # the divider's tap drives the input devices' gate capacitance, a pole near the crossover
+        ratio = e["ratio"] / (1 + s * tap * self.input_capacitance(corner))
+        # Half of Gm reaches ng through the K:1 mirrors, whose long gates give a pole at ga and gb,
+        # and half of each part passes the PMOS mirror at d7.
+        mirrored = (1 + self.k / (1 + s / poles["mirror"])) / (self.k + 1)
+        gm = gm_dc * (mirrored + mirrored / (1 + s / poles["load"])) / 2
+        # one nodal matrix per frequency
+        y = np.zeros((len(s), 4, 4), complex)
+        i = np.zeros((len(s), 4), complex)
+        ng, cz, pg, out = range(4)
 
-            def stamp(a, b, admittance):
-                y[a, a] += admittance
-                if b is not None:
-                    y[b, b] += admittance
-                    y[a, b] -= admittance
-                    y[b, a] -= admittance
+        def stamp(a, b, admittance):
+            y[:, a, a] += admittance
+            if b is not None:
+                y[:, b, b] += admittance
+                y[:, a, b] -= admittance
+                y[:, b, a] -= admittance
 
-            stamp(ng, None, up + down)
-            stamp(ng, cz, 1 / e["rz"])
-            stamp(cz, out, s * e["cc"])
-            stamp(ng, pg, 1 / e["rdamp"])
-            stamp(pg, None, s * cgs)
-            stamp(pg, out, s * cgd)
-            stamp(out, None, s * cout + 1 / e["divider"])
-            y[out, pg] += mp.gm
-            y[out, out] += mp.gds
-            if supply:
-                i[ng] += up
-                i[pg] += s * cgs
-                i[out] += mp.gm + mp.gds
-                y[ng, out] -= gm * ratio
-                found.append(np.linalg.solve(y, i)[out])
-            else:
-                i[ng] += gm
-                found.append(-ratio * np.linalg.solve(y, i)[out])
-        return np.array(found)
+        stamp(ng, None, up + down)
+        stamp(ng, cz, 1 / e["rz"])
+        stamp(cz, out, s * e["cc"])
+        stamp(ng, pg, 1 / e["rdamp"])
+        stamp(pg, None, s * cgs)
+        stamp(pg, out, s * cgd)
+        stamp(out, None, s * cout + 1 / e["divider"])
+        y[:, out, pg] += mp.gm
+        y[:, out, out] += mp.gds
+        if supply:
+            i[:, ng] += up
+            i[:, pg] += s * cgs
+            i[:, out] += mp.gm + mp.gds
+            y[:, ng, out] -= gm * ratio
+            return np.linalg.solve(y, i[:, :, None])[:, out, 0]
+        i[:, ng] += gm
+        return -ratio * np.linalg.solve(y, i[:, :, None])[:, out, 0]
 
     def loop(self, corner, state, load):
         """Crossover, phase margin, gain margin, and loop gain and PSRR at 10 kHz."""

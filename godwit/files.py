@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 from .errors import GodwitError
 
 
@@ -40,3 +42,24 @@ def read_rows(path, columns, generator, numeric, key=None):
             seen.add(found)
         rows.append(fields)
     return rows
+
+
+def read_numbers(path, columns, generator):
+    """The rows of a wholly numeric CSV file that a godwit command wrote, as an array of floats.
+
+    The rows are parsed by numpy at once. A file that this parse refuses, or that holds a number
+    that is not finite, is read again by read_rows, which names the line at fault.
+    """
+    path = Path(path)
+    if path.is_file():
+        lines = path.read_text(errors="replace").splitlines()
+        body = [line for line in lines if line and not line.startswith("#")]
+        if (lines[0].startswith(f"# written by {generator}") and len(body) > 1
+                and body[0].split(",") == list(columns)):
+            try:
+                data = np.loadtxt(body[1:], delimiter=",", ndmin=2, comments=None)
+            except ValueError:
+                data = None
+            if data is not None and data.shape == (len(body) - 1, len(columns)) and np.isfinite(data).all():
+                return data
+    return np.array(read_rows(path, columns, generator, range(len(columns))), dtype=float).reshape(-1, len(columns))

@@ -91,10 +91,11 @@ def subcircuits(sizing, kit):
     return "\n".join(ota + [""] + bias + [""] + top) + "\n"
 
 
-def render_views(sizing, kit, source):
+def render_views(sizing, kit):
     """The text of rfc_ldo.spice and bench.inc, by file name."""
     ratio = sizing["divider"]["units_in"] / sizing["divider"]["units"]
-    stamp = f"* written by godwit netlist --kit {kit.name} from {source}"
+    # the stamp names no folder, so that a view built under build/ equals the committed one
+    stamp = f"* written by godwit netlist --kit {kit.name} from the sizing.json beside it"
     return {
         "rfc_ldo.spice": f"{stamp}\n\n{subcircuits(sizing, kit)}",
         "bench.inc": (f"{stamp}\n"
@@ -102,19 +103,19 @@ def render_views(sizing, kit, source):
     }
 
 
-def write_views(sizing, kit, folder, source):
+def write_views(sizing, kit, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, text in render_views(sizing, kit, source).items():
+    for name, text in render_views(sizing, kit).items():
         (folder / name).write_text(text)
 
 
-def check_views(sizing, kit, folder, source):
-    """Stop at the first view that is missing or differs from what the sizing gives."""
+def check_views(sizing, kit, folder):
+    """Stop at the first view that is missing or differs from what the folder's sizing.json gives."""
     folder = Path(folder)
-    for name, text in render_views(sizing, kit, source).items():
+    for name, text in render_views(sizing, kit).items():
         path = folder / name
         if not path.is_file():
             raise GodwitError(f"{path}: no such file; run godwit netlist")
         if path.read_text(errors="replace") != text:
-            raise GodwitError(f"{path}: differs from what {source} gives; run godwit netlist")
+            raise GodwitError(f"{path}: differs from what {folder / 'sizing.json'} gives; run godwit netlist")

@@ -54,8 +54,10 @@ def write_measured(folder, target, commit, sizing=None, netlist=None):
             inputs = json.loads(report.read_text())["inputs"]
         except (OSError, ValueError, KeyError):
             raise GodwitError(f"{report}: no inputs recorded, so the run's netlist can't be matched") from None
+        # runs since the rebuilt check simulate the netlist that the build wrote beside the committed one
         key = f"design/{Path(netlist).parent.name}/{Path(netlist).name}"
-        if inputs.get(key) != hashlib.sha256(Path(netlist).read_bytes()).hexdigest():
+        digest = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+        if digest not in (inputs.get(key), inputs.get(f"build/{key}")):
             raise GodwitError(f"{report}: the run was made on another {key} than the project's")
     rows, worst_deviation = [], {}
     with open(source) as handle:
@@ -691,10 +693,11 @@ def sizing_data(sized, kit):
     return validate(f"design/{kit.name}/sizing.json", data)
 
 
-def write_sizings(root, kit_name, say=print):
+def write_sizings(root, kit_name, say=print, out=None):
     """Size rfc_ldo on both paths; write sizing.json from the gm/ID path, sizing_square.json and the report.
 
-    Nothing is written unless the gm/ID path meets every check.
+    They go into out, which defaults to design/<kit>, the folder whose inputs are read. Nothing is
+    written unless the gm/ID path meets every check.
     """
     import hashlib
     import json
@@ -721,7 +724,8 @@ def write_sizings(root, kit_name, say=print):
         operating_first = operating_map(load_operating(root, kit_name, first_cut=True),
                                         [corner.name for corner in spec.corners], tuple(spec.design["load"]))
 
-    paths = {"gmid": Sized("gmid", GmId(root, kit_name)), "square": Sized("square", SquareLaw(root, kit_name))}
+    gmid = GmId(root, kit_name)
+    paths = {"gmid": Sized("gmid", gmid), "square": Sized("square", SquareLaw(root, kit_name, tables=gmid._tables))}
     main = paths["gmid"]
     say("godwit size: gm/ID path")
     main.sizing = size(spec, main.model, passives, say=say)
@@ -755,15 +759,17 @@ def write_sizings(root, kit_name, say=print):
              "measured": f"design/{kit_name}/measured.csv", "run": _run_name(run) if run else ""}
     text = document(spec, paths, first_cut, first, measured_first, operating_first, measured, names)
 
-    write_sizing(data, folder / "sizing.json")
+    out = folder if out is None else Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    write_sizing(data, out / "sizing.json")
     if other.sizing is not None:
-        (folder / "sizing_square.json").write_text(
+        (out / "sizing_square.json").write_text(
             json.dumps({"generator": f"godwit size --kit {kit_name}", **other.sizing.as_json()}, indent=1) + "\n")
-    elif (folder / "sizing_square.json").exists():
-        (folder / "sizing_square.json").unlink()
-    (folder / "sizing_report.md").write_text(text + "\n")
-    say(f"godwit size: wrote {folder / 'sizing.json'} (sizing {digest}), {folder / 'sizing_square.json'} and "
-        f"{folder / 'sizing_report.md'}")
+    elif (out / "sizing_square.json").exists():
+        (out / "sizing_square.json").unlink()
+    (out / "sizing_report.md").write_text(text + "\n")
+    say(f"godwit size: wrote {out / 'sizing.json'} (sizing {digest}), {out / 'sizing_square.json'} and "
+        f"{out / 'sizing_report.md'}")
     return paths
 
 

@@ -14,8 +14,17 @@ def outcome(spec, model, passives):
         result = analyse(spec, Circuit(spec, model, passives, sizing))
     except GodwitError as error:
         return {"error": str(error)}
-    return {"failed": sorted(failures(result), key=lambda check: check.margin / (abs(check.limit) or 1.0)),
+    return {"failed": ranked(failures(result)),
             "checks": len(result["checks"]), "figures": worst_figures(result), "sizing": sizing}
+
+
+def ranked(checks):
+    """Checks by their margin relative to their limit, the largest shortfall first.
+
+    Margins that agree to six digits, such as M8's saturation and the OTA output's headroom, which
+    are one inequality, are listed by name, so that rounding does not decide their order.
+    """
+    return sorted(checks, key=lambda check: (float(f"{check.margin / (abs(check.limit) or 1.0):.6g}"), check.name))
 
 
 def worst_figures(result):

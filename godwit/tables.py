@@ -1,13 +1,13 @@
 import math
+from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 from .char import COLUMNS, read_summary, setup as char_setup
 from .errors import GodwitError
-from .files import read_rows
+from .files import read_numbers
 
 AXES = COLUMNS[:4]
 FIGURES = COLUMNS[4:]
@@ -40,6 +40,10 @@ class Table:
     read at the query's distance above the curve's own constant-current threshold
     (ID = 100 nA W/L), and the eight readings are blended linearly. At a fixed VGS the threshold's
     shift with L, VSB and VDS would otherwise dominate the error.
+
+    The blend is linear in VGS between breakpoints, which are the grid points of each of the eight
+    curves shifted by its threshold. A VGS for a current or a gm/ID is therefore solved exactly on
+    the segment between the breakpoints that bracket it.
     """
 
     def __init__(self, path, axes, values):
@@ -51,6 +55,28 @@ class Table:
         density = np.log(values["id_w"] * axes["l"][:, None, None, None])
         self._thresholds = np.apply_along_axis(self._threshold, -1, density)
 
+        # Every curve's figures and the slope of each VGS segment, one row per curve and VGS, so that a
+        # lookup gathers its rows at once. The last row of a curve has no segment, and its slopes are zero.
+        gates = axes["vgs"]
+        self._gates = gates
+        self._low, self._high = gates[0] - 1e-12, gates[-1] + 1e-12
+        stack = np.stack([self._curves[name] for name in FIGURES], axis=-1)
+        slopes = np.zeros_like(stack)
+        slopes[:, :, :, :-1] = (stack[:, :, :, 1:] - stack[:, :, :, :-1]) / np.diff(gates)[:, None]
+        self._rows = {None: np.concatenate([stack, slopes], axis=-1).reshape(-1, 2 * len(FIGURES))}
+        for n, name in enumerate(FIGURES):
+            self._rows[name] = np.stack([stack[..., n], slopes[..., n]], axis=-1).reshape(-1, 2)
+        self._exponent = np.array([name in LOGARITHMIC for name in FIGURES])
+        self._column = {name: n for n, name in enumerate(FIGURES)}
+        self._grids = {"l": np.log(axes["l"]).tolist(), "vds": axes["vds"].tolist(), "vsb": axes["vsb"].tolist()}
+        self._ranges = {name: (float(grid[0]), float(grid[-1])) for name, grid in axes.items()}
+        self._blends = {}
+        self._floor = None
+
+    def forget(self):
+        self._blends.clear()
+        self._floor = None
+
     def _threshold(self, log_density):
         target = math.log(THRESHOLD_DENSITY)
         if not log_density[0] < target < log_density[-1] or np.any(np.diff(log_density) <= 0):
@@ -61,10 +87,10 @@ class Table:
         """Index and weight of the lower and upper tabled value along L (in log), VDS and VSB."""
         found = []
         for name, value in zip(AXES[:3], (l, vds, vsb)):
-            grid = self.axes[name]
+            grid = self._grids[name]
             if name == "l":
-                grid, value = np.log(grid), math.log(value)
-            upper = min(max(int(np.searchsorted(grid, value)), 1), len(grid) - 1)
+                value = math.log(value)
+            upper = min(max(bisect_left(grid, value), 1), len(grid) - 1)
             weight = (value - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
             found.append(((upper - 1, 1 - weight), (upper, weight)))
         return found
@@ -74,35 +100,79 @@ class Table:
         corners = [((i, j, k), wi * wj * wk) for i, wi in lengths for j, wj in drains for k, wk in bodies]
         return [(index, weight) for index, weight in corners if weight > 0]
 
+    def _blend(self, l, vds, vsb):
+        """The bracketing curves of one bias: their first rows, weights and thresholds, and the blended threshold."""
+        key = (l, vds, vsb)
+        found = self._blends.get(key)
+        if found is None:
+            corners = self._corners(l, vds, vsb)
+            threshold = sum(weight * self._thresholds[index] for index, weight in corners)
+            _, drains, bodies = self._thresholds.shape
+            gates = len(self._gates)
+            rows = np.array([((i * drains + j) * bodies + k) * gates for (i, j, k), _ in corners])[:, None]
+            weights = np.array([weight for _, weight in corners])[:, None, None]
+            own = np.array([self._thresholds[index] for index, _ in corners])[:, None]
+            # bounded by count; a search sizes thousands of points at new biases
+            if len(self._blends) >= 20000:
+                self._blends.clear()
+            found = self._blends[key] = (rows, weights, own, threshold)
+        return found
+
+    def _read(self, l, vds, vsb, vgs, name=None):
+        """The blended figures (ID/W and gds/ID as logarithms), or one named figure, at each VGS, and where
+        every curve holds it.
+
+        Each curve is read as np.interp reads it, so that a point on the grid gives the tabled value.
+        """
+        rows, weights, own, threshold = self._blend(l, vds, vsb)
+        gates = self._gates
+        last = len(gates) - 1
+        shifted = (vgs - threshold) + own
+        valid = ((shifted >= self._low) & (shifted <= self._high)).all(0)
+        shifted = np.minimum(np.maximum(shifted, gates[0]), gates[-1])
+        below = np.minimum(gates.searchsorted(shifted, side="right") - 1, last - 1)
+        table = self._rows[name]
+        half = table.shape[1] // 2
+        found = table[rows + below]
+        values = found[..., half:] * (shifted - gates[below])[..., None] + found[..., :half]
+        top = shifted == gates[-1]
+        if top.any():
+            values = np.where(top[..., None], table[rows + last][..., :half], values)
+        return (weights * values).sum(0), valid
+
+    def _read_inside(self, l, vds, vsb, vgs):
+        """Every blended figure at VGS values that each bracketing curve holds, as _read gives them there."""
+        rows, weights, own, threshold = self._blend(l, vds, vsb)
+        gates = self._gates
+        shifted = (vgs - threshold) + own
+        below = np.minimum(np.maximum(gates.searchsorted(shifted, side="right") - 1, 0), len(gates) - 2)
+        found = self._rows[None][rows + below]
+        half = found.shape[-1] // 2
+        return (weights * (found[..., half:] * (shifted - gates[below])[..., None] + found[..., :half])).sum(0)
+
     def threshold(self, l, vds, vsb):
         """The constant-current threshold (ID = 100 nA W/L) at one bias, blended like the figures."""
         l, vds, vsb = (self.within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
-        return float(sum(weight * self._thresholds[index] for index, weight in self._corners(l, vds, vsb)))
+        return float(self._blend(l, vds, vsb)[3])
 
     def curve(self, l, vds, vsb, vgs):
         """Figures at each VGS; NaN where a bracketing curve would be read outside its VGS range."""
         vgs = np.atleast_1d(np.asarray(vgs, float))
-        corners = self._corners(l, vds, vsb)
-        threshold = sum(weight * self._thresholds[index] for index, weight in corners)
-        gates = self.axes["vgs"]
-        low, high = gates[0], gates[-1]
-        found = {name: np.zeros_like(vgs) for name in FIGURES}
-        valid = np.ones_like(vgs, dtype=bool)
-        for index, weight in corners:
-            shifted = vgs - threshold + self._thresholds[index]
-            valid &= (shifted >= low - 1e-12) & (shifted <= high + 1e-12)
-            for name in FIGURES:
-                found[name] += weight * np.interp(shifted, gates, self._curves[name][index])
-        for name in FIGURES:
-            value = np.exp(found[name]) if name in LOGARITHMIC else found[name]
-            found[name] = np.where(valid, value, np.nan)
-        return found
+        values, valid = self._read(l, vds, vsb, vgs)
+        values[:, self._exponent] = np.exp(values[:, self._exponent])
+        values[~valid] = np.nan
+        return {name: values[:, n] for n, name in enumerate(FIGURES)}
 
     def vdsat_floor(self):
         """The least saturation voltage, the larger of vdsat and VGS - VTH, anywhere in the table above leakage.
 
         No width, length, bias or gm/ID read from this table gives a device a lower one.
         """
+        if self._floor is None:
+            self._floor = self._least_saturation()
+        return self._floor
+
+    def _least_saturation(self):
         density = np.exp(self._curves["id_w"]) * self.axes["l"][:, None, None, None]
         saturation = np.maximum(self._curves["vdsat"], self.axes["vgs"] - self._curves["vth"])
         usable = density >= THRESHOLD_DENSITY * 1e-3
@@ -111,7 +181,7 @@ class Table:
         return float(saturation[usable].min())
 
     def within(self, quantity, value):
-        low, high = float(self.axes[quantity][0]), float(self.axes[quantity][-1])
+        low, high = self._ranges[quantity]
         if not math.isfinite(value) or value < low - 1e-12 or value > high + 1e-12:
             raise GodwitError(f"{self.path}: {self.device} {quantity} {value:g} is outside the table's range "
                               f"{low:g} to {high:g}")
@@ -120,11 +190,38 @@ class Table:
     def at(self, l, vds, vsb, vgs):
         """ID/W (A/m), gm/ID, gds/ID (1/V), VTH and the saturation voltage (V) at one bias."""
         l, vds, vsb, vgs = (self.within(name, value) for name, value in zip(AXES, (l, vds, vsb, vgs)))
-        found = {name: float(value[0]) for name, value in self.curve(l, vds, vsb, vgs).items()}
-        if not all(math.isfinite(value) for value in found.values()):
+        values, valid = self._read(l, vds, vsb, np.array([vgs]))
+        if not valid[0]:
             raise GodwitError(f"{self.path}: {self.device} VGS {vgs:g} at L {l:g} falls outside the VGS range "
                               "of a bracketing length once the thresholds are aligned")
-        return found
+        values = values[0]
+        values[self._exponent] = np.exp(values[self._exponent])
+        return dict(zip(FIGURES, values.tolist()))
+
+    def _solve(self, l, vds, vsb, name, target, low, high, rising):
+        """The first VGS between low and high at which the blended figure (a logarithm for ID/W), rising or
+        falling, reaches target, and every blended figure there."""
+        _, _, own, threshold = self._blend(l, vds, vsb)
+        # the breakpoints of the blend inside the segment, where some curve passes one of its grid points
+        breaks = (self._gates[None, :] - own) + threshold
+        inner = breaks[(breaks > low) & (breaks < high)]
+        points = np.concatenate(([low], np.sort(inner), [high]))
+        values = self._read_inside(l, vds, vsb, points)
+        excess = values[:, self._column[name]] - target
+        crossed = excess >= 0 if rising else excess <= 0
+        m = int(np.argmax(crossed))
+        if not crossed[m]:
+            raise GodwitError(f"{self.path}: {self.device} {name} does not reach {target:g} between VGS {low:g} "
+                              f"and {high:g}")
+        if m == 0:
+            gate, found = low, values[0]
+        else:
+            a, b = excess[m - 1], excess[m]
+            fraction = a / (a - b)
+            gate = float(points[m - 1] + (points[m] - points[m - 1]) * fraction)
+            found = values[m - 1] + (values[m] - values[m - 1]) * fraction
+        found[self._exponent] = np.exp(found[self._exponent])
+        return gate, dict(zip(FIGURES, found.tolist()))
 
     def vgs_for(self, gm_id, l, vds, vsb):
         """The VGS at which gm/ID falls to the given value, on the side above its peak."""
@@ -147,11 +244,29 @@ class Table:
         below = peak + int(np.argmax(falling <= gm_id))
         if below == peak:
             return float(gates[peak])
+        return self._solve(l, vds, vsb, "gm_id", gm_id, float(gates[below - 1]), float(gates[below]), rising=False)[0]
 
-        def excess(vgs):
-            return self.curve(l, vds, vsb, vgs)["gm_id"][0] - gm_id
+    def biased(self, current, w, l, vds, vsb):
+        """The VGS at which a device of width w (um) carries current (A), by inverse interpolation of ID/W,
+        and the figures there as at gives them."""
+        if not (w > 0 and current > 0 and math.isfinite(w) and math.isfinite(current)):
+            raise GodwitError(f"{self.path}: {self.device} needs a positive width and current, not {w!r} and "
+                              f"{current!r}")
+        l, vds, vsb = (self.within(name, value) for name, value in (("l", l), ("vds", vds), ("vsb", vsb)))
+        gates = self._gates
+        density, valid = self._read(l, vds, vsb, gates, "id_w")
+        gates, density = gates[valid], density[valid, 0]
+        wanted = math.log(current / (w * 1e-6))
+        if not density[0] < wanted < density[-1]:
+            low, high = math.exp(density[0]) * w * 1e-6, math.exp(density[-1]) * w * 1e-6
+            raise GodwitError(f"{self.path}: {self.device} ID {current:.4g} A at W {w:g} um, L {l:g} um, "
+                              f"VDS {vds:g} V, VSB {vsb:g} V is outside the table's range {low:.4g} to {high:.4g} A")
+        above = int((density >= wanted).argmax())
+        return self._solve(l, vds, vsb, "id_w", wanted, float(gates[above - 1]), float(gates[above]), rising=True)
 
-        return float(brentq(excess, gates[below - 1], gates[below], xtol=1e-9))
+    def vgs_at(self, current, w, l, vds, vsb):
+        """The VGS at which a device of width w (um) carries current (A)."""
+        return self.biased(current, w, l, vds, vsb)[0]
 
     def point(self, current, l, vds, vsb, gm_id=None, vgs=None):
         """Size the device for a drain current (A) from either its gm/ID or its VGS."""
@@ -173,10 +288,9 @@ class Table:
 def read_table(path):
     """A table file checked for its header, its numbers and a whole grid."""
     path = Path(path)
-    rows = read_rows(path, COLUMNS, "godwit char", range(len(COLUMNS)))
-    if not rows:
+    data = read_numbers(path, COLUMNS, "godwit char")
+    if not len(data):
         raise GodwitError(f"{path}: no rows")
-    data = np.array(rows)
     axes = {name: np.unique(data[:, n]) for n, name in enumerate(AXES)}
     shape = tuple(len(axes[name]) for name in AXES)
     if any(size < 2 for size in shape):
@@ -219,17 +333,34 @@ class Summary:
     def __init__(self, path):
         self.path = Path(path)
         self.rows = read_summary(self.path)
+        self._columns = {}
+        # a search reads few lengths, so this cache stays small
+        self._values = {}
+
+    def forget(self):
+        self._columns.clear()
+        self._values.clear()
+
+    def _column(self, device, condition, key):
+        found = self._columns.get((device, condition, key))
+        if found is None:
+            rows = sorted((row for row in self.rows if row["device"] == device and row["condition"] == condition),
+                          key=lambda row: row["l"])
+            if not rows:
+                raise GodwitError(f"{self.path}: no rows for {device} at {condition}")
+            if key not in rows[0] or isinstance(rows[0][key], str):
+                raise GodwitError(f"{self.path}: no figure {key}")
+            lengths = np.array([row["l"] for row in rows])
+            found = self._columns[(device, condition, key)] = (lengths, np.log(lengths), [row[key] for row in rows])
+        return found
 
     def value(self, device, condition, key, l):
         """One figure at a length, interpolated in log L between the tabled lengths."""
-        rows = sorted((row for row in self.rows if row["device"] == device and row["condition"] == condition),
-                      key=lambda row: row["l"])
-        if not rows:
-            raise GodwitError(f"{self.path}: no rows for {device} at {condition}")
-        if key not in rows[0] or isinstance(rows[0][key], str):
-            raise GodwitError(f"{self.path}: no figure {key}")
-        lengths = np.array([row["l"] for row in rows])
-        if not math.isfinite(l) or l < lengths[0] - 1e-12 or l > lengths[-1] + 1e-12:
-            raise GodwitError(f"{self.path}: {device} L {l:g} is outside the summary's range "
-                              f"{lengths[0]:g} to {lengths[-1]:g}")
-        return float(np.interp(math.log(l), np.log(lengths), [row[key] for row in rows]))
+        found = self._values.get((device, condition, key, l))
+        if found is None:
+            lengths, logarithms, values = self._column(device, condition, key)
+            if not math.isfinite(l) or l < lengths[0] - 1e-12 or l > lengths[-1] + 1e-12:
+                raise GodwitError(f"{self.path}: {device} L {l:g} is outside the summary's range "
+                                  f"{lengths[0]:g} to {lengths[-1]:g}")
+            found = self._values[(device, condition, key, l)] = float(np.interp(math.log(l), logarithms, values))
+        return found

@@ -10,19 +10,21 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CONFIG = "signoff/ldo_sky130.toml"
-BENCH_INC = "design/sky130/bench.inc"
+BENCH_INC = "build/design/sky130/bench.inc"
 BOLTZMANN = 1.380649e-23
 BENCHES = ("load", "iq", "stb", "noise", "psrr", "tran", "startup")
 
 
 def project(tmp_path, schematic=None):
-    """A copy of the benches, the design and the configuration, with the schematic swapped if asked."""
+    """A copy of the benches, the committed views in the place of the built ones and the configuration, with
+    the schematic swapped if asked."""
     shutil.copytree(ROOT / "benches", tmp_path / "benches")
-    (tmp_path / "design" / "sky130").mkdir(parents=True)
+    built = tmp_path / "build" / "design" / "sky130"
+    built.mkdir(parents=True)
     for name in ("bench.inc", "rfc_ldo.spice"):
-        shutil.copy(ROOT / "design" / "sky130" / name, tmp_path / "design" / "sky130" / name)
+        shutil.copy(ROOT / "design" / "sky130" / name, built / name)
     if schematic:
-        shutil.copy(schematic, tmp_path / "design" / "sky130" / "rfc_ldo.spice")
+        shutil.copy(schematic, built / "rfc_ldo.spice")
     (tmp_path / "signoff").mkdir()
     for name in ("ldo_sky130.toml", "ldo_sky130.limits.toml"):
         shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff" / name)

@@ -13,8 +13,10 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 @pytest.fixture(scope="module")
 def project(tmp_path_factory):
     root = tmp_path_factory.mktemp("project")
-    for folder in ("godwit", "layout", "design"):
+    for folder in ("godwit", "layout"):
         shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    # the layout is drawn from the views that the build writes, here the committed ones
+    shutil.copytree(ROOT / "design" / "sky130", root / "build" / "design" / "sky130")
     (root / "build" / "gds" / "devices").mkdir(parents=True)
     script = root / "layout" / "sky130" / "rfc_ldo.py"
     subprocess.run([sys.executable, str(script), "--plan"], check=True, capture_output=True)
@@ -33,7 +35,8 @@ def test_the_copy_draws(project):
     assert (project / "build" / "gds" / "rfc_ldo.gds").is_file()
 
 
-@pytest.mark.parametrize("relative", ["build/gds/devices/FIRST", "design/sky130/rfc_ldo.spice", "design/sky130/sizing.json"])
+@pytest.mark.parametrize("relative", ["build/gds/devices/FIRST", "build/design/sky130/rfc_ldo.spice",
+                                      "build/design/sky130/sizing.json"])
 def test_missing_input_is_named(project, relative):
     if relative.endswith("FIRST"):
         relative = str(sorted((project / "build" / "gds" / "devices").glob("*.gds"))[0].relative_to(project))

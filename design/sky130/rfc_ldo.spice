@@ -1,4 +1,4 @@
-* written by godwit netlist --kit sky130 from design/sky130/sizing.json
+* written by godwit netlist --kit sky130 from the sizing.json beside it
 
 .subckt rfc_ota vdd vss inp inn out vbp1 vbp2 vbn1 vbn2
 XM0 tail vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=42.36 nf=12

@@ -3,7 +3,7 @@ set folder [file join $root build gds devices]
 set plan [file join $folder variants.txt]
 
 # The plan holds a line "cell generator {key value ...}" for each device
-# variant. rfc_ldo.py --plan writes it from design/sky130/sizing.json.
+# variant. rfc_ldo.py --plan writes it from build/design/sky130/sizing.json.
 
 proc generate {folder cell device parameters} {
     if {[info procs sky130::${device}_draw] eq ""} {

@@ -17,8 +17,8 @@ from godwit.kits import kit as find_kit  # noqa: E402
 from godwit.netlist import subcircuits  # noqa: E402
 from godwit.sizing import read_sizing  # noqa: E402
 
-SIZING = ROOT / "design" / "sky130" / "sizing.json"
-NETLIST = ROOT / "design" / "sky130" / "rfc_ldo.spice"
+SIZING = ROOT / "build" / "design" / "sky130" / "sizing.json"
+NETLIST = ROOT / "build" / "design" / "sky130" / "rfc_ldo.spice"
 DEVICES = ROOT / "build" / "gds" / "devices"
 PLAN = DEVICES / "variants.txt"
 TARGET = ROOT / "build" / "gds" / "rfc_ldo.gds"
@@ -85,10 +85,10 @@ class Element:
 
 def read_netlist(path, sizing):
     if not path.is_file():
-        raise LayoutError(f"{shown(path)}: no such file; run 'make netlist' first")
+        raise LayoutError(f"{shown(path)}: no such file; run 'make built' first")
     text = path.read_text()
     if subcircuits(sizing, find_kit(sizing["kit"])) not in text:
-        raise LayoutError(f"{shown(path)} does not match {shown(SIZING)}; run 'make netlist' first")
+        raise LayoutError(f"{shown(path)} does not match {shown(SIZING)}; run 'make built' first")
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:

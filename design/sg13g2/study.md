@@ -33,14 +33,14 @@ For the choices as specified: at each corner, what MP leaves between vdd and ng 
 
 - as specified: saturation M5 at slow_hot 1 mA by 153 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 145 mV; saturation M12 at slow_hot 1 mA by 145 mV; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; area at all by 6.68e+04 um2; and 29 more
 - K = 2: saturation M5 at slow_hot 1 mA by 153 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 145 mV; saturation M12 at slow_hot 1 mA by 145 mV; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; vbn2 window, upper edge at slow_hot by 55.3 mV; and 29 more
-- K = 4: saturation M5 at slow_hot 1 mA by 153 mV; saturation M8 at slow_hot 1 mA by 150 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 145 mV; saturation M12 at slow_hot 1 mA by 145 mV; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; area at all by 9.51e+04 um2; and 30 more
-- Ib 17 uA: saturation M8 at slow_hot 1 mA by 149 mV; OTA output, headroom at slow_hot 1 mA by 149 mV; saturation M5 at slow_hot 1 mA by 140 mV; saturation M11 at slow_hot 1 mA by 140 mV; saturation M12 at slow_hot 1 mA by 140 mV; saturation M6 at slow_hot 20 mA by 123 mV; OTA output, gate reserve at slow_hot 20 mA by 110 mV; output noise at slow_hot 20 mA by 74.6 uV; and 30 more
-- Ib 65 uA: saturation M5 at slow_hot 1 mA by 152 mV; saturation M11 at slow_hot 1 mA by 151 mV; saturation M12 at slow_hot 1 mA by 151 mV; saturation M8 at slow_hot 1 mA by 150 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; area at all by 1.37e+05 um2; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; and 32 more
+- K = 4: saturation M5 at slow_hot 1 mA by 153 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 145 mV; saturation M12 at slow_hot 1 mA by 145 mV; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; area at all by 9.51e+04 um2; and 30 more
+- Ib 17 uA: OTA output, headroom at slow_hot 1 mA by 149 mV; saturation M8 at slow_hot 1 mA by 149 mV; saturation M5 at slow_hot 1 mA by 140 mV; saturation M11 at slow_hot 1 mA by 140 mV; saturation M12 at slow_hot 1 mA by 140 mV; saturation M6 at slow_hot 20 mA by 123 mV; OTA output, gate reserve at slow_hot 20 mA by 110 mV; output noise at slow_hot 20 mA by 74.6 uV; and 30 more
+- Ib 65 uA: saturation M5 at slow_hot 1 mA by 152 mV; saturation M11 at slow_hot 1 mA by 151 mV; saturation M12 at slow_hot 1 mA by 151 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; area at all by 1.37e+05 um2; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; and 32 more
 - long mirror: saturation M5 at slow_hot 1 mA by 203 mV; saturation M6 at slow_hot 20 mA by 184 mV; saturation M11 at slow_hot 1 mA by 168 mV; saturation M12 at slow_hot 1 mA by 168 mV; OTA output, gate reserve at slow_hot 20 mA by 158 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; vbn2 window, upper edge at slow_hot by 97.4 mV; and 36 more
 - short mirror: OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 107 mV; saturation M12 at slow_hot 1 mA by 107 mV; saturation M5 at slow_hot 1 mA by 89 mV; area at all by 7.96e+04 um2; saturation M6 at slow_hot 20 mA by 74 mV; OTA output, gate reserve at slow_hot 20 mA by 69.1 mV; and 23 more
 - mirror of 1 um: saturation M5 at slow_hot 1 mA by 195 mV; saturation M6 at slow_hot 20 mA by 176 mV; saturation M11 at slow_hot 1 mA by 174 mV; saturation M12 at slow_hot 1 mA by 174 mV; OTA output, gate reserve at slow_hot 20 mA by 152 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; vbn2 window, upper edge at slow_hot by 90.9 mV; and 34 more
 - crossover 1 MHz: stopped: Rz: 293.3 ohm needs a rppd_w1 of 0.87 um, shorter than 1 um
-- legs of 8 um: saturation M5 at slow_hot 1 mA by 162 mV; saturation M8 at slow_hot 1 mA by 147 mV; OTA output, headroom at slow_hot 1 mA by 147 mV; saturation M11 at slow_hot 1 mA by 146 mV; saturation M12 at slow_hot 1 mA by 146 mV; saturation M6 at slow_hot 20 mA by 144 mV; OTA output, gate reserve at slow_hot 20 mA by 127 mV; area at all by 6.69e+04 um2; and 29 more
-- legs of 0.5 um: OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M5 at slow_hot 1 mA by 68.8 mV; area at all by 6.68e+04 um2; saturation M6 at slow_hot 20 mA by 54.8 mV; OTA output, gate reserve at slow_hot 20 mA by 50.1 mV; vbp2 window, lower edge at slow_hot by 41 mV; saturation M9 at fast_cold 1 mA by 38.2 mV; and 30 more
-- chosen for noise: saturation M8 at slow_hot 1 mA by 150 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 127 mV; saturation M12 at slow_hot 1 mA by 127 mV; saturation M5 at slow_hot 1 mA by 84.1 mV; saturation M6 at slow_hot 20 mA by 69.8 mV; OTA output, gate reserve at slow_hot 20 mA by 65 mV; area at all by 6.1e+04 um2; and 30 more
+- legs of 8 um: saturation M5 at slow_hot 1 mA by 162 mV; OTA output, headroom at slow_hot 1 mA by 147 mV; saturation M8 at slow_hot 1 mA by 147 mV; saturation M11 at slow_hot 1 mA by 146 mV; saturation M12 at slow_hot 1 mA by 146 mV; saturation M6 at slow_hot 20 mA by 144 mV; OTA output, gate reserve at slow_hot 20 mA by 127 mV; area at all by 6.69e+04 um2; and 29 more
+- legs of 0.5 um: OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M5 at slow_hot 1 mA by 68.8 mV; area at all by 6.68e+04 um2; saturation M6 at slow_hot 20 mA by 54.8 mV; OTA output, gate reserve at slow_hot 20 mA by 50.1 mV; vbp2 window, lower edge at slow_hot by 41 mV; saturation M10 at fast_cold 1 mA by 38.2 mV; and 30 more
+- chosen for noise: OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 127 mV; saturation M12 at slow_hot 1 mA by 127 mV; saturation M5 at slow_hot 1 mA by 84.1 mV; saturation M6 at slow_hot 20 mA by 69.8 mV; OTA output, gate reserve at slow_hot 20 mA by 65 mV; area at all by 6.1e+04 um2; and 30 more
 - load near weak inversion: stopped: M6 at slow_hot: char/sg13g2/slow_hot/sg13_lv_nmos.csv: sg13_lv_nmos vds -0.00715406 is outside the table's range 0.05 to 1.3
