@@ -24,9 +24,8 @@ built: $(PYTHON)
 	$(PYTHON) -m godwit size --kit $(KIT) --out $(BUILT)
 	$(PYTHON) -m godwit netlist --kit $(KIT) --out $(BUILT)
 
-netlist: $(PYTHON)
-	test -f $(BUILT)/sizing.json || $(PYTHON) -m godwit size --kit $(KIT) --out $(BUILT)
-	$(PYTHON) -m godwit netlist --kit $(KIT) --out $(BUILT)
+# the views are written only with a sizing of the same tool, so that no stale sizing reaches them
+netlist: built
 
 # every condition of both kits, the comparisons with a second run, and doc/characterisation.md
 char: $(PYTHON)
@@ -41,7 +40,7 @@ char: $(PYTHON)
 operating: $(PYTHON)
 	$(PYTHON) -m godwit operating --kit $(KIT)
 
-layout: $(PYTHON)
+layout: built
 	mkdir -p build/gds/devices
 	$(PYTHON) layout/sky130/rfc_ldo.py --plan
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/devices.tcl < /dev/null
@@ -50,11 +49,11 @@ layout: $(PYTHON)
 # The committed views are checked against the committed sizing before the build writes its own.
 signoff: $(PYTHON)
 	$(PYTHON) -m godwit check --kit $(KIT)
-	$(MAKE) built layout
+	$(MAKE) layout
 	signoff run signoff/ldo_sky130.toml; status=$$?; \
 	$(PYTHON) -m godwit times build/signoff/ldo_sky130 || status=1; exit $$status
 
-# the time of godwit size for each kit from the committed tables, and the ngspice runs it starts
+# sizings, godwit size and one ngspice operating point for each kit, timed on one core
 bench-size: $(PYTHON)
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m godwit bench-size
 

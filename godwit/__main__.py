@@ -18,7 +18,10 @@ from .times import report
 
 def _out(args, kit):
     """The folder that a command writes, design/<kit> unless --out names another."""
-    return Path(args.root) / (args.out if args.out else Path("design") / kit.name)
+    folder = Path(args.root) / (args.out if args.out else Path("design") / kit.name)
+    if folder.exists() and not folder.is_dir():
+        raise GodwitError(f"--out: {folder} is not a folder")
+    return folder
 
 
 def size(args):
@@ -29,6 +32,9 @@ def size(args):
 def _design(args):
     kit = find_kit(args.kit)
     folder = _out(args, kit)
+    if not (folder / "sizing.json").is_file():
+        out = f" --out {args.out}" if args.out else ""
+        raise GodwitError(f"{folder / 'sizing.json'}: no such file; run godwit size --kit {kit.name}{out} first")
     return kit, folder, read_sizing(folder / "sizing.json")
 
 
@@ -97,7 +103,13 @@ def char_doc(args):
 
 
 def bench_size(args):
-    run_bench(args.root, args.kit or ["sky130", "sg13g2"], count=args.count)
+    rows = run_bench(args.root, args.kit or ["sky130", "sg13g2"], count=args.count)
+    started = [timing.kit for timing in rows if timing.ngspice_runs]
+    if started:
+        raise GodwitError(f"godwit size started ngspice for {', '.join(started)}; it must size from the tables alone")
+    stopped = [timing.kit for timing in rows if timing.stop]
+    if stopped:
+        raise GodwitError(f"godwit size stopped for {', '.join(stopped)}, so its time is not that of a whole sizing")
 
 
 def study(args):

@@ -155,7 +155,8 @@ def run(root, kits, count=5, say=print):
 
     say(f"kit      sizings  median (s)  godwit size (s)  ngspice runs  operating point (s)  median / point")
     for timing in rows:
-        say(f"{timing.kit:8} {len(timing.sizings):7d}  {timing.median:10.3f}  {timing.command:15.2f}  "
+        command = f"{timing.command:.2f}" + (" stopped" if timing.stop else "")
+        say(f"{timing.kit:8} {len(timing.sizings):7d}  {timing.median:10.3f}  {command:>15}  "
             f"{timing.ngspice_runs:12d}  {timing.operating_point:19.3f}  {timing.median / timing.operating_point:14.2f}")
     for timing in rows:
         say(f"{timing.kit}: the operating point is {timing.deck}"

@@ -54,7 +54,7 @@ def read_numbers(path, columns, generator):
     if path.is_file():
         lines = path.read_text(errors="replace").splitlines()
         body = [line for line in lines if line and not line.startswith("#")]
-        if (lines[0].startswith(f"# written by {generator}") and len(body) > 1
+        if (lines and lines[0].startswith(f"# written by {generator}") and len(body) > 1
                 and body[0].split(",") == list(columns)):
             try:
                 data = np.loadtxt(body[1:], delimiter=",", ndmin=2, comments=None)

@@ -91,11 +91,11 @@ def subcircuits(sizing, kit):
     return "\n".join(ota + [""] + bias + [""] + top) + "\n"
 
 
-def render_views(sizing, kit):
+def render_views(sizing, kit, source="the sizing.json beside it"):
     """The text of rfc_ldo.spice and bench.inc, by file name."""
     ratio = sizing["divider"]["units_in"] / sizing["divider"]["units"]
     # the stamp names no folder, so that a view built under build/ equals the committed one
-    stamp = f"* written by godwit netlist --kit {kit.name} from the sizing.json beside it"
+    stamp = f"* written by godwit netlist --kit {kit.name} from {source}"
     return {
         "rfc_ldo.spice": f"{stamp}\n\n{subcircuits(sizing, kit)}",
         "bench.inc": (f"{stamp}\n"
@@ -103,10 +103,10 @@ def render_views(sizing, kit):
     }
 
 
-def write_views(sizing, kit, folder):
+def write_views(sizing, kit, folder, source="the sizing.json beside it"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, text in render_views(sizing, kit).items():
+    for name, text in render_views(sizing, kit, source).items():
         (folder / name).write_text(text)
 
 

@@ -54,11 +54,11 @@ def write_measured(folder, target, commit, sizing=None, netlist=None):
             inputs = json.loads(report.read_text())["inputs"]
         except (OSError, ValueError, KeyError):
             raise GodwitError(f"{report}: no inputs recorded, so the run's netlist can't be matched") from None
-        # runs since the rebuilt check simulate the netlist that the build wrote beside the committed one
-        key = f"design/{Path(netlist).parent.name}/{Path(netlist).name}"
-        digest = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
-        if digest not in (inputs.get(key), inputs.get(f"build/{key}")):
-            raise GodwitError(f"{report}: the run was made on another {key} than the project's")
+        # the run simulates the netlist that the build wrote under build/
+        key = f"build/design/{Path(netlist).parent.name}/{Path(netlist).name}"
+        if inputs.get(key) != hashlib.sha256(Path(netlist).read_bytes()).hexdigest():
+            raise GodwitError(f"{report}: the run was made on another {key} than the project's "
+                              f"{Path(netlist).parent.name}/{Path(netlist).name}")
     rows, worst_deviation = [], {}
     with open(source) as handle:
         reader = csv.DictReader(handle)

@@ -166,6 +166,13 @@ def test_truncated_table_is_named(tmp_path, cut):
         read_table(path)
 
 
+def test_empty_table_is_named(tmp_path):
+    path = tmp_path / "nfet_01v8.csv"
+    path.write_text("")
+    with pytest.raises(GodwitError, match="the first line does not name godwit char"):
+        read_table(path)
+
+
 def test_non_finite_value_is_named_by_its_line(tmp_path):
     source = ROOT / "char" / "sky130" / "tt" / "nfet_01v8.csv"
     lines = source.read_text().splitlines()
@@ -251,6 +258,65 @@ def test_netlist_reads_the_sizing_of_its_out_folder(sizing_project):
     result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), "netlist", "--kit", "sky130",
                              "--out", "build/design/sky130"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
-    assert "build/design/sky130/sizing.json" in result.stderr and "no such file" in result.stderr
+    assert "build/design/sky130/sizing.json: no such file" in result.stderr
+    assert "run godwit size --kit sky130 --out build/design/sky130 first" in result.stderr
     assert not (root / "build" / "design" / "sky130" / "rfc_ldo.spice").exists()
-    shutil.rmtree(root / "build", ignore_errors=True)
+
+
+def test_out_that_is_a_file_is_refused_before_sizing(sizing_project):
+    root = sizing_project
+    result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), "size", "--kit", "sky130",
+                             "--out", "specs/sky130.toml"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "--out" in result.stderr and "not a folder" in result.stderr
+    assert "gm/ID path" not in result.stdout
+
+
+def test_bench_size_fails_where_godwit_size_stops(tmp_path):
+    from conftest import copy_project
+
+    root = copy_project(tmp_path, "sg13g2")
+    result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), "bench-size", "--kit", "sg13g2"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "godwit size stopped for sg13g2" in result.stderr
+    row = next(line for line in result.stdout.splitlines() if line.startswith("sg13g2 "))
+    assert "stopped" in row
+
+
+# a run's figures against the netlist that it simulated
+
+def signoff_run(folder, netlist_text):
+    import hashlib
+    import json
+
+    (folder / "spec").mkdir(parents=True)
+    rows = ["row,where,value,unit,netlist"]
+    rows += [f"{row},tt iload=1m,1.5,x,layout" for row in ("phase_margin", "psrr", "noise", "quiescent")]
+    rows += ["area,the cell,20000,um2,layout", "accuracy,tt iload=20m,-0.03,%,layout"]
+    (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    digest = hashlib.sha256(netlist_text.encode()).hexdigest()
+    (folder / "report.json").write_text(json.dumps({"inputs": {"build/design/sky130/rfc_ldo.spice": digest}}))
+    return folder
+
+
+def test_measured_figures_are_copied_from_a_run_of_the_same_netlist(tmp_path):
+    from godwit.report import write_measured
+
+    netlist = tmp_path / "design" / "sky130" / "rfc_ldo.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* netlist\n")
+    run = signoff_run(tmp_path / "run", "* netlist\n")
+    assert write_measured(run, tmp_path / "measured.csv", "abc1234", "digest", netlist) == 6
+
+
+def test_measured_figures_of_a_run_of_another_netlist_are_refused(tmp_path):
+    from godwit.report import write_measured
+
+    netlist = tmp_path / "design" / "sky130" / "rfc_ldo.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* netlist\n")
+    run = signoff_run(tmp_path / "run", "* another netlist\n")
+    with pytest.raises(GodwitError, match="another build/design/sky130/rfc_ldo.spice"):
+        write_measured(run, tmp_path / "measured.csv", "abc1234", "digest", netlist)
+    assert not (tmp_path / "measured.csv").exists()
