@@ -413,3 +413,75 @@ The bound at which ``godwit size --kit sg13g2`` stops (commit 6179bfd) was given
      - The shortfall of 35 mV comes from the margin at slow_hot. The pending row says so, and the decision belongs to the plan.
      - ``godwit:sizing:gmid``
      - open
+
+Review of the engine's speed and the rebuilt sizing
+---------------------------------------------------
+
+The change that makes the gm/ID lookups fast and has the sign-off size again under ``build/`` (commit 1d9ac89) guards two failing cases, recorded as row 0. It was then given to two readers, each with the plan, the locked specification and the project's files, to break by concrete cases. The first reader's brief lacked the text of the task and the house style by an error, so it judged the change against the commit message and the plan. The second had the whole brief. Each worked in a clone of its own, compared 1d9ac89 with 56123f1, and changed no project file. Their findings are merged below, and the mends are in commit ef62fc4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Case tried
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 0
+     - A slow engine and a stale committed sizing. On 56123f1 one gm/ID sizing with its analysis took 13.2 s on SKY130 and 16.2 s on SG13G2, so a search of 3000 candidates would take about 15 hours on one core. ``make signoff`` ran ``make size``, which wrote over the committed sizing and views in the checkout, so a change of the tool that moved a size passed the sign-off.
+     - blocks the search, stale view passes
+     - Lookups gather the bracketing curves' rows at once and solve VGS exactly on the segments of the blend, a memo holds each bias, the loop is solved for all frequencies at once, and the follower's source is found by Steffensen's iteration. The sign-off sizes into ``build/design/sky130/``, and signoff compares the five files there with the committed ones.
+     - ``make bench-size`` (figures in the README), ``test_lookup_equals_the_reference``, the rebuilt check and the fault ``stale_sizing``
+     - covered
+   * - 1
+     - ``make netlist`` after a change of the tool kept the sizing of an earlier build (it sized only when ``build/design/sky130/sizing.json`` was missing), so all five built files still equalled the committed ones and the rebuilt check passed. ``make signoff`` was not affected, because it ran ``make built`` first.
+     - stale view passes
+     - ``make netlist`` and ``make layout`` now run ``make built`` first, so every view is written with a sizing of the same tool.
+     - the Makefile's ``built``, ``netlist`` and ``layout`` targets, read
+     - fixed
+   * - 2
+     - A table file of zero bytes stopped ``godwit size`` with a Python traceback (``IndexError``) from the quick parse, where 56123f1 named the file.
+     - bad input not named
+     - The quick parse hands an empty file to the line reader, which names it.
+     - ``test_empty_table_is_named``
+     - fixed
+   * - 3
+     - ``make layout`` failed on a fresh clone, because the layout reads ``build/design/sky130/``, and the advice "run godwit size first" wrote ``design/sky130/`` instead. ``godwit netlist --out`` gave the same advice.
+     - cosmetic
+     - ``make layout`` sizes into ``build/`` first, and the advice names the ``--out`` folder.
+     - ``test_netlist_reads_the_sizing_of_its_out_folder``
+     - fixed
+   * - 4
+     - ``godwit size --out`` naming an existing file sized the whole regulator and then stopped with a traceback (``FileExistsError``).
+     - cosmetic
+     - An ``--out`` that is not a folder is refused before the sizing.
+     - ``test_out_that_is_a_file_is_refused_before_sizing``
+     - fixed
+   * - 5
+     - ``godwit bench-size`` printed a time of ``godwit size`` for a run that had stopped (SG13G2 at the headroom bound, or SKY130 with a noise margin of 95 %) and exited 0, and did not require the count of ngspice runs to be zero.
+     - figure mislabelled
+     - The table marks a stopped command, and the target fails when ``godwit size`` stops or starts ngspice. Until SG13G2 sizes, its time of ``godwit size`` with both paths and the report can't be measured, so that figure stays open for SG13G2.
+     - ``test_bench_size_fails_where_godwit_size_stops``
+     - fixed, open for SG13G2
+   * - 6
+     - The netlist that ``godwit operating --first-cut`` writes from ``first_sizing.toml`` said that it was written from a sizing.json beside it.
+     - cosmetic
+     - The writer takes the source's name, and only the built and committed views name the sizing.json beside them.
+     - ``test_views_name_the_file_they_were_written_from``
+     - fixed
+   * - 7
+     - gm/ID that crosses the target more than once inside one VGS step. On a synthetic table with random bumps the new lookup takes the first crossing and brentq took another root of the same step (0.837 against 0.860 V). On the committed tables this happened only where the target equalled the blended gm/ID at a tabled VGS exactly, and a target 3e-3 away removed every difference.
+     - none
+     - No change. The first crossing above the peak is the defined answer.
+     - ``test_lookup_equals_the_reference``
+     - sound
+   * - 8
+     - A current within about 1e-15 (relative) of either end of a curve's tabled range. Old and new disagree on accepting it in a few hundred of some thousands of probes, because the range is now compared as a logarithm.
+     - none
+     - No change. The refusal names the range either way.
+     - none
+     - sound
+
+The readers found these sound. ``Table.at``, ``curve``, ``threshold``, ``vth`` and the least saturation voltage gave the same numbers bit for bit as 56123f1 at about 20 000 random biases of every table and condition, including the ends of the VGS range and synthetic tables on non-uniform grids, and VGS from a current or a gm/ID agreed within 2.5e-10 V (brentq's tolerance is 1e-9 V). Steffensen's iteration reached the node of 30 plain steps within 2.1e-14 V in 7380 and 8300 cases (one count per reader), with the same body-effect clamps. The batched loop solve agreed within 8e-16. Every cache key holds every input of its answer, and the cached values are immutable. ``godwit size --kit sky130`` rebuilt the committed sizing (6a4dce38bea9), report and views byte for byte, and eleven edited SKY130 choices gave byte-identical files on both commits. ``design/sg13g2/study.md`` changed only in the order of checks whose margins agree to six digits (M8's saturation with the OTA output's headroom, which are one inequality, and M9 with M10 at fast_cold), which are now listed by name. Fifteen garbled tables were refused as before, and nokit and a ``--count`` under five were refused by every command.

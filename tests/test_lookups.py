@@ -320,3 +320,18 @@ def test_measured_figures_of_a_run_of_another_netlist_are_refused(tmp_path):
     with pytest.raises(GodwitError, match="another build/design/sky130/rfc_ldo.spice"):
         write_measured(run, tmp_path / "measured.csv", "abc1234", "digest", netlist)
     assert not (tmp_path / "measured.csv").exists()
+
+
+def test_views_name_the_file_they_were_written_from(tmp_path):
+    import json
+
+    from godwit.kits import kit
+    from godwit.netlist import write_views
+
+    sizing = json.loads((ROOT / "design" / "sky130" / "sizing.json").read_text())
+    write_views(sizing, kit("sky130"), tmp_path / "built")
+    write_views(sizing, kit("sky130"), tmp_path / "first", "design/sky130/first_sizing.toml")
+    for name in ("rfc_ldo.spice", "bench.inc"):
+        assert (tmp_path / "built" / name).read_text() == (ROOT / "design" / "sky130" / name).read_text()
+        first = (tmp_path / "first" / name).read_text().splitlines()[0]
+        assert first == "* written by godwit netlist --kit sky130 from design/sky130/first_sizing.toml"

@@ -17,9 +17,16 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 
 SG13G2 is not sized. `godwit size --kit sg13g2` reads `specs/sg13g2.toml` and `signoff/ldo_sg13g2.limits.toml` and stops on the OTA output's upper window at slow_hot and 1 mA, and writes nothing. There the pass device, sized for 50 mV of saturation margin at 20 mA, leaves 0.333 V between vdd and its gate, while the PMOS load M10 and cascode M8 above the gate need 0.369 V: the least saturation voltage in the slow_hot pfet table, 0.134 V, twice, and their two 50 mV margins. No size, K, Ib or bias opens it, so opening it needs a decision on the plan's topology or margins; `signoff/pending` keeps it as `godwit:sizing:gmid`. `godwit study --kit sg13g2` sizes the alternatives listed in that file (K, the OTA current, the K:1 mirror, the crossover, the bias legs and the load devices) past that stop, holds each to every check, and writes `design/sg13g2/study.md` with the bound per corner and what each choice misses.
 
-The sign-off never writes into `design/`. `make check` (through `make built`) sizes again from the committed design choices and tables into `build/design/sky130/` with `godwit size --out` and `godwit netlist --out`, and the layout and the testbenches read that folder. `signoff/ldo_sky130.toml` lists the five files there as `[[rebuilt]]` views of the committed ones, so a change of the tool that moves a size or a predicted figure fails the sign-off until `make size` has been run and its output committed. The fault `stale_sizing` plants such a change (dimensions rounded to 20 nm) and must fail that check.
+The sign-off never writes into `design/`. `make check` sizes again from the committed design choices and tables into `build/design/sky130/` with `godwit size --out` and `godwit netlist --out` (`make built`, which `make netlist` and `make layout` run first), and the layout and the testbenches read that folder. `signoff/ldo_sky130.toml` lists the five files there as `[[rebuilt]]` views of the committed ones, so a change of the tool that moves a size or a predicted figure fails the sign-off until `make size` has been run and its output committed. The fault `stale_sizing` plants such a change (dimensions rounded to 20 nm) and must fail that check.
 
-`make bench-size` times the engine on one core, for each kit: the median of five gm/ID sizings with their analysis at the three locked corners, as `godwit study` runs them, with every lookup cache emptied before each and the tables read once before the first; `godwit size` as a command of its own (both paths and the report); the ngspice runs that `godwit size` starts, which must be none; and one ngspice operating point measured in the same run (the regulator's netlist with its `bench.inc` at tt and 1 mA on SKY130, one device of the characterisation's operating-point deck on SG13G2), with the ratio of the median to it. BENCH_FIGURES
+`make bench-size` times the engine for each kit, with every run on one core. It prints the median of five gm/ID sizings with their analysis at the three locked corners, as `godwit study` runs them. Each of these starts with every lookup cache emptied, and the tables are read once before the first. It also prints the time of `godwit size` as a command of its own (both paths and the report), the ngspice runs that `godwit size` starts, and the time of one ngspice operating point measured in the same run, with the ratio of the median to it. The operating point is the regulator's netlist with its `bench.inc` at tt and 1 mA on SKY130, and one device of the characterisation's operating-point deck on SG13G2, which has no netlist yet. The target fails when `godwit size` starts ngspice or stops, so it fails on SG13G2 today. The run on commit ef62fc4 (2026-12-24, a machine of eight cores, every run on core 0) printed:
+
+| kit | median of 5 sizings (s) | `godwit size` (s) | ngspice runs | operating point (s) | median / operating point |
+|---|---|---|---|---|---|
+| SKY130 | 0.221 | 1.59 | 0 | 0.553 | 0.40 |
+| SG13G2 | 0.146 | 0.72, stopped at the headroom bound | 0 | 0.114 | 1.28 |
+
+The timing varies by up to a factor of two on this machine from run to run and from core to core. On the commit before the grid lookups (56123f1), one such sizing took 13.2 s on SKY130 and 16.2 s on SG13G2 (one run of each on that tree, not pinned to a core).
 
 ## Tools
 
