@@ -13,7 +13,7 @@ from .kits import kit as find_kit
 from .report import write_sizings
 
 INPUTS = ("first_sizing.toml", "first_cut_measured.csv", "first_cut_operating.csv", "measured.csv")
-# gate voltage and drain voltage of the single device that stands for a kit without a netlist
+# the single device (um and V) whose operating point stands for a kit without a netlist
 DEVICE_POINT = {"w": 10.0, "l": 1.0, "vgs": 0.6, "vds": 0.6, "vsb": 0.0}
 
 
@@ -60,7 +60,7 @@ def time_sizings(root, kit, count, say):
     """Seconds of each of count gm/ID sizings with their analysis at the locked corners.
 
     The tables are read once before the first. Every cache of lookups is emptied before each
-    sizing, so that each is timed as a search's first candidate of its kind would be.
+    sizing, so that no sizing reuses the lookups of the one before.
     """
     from .devices import GmId
     from .passives import load_passives

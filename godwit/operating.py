@@ -297,8 +297,8 @@ def run(kit_name, root, first_cut=False, say=print):
     source = f"design/{kit_name}/{CELL}.spice"
     if first_cut:
         folder = root / "build" / "first_cut" / kit_name
-        write_views(read_first_sizing(design / "first_sizing.toml"), kit, folder, f"design/{kit_name}/first_sizing.toml")
         source = f"design/{kit_name}/first_sizing.toml"
+        write_views(read_first_sizing(design / "first_sizing.toml"), kit, folder, source)
     cell = read_cell(folder / f"{CELL}.spice", kit)
     vout, vref = read_bench(folder / "bench.inc")
 

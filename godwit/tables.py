@@ -140,16 +140,6 @@ class Table:
             values = np.where(top[..., None], table[rows + last][..., :half], values)
         return (weights * values).sum(0), valid
 
-    def _read_inside(self, l, vds, vsb, vgs):
-        """Every blended figure at VGS values that each bracketing curve holds, as _read gives them there."""
-        rows, weights, own, threshold = self._blend(l, vds, vsb)
-        gates = self._gates
-        shifted = (vgs - threshold) + own
-        below = np.minimum(np.maximum(gates.searchsorted(shifted, side="right") - 1, 0), len(gates) - 2)
-        found = self._rows[None][rows + below]
-        half = found.shape[-1] // 2
-        return (weights * (found[..., half:] * (shifted - gates[below])[..., None] + found[..., :half])).sum(0)
-
     def threshold(self, l, vds, vsb):
         """The constant-current threshold (ID = 100 nA W/L) at one bias, blended like the figures."""
         l, vds, vsb = (self.within(name, value) for name, value in zip(AXES[:3], (l, vds, vsb)))
@@ -206,7 +196,7 @@ class Table:
         breaks = (self._gates[None, :] - own) + threshold
         inner = breaks[(breaks > low) & (breaks < high)]
         points = np.concatenate(([low], np.sort(inner), [high]))
-        values = self._read_inside(l, vds, vsb, points)
+        values = self._read(l, vds, vsb, points)[0]
         excess = values[:, self._column[name]] - target
         crossed = excess >= 0 if rising else excess <= 0
         m = int(np.argmax(crossed))
