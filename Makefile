@@ -27,11 +27,12 @@ built: $(PYTHON)
 # the views are written only with a sizing of the same tool, so that no stale sizing reaches them
 netlist: built
 
-# every condition of both kits, the comparisons with a second run, and doc/characterisation.md
+# every condition and crossing of both kits, their passives, the comparisons with a second run, and doc/characterisation.md
 char: $(PYTHON)
 	$(PYTHON) -m godwit char --kit sky130
 	$(PYTHON) -m godwit char --kit sg13g2
 	$(PYTHON) -m godwit passives --kit sky130
+	$(PYTHON) -m godwit passives --kit sg13g2
 	$(PYTHON) -m godwit compare --kit sky130
 	$(PYTHON) -m godwit compare --kit sg13g2
 	$(PYTHON) -m godwit char-doc

@@ -78,14 +78,24 @@ def measured(args):
 
     kit = find_kit(args.kit)
     folder = Path(args.root) / "design" / kit.name
+    config, corners = f"signoff/ldo_{kit.name}.toml", None
+    if args.crossings:
+        from .spec import read_spec
+
+        config = f"signoff/ldo_{kit.name}_crossings.toml"
+        corners = [crossing.name for crossing in read_spec(args.root, kit.name).crossings]
+    if args.first_cut and args.crossings:
+        raise GodwitError("--crossings: the crossings are measured on the tool's sizing, not on the first cut")
     if args.first_cut:
         target, digest = folder / "first_cut_measured.csv", None
     else:
         source = folder / "sizing.json"
         if not source.is_file():
             raise GodwitError(f"{source}: no such file; run godwit size first")
-        target, digest = folder / "measured.csv", hashlib.sha256(source.read_bytes()).hexdigest()[:12]
-    count = write_measured(args.run, target, args.commit, digest, None if args.first_cut else folder / "rfc_ldo.spice")
+        target = folder / ("crossings_measured.csv" if args.crossings else "measured.csv")
+        digest = hashlib.sha256(source.read_bytes()).hexdigest()[:12]
+    count = write_measured(args.run, target, args.commit, digest, None if args.first_cut else folder / "rfc_ldo.spice",
+                           config=config, corners=corners)
     print(f"godwit measured: wrote {count} figures to {target}")
 
 
@@ -118,6 +128,18 @@ def study(args):
     run_study(args.root, find_kit(args.kit, built=False).name)
 
 
+def crossings(args):
+    from .spec import crossings_config_text, read_spec
+
+    kit = find_kit(args.kit)
+    spec = read_spec(args.root, kit.name)
+    if not spec.crossings:
+        raise GodwitError(f"{spec.path}: missing key crossing")
+    target = Path(args.root) / "signoff" / f"ldo_{kit.name}_crossings.toml"
+    target.write_text(crossings_config_text(spec, kit.name))
+    print(f"godwit crossings: wrote {target}")
+
+
 def times(args):
     print(report(args.folder))
 
@@ -137,6 +159,9 @@ def main(argv=None):
     command.add_argument("--run", required=True, help="the run's folder, such as build/signoff/ldo_sky130")
     command.add_argument("--commit", required=True, help="the commit that the run was made on")
     command.add_argument("--first-cut", action="store_true", help="the run was made on the hand sizing")
+    command.add_argument("--crossings", action="store_true",
+                         help="the run was made with signoff/ldo_<kit>_crossings.toml; its crossings' figures go "
+                              "into crossings_measured.csv")
     command.set_defaults(action=measured)
     command = commands.add_parser("char", help="characterise the kit's devices in ngspice and write char/<kit>/")
     command.add_argument("--kit", default="sky130")
@@ -164,6 +189,10 @@ def main(argv=None):
     command = commands.add_parser("study", help="size each alternative of the specs file's [[study]] list")
     command.add_argument("--kit", default="sky130")
     command.set_defaults(action=study)
+    command = commands.add_parser("crossings", help="write signoff/ldo_<kit>_crossings.toml, the configuration "
+                                                    "with each crossing of the specs file as a corner")
+    command.add_argument("--kit", default="sky130")
+    command.set_defaults(action=crossings)
     command = commands.add_parser("times", help="print the time of each bench and fault of a signoff run")
     command.add_argument("folder", help="the run's folder, such as build/signoff/ldo_sky130")
     command.set_defaults(action=times)

@@ -12,7 +12,7 @@ import numpy as np
 from .errors import GodwitError
 from .files import read_rows
 from .kits import kit as find_kit
-from .spec import read_corners
+from .spec import read_corners, read_kit_crossings, table_conditions
 
 # Every voltage in the tables is a magnitude referred to the source (VGS, VDS, VSB for
 # NMOS, VSG, VSD, VBS for PMOS), and every current and conductance is positive.
@@ -104,10 +104,12 @@ class Condition:
 
 
 def conditions(setup, root):
-    """The locked corners of the kit's limits file, then each process corner at nominal supply and 27 C."""
+    """The locked corners of the kit's limits file, then each process corner at nominal supply and
+    27 C, then each crossing of specs/<kit>.toml at a process and temperature that no locked corner
+    has."""
     path = Path(root) / setup.limits
-    found = [Condition(corner.name, corner.process, corner.vdd, corner.temp)
-             for corner in read_corners(path, processes=tuple(setup.sections))]
+    locked = read_corners(path, processes=tuple(setup.sections))
+    found = [Condition(corner.name, corner.process, corner.vdd, corner.temp) for corner in locked]
     for process in PROCESSES:
         if any(c.process == process and c.vdd == setup.supply and c.temp == ROOM for c in found):
             continue
@@ -115,6 +117,10 @@ def conditions(setup, root):
             raise GodwitError(f"{path}: corner {process} is not {process} at {setup.supply} V and {ROOM} C, "
                               "so the process corner of that name can't be added")
         found.append(Condition(process, process, setup.supply, ROOM))
+    crossings = read_kit_crossings(root, setup.kit, locked, path)
+    tables = table_conditions(locked, crossings)
+    found += [Condition(crossing.name, crossing.process, crossing.vdd, crossing.temp)
+              for crossing in crossings if tables[crossing.name] == crossing.name]
     names = [c.name for c in found]
     if len(set(names)) != len(names):
         raise GodwitError(f"{path}: corner names repeat: {', '.join(names)}")

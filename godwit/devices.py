@@ -31,6 +31,15 @@ class DeviceModel:
         # tables read by another model of the same kit and root, by corner
         self._tables = {} if tables is None else tables
         self._biases = {}
+        # the characterisation condition of a corner whose tables are another's (a crossing's)
+        self.conditions = {}
+
+    def alias(self, tables):
+        """Read each corner named in tables from the characterisation condition that it maps to."""
+        self.conditions.update(tables)
+
+    def condition(self, corner):
+        return self.conditions.get(corner, corner)
 
     def forget(self):
         """Empty every cache of lookups and keep the tables read, so that the next sizing is timed as the first."""
@@ -41,13 +50,19 @@ class DeviceModel:
                 table.forget()
 
     def _table(self, role, corner):
+        corner = self.condition(corner)
         if corner not in self._tables:
             self._tables[corner] = load(self.root, self.kit, corner)
         return self._tables[corner][self.devices[role]]
 
+    def vds_floor(self, role, corner):
+        """The least VDS that the model reads; below it a device is out of saturation."""
+        return float(self._table(role, corner).axes["vds"][0])
+
     def flicker(self, role, corner, l):
         """kf (V^2 um^2) and af of the gate-referred flicker density kf / (W L f^af)."""
         device = self.devices[role]
+        corner = self.condition(corner)
         return self.summary.value(device, corner, "kf", l), self.summary.value(device, corner, "af", l)
 
 
@@ -68,6 +83,10 @@ class SquareLaw(DeviceModel):
               "VSB and gds/ID are read from the gm/ID tables of the same corner. The saturation voltage is the "
               "overdrive.")
 
+    def vds_floor(self, role, corner):
+        # the square law reads any VDS, and the tables' corrections at their nearest edge
+        return -math.inf
+
     def vdsat_floor(self, role, corner):
         # the overdrive, and with it the saturation voltage, falls to zero as the width grows
         return 0.0, "the square law"
@@ -80,7 +99,7 @@ class SquareLaw(DeviceModel):
         table = self._table(role, corner)
         vds, vsb = self._edge(table, "vds", vds), self._edge(table, "vsb", vsb)
         shift = table.threshold(l, vds, vsb) - table.threshold(l, vds, 0.0)
-        return self.summary.value(self.devices[role], corner, "vth", l) + shift
+        return self.summary.value(self.devices[role], self.condition(corner), "vth", l) + shift
 
     def _point(self, role, corner, w, l, current, vds, vsb, overdrive):
         vth = self.vth(role, corner, l, vds, vsb)
@@ -103,7 +122,7 @@ class SquareLaw(DeviceModel):
             overdrive = vgs - self.vth(role, corner, l, vds, vsb)
         if not overdrive > 0 or not current > 0:
             raise GodwitError(f"size: {role} needs a positive current and overdrive, not {current!r} and {overdrive!r}")
-        beta = self.summary.value(self.devices[role], corner, "beta_prime", l)
+        beta = self.summary.value(self.devices[role], self.condition(corner), "beta_prime", l)
         width = 2 * current * l / (beta * overdrive ** 2)
         return self._point(role, corner, width, l, current, vds, vsb, overdrive)
 
@@ -111,14 +130,14 @@ class SquareLaw(DeviceModel):
         """The bias of a drawn device that carries current."""
         if not current > 0 or not w > 0:
             raise GodwitError(f"bias: {role} needs a positive current and width, not {current!r} and {w!r}")
-        beta = self.summary.value(self.devices[role], corner, "beta_prime", l)
+        beta = self.summary.value(self.devices[role], self.condition(corner), "beta_prime", l)
         overdrive = math.sqrt(2 * current * l / (beta * w))
         return self._point(role, corner, w, l, current, vds, vsb, overdrive)
 
 
     def current(self, role, corner, w, l, vgs, vds, vsb):
         """The drain current of a drawn device at a gate voltage, zero below threshold."""
-        beta = self.summary.value(self.devices[role], corner, "beta_prime", l)
+        beta = self.summary.value(self.devices[role], self.condition(corner), "beta_prime", l)
         overdrive = vgs - self.vth(role, corner, l, vds, vsb)
         return beta / 2 * w / l * overdrive ** 2 if overdrive > 0 else 0.0
 
@@ -192,15 +211,24 @@ def model(name, root, kit):
     return MODELS[name](root, kit)
 
 
-def check_corners(root, kit, corners, source):
-    """Every corner of the limits file is characterised, at the process, temperature and supply it names."""
+def check_corners(root, kit, corners, source, tables=None):
+    """Every corner of the limits file, and every crossing, is characterised at the process and
+    temperature that it names, and at its supply where the tables are its own.
+
+    tables maps a crossing to the condition whose tables it reads (spec.tables).
+    """
     summary = Summary(Path(root) / "char" / kit / "summary.csv")
+    tables = tables or {}
     for corner in corners:
+        condition = tables.get(corner.name, corner.name)
         for device in char_setup(kit).devices:
-            rows = [row for row in summary.rows if row["device"] == device.name and row["condition"] == corner.name]
+            rows = [row for row in summary.rows if row["device"] == device.name and row["condition"] == condition]
             if not rows:
-                raise GodwitError(f"{summary.path}: no rows for {device.name} at corner {corner.name}")
+                raise GodwitError(f"{summary.path}: no rows for {device.name} at corner {condition}")
             found = (rows[0]["process"], rows[0]["temp"], rows[0]["vdd"])
-            if found != (corner.process, corner.temp, corner.vdd):
-                raise GodwitError(f"{summary.path}: corner {corner.name} is {found[0]}, {found[1]:g} C, "
-                                  f"{found[2]:g} V, not as in {source}")
+            wanted = (corner.process, corner.temp, corner.vdd)
+            if condition != corner.name:
+                found, wanted = found[:2], wanted[:2]
+            if found != wanted:
+                text = ", ".join(f"{value:g} {unit}" if unit else value for value, unit in zip(found, ("", "C", "V")))
+                raise GodwitError(f"{summary.path}: corner {condition} is {text}, not as {corner.name} in {source}")

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -18,6 +19,8 @@ KELVIN = 273.15
 RF = 1e9
 NOISE_BAND = (10.0, 1e5)
 GRID = 0.01
+# steps of 1.5 times by which the beta multiplier's search climbs above a device's leakage
+LEAK_STEPS = 20
 # (group, role, current share, devices); the share is of Ib, and the mirror outputs are K copies
 OTA_GROUPS = (
     ("input", "pfet", "half", ("M1a", "M1b", "M2a", "M2b")),
@@ -145,13 +148,15 @@ class Circuit:
             raise GodwitError(f"pass.l: MP is {sizing.passes['l']:g} um long, but its capacitances in "
                               f"{passives.path} were measured at L {measured:g} um")
         self.k = spec.design["k"]
-        self.corners = {corner.name: corner for corner in spec.corners}
+        self.corners = {corner.name: corner for corner in (*spec.corners, *spec.crossings)}
+        model.alias(spec.tables)
         tail, mirror = sizing.devices["M0"], sizing.devices["MB4"]
         if tail["l"] != mirror["l"]:
             raise GodwitError(f"M0 (L {tail['l']:g} um) and MB4 (L {mirror['l']:g} um) must share a length to mirror")
         self.tail_units = tail["w"] / mirror["w"]
         self.vsb_max = max(char_setup(spec.design["kit"]).vsb)
         self.clamped = {}
+        self.starved = {}
         self._units = {}
 
     def device(self, name, corner, current, vds, vsb):
@@ -159,7 +164,14 @@ class Circuit:
             size = {"w": self.sizing.passes["w"] * self.sizing.passes["instances"], "l": self.sizing.passes["l"]}
         else:
             size = self.sizing.devices[name]
+        # A device driven below the tables' least VDS is out of saturation: it is read at that VDS,
+        # keeps its own VDS so that its saturation check fails with the shortfall, and is recorded.
+        floor = self.model.vds_floor(ROLES[name], corner)
         try:
+            if vds < floor:
+                self.starved[(name, corner)] = min(vds, self.starved.get((name, corner), floor))
+                point = self.model.bias(ROLES[name], corner, size["w"], size["l"], current, floor, vsb)
+                return dataclasses.replace(point, vds=vds)
             return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb)
         except GodwitError as error:
             raise GodwitError(f"{name} at {corner}: {error}") from None
@@ -190,7 +202,15 @@ class Circuit:
         # The search starts at a twentieth of the design's unit current, 2 Ib / tail_units: far
         # below it the low-threshold SG13G2 devices leak more at VGS = 0 than the tables hold.
         low, high = self.design["ib"] / self.design["bias"]["tail_units"] / 10, 0.5 / rs
-        if not excess(low) > 0 > excess(high):
+        # Where a device leaks more than that at VGS = 0 (SG13G2 at ff and 125 C), the tables hold no
+        # such current: the search starts at the first current, in steps of 1.5 times, that they hold.
+        for _ in range(LEAK_STEPS):
+            try:
+                excess(low)
+                break
+            except GodwitError:
+                low *= 1.5
+        if not low < high or not excess(low) > 0 > excess(high):
             raise GodwitError(f"bias generator at {corner}: no current between {low * 1e6:g} uA and "
                               f"{high * 1e6:.3g} uA satisfies VGS(MB1) - VGS(MB2) = I Rs")
         return brentq(excess, low, high, xtol=1e-13)
@@ -291,6 +311,14 @@ class Circuit:
 
     # windows
 
+    @staticmethod
+    def gate_room(point):
+        """How far a cascode's gate may sit beyond its drain with the device at its saturation edge:
+        VGS less the saturation voltage that the checks hold, which is VTH in strong inversion
+        (thesis equations 3.7 to 3.10) and less than VTH in weak inversion, where the model's
+        vdsat exceeds VGS - VTH."""
+        return point.vgs - point.vdsat
+
     def windows(self, corner, state):
         """Edges of the common-mode input, the OTA output and the four bias potentials on the drawn circuit."""
         vdd = self.vdd(corner)
@@ -309,20 +337,21 @@ class Circuit:
         edge = d["M3b"].vdsat
         low = edge + self.device("M11", corner, half, 0.5, edge).vgs
         edge = n["ga"] - d["M11"].vdsat
-        high = n["ga"] + self.device("M11", corner, half, 0.5, self.body("M11", corner, edge)).vth
+        high = n["ga"] + self.gate_room(self.device("M11", corner, half, 0.5, self.body("M11", corner, edge)))
         found["vbn1"] = clip(low, high)
 
         edge = d["M3a"].vdsat
         low = edge + self.device("M5", corner, branch, 0.5, edge).vgs
         edge = n["d7"] - d["M5"].vdsat
-        high = n["d7"] + self.device("M5", corner, branch, 0.5, self.body("M5", corner, edge)).vth
+        high = n["d7"] + self.gate_room(self.device("M5", corner, branch, 0.5, self.body("M5", corner, edge)))
         found["vbn2"] = clip(low, high)
 
         edge = n["d7"] + d["M7"].vdsat
-        low = n["d7"] - self.device("M7", corner, branch, 0.5, self.body("M7", corner, vdd - edge)).vth
+        low = n["d7"] - self.gate_room(self.device("M7", corner, branch, 0.5, self.body("M7", corner, vdd - edge)))
         # M8's drain is ng, highest at the lightest load, so its edge can lie above M7's
         edge = n["ng"] + d["M8"].vdsat
-        low = max(low, n["ng"] - self.device("M8", corner, branch, 0.5, self.body("M8", corner, vdd - edge)).vth)
+        low = max(low, n["ng"] - self.gate_room(self.device("M8", corner, branch, 0.5,
+                                                            self.body("M8", corner, vdd - edge))))
         edge = vdd - d["M9"].vdsat
         high = edge - self.device("M7", corner, branch, 0.5, self.body("M7", corner, vdd - edge)).vgs
         found["vbp2"] = clip(low, high)
@@ -763,7 +792,7 @@ def size(spec, model, passives, say=print, strict=True):
     if strict:
         check_headroom(spec, notes["headroom"])
 
-    # Bias legs placed for the largest margin to the edges of every corner's window. The windows
+    # Bias legs placed for the largest margin to the edges of every corner's and crossing's window. The windows
     # are read with each potential set so that the device under its cascode has 0.1 V more than
     # its saturation voltage across it.
     def guesses(nodes, corner, half, branch):
@@ -777,7 +806,7 @@ def size(spec, model, passives, say=print, strict=True):
 
     windows = {corner.name: circuit.windows(corner.name, circuit.operate(corner.name, sizing.vref, d["load"][0],
                                                                          potentials=guesses))
-               for corner in spec.corners}
+               for corner in (*spec.corners, *spec.crossings)}
     leg = d["bias"]
     targets = {}
     for name, potential, role, length in (("MB8", "vbn1", "nfet", leg["leg_l"]), ("MB6", "vbn2", "nfet", leg["leg_l"]),
@@ -865,12 +894,7 @@ def analyse(spec, circuit):
         window = circuit.windows(name, first)
         found = {"states": states, "windows": window, "loops": {}, "noise": {}}
 
-        for load in (d["load"][0], d["load"][1]):
-            for device, point in states[load]["devices"].items():
-                if device == "MS1" or (device != "MP" and device not in ("M6", "M8") and load != d["load"][0]):
-                    continue
-                require(checks, f"saturation {device}", "VDS - VDSsat >= margin", name, load,
-                        point.vds - point.vdsat, margin, "min", "V")
+        saturation_checks(checks, name, states, d["load"], margin)
         low, high = window["cm"]
         require(checks, "common mode, lower edge", "vref - Vin,min >= margin", name, None, vref - low, margin, "min", "V")
         require(checks, "common mode, upper edge", "Vin,max - vref >= margin", name, None, high - vref, margin,
@@ -891,18 +915,7 @@ def analyse(spec, circuit):
             require(checks, f"{potential} window, upper edge", f"max - {potential} >= margin", name, None,
                     high - value, margin, "min", "V")
 
-        row = spec.rows["phase_margin"]
-        for load in row.loads:
-            loop = circuit.loop(name, states[load], load)
-            found["loops"][load] = loop
-            require(checks, "phase margin", f"PM >= {row.limit:g} + {d['margins']['phase']:g} deg", name, load,
-                    loop["phase_margin"], row.limit + d["margins"]["phase"], "min", "deg")
-        row = spec.rows["psrr"]
-        for load in row.loads:
-            loop = found["loops"].get(load) or circuit.loop(name, states[load], load)
-            found["loops"][load] = loop
-            require(checks, "PSRR at 10 kHz", f"PSRR >= {row.limit:g} + {d['margins']['psrr']:g} dB", name, load,
-                    loop["psrr_10k_db"], row.limit + d["margins"]["psrr"], "min", "dB")
+        found["loops"] = loop_checks(spec, circuit, checks, name, states)
         row = spec.rows["noise"]
         for load in row.loads:
             noise = circuit.noise(name, states[load])
@@ -931,11 +944,67 @@ def analyse(spec, circuit):
                 d["divider"]["raise"] * sizing.vout / least / 1e3, "min", "kOhm")
         corners[name] = found
 
+    # At a crossing every device must be in saturation, which the loop model assumes, and the loop
+    # must keep its margins.
+    crossings = {}
+    for corner in spec.crossings:
+        states = {load: circuit.operate(corner.name, vref, load) for load in (d["load"][0], d["load"][1])}
+        saturation_checks(checks, corner.name, states, d["load"], 0.0, "VDS - VDSsat >= 0")
+        crossings[corner.name] = {"states": states, "loops": loop_checks(spec, circuit, checks, corner.name, states)}
+
     parts, area = circuit.area()
     row = spec.rows["area"]
     require(checks, "area", f"area <= {row.limit:g} um2", "all", None, area, row.limit, "max", "um2")
-    return {"corners": corners, "checks": checks, "area": (parts, area), "loads": loads,
+    return {"corners": corners, "crossings": crossings, "checks": checks, "area": (parts, area), "loads": loads,
             "clamped": dict(circuit.clamped), "vsb_max": circuit.vsb_max}
+
+
+def saturation_checks(checks, name, states, loads, margin, rule="VDS - VDSsat >= margin"):
+    """Every device at the lightest load, and MP and the output branch's M6 and M8 at the heaviest,
+    whose VDS is the one that moves with the load."""
+    for load in loads:
+        for device, point in states[load]["devices"].items():
+            if device == "MS1" or (device != "MP" and device not in ("M6", "M8") and load != loads[0]):
+                continue
+            require(checks, f"saturation {device}", rule, name, load, point.vds - point.vdsat, margin, "min", "V")
+
+
+def loop_checks(spec, circuit, checks, name, states=None):
+    """The loop's checks at one corner or crossing: phase margin and PSRR at their rows' loads.
+
+    Returns the loop figures by load. states, if given, holds the operating points by load.
+    """
+    d = spec.design
+    states = {} if states is None else states
+    loops = {}
+
+    def loop(load):
+        if load not in loops:
+            if load not in states:
+                states[load] = circuit.operate(name, circuit.sizing.vref, load)
+            loops[load] = circuit.loop(name, states[load], load)
+        return loops[load]
+
+    row = spec.rows["phase_margin"]
+    for load in row.loads:
+        require(checks, "phase margin", f"PM >= {row.limit:g} + {d['margins']['phase']:g} deg", name, load,
+                loop(load)["phase_margin"], row.limit + d["margins"]["phase"], "min", "deg")
+    row = spec.rows["psrr"]
+    for load in row.loads:
+        require(checks, "PSRR at 10 kHz", f"PSRR >= {row.limit:g} + {d['margins']['psrr']:g} dB", name, load,
+                loop(load)["psrr_10k_db"], row.limit + d["margins"]["psrr"], "min", "dB")
+    return loops
+
+
+def least(result, quantity, load):
+    """The corner or crossing with the least figure of the loop (phase_margin or psrr_10k_db) at a
+    load, and the figure: (value, name, "corner" or "crossing")."""
+    found = [(found["loops"][load][quantity], name, kind)
+             for kind, group in (("corner", result["corners"]), ("crossing", result.get("crossings", {})))
+             for name, found in group.items() if load in found["loops"]]
+    if not found:
+        raise GodwitError(f"no corner or crossing holds the loop at {load * 1e3:g} mA")
+    return min(found, key=lambda item: (item[0], item[1]))
 
 
 def failures(result):

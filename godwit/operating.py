@@ -8,7 +8,7 @@ from .char import prepare, run_deck, scalar, setup as char_setup
 from .errors import GodwitError
 from .files import read_rows
 from .kits import kit as find_kit
-from .passives import corners, includes
+from .passives import includes, locked_corners
 
 CELL = "rfc_ldo"
 PORTS = ("vdd", "vss", "vref", "vout", "vsense")
@@ -289,7 +289,7 @@ def run(kit_name, root, first_cut=False, say=print):
     kit = find_kit(kit_name)
     setup = char_setup(kit_name)
     root = Path(root)
-    chosen = corners(setup, root)
+    chosen = locked_corners(setup, root)
     for corner in chosen:
         includes(kit_name, corner)
     design = root / "design" / kit_name

@@ -9,7 +9,7 @@ from .char import PROCESSES, _expand, prepare, run_deck, scalar, setup as char_s
 from .errors import GodwitError
 from .files import read_rows
 from .kits import kit as find_kit
-from .spec import read_corners
+from .spec import read_corners, read_kit_crossings
 
 FIELDS = ("corner", "element", "quantity", "value", "unit")
 
@@ -103,9 +103,15 @@ def _check_kit(name):
     return RECIPES[name]
 
 
-def corners(setup, root):
+def locked_corners(setup, root):
     """The locked corners of the kit's limits file."""
     return read_corners(Path(root) / setup.limits, processes=PROCESSES, levels=tuple(RECIPES[setup.kit].levels))
+
+
+def corners(setup, root):
+    """The locked corners of the kit's limits file, then the crossings of specs/<kit>.toml."""
+    locked = locked_corners(setup, root)
+    return [*locked, *read_kit_crossings(root, setup.kit, locked, Path(root) / setup.limits)]
 
 
 def _checked(paths, corner):
@@ -281,7 +287,7 @@ def load_passives(root, kit):
 
 
 def run(kit, root, say=print):
-    """Measure every locked corner of a kit and write char/<kit>/passives.csv.
+    """Measure every locked corner and crossing of a kit and write char/<kit>/passives.csv.
 
     Nothing is written unless every run succeeds.
     """
@@ -311,7 +317,7 @@ def run(kit, root, say=print):
 
 
 def check_settings(passives, corners):
-    """Every corner of the limits file was measured at its own supply, temperature and res and cap levels."""
+    """Every corner and crossing was measured at its own supply, temperature and res and cap levels."""
     settings = RECIPES[passives.kit].settings
     for corner in corners:
         if corner.res not in settings or corner.cap not in settings:
@@ -322,4 +328,4 @@ def check_settings(passives, corners):
             if passives.value(corner.name, "corner", key) != value:
                 raise GodwitError(f"{passives.path}: corner {corner.name} was measured at {key} "
                                   f"{passives.value(corner.name, 'corner', key):g}, not the {value:g} of the limits "
-                                  "file; run godwit passives")
+                                  "file or the specs file; run godwit passives")

@@ -2,7 +2,7 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
-from .engine import NOISE_PATHS, ROLES, failures
+from .engine import NOISE_PATHS, ROLES, failures, least
 from .kits import kit as find_kit
 from .passives import RECIPES
 from .errors import GodwitError
@@ -34,12 +34,14 @@ def read_measured(path):
     return found, Path(path).read_text().splitlines()[0][2:]
 
 
-def write_measured(folder, target, commit, sizing=None, netlist=None):
+def write_measured(folder, target, commit, sizing=None, netlist=None, config="signoff/ldo_sky130.toml",
+                   corners=None):
     """Copy the figures of the rows that the engine predicts from a signoff run's spec/values.csv.
 
     The accuracy row keeps the largest deviation of each corner, and sizing, the digest of the
     sizing.json that was measured, goes into the first line. With netlist, the run must have been
-    made on that netlist.
+    made on that netlist. config names the configuration that the run used, and corners, if given,
+    the corners whose figures are kept; each of them must have a figure of every row.
     """
     folder = Path(folder)
     source = folder / "spec" / "values.csv"
@@ -69,6 +71,8 @@ def write_measured(folder, target, commit, sizing=None, netlist=None):
                 continue
             where = entry["where"].split()
             corner = where[0] if where and where[0] != "the" else "all"
+            if corners is not None and corner not in corners:
+                continue
             load = ""
             for word in where[1:]:
                 if word.startswith("iload="):
@@ -84,11 +88,16 @@ def write_measured(folder, target, commit, sizing=None, netlist=None):
                 continue
             rows.append(f"{entry['row']},{corner},{load},{value:.6g},{entry['unit']}")
     rows += [f"accuracy,{corner},,{value:.6g},%" for corner, value in worst_deviation.items()]
-    missing = [row for row in MEASURED if not any(line.startswith(row + ",") for line in rows)]
+    if corners is None:
+        missing = [row for row in MEASURED if not any(line.startswith(row + ",") for line in rows)]
+    else:
+        # the cell's area is measured once, for no corner
+        missing = [f"{row} at {corner}" for corner in corners for row in MEASURED if row != "area"
+                   and not any(line.startswith(f"{row},{corner},") for line in rows)]
     if missing:
         raise GodwitError(f"{source}: no figure of {', '.join(missing)}")
     measured = f", sizing {sizing}" if sizing else ""
-    text = (f"# written by godwit measured from {folder} (signoff run signoff/ldo_sky130.toml on commit {commit}"
+    text = (f"# written by godwit measured from {folder} (signoff run {config} on commit {commit}"
             f"{measured}, layout netlist with C extraction)\nrow,corner,load,value,unit\n" + "\n".join(rows) + "\n")
     Path(target).write_text(text)
     return len(rows)
@@ -443,6 +452,8 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     lines += _table(["corner", "load (mA)", "crossover (MHz)", "square", "PM (deg)", "square", "diff",
                      "gain margin (dB)", "loop gain 10 kHz (dB)", "PSRR 10 kHz (dB)", "square", "diff"], rows)
 
+    lines += _crossings(spec, result, names)
+
     # current and area
     rows = []
     for corner in corners:
@@ -490,6 +501,73 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     if first_cut:
         lines += _first_cut(spec, paths, first, measured_first, operating_first, names, low, high)
     return "\n".join(lines)
+
+
+def _crossings(spec, result, names):
+    """The crossings of the specs file: their settings, the loop at each, the least figures over the
+    corners and crossings, and the figures that a signoff run of the crossings measured."""
+    if not spec.crossings:
+        return []
+    d = spec.design
+    tables = spec.tables
+    lines = ["## Corner crossings", "",
+             f"The sizing also holds its loop checks at the crossings of `{names['spec']}` (phase margin and PSRR "
+             "at the loads of their rows, with the same margins), and every device there must be in saturation "
+             "(VDS - VDSsat >= 0 at the lightest and the heaviest load), because the loop model assumes it. The "
+             "supply and temperature of each crossing are read from the range of the locked corners. The tables "
+             "depend on the process and the temperature alone, so a crossing at those of a locked corner reads "
+             "that corner's tables; the passives are measured at each crossing.", ""]
+    lines += _table(["crossing", "process", "vdd (V)", "temp (C)", "res", "cap", "tables"],
+                    [[c.name, c.process, f"{c.vdd:g}", f"{c.temp:g}", c.res, c.cap, tables[c.name]]
+                     for c in spec.crossings])
+    rows = []
+    for crossing in spec.crossings:
+        found = result["crossings"][crossing.name]
+        saturation = [check for check in result["checks"]
+                      if check.corner == crossing.name and check.name.startswith("saturation ")]
+        tightest = min(saturation, key=lambda check: check.margin)
+        for load, loop in sorted(found["loops"].items()):
+            rows.append([crossing.name, f"{load * 1e3:g}", f"{loop['crossover'] / 1e6:.2f}",
+                         f"{loop['phase_margin']:.1f}", f"{loop['loop_10k_db']:.1f}", f"{loop['psrr_10k_db']:.1f}",
+                         f"{tightest.name.split()[-1]} at {tightest.load * 1e3:g} mA, {tightest.margin * 1e3:+.0f} mV"
+                         if load == min(found["loops"]) else ""])
+    lines += _table(["crossing", "load (mA)", "crossover (MHz)", "PM (deg)", "loop gain 10 kHz (dB)",
+                     "PSRR 10 kHz (dB)", "least saturation margin"], rows)
+    least_rows = []
+    for quantity, row, unit in (("phase_margin", "phase_margin", "deg"), ("psrr_10k_db", "psrr", "dB")):
+        for load in spec.rows[row].loads:
+            value, name, kind = least(result, quantity, load)
+            least_rows.append([row, f"{load * 1e3:g}", f"{value:.1f} {unit}", f"{name} ({kind})"])
+    lines += ["The least predicted figure of each loop check over the locked corners and the crossings:", ""]
+    lines += _table(["row", "load (mA)", "least", "where"], least_rows)
+    measured, run = names.get("crossings_measured"), names.get("crossings_run")
+    if measured:
+        lines += [f"Measured by {run} (`{names['crossings_file']}`), each figure held to the locked limit of its "
+                  "row (quiescent current at the lightest load); the error is the prediction less the measured "
+                  "figure:", ""]
+        rows = []
+        for crossing in spec.crossings:
+            found = result["crossings"][crossing.name]["loops"]
+            for load, loop in sorted(found.items()):
+                for row, key, unit in (("phase_margin", "phase_margin", "deg"), ("psrr", "psrr_10k_db", "dB")):
+                    value = measured.get((row, crossing.name, load))
+                    if value is None:
+                        continue
+                    limit = spec.rows[row].limit
+                    rows.append([crossing.name, f"{load * 1e3:g}", row, f"{loop[key]:.2f}", f"{value:.2f}",
+                                 f"{loop[key] - value:+.2f} {unit}", f"{limit:g}",
+                                 "met" if value >= limit else "MISSED"])
+            for row in ("noise", "quiescent"):
+                rule = spec.rows[row]
+                for load in rule.loads:
+                    value = measured.get((row, crossing.name, load))
+                    if value is not None:
+                        rows.append([crossing.name, f"{load * 1e3:g}", row, "", f"{value:.2f}", "", f"{rule.limit:g}",
+                                     "met" if value <= rule.limit else "MISSED"])
+        lines += _table(["crossing", "load (mA)", "row", "predicted", "measured", "error", "limit", ""], rows)
+    else:
+        lines += [f"No signoff run of the crossings is recorded for this sizing (`{names['crossings_file']}`).", ""]
+    return lines
 
 
 def _corner(spec, name):
@@ -713,8 +791,8 @@ def write_sizings(root, kit_name, say=print, out=None):
     kit = find_kit(kit_name, built=False)
     spec = read_spec(root, kit_name)
     passives = load_passives(root, kit_name)
-    check_settings(passives, spec.corners)
-    check_corners(root, kit_name, spec.corners, spec.limits_path)
+    check_settings(passives, (*spec.corners, *spec.crossings))
+    check_corners(root, kit_name, (*spec.corners, *spec.crossings), f"{spec.limits_path} or {spec.path}", spec.tables)
     folder = root / "design" / kit_name
     where = f"{spec.path} held to {spec.limits_path}"
     first_cut, measured_first, first_run, operating_first = None, None, "", None
@@ -750,7 +828,16 @@ def write_sizings(root, kit_name, say=print, out=None):
         if f"sizing {digest}" not in run:
             say(f"godwit size: {folder / 'measured.csv'} was measured on another sizing, so the report leaves it out")
             measured = None
+    crossings_measured, crossings_run = None, ""
+    if (folder / "crossings_measured.csv").is_file():
+        crossings_measured, crossings_run = read_measured(folder / "crossings_measured.csv")
+        if f"sizing {digest}" not in crossings_run:
+            say(f"godwit size: {folder / 'crossings_measured.csv'} was measured on another sizing, so the report "
+                "leaves it out")
+            crossings_measured = None
     names = {"command": f"godwit size --kit {kit_name}", "spec": f"specs/{kit_name}.toml",
+             "crossings_measured": crossings_measured, "crossings_run": _run_name(crossings_run),
+             "crossings_file": f"design/{kit_name}/crossings_measured.csv",
              "limits": str(spec.limits_path.relative_to(root)), "summary": f"char/{kit_name}/summary.csv",
              "passives": f"char/{kit_name}/passives.csv", "target": f"design/{kit_name}/sizing.json",
              "square": f"design/{kit_name}/sizing_square.json", "first_cut": f"design/{kit_name}/first_sizing.toml",
@@ -762,11 +849,11 @@ def write_sizings(root, kit_name, say=print, out=None):
     out = folder if out is None else Path(out)
     out.mkdir(parents=True, exist_ok=True)
     write_sizing(data, out / "sizing.json")
-    if other.sizing is not None:
-        (out / "sizing_square.json").write_text(
-            json.dumps({"generator": f"godwit size --kit {kit_name}", **other.sizing.as_json()}, indent=1) + "\n")
-    elif (out / "sizing_square.json").exists():
-        (out / "sizing_square.json").unlink()
+    # where the square-law path finds no sizing, its file says why, so that the rebuilt check
+    # compares that outcome too
+    square = other.sizing.as_json() if other.sizing is not None else {"stopped": other.error}
+    (out / "sizing_square.json").write_text(
+        json.dumps({"generator": f"godwit size --kit {kit_name}", **square}, indent=1) + "\n")
     (out / "sizing_report.md").write_text(text + "\n")
     say(f"godwit size: wrote {out / 'sizing.json'} (sizing {digest}), {out / 'sizing_square.json'} and "
         f"{out / 'sizing_report.md'}")

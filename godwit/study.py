@@ -115,8 +115,8 @@ def run(root, kit_name, say=print):
     if not spec.study:
         raise GodwitError(f"{spec.path}: missing key study, the alternatives to size")
     passives = load_passives(root, kit_name)
-    check_settings(passives, spec.corners)
-    check_corners(root, kit_name, spec.corners, spec.limits_path)
+    check_settings(passives, (*spec.corners, *spec.crossings))
+    check_corners(root, kit_name, (*spec.corners, *spec.crossings), f"{spec.limits_path} or {spec.path}", spec.tables)
     model = GmId(root, kit_name)
     choices = [("as specified", spec.design)] + list(spec.study)
     rows = []

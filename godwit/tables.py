@@ -79,9 +79,15 @@ class Table:
 
     def _threshold(self, log_density):
         target = math.log(THRESHOLD_DENSITY)
-        if not log_density[0] < target < log_density[-1] or np.any(np.diff(log_density) <= 0):
+        if not target < log_density[-1] or np.any(np.diff(log_density) <= 0):
             raise GodwitError(f"{self.path}: a curve does not rise through ID = 100 nA W/L in the VGS range")
-        return float(np.interp(target, log_density, self.axes["vgs"]))
+        gates = self.axes["vgs"]
+        if log_density[0] >= target:
+            # A curve that leaks more than the criterion at VGS = 0 (short SG13G2 devices at ff and
+            # 125 C) has its threshold below zero, extrapolated along its first segment's slope.
+            slope = (log_density[1] - log_density[0]) / (gates[1] - gates[0])
+            return float(gates[0] - (log_density[0] - target) / slope)
+        return float(np.interp(target, log_density, gates))
 
     def _brackets(self, l, vds, vsb):
         """Index and weight of the lower and upper tabled value along L (in log), VDS and VSB."""

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from godwit.char import COLUMNS, SUMMARY, flicker, read_summary, setup, threshold
+from godwit.char import COLUMNS, SUMMARY, conditions as char_conditions, flicker, read_summary, setup, threshold
 from godwit.compare import compare
 from godwit.errors import GodwitError
 from godwit.tables import Summary, load, read_table
@@ -29,6 +29,9 @@ def limits_root(tmp_path, kit="sky130", edit=None):
     name = f"ldo_{kit}.limits.toml"
     text = (ROOT / "signoff" / name).read_text()
     (tmp_path / "signoff" / name).write_text(edit(text) if edit else text)
+    # the crossings of the specs file are characterised and measured beside the locked corners
+    (tmp_path / "specs").mkdir()
+    shutil.copy(ROOT / "specs" / f"{kit}.toml", tmp_path / "specs")
     return tmp_path
 
 
@@ -314,7 +317,11 @@ def test_every_condition_is_tabled():
     for kit in KITS:
         names = {f"{device.name}.csv" for device in setup(kit).devices}
         conditions = sorted(path.name for path in (CHAR / kit).iterdir() if path.is_dir())
-        assert conditions == sorted(["tt", "slow_hot", "fast_cold", "ss", "ff", "sf", "fs"])
+        # the locked corners, the process corners at 27 C, and the crossings at a process and
+        # temperature of their own
+        assert conditions == sorted(["tt", "slow_hot", "fast_cold", "ss", "ff", "sf", "fs", "ff_hot_low", "ss_cold",
+                                     "sf_hot", "sf_cold", "fs_hot", "fs_cold"])
+        assert conditions == sorted(condition.name for condition in char_conditions(setup(kit), ROOT))
         for condition in conditions:
             files = {path.name for path in (CHAR / kit / condition).iterdir()}
             assert files == names, (kit, condition)

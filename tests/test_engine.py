@@ -49,7 +49,9 @@ def committed(model, name):
 
 @pytest.fixture(scope="module")
 def engine():
-    return committed(SquareLaw(ROOT, "sky130"), "sizing_square.json")
+    # the square-law path finds no sizing of the present choices (sizing_square.json says why), so
+    # its model is held on the gm/ID path's sizing
+    return committed(SquareLaw(ROOT, "sky130"), "sizing.json")
 
 
 @pytest.fixture(scope="module")
@@ -74,7 +76,9 @@ def test_every_check_of_the_committed_sizing_is_met(gmid):
                  "vbn1 window, lower edge", "vbp2 window, upper edge", "saturation MP", "damping pole",
                  "divider current", "divider resistance"):
         assert name in names, name
-    assert {check.corner for check in result["checks"]} == {"tt", "slow_hot", "fast_cold", "all"}
+    spec, *_ = gmid
+    assert {check.corner for check in result["checks"]} == {"tt", "slow_hot", "fast_cold", "all",
+                                                            *(corner.name for corner in spec.crossings)}
 
 
 # a check and its margin
@@ -206,6 +210,13 @@ class Ideal:
     def flicker(self, role, corner, l):
         return 1e-10, 1.0
 
+    def alias(self, tables):
+        # one set of thresholds serves every corner and crossing
+        pass
+
+    def vds_floor(self, role, corner):
+        return -math.inf
+
 
 def device(w, l):
     return {"w": w, "l": l, "nf": 1}
@@ -310,21 +321,21 @@ def test_gm_id_path_refuses_a_lookup_just_outside_a_table(gmid, query, words):
 
 
 SPEC_EDITS = [
-    ("specs/sky130.toml", "crossover = 2.0e6\n", "", "missing key crossover"),
+    ("specs/sky130.toml", "crossover = 1.94e6\n", "", "missing key crossover"),
     ("specs/sky130.toml", "[margins]", "[margins", "not valid TOML"),
     ("specs/sky130.toml", "k = 3\n", "k = 5\n", "k must lie from 2 to 4"),
-    ("specs/sky130.toml", "ib = 17e-6\n", "ib = -17e-6\n", "ib must be a positive number"),
+    ("specs/sky130.toml", "ib = 25e-6\n", "ib = -25e-6\n", "ib must be a positive number"),
     ("specs/sky130.toml", "[area]", "[area]\nspare = 1", "unknown key area.spare"),
     ("specs/sky130.toml", "vdd = 1.8\n", "vdd = 1.7\n", "corner tt of"),
     ("specs/sky130.toml", "load = [0.001, 0.020]", "load = [0.001, 0.010]", "outside the load range"),
-    ("specs/sky130.toml", 'input = { l = 1.0, gm_id = 16.4 }', 'input = { gm_id = 16.4 }', "missing key ota.input.l"),
-    ("specs/sky130.toml", 'input = { l = 1.0, gm_id = 16.4 }', 'input = { l = 1.0 }',
+    ("specs/sky130.toml", 'input = { l = 0.5, gm_id = 16.2 }', 'input = { gm_id = 16.2 }', "missing key ota.input.l"),
+    ("specs/sky130.toml", 'input = { l = 0.5, gm_id = 16.2 }', 'input = { l = 0.5 }',
      "ota.input must give its l and exactly one of overdrive and gm_id"),
     ("signoff/ldo_sky130.limits.toml", 'name = "tt"', 'name = "typical"', "missing key corner tt"),
     ("signoff/ldo_sky130.limits.toml", 'name = "fast_cold"', 'name = "cold"', "missing key corner fast_cold"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}\n', "",
      "missing key spec.phase_margin.at.iload"),
-    ("specs/sky130.toml", 'input = { l = 1.0, gm_id = 16.4 }', 'input = { l = 1.0, overdrive = 0.1, gm_id = 16.4 }',
+    ("specs/sky130.toml", 'input = { l = 0.5, gm_id = 16.2 }', 'input = { l = 0.5, overdrive = 0.1, gm_id = 16.2 }',
      "ota.input must give its l and exactly one of overdrive and gm_id"),
     ("signoff/ldo_sky130.limits.toml", 'name = "phase_margin"', 'name = "pm"', "missing key spec.phase_margin"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}', 'at = {iload = ["1m", "x"]}',
@@ -383,7 +394,7 @@ def test_corner_of_another_process_in_the_tables_is_refused(engine):
 
     spec, *_ = engine
     corners = [replace(corner, temp=100.0) if corner.name == "slow_hot" else corner for corner in spec.corners]
-    with pytest.raises(GodwitError, match="corner slow_hot is ss, 125 C, 1.71 V, not as in"):
+    with pytest.raises(GodwitError, match="corner slow_hot is ss, 125 C, 1.71 V, not as slow_hot in"):
         check_corners(ROOT, "sky130", corners, "limits")
     assert isinstance(corners[0], Corner)
 
@@ -448,17 +459,18 @@ def test_gm_id_choice_sizes_like_the_overdrive_it_stands_for(engine):
 
     spec, model, *_ = engine
     design = dict(spec.design)
-    design["ota"] = dict(design["ota"], input={"l": 1.0, "overdrive": 2 / 16.4})
+    chosen = spec.design["ota"]["input"]
+    design["ota"] = dict(design["ota"], input={"l": chosen["l"], "overdrive": 2 / chosen["gm_id"]})
     devices, _ = first_sizes(replace(spec, design=design), model)
     reference, _ = first_sizes(spec, model)
     assert devices["M1a"] == reference["M1a"]
 
 
-def test_corner_order_does_not_change_the_sizing(engine):
+def test_corner_order_does_not_change_the_sizing(gmid):
     from godwit.engine import size
 
-    spec, model, passives, sizing, _ = engine
-    reversed_spec = replace(spec, corners=tuple(reversed(spec.corners)))
+    spec, model, passives, sizing, _ = gmid
+    reversed_spec = replace(spec, corners=tuple(reversed(spec.corners)), crossings=tuple(reversed(spec.crossings)))
     assert size(reversed_spec, model, passives, say=lambda text: None).as_json() == sizing.as_json()
 
 

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +23,9 @@ def limits_root(tmp_path, edit=None):
     (tmp_path / "signoff").mkdir()
     text = (ROOT / "signoff" / "ldo_sky130.limits.toml").read_text()
     (tmp_path / "signoff" / "ldo_sky130.limits.toml").write_text(edit(text) if edit else text)
+    # the crossings of the specs file are characterised and measured beside the locked corners
+    (tmp_path / "specs").mkdir()
+    shutil.copy(ROOT / "specs" / "sky130.toml", tmp_path / "specs")
     return tmp_path
 
 

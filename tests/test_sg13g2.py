@@ -46,6 +46,8 @@ def godwit(root, *args):
 def test_rebuilt_passives_equal_the_committed_ones(tmp_path):
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "ldo_sg13g2.limits.toml", tmp_path / "signoff")
+    (tmp_path / "specs").mkdir()
+    shutil.copy(ROOT / "specs" / "sg13g2.toml", tmp_path / "specs")
     result = godwit(tmp_path, "passives", "--kit", "sg13g2")
     assert result.returncode == 0, result.stderr
     assert "sg13g2 fast_cold done" in result.stdout
@@ -299,16 +301,19 @@ def test_a_pass_length_other_than_the_measured_one_is_refused(tmp_path):
     assert "pass.l: MP is 0.2 um long, but its capacitances" in result.stderr, result.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="listed as godwit:miss:closed_window_lookup in signoff/pending")
 def test_a_device_driven_below_the_tables_is_named_by_its_saturation_check():
-    # godwit size now stops on the headroom bound first, so the study's sizing, which goes on past
-    # it, shows the case
+    # The load near weak inversion drives M6 at slow_hot and 20 mA below the tables' least VDS of
+    # 0.05 V. The sizing reads it there, keeps its own VDS, and lists its saturation check with the
+    # shortfall instead of stopping on the lookup.
     spec = read_spec(ROOT, "sg13g2")
     design = copy.deepcopy(spec.design)
     design["ota"]["load"] = {"l": 0.35, "gm_id": 18.0}
     found = outcome(dataclasses.replace(spec, design=design, study=()), GmId(ROOT, "sg13g2"),
                     load_passives(ROOT, "sg13g2"))
-    assert "saturation M6" in found.get("error", ""), found.get("error")
+    assert "error" not in found, found.get("error")
+    missed = [check for check in found["failed"]
+              if check.name == "saturation M6" and check.corner == "slow_hot" and check.load == 0.02]
+    assert missed and missed[0].value < 0 and missed[0].margin < -0.05
 
 
 @pytest.mark.xfail(strict=True, reason="listed as godwit:miss:rhigh_flicker in signoff/pending")

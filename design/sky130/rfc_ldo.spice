@@ -1,40 +1,40 @@
 * written by godwit netlist --kit sky130 from the sizing.json beside it
 
 .subckt rfc_ota vdd vss inp inn out vbp1 vbp2 vbn1 vbn2
-XM0 tail vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=42.36 nf=12
-XM1a na inn tail tail sky130_fd_pr__pfet_01v8 L=1 W=59.8 nf=5
-XM1b gb inn tail tail sky130_fd_pr__pfet_01v8 L=1 W=59.8 nf=5
-XM2a nb inp tail tail sky130_fd_pr__pfet_01v8 L=1 W=59.8 nf=5
-XM2b ga inp tail tail sky130_fd_pr__pfet_01v8 L=1 W=59.8 nf=5
-XM3a na ga vss vss sky130_fd_pr__nfet_01v8 L=6 W=34.89 nf=3
-XM3b sa ga vss vss sky130_fd_pr__nfet_01v8 L=6 W=11.63 nf=1
-XM4a nb gb vss vss sky130_fd_pr__nfet_01v8 L=6 W=34.89 nf=3
-XM4b sb gb vss vss sky130_fd_pr__nfet_01v8 L=6 W=11.63 nf=1
-XM11 ga vbn1 sa vss sky130_fd_pr__nfet_01v8 L=3 W=11.98 nf=1
-XM12 gb vbn1 sb vss sky130_fd_pr__nfet_01v8 L=3 W=11.98 nf=1
-XM5 d7 vbn2 na vss sky130_fd_pr__nfet_01v8 L=3 W=23.96 nf=2
-XM6 out vbn2 nb vss sky130_fd_pr__nfet_01v8 L=3 W=23.96 nf=2
-XM7 d7 vbp2 s9 vdd sky130_fd_pr__pfet_01v8 L=1 W=65.4 nf=6
-XM8 out vbp2 s10 vdd sky130_fd_pr__pfet_01v8 L=1 W=65.4 nf=6
-XM9 s9 d7 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=87.28 nf=8
-XM10 s10 d7 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=87.28 nf=8
+XM0 tail vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=62.28 nf=12
+XM1a na inn tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=41.56 nf=4
+XM1b gb inn tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=41.56 nf=4
+XM2a nb inp tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=41.56 nf=4
+XM2b ga inp tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=41.56 nf=4
+XM3a na ga vss vss sky130_fd_pr__nfet_01v8 L=3 W=46.92 nf=6
+XM3b sa ga vss vss sky130_fd_pr__nfet_01v8 L=3 W=15.64 nf=2
+XM4a nb gb vss vss sky130_fd_pr__nfet_01v8 L=3 W=46.92 nf=6
+XM4b sb gb vss vss sky130_fd_pr__nfet_01v8 L=3 W=15.64 nf=2
+XM11 ga vbn1 sa vss sky130_fd_pr__nfet_01v8 L=3 W=29.19 nf=3
+XM12 gb vbn1 sb vss sky130_fd_pr__nfet_01v8 L=3 W=29.19 nf=3
+XM5 d7 vbn2 na vss sky130_fd_pr__nfet_01v8 L=2 W=21.84 nf=2
+XM6 out vbn2 nb vss sky130_fd_pr__nfet_01v8 L=2 W=21.84 nf=2
+XM7 d7 vbp2 s9 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=56.2 nf=5
+XM8 out vbp2 s10 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=56.2 nf=5
+XM9 s9 d7 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=333.76 nf=28
+XM10 s10 d7 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=333.76 nf=28
 .ends rfc_ota
 
 .subckt ota_bias vdd vss vbp1 vbp2 vbn1 vbn2
-XMB1 vn vn vss vss sky130_fd_pr__nfet_01v8 L=2 W=3.52 nf=1
-XMB2 vbp1 vn rs vss sky130_fd_pr__nfet_01v8 L=2 W=14.08 nf=4
-XRS rs vss vss sky130_fd_pr__res_xhigh_po_1p41 L=14.87
-XMB3 vn vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.53 nf=1
-XMB4 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.53 nf=1
+XMB1 vn vn vss vss sky130_fd_pr__nfet_01v8 L=2 W=5.17 nf=1
+XMB2 vbp1 vn rs vss sky130_fd_pr__nfet_01v8 L=2 W=20.68 nf=4
+XRS rs vss vss sky130_fd_pr__res_xhigh_po_1p41 L=10.1
+XMB3 vn vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.19 nf=1
+XMB4 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.19 nf=1
 XMS1 su vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1
 XMS2 su vn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1
 XMS3 vbp1 su vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
-XMB5 vbn2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.53 nf=1
-XMB6 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.69 nf=1
-XMB7 vbn1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.53 nf=1
-XMB8 vbn1 vbn1 vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.72 nf=1
-XMB9 vbp2 vn vss vss sky130_fd_pr__nfet_01v8 L=2 W=3.52 nf=1
-XMB10 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 L=1.5 W=0.81 nf=1
+XMB5 vbn2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.19 nf=1
+XMB6 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.67 nf=1
+XMB7 vbn1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.19 nf=1
+XMB8 vbn1 vbn1 vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.86 nf=1
+XMB9 vbp2 vn vss vss sky130_fd_pr__nfet_01v8 L=2 W=5.17 nf=1
+XMB10 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.12 nf=1
 .ends ota_bias
 
 .subckt rfc_ldo vdd vss vref vout vsense
@@ -45,8 +45,8 @@ XMP2 vout pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=50
 XMP3 vout pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=50
 XMP4 vout pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=50
 XMP5 vout pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=50
-XRdamp ng pg vss sky130_fd_pr__res_high_po_1p41 L=8.1
-XRz ng cz vss sky130_fd_pr__res_high_po_1p41 L=21.53
+XRdamp ng pg vss sky130_fd_pr__res_high_po_1p41 L=8.42
+XRz ng cz vss sky130_fd_pr__res_high_po_1p41 L=11.79
 XCc1 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
 XCc2 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
 XCc3 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
@@ -59,11 +59,22 @@ XCc9 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
 XCc10 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
 XCc11 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
 XCc12 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
-XR1 vsense rf1 vss sky130_fd_pr__res_xhigh_po_2p85 L=65.68
-XR2 rf1 rf2 vss sky130_fd_pr__res_xhigh_po_2p85 L=65.68
-XR3 rf2 rf3 vss sky130_fd_pr__res_xhigh_po_2p85 L=65.68
-XR4 rf3 rf4 vss sky130_fd_pr__res_xhigh_po_2p85 L=65.68
-XR5 rf4 fb vss sky130_fd_pr__res_xhigh_po_2p85 L=65.68
-XR6 fb rin1 vss sky130_fd_pr__res_xhigh_po_2p85 L=65.68
-XR7 rin1 vss vss sky130_fd_pr__res_xhigh_po_2p85 L=65.68
+XCc13 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XCc14 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XCc15 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XCc16 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XCc17 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XCc18 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XCc19 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XCc20 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XCc21 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
+XR1 vsense rf1 vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
+XR2 rf1 rf2 vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
+XR3 rf2 rf3 vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
+XR4 rf3 rf4 vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
+XR5 rf4 rf5 vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
+XR6 rf5 fb vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
+XR7 fb rin1 vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
+XR8 rin1 rin2 vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
+XR9 rin2 vss vss sky130_fd_pr__res_xhigh_po_2p85 L=51.07
 .ends rfc_ldo

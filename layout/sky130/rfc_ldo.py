@@ -224,7 +224,7 @@ class Plan:
             Island("ota_input", "nwell", [[dummy] + units(centroid(quad, nf["M1a"])) + [dummy]], "ota"),
             Island("ota_nmos", "psub", [
                 units(mirrored_ratio("M3a", "M3b", "M4a", "M4b", nf["M3a"], nf["M3b"])),
-                units(["M11", "M12"]) + units(paired("M5", "M6", nf["M5"]))], "ota"),
+                units(paired("M11", "M12", nf["M11"])) + units(paired("M5", "M6", nf["M5"]))], "ota"),
             Island("bias_pmos", "nwell", [wholes(["MB10", "MB5", "MB3", "MB4", "MB7", "MS1"])], "bias"),
             Island("bias_nmos", "psub", [
                 units(interdigitated("MB2", "MB1", nf["MB2"], nf["MB1"])) + wholes(["MB9"]),

@@ -1,0 +1,189 @@
+import copy
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from godwit.devices import GmId, check_corners
+from godwit.engine import least
+from godwit.errors import GodwitError
+from godwit.passives import load_passives
+from godwit.report import write_measured
+from godwit.spec import Corner, crossings_config_text, read_crossings, read_limits, read_spec, table_conditions
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ldo_sky130.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def crossing(**changes):
+    entry = {"name": "ff_hot_low", "process": "ff", "vdd": "low", "temp": "high", "res": "low", "cap": "low"}
+    entry.update(changes)
+    return entry
+
+
+def read(*entries):
+    corners, _ = read_limits(LIMITS)
+    return read_crossings("specs/test.toml", list(entries), LIMITS, corners, PROCESSES)
+
+
+# the settings of a crossing come from the range that the locked corners span
+
+def test_ends_of_the_range_are_read_from_the_limits_file():
+    found, = read(crossing())
+    assert (found.process, found.vdd, found.temp, found.res, found.cap) == ("ff", 1.71, 125.0, "low", "low")
+    found, = read(crossing(vdd="high", temp="low", res="high", cap="high", process="sf", name="sf_cold"))
+    assert (found.vdd, found.temp) == (1.89, -40.0)
+
+
+@pytest.mark.parametrize("key, inside, outside", [
+    ("vdd", 1.89, 1.8901), ("vdd", 1.71, 1.7099), ("temp", 125, 125.01), ("temp", -40, -40.01)])
+def test_a_setting_just_outside_the_range_is_refused(key, inside, outside):
+    found, = read(crossing(**{key: inside}))
+    assert getattr(found, key) == inside
+    with pytest.raises(GodwitError, match=rf"specs/test.toml: crossing ff_hot_low.{key} .* lies outside the range "
+                                          r"of the locked corners of .*ldo_sky130.limits.toml"):
+        read(crossing(**{key: outside}))
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"process": "nokit"}, "process 'nokit' is not one of the kit's process corners"),
+    ({"res": "wcs"}, "res 'wcs' is not one of the levels"),
+    ({"cap": "middle"}, "cap 'middle' is not one of the levels"),
+    ({"vdd": "nominal"}, "vdd must be low, high or a number"),
+    ({"temp": True}, "temp must be low, high or a number"),
+    ({"name": "tt"}, "repeats a corner or crossing"),
+    ({"name": "Hot Corner"}, "must be a lower-case word"),
+    ({"colour": "red"}, "unknown key crossing\\[0\\].colour"),
+    ({"process": "ff", "vdd": "high", "temp": "low"}, "is the locked corner fast_cold, not a crossing"),
+])
+def test_a_garbled_crossing_is_refused(changes, words):
+    with pytest.raises(GodwitError, match=words):
+        read(crossing(**changes))
+
+
+def test_a_missing_key_and_a_repeated_name_are_refused():
+    entry = crossing()
+    del entry["cap"]
+    with pytest.raises(GodwitError, match=r"missing key crossing\[0\].cap"):
+        read(entry)
+    with pytest.raises(GodwitError, match="repeats a corner or crossing"):
+        read(crossing(), crossing(vdd="high"))
+
+
+def test_the_specs_file_of_each_kit_holds_its_crossings_and_the_configuration_is_written_from_it():
+    for kit in ("sky130", "sg13g2"):
+        spec = read_spec(ROOT, kit)
+        names = [corner.name for corner in spec.crossings]
+        assert "ff_hot_low" in names and "ss_cold" in names, kit
+        ff_hot_low = next(corner for corner in spec.crossings if corner.name == "ff_hot_low")
+        slow_hot = next(corner for corner in spec.corners if corner.name == "slow_hot")
+        assert (ff_hot_low.process, ff_hot_low.vdd, ff_hot_low.temp) == ("ff", slow_hot.vdd, slow_hot.temp)
+    spec = read_spec(ROOT, "sky130")
+    assert (ROOT / "signoff" / "ldo_sky130_crossings.toml").read_text() == crossings_config_text(spec, "sky130")
+
+
+# which tables a crossing reads
+
+def test_a_crossing_reads_the_tables_of_a_locked_corner_at_its_process_and_temperature():
+    corners, _ = read_limits(LIMITS)
+    first, second = read(crossing(name="slow_hot_low", process="ss"), crossing(name="ss_cold", process="ss",
+                                                                              temp="low", res="high", cap="high"))
+    tables = table_conditions(corners, (first, second))
+    assert tables["slow_hot_low"] == "slow_hot" and tables["ss_cold"] == "ss_cold" and tables["tt"] == "tt"
+    # two crossings at one process and temperature share the first one's tables, in either order
+    third = dataclasses.replace(second, name="ss_cold_low", res="low", cap="low")
+    assert table_conditions(corners, (second, third))["ss_cold_low"] == "ss_cold"
+    assert table_conditions(corners, (third, second))["ss_cold"] == "ss_cold_low"
+
+
+def test_a_crossing_whose_tables_are_at_another_temperature_is_refused():
+    spec = read_spec(ROOT, "sky130")
+    wrong = [dataclasses.replace(corner, temp=27.0) if corner.name == "slow_hot_low" else corner
+             for corner in spec.crossings]
+    with pytest.raises(GodwitError, match="corner slow_hot is ss, 125 C, not as slow_hot_low in"):
+        check_corners(ROOT, "sky130", (*spec.corners, *wrong), "specs", spec.tables)
+    check_corners(ROOT, "sky130", (*spec.corners, *spec.crossings), "specs", spec.tables)
+
+
+# the least figure over the corners and the crossings, in both orders
+
+def loops(value):
+    return {"loops": {0.001: {"phase_margin": value, "psrr_10k_db": value}}}
+
+
+@pytest.mark.parametrize("corner, crossing_value, where", [(61.0, 58.0, "crossing"), (57.0, 58.0, "corner")])
+def test_the_least_figure_is_picked_over_corners_and_crossings_in_either_order(corner, crossing_value, where):
+    result = {"corners": {"tt": loops(70.0), "fast_cold": loops(corner)}, "crossings": {"ff_hot_low": loops(crossing_value)}}
+    value, name, kind = least(result, "phase_margin", 0.001)
+    assert kind == where and value == min(corner, crossing_value)
+    assert name == ("ff_hot_low" if where == "crossing" else "fast_cold")
+
+
+def test_no_loop_at_a_load_is_refused():
+    with pytest.raises(GodwitError, match="no corner or crossing holds the loop at 5 mA"):
+        least({"corners": {"tt": loops(60.0)}, "crossings": {}}, "phase_margin", 0.005)
+
+
+# the sizing holds its loop checks at the crossings
+
+@pytest.fixture(scope="module")
+def sized():
+    from godwit.engine import Circuit, analyse, size
+
+    spec = read_spec(ROOT, "sky130")
+    model, passives = GmId(ROOT, "sky130"), load_passives(ROOT, "sky130")
+    sizing = size(spec, model, passives, say=lambda *args: None)
+    return spec, model, passives, sizing, analyse(spec, Circuit(spec, model, passives, sizing))
+
+
+def test_the_loop_checks_are_held_at_every_crossing(sized):
+    spec, *_, result = sized
+    for corner in spec.crossings:
+        held = {(check.name, check.load) for check in result["checks"] if check.corner == corner.name}
+        for load in spec.rows["phase_margin"].loads:
+            assert ("phase margin", load) in held, (corner.name, load)
+        for load in spec.rows["psrr"].loads:
+            assert ("PSRR at 10 kHz", load) in held, (corner.name, load)
+        assert ("saturation MP", spec.design["load"][1]) in held
+
+
+def test_a_crossing_that_misses_its_phase_margin_fails_the_sizing(sized):
+    from godwit.engine import Circuit, analyse, failures
+
+    spec, model, passives, sizing, _ = sized
+    # a smaller Miller capacitor raises the crossover at the hot crossings with low passives
+    small = copy.deepcopy(sizing)
+    small.compensation["cc_units"] = sizing.compensation["cc_units"] - 6
+    failed = failures(analyse(spec, Circuit(spec, model, passives, small)))
+    crossings = {corner.name for corner in spec.crossings}
+    assert any(check.name == "phase margin" and check.corner in crossings for check in failed)
+
+
+# the figures of a signoff run of the crossings
+
+def run_folder(tmp_path, rows):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("\n".join(["row,where,value,unit", *rows]) + "\n")
+    return folder
+
+
+def crossing_rows(corner):
+    return [f"accuracy,{corner} iload=1m,-0.03,%", f"quiescent,{corner} iload=1m,90,uA",
+            f"quiescent,{corner} iload=20m,90,uA", f"phase_margin,{corner} iload=1m,50.5,deg",
+            f"noise,{corner} iload=20m,60,uV", f"psrr,{corner} iload=1m,42.5,dB"]
+
+
+def test_the_crossings_figures_are_kept_and_a_crossing_without_them_fails(tmp_path):
+    folder = run_folder(tmp_path, crossing_rows("ff_hot_low") + crossing_rows("tt") + ["area,the cell,1,um2"])
+    target = tmp_path / "crossings_measured.csv"
+    count = write_measured(folder, target, "abc1234", "digest", config="signoff/ldo_sky130_crossings.toml",
+                           corners=["ff_hot_low"])
+    text = target.read_text()
+    assert count == 6 and ",tt," not in text and "signoff run signoff/ldo_sky130_crossings.toml" in text
+    with pytest.raises(GodwitError, match="no figure of .* at ss_cold"):
+        write_measured(folder, target, "abc1234", "digest", corners=["ff_hot_low", "ss_cold"])
+    garbled = run_folder(tmp_path / "garbled", [row.replace("50.5", "fifty") for row in crossing_rows("ff_hot_low")])
+    with pytest.raises(GodwitError, match="the value is not a number"):
+        write_measured(garbled, target, "abc1234", "digest", corners=["ff_hot_low"])

@@ -5,19 +5,19 @@
 
 | choice | changes | checks failed | noise | Iq | PM | PSRR | area |
 |---|---|---|---|---|---|---|---|
-| as specified | none | 37 of 166 | 94.5 | 256.3 | 53.0 | 34.5 | 116832 |
-| K = 2 | k = 2 | 37 of 166 | 89.3 | 204.2 | 52.6 | 35.0 | 88534 |
-| K = 4 | k = 4 | 38 of 166 | 97.0 | 308.3 | 53.2 | 34.2 | 145132 |
-| Ib 17 uA | ib = 1.7e-05 | 38 of 166 | 142.6 | 111.6 | 65.7 | 36.2 | 51872 |
-| Ib 65 uA | ib = 6.5e-05 | 40 of 166 | 75.3 | 414.1 | 43.9 | 34.5 | 187123 |
-| long mirror | ota.mirror = {'l': 2.0, 'gm_id': 6.0} | 44 of 166 | 44.5 | 256.3 | 52.4 | 29.8 | 116920 |
-| short mirror | ota.mirror = {'l': 0.2, 'gm_id': 10.0} | 31 of 166 | 116.5 | 256.3 | 53.3 | 40.5 | 129587 |
-| mirror of 1 um | ota.mirror = {'l': 1.0, 'gm_id': 6.0} | 42 of 166 | 53.0 | 256.3 | 52.9 | 29.8 | 116855 |
+| as specified | none | 98 of 454 | 92.5 | 256.3 | 53.0 | 41.3 | 116838 |
+| K = 2 | k = 2 | 96 of 454 | 87.5 | 204.2 | 52.6 | 41.5 | 88539 |
+| K = 4 | k = 4 | 99 of 454 | 95.0 | 308.3 | 53.2 | 41.1 | 145138 |
+| Ib 17 uA | ib = 1.7e-05 | 94 of 454 | 139.4 | 111.6 | 65.7 | 41.0 | 51874 |
+| Ib 65 uA | ib = 6.5e-05 | 103 of 454 | 73.7 | 414.1 | 44.0 | 41.4 | 188406 |
+| long mirror | ota.mirror = {'l': 2.0, 'gm_id': 6.0} | 126 of 454 | 44.0 | 256.3 | 52.4 | 31.1 | 116922 |
+| short mirror | ota.mirror = {'l': 0.2, 'gm_id': 10.0} | 69 of 454 | 113.3 | 256.3 | 53.3 | 42.1 | 129599 |
+| mirror of 1 um | ota.mirror = {'l': 1.0, 'gm_id': 6.0} | 116 of 454 | 52.3 | 256.3 | 52.9 | 31.1 | 116857 |
 | crossover 1 MHz | crossover = 1000000.0 | stopped | | | | | |
-| legs of 8 um | bias.leg_l = 8.0; bias.vbp2_l = 1.5 | 37 of 166 | 94.5 | 256.3 | 53.0 | 33.1 | 116882 |
-| legs of 0.5 um | bias.leg_l = 0.5 | 38 of 166 | 92.9 | 256.3 | 53.0 | 41.3 | 116818 |
-| chosen for noise | k = 2; ib = 5e-05; ota.input = {'l': 1.0, 'gm_id': 26.0}; ota.mirror = {'l': 0.7, 'gm_id': 10.0} | 38 of 166 | 54.0 | 254.3 | 31.5 | 41.3 | 110964 |
-| load near weak inversion | ota.load_cascode = {'l': 0.5, 'gm_id': 24.0}; ota.load = {'l': 0.35, 'gm_id': 20.0} | stopped | | | | | |
+| legs of 8 um | bias.leg_l = 8.0; bias.vbp2_l = 1.5 | 99 of 454 | 92.7 | 256.3 | 53.0 | 41.2 | 116898 |
+| legs of 0.5 um | bias.leg_l = 0.5 | 92 of 454 | 90.3 | 256.3 | 53.0 | 41.4 | 116819 |
+| chosen for noise | k = 2; ib = 5e-05; ota.input = {'l': 1.0, 'gm_id': 26.0}; ota.mirror = {'l': 0.7, 'gm_id': 10.0} | 102 of 454 | 53.0 | 254.3 | 31.7 | 42.8 | 112251 |
+| load near weak inversion | ota.load_cascode = {'l': 0.5, 'gm_id': 24.0}; ota.load = {'l': 0.35, 'gm_id': 20.0} | 94 of 454 | 91.2 | 256.3 | 52.8 | 41.0 | 117274 |
 
 ## The bound from the tables
 
@@ -31,16 +31,16 @@ For the choices as specified: at each corner, what MP leaves between vdd and ng 
 
 ## What each choice misses
 
-- as specified: saturation M5 at slow_hot 1 mA by 153 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 145 mV; saturation M12 at slow_hot 1 mA by 145 mV; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; area at all by 6.68e+04 um2; and 29 more
-- K = 2: saturation M5 at slow_hot 1 mA by 153 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 145 mV; saturation M12 at slow_hot 1 mA by 145 mV; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; vbn2 window, upper edge at slow_hot by 55.3 mV; and 29 more
-- K = 4: saturation M5 at slow_hot 1 mA by 153 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 145 mV; saturation M12 at slow_hot 1 mA by 145 mV; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; area at all by 9.51e+04 um2; and 30 more
-- Ib 17 uA: OTA output, headroom at slow_hot 1 mA by 149 mV; saturation M8 at slow_hot 1 mA by 149 mV; saturation M5 at slow_hot 1 mA by 140 mV; saturation M11 at slow_hot 1 mA by 140 mV; saturation M12 at slow_hot 1 mA by 140 mV; saturation M6 at slow_hot 20 mA by 123 mV; OTA output, gate reserve at slow_hot 20 mA by 110 mV; output noise at slow_hot 20 mA by 74.6 uV; and 30 more
-- Ib 65 uA: saturation M5 at slow_hot 1 mA by 152 mV; saturation M11 at slow_hot 1 mA by 151 mV; saturation M12 at slow_hot 1 mA by 151 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; area at all by 1.37e+05 um2; saturation M6 at slow_hot 20 mA by 135 mV; OTA output, gate reserve at slow_hot 20 mA by 120 mV; and 32 more
-- long mirror: saturation M5 at slow_hot 1 mA by 203 mV; saturation M6 at slow_hot 20 mA by 184 mV; saturation M11 at slow_hot 1 mA by 168 mV; saturation M12 at slow_hot 1 mA by 168 mV; OTA output, gate reserve at slow_hot 20 mA by 158 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; vbn2 window, upper edge at slow_hot by 97.4 mV; and 36 more
-- short mirror: OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 107 mV; saturation M12 at slow_hot 1 mA by 107 mV; saturation M5 at slow_hot 1 mA by 89 mV; area at all by 7.96e+04 um2; saturation M6 at slow_hot 20 mA by 74 mV; OTA output, gate reserve at slow_hot 20 mA by 69.1 mV; and 23 more
-- mirror of 1 um: saturation M5 at slow_hot 1 mA by 195 mV; saturation M6 at slow_hot 20 mA by 176 mV; saturation M11 at slow_hot 1 mA by 174 mV; saturation M12 at slow_hot 1 mA by 174 mV; OTA output, gate reserve at slow_hot 20 mA by 152 mV; OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; vbn2 window, upper edge at slow_hot by 90.9 mV; and 34 more
+- as specified: vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; vbn1 window, lower edge at fast_cold by 79.3 mV; saturation M3b at fast_cold 1 mA by 76.5 mV; saturation M4b at fast_cold 1 mA by 76.5 mV; vbn2 window, lower edge at fast_cold by 75.9 mV; saturation M3a at fast_cold 1 mA by 73.4 mV; and 90 more
+- K = 2: vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; vbn1 window, lower edge at fast_cold by 79.3 mV; saturation M3b at fast_cold 1 mA by 76.5 mV; saturation M4b at fast_cold 1 mA by 76.5 mV; vbn2 window, lower edge at fast_cold by 75.9 mV; saturation M3a at fast_cold 1 mA by 73.4 mV; and 88 more
+- K = 4: vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; area at all by 9.51e+04 um2; vbn1 window, lower edge at fast_cold by 79.3 mV; saturation M3b at fast_cold 1 mA by 76.5 mV; saturation M4b at fast_cold 1 mA by 76.5 mV; vbn2 window, lower edge at fast_cold by 75.9 mV; and 91 more
+- Ib 17 uA: vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; vbn1 window, lower edge at fast_cold by 81.2 mV; saturation M3b at fast_cold 1 mA by 78.2 mV; saturation M4b at fast_cold 1 mA by 78.2 mV; vbn2 window, lower edge at fast_cold by 77.3 mV; saturation M3a at fast_cold 1 mA by 74.7 mV; and 86 more
+- Ib 65 uA: area at all by 1.38e+05 um2; vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; vbn1 window, lower edge at fast_cold by 79.9 mV; saturation M3b at fast_cold 1 mA by 77 mV; saturation M4b at fast_cold 1 mA by 77 mV; vbn2 window, lower edge at fast_cold by 76.8 mV; and 95 more
+- long mirror: saturation M5 at slow_hot 1 mA by 195 mV; vbn2 window, upper edge at slow_hot by 177 mV; saturation M6 at slow_hot 20 mA by 176 mV; OTA output, gate reserve at slow_hot 20 mA by 152 mV; vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; saturation M11 at slow_hot 1 mA by 113 mV; and 118 more
+- short mirror: vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; area at all by 7.96e+04 um2; vbn1 window, lower edge at fast_cold by 79.3 mV; saturation M3b at fast_cold 1 mA by 76.5 mV; saturation M4b at fast_cold 1 mA by 76.5 mV; vbn2 window, lower edge at fast_cold by 57.5 mV; and 61 more
+- mirror of 1 um: saturation M5 at slow_hot 1 mA by 187 mV; vbn2 window, upper edge at slow_hot by 170 mV; saturation M6 at slow_hot 20 mA by 169 mV; OTA output, gate reserve at slow_hot 20 mA by 147 mV; vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; saturation M11 at slow_hot 1 mA by 85 mV; and 108 more
 - crossover 1 MHz: stopped: Rz: 293.3 ohm needs a rppd_w1 of 0.87 um, shorter than 1 um
-- legs of 8 um: saturation M5 at slow_hot 1 mA by 162 mV; OTA output, headroom at slow_hot 1 mA by 147 mV; saturation M8 at slow_hot 1 mA by 147 mV; saturation M11 at slow_hot 1 mA by 146 mV; saturation M12 at slow_hot 1 mA by 146 mV; saturation M6 at slow_hot 20 mA by 144 mV; OTA output, gate reserve at slow_hot 20 mA by 127 mV; area at all by 6.69e+04 um2; and 29 more
-- legs of 0.5 um: OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M5 at slow_hot 1 mA by 68.8 mV; area at all by 6.68e+04 um2; saturation M6 at slow_hot 20 mA by 54.8 mV; OTA output, gate reserve at slow_hot 20 mA by 50.1 mV; vbp2 window, lower edge at slow_hot by 41 mV; saturation M10 at fast_cold 1 mA by 38.2 mV; and 30 more
-- chosen for noise: OTA output, headroom at slow_hot 1 mA by 150 mV; saturation M8 at slow_hot 1 mA by 150 mV; saturation M11 at slow_hot 1 mA by 127 mV; saturation M12 at slow_hot 1 mA by 127 mV; saturation M5 at slow_hot 1 mA by 84.1 mV; saturation M6 at slow_hot 20 mA by 69.8 mV; OTA output, gate reserve at slow_hot 20 mA by 65 mV; area at all by 6.1e+04 um2; and 30 more
-- load near weak inversion: stopped: M6 at slow_hot: char/sg13g2/slow_hot/sg13_lv_nmos.csv: sg13_lv_nmos vds -0.00715406 is outside the table's range 0.05 to 1.3
+- legs of 8 um: vbp2 window, lower edge at slow_hot by 128 mV; OTA output, headroom at slow_hot 1 mA by 123 mV; saturation M8 at slow_hot 1 mA by 123 mV; vbn1 window, lower edge at fast_cold by 80.4 mV; vbn2 window, lower edge at fast_cold by 77.6 mV; saturation M3b at fast_cold 1 mA by 77.5 mV; saturation M4b at fast_cold 1 mA by 77.5 mV; saturation M3a at fast_cold 1 mA by 74.9 mV; and 91 more
+- legs of 0.5 um: vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; area at all by 6.68e+04 um2; vbn1 window, lower edge at fast_cold by 59 mV; vbn2 window, lower edge at fast_cold by 59 mV; saturation M3a at fast_cold 1 mA by 58.1 mV; saturation M3b at fast_cold 1 mA by 58.1 mV; and 84 more
+- chosen for noise: vbp2 window, lower edge at slow_hot by 126 mV; OTA output, headroom at slow_hot 1 mA by 121 mV; saturation M8 at slow_hot 1 mA by 121 mV; vbn1 window, lower edge at fast_cold by 65.1 mV; saturation M11 at slow_hot 1 mA by 65.1 mV; saturation M12 at slow_hot 1 mA by 65.1 mV; saturation M3b at fast_cold 1 mA by 63.7 mV; saturation M4b at fast_cold 1 mA by 63.7 mV; and 94 more
+- load near weak inversion: vbn1 window, lower edge at fast_cold by 79.3 mV; saturation M6 at slow_hot 20 mA by 77.8 mV; saturation M3b at fast_cold 1 mA by 76.5 mV; saturation M4b at fast_cold 1 mA by 76.5 mV; OTA output, gate reserve at slow_hot 20 mA by 72.8 mV; area at all by 6.73e+04 um2; vbn2 window, lower edge at fast_cold by 65.2 mV; saturation M3a at fast_cold 1 mA by 63.8 mV; and 86 more
