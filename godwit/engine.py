@@ -21,6 +21,8 @@ NOISE_BAND = (10.0, 1e5)
 GRID = 0.01
 # steps of 1.5 times by which the beta multiplier's search climbs above a device's leakage
 LEAK_STEPS = 20
+# rounds of Rdamp's damping bound, each with the loop's crossovers at the Rdamp of the round before
+DAMPING_ROUNDS = 2
 # (group, role, current share, devices); the share is of Ib, and the mirror outputs are K copies
 OTA_GROUPS = (
     ("input", "pfet", "half", ("M1a", "M1b", "M2a", "M2b")),
@@ -164,14 +166,15 @@ class Circuit:
             size = {"w": self.sizing.passes["w"] * self.sizing.passes["instances"], "l": self.sizing.passes["l"]}
         else:
             size = self.sizing.devices[name]
-        # A device driven below the tables' least VDS is out of saturation: it is read at that VDS,
-        # keeps its own VDS so that its saturation check fails with the shortfall, and is recorded.
+        # Below the tables' least VDS the model can't tell saturation, so a device driven there is read
+        # at that VDS, keeps its own VDS and takes the least VDS as its saturation voltage at the
+        # least: its saturation check fails with the shortfall.
         floor = self.model.vds_floor(ROLES[name], corner)
         try:
             if vds < floor:
                 self.starved[(name, corner)] = min(vds, self.starved.get((name, corner), floor))
                 point = self.model.bias(ROLES[name], corner, size["w"], size["l"], current, floor, vsb)
-                return dataclasses.replace(point, vds=vds)
+                return dataclasses.replace(point, vds=vds, vdsat=max(point.vdsat, floor))
             return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb)
         except GodwitError as error:
             raise GodwitError(f"{name} at {corner}: {error}") from None
@@ -857,18 +860,27 @@ def size(spec, model, passives, say=print, strict=True):
     say(f"godwit size: Cc {sizing.compensation['cc_units']} units ({cc * 1e12:.2f} pF), Rz {rz / 1e3:.2f} kOhm "
         f"for its zero at the {d['load'][0] * 1e3:g} mA output pole")
 
-    limits = {}
-    for corner in spec.corners:
-        state = circuit.operate(corner.name, sizing.vref, d["load"][0])
-        gm, _, _ = circuit.ota(corner.name, state)
-        e = circuit.elements(corner.name)
-        cgs, cgd = circuit.capacitances(corner.name)
-        crossover = ratio * gm / (2 * math.pi * e["cc"])
-        high = 1 / (2 * math.pi * comp["damping_pole"] * crossover * (cgs + cgd))
-        low = comp["damping_rf"] / (2 * math.pi * RF * cgd) if cgd > 0 else 0.0
-        limits[corner.name] = (low, high)
-    low, high, rdamp = damping_bounds(limits)
-    sizing.compensation["rdamp_length"] = _length(circuit, "tt", circuit.kit.poly[0], rdamp, "Rdamp")
+    # Rdamp's damping bound at each corner and crossing, first from the crossover that Cc sets at the
+    # lightest load, then from the highest crossover of the loop at the phase-margin row's loads with
+    # the Rdamp found, which the analysis holds it to
+    loads = spec.rows["phase_margin"].loads
+    states = {(corner.name, load): circuit.operate(corner.name, sizing.vref, load)
+              for corner in (*spec.corners, *spec.crossings) for load in loads}
+    crossovers = {}
+    for corner in (*spec.corners, *spec.crossings):
+        gm, _, _ = circuit.ota(corner.name, states[(corner.name, d["load"][0])])
+        crossovers[corner.name] = ratio * gm / (2 * math.pi * circuit.elements(corner.name)["cc"])
+    for _ in range(DAMPING_ROUNDS):
+        limits = {}
+        for name, crossover in crossovers.items():
+            cgs, cgd = circuit.capacitances(name)
+            high = 1 / (2 * math.pi * comp["damping_pole"] * crossover * (cgs + cgd))
+            low = comp["damping_rf"] / (2 * math.pi * RF * cgd) if cgd > 0 else 0.0
+            limits[name] = (low, high)
+        low, high, rdamp = damping_bounds(limits)
+        sizing.compensation["rdamp_length"] = _length(circuit, "tt", circuit.kit.poly[0], rdamp, "Rdamp")
+        crossovers = {name: max(crossovers[name], *(circuit.loop(name, states[(name, load)], load)["crossover"]
+                                                     for load in loads)) for name in crossovers}
     notes["rdamp"] = {"limits": limits, "low": low, "high": high, "value": rdamp}
     notes["cc"], notes["rz"] = cc, rz
     say(f"godwit size: Rdamp {rdamp / 1e3:.2f} kOhm between {low / 1e3:.2f} kOhm (RF) and {high / 1e3:.2f} kOhm "
@@ -934,11 +946,7 @@ def analyse(spec, circuit):
         least = d["divider"]["fraction"] * d["load"][0]
         require(checks, "divider current", f"Vout / (Rf + Rin) <= {d['divider']['fraction'] * 100:g} % of the "
                 f"{d['load'][0] * 1e3:g} mA load", name, None, sizing.vout / e["divider"] * 1e6, least * 1e6, "max", "uA")
-        cgs, cgd = circuit.capacitances(name)
-        crossover = max(loop["crossover"] for loop in found["loops"].values())
-        pole = 1 / (2 * math.pi * e["rdamp"] * (cgs + cgd))
-        require(checks, "damping pole", f"1/(2 pi Rdamp Cg) >= {d['compensation']['damping_pole']:g} x crossover",
-                name, None, pole / crossover, d["compensation"]["damping_pole"], "min", "")
+        damping_check(spec, circuit, checks, name, found["loops"])
         require(checks, "divider resistance", f"Rf + Rin >= {d['divider']['raise']:g} x Vout / "
                 f"({d['divider']['fraction'] * 100:g} % of {d['load'][0] * 1e3:g} mA)", name, None, e["divider"] / 1e3,
                 d["divider"]["raise"] * sizing.vout / least / 1e3, "min", "kOhm")
@@ -950,13 +958,15 @@ def analyse(spec, circuit):
     for corner in spec.crossings:
         states = {load: circuit.operate(corner.name, vref, load) for load in (d["load"][0], d["load"][1])}
         saturation_checks(checks, corner.name, states, d["load"], 0.0, "VDS - VDSsat >= 0")
-        crossings[corner.name] = {"states": states, "loops": loop_checks(spec, circuit, checks, corner.name, states)}
+        loops = loop_checks(spec, circuit, checks, corner.name, states)
+        damping_check(spec, circuit, checks, corner.name, loops)
+        crossings[corner.name] = {"states": states, "loops": loops}
 
     parts, area = circuit.area()
     row = spec.rows["area"]
     require(checks, "area", f"area <= {row.limit:g} um2", "all", None, area, row.limit, "max", "um2")
     return {"corners": corners, "crossings": crossings, "checks": checks, "area": (parts, area), "loads": loads,
-            "clamped": dict(circuit.clamped), "vsb_max": circuit.vsb_max}
+            "clamped": dict(circuit.clamped), "vsb_max": circuit.vsb_max, "starved": dict(circuit.starved)}
 
 
 def saturation_checks(checks, name, states, loads, margin, rule="VDS - VDSsat >= margin"):
@@ -967,6 +977,16 @@ def saturation_checks(checks, name, states, loads, margin, rule="VDS - VDSsat >=
             if device == "MS1" or (device != "MP" and device not in ("M6", "M8") and load != loads[0]):
                 continue
             require(checks, f"saturation {device}", rule, name, load, point.vds - point.vdsat, margin, "min", "V")
+
+
+def damping_check(spec, circuit, checks, name, loops):
+    """Rdamp's pole with the pass gate's capacitance at least the chosen factor above the highest crossover."""
+    factor = spec.design["compensation"]["damping_pole"]
+    cgs, cgd = circuit.capacitances(name)
+    crossover = max(loop["crossover"] for loop in loops.values())
+    pole = 1 / (2 * math.pi * circuit.elements(name)["rdamp"] * (cgs + cgd))
+    require(checks, "damping pole", f"1/(2 pi Rdamp Cg) >= {factor:g} x crossover", name, None, pole / crossover,
+            factor, "min", "")
 
 
 def loop_checks(spec, circuit, checks, name, states=None):

@@ -5,7 +5,7 @@ from pathlib import Path
 from .engine import NOISE_PATHS, ROLES, failures, least
 from .kits import kit as find_kit
 from .passives import RECIPES
-from .errors import GodwitError
+from .errors import GodwitError, read_toml
 from .files import read_rows
 
 # bounds of the proof, and of the design review's comparison with the benches
@@ -412,7 +412,8 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
               f"{d['compensation']['cc_length']:g} "
               f"um. Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at {low * 1e3:g} mA and tt. "
               f"Rdamp must keep its pole with the pass gate's capacitance at least "
-              f"{d['compensation']['damping_pole']:g} times above the crossover at every corner, and should exceed "
+              f"{d['compensation']['damping_pole']:g} times above the crossover at every corner and crossing, and should "
+              "exceed "
               f"{d['compensation']['damping_rf']:g} / (2 pi 1 GHz Cgd).", ""]
     rows = []
     for path in (main, other):
@@ -478,8 +479,8 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     # checks
     checks = sorted(result["checks"], key=lambda check: check.margin / (abs(check.limit) or 1.0))
     lines += ["## Checks", "",
-              f"The gm/ID path holds {len(result['checks'])} inequalities at the three corners, and every one is "
-              "met. The ten with the least relative margin:", ""]
+              f"The gm/ID path holds {len(result['checks'])} inequalities at the {len(spec.corners)} corners and the "
+              f"{len(spec.crossings)} crossings, and every one is met. The ten with the least relative margin:", ""]
     lines += _table(["check", "where", "value", "limit", "margin"],
                     [[check.name, _where(check), f"{check.value:.4g} {check.unit}", f"{check.limit:.4g}",
                       f"{check.margin:+.3g}"] for check in checks[:10]])
@@ -488,6 +489,13 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
         lines += [f"The square-law path holds {len(other.result['checks'])} inequalities by its own model, and "
                   + (f"{len(failed)} fail:" if failed else "every one is met."), ""]
         lines += [f"- {check.text()}" for check in failed] + ([""] if failed else [])
+
+    if result["starved"]:
+        lines += ["These devices were driven below the tables' least VDS, where the model can't tell saturation, "
+                  "so each was read there and held to that VDS as its saturation voltage (the least VDS of each "
+                  "device and corner, V):", ""]
+        lines += _table(["device", "corner", "VDS"], [[name, corner, f"{value:.3f}"] for (name, corner), value
+                                                      in sorted(result["starved"].items())])
 
     if result["clamped"]:
         lines += [f"The tables end at VSB {result['vsb_max']:g} V. The "
@@ -508,15 +516,15 @@ def _crossings(spec, result, names):
     corners and crossings, and the figures that a signoff run of the crossings measured."""
     if not spec.crossings:
         return []
-    d = spec.design
     tables = spec.tables
     lines = ["## Corner crossings", "",
-             f"The sizing also holds its loop checks at the crossings of `{names['spec']}` (phase margin and PSRR "
-             "at the loads of their rows, with the same margins), and every device there must be in saturation "
-             "(VDS - VDSsat >= 0 at the lightest and the heaviest load), because the loop model assumes it. The "
-             "supply and temperature of each crossing are read from the range of the locked corners. The tables "
-             "depend on the process and the temperature alone, so a crossing at those of a locked corner reads "
-             "that corner's tables; the passives are measured at each crossing.", ""]
+             f"The sizing also holds its loop checks at the crossings of `{names['spec']}`: the phase margin and "
+             "PSRR at the loads of their rows with the same margins, and the damping pole. The loop model assumes "
+             "saturation, so every device must have VDS - VDSsat >= 0 there, at the lightest load, and MP, M6 and "
+             "M8, whose VDS moves with the load, at the heaviest as well. The supply and temperature of each "
+             "crossing are read from the range of the locked corners. The tables depend on the process and the "
+             "temperature alone, so a crossing at those of a locked corner reads that corner's tables, and the "
+             "passives are measured at each crossing.", ""]
     lines += _table(["crossing", "process", "vdd (V)", "temp (C)", "res", "cap", "tables"],
                     [[c.name, c.process, f"{c.vdd:g}", f"{c.temp:g}", c.res, c.cap, tables[c.name]]
                      for c in spec.crossings])
@@ -540,33 +548,45 @@ def _crossings(spec, result, names):
             least_rows.append([row, f"{load * 1e3:g}", f"{value:.1f} {unit}", f"{name} ({kind})"])
     lines += ["The least predicted figure of each loop check over the locked corners and the crossings:", ""]
     lines += _table(["row", "load (mA)", "least", "where"], least_rows)
+
     measured, run = names.get("crossings_measured"), names.get("crossings_run")
-    if measured:
-        lines += [f"Measured by {run} (`{names['crossings_file']}`), each figure held to the locked limit of its "
-                  "row (quiescent current at the lightest load); the error is the prediction less the measured "
-                  "figure:", ""]
-        rows = []
-        for crossing in spec.crossings:
-            found = result["crossings"][crossing.name]["loops"]
-            for load, loop in sorted(found.items()):
-                for row, key, unit in (("phase_margin", "phase_margin", "deg"), ("psrr", "psrr_10k_db", "dB")):
-                    value = measured.get((row, crossing.name, load))
-                    if value is None:
-                        continue
-                    limit = spec.rows[row].limit
-                    rows.append([crossing.name, f"{load * 1e3:g}", row, f"{loop[key]:.2f}", f"{value:.2f}",
-                                 f"{loop[key] - value:+.2f} {unit}", f"{limit:g}",
-                                 "met" if value >= limit else "MISSED"])
-            for row in ("noise", "quiescent"):
-                rule = spec.rows[row]
-                for load in rule.loads:
-                    value = measured.get((row, crossing.name, load))
-                    if value is not None:
-                        rows.append([crossing.name, f"{load * 1e3:g}", row, "", f"{value:.2f}", "", f"{rule.limit:g}",
-                                     "met" if value <= rule.limit else "MISSED"])
-        lines += _table(["crossing", "load (mA)", "row", "predicted", "measured", "error", "limit", ""], rows)
-    else:
-        lines += [f"No signoff run of the crossings is recorded for this sizing (`{names['crossings_file']}`).", ""]
+    if not measured:
+        return lines + [f"No signoff run of the crossings is recorded for this sizing (`{names['crossings_file']}`).",
+                        ""]
+    accuracy = next(row for row in read_toml(spec.limits_path)["spec"] if row.get("name") == "accuracy")
+    lines += [f"Measured by {run} (`{names['crossings_file']}`), each figure held to the locked limit of its "
+              "row. The error is the prediction less the measured figure, and the accuracy is the largest "
+              "deviation over the load bench's currents.", ""]
+    rows, misses = [], []
+    for crossing in spec.crossings:
+        found = result["crossings"][crossing.name]["loops"]
+        for load, loop in sorted(found.items()):
+            for row, key, unit in (("phase_margin", "phase_margin", "deg"), ("psrr", "psrr_10k_db", "dB")):
+                value = measured.get((row, crossing.name, load))
+                if value is None:
+                    continue
+                limit, error = spec.rows[row].limit, loop[key] - value
+                rows.append([crossing.name, f"{load * 1e3:g}", row, f"{loop[key]:.2f}", f"{value:.2f}",
+                             f"{error:+.2f} {unit}", f"at least {limit:g}", "met" if value >= limit else "MISSED"])
+                if abs(error) > BOUNDS[row]:
+                    misses.append(f"{row} at {crossing.name} and {load * 1e3:g} mA: {loop[key]:g} predicted, "
+                                  f"{value:g} measured")
+        for row in ("noise", "quiescent"):
+            rule = spec.rows[row]
+            for load in rule.loads:
+                value = measured.get((row, crossing.name, load))
+                if value is not None:
+                    rows.append([crossing.name, f"{load * 1e3:g}", row, "", f"{value:.2f}", "",
+                                 f"at most {rule.limit:g}", "met" if value <= rule.limit else "MISSED"])
+        value = measured.get(("accuracy", crossing.name, None))
+        if value is not None:
+            rows.append([crossing.name, "all", "accuracy", "", f"{value:.4f}", "",
+                         f"{accuracy['min']:g} to {accuracy['max']:g}",
+                         "met" if accuracy["min"] <= value <= accuracy["max"] else "MISSED"])
+    lines += _table(["crossing", "load (mA)", "row", "predicted", "measured", "error", "limit", ""], rows)
+    lines += [f"Outside the bounds of the first-cut comparison (phase margin {BOUNDS['phase_margin']:g} deg, PSRR "
+              f"{BOUNDS['psrr']:g} dB), {len(misses)} predictions at the crossings miss"
+              + (":" if misses else "."), ""] + [f"- {miss}" for miss in misses] + ([""] if misses else [])
     return lines
 
 

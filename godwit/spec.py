@@ -199,6 +199,8 @@ def read_crossings(path, entries, limits_path, corners, processes):
             raise GodwitError(f"{path}: {where}.name must be a lower-case word, not {name!r}")
         if name in names:
             raise GodwitError(f"{path}: {where}.name {name!r} repeats a corner or crossing")
+        if name in processes:
+            raise GodwitError(f"{path}: {where}.name {name!r} is the name of a process corner's tables at 27 C")
         names.add(name)
         where = f"crossing {name}"
         if entry["process"] not in processes:
@@ -351,8 +353,9 @@ def crossings_config_text(spec, kit_name):
     """signoff/ldo_<kit>_crossings.toml: the kit's configuration with each crossing as a corner of its own."""
     lines = [f"# written by godwit crossings --kit {kit_name} from {spec.path.parent.name}/{spec.path.name}",
              "# Each crossing of the specs file as a corner beside the locked ones, with the supply and",
-             "# temperature read from the locked corners' range, for runs outside CI such as",
-             f"# signoff sim signoff/ldo_{kit_name}_crossings.toml stb --corner NAME.",
+             "# temperature read from the locked corners' range, for runs outside CI on a built layout:",
+             f"# signoff run signoff/ldo_{kit_name}_crossings.toml --only spec, whose figures",
+             f"# godwit measured --crossings copies into design/{kit_name}/crossings_measured.csv.",
              f'include = "signoff/ldo_{kit_name}.toml"', f'name = "ldo_{kit_name}_crossings"']
     for crossing in spec.crossings:
         lines += ["", "[[corner]]", f'name = "{crossing.name}"', f'process = "{crossing.process}"',

@@ -54,6 +54,7 @@ def test_a_setting_just_outside_the_range_is_refused(key, inside, outside):
     ({"temp": True}, "temp must be low, high or a number"),
     ({"name": "tt"}, "repeats a corner or crossing"),
     ({"name": "Hot Corner"}, "must be a lower-case word"),
+    ({"name": "sf"}, "'sf' is the name of a process corner's tables at 27 C"),
     ({"colour": "red"}, "unknown key crossing\\[0\\].colour"),
     ({"process": "ff", "vdd": "high", "temp": "low"}, "is the locked corner fast_cold, not a crossing"),
 ])
@@ -146,6 +147,7 @@ def test_the_loop_checks_are_held_at_every_crossing(sized):
         for load in spec.rows["psrr"].loads:
             assert ("PSRR at 10 kHz", load) in held, (corner.name, load)
         assert ("saturation MP", spec.design["load"][1]) in held
+        assert ("damping pole", None) in held
 
 
 def test_a_crossing_that_misses_its_phase_margin_fails_the_sizing(sized):
@@ -187,3 +189,32 @@ def test_the_crossings_figures_are_kept_and_a_crossing_without_them_fails(tmp_pa
     garbled = run_folder(tmp_path / "garbled", [row.replace("50.5", "fifty") for row in crossing_rows("ff_hot_low")])
     with pytest.raises(GodwitError, match="the value is not a number"):
         write_measured(garbled, target, "abc1234", "digest", corners=["ff_hot_low"])
+
+
+def test_a_device_below_the_tables_fails_its_saturation_check_even_where_its_vdsat_is_lower(sized):
+    from godwit.engine import Circuit, saturation_checks
+
+    spec, model, passives, sizing, _ = sized
+    circuit = Circuit(spec, model, passives, sizing)
+    # at ss_cold M10's own saturation voltage lies below the tables' least VDS of 0.05 V
+    point = circuit.device("M10", "ss_cold", 1e-6, 0.035, 0.0)
+    assert point.vds == 0.035 and point.vdsat >= 0.05
+    assert circuit.starved[("M10", "ss_cold")] == 0.035
+    checks = []
+    saturation_checks(checks, "ss_cold", {0.001: {"devices": {"M10": point}}}, (0.001,), 0.0, "VDS - VDSsat >= 0")
+    assert checks[0].margin < 0
+
+
+def test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses(sized):
+    from godwit.report import _crossings
+
+    spec, *_, result = sized
+    loop = result["crossings"]["ff_hot_low"]["loops"][0.001]
+    measured = {("accuracy", "ff_hot_low", None): -3.1, ("phase_margin", "ff_hot_low", 0.001): loop["phase_margin"] - 10.5,
+                ("psrr", "ff_hot_low", 0.001): loop["psrr_10k_db"] - 2.9, ("noise", "ff_hot_low", 0.02): 60.0}
+    names = {"spec": "specs/sky130.toml", "crossings_measured": measured, "crossings_run": "a run",
+             "crossings_file": "design/sky130/crossings_measured.csv"}
+    text = "\n".join(_crossings(spec, result, names))
+    assert "| ff_hot_low | all | accuracy |  | -3.1000 |  | -2 to 2 | MISSED |" in text
+    assert "| ff_hot_low | 20 | noise |  | 60.00 |  | at most 80 | met |" in text
+    assert "1 predictions at the crossings miss:" in text and "- phase_margin at ff_hot_low and 1 mA" in text

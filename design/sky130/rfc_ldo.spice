@@ -45,7 +45,7 @@ XMP2 vout pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=50
 XMP3 vout pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=50
 XMP4 vout pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=50
 XMP5 vout pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=500 nf=50
-XRdamp ng pg vss sky130_fd_pr__res_high_po_1p41 L=8.42
+XRdamp ng pg vss sky130_fd_pr__res_high_po_1p41 L=6.19
 XRz ng cz vss sky130_fd_pr__res_high_po_1p41 L=11.79
 XCc1 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17
 XCc2 cz vout sky130_fd_pr__cap_mim_m3_1 W=30 L=17

@@ -272,11 +272,11 @@ The divider may draw at most 5 % of the 1 mA minimum load, so Rf + Rin is at lea
 
 ## Compensation and loop
 
-Cc is set for a crossover of 1.94 MHz at tt from (Rin/(Rf + Rin)) Gm / (2 pi Cc) in units of cap_mim_m3_1 30 um by 17 um. Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at 1 mA and tt. Rdamp must keep its pole with the pass gate's capacitance at least 10 times above the crossover at every corner, and should exceed 4 / (2 pi 1 GHz Cgd).
+Cc is set for a crossover of 1.94 MHz at tt from (Rin/(Rf + Rin)) Gm / (2 pi Cc) in units of cap_mim_m3_1 30 um by 17 um. Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at 1 mA and tt. Rdamp must keep its pole with the pass gate's capacitance at least 10 times above the crossover at every corner and crossing, and should exceed 4 / (2 pi 1 GHz Cgd).
 
 | path | Cc units | Rz length (um) | Rdamp length (um) | Rdamp bounds, RF to damping (kOhm) |
 |---|---|---|---|---|
-| gm/ID | 21 (21.72 pF) | 11.79 (2.99 kOhm) | 8.42 (2.22 kOhm) | 15.63 to 2.22 |
+| gm/ID | 21 (21.72 pF) | 11.79 (2.99 kOhm) | 6.19 (1.70 kOhm) | 15.94 to 1.70 |
 
 The two bounds of Rdamp cross, so it is set at the damping bound and the RF bound is not met. The measured Cgd of the pass device is small in saturation (the gate current at 1 MHz, overlap included), so the RF bound is large. The 1 GHz injection bench that would measure the effect is not built yet, and the miss is listed in `signoff/pending` as `godwit:miss:rdamp_rf_bound`.
 
@@ -284,19 +284,19 @@ The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and v
 
 | corner | load (mA) | crossover (MHz) | square | PM (deg) | square | diff | gain margin (dB) | loop gain 10 kHz (dB) | PSRR 10 kHz (dB) | square | diff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 1.79 |  | 73.7 |  |  | 17.8 | 44.7 | 44.7 |  |  |
-| tt | 5 | 2.29 |  | 102.5 |  |  | 11.4 | 44.7 | 44.7 |  |  |
-| tt | 20 | 2.24 |  | 110.1 |  |  | 10.6 | 44.5 | 44.5 |  |  |
-| slow_hot | 1 | 1.49 |  | 73.7 |  |  | 17.7 | 43.1 | 43.1 |  |  |
-| slow_hot | 5 | 2.07 |  | 104.3 |  |  | 10.7 | 43.0 | 43.0 |  |  |
-| slow_hot | 20 | 1.91 |  | 112.9 |  |  | 10.2 | 42.6 | 42.6 |  |  |
-| fast_cold | 1 | 2.33 |  | 72.5 |  |  | 17.6 | 47.1 | 47.1 |  |  |
-| fast_cold | 5 | 2.95 |  | 100.5 |  |  | 11.6 | 47.1 | 47.1 |  |  |
-| fast_cold | 20 | 2.95 |  | 108.2 |  |  | 10.8 | 47.1 | 47.0 |  |  |
+| tt | 1 | 1.78 |  | 74.2 |  |  | 18.3 | 44.7 | 44.7 |  |  |
+| tt | 5 | 2.28 |  | 102.7 |  |  | 12.0 | 44.7 | 44.7 |  |  |
+| tt | 20 | 2.23 |  | 110.3 |  |  | 11.0 | 44.5 | 44.5 |  |  |
+| slow_hot | 1 | 1.48 |  | 74.2 |  |  | 18.2 | 43.1 | 43.1 |  |  |
+| slow_hot | 5 | 2.06 |  | 104.6 |  |  | 11.4 | 43.0 | 43.0 |  |  |
+| slow_hot | 20 | 1.91 |  | 113.1 |  |  | 10.8 | 42.6 | 42.6 |  |  |
+| fast_cold | 1 | 2.32 |  | 73.1 |  |  | 18.1 | 47.1 | 47.1 |  |  |
+| fast_cold | 5 | 2.94 |  | 100.7 |  |  | 12.2 | 47.1 | 47.1 |  |  |
+| fast_cold | 20 | 2.94 |  | 108.4 |  |  | 11.4 | 47.1 | 47.0 |  |  |
 
 ## Corner crossings
 
-The sizing also holds its loop checks at the crossings of `specs/sky130.toml` (phase margin and PSRR at the loads of their rows, with the same margins), and every device there must be in saturation (VDS - VDSsat >= 0 at the lightest and the heaviest load), because the loop model assumes it. The supply and temperature of each crossing are read from the range of the locked corners. The tables depend on the process and the temperature alone, so a crossing at those of a locked corner reads that corner's tables; the passives are measured at each crossing.
+The sizing also holds its loop checks at the crossings of `specs/sky130.toml`: the phase margin and PSRR at the loads of their rows with the same margins, and the damping pole. The loop model assumes saturation, so every device must have VDS - VDSsat >= 0 there, at the lightest load, and MP, M6 and M8, whose VDS moves with the load, at the heaviest as well. The supply and temperature of each crossing are read from the range of the locked corners. The tables depend on the process and the temperature alone, so a crossing at those of a locked corner reads that corner's tables, and the passives are measured at each crossing.
 
 | crossing | process | vdd (V) | temp (C) | res | cap | tables |
 |---|---|---|---|---|---|---|
@@ -311,38 +311,38 @@ The sizing also holds its loop checks at the crossings of `specs/sky130.toml` (p
 
 | crossing | load (mA) | crossover (MHz) | PM (deg) | loop gain 10 kHz (dB) | PSRR 10 kHz (dB) | least saturation margin |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 1 | 1.99 | 58.5 | 47.2 | 47.2 | M8 at 1 mA, +40 mV |
-| ff_hot_low | 5 | 3.11 | 90.8 | 47.2 | 47.2 |  |
-| ff_hot_low | 20 | 3.01 | 104.2 | 46.9 | 46.9 |  |
-| ss_cold | 1 | 1.64 | 87.8 | 42.9 | 42.9 | M0 at 1 mA, +9 mV |
-| ss_cold | 5 | 1.88 | 110.2 | 42.9 | 42.8 |  |
-| ss_cold | 20 | 1.81 | 114.8 | 42.7 | 42.7 |  |
-| sf_hot | 1 | 2.05 | 57.4 | 47.7 | 47.7 | M5 at 1 mA, +12 mV |
-| sf_hot | 5 | 3.38 | 90.2 | 47.7 | 47.7 |  |
-| sf_hot | 20 | 3.30 | 105.1 | 47.3 | 47.3 |  |
-| sf_cold | 1 | 1.57 | 89.6 | 42.5 | 42.5 | M9 at 1 mA, +44 mV |
-| sf_cold | 5 | 1.76 | 110.7 | 42.5 | 42.5 |  |
-| sf_cold | 20 | 1.74 | 115.1 | 42.4 | 42.4 |  |
-| fs_hot | 1 | 2.05 | 56.4 | 47.7 | 47.7 | M8 at 1 mA, +47 mV |
-| fs_hot | 5 | 3.37 | 88.4 | 47.7 | 47.7 |  |
-| fs_hot | 20 | 3.25 | 103.6 | 47.3 | 47.3 |  |
-| fs_cold | 1 | 1.59 | 87.5 | 42.6 | 42.6 | M9 at 1 mA, +55 mV |
-| fs_cold | 5 | 1.78 | 109.0 | 42.6 | 42.6 |  |
-| fs_cold | 20 | 1.76 | 113.6 | 42.5 | 42.5 |  |
-| slow_hot_low | 1 | 2.10 | 56.0 | 48.1 | 48.1 | M5 at 1 mA, +29 mV |
-| slow_hot_low | 5 | 3.57 | 88.2 | 48.0 | 48.0 |  |
-| slow_hot_low | 20 | 3.48 | 104.3 | 47.6 | 47.5 |  |
-| fast_cold_high | 1 | 1.49 | 89.7 | 42.1 | 42.1 | M9 at 1 mA, +52 mV |
-| fast_cold_high | 5 | 1.63 | 109.3 | 42.1 | 42.1 |  |
-| fast_cold_high | 20 | 1.62 | 113.4 | 42.1 | 42.0 |  |
+| ff_hot_low | 1 | 1.98 | 59.1 | 47.2 | 47.2 | M8 at 1 mA, +40 mV |
+| ff_hot_low | 5 | 3.08 | 91.3 | 47.2 | 47.2 |  |
+| ff_hot_low | 20 | 3.00 | 104.5 | 46.9 | 46.9 |  |
+| ss_cold | 1 | 1.63 | 88.1 | 42.9 | 42.9 | M0 at 1 mA, +9 mV |
+| ss_cold | 5 | 1.88 | 110.3 | 42.9 | 42.8 |  |
+| ss_cold | 20 | 1.81 | 114.9 | 42.7 | 42.7 |  |
+| sf_hot | 1 | 2.04 | 58.0 | 47.7 | 47.7 | M5 at 1 mA, +12 mV |
+| sf_hot | 5 | 3.34 | 90.8 | 47.7 | 47.7 |  |
+| sf_hot | 20 | 3.28 | 105.4 | 47.3 | 47.3 |  |
+| sf_cold | 1 | 1.56 | 89.9 | 42.5 | 42.5 | M9 at 1 mA, +44 mV |
+| sf_cold | 5 | 1.76 | 110.9 | 42.5 | 42.5 |  |
+| sf_cold | 20 | 1.74 | 115.2 | 42.4 | 42.4 |  |
+| fs_hot | 1 | 2.04 | 57.1 | 47.7 | 47.7 | M8 at 1 mA, +47 mV |
+| fs_hot | 5 | 3.33 | 89.1 | 47.7 | 47.7 |  |
+| fs_hot | 20 | 3.24 | 103.9 | 47.3 | 47.3 |  |
+| fs_cold | 1 | 1.58 | 87.8 | 42.6 | 42.6 | M9 at 1 mA, +55 mV |
+| fs_cold | 5 | 1.78 | 109.1 | 42.6 | 42.6 |  |
+| fs_cold | 20 | 1.76 | 113.7 | 42.5 | 42.5 |  |
+| slow_hot_low | 1 | 2.09 | 56.7 | 48.1 | 48.1 | M5 at 1 mA, +29 mV |
+| slow_hot_low | 5 | 3.53 | 88.9 | 48.0 | 48.0 |  |
+| slow_hot_low | 20 | 3.46 | 104.6 | 47.6 | 47.5 |  |
+| fast_cold_high | 1 | 1.48 | 90.0 | 42.1 | 42.1 | M9 at 1 mA, +52 mV |
+| fast_cold_high | 5 | 1.63 | 109.4 | 42.1 | 42.1 |  |
+| fast_cold_high | 20 | 1.62 | 113.5 | 42.1 | 42.0 |  |
 
 The least predicted figure of each loop check over the locked corners and the crossings:
 
 | row | load (mA) | least | where |
 |---|---|---|---|
-| phase_margin | 1 | 56.0 deg | slow_hot_low (crossing) |
-| phase_margin | 5 | 88.2 deg | slow_hot_low (crossing) |
-| phase_margin | 20 | 103.6 deg | fs_hot (crossing) |
+| phase_margin | 1 | 56.7 deg | slow_hot_low (crossing) |
+| phase_margin | 5 | 88.9 deg | slow_hot_low (crossing) |
+| phase_margin | 20 | 103.9 deg | fs_hot (crossing) |
 | psrr | 1 | 42.1 dB | fast_cold_high (crossing) |
 | psrr | 20 | 42.0 dB | fast_cold_high (crossing) |
 
@@ -358,11 +358,11 @@ The bias generator carries five unit currents (MB1, MB2 and the legs MB5, MB7 an
 | slow_hot | 110.1 | 22.9 | 0.8 | 3.7 | 137.6 |  |
 | fast_cold | 99.3 | 20.7 | 1.2 | 5.0 | 126.2 |  |
 
-The area estimate is the drawn area of the devices (2651 um2), the capacitor (10710 um2) and the resistors (1353 um2), times a layout factor of 2.5 for wiring, spacing, guard rings and taps: 36784 um2 on the gm/ID path and none um2 on the square-law path. The factor is the ratio of the first cut's measured cell area to the same sum for its sizes, so it is a calibration and not a prediction.
+The area estimate is the drawn area of the devices (2651 um2), the capacitor (10710 um2) and the resistors (1350 um2), times a layout factor of 2.5 for wiring, spacing, guard rings and taps: 36776 um2 on the gm/ID path and none um2 on the square-law path. The factor is the ratio of the first cut's measured cell area to the same sum for its sizes, so it is a calibration and not a prediction.
 
 ## Checks
 
-The gm/ID path holds 454 inequalities at the three corners, and every one is met. The ten with the least relative margin:
+The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and every one is met. The ten with the least relative margin:
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
