@@ -1,15 +1,8 @@
-"""The exploration that chose the SKY130 OTA choices of specs/sky130.toml for the corner crossings.
+"""The exploration behind the SKY130 OTA choices of specs/sky130.toml (build/venv/bin/python doc/crossing_choices.py).
 
-A random draw of 1400 points over the free choices (Python's random, seed 2), each sized with
-strict=False and scored by the sum of its checks' shortfalls over a scale of their kind, then a
-grid of crossover and Ib around the best point. Run from the project's root:
-
-    build/venv/bin/python doc/crossing_choices.py
-
-It prints the five best points of the draw and every point of the grid with its failed checks.
-It was run once on commit ec30981's tree (numpy 2.x and scipy as pinned by pyproject.toml, printed
-at the start), and the choices of the grid's first point without a failed check went into
-specs/sky130.toml. godwit search replaces it.
+Its run with the engine of commit 267da8e (python 3.11.7, numpy 2.4.6, scipy 1.17.1, eight cores, 1 min 53 s) scored
+1400 drawn points and then a grid of twelve, and the first grid point without a failed check
+(crossover 1.94 MHz, Ib 25 uA, with the best drawn point's other choices) went into the specs file.
 """
 import copy
 import dataclasses

@@ -485,3 +485,105 @@ The change that makes the gm/ID lookups fast and has the sign-off size again und
      - sound
 
 The readers found these sound. ``Table.at``, ``curve``, ``threshold``, ``vth`` and the least saturation voltage gave the same numbers bit for bit as 56123f1 at about 20 000 random biases of every table and condition, including the ends of the VGS range and synthetic tables on non-uniform grids, and VGS from a current or a gm/ID agreed within 2.5e-10 V (brentq's tolerance is 1e-9 V). Steffensen's iteration reached the node of 30 plain steps within 2.1e-14 V in 7380 and 8300 cases (one count per reader), with the same body-effect clamps. The batched loop solve agreed within 8e-16. Every cache key holds every input of its answer, and the cached values are immutable. ``godwit size --kit sky130`` rebuilt the committed sizing (6a4dce38bea9), report and views byte for byte, and eleven edited SKY130 choices gave byte-identical files on both commits. ``design/sg13g2/study.md`` changed only in the order of checks whose margins agree to six digits (M8's saturation with the OTA output's headroom, which are one inequality, and M9 with M10 at fast_cold), which are now listed by name. Fifteen garbled tables were refused as before, and nokit and a ``--count`` under five were refused by every command.
+
+Review of the corner crossings
+------------------------------
+
+A review run of the crossings on the tool's SKY130 sizing (56123f1, C extraction) found 44.0 deg of phase margin at ff, 125 C, 1.71 V, low passives and 1 mA, below the 45 deg row, while the sizing held its loop checks at the three locked corners only. The mend adds the crossings to the specs files, the characterisation and the sizing, and changes the SKY130 choices (commits ec30981 and 267da8e), recorded as rows 0 to 6. The change was then given to one reader with the locked specification, the task and the plan, who worked in a copy of the project with the Python engine alone and changed no project file. Its findings are rows 7 to 13, mended in 267da8e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Case tried
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 0
+     - The loop at the crossings. On the old sizing the engine predicted 46.3 deg at ff_hot_low and 1 mA (44.0 deg measured), and 42.1 to 43.7 deg at sf_hot, fs_hot and slow_hot_low, the hot crossings with low passives, where the Miller capacitor is small, the bias current is high and the pass device's 1 mA pole is low. The divider tap's pole with the input pair's gates and the K:1 mirror poles each took about 11 deg there.
+     - binding row missed
+     - Each specs file lists eight crossings, read from the range of the locked corners. The sizing holds the phase margin and PSRR with the same margins at each, and the SKY130 choices were changed (input pair L 1 to 0.5 um, mirrors L 6 to 3 um, Ib 17 to 25 uA, crossover 2 to 1.94 MHz, gm/ID of every OTA role, bias legs 4 um and 1 um long) by the exploration of ``doc/crossing_choices.py``. The run of the crossings on 267da8e measured 59.9 deg at ff_hot_low and 57.0 deg at slow_hot_low, the least.
+     - ``test_the_loop_checks_are_held_at_every_crossing``, ``design/sky130/crossings_measured.csv``
+     - fixed
+   * - 1
+     - The operating point at the crossings. On the old sizing the engine stopped on a table lookup, M8 at VDS -0.042 V at ff_hot_low and 1 mA, and M5 at sf_hot. ngspice put M8 at 0.085 V across at ff_hot_low (ng at 1.329 V, its source at 1.414 V), so the OTA output ran into its upper edge there.
+     - stops the tool
+     - A device driven below the tables' least VDS is read there, keeps its own VDS and fails its saturation check with the shortfall. Every device must be in saturation at each crossing, which the loop model assumes. This closes ``godwit:miss:closed_window_lookup``.
+     - ``test_a_device_driven_below_the_tables_is_named_by_its_saturation_check``
+     - fixed
+   * - 2
+     - The cascode windows were taken from VTH (thesis equations 3.7 to 3.10), which holds in strong inversion. In weak inversion the model's VDSsat exceeds VGS - VTH, and the saturation checks use it. At ff_hot_low the Vbp2 window's lower edge read 0.374 V (ng less VTH of M8) where M8's saturation needs 0.594 V.
+     - model mispredicts
+     - Each edge takes VGS - VDSsat at the edge, equal to VTH in strong inversion.
+     - ``test_bias_windows_by_hand`` (strong inversion, unchanged), the saturation checks at the crossings
+     - fixed
+   * - 3
+     - Bias legs 8 um long for cascodes 3 um long (and 1.5 um for 1 um) followed the cascodes' VGS poorly over process and temperature, and M11, M12 and M5 left saturation at sf_hot.
+     - corner missed
+     - The legs are placed over the windows of the corners and the crossings, and the new choices make them 4 um and 1 um long.
+     - the saturation checks at the crossings
+     - fixed
+   * - 4
+     - SG13G2 at ff and 125 C. Short nmos curves leak more than 100 nA W/L at VGS = 0, so the table could not be read, and the beta multiplier's current search started below the least current that the tables hold.
+     - stops the tool
+     - The threshold of such a curve is extrapolated below zero along its first segment, and the search climbs from its start by 1.5 times until the tables hold the current.
+     - ``test_threshold_of_a_curve_that_leaks_above_the_criterion_at_zero_is_extrapolated``, ``design/sg13g2/study.md``
+     - fixed
+   * - 5
+     - The fault ``stale_sizing`` with a 20 nm grid made the sizing miss M5's saturation at sf_hot by 14 mV and stop, so the fault's build failed instead of the rebuilt check. The sizing keeps 9 mV at M0 (ss_cold) and 12 mV at M5 (sf_hot), the least saturation margins at the crossings, while the bias legs set Vbn1 and Vbn2 about 45 mV above the prediction at tt (``godwit:miss:bias_leg_narrow``).
+     - thin margin
+     - The fault rounds to 5 nm, which sizes and moves the sizing. The crossings' run measured every row met, so the thin margins cost no row, and they are left to the search and its margins.
+     - the fault ``stale_sizing``
+     - open
+   * - 6
+     - PSRR at the cold crossings with high passives, where the capacitor is large and the bias current low. It sets the other bound of the choices: 42.04 dB predicted at fast_cold_high against 42 dB with its margin, and 41.0 dB measured.
+     - none
+     - No change. The PSRR errors at the crossings are 0.8 to 1.7 dB.
+     - ``design/sky130/crossings_measured.csv``
+     - sound
+   * - 7
+     - A device below the tables' least VDS whose own VDSsat is lower still (M10 at ss_cold, VDSsat 0.035 V) passed the crossings' check at 0 V with a VDS of 0.035 V.
+     - failure hidden
+     - Such a device takes the tables' least VDS as its saturation voltage, and the report lists each device driven there.
+     - ``test_a_device_below_the_tables_fails_its_saturation_check_even_where_its_vdsat_is_lower``
+     - fixed
+   * - 8
+     - A measured accuracy of -3.1 % at a crossing did not appear in the report, which showed only phase margin, PSRR, noise and quiescent current.
+     - missed row reads as met
+     - The report holds the accuracy of each crossing to the accuracy row of the limits file.
+     - ``test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses``
+     - fixed
+   * - 9
+     - Prediction errors at the crossings (+10.5 deg of phase margin, +4.2 dB of PSRR) were printed but not listed as misses.
+     - error not flagged
+     - The report lists each error outside the comparison bounds. The run on 267da8e lists eight, all at 5 and 20 mA at the cold crossings, up to +14.3 deg at ss_cold and 20 mA (``godwit:miss:gmid_phase_margin_fast_cold``).
+     - the same test
+     - fixed
+   * - 10
+     - One crossing's phase margin alone could not reach the report, though the configuration's comment named ``signoff sim ... stb --corner NAME``.
+     - cosmetic
+     - The comment names the run that the report reads, ``signoff run ... --only spec``.
+     - ``test_the_specs_file_of_each_kit_holds_its_crossings_and_the_configuration_is_written_from_it``
+     - fixed
+   * - 11
+     - The report counted its inequalities "at the three corners" (288 of the 454 were at the crossings), said that the quiescent current was held at the lightest load only, and that every device was checked at the heaviest load.
+     - cosmetic
+     - The wording follows the checks.
+     - the report, read
+     - fixed
+   * - 12
+     - The damping pole was not held at the crossings: 8.5 times the crossover at fs_hot and slow_hot_low against 10 at the locked corners.
+     - rule not held
+     - Rdamp is bounded over the corners and the crossings with the loop's own highest crossover, in two rounds, and the check is held at each crossing. Rdamp fell from 2.22 to 1.70 kOhm.
+     - ``test_the_loop_checks_are_held_at_every_crossing``
+     - fixed
+   * - 13
+     - A crossing named sf was accepted, and then refused with a message that blamed the limits file.
+     - cosmetic
+     - A crossing may not take the name of a process corner's tables.
+     - ``test_a_garbled_crossing_is_refused``
+     - fixed
+
+The reader found these sound. Settings just outside the locked range, garbled settings and a copy of a locked corner are refused. The summary rows and table headers match the process, temperature and supply of every crossing on both kits. The least figure over corners and crossings does not depend on their order, and reversing both leaves the sizing unchanged. The climbing search of the beta multiplier matched the single root of a 400-point scan at all eleven SG13G2 conditions. The reader's own settings for sf_hot with high res and low cap, fs_cold with low res and high cap, and ff at 125 C and 1.89 V gave 64.7, 80.1 and 58.4 deg predicted, with passives copied from measured corners.

@@ -588,6 +588,9 @@ def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
                 vgs = model.bias(role, corner, size["w"], size["l"], circuit.unit_current(corner), gate, 0.0).vgs
                 value = vgs if role == "nfet" else circuit.vdd(corner) - vgs
                 margins.append(min(value - edge_low, edge_high - value))
+                # a leg that can't beat the best one is not followed to the other corners
+                if best is not None and margins[-1] <= best[0]:
+                    break
         except GodwitError:
             # a leg that some corner can't bias inside the tables is not placed there
             continue
@@ -870,7 +873,7 @@ def size(spec, model, passives, say=print, strict=True):
     for corner in (*spec.corners, *spec.crossings):
         gm, _, _ = circuit.ota(corner.name, states[(corner.name, d["load"][0])])
         crossovers[corner.name] = ratio * gm / (2 * math.pi * circuit.elements(corner.name)["cc"])
-    for _ in range(DAMPING_ROUNDS):
+    for number in range(DAMPING_ROUNDS):
         limits = {}
         for name, crossover in crossovers.items():
             cgs, cgd = circuit.capacitances(name)
@@ -879,8 +882,9 @@ def size(spec, model, passives, say=print, strict=True):
             limits[name] = (low, high)
         low, high, rdamp = damping_bounds(limits)
         sizing.compensation["rdamp_length"] = _length(circuit, "tt", circuit.kit.poly[0], rdamp, "Rdamp")
-        crossovers = {name: max(crossovers[name], *(circuit.loop(name, states[(name, load)], load)["crossover"]
-                                                     for load in loads)) for name in crossovers}
+        if number < DAMPING_ROUNDS - 1:
+            crossovers = {name: max(crossovers[name], *(circuit.loop(name, states[(name, load)], load)["crossover"]
+                                                         for load in loads)) for name in crossovers}
     notes["rdamp"] = {"limits": limits, "low": low, "high": high, "value": rdamp}
     notes["cc"], notes["rz"] = cc, rz
     say(f"godwit size: Rdamp {rdamp / 1e3:.2f} kOhm between {low / 1e3:.2f} kOhm (RF) and {high / 1e3:.2f} kOhm "

@@ -113,7 +113,7 @@ def test_flicker_refuses_a_white_spectrum():
 
 # synthetic tables
 
-def write_table(path, peak=0.6, lengths=(0.5, 1.0), kit="test", condition="test"):
+def write_table(path, peak=0.6, lengths=(0.5, 1.0), kit="test", condition="test", leak=None):
     """A small table whose gm/ID rises to a peak at VGS = peak and falls after it."""
     rows = []
     for l in lengths:
@@ -121,13 +121,30 @@ def write_table(path, peak=0.6, lengths=(0.5, 1.0), kit="test", condition="test"
             for vsb in (0.0, 0.3):
                 for vgs in np.round(np.arange(0.0, 1.5001, 0.025), 3):
                     smooth = 0.08 * math.log1p(math.exp((vgs - 0.4 - 0.1 * vsb) / 0.08))
-                    id_w = 1e-9 + 20.0 * smooth ** 2 / l
+                    # leak, if given, is a subthreshold current density at VGS = 0 rising 1 e-fold in 60 mV
+                    tail = 1e-9 if leak is None else leak * math.exp(vgs / 0.06)
+                    id_w = tail + 20.0 * smooth ** 2 / l
                     gm_id = max(25.0 - 40.0 * (vgs - peak) ** 2, 0.5)
                     rows.append((l, vds, vsb, vgs, id_w, gm_id, 0.1 / l, 0.4 + 0.1 * vsb, 0.05 + smooth))
     lines = [f"# written by godwit char --kit {kit}", f"# synthetic device at {condition} (test)", ",".join(COLUMNS)]
     lines += [",".join(f"{value:.6g}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def test_threshold_of_a_curve_that_leaks_above_the_criterion_at_zero_is_extrapolated(tmp_path):
+    from godwit.tables import THRESHOLD_DENSITY
+
+    # the leak alone lies above 100 nA W/L at VGS = 0, as short SG13G2 devices do at ff and 125 C
+    leak = 3 * THRESHOLD_DENSITY
+    table = read_table(write_table(tmp_path / "device.csv", leak=leak))
+    density = [(leak * math.exp(vgs / 0.06) + 20.0 * (0.08 * math.log1p(math.exp((vgs - 0.4) / 0.08))) ** 2 / 0.5)
+               * 0.5 for vgs in (0.0, 0.025)]
+    slope = (math.log(density[1]) - math.log(density[0])) / 0.025
+    expected = -(math.log(density[0]) - math.log(THRESHOLD_DENSITY)) / slope
+    assert -0.05 < expected < 0
+    assert table.threshold(0.5, 0.1, 0.0) == pytest.approx(expected, rel=1e-3)
+    assert read_table(write_table(tmp_path / "tight.csv")).threshold(0.5, 0.1, 0.0) > 0
 
 
 @pytest.mark.parametrize("peak", [0.3, 0.9])

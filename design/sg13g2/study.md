@@ -5,19 +5,19 @@
 
 | choice | changes | checks failed | noise | Iq | PM | PSRR | area |
 |---|---|---|---|---|---|---|---|
-| as specified | none | 98 of 454 | 92.5 | 256.3 | 53.0 | 41.3 | 116838 |
-| K = 2 | k = 2 | 96 of 454 | 87.5 | 204.2 | 52.6 | 41.5 | 88539 |
-| K = 4 | k = 4 | 99 of 454 | 95.0 | 308.3 | 53.2 | 41.1 | 145138 |
-| Ib 17 uA | ib = 1.7e-05 | 94 of 454 | 139.4 | 111.6 | 65.7 | 41.0 | 51874 |
-| Ib 65 uA | ib = 6.5e-05 | 103 of 454 | 73.7 | 414.1 | 44.0 | 41.4 | 188406 |
-| long mirror | ota.mirror = {'l': 2.0, 'gm_id': 6.0} | 126 of 454 | 44.0 | 256.3 | 52.4 | 31.1 | 116922 |
-| short mirror | ota.mirror = {'l': 0.2, 'gm_id': 10.0} | 69 of 454 | 113.3 | 256.3 | 53.3 | 42.1 | 129599 |
-| mirror of 1 um | ota.mirror = {'l': 1.0, 'gm_id': 6.0} | 116 of 454 | 52.3 | 256.3 | 52.9 | 31.1 | 116857 |
+| as specified | none | 98 of 462 | 92.5 | 256.3 | 53.0 | 41.3 | 116838 |
+| K = 2 | k = 2 | 96 of 462 | 87.5 | 204.2 | 52.6 | 41.5 | 88539 |
+| K = 4 | k = 4 | 99 of 462 | 95.0 | 308.3 | 53.2 | 41.1 | 145137 |
+| Ib 17 uA | ib = 1.7e-05 | 94 of 462 | 139.4 | 111.6 | 65.7 | 41.0 | 51874 |
+| Ib 65 uA | ib = 6.5e-05 | 103 of 462 | 73.7 | 414.1 | 44.1 | 41.4 | 188406 |
+| long mirror | ota.mirror = {'l': 2.0, 'gm_id': 6.0} | 126 of 462 | 44.0 | 256.3 | 52.4 | 31.1 | 116922 |
+| short mirror | ota.mirror = {'l': 0.2, 'gm_id': 10.0} | 69 of 462 | 113.3 | 256.3 | 53.3 | 42.1 | 129599 |
+| mirror of 1 um | ota.mirror = {'l': 1.0, 'gm_id': 6.0} | 116 of 462 | 52.3 | 256.3 | 52.9 | 31.1 | 116857 |
 | crossover 1 MHz | crossover = 1000000.0 | stopped | | | | | |
-| legs of 8 um | bias.leg_l = 8.0; bias.vbp2_l = 1.5 | 99 of 454 | 92.7 | 256.3 | 53.0 | 41.2 | 116898 |
-| legs of 0.5 um | bias.leg_l = 0.5 | 92 of 454 | 90.3 | 256.3 | 53.0 | 41.4 | 116819 |
-| chosen for noise | k = 2; ib = 5e-05; ota.input = {'l': 1.0, 'gm_id': 26.0}; ota.mirror = {'l': 0.7, 'gm_id': 10.0} | 102 of 454 | 53.0 | 254.3 | 31.7 | 42.8 | 112251 |
-| load near weak inversion | ota.load_cascode = {'l': 0.5, 'gm_id': 24.0}; ota.load = {'l': 0.35, 'gm_id': 20.0} | 94 of 454 | 91.2 | 256.3 | 52.8 | 41.0 | 117274 |
+| legs of 8 um | bias.leg_l = 8.0; bias.vbp2_l = 1.5 | 99 of 462 | 92.7 | 256.3 | 53.0 | 41.2 | 116898 |
+| legs of 0.5 um | bias.leg_l = 0.5 | 92 of 462 | 90.3 | 256.3 | 53.0 | 41.4 | 116819 |
+| chosen for noise | k = 2; ib = 5e-05; ota.input = {'l': 1.0, 'gm_id': 26.0}; ota.mirror = {'l': 0.7, 'gm_id': 10.0} | 102 of 462 | 53.0 | 254.3 | 31.7 | 42.8 | 112251 |
+| load near weak inversion | ota.load_cascode = {'l': 0.5, 'gm_id': 24.0}; ota.load = {'l': 0.35, 'gm_id': 20.0} | 94 of 462 | 91.2 | 256.3 | 52.9 | 41.0 | 117274 |
 
 ## The bound from the tables
 

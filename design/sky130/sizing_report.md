@@ -346,7 +346,93 @@ The least predicted figure of each loop check over the locked corners and the cr
 | psrr | 1 | 42.1 dB | fast_cold_high (crossing) |
 | psrr | 20 | 42.0 dB | fast_cold_high (crossing) |
 
-No signoff run of the crossings is recorded for this sizing (`design/sky130/crossings_measured.csv`).
+Measured by signoff run signoff/ldo_sky130_crossings.toml on commit 267da8e, sizing 3f10a7c04f91, layout netlist with C extraction (`design/sky130/crossings_measured.csv`), each figure held to the locked limit of its row. The error is the prediction less the measured figure, and the accuracy is the largest deviation over the load bench's currents.
+
+| crossing | load (mA) | row | predicted | measured | error | limit |  |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 1 | phase_margin | 59.12 | 59.90 | -0.79 deg | at least 45 | met |
+| ff_hot_low | 1 | psrr | 47.19 | 46.35 | +0.84 dB | at least 40 | met |
+| ff_hot_low | 5 | phase_margin | 91.34 | 88.47 | +2.87 deg | at least 45 | met |
+| ff_hot_low | 20 | phase_margin | 104.50 | 98.27 | +6.23 deg | at least 45 | met |
+| ff_hot_low | 20 | psrr | 46.87 | 46.04 | +0.84 dB | at least 40 | met |
+| ff_hot_low | 20 | noise |  | 60.87 |  | at most 80 | met |
+| ff_hot_low | 1 | quiescent |  | 192.85 |  | at most 300 | met |
+| ff_hot_low | 20 | quiescent |  | 192.84 |  | at most 300 | met |
+| ff_hot_low | all | accuracy |  | -0.0182 |  | -2 to 2 | met |
+| ss_cold | 1 | phase_margin | 88.14 | 81.49 | +6.64 deg | at least 45 | met |
+| ss_cold | 1 | psrr | 42.88 | 41.21 | +1.67 dB | at least 40 | met |
+| ss_cold | 5 | phase_margin | 110.34 | 97.37 | +12.96 deg | at least 45 | met |
+| ss_cold | 20 | phase_margin | 114.90 | 100.62 | +14.28 deg | at least 45 | met |
+| ss_cold | 20 | psrr | 42.66 | 41.01 | +1.65 dB | at least 40 | met |
+| ss_cold | 20 | noise |  | 56.87 |  | at most 80 | met |
+| ss_cold | 1 | quiescent |  | 75.77 |  | at most 300 | met |
+| ss_cold | 20 | quiescent |  | 75.76 |  | at most 300 | met |
+| ss_cold | all | accuracy |  | -0.0234 |  | -2 to 2 | met |
+| sf_hot | 1 | phase_margin | 58.01 | 58.20 | -0.19 deg | at least 45 | met |
+| sf_hot | 1 | psrr | 47.71 | 46.75 | +0.96 dB | at least 40 | met |
+| sf_hot | 5 | phase_margin | 90.81 | 87.38 | +3.43 deg | at least 45 | met |
+| sf_hot | 20 | phase_margin | 105.38 | 97.98 | +7.40 deg | at least 45 | met |
+| sf_hot | 20 | psrr | 47.26 | 46.40 | +0.86 dB | at least 40 | met |
+| sf_hot | 20 | noise |  | 61.15 |  | at most 80 | met |
+| sf_hot | 1 | quiescent |  | 191.55 |  | at most 300 | met |
+| sf_hot | 20 | quiescent |  | 191.53 |  | at most 300 | met |
+| sf_hot | all | accuracy |  | -0.0199 |  | -2 to 2 | met |
+| sf_cold | 1 | phase_margin | 89.88 | 81.88 | +8.00 deg | at least 45 | met |
+| sf_cold | 1 | psrr | 42.50 | 41.43 | +1.07 dB | at least 40 | met |
+| sf_cold | 5 | phase_margin | 110.86 | 98.07 | +12.79 deg | at least 45 | met |
+| sf_cold | 20 | phase_margin | 115.22 | 101.49 | +13.73 deg | at least 45 | met |
+| sf_cold | 20 | psrr | 42.41 | 41.38 | +1.03 dB | at least 40 | met |
+| sf_cold | 20 | noise |  | 56.07 |  | at most 80 | met |
+| sf_cold | 1 | quiescent |  | 81.00 |  | at most 300 | met |
+| sf_cold | 20 | quiescent |  | 80.99 |  | at most 300 | met |
+| sf_cold | all | accuracy |  | -0.0224 |  | -2 to 2 | met |
+| fs_hot | 1 | phase_margin | 57.11 | 58.04 | -0.93 deg | at least 45 | met |
+| fs_hot | 1 | psrr | 47.72 | 46.87 | +0.85 dB | at least 40 | met |
+| fs_hot | 5 | phase_margin | 89.10 | 86.94 | +2.15 deg | at least 45 | met |
+| fs_hot | 20 | phase_margin | 103.92 | 97.92 | +6.00 deg | at least 45 | met |
+| fs_hot | 20 | psrr | 47.29 | 46.46 | +0.82 dB | at least 40 | met |
+| fs_hot | 20 | noise |  | 60.97 |  | at most 80 | met |
+| fs_hot | 1 | quiescent |  | 194.18 |  | at most 300 | met |
+| fs_hot | 20 | quiescent |  | 194.17 |  | at most 300 | met |
+| fs_hot | all | accuracy |  | -0.0190 |  | -2 to 2 | met |
+| fs_cold | 1 | phase_margin | 87.79 | 81.79 | +5.99 deg | at least 45 | met |
+| fs_cold | 1 | psrr | 42.57 | 41.60 | +0.97 dB | at least 40 | met |
+| fs_cold | 5 | phase_margin | 109.08 | 98.28 | +10.80 deg | at least 45 | met |
+| fs_cold | 20 | phase_margin | 113.72 | 101.90 | +11.82 deg | at least 45 | met |
+| fs_cold | 20 | psrr | 42.50 | 41.56 | +0.93 dB | at least 40 | met |
+| fs_cold | 20 | noise |  | 55.98 |  | at most 80 | met |
+| fs_cold | 1 | quiescent |  | 82.47 |  | at most 300 | met |
+| fs_cold | 20 | quiescent |  | 82.46 |  | at most 300 | met |
+| fs_cold | all | accuracy |  | -0.0206 |  | -2 to 2 | met |
+| slow_hot_low | 1 | phase_margin | 56.69 | 57.04 | -0.35 deg | at least 45 | met |
+| slow_hot_low | 1 | psrr | 48.07 | 47.10 | +0.96 dB | at least 40 | met |
+| slow_hot_low | 5 | phase_margin | 88.89 | 86.16 | +2.73 deg | at least 45 | met |
+| slow_hot_low | 20 | phase_margin | 104.62 | 97.52 | +7.11 deg | at least 45 | met |
+| slow_hot_low | 20 | psrr | 47.55 | 46.71 | +0.84 dB | at least 40 | met |
+| slow_hot_low | 20 | noise |  | 61.24 |  | at most 80 | met |
+| slow_hot_low | 1 | quiescent |  | 193.07 |  | at most 300 | met |
+| slow_hot_low | 20 | quiescent |  | 193.06 |  | at most 300 | met |
+| slow_hot_low | all | accuracy |  | -0.0204 |  | -2 to 2 | met |
+| fast_cold_high | 1 | phase_margin | 89.97 | 83.49 | +6.48 deg | at least 45 | met |
+| fast_cold_high | 1 | psrr | 42.07 | 41.01 | +1.06 dB | at least 40 | met |
+| fast_cold_high | 5 | phase_margin | 109.41 | 98.42 | +10.99 deg | at least 45 | met |
+| fast_cold_high | 20 | phase_margin | 113.51 | 101.62 | +11.89 deg | at least 45 | met |
+| fast_cold_high | 20 | psrr | 42.04 | 41.03 | +1.02 dB | at least 40 | met |
+| fast_cold_high | 20 | noise |  | 55.86 |  | at most 80 | met |
+| fast_cold_high | 1 | quiescent |  | 81.99 |  | at most 300 | met |
+| fast_cold_high | 20 | quiescent |  | 81.98 |  | at most 300 | met |
+| fast_cold_high | all | accuracy |  | -0.0197 |  | -2 to 2 | met |
+
+Outside the bounds of the first-cut comparison (phase margin 10 deg, PSRR 3 dB), 8 predictions at the crossings miss:
+
+- phase_margin at ss_cold and 5 mA: 110.337 predicted, 97.373 measured
+- phase_margin at ss_cold and 20 mA: 114.9 predicted, 100.616 measured
+- phase_margin at sf_cold and 5 mA: 110.864 predicted, 98.0703 measured
+- phase_margin at sf_cold and 20 mA: 115.223 predicted, 101.493 measured
+- phase_margin at fs_cold and 5 mA: 109.085 predicted, 98.2821 measured
+- phase_margin at fs_cold and 20 mA: 113.716 predicted, 101.898 measured
+- phase_margin at fast_cold_high and 5 mA: 109.415 predicted, 98.4208 measured
+- phase_margin at fast_cold_high and 20 mA: 113.512 predicted, 101.623 measured
 
 ## Quiescent current and area
 
@@ -390,6 +476,45 @@ The tables end at VSB 0.6 V. The gm/ID path read these bodies there, because the
 | M7 | tt | 0.957 |
 | M8 | fast_cold | 0.718 |
 | M8 | tt | 0.613 |
+
+## Predictions against the signoff run
+
+The figures that the signoff run measures, predicted by the gm/ID path for this sizing and measured by signoff run signoff/ldo_sky130.toml on commit 267da8e, sizing 3f10a7c04f91, layout netlist with C extraction (`design/sky130/measured.csv`). The error is the prediction less the measured figure. The output deviation is predicted from the loop's DC gain alone, and the measured one is the largest deviation over the load bench's currents.
+
+| corner | load (mA) | row | predicted | measured | error |
+|---|---|---|---|---|---|
+| tt | 1 | phase_margin | 74.23 | 71.73 | +2.50 deg |
+| tt | 1 | psrr | 44.71 | 43.72 | +0.99 dB |
+| tt | 5 | phase_margin | 102.75 | 94.87 | +7.87 deg |
+| tt | 20 | phase_margin | 110.26 | 100.62 | +9.64 deg |
+| tt | 20 | psrr | 44.54 | 43.62 | +0.92 dB |
+| tt | 20 | noise | 61.44 | 59.35 | +3.5 % |
+| tt | 1 | quiescent | 126.01 | 118.74 | +6.1 % |
+| tt | all | accuracy | -0.0068 | -0.0213 | +0.0145 % |
+| slow_hot | 1 | phase_margin | 74.24 | 72.63 | +1.61 deg |
+| slow_hot | 1 | psrr | 43.05 | 42.26 | +0.79 dB |
+| slow_hot | 5 | phase_margin | 104.61 | 97.97 | +6.65 deg |
+| slow_hot | 20 | phase_margin | 113.12 | 104.53 | +8.59 deg |
+| slow_hot | 20 | psrr | 42.61 | 41.87 | +0.75 dB |
+| slow_hot | 20 | noise | 66.69 | 67.44 | -1.1 % |
+| slow_hot | 1 | quiescent | 137.58 | 132.37 | +3.9 % |
+| slow_hot | all | accuracy | -0.0081 | -0.0222 | +0.0141 % |
+| fast_cold | 1 | phase_margin | 73.07 | 69.18 | +3.89 deg |
+| fast_cold | 1 | psrr | 47.06 | 45.93 | +1.13 dB |
+| fast_cold | 5 | phase_margin | 100.70 | 91.11 | +9.59 deg |
+| fast_cold | 20 | phase_margin | 108.40 | 96.71 | +11.69 deg |
+| fast_cold | 20 | psrr | 47.03 | 45.95 | +1.09 dB |
+| fast_cold | 20 | noise | 56.16 | 50.91 | +10.3 % |
+| fast_cold | 1 | quiescent | 126.17 | 117.60 | +7.3 % |
+| fast_cold | all | accuracy | -0.0121 | -0.0197 | +0.0076 % |
+
+Cell area: 36776 um2 estimated, 38951 um2 measured.
+
+Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), 3 predictions miss:
+
+- accuracy at tt, every load: -0.0068 predicted, -0.0213 measured
+- accuracy at slow_hot, every load: -0.0081 predicted, -0.0222 measured
+- phase_margin at fast_cold and 20 mA: 108.4 predicted, 96.71 measured
 
 ## Predictions against the first cut
 
