@@ -166,9 +166,9 @@ class Circuit:
             size = {"w": self.sizing.passes["w"] * self.sizing.passes["instances"], "l": self.sizing.passes["l"]}
         else:
             size = self.sizing.devices[name]
-        # Below the tables' least VDS the model can't tell saturation, so a device driven there is read
-        # at that VDS, keeps its own VDS and takes the least VDS as its saturation voltage at the
-        # least: its saturation check fails with the shortfall.
+        # Below the tables' least VDS the model can't tell saturation. A device driven there is read at
+        # that VDS and keeps its own, with a saturation voltage of at least that VDS, so that its
+        # saturation check fails with the shortfall.
         floor = self.model.vds_floor(ROLES[name], corner)
         try:
             if vds < floor:
@@ -1023,12 +1023,12 @@ def loop_checks(spec, circuit, checks, name, states=None):
 def least(result, quantity, load):
     """The corner or crossing with the least figure of the loop (phase_margin or psrr_10k_db) at a
     load, and the figure: (value, name, "corner" or "crossing")."""
-    found = [(found["loops"][load][quantity], name, kind)
-             for kind, group in (("corner", result["corners"]), ("crossing", result.get("crossings", {})))
-             for name, found in group.items() if load in found["loops"]]
-    if not found:
+    figures = [(entry["loops"][load][quantity], name, kind)
+               for kind, group in (("corner", result["corners"]), ("crossing", result.get("crossings", {})))
+               for name, entry in group.items() if load in entry["loops"]]
+    if not figures:
         raise GodwitError(f"no corner or crossing holds the loop at {load * 1e3:g} mA")
-    return min(found, key=lambda item: (item[0], item[1]))
+    return min(figures, key=lambda item: (item[0], item[1]))
 
 
 def failures(result):

@@ -11,7 +11,7 @@ godwit-sizer sizes, draws and signs off a low-dropout regulator that feeds the b
 
 Both commands set themselves up on a fresh machine: they create a Python environment in build/venv and install the package `godwit` with numpy, scipy, spicelib, pytest and klayout from PyPI, where every package that the project needs is served. `.ci/run` installs the system tools where they are missing and then runs `make check`.
 
-`make char` measures the device tables of both kits in ngspice (`char/`), holds each kind of tabled figure against a second simulation and writes `doc/characterisation.md`. The committed tables took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine. It is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit).
+`make char` measures the device tables of both kits in ngspice (`char/`), holds each kind of tabled figure against a second simulation and writes `doc/characterisation.md`. The committed tables of the locked corners and the process corners took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine, and each device at each of the six conditions of the crossings took 18 to 32 s on SKY130 and 10 to 15 s on SG13G2, with both kits run at once on seven workers. It is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit).
 
 `make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the locked corners and the crossings of each kit (`godwit passives`, `char/<kit>/passives.csv`).
 
@@ -21,14 +21,14 @@ SG13G2 is not sized. `godwit size --kit sg13g2` reads `specs/sg13g2.toml` and `s
 
 The sign-off never writes into `design/`. `make check` sizes again from the committed design choices and tables into `build/design/sky130/` with `godwit size --out` and `godwit netlist --out` (`make built`, which `make netlist` and `make layout` run first), and the layout and the testbenches read that folder. `signoff/ldo_sky130.toml` lists the five files there as `[[rebuilt]]` views of the committed ones, so a change of the tool that moves a size or a predicted figure fails the sign-off until `make size` has been run and its output committed. The fault `stale_sizing` plants such a change (dimensions rounded to 5 nm) and must fail that check.
 
-`make bench-size` times the engine for each kit, with every run on one core. It prints the median of five gm/ID sizings with their analysis at the three locked corners, as `godwit study` runs them. Each of these starts with every lookup cache emptied, and the tables are read once before the first. It also prints the time of `godwit size` as a command of its own (both paths and the report), the ngspice runs that `godwit size` starts, and the time of one ngspice operating point measured in the same run, with the ratio of the median to it. The operating point is the regulator's netlist with its `bench.inc` at tt and 1 mA on SKY130, and one device of the characterisation's operating-point deck on SG13G2, which has no netlist yet. The target fails when `godwit size` starts ngspice or stops, so it fails on SG13G2 today. The run on commit ef62fc4 (2026-12-24, a machine of eight cores, every run on core 0) printed:
+`make bench-size` times the engine for each kit, with every run on one core. It prints the median of five gm/ID sizings with their analysis at the three locked corners and the crossings, as `godwit study` runs them. Each of these starts with every lookup cache emptied, and the tables are read once before the first. It also prints the time of `godwit size` as a command of its own (both paths and the report), the ngspice runs that `godwit size` starts, and the time of one ngspice operating point measured in the same run, with the ratio of the median to it. The operating point is the regulator's netlist with its `bench.inc` at tt and 1 mA on SKY130, and one device of the characterisation's operating-point deck on SG13G2, which has no netlist yet. The target fails when `godwit size` starts ngspice or stops, so it fails on SG13G2 today. The run on commit 16cdd97 (2026-12-24, a machine of eight cores, every run on core 0) printed:
 
 | kit | median of 5 sizings (s) | `godwit size` (s) | ngspice runs | operating point (s) | median / operating point |
 |---|---|---|---|---|---|
-| SKY130 | 0.221 | 1.59 | 0 | 0.553 | 0.40 |
-| SG13G2 | 0.146 | 0.72, stopped at the headroom bound | 0 | 0.114 | 1.28 |
+| SKY130 | 0.645 | 3.02 | 0 | 0.715 | 0.90 |
+| SG13G2 | 0.588 | 0.83, stopped at the headroom bound | 0 | 0.127 | 4.62 |
 
-The timing varies by up to a factor of two on this machine from run to run and from core to core. On the commit before the grid lookups (56123f1), one such sizing took 13.2 s on SKY130 and 16.2 s on SG13G2 (one run of each on that tree, not pinned to a core).
+The timing varies by up to a factor of two on this machine from run to run and from core to core, and a run of the same engine just before gave 0.451 s for SKY130 and 0.532 s for SG13G2. The eight crossings more than double the analysis, so a sizing no longer meets the plan's aim of 0.3 s on one core. The run on commit ef62fc4, before the crossings, gave 0.221 s and 0.146 s, and on the commit before the grid lookups (56123f1) one such sizing took 13.2 s on SKY130 and 16.2 s on SG13G2 (one run of each on that tree, not pinned to a core).
 
 ## Tools
 
