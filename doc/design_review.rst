@@ -417,7 +417,7 @@ The bound at which ``godwit size --kit sg13g2`` stops (commit 6179bfd) was given
 Review of the engine's speed and the rebuilt sizing
 ---------------------------------------------------
 
-The change that makes the gm/ID lookups fast and has the sign-off size again under ``build/`` (commit 1d9ac89) guards two failing cases, recorded as row 0. It was then given to two readers, each with the plan, the locked specification and the project's files, to break by concrete cases. The first reader's brief lacked the text of the task and the house style by an error, so it judged the change against the commit message and the plan. The second had the whole brief. Each worked in a clone of its own, compared 1d9ac89 with 56123f1, and changed no project file. Their findings are merged below, and the mends are in commit ef62fc4.
+The change that makes the gm/ID lookups fast and has the sign-off size again under ``build/`` (commit 1d9ac89) guards two failing cases, recorded as row 0. It was then given to two readers, each with the plan, the locked specification and the project's files, to break by concrete cases. By an error the first reader was not given the text of the change's requirements and the house style, so it judged the change against the commit message and the plan. The second was given both. Each worked in a clone of its own, compared 1d9ac89 with 56123f1, and changed no project file. Their findings are merged below, and the mends are in commit ef62fc4.
 
 .. list-table::
    :header-rows: 1
@@ -489,7 +489,7 @@ The readers found these sound. ``Table.at``, ``curve``, ``threshold``, ``vth`` a
 Review of the corner crossings
 ------------------------------
 
-A review run of the crossings on the tool's SKY130 sizing (56123f1, C extraction) found 44.0 deg of phase margin at ff, 125 C, 1.71 V, low passives and 1 mA, below the 45 deg row, while the sizing held its loop checks at the three locked corners only. The mend adds the crossings to the specs files, the characterisation and the sizing, and changes the SKY130 choices (commits ec30981 and 267da8e), recorded as rows 0 to 6. The change was then given to one reader with the locked specification, the task and the plan, who worked in a copy of the project with the Python engine alone and changed no project file. Its findings are rows 7 to 13, mended in 267da8e.
+A review run of the crossings on the tool's SKY130 sizing (56123f1, C extraction) found 44.0 deg of phase margin at ff, 125 C, 1.71 V, low passives and 1 mA, below the 45 deg row, while the sizing held its loop checks at the three locked corners only. The mend adds the crossings to the specs files, the characterisation and the sizing, and changes the SKY130 choices (commits ec30981 and 267da8e), recorded as rows 0 to 6. The change was then given to one reader with the locked specification, the requirements of the change and the plan, who worked in a copy of the project with the Python engine alone and changed no project file. Its findings are rows 7 to 13, mended in 267da8e.
 
 .. list-table::
    :header-rows: 1
