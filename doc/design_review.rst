@@ -489,7 +489,7 @@ The readers found these sound. ``Table.at``, ``curve``, ``threshold``, ``vth`` a
 Review of the corner crossings
 ------------------------------
 
-A review run of the crossings on the tool's SKY130 sizing (56123f1, C extraction) found 44.0 deg of phase margin at ff, 125 C, 1.71 V, low passives and 1 mA, below the 45 deg row, while the sizing held its loop checks at the three locked corners only. The mend adds the crossings to the specs files, the characterisation and the sizing, and changes the SKY130 choices (commits ec30981 and 267da8e), recorded as rows 0 to 6. The change was then given to one reader with the locked specification, the requirements of the change and the plan, who worked in a copy of the project with the Python engine alone and changed no project file. Its findings are rows 7 to 13, mended in 267da8e.
+A review run of the crossings on the tool's SKY130 sizing (56123f1, C extraction) found 44.0 deg of phase margin at ff, 125 C, 1.71 V, low passives and 1 mA, below the 45 deg row, while the sizing held its loop checks at the three locked corners only. The mend adds the crossings to the specs files, the characterisation and the sizing, and changes the SKY130 choices (commits ec30981 and 267da8e), recorded as rows 0 to 6. The engine figures of the old sizing in rows 0 to 2 come from the gm/ID path with the crossings added, before the mends of rows 1 to 3, on the sizing of 5a8f468, and the ngspice figures from ``godwit.operating.measure`` on that sizing's netlist at ff_hot_low; neither run is kept. The change was then given to one reader with the locked specification, the requirements of the change and the plan, who worked in a copy of the project with the Python engine alone and changed no project file. Its findings are rows 7 to 13, mended in 267da8e.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +532,7 @@ A review run of the crossings on the tool's SKY130 sizing (56123f1, C extraction
      - ``test_threshold_of_a_curve_that_leaks_above_the_criterion_at_zero_is_extrapolated``, ``design/sg13g2/study.md``
      - fixed
    * - 5
-     - The fault ``stale_sizing`` with a 20 nm grid made the sizing miss M5's saturation at sf_hot by 14 mV and stop, so the fault's build failed instead of the rebuilt check. The sizing keeps 9 mV at M0 (ss_cold) and 12 mV at M5 (sf_hot), the least saturation margins at the crossings, while the bias legs set Vbn1 and Vbn2 about 45 mV above the prediction at tt (``godwit:miss:bias_leg_narrow``).
+     - The fault ``stale_sizing`` with a 20 nm grid (the engine of ec30981) made the sizing miss M5's saturation at sf_hot by 14 mV and stop, so the fault's build failed instead of the rebuilt check. The sizing keeps 9 mV at M0 (ss_cold) and 12 mV at M5 (sf_hot), the least saturation margins at the crossings, while the bias legs set Vbn1 and Vbn2 about 45 mV above the prediction at tt (``godwit:miss:bias_leg_narrow``).
      - thin margin
      - The fault rounds to 5 nm, which sizes and moves the sizing. The crossings' run measured every row met, so the thin margins cost no row, and they are left to the search and its margins.
      - the fault ``stale_sizing``

@@ -78,14 +78,14 @@ def measured(args):
 
     kit = find_kit(args.kit)
     folder = Path(args.root) / "design" / kit.name
+    if args.first_cut and args.crossings:
+        raise GodwitError("--crossings: the crossings are measured on the tool's sizing, not on the first cut")
     config, corners = f"signoff/ldo_{kit.name}.toml", None
     if args.crossings:
         from .spec import read_spec
 
         config = f"signoff/ldo_{kit.name}_crossings.toml"
         corners = [crossing.name for crossing in read_spec(args.root, kit.name).crossings]
-    if args.first_cut and args.crossings:
-        raise GodwitError("--crossings: the crossings are measured on the tool's sizing, not on the first cut")
     if args.first_cut:
         target, digest = folder / "first_cut_measured.csv", None
     else:

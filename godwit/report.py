@@ -553,7 +553,11 @@ def _crossings(spec, result, names):
     if not measured:
         return lines + [f"No signoff run of the crossings is recorded for this sizing (`{names['crossings_file']}`).",
                         ""]
-    accuracy = next(row for row in read_toml(spec.limits_path)["spec"] if row.get("name") == "accuracy")
+    accuracy = next((row for row in read_toml(spec.limits_path).get("spec", [])
+                     if isinstance(row, dict) and row.get("name") == "accuracy"), None)
+    if accuracy is None or not {"min", "max"} <= set(accuracy):
+        raise GodwitError(f"{spec.limits_path}: missing key spec.accuracy.min or spec.accuracy.max, the limits that "
+                          "the crossings' measured deviation is held to")
     lines += [f"Measured by {run} (`{names['crossings_file']}`), each figure held to the locked limit of its "
               "row. The error is the prediction less the measured figure, and the accuracy is the largest "
               "deviation over the load bench's currents.", ""]
@@ -568,7 +572,7 @@ def _crossings(spec, result, names):
                 limit, error = spec.rows[row].limit, loop[key] - value
                 rows.append([crossing.name, f"{load * 1e3:g}", row, f"{loop[key]:.2f}", f"{value:.2f}",
                              f"{error:+.2f} {unit}", f"at least {limit:g}", "met" if value >= limit else "MISSED"])
-                if abs(error) > BOUNDS[row]:
+                if outside(row, loop[key], value):
                     misses.append(f"{row} at {crossing.name} and {load * 1e3:g} mA: {loop[key]:g} predicted, "
                                   f"{value:g} measured")
         for row in ("noise", "quiescent"):
@@ -606,6 +610,15 @@ def predicted_deviation(result, corner):
     """The output deviation that the loop's DC gain leaves, the worst of the loads (%)."""
     loops = result["corners"][corner]["loops"]
     return min(-100 / (1 + 10 ** (loop["dc_gain_db"] / 20)) for loop in loops.values())
+
+
+def outside(row, predicted, actual):
+    """A prediction of a row that misses its measured figure by more than the comparison bound."""
+    if row in ("phase_margin", "psrr"):
+        return abs(predicted - actual) > BOUNDS[row]
+    if row in ("noise", "quiescent"):
+        return abs(predicted / actual - 1) * 100 > BOUNDS["noise" if row == "noise" else "gm"]
+    return not 0.5 <= predicted / actual <= 2
 
 
 def _against_run(spec, result, measured, names, low, high):
@@ -647,12 +660,7 @@ def _against_run(spec, result, measured, names, low, high):
     misses = []
     for corner, load, row, predicted, actual, _ in rows:
         predicted, actual = float(predicted), float(actual)
-        limits = {"phase_margin": abs(predicted - actual) > BOUNDS["phase_margin"],
-                  "psrr": abs(predicted - actual) > BOUNDS["psrr"],
-                  "noise": abs(predicted / actual - 1) * 100 > BOUNDS["noise"],
-                  "quiescent": abs(predicted / actual - 1) * 100 > BOUNDS["gm"],
-                  "accuracy": not 0.5 <= predicted / actual <= 2}
-        if limits[row]:
+        if outside(row, predicted, actual):
             where = f"{corner}, every load" if load == "all" else f"{corner} and {load} mA"
             misses.append(f"{row} at {where}: {predicted:g} predicted, {actual:g} measured")
     lines += [f"Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), "

@@ -218,3 +218,35 @@ def test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses(s
     assert "| ff_hot_low | all | accuracy |  | -3.1000 |  | -2 to 2 | MISSED |" in text
     assert "| ff_hot_low | 20 | noise |  | 60.00 |  | at most 80 | met |" in text
     assert "1 predictions at the crossings miss:" in text and "- phase_margin at ff_hot_low and 1 mA" in text
+
+
+@pytest.mark.parametrize("row, predicted, inside, past", [
+    ("phase_margin", 60.0, 50.0, 49.9), ("phase_margin", 40.0, 50.0, 50.1), ("psrr", 44.0, 41.0, 40.9),
+    ("noise", 65.0, 50.01, 49.99), ("quiescent", 125.0, 100.01, 99.99), ("accuracy", -0.02, -0.01, -0.0099)])
+def test_a_prediction_is_outside_its_bound_just_past_it(row, predicted, inside, past):
+    from godwit.report import outside
+
+    assert not outside(row, predicted, inside)
+    assert outside(row, predicted, past)
+
+
+def test_a_limits_file_without_the_accuracy_limits_is_named(sized, tmp_path):
+    from godwit.report import _crossings
+
+    spec, *_, result = sized
+    text = LIMITS.read_text().replace('name = "accuracy"\n', 'name = "deviation"\n', 1)
+    (tmp_path / "limits.toml").write_text(text)
+    names = {"spec": "specs/sky130.toml", "crossings_measured": {("noise", "ff_hot_low", 0.02): 60.0},
+             "crossings_run": "a run", "crossings_file": "crossings_measured.csv"}
+    with pytest.raises(GodwitError, match="limits.toml: missing key spec.accuracy.min or spec.accuracy.max"):
+        _crossings(dataclasses.replace(spec, limits_path=tmp_path / "limits.toml"), result, names)
+
+
+def test_crossings_of_the_first_cut_are_refused(tmp_path):
+    import subprocess
+    import sys
+
+    result = subprocess.run([sys.executable, "-m", "godwit", "measured", "--first-cut", "--crossings", "--run",
+                             str(tmp_path), "--commit", "abc1234"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2 and "--crossings: the crossings are measured on the tool's sizing" in result.stderr
+    assert not any(tmp_path.iterdir())
