@@ -11,7 +11,10 @@ SECTIONS = {
     "pass": ("instances", "w", "l", "nf"),
     "bias": ("rs_length",),
 }
-WHOLE = {"units", "units_in", "cc_units", "instances", "nf"}
+WHOLE = {"units", "units_in", "cc_units", "instances", "nf", "rz_units", "rdamp_units"}
+# Rz and Rdamp shorter than the kit's least length are drawn as parallel units; a sizing without
+# these keys has one unit of each
+OPTIONAL = {"compensation": ("rz_units", "rdamp_units")}
 
 
 def _validate(path, data):
@@ -32,8 +35,10 @@ def _validate(path, data):
             if key not in table:
                 raise GodwitError(f"{path}: missing key {section}.{key}")
             sizing[section][key] = positive(path, f"{section}.{key}", table[key], key in WHOLE)
+        for key in OPTIONAL.get(section, ()):
+            sizing[section][key] = positive(path, f"{section}.{key}", table.get(key, 1), True)
         for key in table:
-            if key not in keys:
+            if key not in keys and key not in OPTIONAL.get(section, ()):
                 raise GodwitError(f"{path}: unknown key {section}.{key}")
     divider = sizing["divider"]
     if divider["units_in"] >= divider["units"]:
