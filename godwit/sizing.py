@@ -78,7 +78,12 @@ def read_first_sizing(path):
 
 def sizing_text(sizing):
     """The text of sizing.json, whose digest names the sizing that a signoff run measured."""
-    return json.dumps({"generator": f"godwit size --kit {sizing['kit']}", **sizing}, indent=1) + "\n"
+    # A count of one unit is left out, so that a sizing of single units keeps the text and digest that its
+    # measured figures name.
+    data = dict(sizing)
+    for section, keys in OPTIONAL.items():
+        data[section] = {key: value for key, value in sizing[section].items() if key not in keys or value != 1}
+    return json.dumps({"generator": f"godwit size --kit {sizing['kit']}", **data}, indent=1) + "\n"
 
 
 def write_sizing(sizing, path):
