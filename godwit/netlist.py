@@ -52,6 +52,12 @@ def _fet(name, model, nodes, size):
     return f"X{name} {nodes} {model} L={_um(size['l'])} W={_um(size['w'])} nf={size['nf']}"
 
 
+def unit_names(name, count):
+    """The instances of a resistor drawn as count parallel units: the name alone for one unit, so that a
+    sizing of single units keeps its netlist, otherwise the name numbered from 1."""
+    return [name] if count == 1 else [f"{name}{k}" for k in range(1, count + 1)]
+
+
 def divider_nodes(units, units_in):
     upper = [f"rf{i}" for i in range(1, units - units_in)]
     lower = [f"rin{i}" for i in range(1, units_in)]
@@ -79,8 +85,9 @@ def subcircuits(sizing, kit):
     mp = sizing["pass"]
     top += [_fet(f"MP{i}", kit.pfet, "vout pg vdd vdd", mp) for i in range(1, mp["instances"] + 1)]
     comp = sizing["compensation"]
-    top.append(f"XRdamp ng pg vss {kit.poly_resistor} L={_um(comp['rdamp_length'])}")
-    top.append(f"XRz ng cz vss {kit.poly_resistor} L={_um(comp['rz_length'])}")
+    for name, nodes in (("Rdamp", "ng pg"), ("Rz", "ng cz")):
+        length, count = comp[f"{name.lower()}_length"], comp.get(f"{name.lower()}_units", 1)
+        top += [f"X{unit} {nodes} vss {kit.poly_resistor} L={_um(length)}" for unit in unit_names(name, count)]
     top += [f"XCc{i} cz vout {kit.mim} W={_um(comp['cc_width'])} L={_um(comp['cc_length'])}"
             for i in range(1, comp["cc_units"] + 1)]
     divider = sizing["divider"]
