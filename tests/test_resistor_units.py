@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import re
 from pathlib import Path
@@ -6,7 +7,7 @@ import pytest
 
 from godwit.errors import GodwitError
 from godwit.kits import kit
-from godwit.netlist import check_views, subcircuits
+from godwit.netlist import check_views, subcircuits, write_views
 from godwit.sizing import read_sizing, sizing_text
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -52,3 +53,21 @@ def test_unit_count_that_is_not_a_whole_positive_number_is_named(tmp_path, key, 
         read_sizing(path)
     assert str(path) in str(refused.value) and f"compensation.{key}" in str(refused.value)
 
+
+def test_plan_holds_a_cell_for_each_unit(tmp_path):
+    spec = importlib.util.spec_from_file_location("rfc_ldo_layout", ROOT / "layout" / "sky130" / "rfc_ldo.py")
+    layout = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(layout)
+
+    plans = {}
+    for count in (1, 2):
+        folder = tmp_path / str(count)
+        folder.mkdir()
+        sizing = read_sizing(units_sizing(folder, rz_units=count))
+        write_views(sizing, kit("sky130"), folder)
+        _, devices = layout.read_netlist(folder / "rfc_ldo.spice", sizing)
+        plans[count] = layout.Plan(sizing, devices)
+    assert [slot.device for slot in plans[1].resistors] == ["RS", "Rz", "Rdamp"]
+    assert [slot.device for slot in plans[2].resistors] == ["RS", "Rz1", "Rz2", "Rdamp"]
+    assert {slot.variant for slot in plans[2].resistors[1:3]} == {plans[2].rz_cell}
+    assert plans[2].text() == plans[1].text()

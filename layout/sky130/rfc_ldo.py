@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from godwit.errors import GodwitError  # noqa: E402
 from godwit.kits import kit as find_kit  # noqa: E402
-from godwit.netlist import subcircuits  # noqa: E402
+from godwit.netlist import subcircuits, unit_names  # noqa: E402
 from godwit.sizing import read_sizing  # noqa: E402
 
 SIZING = ROOT / "build" / "design" / "sky130" / "sizing.json"
@@ -241,8 +241,13 @@ class Plan:
         compensation, divider = sizing["compensation"], sizing["divider"]
         self.divider_cell = self.resistor("R1", divider["unit_length"])
         self.rs_cell = self.resistor("RS", sizing["bias"]["rs_length"])
-        self.rz_cell = self.resistor("Rz", compensation["rz_length"])
-        self.rdamp_cell = self.resistor("Rdamp", compensation["rdamp_length"])
+        self.rz_units = unit_names("Rz", compensation["rz_units"])
+        self.rdamp_units = unit_names("Rdamp", compensation["rdamp_units"])
+        self.rz_cell = self.resistor(self.rz_units[0], compensation["rz_length"])
+        self.rdamp_cell = self.resistor(self.rdamp_units[0], compensation["rdamp_length"])
+        # right of the divider in the resistor row
+        self.resistors = [Slot(self.rs_cell, "RS")] + [Slot(self.rz_cell, name) for name in self.rz_units]
+        self.resistors += [Slot(self.rdamp_cell, name) for name in self.rdamp_units]
         self.cap_cell = self.add(Variant(f"mim_w{word(compensation['cc_width'])}_l{word(compensation['cc_length'])}", self.model("Cc1"),
                                          (("w", compensation["cc_width"]), ("l", compensation["cc_length"]))))
 
@@ -897,8 +902,9 @@ class Floor:
 
     def resistor_array(self, x0, y0, escape):
         """Every resistor in one row under the capacitor: the divider's units with the input units spread among them and
-        a dummy at each end, then RS, Rz and Rdamp. Their ends meet on met2 tracks above and below, and the tracks of
-        the nets that leave the array run right to x escape. Returns the ring."""
+        a dummy at each end, then RS and the units of Rz and Rdamp. Their ends meet on met2 tracks above and below, so
+        the units of one resistor are joined in parallel, and the tracks of the nets that leave the array run right to
+        x escape. Returns the ring."""
         divider = self.plan.sizing["divider"]
         total, inner = divider["units"], divider["units_in"]
         picks = set()
@@ -911,7 +917,7 @@ class Floor:
         upper, lower = iter(chain[:total - inner]), iter(chain[total - inner:])
         order = [None] + [next(lower) if k in picks else next(upper) for k in range(total)] + [None]
         cells = [(self.plan.divider_cell, name) for name in order]
-        cells += [(self.plan.rs_cell, "RS"), (self.plan.rz_cell, "Rz"), (self.plan.rdamp_cell, "Rdamp")]
+        cells += [(slot.variant, slot.device) for slot in self.plan.resistors]
         vss = self.devices["RS"].nodes[2]
 
         # chain ends alternate above and below
@@ -919,10 +925,10 @@ class Floor:
         for k, name in enumerate(chain):
             a, b = self.devices[name].nodes[:2]
             ends[name] = (a, b) if k % 2 == 0 else (b, a)
-        for name in ("RS", "Rz", "Rdamp"):
-            a, b = self.devices[name].nodes[:2]
-            shared = self.devices["Rz"].nodes[0]
-            ends[name] = (a, b) if b != shared else (b, a)
+        shared = self.devices[self.plan.rz_units[0]].nodes[0]
+        for slot in self.plan.resistors:
+            a, b = self.devices[slot.device].nodes[:2]
+            ends[slot.device] = (a, b) if b != shared else (b, a)
 
         placed, x = [], x0 + RING_MARGIN + 1000
         for variant, name in cells:
