@@ -26,7 +26,7 @@ def _out(args, kit):
 
 def size(args):
     kit = find_kit(args.kit, built=False)
-    write_sizings(args.root, kit.name, out=_out(args, kit))
+    write_sizings(args.root, kit.name, out=_out(args, kit), misses=getattr(args, "misses", False))
 
 
 def _design(args):
@@ -128,6 +128,15 @@ def study(args):
     run_study(args.root, find_kit(args.kit, built=False).name)
 
 
+def search(args):
+    from .search import run as run_search
+
+    kit = find_kit(args.kit, built=False)
+    if not run_search(args.root, kit.name, workers=args.workers, seed=args.seed):
+        raise GodwitError(f"design/{kit.name}/search.md: the best point of the search misses checks; it is written "
+                          "with every check that it misses")
+
+
 def crossings(args):
     from .spec import crossings_config_text, read_spec
 
@@ -153,6 +162,10 @@ def main(argv=None):
         command.add_argument("--kit", default="sky130")
         command.add_argument("--out", help="the folder to write or check, relative to the root (default: "
                                            "design/<kit>)")
+        if name == "size":
+            command.add_argument("--misses", action="store_true",
+                                 help="write the sizing even where it misses checks, each listed in the report "
+                                      "(a searched point that no choice makes feasible)")
         command.set_defaults(action=action)
     command = commands.add_parser("measured", help="copy a signoff run's figures of the first cut into design/<kit>/")
     command.add_argument("--kit", default="sky130")
@@ -189,6 +202,14 @@ def main(argv=None):
     command = commands.add_parser("study", help="size each alternative of the specs file's [[study]] list")
     command.add_argument("--kit", default="sky130")
     command.set_defaults(action=study)
+    command = commands.add_parser("search", help="search the free choices of specs/<kit>.toml and write "
+                                                 "design/<kit>/choices.toml and search.md")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--workers", type=int, default=None, help="processes that size points at once (default: "
+                                                                   "one per core)")
+    command.add_argument("--seed", type=int, default=None, help="the first population's seed (default: "
+                                                                "search.seed of the specs file)")
+    command.set_defaults(action=search)
     command = commands.add_parser("crossings", help="write signoff/ldo_<kit>_crossings.toml, the configuration "
                                                     "with each crossing of the specs file as a corner")
     command.add_argument("--kit", default="sky130")

@@ -19,6 +19,8 @@ KELVIN = 273.15
 RF = 1e9
 NOISE_BAND = (10.0, 1e5)
 GRID = 0.01
+# the saturation margin that the proof holds every device to at every corner that it runs
+PROOF_MARGIN = 0.05
 # steps of 1.5 times by which the beta multiplier's search climbs above a device's leakage
 LEAK_STEPS = 20
 # rounds of Rdamp's damping bound, each with the loop's crossovers at the Rdamp of the round before
@@ -124,7 +126,8 @@ def as_sizing(data, source):
                           "not measured")
     return Sizing(kit=data["kit"], vout=data["vout"], vdd=data["vdd"], iload_max=data["iload_max"],
                   devices=data["devices"], passes=dict(data["pass"]), divider={**data["divider"], "unit_width": width},
-                  compensation=data["compensation"], bias=data["bias"], vref=data["vref"])
+                  compensation={"rz_units": 1, "rdamp_units": 1, **data["compensation"]}, bias=data["bias"],
+                  vref=data["vref"])
 
 
 def read_first_cut(path):
@@ -145,11 +148,16 @@ class Circuit:
         self.sizing = sizing
         self.kit = find_kit(spec.design["kit"], built=False)
         self.recipe = RECIPES[self.kit.name]
-        measured = self.recipe.pass_length
-        if sizing.passes["l"] != measured:
-            raise GodwitError(f"pass.l: MP is {sizing.passes['l']:g} um long, but its capacitances in "
-                              f"{passives.path} were measured at L {measured:g} um")
-        self.k = spec.design["k"]
+        try:
+            self.pass_element = self.recipe.pass_element(sizing.passes["l"])
+        except GodwitError as error:
+            raise GodwitError(f"{passives.path}: {error}") from None
+        # K is that of the drawn mirrors, so that a hand sizing is analysed with its own
+        ratios = [sizing.devices[a]["w"] / sizing.devices[b]["w"] for a, b in (("M3a", "M3b"), ("M4a", "M4b"))]
+        self.k = round(ratios[0])
+        if not 2 <= self.k <= 4 or any(abs(ratio - self.k) > 1e-6 for ratio in ratios):
+            raise GodwitError(f"M3a and M4a must be 2 to 4 times as wide as M3b and M4b, not {ratios[0]:g} and "
+                              f"{ratios[1]:g} times")
         self.corners = {corner.name: corner for corner in (*spec.corners, *spec.crossings)}
         model.alias(spec.tables)
         tail, mirror = sizing.devices["M0"], sizing.devices["MB4"]
@@ -386,8 +394,8 @@ class Circuit:
 
     def capacitances(self, corner):
         width = self.sizing.passes["w"] * self.sizing.passes["instances"]
-        total = self.passives.value(corner, self.recipe.pass_device, "cgg_total") * width
-        drain = self.passives.value(corner, self.recipe.pass_device, "cgd_total") * width
+        total = self.passives.value(corner, self.pass_element, "cgg_total") * width
+        drain = self.passives.value(corner, self.pass_element, "cgd_total") * width
         return total - drain, drain
 
     def elements(self, corner):
@@ -397,8 +405,10 @@ class Circuit:
         divider = self.sizing.divider
         element = self.divider_element()
         total = divider["units"] * self.resistor(corner, element, divider["unit_length"])
-        return {"cc": comp["cc_units"] * unit, "rz": self.resistor(corner, poly, comp["rz_length"]),
-                "rdamp": self.resistor(corner, poly, comp["rdamp_length"]), "divider": total,
+        return {"cc": comp["cc_units"] * unit,
+                "rz": self.resistor(corner, poly, comp["rz_length"]) / comp.get("rz_units", 1),
+                "rdamp": self.resistor(corner, poly, comp["rdamp_length"]) / comp.get("rdamp_units", 1),
+                "divider": total,
                 "ratio": divider["units_in"] / divider["units"]}
 
     def divider_element(self):
@@ -521,16 +531,28 @@ class Circuit:
         return parts
 
     def area(self):
+        """The bare area of each part and the cell area that area_estimate gives for them."""
         s = self.sizing
-        active = sum(size["w"] * size["l"] for size in s.devices.values())
-        active += s.passes["w"] * s.passes["instances"] * s.passes["l"]
         comp = s.compensation
-        capacitor = comp["cc_units"] * comp["cc_width"] * comp["cc_length"]
         width = s.divider["unit_width"]
-        resistors = (s.divider["units"] * width * s.divider["unit_length"] + self.kit.bias[1] * s.bias["rs_length"]
-                     + self.kit.poly[1] * (comp["rz_length"] + comp["rdamp_length"]))
-        parts = {"devices": active, "Cc": capacitor, "resistors": resistors}
-        return parts, sum(parts.values()) * self.design["area"]["layout_factor"]
+        parts = {"devices": sum(size["w"] * size["l"] for size in s.devices.values()),
+                 "MP": s.passes["w"] * s.passes["instances"] * s.passes["l"],
+                 "Cc": comp["cc_units"] * comp["cc_width"] * comp["cc_length"],
+                 "resistors": (s.divider["units"] * width * s.divider["unit_length"]
+                               + self.kit.bias[1] * s.bias["rs_length"]
+                               + self.kit.poly[1] * (comp["rz_length"] * comp.get("rz_units", 1)
+                                                     + comp["rdamp_length"] * comp.get("rdamp_units", 1)))}
+        return parts, area_estimate(parts, self.design["area"])
+
+
+def area_estimate(parts, factors):
+    """The cell area from the bare area of each part, each times its own layout factor: MP and the
+    resistors sit under the MIM array as drawn, so that block is the larger of the array and of
+    them; the OTA and bias devices beside it; and the closure for the bounding box's empty corners
+    and routing channels."""
+    block = max(factors["capacitor"] * parts["Cc"], factors["pass"] * parts["MP"]
+                + factors["resistors"] * parts["resistors"])
+    return factors["closure"] * (block + factors["devices"] * parts["devices"])
 
 
 def capacitor_unit(passives, kit, corner, width, length):
@@ -553,6 +575,16 @@ def _length(circuit, corner, element, resistance, name):
     if length < 1.0:
         raise GodwitError(f"{name}: {resistance:.4g} ohm needs a {element} of {length:.3g} um, shorter than 1 um")
     return round(length, 2)
+
+
+def _units(circuit, corner, element, resistance, name, least=1.0):
+    """Length and count of parallel units for a resistance: one unit unless that would be shorter than
+    the least length, else the fewest units of at least that length."""
+    end = circuit.passives.value(corner, element, "ohm_end")
+    per_um = circuit.passives.value(corner, element, "ohm_per_um")
+    shortest = end + per_um * least
+    units = max(1, math.ceil(shortest / resistance - 1e-9)) if resistance < shortest else 1
+    return _length(circuit, corner, element, resistance * units, name), units
 
 
 def _leg(model, role, corner, current, length, potential, width_min, name, finger):
@@ -649,10 +681,12 @@ def bias_resistance(circuit, unit):
     return resistance
 
 
-def worst_pass_width(spec, model, corners, load, length, margin, vout):
-    """The pass-device width for saturation with margin at the load, at the corner that needs the most."""
+def worst_pass_width(spec, model, corners, load, length, vout):
+    """The pass-device width for saturation with each corner's margin at the load, at the corner that
+    needs the most."""
     widths = {}
     for corner in corners:
+        margin = spec.margin(corner.name)
         vsd = corner.vdd - vout
         overdrive = vsd - margin
         if overdrive <= 0.02:
@@ -664,6 +698,13 @@ def worst_pass_width(spec, model, corners, load, length, margin, vout):
 
         # the search stops 10 mV below the top of the tables' gate voltage
         top = min(1.0, char_setup(spec.design["kit"]).vgs_max - model.vth("pfet", corner.name, length, vsd, 0.0) - 0.01)
+        # Between tabled lengths the aligned curves span less VGS, so the top steps down until it reads.
+        for _ in range(LEAK_STEPS):
+            try:
+                excess(top)
+                break
+            except GodwitError:
+                top -= 0.02
         chosen = brentq(excess, 1e-3, top, xtol=1e-7) if excess(1e-3) < 0 < excess(top) else overdrive
         widths[corner.name] = model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=chosen).w
     worst = max(widths, key=widths.get)
@@ -674,13 +715,14 @@ def headroom_bound(spec, model, circuit):
     """At each corner, what MP leaves between vdd and ng at the lightest load, against the least that M10
     and M8 above ng need: twice the model's lowest saturation voltage and their two saturation margins."""
     d = spec.design
-    margin = d["margins"]["saturation"]
     load = d["load"][0]
     found = {}
     for corner in spec.corners:
+        margin = spec.margin(corner.name)
         room = circuit.device("MP", corner.name, load, corner.vdd - d["vout"], 0.0).vgs
         floor, source = model.vdsat_floor("pfet", corner.name)
-        found[corner.name] = {"room": room, "floor": floor, "source": source, "need": 2 * floor + 2 * margin}
+        found[corner.name] = {"room": room, "floor": floor, "source": source, "margin": margin,
+                              "need": 2 * floor + 2 * margin}
     return found
 
 
@@ -695,7 +737,7 @@ def check_headroom(spec, found):
     corner = tightest_headroom(found)
     f = found[corner]
     if f["room"] < f["need"]:
-        margin = d["margins"]["saturation"]
+        margin = f["margin"]
         raise GodwitError(
             f"OTA output, headroom at {corner} and {d['load'][0] * 1e3:g} mA: vdd - ng >= VDSsat(M10) + "
             f"VDSsat(M8) + 2 x {margin * 1e3:.0f} mV cannot hold. MP, sized for {margin * 1e3:.0f} mV of "
@@ -705,15 +747,10 @@ def check_headroom(spec, found):
             f"length and gm/ID that the model holds, and for every K, Ib and bias")
 
 
-def common_window(windows, margin):
-    """The window that every corner allows, less the margin at each edge."""
-    low = max(window[0] for window in windows.values()) + margin
-    high = min(window[1] for window in windows.values()) - margin
-    if not low < high:
-        lowest = max(windows, key=lambda name: windows[name][0])
-        highest = min(windows, key=lambda name: windows[name][1])
-        raise GodwitError(f"common-mode window: the highest lower edge plus margin ({low:.3f} V, at {lowest}) "
-                          f"does not lie below the lowest upper edge less margin ({high:.3f} V, at {highest})")
+def common_window(spec, windows):
+    """The common-mode window that every locked corner allows, each edge less its corner's margin."""
+    low = max(window[0] + spec.margin(name) for name, window in windows.items())
+    high = min(window[1] - spec.margin(name) for name, window in windows.items())
     return low, high
 
 
@@ -724,49 +761,34 @@ def damping_bounds(limits):
     return low, high, (math.sqrt(low * high) if 0 < low <= high else high)
 
 
-def divider_candidates(spec, circuit, states, windows):
-    """Whole-unit dividers whose vref lies inside every corner's window, with their spread and noise."""
+def divider(spec, circuit):
+    """The divider of the chosen N units, n_in of them in Rin: the unit length for the least total
+    resistance at every corner, and the narrowest measured width whose ratio spread stays within the
+    specs file's bound."""
     d = spec.design
-    low, high = common_window({name: window["cm"] for name, window in windows.items()}, d["margins"]["saturation"])
-    vout = spec.design["vout"]
-    least = d["divider"]["raise"] * vout / (d["divider"]["fraction"] * d["load"][0])
-    found, inside = [], 0
-    for units in range(2, d["divider"]["units_max"] + 1):
-        for units_in in range(1, units):
-            vref = vout * units_in / units
-            if not low <= vref <= high:
-                continue
-            inside += 1
-            for width in sorted(d["divider"]["widths"]):
-                try:
-                    element = circuit.kit.divider_element(width)
-                except GodwitError as error:
-                    raise GodwitError(f"{spec.path}: divider.widths: {error}") from None
-                length = max(_length(circuit, corner.name, element, least / units, "divider unit")
-                             for corner in spec.corners)
-                sigma = ratio_sigma(unit_sigma(circuit.kit.name, width, length), units, units_in)
-                if sigma <= d["divider"]["ratio_spread"]:
-                    found.append({"units": units, "units_in": units_in, "unit_length": length, "unit_width": width,
-                                  "vref": vref, "spread": sigma})
-                    break
-    if not found:
-        raise GodwitError(f"divider: of the {inside} whole-unit dividers of at most {d['divider']['units_max']} "
-                          f"units that put vref inside {low:.3f} to {high:.3f} V, none keeps the ratio spread within "
-                          f"{d['divider']['ratio_spread'] * 100:g} % at the widths of divider.widths")
-    middle = (low + high) / 2
-    found.sort(key=lambda item: (abs(item["vref"] - middle), item["units"]))
-    return found, (low, high)
+    units, units_in = d["divider"]["units"], d["divider"]["units_in"]
+    least = d["divider"]["raise"] * d["vout"] / (d["divider"]["fraction"] * d["load"][0])
+    for width in sorted(d["divider"]["widths"]):
+        try:
+            element = circuit.kit.divider_element(width)
+        except GodwitError as error:
+            raise GodwitError(f"{spec.path}: divider.widths: {error}") from None
+        length = max(_length(circuit, corner.name, element, least / units, "divider unit") for corner in spec.corners)
+        sigma = ratio_sigma(unit_sigma(circuit.kit.name, width, length), units, units_in)
+        if sigma <= d["divider"]["ratio_spread"]:
+            return {"units": units, "units_in": units_in, "unit_length": length, "unit_width": width,
+                    "vref": d["vout"] * units_in / units, "spread": sigma}
+    raise GodwitError(f"divider: {units_in}/{units} keeps the ratio spread within {d['divider']['ratio_spread'] * 100:g} "
+                      f"% at none of the widths of divider.widths ({', '.join(f'{w:g}' for w in d['divider']['widths'])} um)")
 
 
 def size(spec, model, passives, say=print, strict=True):
     """Every size of rfc_ldo from the specification, and the reasons for the choices.
 
-    With strict=False the headroom bound does not stop the sizing, and a divider that misses the
-    noise row is taken as the least noisy one, so that the analysis can list every check that the
-    choices miss.
+    With strict=False the headroom bound does not stop the sizing, so that the analysis can list
+    every check that the choices miss.
     """
     d = spec.design
-    margin = d["margins"]["saturation"]
     devices, unit = first_sizes(spec, model)
     sizing = Sizing(kit=d["kit"], vout=d["vout"], vdd=d["vdd"], iload_max=d["load"][1], devices=devices,
                     passes={"instances": 1, "w": d["pass"]["finger"] * d["pass"]["fingers"], "l": d["pass"]["l"],
@@ -775,7 +797,7 @@ def size(spec, model, passives, say=print, strict=True):
                              "unit_width": find_kit(d["kit"], built=False).divider_width},
                     compensation={"cc_units": 10, "cc_width": d["compensation"]["cc_width"],
                                   "cc_length": d["compensation"]["cc_length"], "rz_length": 10.0,
-                                  "rdamp_length": 5.0},
+                                  "rdamp_length": 5.0, "rz_units": 1, "rdamp_units": 1},
                     bias={"rs_length": 10.0}, vref=0.4)
     circuit = Circuit(spec, model, passives, sizing)
     notes = {}
@@ -787,7 +809,7 @@ def size(spec, model, passives, say=print, strict=True):
     say(f"godwit size: Rs {resistance / 1e3:.2f} kOhm for a unit current of {unit * 1e6:.3g} uA")
 
     # pass device
-    worst, width, widths = worst_pass_width(spec, model, spec.corners, d["load"][1], d["pass"]["l"], margin, d["vout"])
+    worst, width, widths = worst_pass_width(spec, model, spec.corners, d["load"][1], d["pass"]["l"], d["vout"])
     fingers = math.ceil(width / d["pass"]["finger"] - 1e-9)
     instances = math.ceil(fingers / d["pass"]["fingers"] - 1e-9)
     sizing.passes = {"instances": instances, "w": round(d["pass"]["finger"] * d["pass"]["fingers"], 4),
@@ -822,30 +844,13 @@ def size(spec, model, passives, say=print, strict=True):
     notes["targets"] = targets
     say("godwit size: Vbn1 {vbn1:.3f} V, Vbn2 {vbn2:.3f} V, Vbp2 {vbp2:.3f} V at tt".format(**targets))
 
-    # divider, nearest the middle of the common-mode window among those that keep the noise row
-    states = {corner.name: circuit.operate(corner.name, sizing.vref, d["load"][1]) for corner in spec.corners}
-    windows = {name: circuit.windows(name, state) for name, state in states.items()}
-    candidates, window = divider_candidates(spec, circuit, states, windows)
-    noise_row = spec.rows["noise"]
-    bound = noise_row.limit * (1 - d["margins"]["noise"])
-    chosen, passed_over = None, []
-    for candidate in candidates:
-        sizing.divider = {key: candidate[key] for key in ("unit_length", "units", "units_in", "unit_width")}
-        worst_noise = max((circuit.noise(name, state)["total"] * 1e6, name) for name, state in states.items())
-        if worst_noise[0] <= bound:
-            chosen = candidate
-            break
-        passed_over.append((candidate, worst_noise))
-    if chosen is None and not strict:
-        chosen = min(passed_over, key=lambda item: item[1][0])[0]
-        sizing.divider = {key: chosen[key] for key in ("unit_length", "units", "units_in", "unit_width")}
-    if chosen is None:
-        candidate, (value, corner) = min(passed_over, key=lambda item: item[1][0])
-        raise GodwitError(f"divider: no divider keeps the output noise within {bound:.1f} uV (the noise row of "
-                          f"{noise_row.limit:g} uV less {d['margins']['noise'] * 100:g} %); the least noisy, "
-                          f"{candidate['units_in']}/{candidate['units']}, gives {value:.1f} uV at {corner}")
+    # divider of the chosen units, its vref held to the common-mode window by the analysis
+    chosen = divider(spec, circuit)
+    sizing.divider = {key: chosen[key] for key in ("unit_length", "units", "units_in", "unit_width")}
     sizing.vref = round(chosen["vref"], 6)
-    notes["divider"] = {"chosen": chosen, "passed_over": passed_over, "window": window}
+    states = {corner.name: circuit.operate(corner.name, sizing.vref, d["load"][1]) for corner in spec.corners}
+    window = common_window(spec, {name: circuit.windows(name, state)["cm"] for name, state in states.items()})
+    notes["divider"] = {"chosen": chosen, "window": window}
     say(f"godwit size: divider {chosen['units_in']}/{chosen['units']} of {chosen['unit_width']:g} um x "
         f"{chosen['unit_length']:g} um, vref {sizing.vref:.4f} V in the window {window[0]:.3f} to {window[1]:.3f} V")
 
@@ -859,9 +864,10 @@ def size(spec, model, passives, say=print, strict=True):
     sizing.compensation["cc_units"] = max(1, round(cc / unit_c))
     cc = sizing.compensation["cc_units"] * unit_c
     rz = d["cout"] / (state["devices"]["MP"].gm * cc)
-    sizing.compensation["rz_length"] = _length(circuit, "tt", circuit.kit.poly[0], rz, "Rz")
+    sizing.compensation["rz_length"], sizing.compensation["rz_units"] = _units(circuit, "tt", circuit.kit.poly[0],
+                                                                              rz, "Rz")
     say(f"godwit size: Cc {sizing.compensation['cc_units']} units ({cc * 1e12:.2f} pF), Rz {rz / 1e3:.2f} kOhm "
-        f"for its zero at the {d['load'][0] * 1e3:g} mA output pole")
+        f"in {sizing.compensation['rz_units']} unit(s) for its zero at the {d['load'][0] * 1e3:g} mA output pole")
 
     # Rdamp's damping bound at each corner and crossing, first from the crossover that Cc sets at the
     # lightest load, then from the highest crossover of the loop at the phase-margin row's loads with
@@ -881,7 +887,8 @@ def size(spec, model, passives, say=print, strict=True):
             low = comp["damping_rf"] / (2 * math.pi * RF * cgd) if cgd > 0 else 0.0
             limits[name] = (low, high)
         low, high, rdamp = damping_bounds(limits)
-        sizing.compensation["rdamp_length"] = _length(circuit, "tt", circuit.kit.poly[0], rdamp, "Rdamp")
+        sizing.compensation["rdamp_length"], sizing.compensation["rdamp_units"] = _units(
+            circuit, "tt", circuit.kit.poly[0], rdamp, "Rdamp")
         if number < DAMPING_ROUNDS - 1:
             crossovers = {name: max(crossovers[name], *(circuit.loop(name, states[(name, load)], load)["crossover"]
                                                          for load in loads)) for name in crossovers}
@@ -898,13 +905,13 @@ def size(spec, model, passives, say=print, strict=True):
 def analyse(spec, circuit):
     """Every figure of a sized rfc_ldo at each locked corner, and the checks that hold it to the specification."""
     d = spec.design
-    margin = d["margins"]["saturation"]
     sizing = circuit.sizing
     vref = sizing.vref
     loads = sorted({d["load"][0], d["load"][1], *(load for row in spec.rows.values() for load in row.loads)})
     checks, corners = [], {}
     for corner in spec.corners:
         name = corner.name
+        margin = spec.margin(name)
         states = {load: circuit.operate(name, vref, load) for load in loads}
         first = states[d["load"][0]]
         window = circuit.windows(name, first)
@@ -970,7 +977,19 @@ def analyse(spec, circuit):
     row = spec.rows["area"]
     require(checks, "area", f"area <= {row.limit:g} um2", "all", None, area, row.limit, "max", "um2")
     return {"corners": corners, "crossings": crossings, "checks": checks, "area": (parts, area), "loads": loads,
-            "clamped": dict(circuit.clamped), "vsb_max": circuit.vsb_max, "starved": dict(circuit.starved)}
+            "clamped": dict(circuit.clamped), "vsb_max": circuit.vsb_max, "starved": dict(circuit.starved),
+            "thin": thin(checks, spec)}
+
+
+def thin(checks, spec):
+    """Every device whose saturation margin falls under the proof's 50 mV at a locked corner or a
+    crossing, with its least margin: {device: [(margin, corner, load), ...]}, least first."""
+    found = {}
+    for check in checks:
+        if check.name.startswith("saturation ") and check.value < PROOF_MARGIN:
+            found.setdefault(check.name.split(" ", 1)[1], []).append((check.value, check.corner, check.load))
+    return {device: sorted(entries, key=lambda item: (item[0], item[1], item[2]))
+            for device, entries in sorted(found.items())}
 
 
 def saturation_checks(checks, name, states, loads, margin, rule="VDS - VDSsat >= margin"):

@@ -34,7 +34,7 @@ class Recipe:
     resistors: dict
     mim: tuple
     pass_device: str
-    pass_length: float
+    pass_lengths: tuple
     vsg: float
     vsd: float
     gates: dict
@@ -46,6 +46,14 @@ class Recipe:
         """The passives file's element of the gate capacitance of the input, mirror or load device."""
         return f"{self.gates[name][0]}_{name}"
 
+    def pass_element(self, length):
+        """The passives file's element of the pass device at one of its measured lengths."""
+        for measured in self.pass_lengths:
+            if math.isclose(length, measured, rel_tol=1e-9):
+                return f"{self.pass_device}_l{measured:g}"
+        raise GodwitError(f"pass.l: MP is {length:g} um long, but its capacitances are measured at L "
+                          f"{', '.join(f'{item:g}' for item in self.pass_lengths)} um only")
+
 
 RECIPES = {
     # ngspice applies no tc1 or tc2 to a resistor whose value is an expression, as the xhigh_po
@@ -55,7 +63,7 @@ RECIPES = {
                    "res_xhigh_po_2p85": "{name} {a} {b} 0 sky130_fd_pr__res_xhigh_po_2p85 l={l:g}",
                    "res_high_po_1p41": "{name} {a} {b} 0 sky130_fd_pr__res_high_po_1p41 l={l:g}"},
         mim=("cap_mim_m3_1", "{name} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"),
-        pass_device="pfet_01v8", pass_length=0.15, vsg=0.9, vsd=0.4,
+        pass_device="pfet_01v8", pass_lengths=(0.15, 0.18, 0.22), vsg=0.9, vsd=0.4,
         gates={"input": ("pfet_01v8", 1.0, 1.0), "mirror": ("nfet_01v8", 0.75, 0.3), "load": ("pfet_01v8", 1.15, 0.25)},
         # the parameter files say nom where the rescap files say typical
         levels={"typical": "nom", "high": "high", "low": "low"},
@@ -68,7 +76,7 @@ RECIPES = {
                    "rhigh_w4": "{name} {a} {b} 0 rhigh w=4e-6 l={l:g}e-6",
                    "rppd_w1": "{name} {a} {b} 0 rppd w=1e-6 l={l:g}e-6"},
         mim=("cap_cmim", "{name} {a} {b} cap_cmim w={w:g}e-6 l={l:g}e-6"),
-        pass_device="sg13_lv_pmos", pass_length=0.13, vsg=0.6, vsd=0.24,
+        pass_device="sg13_lv_pmos", pass_lengths=(0.13, 0.16, 0.2), vsg=0.6, vsd=0.24,
         gates={"input": ("sg13_lv_pmos", 0.6, 0.5), "mirror": ("sg13_lv_nmos", 0.45, 0.25),
                "load": ("sg13_lv_pmos", 0.6, 0.2)},
         levels={"typical": "typ", "wcs": "wcs", "bcs": "bcs"},
@@ -87,7 +95,8 @@ def units_text(kit):
             f"resistors: R = ohm_end + ohm_per_um L from L {RESISTOR_LENGTHS[0]:g} and {RESISTOR_LENGTHS[1]:g} um "
             f"with {RESISTOR_VOLTAGE:g} V across and the body at the low end; "
             f"{mim}: C = f_per_um2 W L + f_per_um 2 (W + L) in F from {MIM_SIDES[0]:g} and {MIM_SIDES[1]:g} um squares "
-            f"at {FREQUENCY / 1e6:g} MHz; {device}: W {GATE_WIDTH:g} um, L {recipe.pass_length:g} um, one finger, "
+            f"at {FREQUENCY / 1e6:g} MHz; {device}_l<L>: W {GATE_WIDTH:g} um, L "
+            f"{', '.join(f'{length:g}' for length in recipe.pass_lengths)} um, one finger, "
             f"VSG {recipe.vsg:g} V and VSD {recipe.vsd:g} V from the corner's supply, capacitances in F per um of "
             f"width, {recipe.note}, cgg_total and cgd_total from the gate current at {FREQUENCY / 1e6:g} MHz "
             "(overlap included, cgd_total = -dQg/dVd); "
@@ -174,13 +183,14 @@ def deck(kit, corner):
 
     # The second pass device is driven at its drain, so the first one's gate current gives cgg
     # and the second one's gives cgd, both with overlap.
-    lines.append("* pass device")
+    lines.append("* pass device at each measured length")
     gate, drain = corner.vdd - recipe.vsg, corner.vdd - recipe.vsd
-    lines += [f"vs s 0 {corner.vdd:g}",
-              f"vg g 0 dc {gate:.6g} ac 1", f"vd d 0 {drain:.6g}",
-              instance("xm", "d", "g", "s", "s", recipe.pass_device, recipe.pass_length),
-              f"vgn gn 0 {gate:.6g}", f"vdn dn 0 dc {drain:.6g} ac 1",
-              instance("xn", "dn", "gn", "s", "s", recipe.pass_device, recipe.pass_length)]
+    lines.append(f"vs s 0 {corner.vdd:g}")
+    for i, length in enumerate(recipe.pass_lengths):
+        lines += [f"vg{i} g{i} 0 dc {gate:.6g} ac 1", f"vd{i} d{i} 0 {drain:.6g}",
+                  instance(f"xm{i}", f"d{i}", f"g{i}", "s", "s", recipe.pass_device, length),
+                  f"vgn{i} gn{i} 0 {gate:.6g}", f"vdn{i} dn{i} 0 dc {drain:.6g} ac 1",
+                  instance(f"xn{i}", f"dn{i}", f"gn{i}", "s", "s", recipe.pass_device, length)]
 
     # devices of the OTA driven at their gates: the input device, which loads the divider's tap,
     # and a mirror device of each type, whose gates load the mirror nodes
@@ -196,14 +206,19 @@ def deck(kit, corner):
     count = len(recipe.resistors) * len(RESISTOR_LENGTHS)
     lines += [".control", "op"]
     lines += [f"let ir{i} = i(vr{i})" for i in range(count)]
-    probe = setup.probe.format(name="xm", model=devices[recipe.pass_device].model, param="{param}")
-    lines += [f"let {param} = {probe.format(param=param)}" for param in ("cgg", "cgd")]
-    lines.append("write operating.raw " + " ".join(f"ir{i}" for i in range(count)) + " cgg cgd")
+    pass_params = []
+    for i in range(len(recipe.pass_lengths)):
+        probe = setup.probe.format(name=f"xm{i}", model=devices[recipe.pass_device].model, param="{param}")
+        lines += [f"let {param}{i} = {probe.format(param=param)}" for param in ("cgg", "cgd")]
+        pass_params += [f"cgg{i}", f"cgd{i}"]
+    lines.append("write operating.raw " + " ".join(f"ir{i}" for i in range(count)) + " " + " ".join(pass_params))
     lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
     lines += [f"let ic{i} = imag(i(vc{i}))" for i in range(len(MIM_SIDES))]
-    lines += ["let igate = imag(i(vg))", "let idrain = imag(i(vgn))"]
+    for i in range(len(recipe.pass_lengths)):
+        lines += [f"let igate{i} = imag(i(vg{i}))", f"let idrain{i} = imag(i(vgn{i}))"]
     lines += [f"let i{name} = imag(i(vg{name}))" for name in recipe.gates]
-    lines += ["write ac.raw " + " ".join(f"ic{i}" for i in range(len(MIM_SIDES))) + " igate idrain "
+    lines += ["write ac.raw " + " ".join(f"ic{i}" for i in range(len(MIM_SIDES)))
+              + "".join(f" igate{i} idrain{i}" for i in range(len(recipe.pass_lengths))) + " "
               + " ".join(f"i{name}" for name in recipe.gates),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -236,11 +251,13 @@ def measure(setup, corner, folder):
     rows += [(mim, "f_per_um2", float(area), "F/um^2"), (mim, "f_per_um", float(perimeter), "F/um")]
 
     # a source's current flows from its positive node through it, so the gate takes -i
-    device = recipe.pass_device
-    for param in ("cgg", "cgd"):
-        rows.append((device, param, abs(scalar(results, "operating.raw", param, path)) / GATE_WIDTH, "F/um"))
-    rows.append((device, "cgg_total", -scalar(results, "ac.raw", "igate", path) / omega / GATE_WIDTH, "F/um"))
-    rows.append((device, "cgd_total", scalar(results, "ac.raw", "idrain", path) / omega / GATE_WIDTH, "F/um"))
+    for i, length in enumerate(recipe.pass_lengths):
+        device = recipe.pass_element(length)
+        for param in ("cgg", "cgd"):
+            rows.append((device, param, abs(scalar(results, "operating.raw", f"{param}{i}", path)) / GATE_WIDTH,
+                         "F/um"))
+        rows.append((device, "cgg_total", -scalar(results, "ac.raw", f"igate{i}", path) / omega / GATE_WIDTH, "F/um"))
+        rows.append((device, "cgd_total", scalar(results, "ac.raw", f"idrain{i}", path) / omega / GATE_WIDTH, "F/um"))
     for name in recipe.gates:
         rows.append((recipe.gate_element(name), "cgg_per_um2", -scalar(results, "ac.raw", f"i{name}", path) / omega
                      / (GATE_WIDTH * GATE_LENGTH), "F/um^2"))

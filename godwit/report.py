@@ -174,8 +174,8 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     kit = find_kit(d["kit"], built=False)
     lines = [f"<!-- written by {names['command']} -->",
              f"# Sizing of rfc_ldo on {kit.label}", "",
-             f"`{names['command']}` sizes every device of `rfc_ldo` twice from the design choices in "
-             f"`{names['spec']}`, and holds both results to the corners and limits of `{names['limits']}`. The "
+             f"`{names['command']}` sizes every device of `rfc_ldo` twice from the fixed choices in "
+             f"`{names['spec']}` and the free choices in `{names['choices']}`, and holds both results to the corners and limits of `{names['limits']}`. The "
              f"gm/ID path writes `{names['target']}`, from which the netlist, the testbench values and the layout "
              f"are built. The square-law path writes `{names['square']}` beside it and is reported here for "
              "comparison. It gates nothing.", "",
@@ -225,8 +225,9 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
 
     # pass device
     lines += ["## Pass device", "",
-              f"MP is sized for {high * 1e3:g} mA with {d['margins']['saturation'] * 1e3:g} mV of saturation margin "
-              "at the corner that needs the widest device:", ""]
+              f"MP is sized for {high * 1e3:g} mA with the saturation margin of each corner ("
+              + ", ".join(f"{margin * 1e3:g} mV at {corner}" for corner, margin in d["margins"]["saturation"].items())
+              + ") at the corner that needs the widest device:", ""]
     rows = []
     for path in (main, other):
         if path.sizing is None:
@@ -381,10 +382,8 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
               f"load, so Rf + Rin is at least {least / d['divider']['raise'] / 1e3:g} kOhm, raised "
               f"{d['divider']['raise']:g} times to {least / 1e3:g} kOhm at every corner. It is drawn from N equal "
               f"units of {kit.divider_element(kit.divider_width)} with n_in in Rin, and vref = Vout "
-              "n_in / N. Of the whole-unit dividers with at "
-              f"most {d['divider']['units_max']} units whose vref lies {d['margins']['saturation'] * 1e3:g} mV inside "
-              "the common-mode window of every corner, the one nearest the middle is taken among those that keep "
-              "the predicted output noise within the noise row less its margin. The unit width is the narrowest "
+              "n_in / N. N and n_in are free choices, and the analysis holds vref inside the common-mode window "
+              "of every locked corner less its saturation margin. The unit width is the narrowest "
               "measured one whose ratio spread, (1 - n_in/N) s sqrt(1/n_in + 1/(N - n_in)), stays within "
               f"{d['divider']['ratio_spread'] * 100:g} %. The relative spread s of one unit is {SPREAD[kit.name]}.",
               ""]
@@ -394,13 +393,10 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
             continue
         notes = path.sizing.notes["divider"]
         chosen = notes["chosen"]
-        passed = ", ".join(f"{item['units_in']}/{item['units']} ({value:.1f} uV at {corner})"
-                           for item, (value, corner) in notes["passed_over"])
         rows.append([_label(path), f"{notes['window'][0]:.3f} to {notes['window'][1]:.3f}",
                      f"{chosen['units_in']}/{chosen['units']}", f"{chosen['unit_width']:g} x {chosen['unit_length']:g}",
-                     f"{path.sizing.vref:.4f}", f"{chosen['spread'] * 100:.3f}", passed or "none"])
-    lines += _table(["path", "window with margin (V)", "n_in/N", "unit (um)", "vref (V)", "ratio spread (%)",
-                     "passed over for noise"], rows)
+                     f"{path.sizing.vref:.4f}", f"{chosen['spread'] * 100:.3f}"])
+    lines += _table(["path", "window with margin (V)", "n_in/N", "unit (um)", "vref (V)", "ratio spread (%)"], rows)
     rows = [[corner, f"{result['corners'][corner]['elements']['divider'] / 1e3:.1f}",
              f"{d['vout'] / result['corners'][corner]['elements']['divider'] * 1e6:.2f}"] for corner in corners]
     lines += _table(["corner", "Rf + Rin, gm/ID path (kOhm)", "current (uA)"], rows)
@@ -469,26 +465,42 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     lines += _table(["corner"] + list(result["corners"]["tt"]["quiescent"]) + ["total", "square"], rows)
     parts, area = result["area"]
     alt_area = other.result["area"][1] if other.result else None
-    lines += [f"The area estimate is the drawn area of the devices ({parts['devices']:.0f} um2), the capacitor "
-              f"({parts['Cc']:.0f} um2) and the resistors ({parts['resistors']:.0f} um2), times a layout factor of "
-              f"{d['area']['layout_factor']:g} for wiring, spacing, guard rings and taps: {area:.0f} um2 on the "
-              f"gm/ID path and {_cell(alt_area, '.0f') or 'none'} um2 on the square-law path. The factor is the "
-              "ratio of the first cut's measured cell area to the same sum for its sizes, so it is a calibration "
-              "and not a prediction.", ""]
+    f = d["area"]
+    lines += [f"The area estimate gives each part its own layout factor, measured on the drawn SKY130 block. The "
+              f"MIM array ({parts['Cc']:.0f} um2 bare, factor {f['capacitor']:g}) holds MP ({parts['MP']:.0f} um2, "
+              f"factor {f['pass']:g}) and the resistors ({parts['resistors']:.0f} um2, factor {f['resistors']:g}) "
+              "under it, so that block takes the larger of the two. The OTA and bias devices "
+              f"({parts['devices']:.0f} um2, factor {f['devices']:g}) sit beside it, and a closure factor of "
+              f"{f['closure']:g} covers the bounding box's empty corners and routing channels. The estimate is "
+              f"{area:.0f} um2 on the gm/ID path and {_cell(alt_area, '.0f') or 'none'} um2 on the square-law path.",
+              ""]
 
     # checks
     checks = sorted(result["checks"], key=lambda check: check.margin / (abs(check.limit) or 1.0))
-    lines += ["## Checks", "",
-              f"The gm/ID path holds {len(result['checks'])} inequalities at the {len(spec.corners)} corners and the "
-              f"{len(spec.crossings)} crossings, and every one is met. The ten with the least relative margin:", ""]
-    lines += _table(["check", "where", "value", "limit", "margin"],
-                    [[check.name, _where(check), f"{check.value:.4g} {check.unit}", f"{check.limit:.4g}",
-                      f"{check.margin:+.3g}"] for check in checks[:10]])
+    missed = [check for check in checks if not check.met]
+    met = [check for check in checks if check.met]
+    row = lambda check: [check.name, _where(check), f"{check.value:.4g} {check.unit}", f"{check.limit:.4g}",
+                         f"{check.margin:+.3g}"]
+    if missed:
+        lines += ["## Checks", "",
+                  f"The gm/ID path holds {len(result['checks'])} inequalities at the {len(spec.corners)} corners and "
+                  f"the {len(spec.crossings)} crossings, and this sizing misses {len(missed)} of them. It is written "
+                  "with every miss, least relative margin first:", ""]
+        lines += _table(["check", "where", "value", "limit", "margin"], [row(check) for check in missed])
+        lines += ["The ten met checks with the least relative margin:", ""]
+    else:
+        lines += ["## Checks", "",
+                  f"The gm/ID path holds {len(result['checks'])} inequalities at the {len(spec.corners)} corners and "
+                  f"the {len(spec.crossings)} crossings, and every one is met. The ten with the least relative "
+                  "margin:", ""]
+    lines += _table(["check", "where", "value", "limit", "margin"], [row(check) for check in met[:10]])
     if other.result:
         failed = failures(other.result)
         lines += [f"The square-law path holds {len(other.result['checks'])} inequalities by its own model, and "
                   + (f"{len(failed)} fail:" if failed else "every one is met."), ""]
         lines += [f"- {check.text()}" for check in failed] + ([""] if failed else [])
+
+    lines += thin_section(spec, result)
 
     if result["starved"]:
         lines += ["These devices were driven below the tables' least VDS, where the model can't tell saturation, "
@@ -509,6 +521,34 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
     if first_cut:
         lines += _first_cut(spec, paths, first, measured_first, operating_first, names, low, high)
     return "\n".join(lines)
+
+
+def thin_rows(kit_name, result):
+    """The godwit:miss: row of each device under the proof's saturation margin, by name."""
+    return {f"godwit:miss:thin_saturation_{kit_name}_{device}": entries for device, entries in result["thin"].items()}
+
+
+def thin_section(spec, result):
+    from .engine import PROOF_MARGIN
+
+    lines = ["## Saturation margins under 50 mV", ""]
+    if not result["thin"]:
+        return lines + [f"Every device keeps at least {PROOF_MARGIN * 1e3:g} mV of saturation margin at every locked "
+                        "corner and crossing.", ""]
+    kit_name = spec.design["kit"]
+    locked = {corner.name for corner in spec.corners}
+    lines += [f"The proof holds every device to {PROOF_MARGIN * 1e3:g} mV of saturation margin at the corners that "
+              "it runs. The sizing steers by the margin of each locked corner in the specs file and holds the "
+              "crossings to 0 mV, so these devices are predicted under 50 mV (VDS - VDSsat, least first). Each is "
+              "a row of `signoff/pending` named in the last column.", ""]
+    rows = []
+    for name, entries in thin_rows(kit_name, result).items():
+        device = name.rsplit("_", 1)[1]
+        for margin, corner, load in entries:
+            kind = "corner" if corner in locked else "crossing"
+            rows.append([device, f"{corner} ({kind})", f"{load * 1e3:g}" if load is not None else "",
+                         f"{margin * 1e3:.1f}", name])
+    return lines + _table(["device", "where", "load (mA)", "margin (mV)", "pending row"], rows)
 
 
 def _crossings(spec, result, names):
@@ -799,11 +839,12 @@ def sizing_data(sized, kit):
     return validate(f"design/{kit.name}/sizing.json", data)
 
 
-def write_sizings(root, kit_name, say=print, out=None):
+def write_sizings(root, kit_name, say=print, out=None, misses=False):
     """Size rfc_ldo on both paths; write sizing.json from the gm/ID path, sizing_square.json and the report.
 
     They go into out, which defaults to design/<kit>, the folder whose inputs are read. Nothing is
-    written unless the gm/ID path meets every check.
+    written unless the gm/ID path meets every check, or misses is set, in which case the sizing is
+    written with every check that it misses.
     """
     import hashlib
     import json
@@ -834,14 +875,15 @@ def write_sizings(root, kit_name, say=print, out=None):
     paths = {"gmid": Sized("gmid", gmid), "square": Sized("square", SquareLaw(root, kit_name, tables=gmid._tables))}
     main = paths["gmid"]
     say("godwit size: gm/ID path")
-    main.sizing = size(spec, main.model, passives, say=say)
+    main.sizing = size(spec, main.model, passives, say=say, strict=not misses)
     main.result = analyse(spec, Circuit(spec, main.model, passives, main.sizing))
-    check_feasible(main.result, where)
+    if not misses:
+        check_feasible(main.result, where)
     data = sizing_data(main.sizing, kit)
     other = paths["square"]
     say("godwit size: square-law path")
     try:
-        other.sizing = size(spec, other.model, passives, say=say)
+        other.sizing = size(spec, other.model, passives, say=say, strict=not misses)
         other.result = analyse(spec, Circuit(spec, other.model, passives, other.sizing))
     except GodwitError as error:
         other.error = str(error)
@@ -864,6 +906,7 @@ def write_sizings(root, kit_name, say=print, out=None):
                 "leaves it out")
             crossings_measured = None
     names = {"command": f"godwit size --kit {kit_name}", "spec": f"specs/{kit_name}.toml",
+             "choices": f"design/{kit_name}/choices.toml",
              "crossings_measured": crossings_measured, "crossings_run": _run_name(crossings_run),
              "crossings_file": f"design/{kit_name}/crossings_measured.csv",
              "limits": str(spec.limits_path.relative_to(root)), "summary": f"char/{kit_name}/summary.csv",
@@ -885,6 +928,10 @@ def write_sizings(root, kit_name, say=print, out=None):
     (out / "sizing_report.md").write_text(text + "\n")
     say(f"godwit size: wrote {out / 'sizing.json'} (sizing {digest}), {out / 'sizing_square.json'} and "
         f"{out / 'sizing_report.md'}")
+    missed = failures(main.result)
+    if missed:
+        say(f"godwit size: the sizing misses {len(missed)} of {len(main.result['checks'])} checks, each listed in "
+            f"{out / 'sizing_report.md'}")
     return paths
 
 

@@ -61,11 +61,12 @@ def _describe(check):
 def study_text(spec, rows, command):
     d = spec.design
     lines = [f"<!-- written by {command} -->", f"# Study of the design choices on {d['kit']}", "",
-             f"`{command}` sizes `rfc_ldo` on the gm/ID path for the design choices of `{spec.path.name}` and for "
-             "each alternative of its `[[study]]` list, and holds every one to the same checks as `godwit size`, "
-             f"with the corners and rows of `{spec.limits_path.name}`. Where no divider keeps the output noise "
-             "within the noise row, the least noisy one is taken, and the headroom bound at which `godwit size` stops "
-             "(below) does not stop the sizing, so that every check that a choice misses is listed. A row that stops before the analysis gives the reason. Figures are predictions at the worst locked corner and load: output noise (uV), "
+             f"`{command}` sizes `rfc_ldo` on the gm/ID path for the free choices of `{spec.choices_path.name}` "
+             f"(the searched point) and for each alternative of the `[[study]]` list of `{spec.path.name}`, its "
+             "neighbours, and holds every one to the same checks as `godwit size`, with the corners and rows of "
+             f"`{spec.limits_path.name}`. The headroom bound at which `godwit size` stops (below) does not stop the "
+             "sizing, so that every check that a choice misses is listed. A row that stops before the analysis gives "
+             "the reason. Figures are predictions at the worst locked corner and load: output noise (uV), "
              "quiescent current (uA), phase margin (deg), PSRR at 10 kHz (dB) and area (um2).", ""]
     lines += ["| choice | changes | checks failed | noise | Iq | PM | PSRR | area |", "|---|---|---|---|---|---|---|---|"]
     for name, changes, found in rows:
@@ -79,11 +80,11 @@ def study_text(spec, rows, command):
     lines += ["", "## The bound from the tables", ""]
     first = rows[0][2] if rows else {}
     if "sizing" not in first:
-        lines += ["Not computed: the choices as specified stop before the pass device is sized."]
+        lines += ["Not computed: the searched choices stop before the pass device is sized."]
     else:
-        lines += ["For the choices as specified: at each corner, what MP leaves between vdd and ng at "
+        lines += ["For the searched choices: at each corner, what MP leaves between vdd and ng at "
                   f"{d['load'][0] * 1e3:g} mA, against what M10 and M8 above ng need at the least saturation "
-                  "voltage that the pfet table of the corner holds, with their two saturation margins. No width, "
+                  "voltage that the pfet table of the corner holds, with their two saturation margins at that corner. No width, "
                   "length or gm/ID of M10 and M8 needs less, and K, Ib and the bias change neither side.", "",
                   "| corner | MP leaves (V) | least VDSsat (V) | M10 and M8 need (V) | left (mV) |",
                   "|---|---|---|---|---|"]
@@ -118,7 +119,7 @@ def run(root, kit_name, say=print):
     check_settings(passives, (*spec.corners, *spec.crossings))
     check_corners(root, kit_name, (*spec.corners, *spec.crossings), f"{spec.limits_path} or {spec.path}", spec.tables)
     model = GmId(root, kit_name)
-    choices = [("as specified", spec.design)] + list(spec.study)
+    choices = [("as searched", spec.design)] + list(spec.study)
     rows = []
     for number, (name, design) in enumerate(choices, start=1):
         started = time.monotonic()

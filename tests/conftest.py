@@ -5,7 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130"
-INPUTS = ("first_sizing.toml", "first_cut_measured.csv", "first_cut_operating.csv", "measured.csv",
+INPUTS = ("choices.toml", "first_sizing.toml", "first_cut_measured.csv", "first_cut_operating.csv", "measured.csv",
           "crossings_measured.csv")
 
 

@@ -145,7 +145,8 @@ def test_each_saturation_edge_is_held_just_inside_and_just_outside(engine, name)
     worst = min((check for check in result["checks"] if check.name == name), key=lambda check: check.margin)
     for margin, met in ((worst.value - 1e-4, True), (worst.value + 1e-4, False)):
         design = dict(spec.design)
-        design["margins"] = dict(design["margins"], saturation=margin)
+        steering = {corner: margin for corner in design["margins"]["saturation"]}
+        design["margins"] = dict(design["margins"], saturation=steering)
         edited = replace(spec, design=design)
         found = analyse(edited, Circuit(edited, model, passives, sizing))
         check = next(check for check in found["checks"] if check.name == name and check.corner == worst.corner
@@ -159,9 +160,14 @@ def test_each_saturation_edge_is_held_just_inside_and_just_outside(engine, name)
 def test_tightest_common_mode_window_in_either_order(order):
     windows = {"tt": (0.10, 0.60), "slow_hot": (0.05, 0.55), "fast_cold": (0.20, 0.70)}
     windows = dict(list(windows.items())[::order])
-    assert common_window(windows, 0.05) == pytest.approx((0.25, 0.50))
-    with pytest.raises(GodwitError, match="fast_cold.*slow_hot"):
-        common_window(windows, 0.2)
+    spec = read_spec(ROOT, "sky130")
+    assert common_window(spec, windows) == pytest.approx((0.25, 0.50))
+    # each edge less its own corner's margin: 50 mV at tt, 20 mV at the extremes
+    spec = read_spec(ROOT, "sg13g2")
+    assert common_window(spec, windows) == pytest.approx((0.22, 0.53))
+    # a closed window comes back with its edges crossed, for the common-mode checks to fail
+    low, high = common_window(spec, {"tt": (0.4, 0.42), "slow_hot": (0.3, 0.5)})
+    assert low > high
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -179,10 +185,10 @@ def test_damping_bounds_in_either_order(order):
 def test_pass_device_is_sized_at_the_corner_with_least_headroom_in_either_order(engine, order):
     spec, model, *_ = engine
     corners = list(spec.corners)[::order]
-    worst, width, widths = worst_pass_width(spec, model, corners, 0.02, 0.15, 0.05, 1.4)
+    worst, width, widths = worst_pass_width(spec, model, corners, 0.02, 0.15, 1.4)
     assert worst == "slow_hot" and width == max(widths.values()) and len(set(widths.values())) == 3
     squeezed = [replace(corner, vdd=1.48) if corner.name == "fast_cold" else corner for corner in corners]
-    worst, width, widths = worst_pass_width(spec, model, squeezed, 0.02, 0.15, 0.05, 1.4)
+    worst, width, widths = worst_pass_width(spec, model, squeezed, 0.02, 0.15, 1.4)
     assert worst == "fast_cold"
 
 
@@ -238,7 +244,7 @@ HAND = {
 @pytest.fixture
 def hand(engine):
     spec, _, passives, sizing, _ = engine
-    hand_sizing = replace(sizing, devices=HAND, vref=0.4)
+    hand_sizing = replace(sizing, devices=HAND, vref=0.4, passes={"instances": 5, "w": 500.0, "l": 0.15, "nf": 50})
     circuit = Circuit(spec, Ideal(), passives, hand_sizing)
     circuit.unit_current = lambda corner: 2e-6
     state = circuit.operate("tt", 0.4, 0.001)
@@ -321,22 +327,22 @@ def test_gm_id_path_refuses_a_lookup_just_outside_a_table(gmid, query, words):
 
 
 SPEC_EDITS = [
-    ("specs/sky130.toml", "crossover = 1.94e6\n", "", "missing key crossover"),
+    ("design/sky130/choices.toml", "crossover = ", "crossover_hz = ", "missing key crossover"),
     ("specs/sky130.toml", "[margins]", "[margins", "not valid TOML"),
-    ("specs/sky130.toml", "k = 3\n", "k = 5\n", "k must lie from 2 to 4"),
-    ("specs/sky130.toml", "ib = 25e-6\n", "ib = -25e-6\n", "ib must be a positive number"),
+    ("design/sky130/choices.toml", "k = 2\n", "k = 5\n", "k must lie from 2 to 4"),
+    ("design/sky130/choices.toml", "ib = ", "ib = -", "ib must be a positive number"),
     ("specs/sky130.toml", "[area]", "[area]\nspare = 1", "unknown key area.spare"),
     ("specs/sky130.toml", "vdd = 1.8\n", "vdd = 1.7\n", "corner tt of"),
     ("specs/sky130.toml", "load = [0.001, 0.020]", "load = [0.001, 0.010]", "outside the load range"),
-    ("specs/sky130.toml", 'input = { l = 0.5, gm_id = 16.2 }', 'input = { gm_id = 16.2 }', "missing key ota.input.l"),
-    ("specs/sky130.toml", 'input = { l = 0.5, gm_id = 16.2 }', 'input = { l = 0.5 }',
+    ("design/sky130/choices.toml", 'input = { l = 0.35, ', 'input = { ', "missing key ota.input.l"),
+    ("design/sky130/choices.toml", 'input = { l = 0.35, gm_id = 15.72 }', 'input = { l = 0.35 }',
      "ota.input must give its l and exactly one of overdrive and gm_id"),
     ("signoff/ldo_sky130.limits.toml", 'name = "tt"', 'name = "typical"', "missing key corner tt"),
     ("signoff/ldo_sky130.limits.toml", 'name = "fast_cold"', 'name = "cold"', "missing key corner fast_cold"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}\n', "",
      "missing key spec.phase_margin.at.iload"),
-    ("specs/sky130.toml", 'input = { l = 0.5, gm_id = 16.2 }', 'input = { l = 0.5, overdrive = 0.1, gm_id = 16.2 }',
-     "ota.input must give its l and exactly one of overdrive and gm_id"),
+    ("design/sky130/choices.toml", 'input = { l = 0.35, gm_id = 15.72 }',
+     'input = { l = 0.35, overdrive = 0.1, gm_id = 15.72 }', "ota.input must give its l and exactly one of overdrive and gm_id"),
     ("signoff/ldo_sky130.limits.toml", 'name = "phase_margin"', 'name = "pm"', "missing key spec.phase_margin"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}', 'at = {iload = ["1m", "x"]}',
      "spec.phase_margin.at.iload[1] is not a current"),
@@ -355,7 +361,8 @@ def test_bad_input_names_the_file_and_key(sizing_project, name, old, new, words)
     assert nothing_written(root)
 
 
-@pytest.mark.parametrize("name", ["specs/sky130.toml", "char/sky130/summary.csv", "char/sky130/passives.csv",
+@pytest.mark.parametrize("name", ["specs/sky130.toml", "design/sky130/choices.toml", "char/sky130/summary.csv",
+                                  "char/sky130/passives.csv",
                                   "design/sky130/first_cut_operating.csv", "design/sky130/first_cut_measured.csv"])
 def test_missing_input_is_named(sizing_project, name):
     root = sizing_project
@@ -376,8 +383,8 @@ def test_missing_corner_in_the_tables_is_named(sizing_project):
 
 @pytest.mark.parametrize("old, new, words", [
     ('name = "noise"\nfigure = "noise.vn_uvrms"\nmax = 80', 'name = "noise"\nfigure = "noise.vn_uvrms"\nmax = 40',
-     "no divider keeps the output noise within 34.0 uV"),
-    ('figure = "stb.pm_deg"\nmin = 45', 'figure = "stb.pm_deg"\nmin = 85', "phase margin: PM >= 85 + 10 deg"),
+     "output noise: noise <= 40 uV less 15 %"),
+    ('figure = "stb.pm_deg"\nmin = 45', 'figure = "stb.pm_deg"\nmin = 85', "phase margin: PM >= 85 + 14.5 deg"),
     ('figure = "iq.iq_ua"\nmax = 300', 'figure = "iq.iq_ua"\nmax = 60', "quiescent current: Iq <= 60 uA"),
 ])
 def test_infeasible_specification_names_the_inequality_and_the_corner(sizing_project, old, new, words):
@@ -575,14 +582,18 @@ def test_gm_id_path_predicts_its_own_phase_margin_at_fast_cold_within_ten_degree
         assert loop["phase_margin"] == pytest.approx(measured[("phase_margin", "fast_cold", load)], abs=10)
 
 
-@pytest.mark.xfail(strict=True, reason="listed as godwit:miss:bias_leg_narrow in signoff/pending")
-@pytest.mark.parametrize("corner", ["tt", "slow_hot"])
-def test_bias_legs_set_vbn1_within_thirty_millivolts_of_ngspice(gmid, corner):
+NARROW = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:bias_leg_narrow in signoff/pending")
+
+
+@pytest.mark.parametrize("corner, node", [("tt", "vbn1"), pytest.param("slow_hot", "vbn1", marks=NARROW),
+                                          pytest.param("tt", "vbp2", marks=NARROW),
+                                          pytest.param("slow_hot", "vbp2", marks=NARROW)])
+def test_bias_legs_set_their_potential_within_thirty_millivolts_of_ngspice(gmid, corner, node):
     from godwit.operating import load_operating
 
     *_, result = gmid
-    predicted = result["corners"][corner]["states"][0.001]["nodes"]["vbn1"]
-    assert predicted == pytest.approx(load_operating(ROOT, "sky130").node(corner, "1m", "Xbias.vbn1"), abs=0.03)
+    predicted = result["corners"][corner]["states"][0.001]["nodes"][node]
+    assert predicted == pytest.approx(load_operating(ROOT, "sky130").node(corner, "1m", f"Xbias.{node}"), abs=0.03)
 
 
 def test_gm_id_path_refuses_a_width_current_or_overdrive_that_is_not_positive(gmid):

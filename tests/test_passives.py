@@ -91,7 +91,8 @@ def test_bad_corner_is_named(tmp_path, edit, words):
 def test_committed_figures_are_those_of_the_kit():
     passives = load_passives(ROOT, "sky130")
     for corner in ("tt", "slow_hot", "fast_cold"):
-        for element, quantity in (("res_xhigh_po_1p41", "ohm_per_um"), ("pfet_01v8", "cgg_total")):
+        for element, quantity in (("res_xhigh_po_1p41", "ohm_per_um"), ("pfet_01v8_l0.15", "cgg_total"),
+                                  ("pfet_01v8_l0.18", "cgg_total"), ("pfet_01v8_l0.22", "cgg_total")):
             assert passives.value(corner, element, quantity) > 0
 
     # about 2 kOhm per square on the xhigh_po sheet

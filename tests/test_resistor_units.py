@@ -30,8 +30,10 @@ def resistor_lines(netlist, stem):
 def test_one_unit_keeps_the_committed_netlist():
     sizing = read_sizing(DESIGN / "sizing.json")
     netlist = subcircuits(sizing, kit("sky130"))
-    assert resistor_lines(netlist, "Rz") == [f"XRz ng cz vss {POLY} L=11.79"]
-    assert resistor_lines(netlist, "Rdamp") == [f"XRdamp ng pg vss {POLY} L=6.19"]
+    compensation = sizing["compensation"]
+    assert compensation["rz_units"] == compensation["rdamp_units"] == 1
+    assert resistor_lines(netlist, "Rz") == [f"XRz ng cz vss {POLY} L={compensation['rz_length']:g}"]
+    assert resistor_lines(netlist, "Rdamp") == [f"XRdamp ng pg vss {POLY} L={compensation['rdamp_length']:g}"]
     check_views(sizing, kit("sky130"), DESIGN)
     assert sizing_text(sizing) == (DESIGN / "sizing.json").read_text()
 

@@ -142,14 +142,18 @@ def test_a_divider_width_that_was_not_measured_is_named():
         kit("sg13g2", built=False).divider_element(3.0)
 
 
-def test_sg13g2_sizing_stops_on_the_closed_output_window_and_writes_nothing(tmp_path):
+def test_sg13g2_sizing_names_its_misses_and_writes_them_only_when_asked(tmp_path):
     root = copy_project(tmp_path, "sg13g2")
     result = godwit(root, "size", "--kit", "sg13g2")
     assert result.returncode == 2
-    assert "OTA output, headroom at slow_hot and 1 mA: vdd - ng >= VDSsat(M10) + VDSsat(M8)" in result.stderr
-    assert re.search(r"leaves 0\.3\d\d V between vdd and ng, while the least saturation voltage in "
-                     r"\S*char/sg13g2/slow_hot/sg13_lv_pmos\.csv is 0\.1\d\d V", result.stderr), result.stderr
-    assert sorted(path.name for path in (root / "design" / "sg13g2").iterdir()) == []
+    assert "no sizing meets the specification" in result.stderr and "saturation M3b" in result.stderr, result.stderr
+    assert sorted(path.name for path in (root / "design" / "sg13g2").iterdir()) == ["choices.toml"]
+    result = godwit(root, "size", "--kit", "sg13g2", "--misses")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"the sizing misses \d+ of \d+ checks", result.stdout), result.stdout
+    # the committed sizing is that of a fresh run
+    for name in ("sizing.json", "sizing_square.json", "sizing_report.md"):
+        assert (root / "design" / "sg13g2" / name).read_text() == (ROOT / "design" / "sg13g2" / name).read_text(), name
 
 
 def test_the_least_saturation_voltage_against_the_table_read_directly():
@@ -196,7 +200,7 @@ def test_a_missing_table_stops_the_bound(tmp_path):
 
 def _headroom(tt_room, slow_room, need=0.369):
     found = {"tt": tt_room, "slow_hot": slow_room}
-    return {name: {"room": room, "floor": (need - 0.1) / 2, "source": "table", "need": need}
+    return {name: {"room": room, "floor": (need - 0.1) / 2, "source": "table", "need": need, "margin": 0.05}
             for name, room in found.items()}
 
 
@@ -255,14 +259,15 @@ def test_study_sizes_each_choice_and_says_what_it_misses(tmp_path):
                     + '[[study]]\nname = "long legs"\n"bias.leg_l" = 8.0\n')
     result = godwit(root, "study", "--kit", "sg13g2")
     assert result.returncode == 0, result.stderr
-    assert re.search(r"as specified: \d+ checks failed \(1 of 3", result.stdout), result.stdout
+    assert re.search(r"as searched: \d+ checks failed \(1 of 3", result.stdout), result.stdout
     text = (root / "design" / "sg13g2" / "study.md").read_text()
     assert text.startswith("<!-- written by godwit study --kit sg13g2 -->")
-    assert re.search(r"\| as specified \| none \| \d+ of \d+ \|", text)
+    assert re.search(r"\| as searched \| none \| \d+ of \d+ \|", text)
     assert "| long mirror | ota.mirror = {'l': 2.0, 'gm_id': 6.0} |" in text
     assert "| long legs | bias.leg_l = 8.0 |" in text
-    assert "OTA output, headroom at slow_hot 1 mA by" in text
-    assert re.search(r"\| slow_hot \| 0\.3\d\d \| 0\.1\d\d \| 0\.3\d\d \| -\d+ \|", text), text
+    assert "saturation M3b at tt 1 mA by" in text
+    # with 20 mV of steering margin at slow_hot the bound leaves room there
+    assert re.search(r"\| slow_hot \| 0\.3\d\d \| 0\.1\d\d \| 0\.3\d\d \| \d+ \|", text), text
 
 
 def _result(noise, pm):
@@ -294,26 +299,29 @@ def test_the_drawn_divider_width_is_one_the_engine_can_choose():
 
 def test_a_pass_length_other_than_the_measured_one_is_refused(tmp_path):
     root = copy_project(tmp_path, "sg13g2")
-    path = root / "specs" / "sg13g2.toml"
-    path.write_text(path.read_text().replace("[pass]\nl = 0.13\n", "[pass]\nl = 0.2\n", 1))
+    path = root / "design" / "sg13g2" / "choices.toml"
+    text = path.read_text()
+    assert "[pass]\nl = 0.16\n" in text
+    path.write_text(text.replace("[pass]\nl = 0.16\n", "[pass]\nl = 0.25\n", 1))
     result = godwit(root, "size", "--kit", "sg13g2")
     assert result.returncode == 2
-    assert "pass.l: MP is 0.2 um long, but its capacitances" in result.stderr, result.stderr
+    assert "pass.l: MP is 0.25 um long, but its capacitances are measured at L 0.13, 0.16, 0.2 um" in result.stderr, \
+        result.stderr
 
 
 def test_a_device_driven_below_the_tables_is_named_by_its_saturation_check():
-    # The load near weak inversion drives M6 at slow_hot and 20 mA below the tables' least VDS of
-    # 0.05 V. The sizing reads it there, keeps its own VDS, and lists its saturation check with the
-    # shortfall instead of stopping on the lookup.
+    # A load of gm/ID 8 in strong inversion drives M8 at slow_hot and 1 mA to 34 mV of VDS, below the
+    # tables' least VDS of 0.05 V. The sizing reads it there, keeps its own VDS, and lists its
+    # saturation check with the shortfall instead of stopping on the lookup.
     spec = read_spec(ROOT, "sg13g2")
     design = copy.deepcopy(spec.design)
-    design["ota"]["load"] = {"l": 0.35, "gm_id": 18.0}
+    design["ota"]["load"] = {"l": 0.35, "gm_id": 8.0}
     found = outcome(dataclasses.replace(spec, design=design, study=()), GmId(ROOT, "sg13g2"),
                     load_passives(ROOT, "sg13g2"))
     assert "error" not in found, found.get("error")
     missed = [check for check in found["failed"]
-              if check.name == "saturation M6" and check.corner == "slow_hot" and check.load == 0.02]
-    assert missed and missed[0].value < 0 and missed[0].margin < -0.05
+              if check.name == "saturation M8" and check.corner == "slow_hot" and check.load == 0.001]
+    assert missed and missed[0].value < 0 and missed[0].margin < -0.035
 
 
 @pytest.mark.xfail(strict=True, reason="listed as godwit:miss:rhigh_flicker in signoff/pending")

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rfc_ldo import LAYERS, ROOT, TOP, LayoutError, shown, word  # noqa: E402
 
+from godwit.engine import area_estimate  # noqa: E402
 from godwit.errors import GodwitError, read_toml  # noqa: E402
 from godwit.kits import kit as find_kit  # noqa: E402
 from godwit.netlist import BIAS, OTA  # noqa: E402
@@ -38,7 +39,8 @@ def bare(sizing, kit):
         "capacitor": compensation["cc_units"] * compensation["cc_width"] * compensation["cc_length"],
         "resistors": (divider["units"] * kit.divider_width * divider["unit_length"]
                       + kit.bias[1] * sizing["bias"]["rs_length"]
-                      + kit.poly[1] * (compensation["rz_length"] + compensation["rdamp_length"])),
+                      + kit.poly[1] * (compensation["rz_length"] * compensation["rz_units"]
+                                       + compensation["rdamp_length"] * compensation["rdamp_units"])),
     }
 
 
@@ -59,8 +61,8 @@ def expected_cells(sizing, kit):
     # the divider row has a dummy unit at each end
     resistors = [(kit.divider_resistor, divider["unit_length"], divider["units"] + 2),
                  (kit.bias_resistor, sizing["bias"]["rs_length"], 1),
-                 (kit.poly_resistor, compensation["rz_length"], 1),
-                 (kit.poly_resistor, compensation["rdamp_length"], 1)]
+                 (kit.poly_resistor, compensation["rz_length"], compensation["rz_units"]),
+                 (kit.poly_resistor, compensation["rdamp_length"], compensation["rdamp_units"])]
     for model, length, count in resistors:
         name = resistor_cell(model, length)
         previous = cells.get(name, ("resistors", 0))[1]
@@ -227,7 +229,7 @@ def placement(boxes, array, dbu):
     return f"{sides[side]:.2f} um {side} the array ({outside.area() * dbu ** 2:.0f} um2 outside it)"
 
 
-def report(drawing, sizing, kit, factor):
+def report(drawing, sizing, kit, factors):
     bare_areas = bare(sizing, kit)
     parts = measure(drawing, sizing, kit)
     array = parts["capacitor"][0]
@@ -237,7 +239,8 @@ def report(drawing, sizing, kit, factor):
     rows = [
         ("capacitor block", f"{compensation['cc_units']} units", "capacitor", False),
         ("pass device MP", f"{passing['instances']} instances", "pass", True),
-        ("resistors", f"{divider['units'] + 5} cells", "resistors", True),
+        ("resistors", f"{divider['units'] + 3 + compensation['rz_units'] + compensation['rdamp_units']} cells",
+         "resistors", True),
         ("OTA in its guard ring", f"{len(fets(OTA))} devices", "ota", False),
         ("bias islands", f"{len(fets(BIAS))} devices", "bias", False),
     ]
@@ -254,6 +257,8 @@ def report(drawing, sizing, kit, factor):
     lines.append(f"| devices (OTA and bias) | {len(fets(OTA)) + len(fets(BIAS))} devices | {devices:.0f} | "
                  f"{drawn_devices:.0f} | {drawn_devices / devices:.3g} |  |  |")
     total = sum(bare_areas.values())
+    engine_parts = {"devices": bare_areas["ota"] + bare_areas["bias"], "MP": bare_areas["pass"],
+                    "Cc": bare_areas["capacitor"], "resistors": bare_areas["resistors"]}
     lines.append(f"| cell bounding box | every part | {total:.0f} | {cell.area():.0f} | {cell.area() / total:.3g} | "
                  f"{cell.width():.2f} x {cell.height():.2f} |  |")
 
@@ -265,7 +270,8 @@ def report(drawing, sizing, kit, factor):
               f"capacitor block, OTA and bias islands summed: {separate:.0f} um2",
               f"every part, overlaps counted once: {covered:.0f} um2",
               f"bounding box outside every part: {empty:.0f} um2 ({empty / cell.area():.1%})",
-              f"engine estimate, bare sum x {factor:g}: {total * factor:.0f} um2"]
+              f"engine estimate, each part times its factor of {shown(SPECS)}: "
+              f"{area_estimate(engine_parts, factors):.0f} um2"]
     return "\n".join(lines)
 
 
@@ -279,9 +285,12 @@ def main(argv=None):
         kit = find_kit(sizing["kit"])
         if kit.name != "sky130":
             raise LayoutError(f"{shown(args.sizing)} sizes for {kit.name}, not sky130")
-        factor = read_toml(SPECS)["area"]["layout_factor"]
+        factors = read_toml(SPECS).get("area")
+        for key in ("capacitor", "pass", "resistors", "devices", "closure"):
+            if not isinstance(factors, dict) or key not in factors:
+                raise GodwitError(f"{shown(SPECS)}: missing key area.{key}")
         drawing = Drawing(args.gds.resolve())
-        print(report(drawing, sizing, kit, factor))
+        print(report(drawing, sizing, kit, factors))
     except (GodwitError, LayoutError) as error:
         print(f"area_parts.py: {error}", file=sys.stderr)
         return 1
