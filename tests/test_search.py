@@ -115,10 +115,32 @@ def test_decode_and_encode_are_inverse_and_choices_text_reads_back(sky130, tmp_p
     assert holds(spec.search, [vector], chosen)
 
 
-def test_the_first_population_does_not_hold_the_committed_choices():
+# The SKY130 choices that the sizing had before the search, chosen by hand and by doc/crossing_choices.py.
+# Its mirrors of 3 um lie between the tabled lengths, so no point of the search can equal it.
+BEFORE = {"k": 3, "ib": 2.5e-05, "crossover": 1.94e6, "divider": {"units": 9, "units_in": 3}, "pass": {"l": 0.15},
+          "bias": {"leg_l": 4.0, "vbp2_l": 1.0},
+          "ota": {"input": {"l": 0.5, "gm_id": 16.2}, "mirror": {"l": 3.0, "gm_id": 13.5},
+                  "mirror_cascode": {"l": 3.0, "gm_id": 16.5}, "fold_cascode": {"l": 2.0, "gm_id": 13.8},
+                  "load_cascode": {"l": 0.5, "gm_id": 15.4}, "load": {"l": 2.0, "gm_id": 16.5}}}
+
+
+def test_the_first_population_holds_neither_the_committed_choices_nor_those_before_the_search():
     spec = read_spec(ROOT, "sky130", choices=False)
+    population = first_population(spec.search, spec.search.seed)
     _, chosen = read_choices(ROOT / "design" / "sky130" / "choices.toml")
-    assert not holds(spec.search, first_population(spec.search, spec.search.seed), chosen)
+    assert not holds(spec.search, population, chosen)
+    assert not holds(spec.search, population, BEFORE)
+    # a population that holds a point is told so
+    assert holds(spec.search, [encode(spec.search, chosen)], chosen)
+
+
+def test_search_refuses_nokit(tmp_path):
+    import subprocess
+    import sys
+
+    result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(tmp_path), "search", "--kit", "nokit"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2 and "unknown kit 'nokit'" in result.stderr, result.stderr
 
 
 def project(tmp_path, kit="sky130"):

@@ -347,7 +347,97 @@ The least predicted figure of each loop check over the locked corners and the cr
 | psrr | 1 | 42.6 dB | fast_cold_high (crossing) |
 | psrr | 20 | 42.5 dB | fast_cold_high (crossing) |
 
-No signoff run of the crossings is recorded for this sizing (`design/sky130/crossings_measured.csv`).
+Measured by signoff run signoff/ldo_sky130_crossings.toml on commit a870c13, sizing 6337c0d5418f, layout netlist with C extraction (`design/sky130/crossings_measured.csv`), each figure held to the locked limit of its row. The error is the prediction less the measured figure, and the accuracy is the largest deviation over the load bench's currents.
+
+| crossing | load (mA) | row | predicted | measured | error | limit |  |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 1 | phase_margin | 61.20 | 60.37 | +0.83 deg | at least 45 | met |
+| ff_hot_low | 1 | psrr | 47.86 | 46.88 | +0.98 dB | at least 40 | met |
+| ff_hot_low | 5 | phase_margin | 96.36 | 90.70 | +5.66 deg | at least 45 | met |
+| ff_hot_low | 20 | phase_margin | 112.72 | 101.72 | +11.00 deg | at least 45 | met |
+| ff_hot_low | 20 | psrr | 47.37 | 46.42 | +0.96 dB | at least 40 | met |
+| ff_hot_low | 20 | noise |  | 53.70 |  | at most 80 | met |
+| ff_hot_low | 1 | quiescent |  | 201.87 |  | at most 300 | met |
+| ff_hot_low | 20 | quiescent |  | 201.85 |  | at most 300 | met |
+| ff_hot_low | all | accuracy |  | -0.0220 |  | -2 to 2 | met |
+| ss_cold | 1 | phase_margin | 91.75 | 83.28 | +8.47 deg | at least 45 | met |
+| ss_cold | 1 | psrr | 42.89 | 41.45 | +1.45 dB | at least 40 | met |
+| ss_cold | 5 | phase_margin | 114.99 | 100.39 | +14.61 deg | at least 45 | met |
+| ss_cold | 20 | phase_margin | 119.38 | 103.79 | +15.59 deg | at least 45 | met |
+| ss_cold | 20 | psrr | 42.60 | 41.17 | +1.43 dB | at least 40 | met |
+| ss_cold | 20 | noise |  | 48.35 |  | at most 80 | met |
+| ss_cold | 1 | quiescent |  | 79.67 |  | at most 300 | met |
+| ss_cold | 20 | quiescent |  | 79.66 |  | at most 300 | met |
+| ss_cold | all | accuracy |  | -0.0243 |  | -2 to 2 | met |
+| sf_hot | 1 | phase_margin | 61.50 | 59.59 | +1.91 deg | at least 45 | met |
+| sf_hot | 1 | psrr | 48.00 | 47.06 | +0.94 dB | at least 40 | met |
+| sf_hot | 5 | phase_margin | 96.67 | 89.96 | +6.71 deg | at least 45 | met |
+| sf_hot | 20 | phase_margin | 113.06 | 101.38 | +11.68 deg | at least 45 | met |
+| sf_hot | 20 | psrr | 47.46 | 46.58 | +0.88 dB | at least 40 | met |
+| sf_hot | 20 | noise |  | 53.91 |  | at most 80 | met |
+| sf_hot | 1 | quiescent |  | 200.66 |  | at most 300 | met |
+| sf_hot | 20 | quiescent |  | 200.64 |  | at most 300 | met |
+| sf_hot | all | accuracy |  | -0.0231 |  | -2 to 2 | met |
+| sf_cold | 1 | phase_margin | 92.38 | 83.42 | +8.96 deg | at least 45 | met |
+| sf_cold | 1 | psrr | 42.72 | 41.73 | +0.99 dB | at least 40 | met |
+| sf_cold | 5 | phase_margin | 115.31 | 101.32 | +13.99 deg | at least 45 | met |
+| sf_cold | 20 | phase_margin | 119.98 | 105.09 | +14.89 deg | at least 45 | met |
+| sf_cold | 20 | psrr | 42.58 | 41.62 | +0.97 dB | at least 40 | met |
+| sf_cold | 20 | noise |  | 48.10 |  | at most 80 | met |
+| sf_cold | 1 | quiescent |  | 84.08 |  | at most 300 | met |
+| sf_cold | 20 | quiescent |  | 84.07 |  | at most 300 | met |
+| sf_cold | all | accuracy |  | -0.0240 |  | -2 to 2 | met |
+| fs_hot | 1 | phase_margin | 60.82 | 59.24 | +1.58 deg | at least 45 | met |
+| fs_hot | 1 | psrr | 48.03 | 47.15 | +0.88 dB | at least 40 | met |
+| fs_hot | 5 | phase_margin | 95.48 | 89.44 | +6.04 deg | at least 45 | met |
+| fs_hot | 20 | phase_margin | 112.35 | 101.15 | +11.21 deg | at least 45 | met |
+| fs_hot | 20 | psrr | 47.47 | 46.62 | +0.85 dB | at least 40 | met |
+| fs_hot | 20 | noise |  | 53.65 |  | at most 80 | met |
+| fs_hot | 1 | quiescent |  | 203.01 |  | at most 300 | met |
+| fs_hot | 20 | quiescent |  | 202.99 |  | at most 300 | met |
+| fs_hot | all | accuracy |  | -0.0222 |  | -2 to 2 | met |
+| fs_cold | 1 | phase_margin | 90.89 | 83.07 | +7.82 deg | at least 45 | met |
+| fs_cold | 1 | psrr | 42.78 | 41.88 | +0.90 dB | at least 40 | met |
+| fs_cold | 5 | phase_margin | 114.57 | 101.22 | +13.35 deg | at least 45 | met |
+| fs_cold | 20 | phase_margin | 119.49 | 105.18 | +14.31 deg | at least 45 | met |
+| fs_cold | 20 | psrr | 42.64 | 41.77 | +0.87 dB | at least 40 | met |
+| fs_cold | 20 | noise |  | 47.89 |  | at most 80 | met |
+| fs_cold | 1 | quiescent |  | 85.35 |  | at most 300 | met |
+| fs_cold | 20 | quiescent |  | 85.34 |  | at most 300 | met |
+| fs_cold | all | accuracy |  | -0.0232 |  | -2 to 2 | met |
+| slow_hot_low | 1 | phase_margin | 61.26 | 58.93 | +2.34 deg | at least 45 | met |
+| slow_hot_low | 1 | psrr | 48.14 | 47.23 | +0.91 dB | at least 40 | met |
+| slow_hot_low | 5 | phase_margin | 95.93 | 89.05 | +6.88 deg | at least 45 | met |
+| slow_hot_low | 20 | phase_margin | 112.69 | 100.86 | +11.83 deg | at least 45 | met |
+| slow_hot_low | 20 | psrr | 47.55 | 46.70 | +0.85 dB | at least 40 | met |
+| slow_hot_low | 20 | noise |  | 53.87 |  | at most 80 | met |
+| slow_hot_low | 1 | quiescent |  | 202.01 |  | at most 300 | met |
+| slow_hot_low | 20 | quiescent |  | 201.99 |  | at most 300 | met |
+| slow_hot_low | all | accuracy |  | -0.0231 |  | -2 to 2 | met |
+| fast_cold_high | 1 | phase_margin | 91.83 | 84.32 | +7.51 deg | at least 45 | met |
+| fast_cold_high | 1 | psrr | 42.61 | 41.57 | +1.05 dB | at least 40 | met |
+| fast_cold_high | 5 | phase_margin | 114.86 | 101.54 | +13.32 deg | at least 45 | met |
+| fast_cold_high | 20 | phase_margin | 119.55 | 105.14 | +14.40 deg | at least 45 | met |
+| fast_cold_high | 20 | psrr | 42.49 | 41.46 | +1.03 dB | at least 40 | met |
+| fast_cold_high | 20 | noise |  | 47.98 |  | at most 80 | met |
+| fast_cold_high | 1 | quiescent |  | 85.01 |  | at most 300 | met |
+| fast_cold_high | 20 | quiescent |  | 85.01 |  | at most 300 | met |
+| fast_cold_high | all | accuracy |  | -0.0229 |  | -2 to 2 | met |
+
+Outside the bounds of the first-cut comparison (phase margin 10 deg, PSRR 3 dB), 12 predictions at the crossings miss:
+
+- phase_margin at ff_hot_low and 20 mA: 112.725 predicted, 101.721 measured
+- phase_margin at ss_cold and 5 mA: 114.995 predicted, 100.389 measured
+- phase_margin at ss_cold and 20 mA: 119.382 predicted, 103.788 measured
+- phase_margin at sf_hot and 20 mA: 113.062 predicted, 101.38 measured
+- phase_margin at sf_cold and 5 mA: 115.308 predicted, 101.32 measured
+- phase_margin at sf_cold and 20 mA: 119.982 predicted, 105.092 measured
+- phase_margin at fs_hot and 20 mA: 112.353 predicted, 101.146 measured
+- phase_margin at fs_cold and 5 mA: 114.569 predicted, 101.223 measured
+- phase_margin at fs_cold and 20 mA: 119.49 predicted, 105.176 measured
+- phase_margin at slow_hot_low and 20 mA: 112.687 predicted, 100.857 measured
+- phase_margin at fast_cold_high and 5 mA: 114.862 predicted, 101.54 measured
+- phase_margin at fast_cold_high and 20 mA: 119.549 predicted, 105.145 measured
 
 ## Quiescent current and area
 
@@ -415,6 +505,51 @@ The tables end at VSB 0.6 V. The gm/ID path read these bodies there, because the
 | M7 | tt | 0.950 |
 | M8 | fast_cold | 0.801 |
 | M8 | tt | 0.679 |
+
+## Predictions against the signoff run
+
+The figures that the signoff run measures, predicted by the gm/ID path for this sizing and measured by signoff run signoff/ldo_sky130.toml on commit a870c13, sizing 6337c0d5418f, layout netlist with C extraction (`design/sky130/measured.csv`). The error is the prediction less the measured figure. The output deviation is predicted from the loop's DC gain alone, and the measured one is the largest deviation over the load bench's currents.
+
+| corner | load (mA) | row | predicted | measured | error |
+|---|---|---|---|---|---|
+| tt | 1 | phase_margin | 77.22 | 72.64 | +4.58 deg |
+| tt | 1 | psrr | 44.97 | 44.02 | +0.95 dB |
+| tt | 5 | phase_margin | 108.52 | 97.48 | +11.04 deg |
+| tt | 20 | phase_margin | 116.78 | 103.78 | +13.00 deg |
+| tt | 20 | psrr | 44.74 | 43.84 | +0.90 dB |
+| tt | 20 | noise | 52.41 | 51.26 | +2.2 % |
+| tt | 1 | quiescent | 132.20 | 123.56 | +7.0 % |
+| tt | all | accuracy | -0.0021 | -0.0234 | +0.0213 % |
+| slow_hot | 1 | phase_margin | 78.86 | 74.25 | +4.62 deg |
+| slow_hot | 1 | psrr | 43.11 | 42.33 | +0.78 dB |
+| slow_hot | 5 | phase_margin | 111.31 | 100.34 | +10.97 deg |
+| slow_hot | 20 | phase_margin | 119.45 | 106.84 | +12.61 deg |
+| slow_hot | 20 | psrr | 42.56 | 41.83 | +0.73 dB |
+| slow_hot | 20 | noise | 58.64 | 59.61 | -1.6 % |
+| slow_hot | 1 | quiescent | 144.50 | 138.27 | +4.5 % |
+| slow_hot | all | accuracy | -0.0037 | -0.0238 | +0.0201 % |
+| fast_cold | 1 | phase_margin | 74.62 | 69.62 | +5.00 deg |
+| fast_cold | 1 | psrr | 47.65 | 46.53 | +1.12 dB |
+| fast_cold | 5 | phase_margin | 105.99 | 94.16 | +11.83 deg |
+| fast_cold | 20 | phase_margin | 115.46 | 100.80 | +14.66 deg |
+| fast_cold | 20 | psrr | 47.53 | 46.42 | +1.11 dB |
+| fast_cold | 20 | noise | 47.30 | 43.44 | +8.9 % |
+| fast_cold | 1 | quiescent | 132.30 | 122.03 | +8.4 % |
+| fast_cold | all | accuracy | -0.0020 | -0.0228 | +0.0208 % |
+
+Cell area: 31619 um2 estimated, 31494 um2 measured.
+
+Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), 9 predictions miss:
+
+- phase_margin at tt and 5 mA: 108.52 predicted, 97.48 measured
+- phase_margin at tt and 20 mA: 116.78 predicted, 103.78 measured
+- accuracy at tt, every load: -0.0021 predicted, -0.0234 measured
+- phase_margin at slow_hot and 5 mA: 111.31 predicted, 100.34 measured
+- phase_margin at slow_hot and 20 mA: 119.45 predicted, 106.84 measured
+- accuracy at slow_hot, every load: -0.0037 predicted, -0.0238 measured
+- phase_margin at fast_cold and 5 mA: 105.99 predicted, 94.16 measured
+- phase_margin at fast_cold and 20 mA: 115.46 predicted, 100.8 measured
+- accuracy at fast_cold, every load: -0.002 predicted, -0.0228 measured
 
 ## Predictions against the first cut
 
