@@ -347,7 +347,97 @@ The least predicted figure of each loop check over the locked corners and the cr
 | psrr | 1 | 42.6 dB | fast_cold_high (crossing) |
 | psrr | 20 | 42.5 dB | fast_cold_high (crossing) |
 
-No signoff run of the crossings is recorded for this sizing (`design/sky130/crossings_measured.csv`).
+Measured by signoff run signoff/ldo_sky130_crossings.toml on commit bfa8500, sizing e6263221157d, layout netlist with C extraction (`design/sky130/crossings_measured.csv`), each figure held to the locked limit of its row. The error is the prediction less the measured figure, and the accuracy is the largest deviation over the load bench's currents.
+
+| crossing | load (mA) | row | predicted | measured | error | limit |  |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 1 | phase_margin | 61.67 | 60.78 | +0.89 deg | at least 45 | met |
+| ff_hot_low | 1 | psrr | 48.27 | 47.64 | +0.63 dB | at least 40 | met |
+| ff_hot_low | 5 | phase_margin | 96.34 | 89.76 | +6.58 deg | at least 45 | met |
+| ff_hot_low | 20 | phase_margin | 114.40 | 100.01 | +14.39 deg | at least 45 | met |
+| ff_hot_low | 20 | psrr | 47.79 | 47.21 | +0.59 dB | at least 40 | met |
+| ff_hot_low | 20 | noise |  | 54.53 |  | at most 80 | met |
+| ff_hot_low | 1 | quiescent |  | 190.67 |  | at most 300 | met |
+| ff_hot_low | 20 | quiescent |  | 190.65 |  | at most 300 | met |
+| ff_hot_low | all | accuracy |  | -0.0181 |  | -2 to 2 | met |
+| ss_cold | 1 | phase_margin | 92.87 | 83.64 | +9.22 deg | at least 45 | met |
+| ss_cold | 1 | psrr | 42.97 | 41.56 | +1.41 dB | at least 40 | met |
+| ss_cold | 5 | phase_margin | 116.47 | 99.21 | +17.26 deg | at least 45 | met |
+| ss_cold | 20 | phase_margin | 120.91 | 102.31 | +18.60 deg | at least 45 | met |
+| ss_cold | 20 | psrr | 42.67 | 41.30 | +1.37 dB | at least 40 | met |
+| ss_cold | 20 | noise |  | 50.96 |  | at most 80 | met |
+| ss_cold | 1 | quiescent |  | 74.49 |  | at most 300 | met |
+| ss_cold | 20 | quiescent |  | 74.49 |  | at most 300 | met |
+| ss_cold | all | accuracy |  | -0.0239 |  | -2 to 2 | met |
+| sf_hot | 1 | phase_margin | 62.03 | 60.02 | +2.01 deg | at least 45 | met |
+| sf_hot | 1 | psrr | 48.43 | 47.82 | +0.61 dB | at least 40 | met |
+| sf_hot | 5 | phase_margin | 96.76 | 89.06 | +7.70 deg | at least 45 | met |
+| sf_hot | 20 | phase_margin | 114.92 | 99.63 | +15.29 deg | at least 45 | met |
+| sf_hot | 20 | psrr | 47.92 | 47.38 | +0.54 dB | at least 40 | met |
+| sf_hot | 20 | noise |  | 54.59 |  | at most 80 | met |
+| sf_hot | 1 | quiescent |  | 189.46 |  | at most 300 | met |
+| sf_hot | 20 | quiescent |  | 189.44 |  | at most 300 | met |
+| sf_hot | all | accuracy |  | -0.0197 |  | -2 to 2 | met |
+| sf_cold | 1 | phase_margin | 93.62 | 83.64 | +9.98 deg | at least 45 | met |
+| sf_cold | 1 | psrr | 42.77 | 41.87 | +0.89 dB | at least 40 | met |
+| sf_cold | 5 | phase_margin | 116.86 | 99.90 | +16.96 deg | at least 45 | met |
+| sf_cold | 20 | phase_margin | 121.59 | 103.34 | +18.25 deg | at least 45 | met |
+| sf_cold | 20 | psrr | 42.63 | 41.78 | +0.85 dB | at least 40 | met |
+| sf_cold | 20 | noise |  | 50.40 |  | at most 80 | met |
+| sf_cold | 1 | quiescent |  | 79.19 |  | at most 300 | met |
+| sf_cold | 20 | quiescent |  | 79.18 |  | at most 300 | met |
+| sf_cold | all | accuracy |  | -0.0232 |  | -2 to 2 | met |
+| fs_hot | 1 | phase_margin | 61.19 | 59.79 | +1.40 deg | at least 45 | met |
+| fs_hot | 1 | psrr | 48.46 | 47.93 | +0.53 dB | at least 40 | met |
+| fs_hot | 5 | phase_margin | 95.14 | 88.70 | +6.44 deg | at least 45 | met |
+| fs_hot | 20 | phase_margin | 113.79 | 99.52 | +14.27 deg | at least 45 | met |
+| fs_hot | 20 | psrr | 47.92 | 47.43 | +0.48 dB | at least 40 | met |
+| fs_hot | 20 | noise |  | 54.68 |  | at most 80 | met |
+| fs_hot | 1 | quiescent |  | 191.64 |  | at most 300 | met |
+| fs_hot | 20 | quiescent |  | 191.62 |  | at most 300 | met |
+| fs_hot | all | accuracy |  | -0.0188 |  | -2 to 2 | met |
+| fs_cold | 1 | phase_margin | 91.85 | 83.43 | +8.42 deg | at least 45 | met |
+| fs_cold | 1 | psrr | 42.84 | 42.06 | +0.78 dB | at least 40 | met |
+| fs_cold | 5 | phase_margin | 115.76 | 100.00 | +15.76 deg | at least 45 | met |
+| fs_cold | 20 | phase_margin | 120.75 | 103.59 | +17.16 deg | at least 45 | met |
+| fs_cold | 20 | psrr | 42.70 | 41.96 | +0.74 dB | at least 40 | met |
+| fs_cold | 20 | noise |  | 50.49 |  | at most 80 | met |
+| fs_cold | 1 | quiescent |  | 80.41 |  | at most 300 | met |
+| fs_cold | 20 | quiescent |  | 80.40 |  | at most 300 | met |
+| fs_cold | all | accuracy |  | -0.0220 |  | -2 to 2 | met |
+| slow_hot_low | 1 | phase_margin | 61.66 | 59.47 | +2.19 deg | at least 45 | met |
+| slow_hot_low | 1 | psrr | 48.60 | 48.01 | +0.60 dB | at least 40 | met |
+| slow_hot_low | 5 | phase_margin | 95.69 | 88.32 | +7.37 deg | at least 45 | met |
+| slow_hot_low | 20 | phase_margin | 114.29 | 99.22 | +15.07 deg | at least 45 | met |
+| slow_hot_low | 20 | psrr | 48.02 | 47.52 | +0.51 dB | at least 40 | met |
+| slow_hot_low | 20 | noise |  | 54.74 |  | at most 80 | met |
+| slow_hot_low | 1 | quiescent |  | 190.56 |  | at most 300 | met |
+| slow_hot_low | 20 | quiescent |  | 190.54 |  | at most 300 | met |
+| slow_hot_low | all | accuracy |  | -0.0201 |  | -2 to 2 | met |
+| fast_cold_high | 1 | phase_margin | 92.94 | 84.52 | +8.42 deg | at least 45 | met |
+| fast_cold_high | 1 | psrr | 42.65 | 41.71 | +0.94 dB | at least 40 | met |
+| fast_cold_high | 5 | phase_margin | 116.17 | 100.19 | +15.97 deg | at least 45 | met |
+| fast_cold_high | 20 | phase_margin | 120.89 | 103.49 | +17.40 deg | at least 45 | met |
+| fast_cold_high | 20 | psrr | 42.53 | 41.62 | +0.91 dB | at least 40 | met |
+| fast_cold_high | 20 | noise |  | 50.43 |  | at most 80 | met |
+| fast_cold_high | 1 | quiescent |  | 80.09 |  | at most 300 | met |
+| fast_cold_high | 20 | quiescent |  | 80.08 |  | at most 300 | met |
+| fast_cold_high | all | accuracy |  | -0.0213 |  | -2 to 2 | met |
+
+Outside the bounds of the first-cut comparison (phase margin 10 deg, PSRR 3 dB), 12 predictions at the crossings miss:
+
+- phase_margin at ff_hot_low and 20 mA: 114.4 predicted, 100.012 measured
+- phase_margin at ss_cold and 5 mA: 116.471 predicted, 99.2121 measured
+- phase_margin at ss_cold and 20 mA: 120.909 predicted, 102.314 measured
+- phase_margin at sf_hot and 20 mA: 114.918 predicted, 99.6293 measured
+- phase_margin at sf_cold and 5 mA: 116.863 predicted, 99.9043 measured
+- phase_margin at sf_cold and 20 mA: 121.589 predicted, 103.342 measured
+- phase_margin at fs_hot and 20 mA: 113.786 predicted, 99.5163 measured
+- phase_margin at fs_cold and 5 mA: 115.764 predicted, 100.003 measured
+- phase_margin at fs_cold and 20 mA: 120.747 predicted, 103.587 measured
+- phase_margin at slow_hot_low and 20 mA: 114.286 predicted, 99.2155 measured
+- phase_margin at fast_cold_high and 5 mA: 116.167 predicted, 100.194 measured
+- phase_margin at fast_cold_high and 20 mA: 120.89 predicted, 103.494 measured
 
 ## Quiescent current and area
 
@@ -418,6 +508,51 @@ The tables end at VSB 0.6 V. The gm/ID path read these bodies there, because the
 | M7 | tt | 0.977 |
 | M8 | fast_cold | 0.774 |
 | M8 | tt | 0.650 |
+
+## Predictions against the signoff run
+
+The figures that the signoff run measures, predicted by the gm/ID path for this sizing and measured by signoff run signoff/ldo_sky130.toml on commit bfa8500, sizing e6263221157d, layout netlist with C extraction (`design/sky130/measured.csv`). The error is the prediction less the measured figure. The output deviation is predicted from the loop's DC gain alone, and the measured one is the largest deviation over the load bench's currents.
+
+| corner | load (mA) | row | predicted | measured | error |
+|---|---|---|---|---|---|
+| tt | 1 | phase_margin | 78.05 | 73.24 | +4.81 deg |
+| tt | 1 | psrr | 45.14 | 44.39 | +0.75 dB |
+| tt | 5 | phase_margin | 109.87 | 96.45 | +13.41 deg |
+| tt | 20 | phase_margin | 118.47 | 102.22 | +16.25 deg |
+| tt | 20 | psrr | 44.90 | 44.23 | +0.67 dB |
+| tt | 20 | noise | 57.13 | 53.43 | +6.9 % |
+| tt | 1 | quiescent | 125.32 | 116.56 | +7.5 % |
+| tt | all | accuracy | -0.0063 | -0.0217 | +0.0154 % |
+| slow_hot | 1 | phase_margin | 79.13 | 74.42 | +4.72 deg |
+| slow_hot | 1 | psrr | 43.42 | 42.87 | +0.55 dB |
+| slow_hot | 5 | phase_margin | 112.11 | 99.01 | +13.10 deg |
+| slow_hot | 20 | phase_margin | 121.13 | 105.25 | +15.88 deg |
+| slow_hot | 20 | psrr | 42.87 | 42.40 | +0.47 dB |
+| slow_hot | 20 | noise | 60.33 | 60.28 | +0.1 % |
+| slow_hot | 1 | quiescent | 136.90 | 130.51 | +4.9 % |
+| slow_hot | all | accuracy | -0.0090 | -0.0218 | +0.0128 % |
+| fast_cold | 1 | phase_margin | 75.87 | 70.35 | +5.52 deg |
+| fast_cold | 1 | psrr | 47.84 | 46.95 | +0.90 dB |
+| fast_cold | 5 | phase_margin | 107.96 | 93.21 | +14.75 deg |
+| fast_cold | 20 | phase_margin | 117.95 | 99.20 | +18.75 deg |
+| fast_cold | 20 | psrr | 47.72 | 46.85 | +0.87 dB |
+| fast_cold | 20 | noise | 52.55 | 45.77 | +14.8 % |
+| fast_cold | 1 | quiescent | 125.48 | 114.91 | +9.2 % |
+| fast_cold | all | accuracy | -0.0052 | -0.0210 | +0.0158 % |
+
+Cell area: 29879 um2 estimated, 36379 um2 measured.
+
+Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), 9 predictions miss:
+
+- phase_margin at tt and 5 mA: 109.87 predicted, 96.45 measured
+- phase_margin at tt and 20 mA: 118.47 predicted, 102.22 measured
+- accuracy at tt, every load: -0.0063 predicted, -0.0217 measured
+- phase_margin at slow_hot and 5 mA: 112.11 predicted, 99.01 measured
+- phase_margin at slow_hot and 20 mA: 121.13 predicted, 105.25 measured
+- accuracy at slow_hot, every load: -0.009 predicted, -0.0218 measured
+- phase_margin at fast_cold and 5 mA: 107.96 predicted, 93.21 measured
+- phase_margin at fast_cold and 20 mA: 117.95 predicted, 99.2 measured
+- accuracy at fast_cold, every load: -0.0052 predicted, -0.021 measured
 
 ## Predictions against the first cut
 
