@@ -25,6 +25,8 @@ end
 * because Newton from the node set can overflow on the way. A point that does
 * not regulate is solved again with source stepping alone, then with Newton
 * first.
+* A point regulates when the tap and the output, referred to the tap by the
+* divider's nominal ratio, each sit within 20 mV of vref.
 foreach method 1 2 3
   if $method eq 1
     optran 0 1 1 0 0 0
@@ -36,11 +38,11 @@ foreach method 1 2 3
     optran 1 1 1 0 0 0
   end
   op
-  if abs(v(xdut.fb) - vref_nom) lt 20m
+  if max(abs(v(xdut.fb) - vref_nom), abs(ratio*v(vout) - vref_nom)) lt 20m
     break
   end
 end
-if abs(v(xdut.fb) - vref_nom) ge 20m
+if max(abs(v(xdut.fb) - vref_nom), abs(ratio*v(vout) - vref_nom)) ge 20m
   echo "Error: no regulating operating point (vout $&v(vout) V, fb $&v(xdut.fb) V)"
   quit 1
 end

@@ -28,6 +28,8 @@ end
 * each injection's own operating point in the plot before it. Both are checked,
 * and one that does not regulate is solved again with source stepping alone,
 * then with Newton first.
+* A point regulates when the tap and the output, referred to the tap by the
+* divider's nominal ratio, each sit within 20 mV of vref.
 foreach method 1 2 3
   if $method eq 1
     optran 0 1 1 0 0 0
@@ -45,7 +47,7 @@ foreach method 1 2 3
   let voltage_ratio = -v(vout)/v(vsense)
   set voltage_plot = $curplot
   setplot previous
-  let voltage_fb_error = abs(v(xdut.fb) - vref_nom)
+  let voltage_fb_error = max(abs(v(xdut.fb) - vref_nom), abs(ratio*v(vout) - vref_nom))
   set voltage_op = $curplot
 
   alter @vprobe[acmag] = 0
@@ -55,7 +57,7 @@ foreach method 1 2 3
   let current_ratio = (1 - divider_current)/divider_current
   set current_plot = $curplot
   setplot previous
-  let fb_error = max({$voltage_op}.voltage_fb_error, abs(v(xdut.fb) - vref_nom))
+  let fb_error = max({$voltage_op}.voltage_fb_error, max(abs(v(xdut.fb) - vref_nom), abs(ratio*v(vout) - vref_nom)))
   if fb_error lt 20m
     break
   end

@@ -25,6 +25,8 @@ end
 * because Newton from the node set can overflow on the way. The first point of
 * the run is its operating point, and one that does not regulate is solved again
 * with source stepping alone, then with Newton first.
+* A point regulates when the tap and the output, referred to the tap by the
+* divider's nominal ratio, each sit within 20 mV of vref.
 foreach method 1 2 3
   if $method eq 1
     optran 0 1 1 0 0 0
@@ -37,12 +39,13 @@ foreach method 1 2 3
   end
   tran 5n 20u 0 10n
   let fb_start = v(xdut.fb)[0]
-  if abs(fb_start - vref_nom) lt 20m
+  let vout_start = v(vout)[0]
+  if max(abs(fb_start - vref_nom), abs(ratio*vout_start - vref_nom)) lt 20m
     break
   end
 end
-if abs(fb_start - vref_nom) ge 20m
-  echo "Error: no regulating operating point (fb $&fb_start V)"
+if max(abs(fb_start - vref_nom), abs(ratio*vout_start - vref_nom)) ge 20m
+  echo "Error: no regulating operating point (vout $&vout_start V, fb $&fb_start V)"
   quit 1
 end
 

@@ -134,7 +134,7 @@ The reader checked ten departures from the plan: the 2/7 divider and vref of 0.4
      - ``make crossings``, not built yet
      - open
 
-The reader also noted that the check of a regulating operating point looks only at fb (20 mV there is 70 mV at vout), and that a retry from a nodeset taken from the sizing would be a better first step than repeating gmin and source stepping. Both are noted for the benches and were not changed here. The plan's sentence that every signed figure is printed as a magnitude no longer describes the benches, which print pm_deg, gm_db, psrr_db and vout_dev_pct with their signs. The noise stretch of 30 uV is out of reach with a noise gain of 3.5, because the divider alone gives 28 to 42 uV.
+The reader also noted that the check of a regulating operating point looks only at fb (20 mV there is 70 mV at vout), and that a retry from a nodeset taken from the sizing would be a better first step than repeating gmin and source stepping. Neither was changed then. The first was mended with the search, when the searched divider put vref at 0.509 V, within 5 mV of the tap of the test cell whose output is tied to the supply, and that cell passed the iq and tran benches: every bench now also holds the output, referred to the tap by the divider's ratio, within 20 mV of vref (``test_an_output_21_mv_off_at_the_tap_does_not_regulate``, ``test_an_output_19_mv_off_at_the_tap_regulates``). The retry was not changed. The plan's sentence that every signed figure is printed as a magnitude no longer describes the benches, which print pm_deg, gm_db, psrr_db and vout_dev_pct with their signs. The noise stretch of 30 uV is out of reach with a noise gain of 3.5, because the divider alone gives 28 to 42 uV.
 
 Review of the sizing engine
 ---------------------------
@@ -587,3 +587,113 @@ A review run of the crossings on the tool's SKY130 sizing (56123f1, C extraction
      - fixed
 
 The reader found these sound. Settings just outside the locked range, garbled settings and a copy of a locked corner are refused. The summary rows and table headers match the process, temperature and supply of every crossing on both kits. The least figure over corners and crossings does not depend on their order, and reversing both leaves the sizing unchanged. The climbing search of the beta multiplier matched the single root of a 400-point scan at all eleven SG13G2 conditions. The reader's own settings for sf_hot with high res and low cap, fs_cold with low res and high cap, and ff at 125 C and 1.89 V gave 64.7, 80.1 and 58.4 deg predicted, with passives copied from measured corners.
+
+Review of the SG13G2 margins and the search
+-------------------------------------------
+
+The change to the plan that sets the saturation margins per kit and adds the search over the free choices was reviewed before it was built, by one reader who had only the requirements, the plan and the tool's SG13G2 study figures; its findings and the plan's fixes are in the plan's design review, second review, rows 10 to 14. They are repeated here with what the project built against each and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Case tried
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 10
+     - 20 mV at the extreme corners opens the SG13G2 output window only at the pfet table's floor: at the sizes as specified M10 and M8 need 0.436 V with 20 mV each against the 0.333 V that MP leaves at slow_hot and 1 mA, and MP's gate moves by about 0.21 V from 1 to 20 mA, which leaves M6 105 mV short at 20 mA.
+     - high
+     - The floor bound is taken as necessary only, and the search was run on SG13G2. Its best point (seed 2, 6000 evaluations) is infeasible: it misses 51 of 462 checks, among them M6 by 18.4 mV at slow_hot_low and 20 mA, and lists the checks nearest their limits.
+     - ``design/sg13g2/search.md``, ``design/sg13g2/sizing_report.md``
+     - open
+   * - 11
+     - Noise and area cannot both be met by scaling: Cc near 67 pF fills the area row, a smaller gm raises every noise term, and the only listed mirror that meets noise (L 2 um) misses M5's saturation at slow_hot.
+     - high
+     - The least infeasible point is written and sized with its misses listed (``godwit:sizing:gmid`` narrowed to them, first of the three attempts). The search's best point has 56.52 uV of noise against 56.0 at slow_hot, M3b and M4b 26.0 uV each, and an area estimate of 39 660 um2. The study's long mirror (L 2) gives 37.5 uV but misses 61 checks. The NMOS-input variant is the next issue.
+     - ``design/sg13g2/study.md``, ``signoff/pending``
+     - open
+   * - 12
+     - A 20 mV margin in the project's own specs file would turn proof misses into passes (M9 and M10 at 37 mV, MB7 at 41 mV, M3b and M4b at 20 mV).
+     - medium
+     - 20 mV steers only the SG13G2 sizing at slow_hot and fast_cold, and the tt corner and every SKY130 corner keep 50 mV. The sizing report lists every device under 50 mV at any corner, and each stands as a ``godwit:miss:thin_saturation_*`` row. ``godwit prove`` is not built, so its 50 mV is not yet held by a simulation (``godwit:proof`` rows).
+     - ``test_sg13g2_holds_each_corner_to_its_own_margin_one_millivolt_either_side``, ``test_every_device_under_fifty_millivolts_stands_in_pending_and_no_other``, ``test_the_headroom_bound_uses_the_margin_of_its_corner``
+     - partly
+   * - 13
+     - The sizing's margins were below the model's measured errors, so searched points, which sit on the margins, fail in simulation, and the mend-and-search loop had no bound.
+     - medium
+     - The specs files set the margins at least at the proof's tolerances on SG13G2 (10 deg, 30 %, 3 dB) and at least at the largest measured error on SKY130, with at most three rounds. SKY130 round 1 (phase margin margin 14.5 deg) measured an error of 15.59 deg; round 2 (16 deg) measured 18.75 deg at fast_cold and 20 mA; round 3 (19 deg) is set out in the README, section on the search. Each round's signoff run is compared with its predictions.
+     - the signoff runs of a870c13 and bfa8500, ``design/sky130/sizing_report.md``
+     - see README
+   * - 14
+     - scipy's differential evolution takes no evaluation count, polishes with more evaluations by default and changes its updating with the number of workers; shortfalls summed in their own units let area outweigh every other miss.
+     - medium
+     - Population and generations come from the specs file with ``tol`` and ``atol`` at -1 and the project's own first population, so the count is exact; polish is off and updating is always deferred. Each shortfall is divided by a fixed scale of its kind. The seed, count, workers, time and scipy's version are written in ``search.md``.
+     - ``test_one_seed_gives_the_same_point_on_one_and_on_four_workers``, ``test_two_seeds_each_make_the_count_that_the_specs_file_implies``, ``test_shortfalls_of_different_kinds_are_ranked_by_their_scales``, ``test_a_feasible_noisier_point_ranks_above_an_infeasible_quieter_one``
+     - fixed
+
+Review of the search as built
+-----------------------------
+
+The search, the margins and the SG13G2 sizing as built were given to one reader who had only the text of the change's requirements, the plan and the locked specification, in a clone of its own, to break by concrete cases. It changed no project file. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Case tried
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 1
+     - The steering margin on SKY130 equals the proof's 50 mV at tt, so searched points sit at 50 to 51 mV and a model error of 2 mV would fail the proof.
+     - high
+     - Open. ``godwit prove`` is not built, so no simulation yet holds these devices to 50 mV; the devices nearest 50 mV are in the sizing report's section on saturation margins.
+     - ``godwit:proof`` rows in ``signoff/pending``
+     - open
+   * - 2
+     - A margin between 20 and 50 mV costs nothing in the ranking, and the miss rows for thin devices come from predictions, not from simulation.
+     - medium
+     - Open. Every device under 50 mV is listed as a ``godwit:miss:thin_saturation_*`` row with its predicted margin.
+     - ``test_every_device_under_fifty_millivolts_stands_in_pending_and_no_other``
+     - open
+   * - 3
+     - The SG13G2 phase-margin margin (10 deg) is below the 18.75 deg error measured on SKY130.
+     - medium
+     - Open. The requirements set the proof's tolerance on a kit without a signoff run of a searched point, and SG13G2 has none. On SKY130 the claim that the sizing before the search passes every check did not hold once the margins were raised to the measured errors (round 3 of the loop, README).
+     - ``specs/sg13g2.toml``, section ``margins``
+     - open
+   * - 4
+     - A weighted sum could let an infeasible point outrank a feasible one.
+     - none
+     - Sound. An infeasible point's energy is at least 1 plus its shortfall, and a feasible point's stays under 0.75.
+     - ``test_a_feasible_noisier_point_ranks_above_an_infeasible_quieter_one``
+     - sound
+   * - 5
+     - The count of evaluations might not be exact.
+     - none
+     - Sound. ``tol`` and ``atol`` are -1, the first population is the project's own, and the count that scipy reports is checked.
+     - ``test_two_seeds_each_make_the_count_that_the_specs_file_implies``, ``test_a_bad_search_table_is_refused_with_its_file_and_key``
+     - sound
+   * - 6
+     - A point whose lookup stopped might outrank an evaluated point.
+     - none
+     - Sound. A stopped point takes the worst energy, and a device driven below the tables is named by its saturation check instead of stopping.
+     - ``test_a_device_driven_below_the_tables_is_named_by_its_saturation_check``
+     - sound
+   * - 7
+     - Ranges could leave the tables or make the divider's lower part negative.
+     - none
+     - Sound. Lengths are chosen among the tabled ones, and the divider's input units (1 to 5) stay below its total (6 to 12).
+     - ``test_the_pass_length_must_be_one_of_the_measured_ones``, ``test_a_bad_search_table_is_refused_with_its_file_and_key``
+     - sound
+   * - 8
+     - The area factors are measured on the SKY130 layout only, and the SG13G2 MIM factor is taken from SKY130.
+     - medium
+     - Partly. The estimate takes the larger of the MIM array and what sits under it, part by part. The SG13G2 factor stays open until a SG13G2 layout is drawn (``ldo_sg13g2`` rows), and both kits hold an area margin of 0.18, the estimate's error on the SKY130 layout.
+     - ``test_the_area_takes_the_larger_of_the_array_and_what_sits_under_it``
+     - partly

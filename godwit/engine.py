@@ -975,7 +975,8 @@ def analyse(spec, circuit):
 
     parts, area = circuit.area()
     row = spec.rows["area"]
-    require(checks, "area", f"area <= {row.limit:g} um2", "all", None, area, row.limit, "max", "um2")
+    require(checks, "area", f"area <= {row.limit:g} um2 less {d['margins']['area'] * 100:g} %", "all", None, area,
+            row.limit * (1 - d["margins"]["area"]), "max", "um2")
     return {"corners": corners, "crossings": crossings, "checks": checks, "area": (parts, area), "loads": loads,
             "clamped": dict(circuit.clamped), "vsb_max": circuit.vsb_max, "starved": dict(circuit.starved),
             "thin": thin(checks, spec)}

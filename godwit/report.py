@@ -472,7 +472,9 @@ def document(spec, paths, first_cut, first, measured_first, operating_first, mea
               "under it, so that block takes the larger of the two. The OTA and bias devices "
               f"({parts['devices']:.0f} um2, factor {f['devices']:g}) sit beside it, and a closure factor of "
               f"{f['closure']:g} covers the bounding box's empty corners and routing channels. The estimate is "
-              f"{area:.0f} um2 on the gm/ID path and {_cell(alt_area, '.0f') or 'none'} um2 on the square-law path.",
+              f"{area:.0f} um2 on the gm/ID path"
+              + (f" and {alt_area:.0f} um2 on the square-law path." if alt_area is not None
+                 else ", and the square-law path has no sizing."),
               ""]
 
     # checks
@@ -661,6 +663,48 @@ def outside(row, predicted, actual):
     return not 0.5 <= predicted / actual <= 2
 
 
+def largest_errors(rows):
+    """The largest error, whichever its sign, of each loop figure and the noise among rows of corner, load,
+    row, predicted and measured: in deg and dB, and for the noise as a fraction of the measured figure. Each
+    is the error with its corner and load, or missing where no row of that figure was measured."""
+    largest = {}
+    for corner, load, row, predicted, actual, *_ in rows:
+        predicted, actual = float(predicted), float(actual)
+        if row in ("phase_margin", "psrr"):
+            error = abs(predicted - actual)
+        elif row == "noise":
+            error = abs(predicted / actual - 1)
+        else:
+            continue
+        if row not in largest or error > largest[row][0]:
+            largest[row] = (error, corner, load)
+    return largest
+
+
+def _margins_against_errors(spec, rows, result, area, spec_name):
+    """A sentence that sets each loop margin of the specs file beside the largest error measured for it."""
+    margins, largest = spec.design["margins"], largest_errors(rows)
+    parts = []
+    for row, key, label, unit, scale in (("phase_margin", "phase", "phase margin", "deg", 1),
+                                         ("psrr", "psrr", "PSRR", "dB", 1), ("noise", "noise", "noise", "%", 100)):
+        if row not in largest:
+            continue
+        error, corner, load = largest[row]
+        where = f"{corner} and {load} mA"
+        verdict = "covers it" if margins[key] >= error else "under it"
+        parts.append(f"{label} {margins[key] * scale:g} {unit} against {error * scale:.2f} {unit} "
+                     f"at {where} ({verdict})")
+    if area is not None:
+        error = 1 - result["area"][1] / area
+        verdict = "covers it" if margins["area"] >= error else "under it"
+        parts.append(f"area {margins['area'] * 100:g} % against an estimate {100 * error:.1f} % under the drawn "
+                     f"cell ({verdict})")
+    if not parts:
+        return []
+    return [f"The margins of `{spec_name}` against the largest errors above, whichever their sign: "
+            + ", ".join(parts) + ".", ""]
+
+
 def _against_run(spec, result, measured, names, low, high):
     """The gm/ID path's predictions for its own sizing against the signoff run of that sizing."""
     corners = [corner.name for corner in spec.corners]
@@ -705,6 +749,7 @@ def _against_run(spec, result, measured, names, low, high):
             misses.append(f"{row} at {where}: {predicted:g} predicted, {actual:g} measured")
     lines += [f"Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), "
               f"{len(misses)} predictions miss:", ""] + [f"- {miss}" for miss in misses] + [""]
+    lines += _margins_against_errors(spec, rows, result, area, names["spec"])
     return lines
 
 

@@ -11,7 +11,7 @@ NUMBER, WHOLE, TEXT, PAIR, LIST, DEVICE, SIZE, CORNERS_TABLE = ("number", "whole
                                                                   "size", "corners")
 SCHEMA = {
     "kit": TEXT, "limits": TEXT, "vdd": NUMBER, "vout": NUMBER, "load": PAIR, "cout": NUMBER,
-    "margins": {"saturation": CORNERS_TABLE, "phase": NUMBER, "psrr": NUMBER, "noise": NUMBER},
+    "margins": {"saturation": CORNERS_TABLE, "phase": NUMBER, "psrr": NUMBER, "noise": NUMBER, "area": NUMBER},
     "divider": {"fraction": NUMBER, "raise": NUMBER, "ratio_spread": NUMBER, "widths": LIST},
     "compensation": {"cc_width": NUMBER, "cc_length": NUMBER, "damping_pole": NUMBER, "damping_rf": NUMBER},
     "pass": {"finger": NUMBER, "fingers": WHOLE},

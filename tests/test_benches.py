@@ -143,3 +143,19 @@ def test_unregulated_point_fails(tmp_path, bench):
     text = summary(result, bench, "tt", iload)
     assert result.returncode != 0
     assert "no regulating operating point" in text or "outside 2 %" in text, text
+
+
+@pytest.mark.parametrize("bench", [name for name in BENCHES if name != "startup"])
+def test_an_output_21_mv_off_at_the_tap_does_not_regulate(tmp_path, bench):
+    root = project(tmp_path, CASES / "output_off_21mv.spice")
+    iload = None if bench in ("load", "tran") else "1m"
+    result = simulate(root, bench, "tt", iload)
+    assert result.returncode != 0
+    assert "no regulating operating point" in summary(result, bench, "tt", iload)
+
+
+def test_an_output_19_mv_off_at_the_tap_regulates(tmp_path):
+    root = project(tmp_path, CASES / "output_off_19mv.spice")
+    result = simulate(root, "iq", "tt", "1m")
+    assert "no regulating operating point" not in result.stdout + result.stderr
+    assert "iq_ua" in figures(result, "iq", "tt", "1m")

@@ -1,10 +1,11 @@
 * Ideal regulator loop for the stb bench: 60 deg of phase margin at 100 kHz
 .subckt rfc_ldo vdd vss vref vout vsense
-.param gain=3500 first_pole=107 second_pole=377k two_pi=6.283185307
+.param gain={1000/ratio} first_pole=107 second_pole=377k two_pi=6.283185307
 
-* divider of the real cell's ratio, 280 kOhm in all
-rtop vsense fb 200k
-rbottom fb vss 80k
+* divider of the cell's ratio from bench.inc, 280 kOhm in all; the gain keeps
+* gain times ratio at 1000, the loop gain that the poles below were set for
+rtop vsense fb {280k*(1 - ratio)}
+rbottom fb vss {280k*ratio}
 
 * error amplifier and its three poles, the last two coincident
 eamp amp vss vref fb {gain}

@@ -1,6 +1,8 @@
 * Cell whose output is tied to the supply, so that no operating point regulates
 .subckt rfc_ldo vdd vss vref vout vsense
-rtop vsense fb 200k
-rbottom fb vss 80k
+* divider of the cell's ratio from bench.inc, so that fb sits at the supply
+* times the ratio, away from vref
+rtop vsense fb {280k*(1 - ratio)}
+rbottom fb vss {280k*ratio}
 rpass vdd vout 1
 .ends rfc_ldo

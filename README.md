@@ -4,8 +4,8 @@ godwit-sizer sizes, draws and signs off a low-dropout regulator that feeds the b
 
 ## Commands
 
-    make size     # sizes rfc_ldo on SKY130 and writes design/sky130/ (sizing.json, sizing_square.json,
-                  # sizing_report.md, rfc_ldo.spice, bench.inc)
+    make size     # sizes rfc_ldo on SKY130 from design/sky130/choices.toml and writes design/sky130/
+                  # (sizing.json, sizing_square.json, sizing_report.md, rfc_ldo.spice, bench.inc)
     make check    # runs the tests, builds the sizing, the netlist and the layout under build/, and runs
                   # the whole sign-off
 
@@ -13,11 +13,35 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 
 `make char` measures the device tables of both kits in ngspice (`char/`), holds each kind of tabled figure against a second simulation and writes `doc/characterisation.md`. The committed tables of the locked corners and the process corners took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine, and each device at each of the six conditions of the crossings took 18 to 32 s on SKY130 and 10 to 15 s on SG13G2, with both kits run at once on seven workers. It is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit).
 
-`make size` sizes the regulator by code: `godwit size --kit sky130` reads the design choices in `specs/sky130.toml` and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the locked corners and the crossings of each kit (`godwit passives`, `char/<kit>/passives.csv`).
+`make size` sizes the regulator by code: `godwit size --kit sky130` reads the fixed design choices and the margins in `specs/sky130.toml`, the free choices in `design/sky130/choices.toml` (written by `godwit search`, below) and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the locked corners and the crossings of each kit (`godwit passives`, `char/<kit>/passives.csv`).
 
 The sizing is also held at the corner crossings that `specs/<kit>.toml` lists as `[[crossing]]` tables: ss at -40 C, ff at 125 C and the low supply, sf and fs at both temperature ends, and the two locked extremes with the passives at the opposite extreme to the transistors. The supply and the temperature of a crossing are an end of the range that the locked corners span, read from the limits file. At each crossing the engine holds the phase margin and PSRR checks with the same margins as at the locked corners, and requires every device in saturation, which its loop model assumes. `make char` builds a table condition for each crossing at a process and temperature that no locked corner has. `godwit crossings --kit sky130` writes `signoff/ldo_sky130_crossings.toml`, the sign-off configuration with every crossing as a corner. It is run outside CI on a built layout (`signoff run signoff/ldo_sky130_crossings.toml --only spec`), and `godwit measured --crossings` copies its figures to `design/sky130/crossings_measured.csv`, which the sizing report sets beside the predictions.
 
-SG13G2 is not sized. `godwit size --kit sg13g2` reads `specs/sg13g2.toml` and `signoff/ldo_sg13g2.limits.toml` and stops on the OTA output's upper window at slow_hot and 1 mA, and writes nothing. There the pass device, sized for 50 mV of saturation margin at 20 mA, leaves 0.333 V between vdd and its gate, while the PMOS load M10 and cascode M8 above the gate need 0.369 V: the least saturation voltage in the slow_hot pfet table, 0.134 V, twice, and their two 50 mV margins. No size, K, Ib or bias opens it, so opening it needs a decision on the plan's topology or margins; `signoff/pending` keeps it as `godwit:sizing:gmid`. `godwit study --kit sg13g2` sizes the alternatives listed in that file (K, the OTA current, the K:1 mirror, the crossover, the bias legs and the load devices) past that stop, holds each to every check, and writes `design/sg13g2/study.md` with the bound per corner and what each choice misses.
+`godwit search --kit K` searches the free choices within the ranges of the `[search]` table of `specs/K.toml`: K, Ib, the length and gm/ID of each OTA role, the lengths of the bias legs, the crossover, the divider's units and MP's length. It runs scipy's differential evolution from a fixed seed with a population and a generation count that make the number of evaluations exact, deferred updating and no polishing. Each point is sized and analysed as `godwit size` does, at every locked corner and crossing, and ranked by the sum of its checks' shortfalls, each divided by a fixed scale of its kind, then by the noise and quiescent-current stretch rows, then by its area. It writes `design/K/choices.toml` and `design/K/search.md`, prints a line per generation, and exits with status 2 when its best point misses a check, which it still writes with every miss. The search is not part of `make check`, which sizes from the committed choices. The runs on this machine, each of 6000 evaluations (100 points for 59 generations, scipy 1.17.1):
+
+| kit | phase-margin margin (deg) | seed | workers | time (s) | best point | committed |
+|---|---|---|---|---|---|---|
+| SKY130 | 14.5 | 1 | 8 | 371 | meets every check | commit a870c13 |
+| SKY130 | 16 | 1 | 7 | 466 | meets every check | commit bfa8500, the present sizing |
+| SKY130 | 19 | 1 | 4 | 796 | misses 2 of 462 checks, 1.272 scales | no |
+| SKY130 | 19 | 2 | 8 | 378 | misses 4 of 462 checks, 0.910 scales | no |
+| SG13G2, no area margin | 10 | 1 | 8 | 450 | 108.1 scales (terminal output, report not committed) | no |
+| SG13G2, no area margin | 10 | 2 | 6 | 555 | misses 46 of 462 checks, 99.4 scales | commit a870c13 |
+| SG13G2 | 10 | 2 | 4 | 854 | misses 51 of 462 checks, 114.3 scales | the present sizing |
+
+On SKY130 the loop margins follow the plan's margin loop: each round sets the phase-margin margin at least at the largest error measured on the previous point, searches, and signs off the new point. The sizing before the search had a largest error of 12.7 deg, so the first round took 14.5 deg; its point measured 15.59 deg at ss_cold and 20 mA (crossings' run of a870c13). The second took 16 deg; its point met every binding row in its signoff run and crossings' run and measured 18.75 deg at fast_cold and 20 mA (signoff run of bfa8500). The third took 19 deg, and neither seed found a point that meets every check: seed 1 missed the phase margin by 0.19 deg at fs_hot and 1 mA and M0's saturation by 10.8 mV at ss_cold and 1 mA; seed 2 missed the area by 460 um2, the phase margin by 0.22 deg at fs_hot and 1 mA and the PSRR by 0.18 dB at ss_cold and 20 mA. The second round's point misses 19 deg by up to 2.81 deg at fs_hot and 1 mA. The plan allows three rounds, so the loop stopped: SKY130 keeps the second round's point and its 16 deg margin, and `godwit:miss:phase_margin_margin_sky130` lists the margin as under the measured error. The largest errors are at 20 mA, where the phase margin measures about 100 deg against the 45 deg row; at 1 mA, where the row binds, the errors are +4.7 to +5.5 deg at the locked corners and +0.9 to +10.0 deg at the crossings. The third round's searches were run on the working tree of 2026-12-25 and their reports were not committed; the figures above are from their terminal output and `search.md`.
+
+The searched point against the sizing before the search, predicted by the gm/ID path with the figures of each point's signoff run in brackets:
+
+| sizing | noise at tt, 20 mA (uV) | noise at slow_hot, 20 mA (uV) | quiescent current at tt (uA) | area estimated (um2) | area drawn (um2) |
+|---|---|---|---|---|---|
+| before the search (commit a9dd5f4) | 61.4 (59.4) | 66.7 (67.4) | 126.0 (118.7) | 36776, one factor | 38951 |
+| first round (commit a870c13) | 52.4 (51.3) | 58.6 (59.6) | 132.2 (123.6) | 31619 | 31494 |
+| second round (commit bfa8500), the present sizing | 57.1 (53.4) | 60.3 (60.3) | 125.3 (116.6) | 29879 | 36379 |
+
+The area estimate gives each part its own factor, measured by `layout/sky130/area_parts.py` on the drawn SKY130 block of the sizing before the search (38951 um2): the MIM array, with MP and the resistors under it, the OTA and bias devices beside it, and a closure factor for the bounding box. The "one factor" estimate in the table is that sizing's own report, made before the factors per part. The estimate came 0.4 % over the first round's layout and 17.9 % under the second's, so both specs files hold an area margin of 0.18. The cause of the second round's error has not been analysed.
+
+SG13G2 is sized from its search's best point, which misses 51 of 462 checks: the OTA's stack has no room at 1 mA (the K:1 mirrors M3b and M4b at -1.9 mV of saturation margin at tt, the load M9 and M10 at 2.2 mV), and the output noise and PSRR miss by 0.5 uV and 0.5 dB. `godwit size --kit sg13g2 --misses` writes it with every miss listed in `design/sg13g2/sizing_report.md`, and `signoff/pending` keeps it as `godwit:sizing:gmid`, the first of the three attempts that the plan asks for. `godwit study --kit sg13g2` sizes the alternatives listed in `specs/sg13g2.toml` around the searched point (K, the OTA current, the K:1 mirror, the crossover, the bias legs, the divider and the load devices), holds each to every check, and writes `design/sg13g2/study.md` with the headroom bound per corner and what each choice misses. SG13G2 has no netlist or layout yet.
 
 The sign-off never writes into `design/`. `make check` sizes again from the committed design choices and tables into `build/design/sky130/` with `godwit size --out` and `godwit netlist --out` (`make built`, which `make netlist` and `make layout` run first), and the layout and the testbenches read that folder. `signoff/ldo_sky130.toml` lists the five files there as `[[rebuilt]]` views of the committed ones, so a change of the tool that moves a size or a predicted figure fails the sign-off until `make size` has been run and its output committed. The fault `stale_sizing` plants such a change (dimensions rounded to 5 nm) and must fail that check.
 
@@ -50,7 +74,7 @@ The timing varies by up to a factor of two on this machine from run to run and f
 | char/ | device tables and their summary for each kit and condition, written by `godwit char` |
 | specs/ | the design choices that the sizing engine starts from, one file per kit |
 | design/sky130/ | the tool's sizing and report, the views written from it, and the hand sizing (`first_sizing.toml`, `first_sizing.md`) kept as a reference |
-| design/sg13g2/ | the study of the SG13G2 design choices |
+| design/sg13g2/ | the searched choices, the sizing and its report, the search report and the study of the SG13G2 design choices |
 | benches/ | ngspice testbenches, shared by both kits |
 | layout/sky130/ | Magic device generation and the KLayout placement script |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |

@@ -8,144 +8,144 @@
 
 Both paths read `char/sg13g2/summary.csv` and `char/sg13g2/passives.csv` (passive values and gate capacitances measured at each corner). Every figure below is a prediction unless a column says it was measured.
 
-The square-law path found no sizing: MB6: no leg of L 0.5 um and W of at least 0.15 um puts vbn2 inside 0.539 to 1.043 V at tt. Its columns are empty.
+The square-law path found no sizing: MB8: no leg of L 0.5 um and W of at least 0.15 um puts vbn1 inside 0.543 to 0.693 V at tt. Its columns are empty.
 
 ## Devices
 
-The OTA branch current Ib is 25.7 uA with K = 2, so each input device carries Ib/2 and each folded branch (K - 1) Ib/2. The tail M0 is 12 units of MB4. Sizes are W / L / nf in um. The SG13G2 regulator has no hand sizing, so no first-cut column is given.
+The OTA branch current Ib is 23.68 uA with K = 2, so each input device carries Ib/2 and each folded branch (K - 1) Ib/2. The tail M0 is 12 units of MB4. Sizes are W / L / nf in um. The SG13G2 regulator has no hand sizing, so no first-cut column is given.
 
 | device | type | gm/ID path | square-law path | ID at tt (uA) |
 |---|---|---|---|---|
-| M0 | pfet | 68.16 / 1 / 12 | none | 51.4 |
-| M1a | pfet | 59.35 / 0.7 / 5 | none | 12.8 |
-| M1b | pfet | 59.35 / 0.7 / 5 | none | 12.8 |
-| M2a | pfet | 59.35 / 0.7 / 5 | none | 12.8 |
-| M2b | pfet | 59.35 / 0.7 / 5 | none | 12.8 |
-| M3a | nfet | 2.94 / 0.7 / 2 | none | 25.7 |
-| M3b | nfet | 1.47 / 0.7 / 1 | none | 12.8 |
-| M4a | nfet | 2.94 / 0.7 / 2 | none | 25.7 |
-| M4b | nfet | 1.47 / 0.7 / 1 | none | 12.8 |
-| M11 | nfet | 116.8 / 4 / 10 | none | 12.8 |
-| M12 | nfet | 116.8 / 4 / 10 | none | 12.8 |
-| M5 | nfet | 25.68 / 1 / 3 | none | 12.8 |
-| M6 | nfet | 25.68 / 1 / 3 | none | 12.8 |
-| M7 | pfet | 108.5 / 1 / 10 | none | 12.8 |
-| M8 | pfet | 108.5 / 1 / 10 | none | 12.8 |
-| M9 | pfet | 73.64 / 1 / 7 | none | 12.8 |
-| M10 | pfet | 73.64 / 1 / 7 | none | 12.8 |
-| MB1 | nfet | 3.29 / 2 / 1 | none | 4.28 |
-| MB2 | nfet | 13.16 / 2 / 4 | none | 4.28 |
-| MB3 | pfet | 5.68 / 1 / 1 | none | 4.28 |
-| MB4 | pfet | 5.68 / 1 / 1 | none | 4.28 |
-| MB5 | pfet | 5.68 / 1 / 1 | none | 4.28 |
-| MB6 | nfet | 0.17 / 0.5 / 1 | none | 4.28 |
-| MB7 | pfet | 5.68 / 1 / 1 | none | 4.28 |
-| MB8 | nfet | 0.36 / 0.5 / 1 | none | 4.28 |
-| MB9 | nfet | 3.29 / 2 / 1 | none | 4.28 |
-| MB10 | pfet | 2.74 / 0.7 / 1 | none | 4.28 |
+| M0 | pfet | 62.88 / 1 / 12 | none | 47.4 |
+| M1a | pfet | 69.54 / 1 / 6 | none | 11.8 |
+| M1b | pfet | 69.54 / 1 / 6 | none | 11.8 |
+| M2a | pfet | 69.54 / 1 / 6 | none | 11.8 |
+| M2b | pfet | 69.54 / 1 / 6 | none | 11.8 |
+| M3a | nfet | 3.46 / 0.7 / 2 | none | 23.7 |
+| M3b | nfet | 1.73 / 0.7 / 1 | none | 11.8 |
+| M4a | nfet | 3.46 / 0.7 / 2 | none | 23.7 |
+| M4b | nfet | 1.73 / 0.7 / 1 | none | 11.8 |
+| M11 | nfet | 14.24 / 0.5 / 2 | none | 11.8 |
+| M12 | nfet | 14.24 / 0.5 / 2 | none | 11.8 |
+| M5 | nfet | 19.02 / 2 / 2 | none | 11.8 |
+| M6 | nfet | 19.02 / 2 / 2 | none | 11.8 |
+| M7 | pfet | 85.12 / 1 / 8 | none | 11.8 |
+| M8 | pfet | 85.12 / 1 / 8 | none | 11.8 |
+| M9 | pfet | 37.8 / 0.5 / 4 | none | 11.8 |
+| M10 | pfet | 37.8 / 0.5 / 4 | none | 11.8 |
+| MB1 | nfet | 3.03 / 2 / 1 | none | 3.95 |
+| MB2 | nfet | 12.12 / 2 / 4 | none | 3.95 |
+| MB3 | pfet | 5.24 / 1 / 1 | none | 3.95 |
+| MB4 | pfet | 5.24 / 1 / 1 | none | 3.95 |
+| MB5 | pfet | 5.24 / 1 / 1 | none | 3.95 |
+| MB6 | nfet | 0.16 / 0.5 / 1 | none | 3.95 |
+| MB7 | pfet | 5.24 / 1 / 1 | none | 3.95 |
+| MB8 | nfet | 0.26 / 0.5 / 1 | none | 3.95 |
+| MB9 | nfet | 3.03 / 2 / 1 | none | 3.95 |
+| MB10 | pfet | 2.3 / 0.7 / 1 | none | 3.95 |
 | MS1 | pfet | 0.15 / 8 / 1 | none | 0.505 |
 | MS2 | nfet | 10 / 0.5 / 1 | none | off |
 | MS3 | nfet | 1 / 1 / 1 | none | off |
-| MP | pfet | 4000 / 0.16 / 400 | none | 1e+03 |
+| MP | pfet | 3000 / 0.13 / 300 | none | 1e+03 |
 
 At tt (tt, 1.2 V, 27 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and gm of both paths with the gm/ID path's difference, and the saturation margin VDS - VDSsat (mV) of both paths at 1 and 20 mA. VGS and VDS are magnitudes.
 
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M0 | 51.39 | 0.476 |  |  | 0.304 | 0.159 | 145 | 145 |  | 638.6 |  |  |
-| M1a | 12.85 | 0.381 |  |  | 0.627 | 0.119 | 507 | 507 |  | 273.9 |  |  |
-| M1b | 12.85 | 0.382 |  |  | 0.475 | 0.120 | 355 | 355 |  | 272.1 |  |  |
-| M2a | 12.85 | 0.381 |  |  | 0.627 | 0.119 | 507 | 507 |  | 273.9 |  |  |
-| M2b | 12.85 | 0.382 |  |  | 0.475 | 0.120 | 355 | 355 |  | 272.1 |  |  |
-| M3a | 25.7 | 0.433 |  |  | 0.269 | 0.201 | 68 | 68 |  | 235.1 |  |  |
-| M3b | 12.85 | 0.438 |  |  | 0.221 | 0.204 | 17 | 17 |  | 112.7 |  |  |
-| M4a | 25.7 | 0.433 |  |  | 0.269 | 0.201 | 68 | 68 |  | 235.1 |  |  |
-| M4b | 12.85 | 0.438 |  |  | 0.221 | 0.204 | 17 | 17 |  | 112.7 |  |  |
-| M11 | 12.85 | 0.226 |  |  | 0.200 | 0.119 | 81 | 81 |  | 295 |  |  |
-| M12 | 12.85 | 0.226 |  |  | 0.200 | 0.119 | 81 | 81 |  | 295 |  |  |
-| M5 | 12.85 | 0.262 |  |  | 0.547 | 0.118 | 428 | 428 |  | 284.1 |  |  |
-| M6 | 12.85 | 0.261 |  |  | 0.560 | 0.118 | 442 | 268 |  | 284.3 |  |  |
-| M7 | 12.85 | 0.389 |  |  | 0.259 | 0.116 | 143 | 143 |  | 286.8 |  |  |
-| M8 | 12.85 | 0.389 |  |  | 0.246 | 0.116 | 130 | 302 |  | 286.4 |  |  |
-| M9 | 12.85 | 0.390 |  |  | 0.125 | 0.123 | 2 | 2 |  | 243.2 |  |  |
-| M10 | 12.85 | 0.390 |  |  | 0.125 | 0.123 | 2 | 2 |  | 243.2 |  |  |
-| MB1 | 4.283 | 0.314 |  |  | 0.308 | 0.156 | 152 | 152 |  | 57.42 |  |  |
-| MB2 | 4.283 | 0.230 |  |  | 0.651 | 0.121 | 531 | 531 |  | 89.57 |  |  |
-| MB3 | 4.283 | 0.472 |  |  | 0.892 | 0.157 | 735 | 735 |  | 54.25 |  |  |
-| MB4 | 4.283 | 0.474 |  |  | 0.474 | 0.158 | 316 | 316 |  | 53.7 |  |  |
-| MB5 | 4.283 | 0.473 |  |  | 0.667 | 0.158 | 510 | 510 |  | 54 |  |  |
-| MB6 | 4.283 | 0.531 |  |  | 0.533 | 0.277 | 256 | 256 |  | 29.23 |  |  |
-| MB7 | 4.283 | 0.473 |  |  | 0.761 | 0.157 | 604 | 604 |  | 54.11 |  |  |
-| MB8 | 4.283 | 0.442 |  |  | 0.439 | 0.196 | 243 | 243 |  | 40.25 |  |  |
-| MB9 | 4.283 | 0.303 |  |  | 0.688 | 0.151 | 537 | 537 |  | 57.64 |  |  |
-| MB10 | 4.283 | 0.512 |  |  | 0.512 | 0.177 | 336 | 336 |  | 46.01 |  |  |
-| MP | 1000 | 0.371 |  |  | 0.300 | 0.123 | 177 | 120 |  | 2.467e+04 |  |  |
+| M0 | 47.36 | 0.476 |  |  | 0.303 | 0.159 | 144 | 144 |  | 588.7 |  |  |
+| M1a | 11.84 | 0.382 |  |  | 0.654 | 0.120 | 534 | 534 |  | 245.9 |  |  |
+| M1b | 11.84 | 0.383 |  |  | 0.500 | 0.120 | 380 | 380 |  | 244.7 |  |  |
+| M2a | 11.84 | 0.382 |  |  | 0.654 | 0.120 | 534 | 534 |  | 245.9 |  |  |
+| M2b | 11.84 | 0.383 |  |  | 0.500 | 0.120 | 380 | 380 |  | 244.7 |  |  |
+| M3a | 23.68 | 0.410 |  |  | 0.243 | 0.188 | 55 | 55 |  | 237.4 |  |  |
+| M3b | 11.84 | 0.414 |  |  | 0.189 | 0.190 | -2 | -2 |  | 114.8 |  |  |
+| M4a | 23.68 | 0.410 |  |  | 0.243 | 0.188 | 55 | 55 |  | 237.4 |  |  |
+| M4b | 11.84 | 0.414 |  |  | 0.189 | 0.190 | -2 | -2 |  | 114.8 |  |  |
+| M11 | 11.84 | 0.292 |  |  | 0.208 | 0.122 | 86 | 86 |  | 262.5 |  |  |
+| M12 | 11.84 | 0.292 |  |  | 0.208 | 0.122 | 86 | 86 |  | 262.5 |  |  |
+| M5 | 11.84 | 0.285 |  |  | 0.567 | 0.132 | 436 | 436 |  | 204.8 |  |  |
+| M6 | 11.84 | 0.285 |  |  | 0.576 | 0.132 | 445 | 269 |  | 204.8 |  |  |
+| M7 | 11.84 | 0.396 |  |  | 0.264 | 0.118 | 146 | 146 |  | 254.4 |  |  |
+| M8 | 11.84 | 0.396 |  |  | 0.255 | 0.118 | 137 | 311 |  | 254.1 |  |  |
+| M9 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.4 |  |  |
+| M10 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.4 |  |  |
+| MB1 | 3.946 | 0.314 |  |  | 0.308 | 0.156 | 152 | 152 |  | 52.9 |  |  |
+| MB2 | 3.946 | 0.230 |  |  | 0.651 | 0.121 | 531 | 531 |  | 82.53 |  |  |
+| MB3 | 3.946 | 0.472 |  |  | 0.892 | 0.157 | 735 | 735 |  | 50.02 |  |  |
+| MB4 | 3.946 | 0.474 |  |  | 0.474 | 0.158 | 316 | 316 |  | 49.51 |  |  |
+| MB5 | 3.946 | 0.473 |  |  | 0.670 | 0.158 | 513 | 513 |  | 49.79 |  |  |
+| MB6 | 3.946 | 0.528 |  |  | 0.530 | 0.274 | 256 | 256 |  | 27.19 |  |  |
+| MB7 | 3.946 | 0.473 |  |  | 0.734 | 0.157 | 576 | 576 |  | 49.85 |  |  |
+| MB8 | 3.946 | 0.468 |  |  | 0.466 | 0.213 | 253 | 253 |  | 33.56 |  |  |
+| MB9 | 3.946 | 0.303 |  |  | 0.679 | 0.151 | 528 | 528 |  | 53.1 |  |  |
+| MB10 | 3.946 | 0.521 |  |  | 0.521 | 0.181 | 340 | 340 |  | 40.78 |  |  |
+| MP | 1000 | 0.381 |  |  | 0.300 | 0.128 | 172 | 116 |  | 2.406e+04 |  |  |
 
 At slow_hot (ss, 1.14 V, 125 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and gm of both paths with the gm/ID path's difference, and the saturation margin VDS - VDSsat (mV) of both paths at 1 and 20 mA. VGS and VDS are magnitudes.
 
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M0 | 66.84 | 0.507 |  |  | 0.252 | 0.212 | 40 | 40 |  | 591.5 |  |  |
-| M1a | 16.71 | 0.374 |  |  | 0.507 | 0.157 | 350 | 350 |  | 262.4 |  |  |
-| M1b | 16.71 | 0.374 |  |  | 0.398 | 0.157 | 241 | 241 |  | 261.1 |  |  |
-| M2a | 16.71 | 0.374 |  |  | 0.507 | 0.157 | 350 | 350 |  | 262.4 |  |  |
-| M2b | 16.71 | 0.374 |  |  | 0.398 | 0.157 | 241 | 241 |  | 261.1 |  |  |
-| M3a | 33.42 | 0.496 |  |  | 0.381 | 0.290 | 92 | 92 |  | 209 |  |  |
-| M3b | 16.71 | 0.501 |  |  | 0.300 | 0.295 | 5 | 5 |  | 102.6 |  |  |
-| M4a | 33.42 | 0.496 |  |  | 0.381 | 0.290 | 92 | 92 |  | 209 |  |  |
-| M4b | 16.71 | 0.501 |  |  | 0.300 | 0.295 | 5 | 5 |  | 102.6 |  |  |
-| M11 | 16.71 | 0.217 |  |  | 0.190 | 0.160 | 30 | 30 |  | 267.3 |  |  |
-| M12 | 16.71 | 0.217 |  |  | 0.190 | 0.160 | 30 | 30 |  | 267.3 |  |  |
-| M5 | 16.71 | 0.271 |  |  | 0.380 | 0.159 | 221 | 221 |  | 258.1 |  |  |
-| M6 | 16.71 | 0.269 |  |  | 0.415 | 0.159 | 257 | 42 |  | 257.9 |  |  |
-| M7 | 16.71 | 0.388 |  |  | 0.215 | 0.153 | 62 | 62 |  | 274.9 |  |  |
-| M8 | 16.71 | 0.388 |  |  | 0.180 | 0.154 | 27 | 238 |  | 273.6 |  |  |
-| M9 | 16.71 | 0.382 |  |  | 0.163 | 0.160 | 3 | 3 |  | 245 |  |  |
-| M10 | 16.71 | 0.382 |  |  | 0.163 | 0.160 | 3 | 3 |  | 245 |  |  |
-| MB1 | 5.57 | 0.340 |  |  | 0.335 | 0.218 | 116 | 116 |  | 50.03 |  |  |
-| MB2 | 5.57 | 0.225 |  |  | 0.531 | 0.163 | 367 | 367 |  | 79.77 |  |  |
-| MB3 | 5.57 | 0.499 |  |  | 0.805 | 0.208 | 597 | 597 |  | 52.27 |  |  |
-| MB4 | 5.57 | 0.501 |  |  | 0.501 | 0.209 | 291 | 291 |  | 51.92 |  |  |
-| MB5 | 5.57 | 0.501 |  |  | 0.493 | 0.209 | 284 | 284 |  | 51.91 |  |  |
-| MB6 | 5.57 | 0.639 |  |  | 0.647 | 0.410 | 237 | 237 |  | 25.48 |  |  |
-| MB7 | 5.57 | 0.500 |  |  | 0.633 | 0.209 | 425 | 425 |  | 52.11 |  |  |
-| MB8 | 5.57 | 0.506 |  |  | 0.507 | 0.277 | 229 | 229 |  | 35.68 |  |  |
-| MB9 | 5.57 | 0.332 |  |  | 0.591 | 0.214 | 377 | 377 |  | 50.16 |  |  |
-| MB10 | 5.57 | 0.548 |  |  | 0.549 | 0.233 | 316 | 316 |  | 44.66 |  |  |
-| MP | 1000 | 0.343 |  |  | 0.240 | 0.151 | 89 | 24 |  | 1.972e+04 |  |  |
+| M0 | 61.59 | 0.507 |  |  | 0.249 | 0.212 | 37 | 37 |  | 544 |  |  |
+| M1a | 15.4 | 0.376 |  |  | 0.553 | 0.158 | 395 | 395 |  | 235.4 |  |  |
+| M1b | 15.4 | 0.377 |  |  | 0.437 | 0.158 | 279 | 279 |  | 234.5 |  |  |
+| M2a | 15.4 | 0.376 |  |  | 0.553 | 0.158 | 395 | 395 |  | 235.4 |  |  |
+| M2b | 15.4 | 0.377 |  |  | 0.437 | 0.158 | 279 | 279 |  | 234.5 |  |  |
+| M3a | 30.79 | 0.462 |  |  | 0.338 | 0.260 | 78 | 78 |  | 213.6 |  |  |
+| M3b | 15.4 | 0.470 |  |  | 0.270 | 0.265 | 5 | 5 |  | 101 |  |  |
+| M4a | 30.79 | 0.462 |  |  | 0.338 | 0.260 | 78 | 78 |  | 213.6 |  |  |
+| M4b | 15.4 | 0.470 |  |  | 0.270 | 0.265 | 5 | 5 |  | 101 |  |  |
+| M11 | 15.4 | 0.297 |  |  | 0.184 | 0.159 | 24 | 24 |  | 245.6 |  |  |
+| M12 | 15.4 | 0.297 |  |  | 0.184 | 0.159 | 24 | 24 |  | 245.6 |  |  |
+| M5 | 15.4 | 0.307 |  |  | 0.420 | 0.183 | 237 | 237 |  | 181.4 |  |  |
+| M6 | 15.4 | 0.307 |  |  | 0.435 | 0.183 | 252 | 38 |  | 181.4 |  |  |
+| M7 | 15.4 | 0.398 |  |  | 0.217 | 0.156 | 61 | 61 |  | 243.3 |  |  |
+| M8 | 15.4 | 0.398 |  |  | 0.202 | 0.156 | 46 | 257 |  | 242.7 |  |  |
+| M9 | 15.4 | 0.387 |  |  | 0.165 | 0.160 | 5 | 5 |  | 228.5 |  |  |
+| M10 | 15.4 | 0.387 |  |  | 0.165 | 0.160 | 5 | 5 |  | 228.5 |  |  |
+| MB1 | 5.132 | 0.341 |  |  | 0.335 | 0.218 | 117 | 117 |  | 46.09 |  |  |
+| MB2 | 5.132 | 0.225 |  |  | 0.531 | 0.163 | 368 | 368 |  | 73.49 |  |  |
+| MB3 | 5.132 | 0.499 |  |  | 0.805 | 0.208 | 597 | 597 |  | 48.18 |  |  |
+| MB4 | 5.132 | 0.501 |  |  | 0.501 | 0.209 | 291 | 291 |  | 47.86 |  |  |
+| MB5 | 5.132 | 0.501 |  |  | 0.498 | 0.209 | 289 | 289 |  | 47.86 |  |  |
+| MB6 | 5.132 | 0.634 |  |  | 0.642 | 0.405 | 237 | 237 |  | 23.72 |  |  |
+| MB7 | 5.132 | 0.500 |  |  | 0.593 | 0.209 | 384 | 384 |  | 48 |  |  |
+| MB8 | 5.132 | 0.544 |  |  | 0.547 | 0.315 | 231 | 231 |  | 29.59 |  |  |
+| MB9 | 5.132 | 0.332 |  |  | 0.579 | 0.214 | 365 | 365 |  | 46.2 |  |  |
+| MB10 | 5.132 | 0.560 |  |  | 0.561 | 0.239 | 322 | 322 |  | 39.62 |  |  |
+| MP | 1000 | 0.367 |  |  | 0.240 | 0.154 | 86 | 23 |  | 1.96e+04 |  |  |
 
 At fast_cold (ff, 1.26 V, -40 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and gm of both paths with the gm/ID path's difference, and the saturation margin VDS - VDSsat (mV) of both paths at 1 and 20 mA. VGS and VDS are magnitudes.
 
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M0 | 43.47 | 0.436 |  |  | 0.382 | 0.127 | 256 | 256 |  | 681.5 |  |  |
-| M1a | 10.87 | 0.363 |  |  | 0.666 | 0.095 | 571 | 571 |  | 296 |  |  |
-| M1b | 10.87 | 0.363 |  |  | 0.503 | 0.095 | 408 | 408 |  | 293.5 |  |  |
-| M2a | 10.87 | 0.363 |  |  | 0.666 | 0.095 | 571 | 571 |  | 296 |  |  |
-| M2b | 10.87 | 0.363 |  |  | 0.503 | 0.095 | 408 | 408 |  | 293.5 |  |  |
-| M3a | 21.73 | 0.388 |  |  | 0.212 | 0.159 | 53 | 53 |  | 262.5 |  |  |
-| M3b | 10.87 | 0.390 |  |  | 0.176 | 0.160 | 16 | 16 |  | 129.8 |  |  |
-| M4a | 21.73 | 0.388 |  |  | 0.212 | 0.159 | 53 | 53 |  | 262.5 |  |  |
-| M4b | 10.87 | 0.390 |  |  | 0.176 | 0.160 | 16 | 16 |  | 129.8 |  |  |
-| M11 | 10.87 | 0.224 |  |  | 0.200 | 0.093 | 106 | 106 |  | 327.7 |  |  |
-| M12 | 10.87 | 0.224 |  |  | 0.200 | 0.093 | 106 | 106 |  | 327.7 |  |  |
-| M5 | 10.87 | 0.249 |  |  | 0.685 | 0.093 | 592 | 592 |  | 319.7 |  |  |
-| M6 | 10.87 | 0.249 |  |  | 0.683 | 0.093 | 590 | 442 |  | 319.7 |  |  |
-| M7 | 10.87 | 0.367 |  |  | 0.262 | 0.091 | 171 | 171 |  | 309.7 |  |  |
-| M8 | 10.87 | 0.367 |  |  | 0.263 | 0.091 | 172 | 320 |  | 309.8 |  |  |
-| M9 | 10.87 | 0.370 |  |  | 0.101 | 0.097 | 4 | 4 |  | 255.8 |  |  |
-| M10 | 10.87 | 0.370 |  |  | 0.101 | 0.097 | 4 | 4 |  | 255.8 |  |  |
-| MB1 | 3.622 | 0.291 |  |  | 0.285 | 0.121 | 164 | 164 |  | 64.91 |  |  |
-| MB2 | 3.622 | 0.224 |  |  | 0.769 | 0.094 | 675 | 675 |  | 101.8 |  |  |
-| MB3 | 3.622 | 0.433 |  |  | 0.975 | 0.125 | 850 | 850 |  | 57.77 |  |  |
-| MB4 | 3.622 | 0.436 |  |  | 0.435 | 0.126 | 309 | 309 |  | 56.97 |  |  |
-| MB5 | 3.622 | 0.433 |  |  | 0.795 | 0.125 | 670 | 670 |  | 57.58 |  |  |
-| MB6 | 3.622 | 0.466 |  |  | 0.465 | 0.216 | 249 | 249 |  | 32.44 |  |  |
-| MB7 | 3.622 | 0.433 |  |  | 0.867 | 0.125 | 742 | 742 |  | 57.67 |  |  |
-| MB8 | 3.622 | 0.397 |  |  | 0.393 | 0.156 | 237 | 237 |  | 44.12 |  |  |
-| MB9 | 3.622 | 0.279 |  |  | 0.793 | 0.115 | 678 | 678 |  | 65.88 |  |  |
-| MB10 | 3.622 | 0.467 |  |  | 0.467 | 0.141 | 326 | 326 |  | 48.46 |  |  |
-| MP | 1000 | 0.365 |  |  | 0.360 | 0.104 | 256 | 204 |  | 2.936e+04 |  |  |
+| M0 | 40.06 | 0.436 |  |  | 0.383 | 0.126 | 257 | 257 |  | 628.3 |  |  |
+| M1a | 10.01 | 0.362 |  |  | 0.683 | 0.095 | 589 | 589 |  | 265.9 |  |  |
+| M1b | 10.01 | 0.362 |  |  | 0.520 | 0.095 | 425 | 425 |  | 264.2 |  |  |
+| M2a | 10.01 | 0.362 |  |  | 0.683 | 0.095 | 589 | 589 |  | 265.9 |  |  |
+| M2b | 10.01 | 0.362 |  |  | 0.520 | 0.095 | 425 | 425 |  | 264.2 |  |  |
+| M3a | 20.03 | 0.370 |  |  | 0.193 | 0.148 | 45 | 45 |  | 267.5 |  |  |
+| M3b | 10.01 | 0.373 |  |  | 0.146 | 0.150 | -3 | -3 |  | 130.5 |  |  |
+| M4a | 20.03 | 0.370 |  |  | 0.193 | 0.148 | 45 | 45 |  | 267.5 |  |  |
+| M4b | 10.01 | 0.373 |  |  | 0.146 | 0.150 | -3 | -3 |  | 130.5 |  |  |
+| M11 | 10.01 | 0.279 |  |  | 0.210 | 0.097 | 113 | 113 |  | 283.2 |  |  |
+| M12 | 10.01 | 0.279 |  |  | 0.210 | 0.097 | 113 | 113 |  | 283.2 |  |  |
+| M5 | 10.01 | 0.265 |  |  | 0.695 | 0.101 | 594 | 594 |  | 233.3 |  |  |
+| M6 | 10.01 | 0.265 |  |  | 0.700 | 0.101 | 598 | 446 |  | 233.3 |  |  |
+| M7 | 10.01 | 0.373 |  |  | 0.269 | 0.093 | 176 | 176 |  | 273.9 |  |  |
+| M8 | 10.01 | 0.373 |  |  | 0.265 | 0.093 | 171 | 323 |  | 273.8 |  |  |
+| M9 | 10.01 | 0.380 |  |  | 0.102 | 0.099 | 3 | 3 |  | 234.5 |  |  |
+| M10 | 10.01 | 0.380 |  |  | 0.102 | 0.099 | 3 | 3 |  | 234.5 |  |  |
+| MB1 | 3.338 | 0.291 |  |  | 0.285 | 0.121 | 164 | 164 |  | 59.81 |  |  |
+| MB2 | 3.338 | 0.224 |  |  | 0.769 | 0.094 | 675 | 675 |  | 93.77 |  |  |
+| MB3 | 3.338 | 0.433 |  |  | 0.975 | 0.125 | 850 | 850 |  | 53.26 |  |  |
+| MB4 | 3.338 | 0.436 |  |  | 0.435 | 0.126 | 309 | 309 |  | 52.52 |  |  |
+| MB5 | 3.338 | 0.433 |  |  | 0.797 | 0.125 | 672 | 672 |  | 53.08 |  |  |
+| MB6 | 3.338 | 0.464 |  |  | 0.463 | 0.214 | 249 | 249 |  | 30.17 |  |  |
+| MB7 | 3.338 | 0.433 |  |  | 0.846 | 0.125 | 721 | 721 |  | 53.14 |  |  |
+| MB8 | 3.338 | 0.417 |  |  | 0.414 | 0.168 | 246 | 246 |  | 36.92 |  |  |
+| MB9 | 3.338 | 0.279 |  |  | 0.786 | 0.115 | 671 | 671 |  | 60.69 |  |  |
+| MB10 | 3.338 | 0.474 |  |  | 0.474 | 0.145 | 329 | 329 |  | 42.89 |  |  |
+| MP | 1000 | 0.367 |  |  | 0.360 | 0.111 | 249 | 199 |  | 2.811e+04 |  |  |
 
 ## Pass device
 
@@ -153,18 +153,18 @@ MP is sized for 20 mA with the saturation margin of each corner (50 mV at tt, 20
 
 | path | widths needed (um) | set by | drawn (um) |
 |---|---|---|---|
-| gm/ID | 1428 at tt, 3745 at slow_hot, 638 at fast_cold | slow_hot | 8 x 500 |
+| gm/ID | 1041 at tt, 2857 at slow_hot, 469 at fast_cold | slow_hot | 6 x 500 |
 
 The gate reserve is ng less the OTA's output floor, and the last column gives the reserve that a quarter of MP would leave at the full load on the gm/ID path.
 
 | corner | load (mA) | VSG gm/ID (V) | VSG square | ng (V) | saturation margin (mV) | gate reserve (mV) | reserve of a quarter MP (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0.371 |  | 0.829 | 177 | 442 |  |
-| tt | 20 | 0.543 |  | 0.657 | 120 | 269 | 100 |
-| slow_hot | 1 | 0.343 |  | 0.797 | 89 | 257 |  |
-| slow_hot | 20 | 0.554 |  | 0.586 | 24 | 46 | -174 |
-| fast_cold | 1 | 0.365 |  | 0.895 | 256 | 590 |  |
-| fast_cold | 20 | 0.513 |  | 0.747 | 204 | 442 | 296 |
+| tt | 1 | 0.381 |  | 0.819 | 172 | 445 |  |
+| tt | 20 | 0.555 |  | 0.645 | 116 | 271 | 102 |
+| slow_hot | 1 | 0.367 |  | 0.773 | 86 | 252 |  |
+| slow_hot | 20 | 0.578 |  | 0.562 | 23 | 42 | -177 |
+| fast_cold | 1 | 0.367 |  | 0.893 | 249 | 598 |  |
+| fast_cold | 20 | 0.518 |  | 0.742 | 199 | 447 | 301 |
 
 ## Common-mode input window
 
@@ -172,9 +172,9 @@ The edges are those of the drawn circuit at each corner. The lower edge of a hal
 
 | corner | M1a/M2a | M1b/M2b | window | window, square law | vref | above the floor (mV) | below the ceiling (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.089 to 0.660 | 0.063 to 0.659 | 0.063 to 0.659 |  | 0.5143 | 451 | 145 |
-| slow_hot | 0.038 to 0.554 | 0.147 to 0.553 | 0.147 to 0.553 |  | 0.5143 | 367 | 39 |
-| fast_cold | -0.130 to 0.771 | 0.033 to 0.770 | 0.033 to 0.770 |  | 0.5143 | 481 | 256 |
+| tt | -0.111 to 0.659 | 0.043 to 0.658 | 0.043 to 0.658 |  | 0.5143 | 471 | 144 |
+| slow_hot | -0.001 to 0.551 | 0.114 to 0.551 | 0.114 to 0.551 |  | 0.5143 | 400 | 37 |
+| fast_cold | -0.143 to 0.772 | 0.020 to 0.771 | 0.020 to 0.771 |  | 0.5143 | 494 | 257 |
 
 ## OTA output range
 
@@ -182,9 +182,9 @@ The floor is where M6 leaves saturation (nb + VOV6) and the ceiling where M8 doe
 
 | corner | drawn circuit | square law | equation 3.4 | ng at 1 mA | ng at 20 mA |
 |---|---|---|---|---|---|
-| tt | 0.388 to 0.959 |  | 0.320 to 0.961 | 0.829 | 0.657 |
-| slow_hot | 0.540 to 0.823 |  | 0.448 to 0.826 | 0.797 | 0.586 |
-| fast_cold | 0.305 to 1.067 |  | 0.252 to 1.071 | 0.895 | 0.747 |
+| tt | 0.374 to 0.956 |  | 0.320 to 0.958 | 0.819 | 0.645 |
+| slow_hot | 0.520 to 0.819 |  | 0.443 to 0.824 | 0.773 | 0.562 |
+| fast_cold | 0.295 to 1.064 |  | 0.249 to 1.067 | 0.893 | 0.742 |
 
 ## Bias potentials
 
@@ -192,18 +192,18 @@ Each window is bounded by the saturation edges of the devices that the potential
 
 | corner | potential | window | value | above (mV) | below (mV) | window, square law | value, square law |
 |---|---|---|---|---|---|---|---|
-| tt | vbp1 | 0.542 to 0.846 | 0.726 | 183 | 120 |  |  |
-| tt | vbp2 | 0.535 to 0.690 | 0.688 | 152 | 2 |  |  |
-| tt | vbn1 | 0.421 to 0.532 | 0.439 | 19 | 93 |  |  |
-| tt | vbn2 | 0.457 to 0.994 | 0.533 | 76 | 461 |  |  |
-| slow_hot | vbp1 | 0.548 to 0.800 | 0.639 | 91 | 161 |  |  |
-| slow_hot | vbp2 | 0.559 to 0.595 | 0.591 | 32 | 4 |  |  |
-| slow_hot | vbn1 | 0.501 to 0.543 | 0.507 | 6 | 37 |  |  |
-| slow_hot | vbn2 | 0.545 to 0.893 | 0.647 | 102 | 246 |  |  |
-| fast_cold | vbp1 | 0.541 to 0.923 | 0.825 | 284 | 98 |  |  |
-| fast_cold | vbp2 | 0.595 to 0.798 | 0.793 | 198 | 5 |  |  |
-| fast_cold | vbn1 | 0.376 to 0.512 | 0.393 | 17 | 119 |  |  |
-| fast_cold | vbn2 | 0.406 to 1.093 | 0.465 | 59 | 628 |  |  |
+| tt | vbp1 | 0.543 to 0.846 | 0.726 | 183 | 120 |  |  |
+| tt | vbp2 | 0.518 to 0.682 | 0.679 | 161 | 3 |  |  |
+| tt | vbn1 | 0.468 to 0.565 | 0.466 | -2 | 99 |  |  |
+| tt | vbn2 | 0.469 to 1.001 | 0.530 | 61 | 471 |  |  |
+| slow_hot | vbp1 | 0.551 to 0.800 | 0.639 | 88 | 161 |  |  |
+| slow_hot | vbp2 | 0.523 to 0.585 | 0.579 | 56 | 6 |  |  |
+| slow_hot | vbn1 | 0.541 to 0.579 | 0.547 | 5 | 32 |  |  |
+| slow_hot | vbn2 | 0.555 to 0.906 | 0.642 | 87 | 264 |  |  |
+| fast_cold | vbp1 | 0.540 to 0.923 | 0.825 | 285 | 98 |  |  |
+| fast_cold | vbp2 | 0.587 to 0.789 | 0.786 | 200 | 3 |  |  |
+| fast_cold | vbn1 | 0.418 to 0.541 | 0.414 | -4 | 127 |  |  |
+| fast_cold | vbn2 | 0.412 to 1.094 | 0.463 | 50 | 632 |  |  |
 
 Where the printed equations of the reference thesis (section 3.1.3) and their derivations disagree, the derivation is used:
 
@@ -212,21 +212,21 @@ Where the printed equations of the reference thesis (section 3.1.3) and their de
 - Equation 3.8 prints the upper edge of Vbp2 as VDD - |VOV10| - |VOV8| - |VTHP|, while its derivation and equation 3.11 give VDD - |VOV9| - |VOV7| - |VTHP|. The two agree because M7 and M8, and M9 and M10, carry the same current. Equations 3.10 and 3.11 differ in the same way.
 - The printed forms use one VTHN. On the drawn circuit M11, M12, M5 and M6 have their sources above ground, so their thresholds carry the body effect.
 
-The beta multiplier (MB1 and MB2 of ratio 4) sets the unit current through Rs (rppd_w1, 67.29 um on the gm/ID path), with MB2's body effect:
+The beta multiplier (MB1 and MB2 of ratio 4) sets the unit current through Rs (rppd_w1, 73.06 um on the gm/ID path), with MB2's body effect:
 
 | corner | unit current (uA) | square law | tail current 2Ib (uA) | Rs (kOhm) |
 |---|---|---|---|---|
-| tt | 4.283 |  | 51.39 | 17.36 |
-| slow_hot | 5.570 |  | 66.84 | 19.47 |
-| fast_cold | 3.622 |  | 43.47 | 15.48 |
+| tt | 3.946 |  | 47.36 | 18.84 |
+| slow_hot | 5.132 |  | 61.59 | 21.13 |
+| fast_cold | 3.338 |  | 40.06 | 16.81 |
 
-K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and the thermal noise density of the four input devices referred to the input, 8kT gamma (1 + K^2) / ((K + 1)^2 gm1), which rises slowly with K at a fixed gm1, because the b devices reach the output through the K:1 mirrors. At tt and Ib = 25.7 uA on the gm/ID path (K = 2 is drawn):
+K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and the thermal noise density of the four input devices referred to the input, 8kT gamma (1 + K^2) / ((K + 1)^2 gm1), which rises slowly with K at a fixed gm1, because the b devices reach the output through the K:1 mirrors. At tt and Ib = 23.68 uA on the gm/ID path (K = 2 is drawn):
 
 | K | OTA gm (uS) | OTA current (uA) | input-pair noise density over 4kT gamma / gm1 |
 |---|---|---|---|
-| 2 | 822 | 77 | 1.111 |
-| 3 | 1096 | 103 | 1.250 |
-| 4 | 1370 | 128 | 1.360 |
+| 2 | 738 | 71 | 1.111 |
+| 3 | 984 | 95 | 1.250 |
+| 4 | 1230 | 118 | 1.360 |
 
 ## Noise
 
@@ -236,24 +236,24 @@ Input-referred densities of the gm/ID path (nV/rtHz), and the output noise from 
 
 | corner | thermal 10 Hz | flicker 10 Hz | thermal 10 kHz | flicker 10 kHz | output gm/ID | output square | diff (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 8.7 | 2715.5 | 8.7 | 85.9 | 48.6 |  |  |
-| slow_hot | 10.1 | 3138.5 | 10.1 | 99.2 | 56.1 |  |  |
-| fast_cold | 7.4 | 2373.8 | 7.4 | 75.1 | 42.2 |  |  |
+| tt | 9.3 | 2761.8 | 9.3 | 87.3 | 49.3 |  |  |
+| slow_hot | 10.9 | 3162.3 | 10.9 | 100.0 | 56.5 |  |  |
+| fast_cold | 8.0 | 2400.0 | 8.0 | 75.9 | 42.6 |  |  |
 
 Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law path:
 
 | contributor | tt gm/ID | tt square | slow_hot gm/ID | slow_hot square | fast_cold gm/ID | fast_cold square |
 |---|---|---|---|---|---|---|
-| M1a | 7.3 |  | 8.6 |  | 6.3 |  |
-| M2a | 7.3 |  | 8.6 |  | 6.3 |  |
-| M1b | 14.5 |  | 17.1 |  | 12.4 |  |
-| M2b | 14.5 |  | 17.1 |  | 12.4 |  |
-| M3a | 16.4 |  | 18.5 |  | 14.1 |  |
-| M4a | 16.4 |  | 18.5 |  | 14.1 |  |
-| M3b | 22.2 |  | 25.7 |  | 19.8 |  |
-| M4b | 22.2 |  | 25.7 |  | 19.8 |  |
-| M9 | 5.0 |  | 6.1 |  | 4.1 |  |
-| M10 | 5.0 |  | 6.1 |  | 4.1 |  |
+| M1a | 5.7 |  | 6.8 |  | 4.9 |  |
+| M2a | 5.7 |  | 6.8 |  | 4.9 |  |
+| M1b | 11.4 |  | 13.5 |  | 9.8 |  |
+| M2b | 11.4 |  | 13.5 |  | 9.8 |  |
+| M3a | 17.0 |  | 19.4 |  | 14.8 |  |
+| M4a | 17.0 |  | 19.4 |  | 14.8 |  |
+| M3b | 23.3 |  | 26.0 |  | 20.4 |  |
+| M4b | 23.3 |  | 26.0 |  | 20.4 |  |
+| M9 | 9.8 |  | 12.3 |  | 8.1 |  |
+| M10 | 9.8 |  | 12.3 |  | 8.1 |  |
 | divider | 16.0 |  | 18.4 |  | 13.2 |  |
 
 ## Divider
@@ -262,7 +262,7 @@ The divider may draw at most 5 % of the 1 mA minimum load, so Rf + Rin is at lea
 
 | path | window with margin (V) | n_in/N | unit (um) | vref (V) | ratio spread (%) |
 |---|---|---|---|---|---|
-| gm/ID | 0.167 to 0.533 | 4/7 | 2 x 41.45 | 0.5143 | 0.182 |
+| gm/ID | 0.134 to 0.531 | 4/7 | 2 x 41.45 | 0.5143 | 0.182 |
 
 | corner | Rf + Rin, gm/ID path (kOhm) | current (uA) |
 |---|---|---|
@@ -272,25 +272,25 @@ The divider may draw at most 5 % of the 1 mA minimum load, so Rf + Rin is at lea
 
 ## Compensation and loop
 
-Cc is set for a crossover of 2.431 MHz at tt from (Rin/(Rf + Rin)) Gm / (2 pi Cc) in units of cap_cmim 30 um by 17 um. Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at 1 mA and tt. Rdamp must keep its pole with the pass gate's capacitance at least 10 times above the crossover at every corner and crossing, and should exceed 4 / (2 pi 1 GHz Cgd).
+Cc is set for a crossover of 2.272 MHz at tt from (Rin/(Rf + Rin)) Gm / (2 pi Cc) in units of cap_cmim 30 um by 17 um. Rz puts the zero 1/(2 pi Rz Cc) on the output pole gm(MP)/(2 pi Cout) at 1 mA and tt. Rdamp must keep its pole with the pass gate's capacitance at least 10 times above the crossover at every corner and crossing, and should exceed 4 / (2 pi 1 GHz Cgd).
 
 | path | Cc units | Rz length (um) | Rdamp length (um) | Rdamp bounds, RF to damping (kOhm) |
 |---|---|---|---|---|
-| gm/ID | 40 (30.75 pF) | 4.86 (1.32 kOhm) | 1.52 (0.46 kOhm) | 0.32 to 0.67 |
+| gm/ID | 38 (29.21 pF) | 5.27 (1.42 kOhm) | 2.47 (0.70 kOhm) | 0.43 to 1.15 |
 
 The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and vout, with the OTA as a transconductance whose output conductance is split between vdd and ground, MP as gm and gds, its gate capacitances from the passives file, 1 nF at the output and the divider as a load. Three poles that the first cut's signoff run showed to matter are included: the divider's tap resistance with the input devices' gate capacitance, the K:1 mirror gates (ga, gb) and the PMOS mirror gate (d7), each gate capacitance from its measured value per area. The crossover is the last unity crossing below 1 GHz.
 
 | corner | load (mA) | crossover (MHz) | square | PM (deg) | square | diff | gain margin (dB) | loop gain 10 kHz (dB) | PSRR 10 kHz (dB) | square | diff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 2.13 |  | 65.9 |  |  | 17.0 | 46.8 | 46.5 |  |  |
-| tt | 5 | 2.44 |  | 88.9 |  |  | 15.0 | 46.7 | 46.3 |  |  |
-| tt | 20 | 2.38 |  | 95.5 |  |  | 16.8 | 46.5 | 46.0 |  |  |
-| slow_hot | 1 | 1.86 |  | 68.8 |  |  | 18.3 | 45.6 | 45.2 |  |  |
-| slow_hot | 5 | 2.16 |  | 93.4 |  |  | 14.9 | 45.4 | 44.9 |  |  |
-| slow_hot | 20 | 2.01 |  | 100.1 |  |  | 16.6 | 44.8 | 43.9 |  |  |
-| fast_cold | 1 | 2.49 |  | 62.5 |  |  | 16.1 | 48.3 | 48.1 |  |  |
-| fast_cold | 5 | 2.83 |  | 85.1 |  |  | 14.8 | 48.2 | 48.0 |  |  |
-| fast_cold | 20 | 2.79 |  | 91.8 |  |  | 17.0 | 48.1 | 47.8 |  |  |
+| tt | 1 | 1.96 |  | 63.7 |  |  | 19.4 | 46.3 | 46.0 |  |  |
+| tt | 5 | 2.15 |  | 84.1 |  |  | 19.4 | 46.2 | 45.8 |  |  |
+| tt | 20 | 2.11 |  | 89.7 |  |  | 21.8 | 46.0 | 45.6 |  |  |
+| slow_hot | 1 | 1.73 |  | 67.5 |  |  | 20.5 | 45.1 | 44.8 |  |  |
+| slow_hot | 5 | 1.93 |  | 89.4 |  |  | 19.0 | 44.9 | 44.5 |  |  |
+| slow_hot | 20 | 1.81 |  | 95.2 |  |  | 21.1 | 44.3 | 43.1 |  |  |
+| fast_cold | 1 | 2.28 |  | 60.1 |  |  | 18.4 | 47.9 | 47.7 |  |  |
+| fast_cold | 5 | 2.51 |  | 80.4 |  |  | 19.3 | 47.8 | 47.5 |  |  |
+| fast_cold | 20 | 2.47 |  | 86.1 |  |  | 21.7 | 47.6 | 47.4 |  |  |
 
 ## Corner crossings
 
@@ -309,40 +309,40 @@ The sizing also holds its loop checks at the crossings of `specs/sg13g2.toml`: t
 
 | crossing | load (mA) | crossover (MHz) | PM (deg) | loop gain 10 kHz (dB) | PSRR 10 kHz (dB) | least saturation margin |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 1 | 2.32 | 57.0 | 48.2 | 47.1 | M8 at 1 mA, -125 mV |
-| ff_hot_low | 5 | 3.11 | 85.5 | 48.7 | 47.9 |  |
-| ff_hot_low | 20 | 2.97 | 96.2 | 48.2 | 47.3 |  |
-| ss_cold | 1 | 1.84 | 74.5 | 45.0 | 44.8 | M9 at 1 mA, -1 mV |
-| ss_cold | 5 | 1.91 | 90.7 | 44.8 | 44.6 |  |
-| ss_cold | 20 | 1.82 | 94.8 | 44.4 | 44.2 |  |
-| sf_hot | 1 | 2.39 | 57.0 | 48.8 | 47.8 | M8 at 1 mA, -96 mV |
-| sf_hot | 5 | 3.19 | 85.9 | 48.9 | 48.0 |  |
-| sf_hot | 20 | 3.03 | 96.8 | 48.4 | 47.0 |  |
-| sf_cold | 1 | 1.82 | 71.7 | 45.0 | 44.9 | M9 at 1 mA, -2 mV |
-| sf_cold | 5 | 1.92 | 88.8 | 44.9 | 44.8 |  |
-| sf_cold | 20 | 1.89 | 93.2 | 44.7 | 44.6 |  |
-| fs_hot | 1 | 2.41 | 58.3 | 48.9 | 48.1 | M3b at 1 mA, -31 mV |
-| fs_hot | 5 | 3.15 | 87.3 | 48.8 | 47.8 |  |
-| fs_hot | 20 | 2.98 | 97.7 | 48.2 | 46.3 |  |
-| fs_cold | 1 | 1.83 | 73.9 | 45.0 | 44.8 | M9 at 1 mA, -1 mV |
-| fs_cold | 5 | 1.92 | 90.2 | 44.8 | 44.7 |  |
-| fs_cold | 20 | 1.89 | 94.3 | 44.7 | 44.5 |  |
-| slow_hot_low | 1 | 2.47 | 58.8 | 49.1 | 48.3 | M3b at 1 mA, -18 mV |
-| slow_hot_low | 5 | 3.23 | 87.8 | 48.9 | 47.8 |  |
-| slow_hot_low | 20 | 3.05 | 98.3 | 48.3 | 45.7 |  |
-| fast_cold_high | 1 | 1.77 | 71.1 | 44.8 | 44.7 | M9 at 1 mA, -2 mV |
-| fast_cold_high | 5 | 1.87 | 88.2 | 44.7 | 44.6 |  |
-| fast_cold_high | 20 | 1.84 | 92.5 | 44.6 | 44.5 |  |
+| ff_hot_low | 1 | 2.21 | 57.1 | 46.8 | 45.8 | M8 at 1 mA, -135 mV |
+| ff_hot_low | 5 | 2.83 | 83.5 | 48.3 | 47.6 |  |
+| ff_hot_low | 20 | 2.71 | 92.7 | 47.8 | 47.1 |  |
+| ss_cold | 1 | 1.63 | 70.5 | 44.4 | 44.3 | M3b at 1 mA, -6 mV |
+| ss_cold | 5 | 1.67 | 84.4 | 44.2 | 44.1 |  |
+| ss_cold | 20 | 1.59 | 87.9 | 43.8 | 43.6 |  |
+| sf_hot | 1 | 2.28 | 57.0 | 48.0 | 47.0 | M8 at 1 mA, -100 mV |
+| sf_hot | 5 | 2.89 | 83.9 | 48.4 | 47.7 |  |
+| sf_hot | 20 | 2.76 | 93.2 | 47.9 | 47.1 |  |
+| sf_cold | 1 | 1.62 | 67.5 | 44.5 | 44.4 | M3b at 1 mA, -6 mV |
+| sf_cold | 5 | 1.68 | 82.3 | 44.4 | 44.3 |  |
+| sf_cold | 20 | 1.65 | 86.0 | 44.2 | 44.1 |  |
+| fs_hot | 1 | 2.31 | 58.5 | 48.5 | 47.8 | M11 at 1 mA, -42 mV |
+| fs_hot | 5 | 2.85 | 85.3 | 48.3 | 47.5 |  |
+| fs_hot | 20 | 2.70 | 94.2 | 47.7 | 45.6 |  |
+| fs_cold | 1 | 1.62 | 69.8 | 44.4 | 44.3 | M3b at 1 mA, -7 mV |
+| fs_cold | 5 | 1.68 | 83.7 | 44.3 | 44.2 |  |
+| fs_cold | 20 | 1.65 | 87.3 | 44.1 | 44.0 |  |
+| slow_hot_low | 1 | 2.36 | 59.1 | 48.6 | 47.9 | M6 at 20 mA, -18 mV |
+| slow_hot_low | 5 | 2.91 | 85.9 | 48.4 | 47.6 |  |
+| slow_hot_low | 20 | 2.76 | 94.7 | 47.7 | 42.5 |  |
+| fast_cold_high | 1 | 1.58 | 66.8 | 44.4 | 44.3 | M3b at 1 mA, -8 mV |
+| fast_cold_high | 5 | 1.64 | 81.8 | 44.3 | 44.2 |  |
+| fast_cold_high | 20 | 1.62 | 85.5 | 44.1 | 44.0 |  |
 
 The least predicted figure of each loop check over the locked corners and the crossings:
 
 | row | load (mA) | least | where |
 |---|---|---|---|
 | phase_margin | 1 | 57.0 deg | sf_hot (crossing) |
-| phase_margin | 5 | 85.1 deg | fast_cold (corner) |
-| phase_margin | 20 | 91.8 deg | fast_cold (corner) |
-| psrr | 1 | 44.7 dB | fast_cold_high (crossing) |
-| psrr | 20 | 43.9 dB | slow_hot (corner) |
+| phase_margin | 5 | 80.4 deg | fast_cold (corner) |
+| phase_margin | 20 | 85.5 deg | fast_cold_high (crossing) |
+| psrr | 1 | 44.3 dB | fast_cold_high (crossing) |
+| psrr | 20 | 42.5 dB | slow_hot_low (crossing) |
 
 No signoff run of the crossings is recorded for this sizing (`design/sg13g2/crossings_measured.csv`).
 
@@ -352,79 +352,84 @@ The bias generator carries five unit currents (MB1, MB2 and the legs MB5, MB7 an
 
 | corner | OTA | bias | start-up | divider | total | square |
 |---|---|---|---|---|---|---|
-| tt | 77.1 | 21.4 | 0.5 | 4.4 | 103.4 |  |
-| slow_hot | 100.3 | 27.8 | 0.3 | 4.4 | 132.8 |  |
-| fast_cold | 65.2 | 18.1 | 0.7 | 5.0 | 89.0 |  |
+| tt | 71.0 | 19.7 | 0.5 | 4.4 | 95.6 |  |
+| slow_hot | 92.4 | 25.7 | 0.3 | 4.4 | 122.8 |  |
+| fast_cold | 60.1 | 16.7 | 0.7 | 5.0 | 82.5 |  |
 
-The area estimate gives each part its own layout factor, measured on the drawn SKY130 block. The MIM array (20400 um2 bare, factor 1.36) holds MP (640 um2, factor 5.09) and the resistors (654 um2, factor 2.97) under it, so that block takes the larger of the two. The OTA and bias devices (1662 um2, factor 7.18) sit beside it, and a closure factor of 1.26 covers the bounding box's empty corners and routing channels. The estimate is 49994 um2 on the gm/ID path and none um2 on the square-law path.
+The area estimate gives each part its own layout factor, measured on the drawn SKY130 block. The MIM array (19380 um2 bare, factor 1.36) holds MP (390 um2, factor 5.09) and the resistors (661 um2, factor 2.97) under it, so that block takes the larger of the two. The OTA and bias devices (713 um2, factor 7.18) sit beside it, and a closure factor of 1.26 covers the bounding box's empty corners and routing channels. The estimate is 39660 um2 on the gm/ID path, and the square-law path has no sizing.
 
 ## Checks
 
-The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and this sizing misses 46 of them. It is written with every miss, least relative margin first:
+The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and this sizing misses 51 of them. It is written with every miss, least relative margin first:
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
-| saturation M9 | tt 1 mA | 0.002063 V | 0.05 | -0.0479 |
-| saturation M10 | tt 1 mA | 0.002063 V | 0.05 | -0.0479 |
-| vbp2 window, upper edge | tt | 0.002424 V | 0.05 | -0.0476 |
-| saturation M9 | slow_hot 1 mA | 0.00327 V | 0.02 | -0.0167 |
-| saturation M10 | slow_hot 1 mA | 0.00327 V | 0.02 | -0.0167 |
-| vbp2 window, upper edge | slow_hot | 0.003905 V | 0.02 | -0.0161 |
-| saturation M9 | fast_cold 1 mA | 0.004054 V | 0.02 | -0.0159 |
-| saturation M10 | fast_cold 1 mA | 0.004054 V | 0.02 | -0.0159 |
-| vbp2 window, upper edge | fast_cold | 0.004719 V | 0.02 | -0.0153 |
-| saturation M3b | slow_hot 1 mA | 0.005226 V | 0.02 | -0.0148 |
-| saturation M4b | slow_hot 1 mA | 0.005226 V | 0.02 | -0.0148 |
-| vbn1 window, lower edge | slow_hot | 0.005901 V | 0.02 | -0.0141 |
-| saturation M3b | tt 1 mA | 0.01662 V | 0.05 | -0.0334 |
-| saturation M4b | tt 1 mA | 0.01662 V | 0.05 | -0.0334 |
-| vbn1 window, lower edge | tt | 0.01852 V | 0.05 | -0.0315 |
-| saturation M3b | fast_cold 1 mA | 0.01572 V | 0.02 | -0.00428 |
-| saturation M4b | fast_cold 1 mA | 0.01572 V | 0.02 | -0.00428 |
-| vbn1 window, lower edge | fast_cold | 0.01741 V | 0.02 | -0.00259 |
-| saturation M8 | ff_hot_low 1 mA | -0.1253 V | 0 | -0.125 |
-| saturation M8 | sf_hot 1 mA | -0.0963 V | 0 | -0.0963 |
-| saturation M7 | ff_hot_low 1 mA | -0.03635 V | 0 | -0.0364 |
-| saturation M3b | ff_hot_low 1 mA | -0.03558 V | 0 | -0.0356 |
-| saturation M4b | ff_hot_low 1 mA | -0.03558 V | 0 | -0.0356 |
-| saturation M3b | fs_hot 1 mA | -0.03056 V | 0 | -0.0306 |
-| saturation M4b | fs_hot 1 mA | -0.03056 V | 0 | -0.0306 |
-| saturation M8 | fs_hot 1 mA | -0.02796 V | 0 | -0.028 |
-| saturation M11 | ff_hot_low 1 mA | -0.02439 V | 0 | -0.0244 |
-| saturation M12 | ff_hot_low 1 mA | -0.02439 V | 0 | -0.0244 |
-| saturation M3b | sf_hot 1 mA | -0.02254 V | 0 | -0.0225 |
-| saturation M4b | sf_hot 1 mA | -0.02254 V | 0 | -0.0225 |
-| saturation M3b | slow_hot_low 1 mA | -0.01826 V | 0 | -0.0183 |
-| saturation M4b | slow_hot_low 1 mA | -0.01826 V | 0 | -0.0183 |
-| saturation M6 | slow_hot_low 20 mA | -0.01375 V | 0 | -0.0138 |
-| saturation M7 | sf_hot 1 mA | -0.01118 V | 0 | -0.0112 |
-| saturation M11 | fs_hot 1 mA | -0.00624 V | 0 | -0.00624 |
-| saturation M12 | fs_hot 1 mA | -0.00624 V | 0 | -0.00624 |
-| saturation M9 | fast_cold_high 1 mA | -0.002312 V | 0 | -0.00231 |
-| saturation M10 | fast_cold_high 1 mA | -0.002312 V | 0 | -0.00231 |
-| output noise | slow_hot 20 mA | 56.1 uV | 56 | -0.101 |
-| saturation M9 | sf_cold 1 mA | -0.001702 V | 0 | -0.0017 |
-| saturation M10 | sf_cold 1 mA | -0.001702 V | 0 | -0.0017 |
-| saturation M0 | slow_hot_low 1 mA | -0.001497 V | 0 | -0.0015 |
-| saturation M9 | fs_cold 1 mA | -0.001351 V | 0 | -0.00135 |
-| saturation M10 | fs_cold 1 mA | -0.001351 V | 0 | -0.00135 |
-| saturation M9 | ss_cold 1 mA | -0.0009171 V | 0 | -0.000917 |
-| saturation M10 | ss_cold 1 mA | -0.0009171 V | 0 | -0.000917 |
+| vbn1 window, lower edge | fast_cold | -0.003839 V | 0.02 | -0.0238 |
+| saturation M3b | fast_cold 1 mA | -0.003469 V | 0.02 | -0.0235 |
+| saturation M4b | fast_cold 1 mA | -0.003469 V | 0.02 | -0.0235 |
+| vbn1 window, lower edge | tt | -0.002121 V | 0.05 | -0.0521 |
+| saturation M3b | tt 1 mA | -0.001908 V | 0.05 | -0.0519 |
+| saturation M4b | tt 1 mA | -0.001908 V | 0.05 | -0.0519 |
+| saturation M9 | tt 1 mA | 0.002232 V | 0.05 | -0.0478 |
+| saturation M10 | tt 1 mA | 0.002232 V | 0.05 | -0.0478 |
+| vbp2 window, upper edge | tt | 0.002621 V | 0.05 | -0.0474 |
+| saturation M9 | fast_cold 1 mA | 0.002709 V | 0.02 | -0.0173 |
+| saturation M10 | fast_cold 1 mA | 0.002709 V | 0.02 | -0.0173 |
+| vbp2 window, upper edge | fast_cold | 0.003153 V | 0.02 | -0.0168 |
+| saturation M3b | slow_hot 1 mA | 0.004798 V | 0.02 | -0.0152 |
+| saturation M4b | slow_hot 1 mA | 0.004798 V | 0.02 | -0.0152 |
+| saturation M9 | slow_hot 1 mA | 0.004844 V | 0.02 | -0.0152 |
+| saturation M10 | slow_hot 1 mA | 0.004844 V | 0.02 | -0.0152 |
+| vbn1 window, lower edge | slow_hot | 0.00538 V | 0.02 | -0.0146 |
+| vbp2 window, upper edge | slow_hot | 0.005777 V | 0.02 | -0.0142 |
+| saturation M8 | ff_hot_low 1 mA | -0.1354 V | 0 | -0.135 |
+| saturation M8 | sf_hot 1 mA | -0.1003 V | 0 | -0.1 |
+| saturation M11 | ff_hot_low 1 mA | -0.06658 V | 0 | -0.0666 |
+| saturation M12 | ff_hot_low 1 mA | -0.06658 V | 0 | -0.0666 |
+| saturation M11 | fs_hot 1 mA | -0.04196 V | 0 | -0.042 |
+| saturation M12 | fs_hot 1 mA | -0.04196 V | 0 | -0.042 |
+| saturation M7 | ff_hot_low 1 mA | -0.0383 V | 0 | -0.0383 |
+| saturation M6 | slow_hot_low 20 mA | -0.01837 V | 0 | -0.0184 |
+| saturation M8 | fs_hot 1 mA | -0.01591 V | 0 | -0.0159 |
+| saturation M7 | sf_hot 1 mA | -0.01268 V | 0 | -0.0127 |
+| PSRR at 10 kHz | slow_hot_low 20 mA | 42.51 dB | 43 | -0.486 |
+| output noise | slow_hot 20 mA | 56.52 uV | 56 | -0.521 |
+| saturation M3b | fast_cold_high 1 mA | -0.007876 V | 0 | -0.00788 |
+| saturation M4b | fast_cold_high 1 mA | -0.007876 V | 0 | -0.00788 |
+| saturation M3b | fs_cold 1 mA | -0.007237 V | 0 | -0.00724 |
+| saturation M4b | fs_cold 1 mA | -0.007237 V | 0 | -0.00724 |
+| saturation M3b | sf_cold 1 mA | -0.00623 V | 0 | -0.00623 |
+| saturation M4b | sf_cold 1 mA | -0.00623 V | 0 | -0.00623 |
+| saturation M3b | ss_cold 1 mA | -0.005917 V | 0 | -0.00592 |
+| saturation M4b | ss_cold 1 mA | -0.005917 V | 0 | -0.00592 |
+| saturation M0 | slow_hot_low 1 mA | -0.004951 V | 0 | -0.00495 |
+| saturation M9 | fast_cold_high 1 mA | -0.003678 V | 0 | -0.00368 |
+| saturation M10 | fast_cold_high 1 mA | -0.003678 V | 0 | -0.00368 |
+| saturation M9 | sf_cold 1 mA | -0.002693 V | 0 | -0.00269 |
+| saturation M10 | sf_cold 1 mA | -0.002693 V | 0 | -0.00269 |
+| saturation M9 | fs_cold 1 mA | -0.002381 V | 0 | -0.00238 |
+| saturation M10 | fs_cold 1 mA | -0.002381 V | 0 | -0.00238 |
+| saturation M9 | ss_cold 1 mA | -0.001729 V | 0 | -0.00173 |
+| saturation M10 | ss_cold 1 mA | -0.001729 V | 0 | -0.00173 |
+| saturation M3b | slow_hot_low 1 mA | -0.001462 V | 0 | -0.00146 |
+| saturation M4b | slow_hot_low 1 mA | -0.001462 V | 0 | -0.00146 |
+| saturation M3b | sf_hot 1 mA | -0.0002361 V | 0 | -0.000236 |
+| saturation M4b | sf_hot 1 mA | -0.0002361 V | 0 | -0.000236 |
 
 The ten met checks with the least relative margin:
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
 | divider resistance | fast_cold | 180 kOhm | 180 | +0.00026 |
-| area | all | 4.999e+04 um2 | 5e+04 | +5.54 |
-| saturation M8 | slow_hot_low 1 mA | 0.002414 V | 0 | +0.00241 |
-| saturation M9 | ff_hot_low 1 mA | 0.01008 V | 0 | +0.0101 |
-| saturation M10 | ff_hot_low 1 mA | 0.01008 V | 0 | +0.0101 |
-| saturation M9 | sf_hot 1 mA | 0.01199 V | 0 | +0.012 |
-| saturation M10 | sf_hot 1 mA | 0.01199 V | 0 | +0.012 |
-| saturation M9 | fs_hot 1 mA | 0.01306 V | 0 | +0.0131 |
-| saturation M10 | fs_hot 1 mA | 0.01306 V | 0 | +0.0131 |
-| saturation M9 | slow_hot_low 1 mA | 0.01484 V | 0 | +0.0148 |
+| saturation M3b | fs_hot 1 mA | 0.0008597 V | 0 | +0.00086 |
+| saturation M4b | fs_hot 1 mA | 0.0008597 V | 0 | +0.00086 |
+| saturation M3b | ff_hot_low 1 mA | 0.001274 V | 0 | +0.00127 |
+| saturation M4b | ff_hot_low 1 mA | 0.001274 V | 0 | +0.00127 |
+| PSRR at 10 kHz | slow_hot 20 mA | 43.14 dB | 43 | +0.142 |
+| saturation M11 | sf_hot 1 mA | 0.007022 V | 0 | +0.00702 |
+| saturation M12 | sf_hot 1 mA | 0.007022 V | 0 | +0.00702 |
+| saturation M9 | ff_hot_low 1 mA | 0.01082 V | 0 | +0.0108 |
+| saturation M10 | ff_hot_low 1 mA | 0.01082 V | 0 | +0.0108 |
 
 ## Saturation margins under 50 mV
 
@@ -432,95 +437,96 @@ The proof holds every device to 50 mV of saturation margin at the corners that i
 
 | device | where | load (mA) | margin (mV) | pending row |
 |---|---|---|---|---|
-| M0 | slow_hot_low (crossing) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M0 |
-| M0 | fs_hot (crossing) | 1 | 29.2 | godwit:miss:thin_saturation_sg13g2_M0 |
-| M0 | slow_hot (corner) | 1 | 39.7 | godwit:miss:thin_saturation_sg13g2_M0 |
-| M10 | fast_cold_high (crossing) | 1 | -2.3 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | sf_cold (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fs_cold (crossing) | 1 | -1.4 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | ss_cold (crossing) | 1 | -0.9 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | tt (corner) | 1 | 2.1 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | slow_hot (corner) | 1 | 3.3 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fast_cold (corner) | 1 | 4.1 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | ff_hot_low (crossing) | 1 | 10.1 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | sf_hot (crossing) | 1 | 12.0 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fs_hot (crossing) | 1 | 13.1 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | slow_hot_low (crossing) | 1 | 14.8 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M11 | ff_hot_low (crossing) | 1 | -24.4 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | fs_hot (crossing) | 1 | -6.2 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | sf_hot (crossing) | 1 | 29.4 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | slow_hot (corner) | 1 | 30.3 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | slow_hot_low (crossing) | 1 | 47.6 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M12 | ff_hot_low (crossing) | 1 | -24.4 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | fs_hot (crossing) | 1 | -6.2 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | sf_hot (crossing) | 1 | 29.4 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | slow_hot (corner) | 1 | 30.3 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | slow_hot_low (crossing) | 1 | 47.6 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M3a | fast_cold_high (crossing) | 1 | 47.0 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fs_cold (crossing) | 1 | 49.9 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3b | ff_hot_low (crossing) | 1 | -35.6 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fs_hot (crossing) | 1 | -30.6 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | sf_hot (crossing) | 1 | -22.5 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | slow_hot_low (crossing) | 1 | -18.3 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | slow_hot (corner) | 1 | 5.2 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fast_cold (corner) | 1 | 15.7 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fast_cold_high (crossing) | 1 | 16.5 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | tt (corner) | 1 | 16.6 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fs_cold (crossing) | 1 | 22.1 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | sf_cold (crossing) | 1 | 34.0 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | ss_cold (crossing) | 1 | 39.8 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M4a | fast_cold_high (crossing) | 1 | 47.0 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fs_cold (crossing) | 1 | 49.9 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4b | ff_hot_low (crossing) | 1 | -35.6 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fs_hot (crossing) | 1 | -30.6 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | sf_hot (crossing) | 1 | -22.5 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | slow_hot_low (crossing) | 1 | -18.3 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | slow_hot (corner) | 1 | 5.2 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fast_cold (corner) | 1 | 15.7 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fast_cold_high (crossing) | 1 | 16.5 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | tt (corner) | 1 | 16.6 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fs_cold (crossing) | 1 | 22.1 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | sf_cold (crossing) | 1 | 34.0 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | ss_cold (crossing) | 1 | 39.8 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M6 | slow_hot_low (crossing) | 20 | -13.8 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M6 | fs_hot (crossing) | 20 | 38.2 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M6 | slow_hot (corner) | 20 | 42.4 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M7 | ff_hot_low (crossing) | 1 | -36.4 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M7 | sf_hot (crossing) | 1 | -11.2 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M7 | fs_hot (crossing) | 1 | 35.9 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M8 | ff_hot_low (crossing) | 1 | -125.3 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | sf_hot (crossing) | 1 | -96.3 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | fs_hot (crossing) | 1 | -28.0 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | slow_hot_low (crossing) | 1 | 2.4 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | slow_hot (corner) | 1 | 26.6 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M9 | fast_cold_high (crossing) | 1 | -2.3 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | sf_cold (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fs_cold (crossing) | 1 | -1.4 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | ss_cold (crossing) | 1 | -0.9 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | tt (corner) | 1 | 2.1 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | slow_hot (corner) | 1 | 3.3 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fast_cold (corner) | 1 | 4.1 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | ff_hot_low (crossing) | 1 | 10.1 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | sf_hot (crossing) | 1 | 12.0 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fs_hot (crossing) | 1 | 13.1 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | slow_hot_low (crossing) | 1 | 14.8 | godwit:miss:thin_saturation_sg13g2_M9 |
-| MP | ff_hot_low (crossing) | 20 | 21.5 | godwit:miss:thin_saturation_sg13g2_MP |
-| MP | sf_hot (crossing) | 20 | 21.8 | godwit:miss:thin_saturation_sg13g2_MP |
-| MP | fs_hot (crossing) | 20 | 22.9 | godwit:miss:thin_saturation_sg13g2_MP |
-| MP | slow_hot (corner) | 20 | 23.7 | godwit:miss:thin_saturation_sg13g2_MP |
-| MP | slow_hot_low (crossing) | 20 | 23.7 | godwit:miss:thin_saturation_sg13g2_MP |
+| M0 | slow_hot_low (crossing) | 1 | -5.0 | godwit:miss:thin_saturation_sg13g2_M0 |
+| M0 | fs_hot (crossing) | 1 | 25.8 | godwit:miss:thin_saturation_sg13g2_M0 |
+| M0 | slow_hot (corner) | 1 | 36.8 | godwit:miss:thin_saturation_sg13g2_M0 |
+| M10 | fast_cold_high (crossing) | 1 | -3.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | sf_cold (crossing) | 1 | -2.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fs_cold (crossing) | 1 | -2.4 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | ss_cold (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | tt (corner) | 1 | 2.2 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fast_cold (corner) | 1 | 2.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | slow_hot (corner) | 1 | 4.8 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | ff_hot_low (crossing) | 1 | 10.8 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | sf_hot (crossing) | 1 | 13.0 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fs_hot (crossing) | 1 | 14.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | slow_hot_low (crossing) | 1 | 17.0 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M11 | ff_hot_low (crossing) | 1 | -66.6 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | fs_hot (crossing) | 1 | -42.0 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | sf_hot (crossing) | 1 | 7.0 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | slow_hot (corner) | 1 | 24.2 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | slow_hot_low (crossing) | 1 | 31.6 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M12 | ff_hot_low (crossing) | 1 | -66.6 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | fs_hot (crossing) | 1 | -42.0 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | sf_hot (crossing) | 1 | 7.0 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | slow_hot (corner) | 1 | 24.2 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | slow_hot_low (crossing) | 1 | 31.6 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M3a | fast_cold_high (crossing) | 1 | 39.6 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fs_cold (crossing) | 1 | 44.1 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fast_cold (corner) | 1 | 45.3 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3b | fast_cold_high (crossing) | 1 | -7.9 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fs_cold (crossing) | 1 | -7.2 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | sf_cold (crossing) | 1 | -6.2 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | ss_cold (crossing) | 1 | -5.9 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fast_cold (corner) | 1 | -3.5 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | tt (corner) | 1 | -1.9 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | slow_hot_low (crossing) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | sf_hot (crossing) | 1 | -0.2 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fs_hot (crossing) | 1 | 0.9 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | ff_hot_low (crossing) | 1 | 1.3 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | slow_hot (corner) | 1 | 4.8 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M4a | fast_cold_high (crossing) | 1 | 39.6 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fs_cold (crossing) | 1 | 44.1 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fast_cold (corner) | 1 | 45.3 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4b | fast_cold_high (crossing) | 1 | -7.9 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fs_cold (crossing) | 1 | -7.2 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | sf_cold (crossing) | 1 | -6.2 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | ss_cold (crossing) | 1 | -5.9 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fast_cold (corner) | 1 | -3.5 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | tt (corner) | 1 | -1.9 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | slow_hot_low (crossing) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | sf_hot (crossing) | 1 | -0.2 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fs_hot (crossing) | 1 | 0.9 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | ff_hot_low (crossing) | 1 | 1.3 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | slow_hot (corner) | 1 | 4.8 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M6 | slow_hot_low (crossing) | 20 | -18.4 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M6 | slow_hot (corner) | 20 | 37.7 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M6 | fs_hot (crossing) | 20 | 48.0 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M7 | ff_hot_low (crossing) | 1 | -38.3 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M7 | sf_hot (crossing) | 1 | -12.7 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M7 | fs_hot (crossing) | 1 | 33.9 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M8 | ff_hot_low (crossing) | 1 | -135.4 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | sf_hot (crossing) | 1 | -100.3 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | fs_hot (crossing) | 1 | -15.9 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | slow_hot_low (crossing) | 1 | 20.8 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | slow_hot (corner) | 1 | 46.2 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M9 | fast_cold_high (crossing) | 1 | -3.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | sf_cold (crossing) | 1 | -2.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fs_cold (crossing) | 1 | -2.4 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | ss_cold (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | tt (corner) | 1 | 2.2 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fast_cold (corner) | 1 | 2.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | slow_hot (corner) | 1 | 4.8 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | ff_hot_low (crossing) | 1 | 10.8 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | sf_hot (crossing) | 1 | 13.0 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fs_hot (crossing) | 1 | 14.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | slow_hot_low (crossing) | 1 | 17.0 | godwit:miss:thin_saturation_sg13g2_M9 |
+| MP | ff_hot_low (crossing) | 20 | 17.6 | godwit:miss:thin_saturation_sg13g2_MP |
+| MP | sf_hot (crossing) | 20 | 18.5 | godwit:miss:thin_saturation_sg13g2_MP |
+| MP | fs_hot (crossing) | 20 | 21.0 | godwit:miss:thin_saturation_sg13g2_MP |
+| MP | slow_hot (corner) | 20 | 22.6 | godwit:miss:thin_saturation_sg13g2_MP |
+| MP | slow_hot_low (crossing) | 20 | 22.6 | godwit:miss:thin_saturation_sg13g2_MP |
 
 These devices were driven below the tables' least VDS, where the model can't tell saturation, so each was read there and held to that VDS as its saturation voltage (the least VDS of each device and corner, V):
 
 | device | corner | VDS |
 |---|---|---|
-| M8 | ff_hot_low | 0.043 |
+| M8 | ff_hot_low | 0.038 |
 
 The tables end at VSB 0.6 V. The gm/ID path read these bodies there, because their source sits further above the bulk (the largest VSB of each device and corner, V):
 
 | device | corner | VSB |
 |---|---|---|
-| M5 | fast_cold | 0.804 |
-| M5 | slow_hot | 0.603 |
-| M5 | tt | 0.698 |
+| M5 | fast_cold | 0.787 |
+| M5 | tt | 0.678 |
 

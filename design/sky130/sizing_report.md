@@ -554,6 +554,8 @@ Outside the bounds of the first-cut comparison below (and a factor of 2 for the 
 - phase_margin at fast_cold and 20 mA: 117.95 predicted, 99.2 measured
 - accuracy at fast_cold, every load: -0.0052 predicted, -0.021 measured
 
+The margins of `specs/sky130.toml` against the largest errors above, whichever their sign: phase margin 16 deg against 18.75 deg at fast_cold and 20 mA (under it), PSRR 2 dB against 0.89 dB at fast_cold and 1 mA (covers it), noise 15 % against 14.81 % at fast_cold and 20 mA (covers it), area 18 % against an estimate 17.9 % under the drawn cell (covers it).
+
 ## Predictions against the first cut
 
 Both paths were run on the first cut's sizes, and their predictions are set against the figures that signoff run signoff/ldo_sky130.toml on commit 9361e3b, layout netlist with C extraction measured on the first cut's layout (`design/sky130/first_cut_measured.csv`) and against the ngspice operating points of `design/sky130/first_cut_operating.csv` (schematic netlist). A prediction that misses by more than the proof's bounds (gm 25 %, phase margin 10 deg, PSRR 3 dB, noise 30 %, and the gm bound for the quiescent current) is listed at the end. The common-mode edges are not measured on the first cut, because the proof sweeps them.
