@@ -1,36 +1,36 @@
-<!-- written by godwit search --kit sky130 --seed 1 (count 6000) -->
+<!-- written by godwit search --kit sky130 --seed 2 (count 6000) -->
 # Search of the free choices on SKY130
 
-`godwit search --kit sky130 --seed 1 (count 6000)` searched the free choices of `specs/sky130.toml` by differential evolution (scipy 1.17.1, numpy 2.4.6, python 3.11.7) with a population of 100 points (5 per free choice), 59 generations, deferred updating and no polishing, from a Latin hypercube of seed 1. It made 6000 evaluations on 4 worker(s) in 796 s. Each point is sized and analysed as `godwit size` does, at every locked corner and crossing, and ranked by the sum of its checks' shortfalls, each divided by the scale of its unit, then by how far its worst noise and quiescent current exceed their stretch rows, then by its area.
+`godwit search --kit sky130 --seed 2 (count 6000)` searched the free choices of `specs/sky130.toml` by differential evolution (scipy 1.17.1, numpy 2.4.6, python 3.11.7) with a population of 100 points (5 per free choice), 59 generations, deferred updating and no polishing, from a Latin hypercube of seed 2. It made 6000 evaluations on 8 worker(s) in 378 s. Each point is sized and analysed as `godwit size` does, at every locked corner and crossing, and ranked by the sum of its checks' shortfalls, each divided by the scale of its unit, then by how far its worst noise and quiescent current exceed their stretch rows, then by its area.
 
 The first population does not hold the point of the choices that `design/sky130/choices.toml` held before the run.
 
-The best point misses 2 of its 462 checks (summed shortfall 1.272 scales), every one of them listed below.
+The best point misses 4 of its 462 checks (summed shortfall 0.910 scales), every one of them listed below.
 
 ## Point
 
 | choice | value | range |
 |---|---|---|
-| k | 2 | 2 to 4 |
-| ib | 3.472e-05 | 1e-05 to 4e-05 |
-| crossover | 1.834e+06 | 1.2e+06 to 2.5e+06 |
-| divider.units | 9 | 6 to 12 |
-| divider.units_in | 3 | 1 to 5 |
+| k | 3 | 2 to 4 |
+| ib | 3.742e-05 | 1e-05 to 4e-05 |
+| crossover | 1.831e+06 | 1.2e+06 to 2.5e+06 |
+| divider.units | 12 | 6 to 12 |
+| divider.units_in | 4 | 1 to 5 |
 | pass.l | 0.18 | among 0.15, 0.18, 0.22 |
-| bias.leg_l | 2 | among 1, 1.4, 2, 4, 8 |
-| bias.vbp2_l | 0.5 | among 0.5, 0.7, 1, 1.4, 2 |
+| bias.leg_l | 1.4 | among 1, 1.4, 2, 4, 8 |
+| bias.vbp2_l | 1.4 | among 0.5, 0.7, 1, 1.4, 2 |
 | ota.input.l | 0.35 | among 0.35, 0.5, 0.7, 1, 1.4 |
-| ota.input.gm_id | 14.36 | 8 to 24 |
-| ota.mirror.l | 4 | among 1, 1.4, 2, 4, 8 |
-| ota.mirror.gm_id | 12.58 | 8 to 24 |
-| ota.mirror_cascode.l | 0.5 | among 0.5, 1, 2, 4 |
-| ota.mirror_cascode.gm_id | 20.71 | 8 to 24 |
-| ota.fold_cascode.l | 1 | among 0.5, 1, 2, 4 |
-| ota.fold_cascode.gm_id | 21.89 | 8 to 24 |
-| ota.load_cascode.l | 1 | among 0.35, 0.5, 1, 2 |
-| ota.load_cascode.gm_id | 16.57 | 8 to 24 |
+| ota.input.gm_id | 15.72 | 8 to 24 |
+| ota.mirror.l | 2 | among 1, 1.4, 2, 4, 8 |
+| ota.mirror.gm_id | 18.63 | 8 to 24 |
+| ota.mirror_cascode.l | 1 | among 0.5, 1, 2, 4 |
+| ota.mirror_cascode.gm_id | 16.38 | 8 to 24 |
+| ota.fold_cascode.l | 0.5 | among 0.5, 1, 2, 4 |
+| ota.fold_cascode.gm_id | 11.88 | 8 to 24 |
+| ota.load_cascode.l | 0.5 | among 0.35, 0.5, 1, 2 |
+| ota.load_cascode.gm_id | 15.71 | 8 to 24 |
 | ota.load.l | 1 | among 1, 1.4, 2, 4 |
-| ota.load.gm_id | 11.07 | 8 to 24 |
+| ota.load.gm_id | 13.89 | 8 to 24 |
 
 ## Predicted figures
 
@@ -38,48 +38,50 @@ Phase margin (deg), PSRR at 10 kHz (dB), output noise from 10 Hz to 100 kHz (uV)
 
 | corner | load (mA) | PM | PSRR | noise | Iq |
 |---|---|---|---|---|---|
-| tt | 1 | 79.7 | 44.7 |  | 138.1 |
-| tt | 5 | 111.0 | 44.6 |  | 138.1 |
-| tt | 20 | 118.7 | 44.4 | 59.2 | 138.1 |
-| slow_hot | 1 | 81.4 | 42.7 |  | 151.0 |
-| slow_hot | 5 | 114.0 | 42.7 |  | 151.0 |
-| slow_hot | 20 | 120.9 | 42.2 | 65.6 | 151.0 |
-| fast_cold | 1 | 77.2 | 47.2 |  | 138.2 |
-| fast_cold | 5 | 108.6 | 47.2 |  | 138.2 |
-| fast_cold | 20 | 117.2 | 47.1 | 54.4 | 138.2 |
-| ff_hot_low | 1 | 64.1 | 47.3 |  |  |
-| ff_hot_low | 5 | 101.0 | 47.2 |  |  |
-| ff_hot_low | 20 | 115.4 | 46.8 |  |  |
-| ss_cold | 1 | 93.7 | 42.7 |  |  |
-| ss_cold | 5 | 116.7 | 42.6 |  |  |
-| ss_cold | 20 | 120.7 | 42.4 |  |  |
-| sf_hot | 1 | 64.3 | 47.4 |  |  |
-| sf_hot | 5 | 101.3 | 47.3 |  |  |
-| sf_hot | 20 | 115.6 | 46.9 |  |  |
-| sf_cold | 1 | 94.1 | 42.5 |  |  |
-| sf_cold | 5 | 116.9 | 42.5 |  |  |
-| sf_cold | 20 | 121.4 | 42.4 |  |  |
-| fs_hot | 1 | 63.8 | 47.4 |  |  |
-| fs_hot | 5 | 100.5 | 47.4 |  |  |
-| fs_hot | 20 | 115.1 | 46.9 |  |  |
-| fs_cold | 1 | 93.0 | 42.6 |  |  |
-| fs_cold | 5 | 116.5 | 42.6 |  |  |
-| fs_cold | 20 | 121.2 | 42.5 |  |  |
-| slow_hot_low | 1 | 64.2 | 47.5 |  |  |
-| slow_hot_low | 5 | 100.8 | 47.4 |  |  |
-| slow_hot_low | 20 | 115.3 | 46.9 |  |  |
-| fast_cold_high | 1 | 93.8 | 42.4 |  |  |
-| fast_cold_high | 5 | 116.7 | 42.4 |  |  |
-| fast_cold_high | 20 | 121.2 | 42.3 |  |  |
+| tt | 1 | 79.7 | 44.6 |  | 186.0 |
+| tt | 5 | 109.7 | 44.5 |  | 186.0 |
+| tt | 20 | 117.1 | 44.3 | 62.4 | 186.0 |
+| slow_hot | 1 | 81.1 | 42.7 |  | 203.9 |
+| slow_hot | 5 | 112.4 | 42.7 |  | 203.9 |
+| slow_hot | 20 | 119.4 | 42.1 | 66.7 | 203.9 |
+| fast_cold | 1 | 77.5 | 47.2 |  | 185.7 |
+| fast_cold | 5 | 107.8 | 47.2 |  | 185.7 |
+| fast_cold | 20 | 116.3 | 47.0 | 57.7 | 185.7 |
+| ff_hot_low | 1 | 64.2 | 47.5 |  |  |
+| ff_hot_low | 5 | 100.2 | 47.4 |  |  |
+| ff_hot_low | 20 | 114.5 | 46.9 |  |  |
+| ss_cold | 1 | 93.4 | 42.3 |  |  |
+| ss_cold | 5 | 115.1 | 42.2 |  |  |
+| ss_cold | 20 | 119.1 | 41.8 |  |  |
+| sf_hot | 1 | 64.4 | 47.6 |  |  |
+| sf_hot | 5 | 100.4 | 47.5 |  |  |
+| sf_hot | 20 | 114.8 | 46.6 |  |  |
+| sf_cold | 1 | 93.9 | 42.2 |  |  |
+| sf_cold | 5 | 115.3 | 42.2 |  |  |
+| sf_cold | 20 | 119.6 | 42.0 |  |  |
+| fs_hot | 1 | 63.8 | 47.6 |  |  |
+| fs_hot | 5 | 99.4 | 47.6 |  |  |
+| fs_hot | 20 | 114.2 | 47.0 |  |  |
+| fs_cold | 1 | 92.7 | 42.3 |  |  |
+| fs_cold | 5 | 114.7 | 42.2 |  |  |
+| fs_cold | 20 | 119.2 | 42.1 |  |  |
+| slow_hot_low | 1 | 64.2 | 47.7 |  |  |
+| slow_hot_low | 5 | 99.8 | 47.6 |  |  |
+| slow_hot_low | 20 | 114.5 | 46.7 |  |  |
+| fast_cold_high | 1 | 93.5 | 42.1 |  |  |
+| fast_cold_high | 5 | 114.9 | 42.1 |  |  |
+| fast_cold_high | 20 | 119.2 | 42.0 |  |  |
 
-Area estimate 30665 um2.
+Area estimate 41460 um2.
 
 ## Missed checks
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
-| saturation M0 | ss_cold, 1 mA | -10.83 | 0 | -10.8 mV |
-| phase margin | fs_hot, 1 mA | 63.81 | 64 | -0.189 deg |
+| area | all | 4.146e+04 | 4.1e+04 | -460 um2 |
+| phase margin | fs_hot, 1 mA | 63.78 | 64 | -0.224 deg |
+| PSRR at 10 kHz | ss_cold, 20 mA | 41.82 | 42 | -0.181 dB |
+| PSRR at 10 kHz | fast_cold_high, 20 mA | 41.96 | 42 | -0.0443 dB |
 
 ## Checks nearest their limits
 
@@ -87,16 +89,16 @@ The ten met checks with the least margin, each over the scale of its unit.
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
-| divider resistance | fast_cold | 280 | 280 | +0.0221 kOhm |
-| phase margin | ff_hot_low, 1 mA | 64.09 | 64 | +0.0882 deg |
-| PSRR at 10 kHz | slow_hot, 20 mA | 42.17 | 42 | +0.166 dB |
-| phase margin | slow_hot_low, 1 mA | 64.21 | 64 | +0.215 deg |
+| divider resistance | fast_cold | 280.1 | 280 | +0.0513 kOhm |
+| PSRR at 10 kHz | sf_cold, 20 mA | 42.01 | 42 | +0.0114 dB |
+| PSRR at 10 kHz | fs_cold, 20 mA | 42.1 | 42 | +0.0964 dB |
+| PSRR at 10 kHz | fast_cold_high, 1 mA | 42.11 | 42 | +0.113 dB |
+| PSRR at 10 kHz | slow_hot, 20 mA | 42.12 | 42 | +0.123 dB |
+| phase margin | slow_hot_low, 1 mA | 64.15 | 64 | +0.152 deg |
+| phase margin | ff_hot_low, 1 mA | 64.17 | 64 | +0.168 deg |
+| PSRR at 10 kHz | sf_cold, 1 mA | 42.21 | 42 | +0.208 dB |
 | saturation MP | slow_hot, 20 mA | 52.42 | 50 | +2.42 mV |
-| PSRR at 10 kHz | fast_cold_high, 20 mA | 42.33 | 42 | +0.328 dB |
-| phase margin | sf_hot, 1 mA | 64.34 | 64 | +0.342 deg |
-| PSRR at 10 kHz | ss_cold, 20 mA | 42.39 | 42 | +0.391 dB |
-| PSRR at 10 kHz | sf_cold, 20 mA | 42.4 | 42 | +0.404 dB |
-| PSRR at 10 kHz | fast_cold_high, 1 mA | 42.45 | 42 | +0.447 dB |
+| PSRR at 10 kHz | fs_cold, 1 mA | 42.27 | 42 | +0.273 dB |
 
 ## Best rank by generation
 
@@ -104,63 +106,63 @@ Generation 0 is the first population. A shortfall of 0 marks a feasible point, a
 
 | generation | evaluations | best shortfall | stretch | area (um2) | feasible points | stopped |
 |---|---|---|---|---|---|---|
-| 0 | 100 | 212.166 | 33.8 | 35086 | 0 | 49 |
-| 1 | 200 | 75.014 | 71.5 | 35165 | 0 | 52 |
-| 2 | 300 | 75.014 | 71.5 | 35165 | 0 | 40 |
-| 3 | 400 | 67.387 | 23.6 | 36814 | 0 | 42 |
-| 4 | 500 | 57.939 | 73.6 | 42379 | 0 | 7 |
-| 5 | 600 | 40.540 | 40.8 | 35639 | 0 | 20 |
-| 6 | 700 | 40.540 | 40.8 | 35639 | 0 | 18 |
-| 7 | 800 | 40.540 | 40.8 | 35639 | 0 | 19 |
-| 8 | 900 | 22.400 | 40.4 | 31775 | 0 | 16 |
-| 9 | 1000 | 22.400 | 40.4 | 31775 | 0 | 13 |
-| 10 | 1100 | 22.400 | 40.4 | 31775 | 0 | 9 |
-| 11 | 1200 | 18.460 | 40.2 | 32569 | 0 | 12 |
-| 12 | 1300 | 3.872 | 56.9 | 35706 | 0 | 21 |
-| 13 | 1400 | 3.872 | 56.9 | 35706 | 0 | 14 |
-| 14 | 1500 | 3.872 | 56.9 | 35706 | 0 | 20 |
-| 15 | 1600 | 3.872 | 56.9 | 35706 | 0 | 18 |
-| 16 | 1700 | 3.872 | 56.9 | 35706 | 0 | 19 |
-| 17 | 1800 | 3.872 | 56.9 | 35706 | 0 | 16 |
-| 18 | 1900 | 3.872 | 56.9 | 35706 | 0 | 22 |
-| 19 | 2000 | 3.872 | 56.9 | 35706 | 0 | 21 |
-| 20 | 2100 | 3.872 | 56.9 | 35706 | 0 | 20 |
-| 21 | 2200 | 3.872 | 56.9 | 35706 | 0 | 13 |
-| 22 | 2300 | 3.872 | 56.9 | 35706 | 0 | 15 |
-| 23 | 2400 | 3.872 | 56.9 | 35706 | 0 | 20 |
-| 24 | 2500 | 3.872 | 56.9 | 35706 | 0 | 16 |
-| 25 | 2600 | 3.872 | 56.9 | 35706 | 0 | 14 |
-| 26 | 2700 | 3.872 | 56.9 | 35706 | 0 | 10 |
-| 27 | 2800 | 3.872 | 56.9 | 35706 | 0 | 19 |
-| 28 | 2900 | 3.872 | 56.9 | 35706 | 0 | 14 |
-| 29 | 3000 | 3.872 | 56.9 | 35706 | 0 | 18 |
-| 30 | 3100 | 3.872 | 56.9 | 35706 | 0 | 9 |
-| 31 | 3200 | 3.872 | 56.9 | 35706 | 0 | 17 |
-| 32 | 3300 | 3.872 | 56.9 | 35706 | 0 | 21 |
-| 33 | 3400 | 3.872 | 56.9 | 35706 | 0 | 15 |
-| 34 | 3500 | 3.872 | 56.9 | 35706 | 0 | 13 |
-| 35 | 3600 | 1.990 | 49.8 | 38061 | 0 | 17 |
-| 36 | 3700 | 1.990 | 49.8 | 38061 | 0 | 6 |
-| 37 | 3800 | 1.990 | 49.8 | 38061 | 0 | 2 |
-| 38 | 3900 | 1.990 | 49.8 | 38061 | 0 | 12 |
-| 39 | 4000 | 1.990 | 49.8 | 38061 | 0 | 5 |
-| 40 | 4100 | 1.990 | 49.8 | 38061 | 0 | 9 |
-| 41 | 4200 | 1.990 | 49.8 | 38061 | 0 | 7 |
-| 42 | 4300 | 1.990 | 49.8 | 38061 | 0 | 5 |
-| 43 | 4400 | 1.990 | 49.8 | 38061 | 0 | 10 |
-| 44 | 4500 | 1.990 | 49.8 | 38061 | 0 | 5 |
-| 45 | 4600 | 1.990 | 49.8 | 38061 | 0 | 5 |
-| 46 | 4700 | 1.990 | 49.8 | 38061 | 0 | 14 |
-| 47 | 4800 | 1.272 | 36.6 | 30665 | 0 | 6 |
-| 48 | 4900 | 1.272 | 36.6 | 30665 | 0 | 4 |
-| 49 | 5000 | 1.272 | 36.6 | 30665 | 0 | 13 |
-| 50 | 5100 | 1.272 | 36.6 | 30665 | 0 | 3 |
-| 51 | 5200 | 1.272 | 36.6 | 30665 | 0 | 2 |
-| 52 | 5300 | 1.272 | 36.6 | 30665 | 0 | 4 |
-| 53 | 5400 | 1.272 | 36.6 | 30665 | 0 | 5 |
-| 54 | 5500 | 1.272 | 36.6 | 30665 | 0 | 3 |
-| 55 | 5600 | 1.272 | 36.6 | 30665 | 0 | 12 |
-| 56 | 5700 | 1.272 | 36.6 | 30665 | 0 | 3 |
-| 57 | 5800 | 1.272 | 36.6 | 30665 | 0 | 5 |
-| 58 | 5900 | 1.272 | 36.6 | 30665 | 0 | 2 |
-| 59 | 6000 | 1.272 | 36.6 | 30665 | 0 | 3 |
+| 0 | 100 | 55.570 | 26.9 | 56732 | 0 | 49 |
+| 1 | 200 | 55.570 | 26.9 | 56732 | 0 | 42 |
+| 2 | 300 | 42.703 | 59.2 | 55697 | 0 | 43 |
+| 3 | 400 | 42.703 | 59.2 | 55697 | 0 | 33 |
+| 4 | 500 | 42.703 | 59.2 | 55697 | 0 | 21 |
+| 5 | 600 | 42.204 | 42.8 | 37955 | 0 | 12 |
+| 6 | 700 | 33.978 | 35.6 | 27111 | 0 | 14 |
+| 7 | 800 | 30.951 | 39.5 | 26134 | 0 | 16 |
+| 8 | 900 | 15.825 | 33.2 | 36155 | 0 | 18 |
+| 9 | 1000 | 15.825 | 33.2 | 36155 | 0 | 7 |
+| 10 | 1100 | 15.825 | 33.2 | 36155 | 0 | 16 |
+| 11 | 1200 | 15.717 | 40.2 | 31749 | 0 | 4 |
+| 12 | 1300 | 15.717 | 40.2 | 31749 | 0 | 6 |
+| 13 | 1400 | 14.809 | 87.9 | 44302 | 0 | 0 |
+| 14 | 1500 | 14.809 | 87.9 | 44302 | 0 | 11 |
+| 15 | 1600 | 9.798 | 34.3 | 33675 | 0 | 5 |
+| 16 | 1700 | 9.798 | 34.3 | 33675 | 0 | 9 |
+| 17 | 1800 | 9.798 | 34.3 | 33675 | 0 | 9 |
+| 18 | 1900 | 9.798 | 34.3 | 33675 | 0 | 9 |
+| 19 | 2000 | 9.591 | 58.1 | 40225 | 0 | 11 |
+| 20 | 2100 | 9.591 | 58.1 | 40225 | 0 | 19 |
+| 21 | 2200 | 9.591 | 58.1 | 40225 | 0 | 14 |
+| 22 | 2300 | 9.591 | 58.1 | 40225 | 0 | 20 |
+| 23 | 2400 | 9.591 | 58.1 | 40225 | 0 | 5 |
+| 24 | 2500 | 9.591 | 58.1 | 40225 | 0 | 13 |
+| 25 | 2600 | 9.591 | 58.1 | 40225 | 0 | 13 |
+| 26 | 2700 | 9.591 | 58.1 | 40225 | 0 | 12 |
+| 27 | 2800 | 9.591 | 58.1 | 40225 | 0 | 20 |
+| 28 | 2900 | 9.591 | 58.1 | 40225 | 0 | 17 |
+| 29 | 3000 | 9.591 | 58.1 | 40225 | 0 | 15 |
+| 30 | 3100 | 9.591 | 58.1 | 40225 | 0 | 16 |
+| 31 | 3200 | 9.591 | 58.1 | 40225 | 0 | 18 |
+| 32 | 3300 | 9.591 | 58.1 | 40225 | 0 | 16 |
+| 33 | 3400 | 9.591 | 58.1 | 40225 | 0 | 12 |
+| 34 | 3500 | 3.785 | 36.6 | 25196 | 0 | 14 |
+| 35 | 3600 | 3.785 | 36.6 | 25196 | 0 | 7 |
+| 36 | 3700 | 3.785 | 36.6 | 25196 | 0 | 7 |
+| 37 | 3800 | 3.785 | 36.6 | 25196 | 0 | 5 |
+| 38 | 3900 | 3.785 | 36.6 | 25196 | 0 | 9 |
+| 39 | 4000 | 3.785 | 36.6 | 25196 | 0 | 3 |
+| 40 | 4100 | 3.785 | 36.6 | 25196 | 0 | 4 |
+| 41 | 4200 | 3.785 | 36.6 | 25196 | 0 | 6 |
+| 42 | 4300 | 3.785 | 36.6 | 25196 | 0 | 4 |
+| 43 | 4400 | 3.785 | 36.6 | 25196 | 0 | 5 |
+| 44 | 4500 | 3.785 | 36.6 | 25196 | 0 | 2 |
+| 45 | 4600 | 2.115 | 36.8 | 26393 | 0 | 3 |
+| 46 | 4700 | 2.115 | 36.8 | 26393 | 0 | 16 |
+| 47 | 4800 | 1.796 | 44.7 | 36350 | 0 | 8 |
+| 48 | 4900 | 1.796 | 44.7 | 36350 | 0 | 1 |
+| 49 | 5000 | 1.796 | 44.7 | 36350 | 0 | 1 |
+| 50 | 5100 | 1.796 | 44.7 | 36350 | 0 | 0 |
+| 51 | 5200 | 1.796 | 44.7 | 36350 | 0 | 1 |
+| 52 | 5300 | 1.796 | 44.7 | 36350 | 0 | 1 |
+| 53 | 5400 | 1.796 | 44.7 | 36350 | 0 | 1 |
+| 54 | 5500 | 1.796 | 44.7 | 36350 | 0 | 4 |
+| 55 | 5600 | 1.796 | 44.7 | 36350 | 0 | 1 |
+| 56 | 5700 | 0.910 | 90.6 | 41460 | 0 | 3 |
+| 57 | 5800 | 0.910 | 90.6 | 41460 | 0 | 14 |
+| 58 | 5900 | 0.910 | 90.6 | 41460 | 0 | 14 |
+| 59 | 6000 | 0.910 | 90.6 | 41460 | 0 | 8 |
