@@ -624,9 +624,9 @@ The change to the plan that sets the saturation margins per kit and adds the sea
    * - 13
      - The sizing's margins were below the model's measured errors, so searched points, which sit on the margins, fail in simulation, and the mend-and-search loop had no bound.
      - medium
-     - The specs files set the margins at least at the proof's tolerances on SG13G2 (10 deg, 30 %, 3 dB) and at least at the largest measured error on SKY130, with at most three rounds. SKY130 round 1 (phase margin margin 14.5 deg) measured an error of 15.59 deg; round 2 (16 deg) measured 18.75 deg at fast_cold and 20 mA; round 3 (19 deg) is set out in the README, section on the search. Each round's signoff run is compared with its predictions.
-     - the signoff runs of a870c13 and bfa8500, ``design/sky130/sizing_report.md``
-     - see README
+     - The specs files set the margins at least at the proof's tolerances on SG13G2 (10 deg, 30 %, 3 dB) and at least at the largest measured error on SKY130, with at most three rounds. SKY130 round 1 (phase margin margin 14.5 deg) measured an error of 15.59 deg; round 2 (16 deg) measured 18.75 deg at fast_cold and 20 mA; round 3 (19 deg) found no feasible point with either of two seeds (record commits 0396b7d and 4345b79), so the loop stopped with the second round's point and 16 deg, under the measured error (``godwit:miss:phase_margin_margin_sky130``). Each round's signoff run is compared with its predictions, and the sizing report sets each margin beside the largest measured error.
+     - the signoff runs of a870c13 and bfa8500, ``design/sky130/sizing_report.md``, ``test_each_loop_margin_covers_the_largest_error_measured_at_the_locked_corners``
+     - partly
    * - 14
      - scipy's differential evolution takes no evaluation count, polishes with more evaluations by default and changes its updating with the number of workers; shortfalls summed in their own units let area outweigh every other miss.
      - medium

@@ -301,8 +301,9 @@ def test_a_pass_length_other_than_the_measured_one_is_refused(tmp_path):
     root = copy_project(tmp_path, "sg13g2")
     path = root / "design" / "sg13g2" / "choices.toml"
     text = path.read_text()
-    assert "[pass]\nl = 0.16\n" in text
-    path.write_text(text.replace("[pass]\nl = 0.16\n", "[pass]\nl = 0.25\n", 1))
+    garbled = re.sub(r"\[pass\]\nl = [\d.]+\n", "[pass]\nl = 0.25\n", text, count=1)
+    assert garbled != text
+    path.write_text(garbled)
     result = godwit(root, "size", "--kit", "sg13g2")
     assert result.returncode == 2
     assert "pass.l: MP is 0.25 um long, but its capacitances are measured at L 0.13, 0.16, 0.2 um" in result.stderr, \

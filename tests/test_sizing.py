@@ -149,7 +149,7 @@ def test_check_passes_on_fresh_views(built):
 
 
 @pytest.mark.parametrize("name, garble", [
-    ("bench.inc", lambda text: text.replace("vref_nom=0.4", "vref_nom=abc")),
+    ("bench.inc", lambda text: re.sub(r"vref_nom=[-+.\deE]+", "vref_nom=abc", text, count=1)),
     ("bench.inc", lambda text: text[:text.index("vref_nom") + 5]),
     ("bench.inc", lambda text: "values follow\n" + text),
     ("rfc_ldo.spice", lambda text: re.sub(r"(XR1 .* L=)(\S+)", lambda match: match.group(1) + "1" + match.group(2),
@@ -157,7 +157,9 @@ def test_check_passes_on_fresh_views(built):
 ])
 def test_check_names_a_garbled_view(built, name, garble):
     path = built / "design" / "sky130" / name
-    path.write_text(garble(path.read_text()))
+    text = path.read_text()
+    assert garble(text) != text
+    path.write_text(garble(text))
     result = godwit(built, "check", "--kit", "sky130")
     assert result.returncode == 2
     assert name in result.stderr and "differs" in result.stderr

@@ -29,7 +29,7 @@ The sizing is also held at the corner crossings that `specs/<kit>.toml` lists as
 | SG13G2, no area margin | 10 | 2 | 6 | 555 | misses 46 of 462 checks, 99.4 scales | commit a870c13 |
 | SG13G2 | 10 | 2 | 4 | 854 | misses 51 of 462 checks, 114.3 scales | the present sizing |
 
-On SKY130 the loop margins follow the plan's margin loop: each round sets the phase-margin margin at least at the largest error measured on the previous point, searches, and signs off the new point. The sizing before the search had a largest error of 12.7 deg, so the first round took 14.5 deg; its point measured 15.59 deg at ss_cold and 20 mA (crossings' run of a870c13). The second took 16 deg; its point met every binding row in its signoff run and crossings' run and measured 18.75 deg at fast_cold and 20 mA (signoff run of bfa8500). The third took 19 deg, and neither seed found a point that meets every check: seed 1 missed the phase margin by 0.19 deg at fs_hot and 1 mA and M0's saturation by 10.8 mV at ss_cold and 1 mA; seed 2 missed the area by 460 um2, the phase margin by 0.22 deg at fs_hot and 1 mA, and the PSRR by 0.18 dB at ss_cold and by 0.04 dB at fast_cold_high, both at 20 mA. The second round's point misses 19 deg by up to 2.81 deg at fs_hot and 1 mA. The plan allows three rounds, so the loop stopped: SKY130 keeps the second round's point and its 16 deg margin, and `godwit:miss:phase_margin_margin_sky130` lists the margin as under the measured error. The largest errors are at 20 mA, where the phase margin measures about 100 deg against the 45 deg row; at 1 mA, where the row binds, the errors are +4.7 to +5.5 deg at the locked corners and +0.9 to +10.0 deg at the crossings. The third round's reports stand in the record commits 0396b7d (seed 1) and 4345b79 (seed 2), whose `design/sky130/choices.toml` and `search.md` the searches wrote; the commit after them restores the sized state.
+On SKY130 the loop margins follow the plan's margin loop: each round sets the phase-margin margin at least at the largest error measured on the previous point, searches, and signs off the new point. The sizing before the search had a largest error of 14.28 deg (ss_cold and 20 mA, crossings' run of commit 267da8e), so the first round took 14.5 deg; its point measured 15.59 deg at ss_cold and 20 mA (crossings' run of a870c13). The second took 16 deg, and its search started from a first population that does not hold the choices of the first round's point (`design/sky130/search.md`); its point met every binding row in its signoff run and crossings' run and measured 18.75 deg at fast_cold and 20 mA (signoff run of bfa8500). The third took 19 deg, and neither seed found a point that meets every check: seed 1 missed the phase margin by 0.19 deg at fs_hot and 1 mA and M0's saturation by 10.8 mV at ss_cold and 1 mA; seed 2 missed the area by 460 um2, the phase margin by 0.22 deg at fs_hot and 1 mA, and the PSRR by 0.18 dB at ss_cold and by 0.04 dB at fast_cold_high, both at 20 mA. The second round's point misses 19 deg by up to 2.81 deg at fs_hot and 1 mA. The plan allows three rounds, so the loop stopped: SKY130 keeps the second round's point and its 16 deg margin, and `godwit:miss:phase_margin_margin_sky130` lists the margin as under the measured error. The largest errors are at 20 mA, where the phase margin measures about 100 deg against the 45 deg row; at 1 mA, where the row binds, the errors are +4.7 to +5.5 deg at the locked corners and +0.9 to +10.0 deg at the crossings. The third round's reports stand in the record commits 0396b7d (seed 1) and 4345b79 (seed 2), whose `design/sky130/choices.toml` and `search.md` the searches wrote; the commit after them restores the sized state.
 
 The searched point against the sizing before the search, predicted by the gm/ID path with the figures of each point's signoff run in brackets:
 
