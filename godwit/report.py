@@ -697,8 +697,8 @@ def _margins_against_errors(spec, rows, result, area, spec_name):
     if area is not None:
         error = 1 - result["area"][1] / area
         verdict = "covers it" if margins["area"] >= error else "under it"
-        parts.append(f"area {margins['area'] * 100:g} % against an estimate {100 * error:.1f} % under the drawn "
-                     f"cell ({verdict})")
+        parts.append(f"area {margins['area'] * 100:g} % against an estimate {100 * abs(error):.1f} % "
+                     f"{'under' if error >= 0 else 'over'} the drawn cell ({verdict})")
     if not parts:
         return []
     return [f"The margins of `{spec_name}` against the largest errors above, whichever their sign: "

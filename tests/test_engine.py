@@ -637,6 +637,22 @@ def test_the_largest_error_is_picked_whichever_its_sign_and_order(order):
     assert set(largest) == {"phase_margin", "noise"}
 
 
+@pytest.mark.parametrize("estimate, drawn, margin, text", [
+    (29879, 36379, 0.18, "area 18 % against an estimate 17.9 % under the drawn cell (covers it)"),
+    (29879, 36379, 0.17, "area 17 % against an estimate 17.9 % under the drawn cell (under it)"),
+    (31619, 31494, 0.18, "area 18 % against an estimate 0.4 % over the drawn cell (covers it)")])
+def test_the_area_margin_is_set_beside_the_estimates_error_on_the_drawn_cell(estimate, drawn, margin, text):
+    from types import SimpleNamespace
+
+    from godwit.report import _margins_against_errors
+
+    spec = SimpleNamespace(design={"margins": {"phase": 16.0, "psrr": 2.0, "noise": 0.15, "area": margin}})
+    rows = [["fast_cold", "20", "phase_margin", "117.95", "99.20", ""]]
+    (line, _) = _margins_against_errors(spec, rows, {"area": ({}, estimate)}, drawn, "specs/sky130.toml")
+    assert "phase margin 16 deg against 18.75 deg at fast_cold and 20 mA (under it)" in line
+    assert text in line
+
+
 def test_a_garbled_figure_among_the_errors_fails():
     from godwit.report import largest_errors
 
