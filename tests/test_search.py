@@ -52,7 +52,9 @@ def test_two_seeds_each_make_the_count_that_the_specs_file_implies(sky130):
 def test_the_count_of_the_committed_search_settings():
     spec = read_spec(ROOT, "sky130", choices=False)
     plan = spec.search
-    assert plan.count == (plan.generations + 1) * plan.population * len(plan.ranges)
+    # by hand: 5 points for each of the 20 free choices, the first population and 59 generations
+    assert len(plan.ranges) == 20
+    assert plan.count == 5 * 20 * (59 + 1) == 6000
 
 
 # the ranking
@@ -129,6 +131,8 @@ def test_the_first_population_holds_neither_the_committed_choices_nor_those_befo
     population = first_population(spec.search, spec.search.seed)
     _, chosen = read_choices(ROOT / "design" / "sky130" / "choices.toml")
     assert not holds(spec.search, population, chosen)
+    # the mirrors' 3 um is no tabled length, so that point has no place in the search's space at all
+    assert None in encode(spec.search, BEFORE)
     assert not holds(spec.search, population, BEFORE)
     # a population that holds a point is told so
     assert holds(spec.search, [encode(spec.search, chosen)], chosen)
@@ -289,7 +293,8 @@ FACTORS = {"capacitor": 1.36, "pass": 5.09, "resistors": 2.97, "devices": 7.18, 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_the_area_takes_the_larger_of_the_array_and_what_sits_under_it(order):
-    # the committed SKY130 sizing: 10710 um2 of MIM, 375 of MP, 1350 of resistors, 2276 of devices
+    # the SKY130 sizing before the search, on whose layout (38951 um2 drawn) the factors were measured:
+    # 10710 um2 of MIM, 375 of MP, 1350 of resistors, 2276 of devices
     small = {"devices": 2276.0, "MP": 375.0, "Cc": 10710.0, "resistors": 1350.0}
     # by hand: 1.26 x (max(14566, 1909 + 4010) + 16342) = 1.26 x 30907 = 38943 um2
     assert area_estimate(small, FACTORS) == pytest.approx(38943, rel=2e-3)
@@ -313,6 +318,7 @@ def test_the_pass_length_must_be_one_of_the_measured_ones():
 def test_the_kit_of_each_specs_file_is_known():
     for kit in ("sky130", "sg13g2"):
         assert find_kit(kit, built=False).name == kit
+        assert read_spec(ROOT, kit, choices=False).design["kit"] == kit
 
 
 # the pending rows of the devices under 50 mV
