@@ -54,7 +54,8 @@ signoff: $(PYTHON)
 	signoff run signoff/ldo_sky130.toml; status=$$?; \
 	$(PYTHON) -m godwit times build/signoff/ldo_sky130 || status=1; exit $$status
 
-# sizings, godwit size and one ngspice operating point for each kit, timed on one core
+# Sizings, godwit size and one ngspice operating point for each kit, timed on one core. The
+# target fails where godwit size stops or starts ngspice, never on a time.
 bench-size: $(PYTHON)
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m godwit bench-size
 
@@ -63,7 +64,7 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no test" >&2; exit 1; fi; exit $$status
 
-check: test signoff
+check: test bench-size signoff
 
 clean:
 	rm -rf build

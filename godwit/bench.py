@@ -10,9 +10,9 @@ from pathlib import Path
 from . import char
 from .errors import GodwitError
 from .kits import kit as find_kit
+from .engine import failures
 from .report import write_sizings
 
-INPUTS = ("first_sizing.toml", "first_cut_measured.csv", "first_cut_operating.csv", "measured.csv")
 # the single device (um and V) whose operating point stands for a kit without a netlist
 DEVICE_POINT = {"w": 10.0, "l": 1.0, "vgs": 0.6, "vds": 0.6, "vsb": 0.0}
 
@@ -23,6 +23,8 @@ class Timing:
     sizings: list = dataclasses.field(default_factory=list)
     command: float = 0.0
     stop: str = ""
+    missed: int = 0
+    checks: int = 0
     ngspice_runs: int = 0
     operating_point: float = 0.0
     deck: str = ""
@@ -33,17 +35,17 @@ class Timing:
 
 
 def scratch(root, kit, folder):
-    """A copy of what godwit size reads for a kit, with the tables linked, so that the run writes nothing here."""
+    """A copy of the specs, the limits and the kit's design folder, with the tables linked.
+
+    The whole design folder is copied, so that every input that godwit size reads is there
+    and the run writes nothing into the checkout.
+    """
     root, folder = Path(root), Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     for name in ("specs", "signoff"):
         shutil.copytree(root / name, folder / name)
-    design = folder / "design" / kit
-    design.mkdir(parents=True)
-    for name in INPUTS:
-        if (root / "design" / kit / name).exists():
-            shutil.copy(root / "design" / kit / name, design / name)
+    shutil.copytree(root / "design" / kit, folder / "design" / kit)
     (folder / "char").mkdir()
     (folder / "char" / kit).symlink_to((root / "char" / kit).resolve())
     return folder
@@ -86,14 +88,19 @@ def time_sizings(root, kit, count, say):
 
 
 def time_command(root, kit, folder):
-    """Seconds of godwit size as a command of its own, and how it stopped, if it did."""
+    """Seconds of godwit size --misses as a command of its own, and how it stopped, if it did.
+
+    --misses writes a sizing that misses checks as well, so that a kit whose searched point is
+    infeasible is timed over the whole sizing and its report. Status 1 means that the sizing was
+    written and misses checks, status 2 that it stopped.
+    """
     started = time.perf_counter()
-    result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(folder), "size", "--kit", kit],
+    result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(folder), "size", "--kit", kit, "--misses"],
                             cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
     seconds = time.perf_counter() - started
-    if result.returncode not in (0, 2):
+    if result.returncode not in (0, 1, 2):
         raise GodwitError(f"godwit size --kit {kit} ended with status {result.returncode}: {result.stderr.strip()}")
-    return seconds, (result.stderr.strip().splitlines() or [""])[-1] if result.returncode else ""
+    return seconds, (result.stderr.strip().splitlines() or [""])[-1] if result.returncode == 2 else ""
 
 
 def time_operating_point(root, kit, folder):
@@ -122,6 +129,15 @@ def time_operating_point(root, kit, folder):
     return time.perf_counter() - started, f"one {device.name} at tt (the characterisation's operating-point deck)"
 
 
+def outcome_text(timing):
+    """What godwit size made of the kit's choices."""
+    if timing.stop:
+        return "stopped"
+    if timing.missed:
+        return f"written, misses {timing.missed} of {timing.checks} checks"
+    return f"meets all {timing.checks} checks"
+
+
 def run(root, kits, count=5, say=print):
     """Time the sizing engine and godwit size for each kit against one ngspice operating point, on one core."""
     if count < 5:
@@ -138,8 +154,11 @@ def run(root, kits, count=5, say=print):
         # ngspice runs that godwit size starts, counted in this process, which must be none
         before = len(char.RUNS)
         try:
-            write_sizings(scratch(root, kit, root / "build" / "bench-size" / kit), kit, say=lambda text: None)
+            paths = write_sizings(scratch(root, kit, root / "build" / "bench-size" / kit), kit, say=lambda text: None,
+                                  misses=True)
             stop = ""
+            timing.missed = len(failures(paths["gmid"].result))
+            timing.checks = len(paths["gmid"].result["checks"])
         except GodwitError as error:
             stop = str(error)
         timing.ngspice_runs = len(char.RUNS) - before
@@ -153,11 +172,12 @@ def run(root, kits, count=5, say=print):
         say(f"godwit bench-size: {kit} done")
         rows.append(timing)
 
-    say(f"kit      sizings  median (s)  godwit size (s)  ngspice runs  operating point (s)  median / point")
+    say(f"kit      sizings  median (s)  godwit size (s)  ngspice runs  operating point (s)  median / point  sizing")
     for timing in rows:
         command = f"{timing.command:.2f}" + (" stopped" if timing.stop else "")
         say(f"{timing.kit:8} {len(timing.sizings):7d}  {timing.median:10.3f}  {command:>15}  "
-            f"{timing.ngspice_runs:12d}  {timing.operating_point:19.3f}  {timing.median / timing.operating_point:14.2f}")
+            f"{timing.ngspice_runs:12d}  {timing.operating_point:19.3f}  {timing.median / timing.operating_point:14.2f}"
+            f"  {outcome_text(timing)}")
     for timing in rows:
         say(f"{timing.kit}: the operating point is {timing.deck}"
             + (f"; godwit size stopped: {timing.stop}" if timing.stop else ""))

@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -272,15 +273,31 @@ def test_out_that_is_a_file_is_refused_before_sizing(sizing_project):
     assert "gm/ID path" not in result.stdout
 
 
+def bench_size(root, kit):
+    return subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), "bench-size", "--kit", kit],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_bench_size_sizes_a_fresh_copy_of_the_project(tmp_path):
+    from conftest import copy_project
+
+    root = copy_project(tmp_path)
+    result = bench_size(root, "sky130")
+    assert result.returncode == 0, result.stderr
+    row = next(line for line in result.stdout.splitlines() if line.startswith("sky130 "))
+    assert "stopped" not in row and re.search(r"meets all \d+ checks$", row)
+
+
 def test_bench_size_fails_where_godwit_size_stops(tmp_path):
     from conftest import copy_project
 
-    root = copy_project(tmp_path, "sg13g2")
-    result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), "bench-size", "--kit", "sg13g2"],
-                            cwd=ROOT, capture_output=True, text=True)
+    # only godwit size reads the hand sizing, so the timed sizings run and the command stops
+    root = copy_project(tmp_path)
+    (root / "design" / "sky130" / "first_sizing.toml").write_text("[ota\n")
+    result = bench_size(root, "sky130")
     assert result.returncode == 2
-    assert "godwit size stopped for sg13g2" in result.stderr
-    row = next(line for line in result.stdout.splitlines() if line.startswith("sg13g2 "))
+    assert "godwit size stopped for sky130" in result.stderr
+    row = next(line for line in result.stdout.splitlines() if line.startswith("sky130 "))
     assert "stopped" in row
 
 
@@ -335,3 +352,18 @@ def test_views_name_the_file_they_were_written_from(tmp_path):
         assert (tmp_path / "built" / name).read_text() == (ROOT / "design" / "sky130" / name).read_text()
         first = (tmp_path / "first" / name).read_text().splitlines()[0]
         assert first == "* written by godwit netlist --kit sky130 from design/sky130/first_sizing.toml"
+
+
+# the environment that make builds
+
+def test_every_dependency_is_pinned_to_the_installed_version():
+    from importlib.metadata import version
+    import tomllib
+
+    project = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]
+    pins = [*project["dependencies"], *project["optional-dependencies"]["test"]]
+    assert {pin.split("==")[0] for pin in pins} == {"numpy", "scipy", "spicelib", "klayout", "pytest"}
+    for pin in pins:
+        name, _, pinned = pin.partition("==")
+        assert pinned, f"pyproject.toml: {name} is not pinned"
+        assert version(name) == pinned, name
