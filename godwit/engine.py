@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .char import setup as char_setup
-from .errors import GodwitError
+from .errors import GodwitError, TableError
 from .kits import kit as find_kit
 from .mismatch import ratio_sigma, unit_sigma
 from .passives import RECIPES
@@ -184,6 +184,8 @@ class Circuit:
                 point = self.model.bias(ROLES[name], corner, size["w"], size["l"], current, floor, vsb)
                 return dataclasses.replace(point, vds=vds, vdsat=max(point.vdsat, floor))
             return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb)
+        except TableError:
+            raise
         except GodwitError as error:
             raise GodwitError(f"{name} at {corner}: {error}") from None
 
@@ -219,6 +221,8 @@ class Circuit:
             try:
                 excess(low)
                 break
+            except TableError:
+                raise
             except GodwitError:
                 low *= 1.5
         if not low < high or not excess(low) > 0 > excess(high):
@@ -612,6 +616,8 @@ def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
         try:
             size = _leg(model, role, "tt", circuit.unit_current("tt"), length, gate, d["bias"]["width_min"],
                         f"{name} ({potential})", d["ota"]["finger"])
+        except TableError:
+            raise
         except GodwitError:
             continue
         margins = []
@@ -623,6 +629,8 @@ def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
                 # a leg that can't beat the best one is not followed to the other corners
                 if best is not None and margins[-1] <= best[0]:
                     break
+        except TableError:
+            raise
         except GodwitError:
             # a leg that some corner can't bias inside the tables is not placed there
             continue
@@ -703,6 +711,8 @@ def worst_pass_width(spec, model, corners, load, length, vout):
             try:
                 excess(top)
                 break
+            except TableError:
+                raise
             except GodwitError:
                 top -= 0.02
         chosen = brentq(excess, 1e-3, top, xtol=1e-7) if excess(1e-3) < 0 < excess(top) else overdrive

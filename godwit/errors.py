@@ -7,6 +7,14 @@ class GodwitError(Exception):
     """A bad input or an infeasible specification. The message names the file and the key."""
 
 
+class TableError(GodwitError):
+    """A characterisation table that can't be read.
+
+    The sizing steps past lookups that fall outside the tables, so this error is kept apart from
+    theirs and is never stepped past.
+    """
+
+
 def read_toml(path):
     """A TOML file as a dict, or a GodwitError naming the file."""
     path = Path(path)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .char import COLUMNS, read_summary, setup as char_setup
-from .errors import GodwitError
+from .errors import GodwitError, TableError
 from .files import read_numbers
 
 AXES = COLUMNS[:4]
@@ -306,7 +306,15 @@ def read_table(path):
 
 
 def load(root, kit, condition):
-    """The tables of every device of a kit at one condition, by device name."""
+    """The tables of every device of a kit at one condition, by device name, or a TableError that
+    names the file at fault."""
+    try:
+        return _load(root, kit, condition)
+    except GodwitError as error:
+        raise TableError(str(error)) from None
+
+
+def _load(root, kit, condition):
     setup = char_setup(kit)
     folder = Path(root) / "char" / kit / condition
     if not condition or not folder.is_dir():

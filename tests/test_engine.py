@@ -317,6 +317,33 @@ def test_missing_table_stops_the_gm_id_path(sizing_project):
     assert nothing_written(root)
 
 
+# The bias generator's current steps past lookups outside the tables, and these crossings' tables are
+# first read while it steps, so a cut file must stop the sizing with its own fault.
+@pytest.mark.parametrize("condition, device, cut, words", [
+    ("sf_hot", "pfet_01v8.csv", "half_lines", "rows do not fill the grid"),
+    ("ss_cold", "nfet_01v8.csv", "mid_line", "fields, not 9"),
+])
+def test_cut_table_read_inside_a_search_step_is_named(sizing_project, condition, device, cut, words):
+    root = sizing_project
+    folder = root / "char" / "sky130" / condition
+    folder.unlink()
+    shutil.copytree(ROOT / "char" / "sky130" / condition, folder)
+    path = folder / device
+    text = path.read_text()
+    if cut == "half_lines":
+        lines = text.splitlines(keepends=True)
+        text = "".join(lines[:len(lines) // 2])
+    else:
+        text = text[:len(text) // 2]
+        text = text[:text.rindex(",") + 1]
+    path.write_text(text)
+    result = godwit(root, *SIZE)
+    assert result.returncode == 2, result.stdout
+    assert f"{condition}/{device}: " in result.stderr and words in result.stderr, result.stderr
+    assert "bias generator" not in result.stderr
+    assert nothing_written(root)
+
+
 @pytest.mark.parametrize("query, words", [
     (dict(l=0.149), "l 0.149 is outside the table's range 0.15 to 8"),
     (dict(l=8.01), "l 8.01 is outside the table's range 0.15 to 8"),
