@@ -257,6 +257,21 @@ def table_conditions(corners, crossings):
     return found
 
 
+def _bounds(path, name, row):
+    """The min and max that a row of a limits file gives, each a number, and min below max where it
+    gives both."""
+    found = {}
+    for sense in ("min", "max"):
+        if sense in row:
+            value = row[sense]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise GodwitError(f"{path}: spec.{name}.{sense} must be a number, not {value!r}")
+            found[sense] = float(value)
+    if len(found) == 2 and not found["min"] < found["max"]:
+        raise GodwitError(f"{path}: spec.{name}: min ({found['min']:g}) must lie below max ({found['max']:g})")
+    return found
+
+
 def read_limits(path):
     """The corners and the rows that the engine predicts, from a limits file."""
     data = read_toml(path)
@@ -271,15 +286,17 @@ def read_limits(path):
     if not isinstance(specs, list):
         raise GodwitError(f"{path}: missing key spec")
     by_name = {row.get("name"): row for row in specs if isinstance(row, dict)}
+    # the report holds the crossings' measured deviation to the accuracy row
+    for row in specs:
+        if isinstance(row, dict) and row.get("name") in (*ROWS, "accuracy"):
+            _bounds(path, row["name"], row)
     for name, sense in ROWS.items():
         row = by_name.get(name)
         if row is None:
             raise GodwitError(f"{path}: missing key spec.{name}")
         if sense not in row:
             raise GodwitError(f"{path}: missing key spec.{name}.{sense}")
-        limit = row[sense]
-        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
-            raise GodwitError(f"{path}: spec.{name}.{sense} must be a number, not {limit!r}")
+        limit = _bounds(path, name, row)[sense]
         loads = row.get("at", {}).get("iload") if isinstance(row.get("at", {}), dict) else None
         if name in LOADED and not (isinstance(loads, list) and loads):
             raise GodwitError(f"{path}: missing key spec.{name}.at.iload, the loads that the row is held at")

@@ -361,6 +361,8 @@ def test_gm_id_path_refuses_a_lookup_just_outside_a_table(gmid, query, words):
         model.bias("nfet", "tt", 10.0, point["l"], 10e-6, point["vds"], point["vsb"])
 
 
+ACCURACY = 'name = "accuracy"\nfigure = "load.vout_dev_pct"\nmin = -2\nmax = 2'
+
 SPEC_EDITS = [
     ("design/sky130/choices.toml", "crossover = ", "crossover_hz = ", "missing key crossover"),
     ("specs/sky130.toml", "[margins]", "[margins", "not valid TOML"),
@@ -381,6 +383,14 @@ SPEC_EDITS = [
     ("signoff/ldo_sky130.limits.toml", 'name = "phase_margin"', 'name = "pm"', "missing key spec.phase_margin"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}', 'at = {iload = ["1m", "x"]}',
      "spec.phase_margin.at.iload[1] is not a current"),
+    ("signoff/ldo_sky130.limits.toml", ACCURACY, ACCURACY.replace("min = -2\nmax = 2", "min = 2\nmax = -2"),
+     "spec.accuracy: min (2) must lie below max (-2)"),
+    ("signoff/ldo_sky130.limits.toml", ACCURACY, ACCURACY.replace("max = 2", 'max = "2"'),
+     "spec.accuracy.max must be a number"),
+    ("signoff/ldo_sky130.limits.toml", 'figure = "psrr.psrr_db"\nmin = 40',
+     'figure = "psrr.psrr_db"\nmin = 40\nmax = 30', "spec.psrr: min (40) must lie below max (30)"),
+    ("signoff/ldo_sky130.limits.toml", 'figure = "iq.iq_ua"\nmax = 300',
+     'figure = "iq.iq_ua"\nmin = 300\nmax = 300', "spec.quiescent: min (300) must lie below max (300)"),
     ("char/sky130/summary.csv", ",beta_prime,", ",beta,", "summary.csv: the header"),
     ("char/sky130/passives.csv", "tt,cap_mim_m3_1,f_per_um2", "tt,cap_mim_m3_1,f_per_um3", "corner tt, cap_mim_m3_1 f_per_um2"),
 ]
