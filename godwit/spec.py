@@ -420,6 +420,25 @@ def free_choices(kit_name):
     return found
 
 
+def _among(where, key, value, allowed):
+    """A length choice that is one of the lengths that the search takes it from."""
+    if not any(math.isclose(value, item, rel_tol=1e-9) for item in allowed):
+        source = "the pass device's measured lengths" if key == "pass.l" else "the tabled lengths"
+        raise GodwitError(f"{where}: {value:g} um is not one of {source}, "
+                          f"{', '.join(f'{item:g}' for item in allowed)}")
+
+
+def check_lengths(where, choice, kit_name):
+    """Every length choice among the lengths that the search takes it from, so that no sizing rests
+    on a length that the search can't reach."""
+    for key, (kind, allowed) in free_choices(kit_name).items():
+        if kind == "length":
+            value = choice
+            for part in key.split("."):
+                value = value[part]
+            _among(f"{where}: {key}", key, value, allowed)
+
+
 def read_search(path, table, kit_name):
     """The [search] table: seed, population per free choice, generations, the scale of each check's
     unit, and the range of every free choice."""
@@ -462,10 +481,7 @@ def read_search(path, table, kit_name):
                 raise GodwitError(f"{path}: {where} must give the lengths that it may take as among = [...]")
             values = tuple(positive(path, f"{where}.among[{n}]", item) for n, item in enumerate(entry["among"]))
             for value in values:
-                if not any(math.isclose(value, item, rel_tol=1e-9) for item in allowed):
-                    source = "the pass device's measured lengths" if key == "pass.l" else "the tabled lengths"
-                    raise GodwitError(f"{path}: {where}: {value:g} um is not one of {source}, "
-                                      f"{', '.join(f'{item:g}' for item in allowed)}")
+                _among(f"{path}: {where}", key, value, allowed)
             if len(set(values)) != len(values):
                 raise GodwitError(f"{path}: {where}.among repeats a length")
             ranges.append(Range(key, kind, among=tuple(sorted(values))))
@@ -510,12 +526,14 @@ def read_spec(root, kit_name, choices=True):
     if choices:
         choices_path = root / "design" / kit.name / "choices.toml" if choices is True else Path(choices)
         raw_choices, chosen = read_choices(choices_path)
+        check_lengths(choices_path, chosen, kit.name)
         design = _merge(design, chosen)
         raw = _merge(raw, raw_choices)
     # the study's alternatives change the free choices, so they are read only with them
     study = _study(path, raw, entries) if entries is not None and choices else ()
     for name, choice in study:
         check_choices(f"{path}: study {name!r}", choice)
+        check_lengths(f"{path}: study {name!r}", choice, kit.name)
 
     limits_path = root / design["limits"]
     corners, rows = read_limits(limits_path)

@@ -391,6 +391,8 @@ SPEC_EDITS = [
      'figure = "psrr.psrr_db"\nmin = 40\nmax = 30', "spec.psrr: min (40) must lie below max (30)"),
     ("signoff/ldo_sky130.limits.toml", 'figure = "iq.iq_ua"\nmax = 300',
      'figure = "iq.iq_ua"\nmin = 300\nmax = 300', "spec.quiescent: min (300) must lie below max (300)"),
+    ("design/sky130/choices.toml", "input = { l = 0.35, ", "input = { l = 0.33, ",
+     "ota.input.l: 0.33 um is not one of the tabled lengths, 0.15, 0.18, 0.22, 0.27, 0.35, 0.5,"),
     ("char/sky130/summary.csv", ",beta_prime,", ",beta,", "summary.csv: the header"),
     ("char/sky130/passives.csv", "tt,cap_mim_m3_1,f_per_um2", "tt,cap_mim_m3_1,f_per_um3", "corner tt, cap_mim_m3_1 f_per_um2"),
 ]

@@ -192,6 +192,11 @@ def test_a_bad_search_table_is_refused_with_its_file_and_key(tmp_path, old, new,
     ("units_in = ", "units_in = 40 #", r"divider.units_in \(40\) must be less than divider.units"),
     ("[pass]\nl = ", "[pass]\nl = 0.18\nl = ", "choices.toml"),
     ("crossover = ", "crossover = \"fast\" #", "crossover must be a positive number"),
+    ("\nload = { l = 1, ", "\nload = { l = 1.2, ", "ota.load.l: 1.2 um is not one of the tabled lengths"),
+    ("leg_l = 1\n", "leg_l = 0.9\n", "bias.leg_l: 0.9 um is not one of the tabled lengths"),
+    ("vbp2_l = 1.4\n", "vbp2_l = 1.5\n", "bias.vbp2_l: 1.5 um is not one of the tabled lengths"),
+    ("[pass]\nl = 0.18", "[pass]\nl = 0.2",
+     r"pass.l: 0.2 um is not one of the pass device's measured lengths, 0.15, 0.18, 0.22"),
 ])
 def test_a_garbled_choices_file_is_refused_with_its_file_and_key(tmp_path, old, new, message):
     root = project(tmp_path)

@@ -240,6 +240,8 @@ def test_nokit_is_refused_by_size_and_study(tmp_path):
     ('[[study]]\nname = " "\nk = 2\n', "study[0].name must be a text"),
     ('[[study]]\nname = "negative"\nib = -1e-6\n', "study[0]: ib must be a positive number"),
     ('[[study]]\nk = 2\n', "study[0].name must be a text"),
+    ('[[study]]\nname = "odd mirror"\n"ota.mirror" = { l = 0.3, gm_id = 9.0 }\n',
+     "study 'odd mirror': ota.mirror.l: 0.3 um is not one of the tabled lengths"),
 ])
 def test_a_garbled_study_is_named(tmp_path, entry, words):
     root = copy_project(tmp_path, "sg13g2")
@@ -306,8 +308,8 @@ def test_a_pass_length_other_than_the_measured_one_is_refused(tmp_path):
     path.write_text(garbled)
     result = godwit(root, "size", "--kit", "sg13g2")
     assert result.returncode == 2
-    assert "pass.l: MP is 0.25 um long, but its capacitances are measured at L 0.13, 0.16, 0.2 um" in result.stderr, \
-        result.stderr
+    assert ("choices.toml: pass.l: 0.25 um is not one of the pass device's measured lengths, 0.13, 0.16, 0.2"
+            in result.stderr), result.stderr
 
 
 def test_a_device_driven_below_the_tables_is_named_by_its_saturation_check():
