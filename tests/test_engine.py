@@ -368,6 +368,8 @@ SPEC_EDITS = [
     ("specs/sky130.toml", "[margins]", "[margins", "not valid TOML"),
     ("design/sky130/choices.toml", "k = 2\n", "k = 5\n", "k must lie from 2 to 4"),
     ("design/sky130/choices.toml", "ib = ", "ib = -", "ib must be a positive number"),
+    ("design/sky130/choices.toml", "ib = *", "ib = 1.0",
+     "choices.toml: ib = 1 A is too large for the bias resistor. Its unit current of 0.167 A needs Rs = 0.3742 ohm"),
     ("specs/sky130.toml", "[area]", "[area]\nspare = 1", "unknown key area.spare"),
     ("specs/sky130.toml", "vdd = 1.8\n", "vdd = 1.7\n", "corner tt of"),
     ("specs/sky130.toml", "load = [0.001, 0.020]", "load = [0.001, 0.010]", "outside the load range"),
