@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .char import setup as char_setup
-from .errors import GodwitError
+from .errors import GodwitError, TableError
 from .kits import kit as find_kit
 from .mismatch import ratio_sigma, unit_sigma
 from .passives import RECIPES
@@ -184,6 +184,8 @@ class Circuit:
                 point = self.model.bias(ROLES[name], corner, size["w"], size["l"], current, floor, vsb)
                 return dataclasses.replace(point, vds=vds, vdsat=max(point.vdsat, floor))
             return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb)
+        except TableError:
+            raise
         except GodwitError as error:
             raise GodwitError(f"{name} at {corner}: {error}") from None
 
@@ -219,6 +221,8 @@ class Circuit:
             try:
                 excess(low)
                 break
+            except TableError:
+                raise
             except GodwitError:
                 low *= 1.5
         if not low < high or not excess(low) > 0 > excess(high):
@@ -568,10 +572,15 @@ def _copies(size, copies):
     return {"w": round(size["w"] * copies, 4), "l": size["l"], "nf": size["nf"] * copies}
 
 
-def _length(circuit, corner, element, resistance, name):
+def _drawn_length(circuit, corner, element, resistance):
+    """The length of a resistor of element for a resistance, on the grid."""
     end = circuit.passives.value(corner, element, "ohm_end")
     per_um = circuit.passives.value(corner, element, "ohm_per_um")
-    length = snap((resistance - end) / per_um)
+    return snap((resistance - end) / per_um)
+
+
+def _length(circuit, corner, element, resistance, name):
+    length = _drawn_length(circuit, corner, element, resistance)
     if length < 1.0:
         raise GodwitError(f"{name}: {resistance:.4g} ohm needs a {element} of {length:.3g} um, shorter than 1 um")
     return round(length, 2)
@@ -612,6 +621,8 @@ def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
         try:
             size = _leg(model, role, "tt", circuit.unit_current("tt"), length, gate, d["bias"]["width_min"],
                         f"{name} ({potential})", d["ota"]["finger"])
+        except TableError:
+            raise
         except GodwitError:
             continue
         margins = []
@@ -623,6 +634,8 @@ def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
                 # a leg that can't beat the best one is not followed to the other corners
                 if best is not None and margins[-1] <= best[0]:
                     break
+        except TableError:
+            raise
         except GodwitError:
             # a leg that some corner can't bias inside the tables is not placed there
             continue
@@ -703,6 +716,8 @@ def worst_pass_width(spec, model, corners, load, length, vout):
             try:
                 excess(top)
                 break
+            except TableError:
+                raise
             except GodwitError:
                 top -= 0.02
         chosen = brentq(excess, 1e-3, top, xtol=1e-7) if excess(1e-3) < 0 < excess(top) else overdrive
@@ -804,7 +819,14 @@ def size(spec, model, passives, say=print, strict=True):
 
     # bias resistor
     resistance = bias_resistance(circuit, unit)
-    sizing.bias["rs_length"] = _length(circuit, "tt", circuit.kit.bias[0], resistance, "Rs")
+    element = circuit.kit.bias[0]
+    if _drawn_length(circuit, "tt", element, resistance) < 1.0:
+        raise GodwitError(
+            f"{spec.choices_path or spec.path}: ib = {d['ib']:g} A is too large for the bias resistor. Its unit "
+            f"current of {unit:.3g} A needs Rs = {resistance:.4g} ohm at tt, less than the "
+            f"{circuit.resistor('tt', element, 1.0):.4g} ohm of the shortest {element} that can be drawn (1 um), "
+            "so ib must be smaller")
+    sizing.bias["rs_length"] = _length(circuit, "tt", element, resistance, "Rs")
     notes["rs"] = resistance
     say(f"godwit size: Rs {resistance / 1e3:.2f} kOhm for a unit current of {unit * 1e6:.3g} uA")
 

@@ -257,6 +257,21 @@ def table_conditions(corners, crossings):
     return found
 
 
+def _bounds(path, name, row):
+    """The min and max that a row of a limits file gives, each a number, and min below max where it
+    gives both."""
+    found = {}
+    for sense in ("min", "max"):
+        if sense in row:
+            value = row[sense]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise GodwitError(f"{path}: spec.{name}.{sense} must be a number, not {value!r}")
+            found[sense] = float(value)
+    if len(found) == 2 and not found["min"] < found["max"]:
+        raise GodwitError(f"{path}: spec.{name}: min ({found['min']:g}) must lie below max ({found['max']:g})")
+    return found
+
+
 def read_limits(path):
     """The corners and the rows that the engine predicts, from a limits file."""
     data = read_toml(path)
@@ -271,15 +286,17 @@ def read_limits(path):
     if not isinstance(specs, list):
         raise GodwitError(f"{path}: missing key spec")
     by_name = {row.get("name"): row for row in specs if isinstance(row, dict)}
+    # the report holds the crossings' measured deviation to the accuracy row
+    for row in specs:
+        if isinstance(row, dict) and row.get("name") in (*ROWS, "accuracy"):
+            _bounds(path, row["name"], row)
     for name, sense in ROWS.items():
         row = by_name.get(name)
         if row is None:
             raise GodwitError(f"{path}: missing key spec.{name}")
         if sense not in row:
             raise GodwitError(f"{path}: missing key spec.{name}.{sense}")
-        limit = row[sense]
-        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
-            raise GodwitError(f"{path}: spec.{name}.{sense} must be a number, not {limit!r}")
+        limit = _bounds(path, name, row)[sense]
         loads = row.get("at", {}).get("iload") if isinstance(row.get("at", {}), dict) else None
         if name in LOADED and not (isinstance(loads, list) and loads):
             raise GodwitError(f"{path}: missing key spec.{name}.at.iload, the loads that the row is held at")
@@ -403,6 +420,25 @@ def free_choices(kit_name):
     return found
 
 
+def _among(where, key, value, allowed):
+    """A length choice that is one of the lengths that the search takes it from."""
+    if not any(math.isclose(value, item, rel_tol=1e-9) for item in allowed):
+        source = "the pass device's measured lengths" if key == "pass.l" else "the tabled lengths"
+        raise GodwitError(f"{where}: {value:g} um is not one of {source}, "
+                          f"{', '.join(f'{item:g}' for item in allowed)}")
+
+
+def check_lengths(where, choice, kit_name):
+    """Every length choice among the lengths that the search takes it from, so that no sizing rests
+    on a length that the search can't reach."""
+    for key, (kind, allowed) in free_choices(kit_name).items():
+        if kind == "length":
+            value = choice
+            for part in key.split("."):
+                value = value[part]
+            _among(f"{where}: {key}", key, value, allowed)
+
+
 def read_search(path, table, kit_name):
     """The [search] table: seed, population per free choice, generations, the scale of each check's
     unit, and the range of every free choice."""
@@ -445,10 +481,7 @@ def read_search(path, table, kit_name):
                 raise GodwitError(f"{path}: {where} must give the lengths that it may take as among = [...]")
             values = tuple(positive(path, f"{where}.among[{n}]", item) for n, item in enumerate(entry["among"]))
             for value in values:
-                if not any(math.isclose(value, item, rel_tol=1e-9) for item in allowed):
-                    source = "the pass device's measured lengths" if key == "pass.l" else "the tabled lengths"
-                    raise GodwitError(f"{path}: {where}: {value:g} um is not one of {source}, "
-                                      f"{', '.join(f'{item:g}' for item in allowed)}")
+                _among(f"{path}: {where}", key, value, allowed)
             if len(set(values)) != len(values):
                 raise GodwitError(f"{path}: {where}.among repeats a length")
             ranges.append(Range(key, kind, among=tuple(sorted(values))))
@@ -493,12 +526,14 @@ def read_spec(root, kit_name, choices=True):
     if choices:
         choices_path = root / "design" / kit.name / "choices.toml" if choices is True else Path(choices)
         raw_choices, chosen = read_choices(choices_path)
+        check_lengths(choices_path, chosen, kit.name)
         design = _merge(design, chosen)
         raw = _merge(raw, raw_choices)
     # the study's alternatives change the free choices, so they are read only with them
     study = _study(path, raw, entries) if entries is not None and choices else ()
     for name, choice in study:
         check_choices(f"{path}: study {name!r}", choice)
+        check_lengths(f"{path}: study {name!r}", choice, kit.name)
 
     limits_path = root / design["limits"]
     corners, rows = read_limits(limits_path)

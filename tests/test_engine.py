@@ -317,6 +317,33 @@ def test_missing_table_stops_the_gm_id_path(sizing_project):
     assert nothing_written(root)
 
 
+# The bias generator's current steps past lookups outside the tables, and these crossings' tables are
+# first read while it steps, so a cut file must stop the sizing with its own fault.
+@pytest.mark.parametrize("condition, device, cut, words", [
+    ("sf_hot", "pfet_01v8.csv", "half_lines", "rows do not fill the grid"),
+    ("ss_cold", "nfet_01v8.csv", "mid_line", "fields, not 9"),
+])
+def test_cut_table_read_inside_a_search_step_is_named(sizing_project, condition, device, cut, words):
+    root = sizing_project
+    folder = root / "char" / "sky130" / condition
+    folder.unlink()
+    shutil.copytree(ROOT / "char" / "sky130" / condition, folder)
+    path = folder / device
+    text = path.read_text()
+    if cut == "half_lines":
+        lines = text.splitlines(keepends=True)
+        text = "".join(lines[:len(lines) // 2])
+    else:
+        text = text[:len(text) // 2]
+        text = text[:text.rindex(",") + 1]
+    path.write_text(text)
+    result = godwit(root, *SIZE)
+    assert result.returncode == 2, result.stdout
+    assert f"{condition}/{device}: " in result.stderr and words in result.stderr, result.stderr
+    assert "bias generator" not in result.stderr
+    assert nothing_written(root)
+
+
 @pytest.mark.parametrize("query, words", [
     (dict(l=0.149), "l 0.149 is outside the table's range 0.15 to 8"),
     (dict(l=8.01), "l 8.01 is outside the table's range 0.15 to 8"),
@@ -334,11 +361,15 @@ def test_gm_id_path_refuses_a_lookup_just_outside_a_table(gmid, query, words):
         model.bias("nfet", "tt", 10.0, point["l"], 10e-6, point["vds"], point["vsb"])
 
 
+ACCURACY = 'name = "accuracy"\nfigure = "load.vout_dev_pct"\nmin = -2\nmax = 2'
+
 SPEC_EDITS = [
     ("design/sky130/choices.toml", "crossover = ", "crossover_hz = ", "missing key crossover"),
     ("specs/sky130.toml", "[margins]", "[margins", "not valid TOML"),
     ("design/sky130/choices.toml", "k = 2\n", "k = 5\n", "k must lie from 2 to 4"),
     ("design/sky130/choices.toml", "ib = ", "ib = -", "ib must be a positive number"),
+    ("design/sky130/choices.toml", "ib = *", "ib = 1.0",
+     "choices.toml: ib = 1 A is too large for the bias resistor. Its unit current of 0.167 A needs Rs = 0.3742 ohm"),
     ("specs/sky130.toml", "[area]", "[area]\nspare = 1", "unknown key area.spare"),
     ("specs/sky130.toml", "vdd = 1.8\n", "vdd = 1.7\n", "corner tt of"),
     ("specs/sky130.toml", "load = [0.001, 0.020]", "load = [0.001, 0.010]", "outside the load range"),
@@ -354,6 +385,16 @@ SPEC_EDITS = [
     ("signoff/ldo_sky130.limits.toml", 'name = "phase_margin"', 'name = "pm"', "missing key spec.phase_margin"),
     ("signoff/ldo_sky130.limits.toml", 'at = {iload = ["1m", "5m", "20m"]}', 'at = {iload = ["1m", "x"]}',
      "spec.phase_margin.at.iload[1] is not a current"),
+    ("signoff/ldo_sky130.limits.toml", ACCURACY, ACCURACY.replace("min = -2\nmax = 2", "min = 2\nmax = -2"),
+     "spec.accuracy: min (2) must lie below max (-2)"),
+    ("signoff/ldo_sky130.limits.toml", ACCURACY, ACCURACY.replace("max = 2", 'max = "2"'),
+     "spec.accuracy.max must be a number"),
+    ("signoff/ldo_sky130.limits.toml", 'figure = "psrr.psrr_db"\nmin = 40',
+     'figure = "psrr.psrr_db"\nmin = 40\nmax = 30', "spec.psrr: min (40) must lie below max (30)"),
+    ("signoff/ldo_sky130.limits.toml", 'figure = "iq.iq_ua"\nmax = 300',
+     'figure = "iq.iq_ua"\nmin = 300\nmax = 300', "spec.quiescent: min (300) must lie below max (300)"),
+    ("design/sky130/choices.toml", "input = { l = 0.35, ", "input = { l = 0.33, ",
+     "ota.input.l: 0.33 um is not one of the tabled lengths, 0.15, 0.18, 0.22, 0.27, 0.35, 0.5,"),
     ("char/sky130/summary.csv", ",beta_prime,", ",beta,", "summary.csv: the header"),
     ("char/sky130/passives.csv", "tt,cap_mim_m3_1,f_per_um2", "tt,cap_mim_m3_1,f_per_um3", "corner tt, cap_mim_m3_1 f_per_um2"),
 ]
