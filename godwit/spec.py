@@ -285,7 +285,12 @@ def read_limits(path):
     specs = data.get("spec")
     if not isinstance(specs, list):
         raise GodwitError(f"{path}: missing key spec")
-    by_name = {row.get("name"): row for row in specs if isinstance(row, dict)}
+    by_name = {}
+    for row in specs:
+        if isinstance(row, dict):
+            if row.get("name") in by_name:
+                raise GodwitError(f"{path}: spec.{row.get('name')} is given twice")
+            by_name[row.get("name")] = row
     # the report holds the crossings' measured deviation to the accuracy row
     for row in specs:
         if isinstance(row, dict) and row.get("name") in (*ROWS, "accuracy"):

@@ -391,6 +391,8 @@ SPEC_EDITS = [
      "spec.accuracy.max must be a number"),
     ("signoff/ldo_sky130.limits.toml", 'figure = "psrr.psrr_db"\nmin = 40',
      'figure = "psrr.psrr_db"\nmin = 40\nmax = 30', "spec.psrr: min (40) must lie below max (30)"),
+    ("signoff/ldo_sky130.limits.toml", ACCURACY, ACCURACY + '\n\n[[spec]]\n' + ACCURACY,
+     "spec.accuracy is given twice"),
     ("signoff/ldo_sky130.limits.toml", 'figure = "iq.iq_ua"\nmax = 300',
      'figure = "iq.iq_ua"\nmin = 300\nmax = 300', "spec.quiescent: min (300) must lie below max (300)"),
     ("design/sky130/choices.toml", "input = { l = 0.35, ", "input = { l = 0.33, ",
