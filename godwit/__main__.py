@@ -6,7 +6,7 @@ from .bench import run as run_bench
 from .char import run as run_char
 from .chardoc import write as write_char_doc
 from .compare import comparisons_text, compare as run_compare
-from .errors import GodwitError
+from .errors import GodwitError, Infeasible
 from .kits import kit as find_kit
 from .netlist import check_views, write_views
 from .operating import run as run_operating
@@ -25,8 +25,16 @@ def _out(args, kit):
 
 
 def size(args):
+    from .engine import failures
+
     kit = find_kit(args.kit, built=False)
-    write_sizings(args.root, kit.name, out=_out(args, kit), misses=getattr(args, "misses", False))
+    out = _out(args, kit)
+    try:
+        paths = write_sizings(args.root, kit.name, out=out, misses=args.misses)
+    except Infeasible as error:
+        error.hint = f"--misses writes the sizing anyway, with every miss listed in {out / 'sizing_report.md'}"
+        raise
+    return 1 if failures(paths["gmid"].result) else 0
 
 
 def _design(args):
@@ -219,11 +227,17 @@ def main(argv=None):
     command.set_defaults(action=times)
     args = parser.parse_args(argv)
     try:
-        args.action(args)
+        return args.action(args) or 0
+    except Infeasible as error:
+        print(f"godwit {args.command}: {error}", file=sys.stderr)
+        for line in error.misses:
+            print(f"  {line}", file=sys.stderr)
+        if error.hint:
+            print(f"godwit {args.command}: {error.hint}", file=sys.stderr)
+        return 1
     except GodwitError as error:
         print(f"godwit {args.command}: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

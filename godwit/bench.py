@@ -91,9 +91,10 @@ def time_command(root, kit, folder):
     result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(folder), "size", "--kit", kit],
                             cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
     seconds = time.perf_counter() - started
-    if result.returncode not in (0, 2):
+    if result.returncode not in (0, 1, 2):
         raise GodwitError(f"godwit size --kit {kit} ended with status {result.returncode}: {result.stderr.strip()}")
-    return seconds, (result.stderr.strip().splitlines() or [""])[-1] if result.returncode else ""
+    # the first line says why it stopped, and the misses of a refused sizing follow it
+    return seconds, (result.stderr.strip().splitlines() or [""])[0] if result.returncode else ""
 
 
 def time_operating_point(root, kit, folder):

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .char import setup as char_setup
-from .errors import GodwitError
+from .errors import GodwitError, Infeasible
 from .kits import kit as find_kit
 from .mismatch import ratio_sigma, unit_sigma
 from .passives import RECIPES
@@ -738,7 +738,7 @@ def check_headroom(spec, found):
     f = found[corner]
     if f["room"] < f["need"]:
         margin = f["margin"]
-        raise GodwitError(
+        raise Infeasible(
             f"OTA output, headroom at {corner} and {d['load'][0] * 1e3:g} mA: vdd - ng >= VDSsat(M10) + "
             f"VDSsat(M8) + 2 x {margin * 1e3:.0f} mV cannot hold. MP, sized for {margin * 1e3:.0f} mV of "
             f"saturation margin at {d['load'][1] * 1e3:g} mA, leaves {f['room']:.3f} V between vdd and ng, while "

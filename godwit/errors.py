@@ -7,6 +7,19 @@ class GodwitError(Exception):
     """A bad input or an infeasible specification. The message names the file and the key."""
 
 
+class Infeasible(GodwitError):
+    """A design that misses checks, which its command reports with status 1 rather than the 2 of a refused input.
+
+    The message comes first, then each miss on a line of its own, then the hint, which says what the
+    command can do instead.
+    """
+
+    def __init__(self, message, misses=(), hint=""):
+        super().__init__(message)
+        self.misses = list(misses)
+        self.hint = hint
+
+
 def read_toml(path):
     """A TOML file as a dict, or a GodwitError naming the file."""
     path = Path(path)

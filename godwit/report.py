@@ -5,7 +5,7 @@ from pathlib import Path
 from .engine import NOISE_PATHS, ROLES, failures, least
 from .kits import kit as find_kit
 from .passives import RECIPES
-from .errors import GodwitError, read_toml
+from .errors import GodwitError, Infeasible, read_toml
 from .files import read_rows
 
 # bounds of the proof, and of the design review's comparison with the benches
@@ -845,11 +845,11 @@ def _figure(value, form):
 
 
 def check_feasible(result, path):
-    """Stop with every inequality that failed, its numbers and its corner."""
+    """Stop with the count of the inequalities that failed, then each with its numbers and its corner."""
     failed = failures(result)
     if failed:
-        raise GodwitError(f"{path}: no sizing meets the specification; "
-                          + "; ".join(check.text() for check in failed))
+        raise Infeasible(f"{path}: no sizing meets the specification; it misses {len(failed)} of "
+                         f"{len(result['checks'])} checks:", [check.text() for check in failed])
 
 
 def operating_map(operating, corners, loads):

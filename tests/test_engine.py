@@ -399,7 +399,8 @@ def test_infeasible_specification_names_the_inequality_and_the_corner(sizing_pro
     root = sizing_project
     edit(root / "signoff" / "ldo_sky130.limits.toml", old, new)
     result = godwit(root, *SIZE)
-    assert result.returncode == 2 and words in result.stderr, result.stderr
+    # a design that misses a check, as against a refused input
+    assert result.returncode == 1 and words in result.stderr, result.stderr
     assert " at tt" in result.stderr or " at slow_hot" in result.stderr or " at fast_cold" in result.stderr
     assert nothing_written(root)
 

@@ -14,7 +14,7 @@ import pytest
 from conftest import ROOT, copy_project
 from godwit.devices import GmId
 from godwit.engine import check_headroom, tightest_headroom
-from godwit.errors import GodwitError
+from godwit.errors import GodwitError, Infeasible
 from godwit.kits import kit
 from godwit.mismatch import ratio_sigma, unit_sigma
 from godwit.passives import Passives, check_settings, deck, load_passives, read_passives
@@ -145,15 +145,34 @@ def test_a_divider_width_that_was_not_measured_is_named():
 def test_sg13g2_sizing_names_its_misses_and_writes_them_only_when_asked(tmp_path):
     root = copy_project(tmp_path, "sg13g2")
     result = godwit(root, "size", "--kit", "sg13g2")
-    assert result.returncode == 2
-    assert "no sizing meets the specification" in result.stderr and "saturation M3b" in result.stderr, result.stderr
+    assert result.returncode == 1, result.stderr
     assert sorted(path.name for path in (root / "design" / "sg13g2").iterdir()) == ["choices.toml"]
+
+    # the count first, then one miss a line, then the hint
+    lines = result.stderr.splitlines()
+    found = re.fullmatch(r"godwit size: .*no sizing meets the specification; it misses (\d+) of (\d+) checks:",
+                         lines[0])
+    assert found, lines[0]
+    count = int(found[1])
+    assert len(lines) == count + 2
+    assert all(line.startswith("  ") and "(margin -" in line for line in lines[1:-1])
+    assert lines[1].startswith("  saturation M3b: ")
+    assert lines[-1] == (f"godwit size: --misses writes the sizing anyway, with every miss listed in "
+                         f"{root / 'design' / 'sg13g2' / 'sizing_report.md'}")
+
     result = godwit(root, "size", "--kit", "sg13g2", "--misses")
-    assert result.returncode == 0, result.stderr
-    assert re.search(r"the sizing misses \d+ of \d+ checks", result.stdout), result.stdout
+    assert result.returncode == 1, result.stderr
+    assert f"the sizing misses {count} of {found[2]} checks" in result.stdout, result.stdout
     # the committed sizing is that of a fresh run
     for name in ("sizing.json", "sizing_square.json", "sizing_report.md"):
         assert (root / "design" / "sg13g2" / name).read_text() == (ROOT / "design" / "sg13g2" / name).read_text(), name
+
+
+def test_the_sizing_benchmark_names_the_first_line_of_a_refused_sizing(tmp_path):
+    from godwit.bench import time_command
+
+    _, stop = time_command(ROOT, "sg13g2", copy_project(tmp_path, "sg13g2"))
+    assert re.fullmatch(r"godwit size: .*no sizing meets the specification; it misses \d+ of \d+ checks:", stop), stop
 
 
 def test_the_least_saturation_voltage_against_the_table_read_directly():
@@ -213,7 +232,7 @@ def test_the_tightest_headroom_in_both_orders(rooms, corner):
 def test_the_headroom_bound_just_either_side_of_its_need(room, closed):
     spec = read_spec(ROOT, "sg13g2")
     if closed:
-        with pytest.raises(GodwitError, match="at slow_hot and 1 mA.*closed by 1 mV"):
+        with pytest.raises(Infeasible, match="at slow_hot and 1 mA.*closed by 1 mV"):
             check_headroom(spec, _headroom(0.5, room))
     else:
         check_headroom(spec, _headroom(0.5, room))
