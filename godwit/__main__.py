@@ -16,9 +16,9 @@ from .sizing import read_sizing
 from .times import report
 
 
-def _out(args, kit):
-    """The folder that a command writes, design/<kit> unless --out names another."""
-    folder = Path(args.root) / (args.out if args.out else Path("design") / kit.name)
+def _out(args, kit, default=None):
+    """The folder that a command writes: --out, else default, else design/<kit>."""
+    folder = Path(args.root) / (args.out if args.out else default or Path("design") / kit.name)
     if folder.exists() and not folder.is_dir():
         raise GodwitError(f"--out: {folder} is not a folder")
     return folder
@@ -140,9 +140,26 @@ def search(args):
     from .search import run as run_search
 
     kit = find_kit(args.kit, built=False)
-    if not run_search(args.root, kit.name, workers=args.workers, seed=args.seed):
-        raise GodwitError(f"design/{kit.name}/search.md: the best point of the search misses checks; it is written "
-                          "with every check that it misses")
+    folder = _out(args, kit, default=Path("build") / "search" / kit.name)
+    design = (Path(args.root) / "design").resolve()
+    if folder.resolve() == design or design in folder.resolve().parents:
+        raise GodwitError(f"--out: {folder} lies in design/, which only godwit adopt writes")
+    met = run_search(args.root, kit.name, folder, workers=args.workers, seed=args.seed)
+    source = f" --from {args.out}" if args.out else ""
+    print(f"godwit search: godwit adopt --kit {kit.name}{source} copies them into design/{kit.name}/")
+    if not met:
+        raise Infeasible(f"{folder / 'search.md'}: the best point of the search misses checks; it is written "
+                         "with every check that it misses")
+
+
+def adopt(args):
+    from .search import adopt as adopt_search
+
+    kit = find_kit(args.kit, built=False)
+    source = Path(args.root) / (args.source if args.source else Path("build") / "search" / kit.name)
+    written = adopt_search(args.root, kit.name, source)
+    print(f"godwit adopt: copied {' and '.join(path.name for path in written)} from {source} into "
+          f"{written[0].parent}")
 
 
 def crossings(args):
@@ -211,13 +228,22 @@ def main(argv=None):
     command.add_argument("--kit", default="sky130")
     command.set_defaults(action=study)
     command = commands.add_parser("search", help="search the free choices of specs/<kit>.toml and write "
-                                                 "design/<kit>/choices.toml and search.md")
+                                                 "choices.toml and search.md into build/search/<kit>/")
     command.add_argument("--kit", default="sky130")
+    command.add_argument("--out", metavar="FOLDER",
+                         help="the folder to write, relative to the root and outside design/ (default: "
+                              "build/search/<kit>)")
     command.add_argument("--workers", type=int, default=None, help="processes that size points at once (default: "
                                                                    "one per core)")
     command.add_argument("--seed", type=int, default=None, help="the first population's seed (default: "
                                                                 "search.seed of the specs file)")
     command.set_defaults(action=search)
+    command = commands.add_parser("adopt", help="copy a search's choices.toml and search.md into design/<kit>/, "
+                                                "whether or not its best point meets every check")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--from", dest="source", metavar="FOLDER",
+                         help="the search's folder, relative to the root (default: build/search/<kit>)")
+    command.set_defaults(action=adopt)
     command = commands.add_parser("crossings", help="write signoff/ldo_<kit>_crossings.toml, the configuration "
                                                     "with each crossing of the specs file as a corner")
     command.add_argument("--kit", default="sky130")

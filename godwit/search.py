@@ -1,6 +1,7 @@
 import math
 import os
 import platform
+import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -345,14 +346,16 @@ def search_text(spec, best, generations, facts, command, previous):
     return "\n".join(lines) + "\n"
 
 
-def run(root, kit_name, workers=None, seed=None, say=print):
-    """Search the kit's free choices and write design/<kit>/choices.toml and search.md.
+def run(root, kit_name, folder=None, workers=None, seed=None, say=print):
+    """Search the kit's free choices and write choices.toml and search.md into folder, build/search/<kit>
+    unless given; godwit adopt copies them into design/<kit>/.
 
     Returns True when the best point meets every check. The files are written either way."""
     from .devices import GmId, check_corners
     from .passives import check_settings, load_passives
 
     root = Path(root)
+    folder = root / "build" / "search" / kit_name if folder is None else Path(folder)
     spec = read_spec(root, kit_name, choices=False)
     if spec.search is None:
         raise GodwitError(f"{spec.path}: missing key search")
@@ -363,25 +366,63 @@ def run(root, kit_name, workers=None, seed=None, say=print):
     check_settings(passives, (*spec.corners, *spec.crossings))
     check_corners(root, kit_name, (*spec.corners, *spec.crossings), f"{spec.limits_path} or {spec.path}", spec.tables)
     model = GmId(root, kit_name)
-    folder = root / "design" / kit_name
-    target = folder / "choices.toml"
+
+    # the choices that the sizing reads now, against which the first population is held
+    committed = root / "design" / kit_name / "choices.toml"
     previous = None
-    if target.is_file():
-        previous = read_choices(target)[1]
+    if committed.is_file():
+        previous = read_choices(committed)[1]
     seed = spec.search.seed if seed is None else seed
     say(f"godwit search: {kit_name}: {spec.search.count} evaluations ({spec.search.size} points, "
         f"{spec.search.generations} generations), seed {seed}, {workers} worker(s)")
     best, generations, facts = search(spec, model, passives, workers=workers, seed=seed, say=say)
     command = f"godwit search --kit {kit_name} --seed {seed} (count {facts['count']})"
-    held = None if previous is None else (str(target.relative_to(root)),
+    held = None if previous is None else (str(committed.relative_to(root)),
                                           holds(spec.search, facts["first"], previous))
     text = search_text(spec, best, generations, facts, command, held)
     folder.mkdir(parents=True, exist_ok=True)
-    target.write_text(choices_text(best.chosen, command))
+    (folder / "choices.toml").write_text(choices_text(best.chosen, command))
     (folder / "search.md").write_text(text)
-    say(f"godwit search: wrote {target} and {folder / 'search.md'}")
+    say(f"godwit search: wrote {folder / 'choices.toml'} and {folder / 'search.md'}")
     if best.key is None or best.key[0] > 0:
         missed = "stops: " + best.error if best.key is None else f"misses {len(best.failed)} checks"
         say(f"godwit search: the best point {missed}")
         return False
     return True
+
+
+# the first line of each file of a search, before the rest of its command
+HEADS = {"choices.toml": ("# written by ", ""), "search.md": ("<!-- written by ", " -->")}
+
+
+def adopt(root, kit_name, source):
+    """Copy a search's choices.toml and search.md from its folder into design/<kit>/.
+
+    Nothing is copied unless both files are there, both name the same run of godwit search on
+    the kit, and the choices read back, so that design/<kit>/ never holds half of a search or the
+    search of another kit.
+    """
+    root, source = Path(root), Path(source)
+    target = root / "design" / kit_name
+    if not source.is_dir():
+        raise GodwitError(f"--from: {source} is not a folder")
+    if target.exists() and source.resolve() == target.resolve():
+        raise GodwitError(f"--from: {source} is the folder that godwit adopt writes")
+    commands = set()
+    for name, (head, tail) in HEADS.items():
+        path = source / name
+        if not path.is_file():
+            raise GodwitError(f"{path}: no such file; godwit adopt copies the choices.toml and search.md that "
+                              f"godwit search --kit {kit_name} writes")
+        first = (path.read_text(errors="replace").splitlines() or [""])[0]
+        if not (first.startswith(f"{head}godwit search --kit {kit_name} ") and first.endswith(tail)):
+            raise GodwitError(f"{path}: the first line does not name godwit search --kit {kit_name}")
+        commands.add(first[len(head):len(first) - len(tail)])
+    if len(commands) > 1:
+        raise GodwitError(f"{source}: choices.toml and search.md were written by different runs "
+                          f"({' and '.join(sorted(commands))})")
+    read_choices(source / "choices.toml")
+    target.mkdir(parents=True, exist_ok=True)
+    for name in HEADS:
+        shutil.copyfile(source / name, target / name)
+    return [target / name for name in HEADS]

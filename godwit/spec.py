@@ -351,7 +351,7 @@ def read_choices(path):
     """The free choices of a choices.toml, checked key by key."""
     path = Path(path)
     if not path.is_file():
-        raise GodwitError(f"{path}: no such file; run godwit search first")
+        raise GodwitError(f"{path}: no such file; run godwit search and godwit adopt first")
     raw = read_toml(path)
     chosen = _check(path, CHOICES, raw)
     check_choices(path, chosen)

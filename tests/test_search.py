@@ -1,10 +1,13 @@
 import dataclasses
+import hashlib
 import math
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
+from conftest import copy_project
 from godwit.devices import GmId
 from godwit.engine import Check, PROOF_MARGIN, _units, area_estimate, headroom_bound, saturation_checks, thin
 from godwit.errors import GodwitError
@@ -147,6 +150,110 @@ def test_search_refuses_nokit(tmp_path):
     assert result.returncode == 2 and "unknown kit 'nokit'" in result.stderr, result.stderr
 
 
+def godwit(root, *args):
+    import subprocess
+    import sys
+
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    return subprocess.run([sys.executable, "-m", "godwit", "--root", str(root), *args], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+
+
+def digests(folder):
+    return {str(path.relative_to(folder)): hashlib.sha256(path.read_bytes()).hexdigest()
+            for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+@pytest.fixture(scope="module")
+def searched(tmp_path_factory):
+    """A copy of the project with every committed file of design/, after a search of 40 evaluations on SKY130."""
+    root = copy_project(tmp_path_factory.mktemp("searched"))
+    shutil.copytree(ROOT / "design", root / "design", dirs_exist_ok=True)
+    edit(root / "specs" / "sky130.toml", "population = 5\n", "population = 1\n")
+    edit(root / "specs" / "sky130.toml", "generations = 59\n", "generations = 1\n")
+    before = digests(root / "design")
+    result = godwit(root, "search", "--kit", "sky130", "--workers", "3")
+    return root, before, result
+
+
+def test_a_search_whose_best_point_misses_writes_its_own_folder_and_not_design(searched):
+    root, before, result = searched
+    # the best of 40 evaluations misses checks, which is status 1 once its files are written
+    assert result.returncode == 1, result.stderr
+    assert "build/search/sky130/search.md: the best point of the search misses checks" in result.stderr
+    assert "godwit adopt --kit sky130" in result.stdout
+    folder = root / "build" / "search" / "sky130"
+    assert sorted(path.name for path in folder.iterdir()) == ["choices.toml", "search.md"]
+    assert "(count 40)" in (folder / "choices.toml").read_text().splitlines()[0]
+    assert digests(root / "design") == before
+    assert (root / "design" / "sky130" / "choices.toml").read_bytes() == \
+        (ROOT / "design" / "sky130" / "choices.toml").read_bytes()
+
+
+def test_adopt_copies_the_search_into_design_and_nothing_else(searched, tmp_path):
+    source, before, _ = searched
+    root = tmp_path / "project"
+    shutil.copytree(source, root, symlinks=True)
+    result = godwit(root, "adopt", "--kit", "sky130")
+    assert result.returncode == 0, result.stderr
+    folder = root / "build" / "search" / "sky130"
+    after = digests(root / "design")
+    changed = {name for name in before if after[name] != before[name]}
+    assert changed == {"sky130/choices.toml", "sky130/search.md"} and set(after) == set(before)
+    for name in ("choices.toml", "search.md"):
+        assert (root / "design" / "sky130" / name).read_bytes() == (folder / name).read_bytes()
+    # the report's sentence on the choices before the run names the file that held them, true after adoption
+    assert "the choices that `design/sky130/choices.toml` held before the run" in (folder / "search.md").read_text()
+    assert read_spec(root, "sky130").choices_path == root / "design" / "sky130" / "choices.toml"
+
+
+@pytest.mark.parametrize("missing", ["choices.toml", "search.md"])
+def test_adopt_refuses_a_folder_without_a_search_and_names_the_missing_file(tmp_path, missing):
+    root = project(tmp_path)
+    folder = root / "build" / "search" / "sky130"
+    folder.mkdir(parents=True)
+    for name in ("choices.toml", "search.md"):
+        if name != missing:
+            shutil.copy(ROOT / "design" / "sky130" / name, folder / name)
+    before = digests(root / "design")
+    result = godwit(root, "adopt", "--kit", "sky130")
+    assert result.returncode == 2
+    assert f"build/search/sky130/{missing}: no such file" in result.stderr, result.stderr
+    assert digests(root / "design") == before
+
+
+@pytest.mark.parametrize("kits", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
+def test_adopt_refuses_the_files_of_two_searches(tmp_path, kits):
+    root = project(tmp_path)
+    folder = root / "search"
+    folder.mkdir()
+    shutil.copy(ROOT / "design" / kits[0] / "choices.toml", folder / "choices.toml")
+    shutil.copy(ROOT / "design" / kits[1] / "search.md", folder / "search.md")
+    before = digests(root / "design")
+    result = godwit(root, "adopt", "--kit", kits[0], "--from", "search")
+    assert result.returncode == 2
+    assert f"search/search.md: the first line does not name godwit search --kit {kits[0]}" in result.stderr, \
+        result.stderr
+    assert digests(root / "design") == before
+
+
+def test_adopt_refuses_two_runs_of_one_kit(tmp_path):
+    root = project(tmp_path)
+    folder = root / "search"
+    folder.mkdir()
+    shutil.copy(ROOT / "design" / "sky130" / "search.md", folder / "search.md")
+    edit(folder / "search.md", "--seed 1 ", "--seed 3 ")
+    shutil.copy(ROOT / "design" / "sky130" / "choices.toml", folder / "choices.toml")
+    result = godwit(root, "adopt", "--kit", "sky130", "--from", "search")
+    assert result.returncode == 2 and "were written by different runs" in result.stderr, result.stderr
+
+
+def test_a_search_into_design_is_refused(tmp_path):
+    root = project(tmp_path)
+    result = godwit(root, "search", "--kit", "sky130", "--out", "design/sky130")
+    assert result.returncode == 2 and "--out: " in result.stderr and "only godwit adopt" in result.stderr
+
+
 def project(tmp_path, kit="sky130"):
     for name in ("specs", "signoff"):
         shutil.copytree(ROOT / name, tmp_path / name)
@@ -204,7 +311,8 @@ def test_a_garbled_choices_file_is_refused_with_its_file_and_key(tmp_path, old, 
 def test_a_missing_choices_file_names_the_file(tmp_path):
     root = project(tmp_path)
     (root / "design" / "sky130" / "choices.toml").unlink()
-    with pytest.raises(GodwitError, match=r"design/sky130/choices.toml: no such file; run godwit search"):
+    with pytest.raises(GodwitError,
+                       match=r"design/sky130/choices.toml: no such file; run godwit search and godwit adopt"):
         read_spec(root, "sky130")
 
 
