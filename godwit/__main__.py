@@ -7,7 +7,7 @@ from .char import run as run_char
 from .chardoc import write as write_char_doc
 from .compare import comparisons_text, compare as run_compare
 from .errors import GodwitError, Infeasible
-from .kits import kit as find_kit
+from .kits import KITS, kit as find_kit
 from .netlist import check_views, write_views
 from .operating import run as run_operating
 from .passives import run as run_passives
@@ -178,58 +178,108 @@ def times(args):
     print(report(args.folder))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="godwit")
-    parser.add_argument("--root", default=".", help="the project's root folder")
-    commands = parser.add_subparsers(dest="command", required=True)
-    for name, action in (("size", size), ("netlist", netlist), ("check", check)):
-        command = commands.add_parser(name)
-        command.add_argument("--kit", default="sky130")
-        command.add_argument("--out", help="the folder to write or check, relative to the root (default: "
-                                           "design/<kit>)")
-        if name == "size":
-            command.add_argument("--misses", action="store_true",
-                                 help="write the sizing even where it misses checks, each listed in the report "
-                                      "(a searched point that no choice makes feasible)")
-        command.set_defaults(action=action)
-    command = commands.add_parser("measured", help="copy a signoff run's figures of the first cut into design/<kit>/")
-    command.add_argument("--kit", default="sky130")
+# the exit statuses that each command's help lists
+DONE = "Exit status: 0 when it is done, 2 for a refused input or a usage error."
+CHECKED = ("Exit status: 0 when the {what} meets every check, 1 when it misses a check ({written}), 2 for a refused "
+           "input or a usage error.")
+
+
+def _command(commands, name, summary, status=DONE, kit=True, built=False, description=None):
+    """A subcommand with its one-line summary and its exit statuses, and --kit unless kit is false.
+
+    --kit lists the kits in its help and is left to godwit.kits to check, whose error names the
+    option and every kit, and says why a kit without a netlist is refused where one is needed.
+    """
+    description = description or summary[0].upper() + summary[1:] + "."
+    command = commands.add_parser(name, help=summary, description=description, epilog=status)
+    if kit:
+        names = [key for key, found in KITS.items() if found.built or not built]
+        command.add_argument("--kit", default="sky130", metavar="{" + ",".join(names) + "}",
+                             help="the kit" + (", whose regulator netlist is built" if built else "")
+                                  + " (default: sky130)")
+    return command
+
+
+def parser():
+    """The command line: a one-line summary of each command, and its options and exit statuses."""
+    top = argparse.ArgumentParser(
+        prog="godwit", description="Size, netlist and check the rfc_ldo low-dropout regulator on the SKY130 and IHP "
+                                   "SG13G2 kits.",
+        epilog="Exit status: 0 when everything is met, 1 when a design misses a check (size and search), 2 for a "
+               "refused input or a usage error. Each command's help lists its own.")
+    top.add_argument("--root", default=".", help="the project's root folder")
+    commands = top.add_subparsers(dest="command", required=True, metavar="command")
+    out = "the folder to {}, relative to the root (default: design/<kit>)"
+    command = _command(commands, "size", "size rfc_ldo and write its sizing and report into design/<kit>/",
+                       CHECKED.format(what="sizing", written="refused, or written with --misses"),
+                       description="Size rfc_ldo from specs/<kit>.toml, design/<kit>/choices.toml and the limits "
+                                   "file, and write sizing.json, sizing_square.json and sizing_report.md.")
+    command.add_argument("--out", metavar="FOLDER", help=out.format("write"))
+    command.add_argument("--misses", action="store_true",
+                         help="write the sizing even where it misses checks, each listed in the report "
+                              "(a searched point that no choice makes feasible)")
+    command.set_defaults(action=size)
+    command = _command(commands, "netlist", "write rfc_ldo.spice and bench.inc from the folder's sizing.json",
+                       built=True)
+    command.add_argument("--out", metavar="FOLDER", help=out.format("read and write"))
+    command.set_defaults(action=netlist)
+    command = _command(commands, "check", "check that rfc_ldo.spice and bench.inc are those of sizing.json",
+                       "Exit status: 0 when the views are those of the sizing, 2 when they are not or for a refused "
+                       "input or a usage error.", built=True)
+    command.add_argument("--out", metavar="FOLDER", help=out.format("check"))
+    command.set_defaults(action=check)
+    command = _command(commands, "measured", "copy the figures of a signoff run into design/<kit>/",
+                       built=True,
+                       description="Copy the figures of the rows that the sizing report predicts from a signoff "
+                                   "run into design/<kit>/measured.csv for a run of the tool's sizing, "
+                                   "first_cut_measured.csv for a run of the hand sizing (--first-cut) or "
+                                   "crossings_measured.csv for a run of the crossings (--crossings).")
     command.add_argument("--run", required=True, help="the run's folder, such as build/signoff/ldo_sky130")
     command.add_argument("--commit", required=True, help="the commit that the run was made on")
-    command.add_argument("--first-cut", action="store_true", help="the run was made on the hand sizing")
+    command.add_argument("--first-cut", action="store_true",
+                         help="the run was made on the hand sizing; its figures go into first_cut_measured.csv")
     command.add_argument("--crossings", action="store_true",
                          help="the run was made with signoff/ldo_<kit>_crossings.toml; its crossings' figures go "
                               "into crossings_measured.csv")
     command.set_defaults(action=measured)
-    command = commands.add_parser("char", help="characterise the kit's devices in ngspice and write char/<kit>/")
-    command.add_argument("--kit", default="sky130")
+    command = _command(commands, "char", "characterise the kit's devices in ngspice and write char/<kit>/")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
     command.add_argument("--condition", help="comma-separated conditions to run (default: all)")
     command.add_argument("--device", help="comma-separated devices to run (default: both)")
     command.set_defaults(action=char)
-    command = commands.add_parser("compare", help="hold each kind of tabled figure against a second ngspice run")
-    command.add_argument("--kit", default="sky130")
+    command = _command(commands, "compare", "hold each kind of tabled figure against a second ngspice run",
+                       "Exit status: 0 when every figure lies within its bound, 2 when one lies outside it "
+                       "(char/<kit>/comparisons.csv is written either way) or for a refused input or a usage "
+                       "error.")
     command.set_defaults(action=compare)
-    command = commands.add_parser("passives", help="measure the passives and the pass gate capacitances at each corner in ngspice")
-    command.add_argument("--kit", default="sky130")
+    command = _command(commands, "passives", "measure the passives and the pass gate capacitances in ngspice")
     command.set_defaults(action=passives)
-    command = commands.add_parser("operating", help="solve rfc_ldo at each corner and load in ngspice and write its operating points")
-    command.add_argument("--kit", default="sky130")
+    command = _command(commands, "operating", "solve rfc_ldo in ngspice and write its operating points",
+                       built=True, description="Solve rfc_ldo at each corner and load in ngspice and write its "
+                                               "operating points into design/<kit>/operating.csv, or "
+                                               "first_cut_operating.csv for the hand sizing.")
     command.add_argument("--first-cut", action="store_true", help="solve the hand sizing of first_sizing.toml")
     command.set_defaults(action=operating)
-    command = commands.add_parser("char-doc", help="write doc/characterisation.md and its plots from char/")
+    command = _command(commands, "char-doc", "write doc/characterisation.md and its plots from char/", kit=False)
     command.set_defaults(action=char_doc)
-    command = commands.add_parser("bench-size", help="time the sizing engine and godwit size for each kit against "
-                                                     "one ngspice operating point, on one core")
-    command.add_argument("--kit", action="append", help="a kit to size (default: both)")
+    command = _command(commands, "bench-size", "time godwit size against one ngspice operating point",
+                       "Exit status: 0 when godwit size sizes every kit from the tables alone, 2 when it starts "
+                       "ngspice or stops or for a refused input or a usage error.", kit=False,
+                       description="Time the sizing engine and godwit size for each kit against one ngspice "
+                                   "operating point, with every run on one core.")
+    command.add_argument("--kit", action="append", metavar="{" + ",".join(KITS) + "}",
+                         help="a kit to size, given once for each (default: both)")
     command.add_argument("--count", type=int, default=5, help="sizings whose median is printed (at least 5)")
     command.set_defaults(action=bench_size)
-    command = commands.add_parser("study", help="size each alternative of the specs file's [[study]] list")
-    command.add_argument("--kit", default="sky130")
+    command = _command(commands, "study", "size each alternative of the specs file's [[study]] list",
+                       description="Size each alternative of the [[study]] list of specs/<kit>.toml, hold it to "
+                                   "every check and write design/<kit>/study.md.")
     command.set_defaults(action=study)
-    command = commands.add_parser("search", help="search the free choices of specs/<kit>.toml and write "
-                                                 "choices.toml and search.md into build/search/<kit>/")
-    command.add_argument("--kit", default="sky130")
+    command = _command(commands, "search", "search the free choices and write them into build/search/<kit>/",
+                       CHECKED.format(what="best point", written="its files are written either way"),
+                       description="Search the free choices of specs/<kit>.toml within its [search] table and "
+                                   "write choices.toml and search.md into build/search/<kit>/. Only godwit "
+                                   "adopt copies them into design/<kit>/.")
     command.add_argument("--out", metavar="FOLDER",
                          help="the folder to write, relative to the root and outside design/ (default: "
                               "build/search/<kit>)")
@@ -238,20 +288,25 @@ def main(argv=None):
     command.add_argument("--seed", type=int, default=None, help="the first population's seed (default: "
                                                                 "search.seed of the specs file)")
     command.set_defaults(action=search)
-    command = commands.add_parser("adopt", help="copy a search's choices.toml and search.md into design/<kit>/, "
-                                                "whether or not its best point meets every check")
-    command.add_argument("--kit", default="sky130")
+    command = _command(commands, "adopt", "copy a search's choices.toml and search.md into design/<kit>/",
+                       description="Copy the choices.toml and search.md of a search into design/<kit>/, whether "
+                                   "or not its best point meets every check. Both files must be there and name "
+                                   "the same search of the kit.")
     command.add_argument("--from", dest="source", metavar="FOLDER",
                          help="the search's folder, relative to the root (default: build/search/<kit>)")
     command.set_defaults(action=adopt)
-    command = commands.add_parser("crossings", help="write signoff/ldo_<kit>_crossings.toml, the configuration "
-                                                    "with each crossing of the specs file as a corner")
-    command.add_argument("--kit", default="sky130")
+    command = _command(commands, "crossings", "write the sign-off configuration of the crossings",
+                       built=True, description="Write signoff/ldo_<kit>_crossings.toml, the sign-off configuration "
+                                               "with each crossing of the specs file as a corner.")
     command.set_defaults(action=crossings)
-    command = commands.add_parser("times", help="print the time of each bench and fault of a signoff run")
+    command = _command(commands, "times", "print the time of each bench and fault of a signoff run", kit=False)
     command.add_argument("folder", help="the run's folder, such as build/signoff/ldo_sky130")
     command.set_defaults(action=times)
-    args = parser.parse_args(argv)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
         return args.action(args) or 0
     except Infeasible as error:
@@ -264,7 +319,6 @@ def main(argv=None):
     except GodwitError as error:
         print(f"godwit {args.command}: {error}", file=sys.stderr)
         return 2
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -171,3 +171,48 @@ def test_check_names_a_missing_view(built, name):
     result = godwit(built, "check", "--kit", "sky130")
     assert result.returncode == 2
     assert name in result.stderr and "no such file" in result.stderr
+
+
+# the command line's help and exit statuses
+
+def test_every_command_has_a_summary_and_its_exit_statuses():
+    from godwit.__main__ import parser
+    from godwit.kits import KITS
+
+    top = parser()
+    assert top.description.startswith("Size, netlist and check the rfc_ldo low-dropout regulator")
+    commands = next(action for action in top._actions if action.dest == "command")
+    summaries = {action.dest: action.help for action in commands._choices_actions}
+    assert set(summaries) == set(commands.choices)
+    for name, command in commands.choices.items():
+        # one line of the listing at 80 columns
+        assert summaries[name] and len(summaries[name]) <= 65, name
+        assert command.epilog.startswith("Exit status: 0 ") and "a refused input or a usage error" in \
+            command.epilog, name
+        kit = next((action for action in command._actions if action.dest == "kit"), None)
+        if kit is not None:
+            assert kit.help and set(kit.metavar.strip("{}").split(",")) <= set(KITS), name
+    assert commands.choices["size"]._actions[1].metavar == "{" + ",".join(KITS) + "}"
+    for name in ("size", "search"):
+        assert "1 when it misses a check" in commands.choices[name].epilog
+
+
+def test_measured_help_names_the_file_of_each_run():
+    from godwit.__main__ import parser
+
+    commands = next(action for action in parser()._actions if action.dest == "command")
+    text = commands.choices["measured"].format_help()
+    assert "first cut" not in text
+    for name in ("measured.csv for a run of the tool's sizing", "first_cut_measured.csv", "crossings_measured.csv"):
+        assert name in " ".join(text.split()), name
+
+
+def test_help_lists_the_kits_and_a_usage_error_is_status_two(project):
+    result = godwit(project, "size", "--help")
+    assert result.returncode == 0 and "--kit {sky130,sg13g2}" in result.stdout
+    result = godwit(project, "size", "--kits", "sky130")
+    assert result.returncode == 2 and "unrecognized arguments: --kits" in result.stderr
+    # the tool's own error names the option and every kit, where argparse's choices would not say "unknown kit"
+    result = godwit(project, "size", "--kit", "nokit")
+    assert result.returncode == 2 and "godwit size: --kit: unknown kit 'nokit'; the kits are sky130, sg13g2" in \
+        result.stderr
