@@ -13,11 +13,11 @@ Both commands set themselves up on a fresh machine: they create a Python environ
 
 `make char` measures the device tables of both kits in ngspice (`char/`), holds each kind of tabled figure against a second simulation and writes `doc/characterisation.md`. The committed tables of the locked corners and the process corners took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine, and each device at each of the six conditions of the crossings took 18 to 32 s on SKY130 and 10 to 15 s on SG13G2, with both kits run at once on seven workers. It is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit).
 
-`make size` sizes the regulator by code: `godwit size --kit sky130` reads the fixed design choices and the margins in `specs/sky130.toml`, the free choices in `design/sky130/choices.toml` (written by `godwit search`, below) and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the locked corners and the crossings of each kit (`godwit passives`, `char/<kit>/passives.csv`).
+`make size` sizes the regulator by code: `godwit size --kit sky130` reads the fixed design choices and the margins in `specs/sky130.toml`, the free choices in `design/sky130/choices.toml` (written by `godwit search` and copied there by `godwit adopt`, below) and the corners and limits of `signoff/ldo_sky130.limits.toml`, sizes every device on two paths, and writes `design/sky130/sizing.json` from the gm/ID path (the tables of `char/sky130/`), `design/sky130/sizing_square.json` from the square-law path, and `design/sky130/sizing_report.md`, which sets the two side by side. The netlist, `bench.inc` and the layout are built from `sizing.json`. The hand sizing of `design/sky130/first_sizing.toml` stays as a reference. The report holds the predictions against committed measurements: `design/sky130/measured.csv`, the figures of a signoff run of the tool's sizing, and for the hand sizing `design/sky130/first_cut_measured.csv` and `design/sky130/first_cut_operating.csv`. `godwit measured --run build/signoff/ldo_sky130 --commit HASH` copies a run's figures (with `--first-cut` for the hand sizing), and `make operating` writes the ngspice operating points (`godwit operating --first-cut` for the hand sizing). `make char` also measures the passive elements and the gate capacitances that the loop model needs at the locked corners and the crossings of each kit (`godwit passives`, `char/<kit>/passives.csv`).
 
 The sizing is also held at the corner crossings that `specs/<kit>.toml` lists as `[[crossing]]` tables: ss at -40 C, ff at 125 C and the low supply, sf and fs at both temperature ends, and the two locked extremes with the passives at the opposite extreme to the transistors. The supply and the temperature of a crossing are an end of the range that the locked corners span, read from the limits file. At each crossing the engine holds the phase margin and PSRR checks with the same margins as at the locked corners, and requires every device in saturation, which its loop model assumes. `make char` builds a table condition for each crossing at a process and temperature that no locked corner has. `godwit crossings --kit sky130` writes `signoff/ldo_sky130_crossings.toml`, the sign-off configuration with every crossing as a corner. It is run outside CI on a built layout (`signoff run signoff/ldo_sky130_crossings.toml --only spec`), and `godwit measured --crossings` copies its figures to `design/sky130/crossings_measured.csv`, which the sizing report sets beside the predictions.
 
-`godwit search --kit K` searches the free choices within the ranges of the `[search]` table of `specs/K.toml`: K, Ib, the length and gm/ID of each OTA role, the lengths of the bias legs, the crossover, the divider's units and MP's length. It runs scipy's differential evolution from a fixed seed with a population and a generation count that make the number of evaluations exact, deferred updating and no polishing. Each point is sized and analysed as `godwit size` does, at every locked corner and crossing, and ranked by the sum of its checks' shortfalls, each divided by a fixed scale of its kind, then by the noise and quiescent-current stretch rows, then by its area. It writes `design/K/choices.toml` and `design/K/search.md`, prints a line per generation, and exits with status 2 when its best point misses a check, which it still writes with every miss. The search is not part of `make check`, which sizes from the committed choices. The runs on this machine, each of 6000 evaluations (100 points for 59 generations, scipy 1.17.1):
+`godwit search --kit K` searches the free choices within the ranges of the `[search]` table of `specs/K.toml`: K, Ib, the length and gm/ID of each OTA role, the lengths of the bias legs, the crossover, the divider's units and MP's length. It runs scipy's differential evolution from a fixed seed with a population and a generation count that make the number of evaluations exact, deferred updating and no polishing. Each point is sized and analysed as `godwit size` does, at every locked corner and crossing, and ranked by the sum of its checks' shortfalls, each divided by a fixed scale of its kind, then by the noise and quiescent-current stretch rows, then by its area. It writes `choices.toml` and `search.md` into `build/search/K/` (or the folder of `--out`), prints a line per generation, and exits with status 1 when its best point misses a check, which it still writes with every miss. `godwit adopt --kit K` (with `--from` for another folder) copies both files into `design/K/`, whether or not the point meets every check, and refuses a folder that lacks either of them. The search is not part of `make check`, which sizes from the committed choices. The runs on this machine, each of 6000 evaluations (100 points for 59 generations, scipy 1.17.1):
 
 | kit | phase-margin margin (deg) | seed | workers | time (s) | best point | committed |
 |---|---|---|---|---|---|---|
@@ -53,6 +53,14 @@ The sign-off never writes into `design/`. `make check` sizes again from the comm
 | SG13G2 | 0.588 | 0.83, stopped at the headroom bound | 0 | 0.127 | 4.62 |
 
 The timing varies by up to a factor of two on this machine from run to run and from core to core, and a run of the same engine just before gave 0.451 s for SKY130 and 0.532 s for SG13G2. The eight crossings more than double the analysis, so a sizing no longer meets the plan's aim of 0.3 s on one core. The run on commit ef62fc4, before the crossings, gave 0.221 s and 0.146 s, and on the commit before the grid lookups (56123f1) one such sizing took 13.2 s on SKY130 and 16.2 s on SG13G2 (one run of each on that tree, not pinned to a core).
+
+Every `godwit` command exits with one of three statuses, and its `--help` lists those it returns.
+
+| status | meaning |
+|---|---|
+| 0 | the command is done, and a sizing or a search meets every check |
+| 1 | a design misses a check, either a sizing (refused, or written with `--misses`) or the best point of a search (after its files are written) |
+| 2 | a refused input or a usage error, and the failure of `godwit check`, `godwit compare` or `godwit bench-size` |
 
 ## Tools
 
