@@ -391,7 +391,7 @@ def run(root, kit_name, folder=None, workers=None, seed=None, say=print):
     return True
 
 
-# the first line of each file of a search, before the rest of its command
+# the text around the command in the first line of each file of a search
 HEADS = {"choices.toml": ("# written by ", ""), "search.md": ("<!-- written by ", " -->")}
 
 
@@ -404,8 +404,6 @@ def adopt(root, kit_name, source):
     """
     root, source = Path(root), Path(source)
     target = root / "design" / kit_name
-    if not source.is_dir():
-        raise GodwitError(f"--from: {source} is not a folder")
     if target.exists() and source.resolve() == target.resolve():
         raise GodwitError(f"--from: {source} is the folder that godwit adopt writes")
     commands = set()

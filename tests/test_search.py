@@ -207,13 +207,15 @@ def test_adopt_copies_the_search_into_design_and_nothing_else(searched, tmp_path
     assert read_spec(root, "sky130").choices_path == root / "design" / "sky130" / "choices.toml"
 
 
-@pytest.mark.parametrize("missing", ["choices.toml", "search.md"])
-def test_adopt_refuses_a_folder_without_a_search_and_names_the_missing_file(tmp_path, missing):
+@pytest.mark.parametrize("kept, missing", [(("search.md",), "choices.toml"), (("choices.toml",), "search.md"),
+                                           (None, "choices.toml")])
+def test_adopt_refuses_a_folder_without_a_search_and_names_the_missing_file(tmp_path, kept, missing):
     root = project(tmp_path)
     folder = root / "build" / "search" / "sky130"
-    folder.mkdir(parents=True)
-    for name in ("choices.toml", "search.md"):
-        if name != missing:
+    # None stands for a project in which no search has run, so that the folder is missing too
+    if kept is not None:
+        folder.mkdir(parents=True)
+        for name in kept:
             shutil.copy(ROOT / "design" / "sky130" / name, folder / name)
     before = digests(root / "design")
     result = godwit(root, "adopt", "--kit", "sky130")
