@@ -91,8 +91,9 @@ def time_command(root, kit, folder):
     """Seconds of godwit size --misses as a command of its own, and how it stopped, if it did.
 
     --misses writes a sizing that misses checks as well, so that a kit whose searched point is
-    infeasible is timed over the whole sizing and its report. Status 1 means that the sizing was
-    written and misses checks, status 2 that it stopped.
+    infeasible is timed over the whole sizing and its report. Status 1 with the sizing written
+    means that it misses checks, status 2 or 1 without it that it stopped, and any other status
+    that the tool crashed.
     """
     started = time.perf_counter()
     result = subprocess.run([sys.executable, "-m", "godwit", "--root", str(folder), "size", "--kit", kit, "--misses"],
@@ -100,7 +101,10 @@ def time_command(root, kit, folder):
     seconds = time.perf_counter() - started
     if result.returncode not in (0, 1, 2):
         raise GodwitError(f"godwit size --kit {kit} ended with status {result.returncode}: {result.stderr.strip()}")
-    return seconds, (result.stderr.strip().splitlines() or [""])[-1] if result.returncode == 2 else ""
+    # a written sizing says so on stdout, and the first line of stderr says why one stopped
+    if result.returncode in (0, 1) and "godwit size: wrote" in result.stdout:
+        return seconds, ""
+    return seconds, (result.stderr.strip().splitlines() or [f"status {result.returncode}"])[0]
 
 
 def time_operating_point(root, kit, folder):

@@ -2,7 +2,7 @@ import dataclasses
 import time
 from pathlib import Path
 
-from .errors import GodwitError
+from .errors import GodwitError, TableError
 
 
 def outcome(spec, model, passives):
@@ -12,6 +12,8 @@ def outcome(spec, model, passives):
     try:
         sizing = size(spec, model, passives, say=lambda text: None, strict=False)
         result = analyse(spec, Circuit(spec, model, passives, sizing))
+    except TableError:
+        raise
     except GodwitError as error:
         return {"error": str(error)}
     return {"failed": ranked(failures(result)),

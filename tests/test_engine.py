@@ -344,6 +344,29 @@ def test_cut_table_read_inside_a_search_step_is_named(sizing_project, condition,
     assert nothing_written(root)
 
 
+def test_cut_table_stops_a_search_point_and_a_study_alternative(sizing_project):
+    from godwit.devices import GmId
+    from godwit.errors import TableError
+    from godwit.passives import load_passives
+    from godwit.search import encode, decode, evaluate
+    from godwit.spec import read_spec
+    from godwit.study import outcome
+
+    root = sizing_project
+    folder = root / "char" / "sky130" / "sf_hot"
+    folder.unlink()
+    shutil.copytree(ROOT / "char" / "sky130" / "sf_hot", folder)
+    lines = (folder / "pfet_01v8.csv").read_text().splitlines(keepends=True)
+    (folder / "pfet_01v8.csv").write_text("".join(lines[:len(lines) // 2]))
+    spec = read_spec(root, "sky130")
+    passives = load_passives(root, "sky130")
+    with pytest.raises(TableError, match="sf_hot/pfet_01v8.csv: .*rows do not fill the grid"):
+        outcome(spec, GmId(root, "sky130"), passives)
+    chosen = decode(spec.search, encode(spec.search, spec.design))
+    with pytest.raises(TableError, match="sf_hot/pfet_01v8.csv: .*rows do not fill the grid"):
+        evaluate(spec, GmId(root, "sky130"), passives, chosen)
+
+
 @pytest.mark.parametrize("query, words", [
     (dict(l=0.149), "l 0.149 is outside the table's range 0.15 to 8"),
     (dict(l=8.01), "l 8.01 is outside the table's range 0.15 to 8"),
@@ -442,7 +465,8 @@ def test_infeasible_specification_names_the_inequality_and_the_corner(sizing_pro
     root = sizing_project
     edit(root / "signoff" / "ldo_sky130.limits.toml", old, new)
     result = godwit(root, *SIZE)
-    assert result.returncode == 2 and words in result.stderr, result.stderr
+    # a design that misses a check, as against a refused input
+    assert result.returncode == 1 and words in result.stderr, result.stderr
     assert " at tt" in result.stderr or " at slow_hot" in result.stderr or " at fast_cold" in result.stderr
     assert nothing_written(root)
 
