@@ -168,11 +168,21 @@ def test_sg13g2_sizing_names_its_misses_and_writes_them_only_when_asked(tmp_path
         assert (root / "design" / "sg13g2" / name).read_text() == (ROOT / "design" / "sg13g2" / name).read_text(), name
 
 
-def test_the_sizing_benchmark_names_the_first_line_of_a_refused_sizing(tmp_path):
+def test_the_sizing_benchmark_times_a_sizing_that_misses_checks_and_names_a_stop(tmp_path):
     from godwit.bench import time_command
 
-    _, stop = time_command(ROOT, "sg13g2", copy_project(tmp_path, "sg13g2"))
-    assert re.fullmatch(r"godwit size: .*no sizing meets the specification; it misses \d+ of \d+ checks:", stop), stop
+    # the searched point misses checks and is written with them
+    _, stop = time_command(ROOT, "sg13g2", copy_project(tmp_path / "searched", "sg13g2"))
+    assert stop == ""
+
+    root = copy_project(tmp_path / "refused", "sg13g2")
+    choices = root / "design" / "sg13g2" / "choices.toml"
+    text = choices.read_text()
+    assert "input = { l = 1, " in text
+    choices.write_text(text.replace("input = { l = 1, ", "input = { l = 0.33, "))
+    _, stop = time_command(ROOT, "sg13g2", root)
+    assert re.fullmatch(r"godwit size: .*choices.toml: ota.input.l: 0.33 um is not one of the tabled lengths, .*",
+                        stop), stop
 
 
 def test_the_least_saturation_voltage_against_the_table_read_directly():
