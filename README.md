@@ -38,7 +38,7 @@ Every command takes `--root` (the project folder, by default the current one). T
 |---|---|---|
 | `godwit size --kit K` | `specs/K.toml`, `design/K/choices.toml`, the limits file, `char/K/` | `design/K/sizing.json` (gm/ID path), `sizing_square.json` (square law) and `sizing_report.md` |
 | `godwit netlist --kit K` | `design/K/sizing.json` | `design/K/rfc_ldo.spice` and `bench.inc` (SKY130 only) |
-| `godwit check --kit K` | `design/K/` | nothing; it fails where a view is not that of its `sizing.json` |
+| `godwit check --kit K` | `design/K/` | nothing, and fails where a view is not that of its `sizing.json` |
 | `godwit search --kit K` | as `godwit size` | `build/search/K/choices.toml` and `search.md`, or the folder of `--out` |
 | `godwit adopt --kit K` | `build/search/K/`, or the folder of `--from` | `design/K/choices.toml` and `search.md` |
 | `godwit study --kit K` | as `godwit size`, and the `[[study]]` list of `specs/K.toml` | `design/K/study.md` |
@@ -49,10 +49,10 @@ Every command takes `--root` (the project folder, by default the current one). T
 | `godwit passives --kit K` | the kit's models | `char/K/passives.csv` |
 | `godwit compare --kit K` | `char/K/` | `char/K/comparisons.csv` |
 | `godwit char-doc` | `char/` | `doc/characterisation.md` and its plots in `doc/char/` |
-| `godwit bench-size` | as `godwit size` | nothing outside `build/bench-size/`; it prints its timings |
-| `godwit times FOLDER` | a signoff run's folder | nothing; it prints the time of each bench and fault |
+| `godwit bench-size` | as `godwit size` | nothing outside `build/bench-size/`, and prints its timings |
+| `godwit times FOLDER` | a signoff run's folder | nothing, and prints the time of each bench and fault |
 
-`--out F` writes the output of `size`, `netlist` and `check` into another folder than `design/K/`. The make targets wrap these commands.
+`--out F` points `size`, `netlist` and `check` at another folder than `design/K/`. The make targets wrap these commands.
 
 | target | what it runs |
 |---|---|
@@ -66,7 +66,7 @@ Every command takes `--root` (the project folder, by default the current one). T
 | `make signoff` | `godwit check`, `make layout` and `signoff run signoff/ldo_sky130.toml` |
 | `make check` | `make test`, `make bench-size` and `make signoff` |
 
-Every command exits with one of four statuses, and its `--help` lists those that it returns.
+Every command exits with one of four statuses. The help of each command lists the statuses that it returns for its own outcomes.
 
 | status | meaning |
 |---|---|
@@ -85,7 +85,7 @@ The hand sizing of `design/sky130/first_sizing.toml` stays as a reference, and t
 
 ## Search
 
-`godwit search --kit K` sets the free choices within the ranges of the `[search]` table of `specs/K.toml`: K, Ib, the length and gm/ID of each OTA role, the lengths of the bias legs, the crossover, the divider's units and the length of MP. It runs scipy's differential evolution from a fixed seed with a population and a generation count that make the number of evaluations exact, deferred updating and no polishing. Each point is sized and analysed as `godwit size` does and ranked by the sum of its checks' shortfalls, each divided by a fixed scale of its kind, then by the noise and quiescent-current stretch rows, then by its area. The search prints a line per generation and writes its choices and its report, `choices.toml` and `search.md`, into `build/search/K/`. It never writes into `design/`. `godwit adopt --kit K` copies both files into `design/K/`, whether or not the point meets every check, and refuses a folder that lacks either of them or holds the files of two searches. The search is not part of `make check`, which sizes from the committed choices. `doc/searches.md` records every search run, the margin loop on SKY130 and the earlier timings of the engine.
+`godwit search --kit K` sets the free choices within the ranges of the `[search]` table of `specs/K.toml`: K, Ib, the length and gm/ID of each OTA role, the lengths of the bias legs, the crossover, the divider's units and the length of MP. It runs scipy's differential evolution from a fixed seed with a population and a generation count that make the number of evaluations exact, deferred updating and no polishing. Each point is sized and analysed as `godwit size` does and ranked by the sum of its checks' shortfalls, each divided by a fixed scale of its kind, then by the noise and quiescent-current stretch rows, then by its area. The search prints a line per generation and writes its choices and its report, `choices.toml` and `search.md`, into `build/search/K/` or the folder of `--out`, which must lie outside `design/`. `godwit adopt --kit K` copies both files into `design/K/`, whether or not the point meets every check, and refuses a folder that lacks either of them or holds the files of two searches. The search is not part of `make check`, which sizes from the committed choices. `doc/searches.md` records every search run, the margin loop on SKY130 and the earlier timings of the engine.
 
 `godwit study --kit sg13g2` sizes the alternatives listed in `specs/sg13g2.toml` around the searched point, holds each to every check, and writes `design/sg13g2/study.md` with the headroom bound per corner and what each choice misses.
 
@@ -102,7 +102,7 @@ SKY130 is sized from the search of commit bfa8500 (sizing e6263221157d). The fig
 | PSRR at 10 kHz | at least 40 dB | 42.40 dB | slow_hot, 20 mA | 42.87 dB |
 | area | 50000 um2 | 36379 um2 | drawn cell | 29879 um2 |
 
-The crossings' run of commit bfa8500 (`design/sky130/crossings_measured.csv`) met every row, with the least phase margin 59.5 deg at slow_hot_low and 1 mA and the least PSRR 41.3 dB at ss_cold and 20 mA. The gm/ID path predicts the phase margin 4.7 to 5.5 deg high at 1 mA and up to 18.75 deg high at 20 mA, which `signoff/pending` lists.
+The output noise misses its 30 uV stretch row, and the quiescent current meets its own. The crossings' run of commit bfa8500 (`design/sky130/crossings_measured.csv`) met every binding row, with the least phase margin 59.5 deg at slow_hot_low and 1 mA and the least PSRR 41.3 dB at ss_cold and 20 mA. The gm/ID path predicts the phase margin 4.7 to 5.5 deg high at 1 mA and up to 18.75 deg high at 20 mA, which `signoff/pending` lists.
 
 SG13G2 is sized from the best point of its search, which misses 51 of 462 checks (`design/sg13g2/sizing_report.md`, written by `godwit size --kit sg13g2 --misses`). The OTA's stack has no room at 1 mA, and the output noise and PSRR miss their margins by 0.5 uV and 0.5 dB. `signoff/pending` keeps it as `godwit:sizing:gmid`, the first of three recorded attempts. SG13G2 has no netlist or layout yet.
 
