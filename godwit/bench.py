@@ -8,9 +8,9 @@ import time
 from pathlib import Path
 
 from . import char
+from .engine import failures
 from .errors import GodwitError
 from .kits import kit as find_kit
-from .engine import failures
 from .report import write_sizings
 
 # the single device (um and V) whose operating point stands for a kit without a netlist

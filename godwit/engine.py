@@ -572,17 +572,17 @@ def _copies(size, copies):
     return {"w": round(size["w"] * copies, 4), "l": size["l"], "nf": size["nf"] * copies}
 
 
-def _drawn_length(circuit, corner, element, resistance):
-    """The length of a resistor of element for a resistance, on the grid."""
+def _length(circuit, corner, element, resistance, name, too_short=None):
+    """The drawn length of a resistor of element for a resistance, on the grid and at least 1 um.
+
+    too_short replaces the refusal of a shorter one where the choice behind it can be named.
+    """
     end = circuit.passives.value(corner, element, "ohm_end")
     per_um = circuit.passives.value(corner, element, "ohm_per_um")
-    return snap((resistance - end) / per_um)
-
-
-def _length(circuit, corner, element, resistance, name):
-    length = _drawn_length(circuit, corner, element, resistance)
+    length = snap((resistance - end) / per_um)
     if length < 1.0:
-        raise GodwitError(f"{name}: {resistance:.4g} ohm needs a {element} of {length:.3g} um, shorter than 1 um")
+        raise GodwitError(too_short or f"{name}: {resistance:.4g} ohm needs a {element} of {length:.3g} um, "
+                                       "shorter than 1 um")
     return round(length, 2)
 
 
@@ -820,13 +820,11 @@ def size(spec, model, passives, say=print, strict=True):
     # bias resistor
     resistance = bias_resistance(circuit, unit)
     element = circuit.kit.bias[0]
-    if _drawn_length(circuit, "tt", element, resistance) < 1.0:
-        raise GodwitError(
-            f"{spec.choices_path or spec.path}: ib = {d['ib']:g} A is too large for the bias resistor. Its unit "
-            f"current of {unit:.3g} A needs Rs = {resistance:.4g} ohm at tt, less than the "
-            f"{circuit.resistor('tt', element, 1.0):.4g} ohm of the shortest {element} that can be drawn (1 um), "
-            "so ib must be smaller")
-    sizing.bias["rs_length"] = _length(circuit, "tt", element, resistance, "Rs")
+    too_large = (f"{spec.choices_path or spec.path}: ib = {d['ib']:g} A is too large for the bias resistor. Its "
+                 f"unit current of {unit:.3g} A needs Rs = {resistance:.4g} ohm at tt, less than the "
+                 f"{circuit.resistor('tt', element, 1.0):.4g} ohm of the shortest {element} that can be drawn "
+                 "(1 um), so ib must be smaller")
+    sizing.bias["rs_length"] = _length(circuit, "tt", element, resistance, "Rs", too_short=too_large)
     notes["rs"] = resistance
     say(f"godwit size: Rs {resistance / 1e3:.2f} kOhm for a unit current of {unit * 1e6:.3g} uA")
 

@@ -384,6 +384,25 @@ def test_gm_id_path_refuses_a_lookup_just_outside_a_table(gmid, query, words):
         model.bias("nfet", "tt", 10.0, point["l"], 10e-6, point["vds"], point["vsb"])
 
 
+@pytest.mark.parametrize("length, refused", [(0.99, True), (1.0, False), (1.01, False)])
+def test_a_resistor_just_under_1_um_is_refused_with_its_reason(length, refused):
+    from types import SimpleNamespace
+
+    from godwit.engine import _length
+
+    circuit = SimpleNamespace(passives=load_passives(ROOT, "sky130"))
+    end = circuit.passives.value("tt", "res_xhigh_po_1p41", "ohm_end")
+    per_um = circuit.passives.value("tt", "res_xhigh_po_1p41", "ohm_per_um")
+    resistance = end + per_um * length
+    if refused:
+        with pytest.raises(GodwitError, match="^ib is too large$"):
+            _length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs", too_short="ib is too large")
+        with pytest.raises(GodwitError, match="^Rs: .* ohm needs a res_xhigh_po_1p41 of 0.99 um, shorter than 1 um"):
+            _length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs")
+    else:
+        assert _length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs", too_short="ib is too large") == length
+
+
 ACCURACY = 'name = "accuracy"\nfigure = "load.vout_dev_pct"\nmin = -2\nmax = 2'
 
 SPEC_EDITS = [
