@@ -454,3 +454,18 @@ def test_every_device_under_fifty_millivolts_stands_in_pending_and_no_other(kit)
     pending = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
     listed = {name for name in pending if name.startswith(f"godwit:miss:thin_saturation_{kit}_")}
     assert set(rows) == listed
+
+
+# the package split by idea moves no prediction: every point of a small search scores as on main before it
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_a_small_search_scores_every_point_as_before_the_package_was_split(kit):
+    import importlib.util
+
+    source = ROOT / "tests" / "cases" / "small_search.py"
+    found = importlib.util.spec_from_file_location("small_search", source)
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    expected = module.target(kit).read_text().splitlines()
+    assert expected[0].startswith("# written by tests/cases/small_search.py"), expected[0]
+    assert module.lines(kit) == expected[1:]

@@ -281,6 +281,13 @@ def test_a_garbled_study_is_named(tmp_path, entry, words):
         read_spec(root, "sg13g2")
 
 
+def test_the_committed_study_is_that_of_a_fresh_run(tmp_path):
+    root = copy_project(tmp_path, "sg13g2")
+    result = godwit(root, "study", "--kit", "sg13g2")
+    assert result.returncode == 0, result.stderr
+    assert (root / "design" / "sg13g2" / "study.md").read_text() == (ROOT / "design" / "sg13g2" / "study.md").read_text()
+
+
 def test_study_sizes_each_choice_and_says_what_it_misses(tmp_path):
     root = copy_project(tmp_path, "sg13g2")
     path = root / "specs" / "sg13g2.toml"
