@@ -26,7 +26,7 @@ def _out(args, kit, default=None):
 
 
 def size(args):
-    from .engine import failures
+    from .engine.checks import failures
 
     kit = find_kit(args.kit, built=False)
     out = _out(args, kit)

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import char
-from .engine import failures
+from .engine.checks import failures
 from .errors import GodwitError
 from .kits import kit as find_kit
 from .report import write_sizings

@@ -2,7 +2,9 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
-from .engine import NOISE_PATHS, ROLES, failures, least
+from .engine.checks import failures, least
+from .engine.circuit import ROLES
+from .engine.noise import NOISE_PATHS
 from .kits import kit as find_kit
 from .passives import RECIPES
 from .errors import GodwitError, Infeasible, read_toml
@@ -531,7 +533,7 @@ def thin_rows(kit_name, result):
 
 
 def thin_section(spec, result):
-    from .engine import PROOF_MARGIN
+    from .engine.checks import PROOF_MARGIN
 
     lines = ["## Saturation margins under 50 mV", ""]
     if not result["thin"]:
@@ -895,7 +897,10 @@ def write_sizings(root, kit_name, say=print, out=None, misses=False):
     import json
 
     from .devices import GmId, SquareLaw, check_corners
-    from .engine import Circuit, analyse, read_first_cut, size
+    from .engine.analysis import analyse
+    from .engine.circuit import Circuit
+    from .engine.size import size
+    from .engine.sizes import read_first_cut
     from .operating import load_operating
     from .passives import check_settings, load_passives
     from .sizing import sizing_text, write_sizing

@@ -108,7 +108,7 @@ def stretch(result, spec):
 
 def rank_key(result, spec):
     """(shortfall, stretch, area): feasibility first, then the stretch rows, then area."""
-    from .engine import failures
+    from .engine.checks import failures
 
     return (shortfall(failures(result), spec.search.scales), stretch(result, spec),
             result["area"][1] / spec.search.scales["um2"])
@@ -129,7 +129,10 @@ def energy(key):
 
 def evaluate(spec, model, passives, chosen):
     """Size and analyse one set of choices as godwit size does, holding every check."""
-    from .engine import Circuit, analyse, failures, size
+    from .engine.analysis import analyse
+    from .engine.checks import failures
+    from .engine.circuit import Circuit
+    from .engine.size import size
 
     try:
         candidate = with_choices(spec, chosen)
@@ -258,7 +261,7 @@ def _value(check):
 
 
 def search_text(spec, best, generations, facts, command, previous):
-    from .engine import failures
+    from .engine.checks import failures
 
     plan = spec.search
     kit = spec.design["kit"]

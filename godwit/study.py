@@ -7,7 +7,10 @@ from .errors import GodwitError, TableError
 
 def outcome(spec, model, passives):
     """Size and analyse one set of design choices: the failed checks and the figures, or the error."""
-    from .engine import Circuit, analyse, failures, size
+    from .engine.analysis import analyse
+    from .engine.checks import failures
+    from .engine.circuit import Circuit
+    from .engine.size import size
 
     try:
         sizing = size(spec, model, passives, say=lambda text: None, strict=False)

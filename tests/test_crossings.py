@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from godwit.devices import GmId, check_corners
-from godwit.engine import least
+from godwit.engine.checks import least
 from godwit.errors import GodwitError
 from godwit.passives import load_passives
 from godwit.report import write_measured
@@ -130,7 +130,9 @@ def test_no_loop_at_a_load_is_refused():
 
 @pytest.fixture(scope="module")
 def sized():
-    from godwit.engine import Circuit, analyse, size
+    from godwit.engine.analysis import analyse
+    from godwit.engine.circuit import Circuit
+    from godwit.engine.size import size
 
     spec = read_spec(ROOT, "sky130")
     model, passives = GmId(ROOT, "sky130"), load_passives(ROOT, "sky130")
@@ -151,7 +153,9 @@ def test_the_loop_checks_are_held_at_every_crossing(sized):
 
 
 def test_a_crossing_that_misses_its_phase_margin_fails_the_sizing(sized):
-    from godwit.engine import Circuit, analyse, failures
+    from godwit.engine.analysis import analyse
+    from godwit.engine.checks import failures
+    from godwit.engine.circuit import Circuit
 
     spec, model, passives, sizing, _ = sized
     # a smaller Miller capacitor raises the crossover at the hot crossings with low passives
@@ -192,7 +196,8 @@ def test_the_crossings_figures_are_kept_and_a_crossing_without_them_fails(tmp_pa
 
 
 def test_a_device_below_the_tables_fails_its_saturation_check_even_where_its_vdsat_is_lower(sized):
-    from godwit.engine import Circuit, saturation_checks
+    from godwit.engine.analysis import saturation_checks
+    from godwit.engine.circuit import Circuit
 
     spec, model, passives, sizing, _ = sized
     circuit = Circuit(spec, model, passives, sizing)

@@ -9,8 +9,11 @@ from pathlib import Path
 import pytest
 
 from godwit.devices import GmId, SquareLaw
-from godwit.engine import (Circuit, analyse, as_sizing, common_window, damping_bounds, failures, require,
-                           worst_pass_width)
+from godwit.engine.analysis import analyse
+from godwit.engine.checks import failures, require
+from godwit.engine.circuit import Circuit
+from godwit.engine.parts import common_window, damping_bounds, worst_pass_width
+from godwit.engine.sizes import as_sizing
 from godwit.errors import GodwitError
 from godwit.passives import load_passives
 from godwit.spec import Corner, read_spec
@@ -388,7 +391,7 @@ def test_gm_id_path_refuses_a_lookup_just_outside_a_table(gmid, query, words):
 def test_a_resistor_just_under_1_um_is_refused_with_its_reason(length, refused):
     from types import SimpleNamespace
 
-    from godwit.engine import _length
+    from godwit.engine.parts import resistor_length
 
     circuit = SimpleNamespace(passives=load_passives(ROOT, "sky130"))
     end = circuit.passives.value("tt", "res_xhigh_po_1p41", "ohm_end")
@@ -396,11 +399,11 @@ def test_a_resistor_just_under_1_um_is_refused_with_its_reason(length, refused):
     resistance = end + per_um * length
     if refused:
         with pytest.raises(GodwitError, match="^ib is too large$"):
-            _length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs", too_short="ib is too large")
+            resistor_length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs", too_short="ib is too large")
         with pytest.raises(GodwitError, match="^Rs: .* ohm needs a res_xhigh_po_1p41 of 0.99 um, shorter than 1 um"):
-            _length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs")
+            resistor_length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs")
     else:
-        assert _length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs", too_short="ib is too large") == length
+        assert resistor_length(circuit, "tt", "res_xhigh_po_1p41", resistance, "Rs", too_short="ib is too large") == length
 
 
 ACCURACY = 'name = "accuracy"\nfigure = "load.vout_dev_pct"\nmin = -2\nmax = 2'
@@ -504,7 +507,7 @@ def test_corner_of_another_process_in_the_tables_is_refused(engine):
 
 @pytest.fixture(scope="module")
 def first_cut(engine):
-    from godwit.engine import read_first_cut
+    from godwit.engine.sizes import read_first_cut
     from godwit.operating import load_operating
     from godwit.report import operating_map, read_measured
 
@@ -556,7 +559,7 @@ def test_predicted_quiescent_current_of_the_first_cut_is_within_a_quarter(first_
 
 
 def test_gm_id_choice_sizes_like_the_overdrive_it_stands_for(engine):
-    from godwit.engine import first_sizes
+    from godwit.engine.parts import first_sizes
 
     spec, model, *_ = engine
     design = dict(spec.design)
@@ -568,7 +571,7 @@ def test_gm_id_choice_sizes_like_the_overdrive_it_stands_for(engine):
 
 
 def test_corner_order_does_not_change_the_sizing(gmid):
-    from godwit.engine import size
+    from godwit.engine.size import size
 
     spec, model, passives, sizing, _ = gmid
     reversed_spec = replace(spec, corners=tuple(reversed(spec.corners)), crossings=tuple(reversed(spec.crossings)))
@@ -597,7 +600,7 @@ def test_passives_measured_at_another_corner_are_refused(sizing_project, old, ne
 @REVIEW["rdamp_rf_bound"]
 def test_rdamp_exceeds_its_rf_bound(engine):
     *_, sizing, _ = engine
-    from godwit.engine import size
+    from godwit.engine.size import size
 
     spec, model, passives, *_ = engine
     notes = size(spec, model, passives, say=lambda text: None).notes["rdamp"]

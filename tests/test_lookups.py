@@ -11,7 +11,7 @@ import pytest
 
 from godwit.char import COLUMNS
 from godwit.devices import GmId
-from godwit.engine import Check
+from godwit.engine.checks import Check
 from godwit.errors import GodwitError
 from godwit.files import read_numbers, read_rows
 from godwit.study import ranked
@@ -187,7 +187,8 @@ def test_non_finite_value_is_named_by_its_line(tmp_path):
 # the engine's follower and the study's order
 
 def test_follower_source_is_the_fixed_point_of_plain_iteration():
-    from godwit.engine import Circuit, as_sizing
+    from godwit.engine.circuit import Circuit
+    from godwit.engine.sizes import as_sizing
     from godwit.passives import load_passives
     from godwit.spec import read_spec
     import json

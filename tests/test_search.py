@@ -9,7 +9,10 @@ import pytest
 
 from conftest import copy_project
 from godwit.devices import GmId
-from godwit.engine import Check, PROOF_MARGIN, _units, area_estimate, headroom_bound, saturation_checks, thin
+from godwit.engine.analysis import saturation_checks
+from godwit.engine.budgets import area_estimate
+from godwit.engine.checks import Check, PROOF_MARGIN, thin
+from godwit.engine.parts import headroom_bound, resistor_units
 from godwit.errors import GodwitError
 from godwit.kits import kit as find_kit
 from godwit.passives import load_passives
@@ -366,7 +369,8 @@ def test_a_crossing_holds_no_steering_margin():
 
 def test_the_headroom_bound_uses_the_margin_of_its_corner():
     spec = read_spec(ROOT, "sg13g2")
-    from godwit.engine import Circuit, size
+    from godwit.engine.circuit import Circuit
+    from godwit.engine.size import size
 
     model, passives = GmId(ROOT, "sg13g2"), load_passives(ROOT, "sg13g2")
     sizing = size(spec, model, passives, say=lambda text: None, strict=False)
@@ -393,11 +397,11 @@ class Bench:
 def test_a_resistor_shorter_than_the_least_length_is_drawn_as_parallel_units():
     # 293 ohm of a poly of 20 ohm at its ends and 260 ohm per um: one unit would be 1.05 um, so one unit
     circuit = Bench(20.0, 260.0)
-    length, units = _units(circuit, "tt", "poly", 293.0, "Rz")
+    length, units = resistor_units(circuit, "tt", "poly", 293.0, "Rz")
     assert units == 1 and length == pytest.approx(1.05)
     # with 400 ohm per um one unit would be 0.68 um; two units of 586 ohm are 1.42 um each
     circuit = Bench(20.0, 400.0)
-    length, units = _units(circuit, "tt", "poly", 293.0, "Rz")
+    length, units = resistor_units(circuit, "tt", "poly", 293.0, "Rz")
     assert units == 2 and length == pytest.approx(1.42)
     assert (20.0 + 400.0 * length) / units == pytest.approx(293.0, rel=0.01)
     assert length >= 1.0
@@ -442,7 +446,9 @@ def test_the_kit_of_each_specs_file_is_known():
 def test_every_device_under_fifty_millivolts_stands_in_pending_and_no_other(kit):
     import json
 
-    from godwit.engine import Circuit, analyse, as_sizing
+    from godwit.engine.analysis import analyse
+    from godwit.engine.circuit import Circuit
+    from godwit.engine.sizes import as_sizing
     from godwit.report import thin_rows
 
     spec = read_spec(ROOT, kit)

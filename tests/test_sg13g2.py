@@ -13,7 +13,7 @@ import pytest
 
 from conftest import ROOT, copy_project
 from godwit.devices import GmId
-from godwit.engine import check_headroom, tightest_headroom
+from godwit.engine.parts import check_headroom, tightest_headroom
 from godwit.errors import GodwitError, Infeasible
 from godwit.kits import kit
 from godwit.mismatch import ratio_sigma, unit_sigma
