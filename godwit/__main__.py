@@ -201,15 +201,8 @@ def _command(commands, name, summary, status=DONE, kit=True, built=False, descri
     return command
 
 
-def parser():
-    """The command line: a one-line summary of each command, and its options and exit statuses."""
-    top = argparse.ArgumentParser(
-        prog="godwit", description="Size, netlist and check the rfc_ldo low-dropout regulator on the SKY130 and IHP "
-                                   "SG13G2 kits.",
-        epilog="Exit status: 0 when everything is met, 1 when a design misses a check (size and search), 2 for a "
-               "refused input or a usage error, 3 when the tool itself fails. Each command's help lists its own.")
-    top.add_argument("--root", default=".", help="the project's root folder")
-    commands = top.add_subparsers(dest="command", required=True, metavar="command")
+def _sizing_commands(commands):
+    """size, netlist, check and measured: the sizing of design/<kit>/ and its views."""
     out = "the folder to {}, relative to the root (default: design/<kit>)"
     command = _command(commands, "size", "size rfc_ldo and write its sizing and report into design/<kit>/",
                        CHECKED.format(what="sizing", written="refused, or written with --misses"),
@@ -220,15 +213,18 @@ def parser():
                          help="write the sizing even where it misses checks, each listed in the report "
                               "(a searched point that no choice makes feasible)")
     command.set_defaults(action=size)
+
     command = _command(commands, "netlist", "write rfc_ldo.spice and bench.inc from the folder's sizing.json",
                        built=True)
     command.add_argument("--out", metavar="FOLDER", help=out.format("read and write"))
     command.set_defaults(action=netlist)
+
     command = _command(commands, "check", "check that rfc_ldo.spice and bench.inc are those of sizing.json",
                        "Exit status: 0 when the views are those of the sizing, 2 when they are not or for a refused "
                        "input or a usage error.", built=True)
     command.add_argument("--out", metavar="FOLDER", help=out.format("check"))
     command.set_defaults(action=check)
+
     command = _command(commands, "measured", "copy the figures of a signoff run into design/<kit>/",
                        built=True,
                        description="Copy the figures of the rows that the sizing report predicts from a signoff "
@@ -243,26 +239,38 @@ def parser():
                          help="the run was made with signoff/ldo_<kit>_crossings.toml; its crossings' figures go "
                               "into crossings_measured.csv")
     command.set_defaults(action=measured)
+
+
+def _characterisation_commands(commands):
+    """char, compare, passives, operating and char-doc: the device data in ngspice and its document."""
     command = _command(commands, "char", "characterise the kit's devices in ngspice and write char/<kit>/")
     command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
     command.add_argument("--condition", help="comma-separated conditions to run (default: all)")
     command.add_argument("--device", help="comma-separated devices to run (default: both)")
     command.set_defaults(action=char)
+
     command = _command(commands, "compare", "hold each kind of tabled figure against a second ngspice run",
                        "Exit status: 0 when every figure lies within its bound, 2 when one lies outside it "
                        "(char/<kit>/comparisons.csv is written either way) or for a refused input or a usage "
                        "error.")
     command.set_defaults(action=compare)
+
     command = _command(commands, "passives", "measure the passives and the pass gate capacitances in ngspice")
     command.set_defaults(action=passives)
+
     command = _command(commands, "operating", "solve rfc_ldo in ngspice and write its operating points",
                        built=True, description="Solve rfc_ldo at each corner and load in ngspice and write its "
                                                "operating points into design/<kit>/operating.csv, or "
                                                "first_cut_operating.csv for the hand sizing.")
     command.add_argument("--first-cut", action="store_true", help="solve the hand sizing of first_sizing.toml")
     command.set_defaults(action=operating)
+
     command = _command(commands, "char-doc", "write doc/characterisation.md and its plots from char/", kit=False)
     command.set_defaults(action=char_doc)
+
+
+def _search_commands(commands):
+    """bench-size, study, search and adopt: the commands that size many points."""
     command = _command(commands, "bench-size", "time godwit size against one ngspice operating point",
                        "Exit status: 0 when godwit size sizes every kit from the tables alone, 2 when it starts "
                        "ngspice or stops or for a refused input or a usage error.", kit=False,
@@ -272,10 +280,12 @@ def parser():
                          help="a kit to size, given once for each (default: both)")
     command.add_argument("--count", type=int, default=5, help="sizings whose median is printed (at least 5)")
     command.set_defaults(action=bench_size)
+
     command = _command(commands, "study", "size each alternative of the specs file's [[study]] list",
                        description="Size each alternative of the [[study]] list of specs/<kit>.toml, hold it to "
                                    "every check and write design/<kit>/study.md.")
     command.set_defaults(action=study)
+
     command = _command(commands, "search", "search the free choices and write them into build/search/<kit>/",
                        CHECKED.format(what="best point", written="its files are written either way"),
                        description="Search the free choices of specs/<kit>.toml within its [search] table and "
@@ -289,6 +299,7 @@ def parser():
     command.add_argument("--seed", type=int, default=None, help="the first population's seed (default: "
                                                                 "search.seed of the specs file)")
     command.set_defaults(action=search)
+
     command = _command(commands, "adopt", "copy a search's choices.toml and search.md into design/<kit>/",
                        description="Copy the choices.toml and search.md of a search into design/<kit>/, whether "
                                    "or not its best point meets every check. Both files must be there and name "
@@ -296,13 +307,35 @@ def parser():
     command.add_argument("--from", dest="source", metavar="FOLDER",
                          help="the search's folder, relative to the root (default: build/search/<kit>)")
     command.set_defaults(action=adopt)
+
+
+def _signoff_commands(commands):
+    """crossings and times: the sign-off configuration and the times of a signoff run."""
     command = _command(commands, "crossings", "write the sign-off configuration of the crossings",
                        built=True, description="Write signoff/ldo_<kit>_crossings.toml, the sign-off configuration "
                                                "with each crossing of the specs file as a corner.")
     command.set_defaults(action=crossings)
+
     command = _command(commands, "times", "print the time of each bench and fault of a signoff run", kit=False)
     command.add_argument("folder", help="the run's folder, such as build/signoff/ldo_sky130")
     command.set_defaults(action=times)
+
+
+def parser():
+    """The command line: a one-line summary of each command, and its options and exit statuses."""
+    top = argparse.ArgumentParser(
+        prog="godwit", description="Size, netlist and check the rfc_ldo low-dropout regulator on the SKY130 and IHP "
+                                   "SG13G2 kits.",
+        epilog="Exit status: 0 when everything is met, 1 when a design misses a check (size and search), 2 for a "
+               "refused input or a usage error, 3 when the tool itself fails. Each command's help lists its own.")
+    top.add_argument("--root", default=".", help="the project's root folder")
+    commands = top.add_subparsers(dest="command", required=True, metavar="command")
+
+    # in the order that the help lists them
+    _sizing_commands(commands)
+    _characterisation_commands(commands)
+    _search_commands(commands)
+    _signoff_commands(commands)
     return top
 
 
