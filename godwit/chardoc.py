@@ -89,11 +89,9 @@ def _comparisons(root, kit):
     return lines
 
 
-def document(root):
-    """The text of doc/characterisation.md and of each plot, by path relative to root."""
-    root = Path(root)
-    files = {}
-    text = [f"<!-- written by {GENERATOR} from char/sky130 and char/sg13g2 -->",
+def _introduction():
+    """The title and the files that every figure is read from."""
+    return [f"<!-- written by {GENERATOR} from char/sky130 and char/sg13g2 -->",
             "# Device characterisation",
             "",
             "The sizing tool reads device data that it measures itself in ngspice. `godwit char --kit K` "
@@ -101,8 +99,12 @@ def document(root):
             "and `char/<kit>/summary.csv`. `godwit compare --kit K` holds each kind of figure against a second "
             "simulation at one point and writes `char/<kit>/comparisons.csv`. Every figure below is read from "
             "those files, so it comes from the last `godwit char` and `godwit compare` runs of the kit.",
-            "",
-            "## Method",
+            ""]
+
+
+def _method():
+    """How each device is drawn and biased, and how each figure and the gm/ID lookup are made."""
+    return ["## Method",
             "",
             "Each device is drawn 10 um wide in one finger. The conditions are the three corners of the locked "
             "limits file and the process corners tt, ss, ff, sf and fs at nominal supply and 27 C. Every voltage "
@@ -123,43 +125,53 @@ def document(root):
             "own constant-current threshold (ID = 100 nA W/L), and blends them linearly. A query outside the "
             "grid is refused.",
             ""]
-    for kit in KITS:
-        setup = char_setup(kit)
-        rows = read_summary(root / "char" / kit / "summary.csv")
-        lengths = PLOT_LENGTHS[kit]
-        text += [f"## {TITLES[kit]}", "",
-                 f"Lengths {', '.join(f'{length:g}' for length in setup.lengths)} um; VDS "
-                 f"{', '.join(f'{value:g}' for value in setup.vds)} V; VSB {', '.join(f'{value:g}' for value in setup.vsb)} V; "
-                 f"VGS 0 to {setup.vgs_max:g} V. The summary holds every length; the tables below show six.", ""]
-        tables = load(root, kit, "tt")
-        for device in setup.devices:
-            mine = [row for row in rows if row["device"] == device.name]
-            if not mine:
-                raise GodwitError(f"{root / 'char' / kit / 'summary.csv'}: no rows for {device.name}")
-            text += [f"### {device.name}", "", "VTH in V:", ""]
-            text += _grid(mine, "vth", lengths, 1, 3)
-            text += ["", "beta-prime in uA/V^2:", ""]
-            text += _grid(mine, "beta_prime", lengths, 1e6, 1)
-            text += ["", "Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):", ""]
-            text += _grid(mine, "kf", lengths, 1e10, 2)
-            name = f"char/{kit}_{device.name}_gmid.svg"
-            files[f"doc/{name}"] = plot(tables[device.name], PLOT_LENGTHS[kit],
-                                        f"{device.name} at tt, VDS {PLOT_VDS:g} V, VSB 0")
-            text += ["", f"![gm/ID of {device.name} at tt]({name})", ""]
-        text += ["### Against a second simulation", ""]
-        text += _comparisons(root, kit)
-        text.append("")
+
+
+def _kit_section(root, kit, files):
+    """The section of one kit: its grid, each device's figures and gm/ID plot, and its comparisons.
+
+    The plots are added to files by path relative to root."""
+    setup = char_setup(kit)
+    rows = read_summary(root / "char" / kit / "summary.csv")
+    lengths = PLOT_LENGTHS[kit]
+    text = [f"## {TITLES[kit]}", "",
+            f"Lengths {', '.join(f'{length:g}' for length in setup.lengths)} um; VDS "
+            f"{', '.join(f'{value:g}' for value in setup.vds)} V; VSB {', '.join(f'{value:g}' for value in setup.vsb)} V; "
+            f"VGS 0 to {setup.vgs_max:g} V. The summary holds every length; the tables below show six.", ""]
+    tables = load(root, kit, "tt")
+    for device in setup.devices:
+        mine = [row for row in rows if row["device"] == device.name]
+        if not mine:
+            raise GodwitError(f"{root / 'char' / kit / 'summary.csv'}: no rows for {device.name}")
+        text += [f"### {device.name}", "", "VTH in V:", ""]
+        text += _grid(mine, "vth", lengths, 1, 3)
+        text += ["", "beta-prime in uA/V^2:", ""]
+        text += _grid(mine, "beta_prime", lengths, 1e6, 1)
+        text += ["", "Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):", ""]
+        text += _grid(mine, "kf", lengths, 1e10, 2)
+        name = f"char/{kit}_{device.name}_gmid.svg"
+        files[f"doc/{name}"] = plot(tables[device.name], PLOT_LENGTHS[kit],
+                                    f"{device.name} at tt, VDS {PLOT_VDS:g} V, VSB 0")
+        text += ["", f"![gm/ID of {device.name} at tt]({name})", ""]
+    text += ["### Against a second simulation", ""]
+    text += _comparisons(root, kit)
+    text.append("")
+    return text
+
+
+def _threshold_gap(root):
+    """How the extracted VTH differs from ngspice's vth, with SKY130's nfet_01v8 against length."""
     gaps = [1e3 * (row["vth"] - row["vth_model"]) for kit in KITS
             for row in read_summary(root / "char" / kit / "summary.csv") if row["condition"] == "tt" and row["l"] == 1.0]
-    text += ["## How the threshold differs from ngspice's vth", "",
-             "The tabled VTH is a property of the drain current, while ngspice's vth is the model's own threshold "
-             f"at the bias. At tt and 1 um the extrapolated VTH lies {min(gaps):+.0f} to {max(gaps):+.0f} mV from "
-             "the model's vth on the four devices. The mobility falls as the overdrive rises, so the square root "
-             "of the current is steepest just above threshold and its tangent there meets zero below the model's "
-             "threshold. A weak-inversion tail alone does not move the intercept. At SKY130's shortest lengths "
-             "the gap grows (see the table below), because the current includes the drain's lowering of the "
-             "barrier at VDS 0.9 V while the model's vth barely changes "
-             "with VDS.", ""]
+    text = ["## How the threshold differs from ngspice's vth", "",
+            "The tabled VTH is a property of the drain current, while ngspice's vth is the model's own threshold "
+            f"at the bias. At tt and 1 um the extrapolated VTH lies {min(gaps):+.0f} to {max(gaps):+.0f} mV from "
+            "the model's vth on the four devices. The mobility falls as the overdrive rises, so the square root "
+            "of the current is steepest just above threshold and its tangent there meets zero below the model's "
+            "threshold. A weak-inversion tail alone does not move the intercept. At SKY130's shortest lengths "
+            "the gap grows (see the table below), because the current includes the drain's lowering of the "
+            "barrier at VDS 0.9 V while the model's vth barely changes "
+            "with VDS.", ""]
     tables = load(root, "sky130", "tt")
     table = tables["nfet_01v8"]
     low, high = table.axes["vds"][0], table.axes["vds"][-1]
@@ -172,24 +184,42 @@ def document(root):
             model = [table.curve(row["l"], vds, 0.0, gate)["vth"][0] for vds in (low, high)]
             text.append(f"| {row['l']:g} | {row['vth']:.3f} | {row['vth_model']:.3f} | "
                         f"{model[0]:.3f} | {model[1]:.3f} |")
-    text += ["", "## Limits", "",
-             "The lookup is held to 2 % of a direct operating point at one off-grid point per device. A probe of "
-             "the tables found four kinds of miss, each kept as failing tests and listed in `signoff/pending`:",
-             "",
-             "| miss | where | largest error seen |",
-             "|---|---|---|",
-             "| `godwit:miss:gmid_short_length` | gm/ID between SKY130 lengths below 0.35 um, where the threshold "
-             "moves by over 100 mV between neighbouring lengths | 3.5 % |",
-             "| `godwit:miss:gmid_vds_midpoint` | gm/ID between tabled drain voltages near the saturation edge | 6.9 % |",
-             "| `godwit:miss:narrow_width` | drain current of a width sized well below the tabled 10 um finger | 22.5 % |",
-             "| `godwit:miss:flicker_other_sizes` | 10 Hz density predicted by kf and af at other sizes | 23 % |",
-             "",
-             "The extracted VTH is held to ngspice's vth within 50 mV at 1 um only. At SKY130's shortest lengths "
-             "the two differ by up to 112 mV (nfet_01v8 at tt and 0.15 um), for the reason given above. Far below "
-             "threshold the drain current of the PMOS devices at high VBS is junction leakage, and the tabled gm/ID "
-             "there is meaningless, so the gm/ID lookup only reads curves above a thousandth of the threshold "
-             "current.",
-             ""]
+    text.append("")
+    return text
+
+
+def _limits():
+    """The known misses of the lookup and where the extracted VTH is held."""
+    return ["## Limits", "",
+            "The lookup is held to 2 % of a direct operating point at one off-grid point per device. A probe of "
+            "the tables found four kinds of miss, each kept as failing tests and listed in `signoff/pending`:",
+            "",
+            "| miss | where | largest error seen |",
+            "|---|---|---|",
+            "| `godwit:miss:gmid_short_length` | gm/ID between SKY130 lengths below 0.35 um, where the threshold "
+            "moves by over 100 mV between neighbouring lengths | 3.5 % |",
+            "| `godwit:miss:gmid_vds_midpoint` | gm/ID between tabled drain voltages near the saturation edge | 6.9 % |",
+            "| `godwit:miss:narrow_width` | drain current of a width sized well below the tabled 10 um finger | 22.5 % |",
+            "| `godwit:miss:flicker_other_sizes` | 10 Hz density predicted by kf and af at other sizes | 23 % |",
+            "",
+            "The extracted VTH is held to ngspice's vth within 50 mV at 1 um only. At SKY130's shortest lengths "
+            "the two differ by up to 112 mV (nfet_01v8 at tt and 0.15 um), for the reason given above. Far below "
+            "threshold the drain current of the PMOS devices at high VBS is junction leakage, and the tabled gm/ID "
+            "there is meaningless, so the gm/ID lookup only reads curves above a thousandth of the threshold "
+            "current.",
+            ""]
+
+
+def document(root):
+    """The text of doc/characterisation.md and of each plot, by path relative to root."""
+    root = Path(root)
+    files = {}
+    text = _introduction()
+    text += _method()
+    for kit in KITS:
+        text += _kit_section(root, kit, files)
+    text += _threshold_gap(root)
+    text += _limits()
     files["doc/characterisation.md"] = "\n".join(text)
     return files
 
