@@ -257,9 +257,8 @@ def _value(check):
     return f"{check.value * scale:.4g}", f"{check.limit * scale:.4g}", f"{check.margin * scale:+.3g} {unit}".rstrip()
 
 
-def search_text(spec, best, generations, facts, command, previous):
-    from .engine import failures
-
+def _summary(spec, best, facts, command, previous):
+    """The title, how the search was run, whether it held the previous choices and what its best point met."""
     plan = spec.search
     kit = spec.design["kit"]
     lines = [f"<!-- written by {command} -->", f"# Search of the free choices on {kit.upper()}", "",
@@ -281,8 +280,12 @@ def search_text(spec, best, generations, facts, command, previous):
     else:
         lines += [f"The best point misses {len(best.failed)} of its {len(best.result['checks'])} checks "
                   f"(summed shortfall {best.key[0]:.3f} scales), every one of them listed below.", ""]
+    return lines
 
-    lines += ["## Point", "", "| choice | value | range |", "|---|---|---|"]
+
+def _point(plan, best):
+    """The best point's value of each free choice and its range."""
+    lines = ["## Point", "", "| choice | value | range |", "|---|---|---|"]
     for item, value in zip(plan.ranges, encode(plan, best.chosen)):
         shown = best.chosen
         for part in item.key.split("."):
@@ -291,47 +294,66 @@ def search_text(spec, best, generations, facts, command, previous):
             f"{item.low:g} to {item.high:g}"
         lines.append(f"| {item.key} | {shown:g} | {span} |")
     lines.append("")
+    return lines
 
-    if best.result is not None:
-        result = best.result
-        lines += ["## Predicted figures", "",
-                  "Phase margin (deg), PSRR at 10 kHz (dB), output noise from 10 Hz to 100 kHz (uV) and quiescent "
-                  "current (uA) at each locked corner and load, then at each crossing.", "",
-                  "| corner | load (mA) | PM | PSRR | noise | Iq |", "|---|---|---|---|---|---|"]
-        for group in ("corners", "crossings"):
-            for name, found in result[group].items():
-                loads = sorted(set(found["loops"]) | set(found.get("noise", {})))
-                for load in loads:
-                    loop = found["loops"].get(load)
-                    noise = found.get("noise", {}).get(load)
-                    quiescent = sum(found["quiescent"].values()) * 1e6 if "quiescent" in found else None
-                    lines.append(f"| {name} | {load * 1e3:g} | {loop['phase_margin']:.1f} | "
-                                 f"{loop['psrr_10k_db']:.1f} | " if loop else f"| {name} | {load * 1e3:g} | | | ")
-                    lines[-1] += (f"{noise['total'] * 1e6:.1f} | " if noise else " | ") + \
-                        (f"{quiescent:.1f} |" if quiescent is not None else " |")
-        lines += ["", f"Area estimate {result['area'][1]:.0f} um2.", ""]
-        failed = failures(result)
-        if failed:
-            lines += ["## Missed checks", "", "| check | where | value | limit | margin |", "|---|---|---|---|---|"]
-            for check in sorted(failed, key=lambda check: check.margin / plan.scales[check.unit]):
-                value, limit, margin = _value(check)
-                lines.append(f"| {check.name} | {_where(check)} | {value} | {limit} | {margin} |")
-            lines.append("")
-        lines += ["## Checks nearest their limits", "",
-                  "The ten met checks with the least margin, each over the scale of its unit.", "",
-                  "| check | where | value | limit | margin |", "|---|---|---|---|---|"]
-        met = sorted((check for check in result["checks"] if check.met),
-                     key=lambda check: check.margin / plan.scales[check.unit])
-        for check in met[:10]:
-            value, limit, margin = _value(check)
-            lines.append(f"| {check.name} | {_where(check)} | {value} | {limit} | {margin} |")
-        lines.append("")
 
-    lines += ["## Best rank by generation", "",
-              "Generation 0 is the first population. A shortfall of 0 marks a feasible point, and its stretch and "
-              "area then rank it. Stopped points ended before their analysis.", "",
-              "| generation | evaluations | best shortfall | stretch | area (um2) | feasible points | stopped |",
-              "|---|---|---|---|---|---|---|"]
+def _predicted_figures(result):
+    """Each corner's and crossing's phase margin, PSRR, noise and quiescent current, and the area."""
+    lines = ["## Predicted figures", "",
+             "Phase margin (deg), PSRR at 10 kHz (dB), output noise from 10 Hz to 100 kHz (uV) and quiescent "
+             "current (uA) at each locked corner and load, then at each crossing.", "",
+             "| corner | load (mA) | PM | PSRR | noise | Iq |", "|---|---|---|---|---|---|"]
+    for group in ("corners", "crossings"):
+        for name, found in result[group].items():
+            loads = sorted(set(found["loops"]) | set(found.get("noise", {})))
+            for load in loads:
+                loop = found["loops"].get(load)
+                noise = found.get("noise", {}).get(load)
+                quiescent = sum(found["quiescent"].values()) * 1e6 if "quiescent" in found else None
+                lines.append(f"| {name} | {load * 1e3:g} | {loop['phase_margin']:.1f} | "
+                             f"{loop['psrr_10k_db']:.1f} | " if loop else f"| {name} | {load * 1e3:g} | | | ")
+                lines[-1] += (f"{noise['total'] * 1e6:.1f} | " if noise else " | ") + \
+                    (f"{quiescent:.1f} |" if quiescent is not None else " |")
+    lines += ["", f"Area estimate {result['area'][1]:.0f} um2.", ""]
+    return lines
+
+
+def _missed_checks(plan, result):
+    """Every check that the best point misses, the worst first; none when it meets them all."""
+    from .engine import failures
+
+    failed = failures(result)
+    if not failed:
+        return []
+    lines = ["## Missed checks", "", "| check | where | value | limit | margin |", "|---|---|---|---|---|"]
+    for check in sorted(failed, key=lambda check: check.margin / plan.scales[check.unit]):
+        value, limit, margin = _value(check)
+        lines.append(f"| {check.name} | {_where(check)} | {value} | {limit} | {margin} |")
+    lines.append("")
+    return lines
+
+
+def _nearest_checks(plan, result):
+    """The ten met checks with the least margin over the scale of their unit."""
+    lines = ["## Checks nearest their limits", "",
+             "The ten met checks with the least margin, each over the scale of its unit.", "",
+             "| check | where | value | limit | margin |", "|---|---|---|---|---|"]
+    met = sorted((check for check in result["checks"] if check.met),
+                 key=lambda check: check.margin / plan.scales[check.unit])
+    for check in met[:10]:
+        value, limit, margin = _value(check)
+        lines.append(f"| {check.name} | {_where(check)} | {value} | {limit} | {margin} |")
+    lines.append("")
+    return lines
+
+
+def _rank_by_generation(plan, generations):
+    """The best rank found up to each generation, with its feasible and stopped points."""
+    lines = ["## Best rank by generation", "",
+             "Generation 0 is the first population. A shortfall of 0 marks a feasible point, and its stretch and "
+             "area then rank it. Stopped points ended before their analysis.", "",
+             "| generation | evaluations | best shortfall | stretch | area (um2) | feasible points | stopped |",
+             "|---|---|---|---|---|---|---|"]
     seen, best_so_far = 0, None
     for number, group in enumerate(generations):
         seen += len(group)
@@ -345,6 +367,18 @@ def search_text(spec, best, generations, facts, command, previous):
         else:
             lines.append(f"| {number} | {seen} | {best_so_far[0]:.3f} | {best_so_far[1]:.1f} | "
                          f"{best_so_far[2] * plan.scales['um2']:.0f} | {feasible} | {stopped} |")
+    return lines
+
+
+def search_text(spec, best, generations, facts, command, previous):
+    plan = spec.search
+    lines = _summary(spec, best, facts, command, previous)
+    lines += _point(plan, best)
+    if best.result is not None:
+        lines += _predicted_figures(best.result)
+        lines += _missed_checks(plan, best.result)
+        lines += _nearest_checks(plan, best.result)
+    lines += _rank_by_generation(plan, generations)
     return "\n".join(lines) + "\n"
 
 
