@@ -2,16 +2,15 @@ import dataclasses
 import time
 from pathlib import Path
 
+from .engine.analysis import analyse
+from .engine.checks import failures
+from .engine.circuit import Circuit
+from .engine.size import size
 from .errors import GodwitError, TableError
 
 
 def outcome(spec, model, passives):
     """Size and analyse one set of design choices: the failed checks and the figures, or the error."""
-    from .engine.analysis import analyse
-    from .engine.checks import failures
-    from .engine.circuit import Circuit
-    from .engine.size import size
-
     try:
         sizing = size(spec, model, passives, say=lambda text: None, strict=False)
         result = analyse(spec, Circuit(spec, model, passives, sizing))
