@@ -164,7 +164,8 @@ def adopt(args):
 
 
 def crossings(args):
-    from .spec import crossings_config_text, read_spec
+    from .corners import crossings_config_text
+    from .spec import read_spec
 
     kit = find_kit(args.kit)
     spec = read_spec(args.root, kit.name)

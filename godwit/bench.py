@@ -7,10 +7,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import char
+from . import char, ngspice
 from .engine import failures
 from .errors import GodwitError
-from .kits import kit as find_kit
+from .kits import char_setup, kit as find_kit
 from .report import write_sizings
 
 # the single device (um and V) whose operating point stands for a kit without a netlist
@@ -116,20 +116,20 @@ def time_operating_point(root, kit, folder):
     from .operating import read_bench, read_cell, measure
     from .passives import corners
 
-    setup = char.setup(kit)
+    setup = char_setup(kit)
     netlist = Path(root) / "design" / kit / "rfc_ldo.spice"
     if netlist.is_file():
         cell = read_cell(netlist, find_kit(kit))
         vout, vref = read_bench(netlist.with_name("bench.inc"))
         corner = next(corner for corner in corners(setup, root) if corner.name == "tt")
         started = time.perf_counter()
-        measure(setup, cell, corner, "1m", vout, vref, char.prepare(setup, folder))
+        measure(setup, cell, corner, "1m", vout, vref, ngspice.prepare(setup, folder))
         return time.perf_counter() - started, f"rfc_ldo from {netlist.relative_to(root)} at tt and 1 mA"
     condition = next(condition for condition in char.conditions(setup, root) if condition.name == "tt")
     device = setup.devices[0]
     point = tuple(DEVICE_POINT[key] for key in ("w", "l", "vgs", "vds", "vsb"))
     started = time.perf_counter()
-    char.operate(setup, condition, device, char.prepare(setup, folder), [point], noise=False)
+    char.operate(setup, condition, device, ngspice.prepare(setup, folder), [point], noise=False)
     return time.perf_counter() - started, f"one {device.name} at tt (the characterisation's operating-point deck)"
 
 
@@ -156,7 +156,7 @@ def run(root, kits, count=5, say=print):
         timing.sizings = time_sizings(root, kit, count, say)
 
         # ngspice runs that godwit size starts, counted in this process, which must be none
-        before = len(char.RUNS)
+        before = len(ngspice.RUNS)
         try:
             paths = write_sizings(scratch(root, kit, root / "build" / "bench-size" / kit), kit, say=lambda text: None,
                                   misses=True)
@@ -165,7 +165,7 @@ def run(root, kits, count=5, say=print):
             timing.checks = len(paths["gmid"].result["checks"])
         except GodwitError as error:
             stop = str(error)
-        timing.ngspice_runs = len(char.RUNS) - before
+        timing.ngspice_runs = len(ngspice.RUNS) - before
 
         timing.command, timing.stop = time_command(root, kit, scratch(root, kit, root / "build" / "bench-size" / kit))
         if bool(timing.stop) != bool(stop):

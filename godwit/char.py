@@ -1,7 +1,5 @@
 import math
 import os
-import re
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -9,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .corners import read_corners, read_kit_crossings, table_conditions
 from .errors import GodwitError
 from .files import read_rows
-from .kits import kit as find_kit
-from .spec import read_corners, read_kit_crossings, table_conditions
+from .kits import PROCESSES, ROOM, char_setup
+from .ngspice import expand, prepare, run_deck, scalar
 
 # Every voltage in the tables is a magnitude referred to the source (VGS, VDS, VSB for
 # NMOS, VSG, VSD, VBS for PMOS), and every current and conductance is positive.
@@ -23,76 +22,6 @@ OVERDRIVE = 0.2
 FINE_STEP = 0.001
 NOISE_POINTS = (10.0, 1e3, 1e8)
 MAX_TABLE_BYTES = 1_000_000
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-ROOM = 27
-# every deck that ngspice was started on in this process, which the sizing benchmark counts
-RUNS = []
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    polarity: int
-
-
-@dataclass(frozen=True)
-class Setup:
-    kit: str
-    limits: str
-    supply: float
-    library: str
-    sections: dict
-    devices: tuple
-    lengths: tuple
-    vds: tuple
-    vsb: tuple
-    vgs_max: float
-    vgs_step: float
-    width: float
-    width_min: float
-    vds_threshold: float
-    instance: str
-    probe: str
-    params: dict
-    spiceinit: str | None
-    environment: dict
-
-
-def _setups():
-    sky130, sg13g2 = find_kit("sky130", built=False), find_kit("sg13g2", built=False)
-    return {
-        "sky130": Setup(
-            kit="sky130", limits="signoff/ldo_sky130.limits.toml", supply=1.8,
-            library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
-            sections={name: name for name in PROCESSES},
-            devices=(Device("nfet_01v8", sky130.nfet, 1), Device("pfet_01v8", sky130.pfet, -1)),
-            lengths=(0.15, 0.18, 0.22, 0.27, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 4.0, 8.0),
-            vds=(0.05, 0.15, 0.3, 0.6, 1.0, 1.9), vsb=(0.0, 0.3, 0.6),
-            vgs_max=1.9, vgs_step=0.025, width=10.0, width_min=0.42, vds_threshold=0.9,
-            instance="{name} {d} {g} {s} {b} {model} W={w:g} L={l:g} nf=1",
-            probe="@m.{name}.m{model}[{param}]",
-            params={"id": "id", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat"},
-            spiceinit=None, environment={}),
-        "sg13g2": Setup(
-            kit="sg13g2", limits="signoff/ldo_sg13g2.limits.toml", supply=1.2,
-            library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
-            sections={name: f"mos_{name}" for name in PROCESSES},
-            devices=(Device("sg13_lv_nmos", sg13g2.nfet, 1), Device("sg13_lv_pmos", sg13g2.pfet, -1)),
-            lengths=(0.13, 0.16, 0.2, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 4.0, 8.0),
-            vds=(0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.3), vsb=(0.0, 0.3, 0.6),
-            vgs_max=1.3, vgs_step=0.025, width=10.0, width_min=0.15, vds_threshold=0.6,
-            instance="{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng=1",
-            probe="@n.{name}.n{model}[{param}]",
-            params={"id": "ids", "gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss"},
-            spiceinit="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
-            environment={"PDK": "ihp-sg13g2"}),
-    }
-
-
-def setup(name):
-    find_kit(name, built=False)
-    return _setups()[name]
 
 
 @dataclass(frozen=True)
@@ -127,82 +56,7 @@ def conditions(setup, root):
     return found
 
 
-# ngspice through spicelib
-
-def _expand(text):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise GodwitError("PDK_ROOT: not set; the kits' models are found through it")
-    return text.replace("$PDK_ROOT", pdk_root)
-
-
-def _simulator(setup):
-    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
-
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise GodwitError("ngspice: not on PATH")
-    environment = {"OMP_NUM_THREADS": "1", **setup.environment}
-
-    class Ngspice(NGspiceSimulator):
-        spice_exe = ["env", *(f"{key}={value}" for key, value in environment.items()), ngspice]
-        _compatibility_mode = ""
-
-    return Ngspice
-
-
-def prepare(setup, folder):
-    """A clean run folder, with the kit's spiceinit and one thread per ngspice run."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    text = ""
-    if setup.spiceinit:
-        source = Path(_expand(setup.spiceinit))
-        if not source.is_file():
-            raise GodwitError(f"{source}: no such file; the {setup.kit} models need it")
-        text = source.read_text()
-    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-    return folder
-
-
-def run_deck(setup, folder, name, text, outputs):
-    """Run one deck in folder and return {output file: {trace: array}}."""
-    from spicelib import RawRead
-
-    folder = Path(folder).resolve()
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    RUNS.append(deck)
-    status = _simulator(setup).run(deck, cwd=folder, exe_log=True)
-    log = deck.with_suffix(".exe.log")
-    if status != 0:
-        raise GodwitError(f"{deck}: ngspice ended with status {status}; see {log}")
-    found = {}
-    for output in outputs:
-        path = folder / output
-        if not path.is_file():
-            raise GodwitError(f"{deck}: ngspice wrote no {output}; see {log}")
-        raw = RawRead(str(path), verbose=False)
-        traces = {}
-        for trace in raw.get_trace_names():
-            bare = re.sub(r"^[iv]\((.*)\)$", r"\1", trace)
-            traces[bare] = np.real(np.asarray(raw.get_trace(trace).get_wave(), dtype=complex))
-        found[output] = traces
-    return found
-
-
-def scalar(results, output, name, deck):
-    """The first value of a vector in one output of run_deck, refused when missing or not finite."""
-    traces = results[output]
-    if name not in traces:
-        raise GodwitError(f"{deck}: no vector {name} in {output}")
-    value = float(traces[name][0])
-    if not math.isfinite(value):
-        raise GodwitError(f"{deck}: {name} is not finite")
-    return value
-
+# decks
 
 def _trace(setup, traces, deck, name, param, model):
     key = setup.probe.format(name=name, model=model, param=setup.params[param])
@@ -215,7 +69,7 @@ def _trace(setup, traces, deck, name, param, model):
 
 
 def _header(setup, condition, device, title):
-    library = _expand(setup.library)
+    library = expand(setup.library)
     return [f"* {title}: {device.name} at {condition.name}",
             f".lib {library} {setup.sections[condition.process]}",
             f".temp {condition.temp:g}"]
@@ -454,11 +308,11 @@ def _pick(option, items, names):
 
 def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work=None, say=print):
     """Characterise a kit and write char/<kit>/. Nothing is written unless every run succeeds."""
-    setup_ = setup(kit_name)
+    setup = char_setup(kit_name)
     root = Path(root)
-    every = conditions(setup_, root)
+    every = conditions(setup, root)
     chosen = _pick("condition", every, only_conditions)
-    devices = _pick("device", setup_.devices, only_devices)
+    devices = _pick("device", setup.devices, only_devices)
     target = root / "char" / kit_name
     previous = []
     if only_conditions or only_devices:
@@ -477,7 +331,7 @@ def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work
 
     def task(item):
         condition, device = item
-        result = characterise(setup_, condition, device, work / condition.name / device.name)
+        result = characterise(setup, condition, device, work / condition.name / device.name)
         done.append(item)
         say(f"godwit char: {kit_name} {condition.name} {device.name} done in {result[2]:.1f} s "
             f"({len(done)} of {len(tasks)})")
@@ -490,12 +344,12 @@ def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work
     summary = [row for row in previous
                if not any(row["condition"] == c.name and row["device"] == d.name for c, d in tasks)]
     for (condition, device), (rows, rows_summary, _) in zip(tasks, results):
-        texts[target / condition.name / f"{device.name}.csv"] = table_text(setup_, condition, device, rows)
+        texts[target / condition.name / f"{device.name}.csv"] = table_text(setup, condition, device, rows)
         summary += rows_summary
     order = {c.name: n for n, c in enumerate(every)}
-    names = {d.name: n for n, d in enumerate(setup_.devices)}
+    names = {d.name: n for n, d in enumerate(setup.devices)}
     summary.sort(key=lambda row: (names.get(row["device"], 99), order.get(row["condition"], 99), row["l"]))
-    texts[target / "summary.csv"] = summary_text(setup_, summary)
+    texts[target / "summary.csv"] = summary_text(setup, summary)
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

@@ -2,9 +2,10 @@ import csv
 import math
 from pathlib import Path
 
-from .char import OVERDRIVE, read_summary, setup as char_setup
+from .char import OVERDRIVE, read_summary
 from .compare import FIELDS
 from .errors import GodwitError
+from .kits import char_setup
 from .tables import load
 
 KITS = ("sky130", "sg13g2")

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .char import OVERDRIVE, Condition, operate, prepare, setup as char_setup
+from .char import OVERDRIVE, Condition, operate
 from .errors import GodwitError
+from .kits import char_setup
+from .ngspice import prepare
 from .tables import Summary, load
 
 FIELDS = ("device", "figure", "point", "tabled", "simulated", "error", "bound", "unit")

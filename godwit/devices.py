@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .char import setup as char_setup
 from .errors import GodwitError
+from .kits import char_setup
 from .tables import Point, Summary, load
 
 

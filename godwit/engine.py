@@ -5,11 +5,9 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from .char import setup as char_setup
 from .errors import GodwitError, Infeasible, TableError
-from .kits import kit as find_kit
+from .kits import RECIPES, char_setup, kit as find_kit
 from .mismatch import ratio_sigma, unit_sigma
-from .passives import RECIPES
 from .sizing import read_first_sizing
 from .tables import Point
 

@@ -4,10 +4,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .char import prepare, run_deck, scalar, setup as char_setup
 from .errors import GodwitError
 from .files import read_rows
-from .kits import kit as find_kit
+from .kits import char_setup, kit as find_kit
+from .ngspice import prepare, run_deck, scalar
 from .passives import includes, locked_corners
 
 CELL = "rfc_ldo"

@@ -1,15 +1,14 @@
 import math
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .char import PROCESSES, _expand, prepare, run_deck, scalar, setup as char_setup
+from .corners import read_corners, read_kit_crossings
 from .errors import GodwitError
 from .files import read_rows
-from .kits import kit as find_kit
-from .spec import read_corners, read_kit_crossings
+from .kits import PROCESSES, RECIPES, char_setup, recipe as find_recipe
+from .ngspice import expand, prepare, run_deck, scalar
 
 FIELDS = ("corner", "element", "quantity", "value", "unit")
 
@@ -19,70 +18,6 @@ MIM_SIDES = (10.0, 30.0)
 FREQUENCY = 1e6
 GATE_WIDTH = 10.0
 GATE_LENGTH = 1.0
-
-
-@dataclass(frozen=True)
-class Recipe:
-    """How one kit's passives and gate capacitances are measured.
-
-    resistors maps each element of the passives file to its instance (a format of name, a, b
-    and the length l in um); levels maps the limits file's res and cap levels to the kit's
-    library names, and settings to the codes recorded in the file. The pass device and the gate
-    capacitance devices are named as in the kit's characterisation, whose instance line and
-    probe they use; gates gives each its device, |VGS| and |VDS|, near the OTA's own biases.
-    """
-    resistors: dict
-    mim: tuple
-    pass_device: str
-    pass_lengths: tuple
-    vsg: float
-    vsd: float
-    gates: dict
-    levels: dict
-    settings: dict
-    note: str
-
-    def gate_element(self, name):
-        """The passives file's element of the gate capacitance of the input, mirror or load device."""
-        return f"{self.gates[name][0]}_{name}"
-
-    def pass_element(self, length):
-        """The passives file's element of the pass device at one of its measured lengths."""
-        for measured in self.pass_lengths:
-            if math.isclose(length, measured, rel_tol=1e-9):
-                return f"{self.pass_device}_l{measured:g}"
-        raise GodwitError(f"pass.l: MP is {length:g} um long, but its capacitances are measured at L "
-                          f"{', '.join(f'{item:g}' for item in self.pass_lengths)} um only")
-
-
-RECIPES = {
-    # ngspice applies no tc1 or tc2 to a resistor whose value is an expression, as the xhigh_po
-    # body is, so the xhigh_po figures follow the res corner but not the temperature.
-    "sky130": Recipe(
-        resistors={"res_xhigh_po_1p41": "{name} {a} {b} 0 sky130_fd_pr__res_xhigh_po_1p41 l={l:g}",
-                   "res_xhigh_po_2p85": "{name} {a} {b} 0 sky130_fd_pr__res_xhigh_po_2p85 l={l:g}",
-                   "res_high_po_1p41": "{name} {a} {b} 0 sky130_fd_pr__res_high_po_1p41 l={l:g}"},
-        mim=("cap_mim_m3_1", "{name} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}"),
-        pass_device="pfet_01v8", pass_lengths=(0.15, 0.18, 0.22), vsg=0.9, vsd=0.4,
-        gates={"input": ("pfet_01v8", 1.0, 1.0), "mirror": ("nfet_01v8", 0.75, 0.3), "load": ("pfet_01v8", 1.15, 0.25)},
-        # the parameter files say nom where the rescap files say typical
-        levels={"typical": "nom", "high": "high", "low": "low"},
-        settings={"low": -1, "typical": 0, "high": 1},
-        note="cgg and cgd the magnitudes of the BSIM4 operating-point values (intrinsic, no overlap)"),
-    # rhigh and rppd are the kit's r3_cmc subcircuits with w and l in metres; their tc1 and tc2
-    # apply, so their figures follow both the res corner and the temperature.
-    "sg13g2": Recipe(
-        resistors={"rhigh_w2": "{name} {a} {b} 0 rhigh w=2e-6 l={l:g}e-6",
-                   "rhigh_w4": "{name} {a} {b} 0 rhigh w=4e-6 l={l:g}e-6",
-                   "rppd_w1": "{name} {a} {b} 0 rppd w=1e-6 l={l:g}e-6"},
-        mim=("cap_cmim", "{name} {a} {b} cap_cmim w={w:g}e-6 l={l:g}e-6"),
-        pass_device="sg13_lv_pmos", pass_lengths=(0.13, 0.16, 0.2), vsg=0.6, vsd=0.24,
-        gates={"input": ("sg13_lv_pmos", 0.6, 0.5), "mirror": ("sg13_lv_nmos", 0.45, 0.25),
-               "load": ("sg13_lv_pmos", 0.6, 0.2)},
-        levels={"typical": "typ", "wcs": "wcs", "bcs": "bcs"},
-        settings={"bcs": -1, "typical": 0, "wcs": 1},
-        note="cgg and cgd the magnitudes of the PSP operating-point values (intrinsic, no overlap)"),
-}
 
 
 def units_text(kit):
@@ -103,13 +38,6 @@ def units_text(kit):
             f"{', '.join(gates[:-1])} and {gates[-1]}: the gate capacitance of W {GATE_WIDTH:g} um, "
             f"L {GATE_LENGTH:g} um per um^2 of gate, overlap included, at |VGS| and |VDS| of "
             + ", ".join(f"{vgs:g} and {vds:g} V" for _, vgs, vds in recipe.gates.values()))
-
-
-def _check_kit(name):
-    find_kit(name, built=False)
-    if name not in RECIPES:
-        raise GodwitError(f"--kit: the {name} passives are not built yet")
-    return RECIPES[name]
 
 
 def locked_corners(setup, root):
@@ -135,13 +63,13 @@ def includes(kit, corner):
     """The model lines of a corner, in the order of the kit's own library sections."""
     levels = RECIPES[kit].levels
     if kit == "sg13g2":
-        models = Path(_expand("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"))
+        models = Path(expand("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"))
         sections = ((models / "cornerMOSlv.lib", f"mos_{corner.process}"),
                     (models / "cornerRES.lib", f"res_{levels[corner.res]}"),
                     (models / "cornerCAP.lib", f"cap_{levels[corner.cap]}"))
         _checked([path for path, _ in sections], corner)
         return [f".lib {path} {section}" for path, section in sections]
-    combined = Path(_expand("$PDK_ROOT/sky130A/libs.tech/combined"))
+    combined = Path(expand("$PDK_ROOT/sky130A/libs.tech/combined"))
     rescap = f"res_{corner.res}__cap_{corner.cap}"
     names = [f"continuous/parameters_fet_{corner.process}.spice",
              f"continuous/parameters_res_{levels[corner.res]}.spice",
@@ -296,7 +224,7 @@ class Passives:
 
 
 def load_passives(root, kit):
-    _check_kit(kit)
+    find_recipe(kit)
     passives = Passives(Path(root) / "char" / kit / "passives.csv")
     if passives.kit != kit:
         raise GodwitError(f"{passives.path}: written for kit {passives.kit}, not {kit}")
@@ -308,7 +236,7 @@ def run(kit, root, say=print):
 
     Nothing is written unless every run succeeds.
     """
-    _check_kit(kit)
+    find_recipe(kit)
     setup = char_setup(kit)
     root = Path(root)
     chosen = corners(setup, root)

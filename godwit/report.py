@@ -3,8 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .engine import NOISE_PATHS, ROLES, failures, least
-from .kits import kit as find_kit
-from .passives import RECIPES
+from .kits import RECIPES, kit as find_kit
 from .errors import GodwitError, Infeasible, read_toml
 from .files import read_rows
 

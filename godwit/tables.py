@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .char import COLUMNS, read_summary, setup as char_setup
+from .char import COLUMNS, read_summary
 from .errors import GodwitError, TableError
 from .files import read_numbers
+from .kits import char_setup
 
 AXES = COLUMNS[:4]
 FIGURES = COLUMNS[4:]

@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from godwit.char import COLUMNS, SUMMARY, conditions as char_conditions, flicker, read_summary, setup, threshold
+from godwit.char import COLUMNS, SUMMARY, conditions as char_conditions, flicker, read_summary, threshold
 from godwit.compare import compare
 from godwit.errors import GodwitError
+from godwit.kits import char_setup
 from godwit.tables import Summary, load, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -221,7 +222,7 @@ def test_missing_table_names_the_file(tmp_path):
 def test_table_of_another_kit_or_condition_is_refused(tmp_path, kit, condition):
     folder = tmp_path / "char" / "sky130" / "tt"
     folder.mkdir(parents=True)
-    for device in setup("sky130").devices:
+    for device in char_setup("sky130").devices:
         write_table(folder / f"{device.name}.csv", kit=kit, condition=condition)
     with pytest.raises(GodwitError, match="do not name kit sky130 and condition tt"):
         load(tmp_path, "sky130", "tt")
@@ -332,20 +333,20 @@ def test_bad_option_is_refused(tmp_path, option, value):
 
 def test_every_condition_is_tabled():
     for kit in KITS:
-        names = {f"{device.name}.csv" for device in setup(kit).devices}
+        names = {f"{device.name}.csv" for device in char_setup(kit).devices}
         conditions = sorted(path.name for path in (CHAR / kit).iterdir() if path.is_dir())
         # the locked corners, the process corners at 27 C, and the crossings at a process and
         # temperature of their own
         assert conditions == sorted(["tt", "slow_hot", "fast_cold", "ss", "ff", "sf", "fs", "ff_hot_low", "ss_cold",
                                      "sf_hot", "sf_cold", "fs_hot", "fs_cold"])
-        assert conditions == sorted(condition.name for condition in char_conditions(setup(kit), ROOT))
+        assert conditions == sorted(condition.name for condition in char_conditions(char_setup(kit), ROOT))
         for condition in conditions:
             files = {path.name for path in (CHAR / kit / condition).iterdir()}
             assert files == names, (kit, condition)
             for name in files:
                 assert (CHAR / kit / condition / name).stat().st_size <= 1_000_000
         summary = read_summary(CHAR / kit / "summary.csv")
-        assert len(summary) == len(conditions) * len(names) * len(setup(kit).lengths)
+        assert len(summary) == len(conditions) * len(names) * len(char_setup(kit).lengths)
 
 
 # the committed tables are rebuilt from source, one condition of one device per kit
@@ -375,7 +376,7 @@ def test_rebuilt_table_equals_the_committed_one(tmp_path, kit):
     ours = [row for row in read_summary(root / "char" / kit / "summary.csv")]
     theirs = [row for row in read_summary(CHAR / kit / "summary.csv")
               if row["condition"] == condition and row["device"] == device]
-    assert len(ours) == len(theirs) == len(setup(kit).lengths)
+    assert len(ours) == len(theirs) == len(char_setup(kit).lengths)
     for mine, other in zip(ours, theirs):
         for key in SUMMARY[3:]:
             assert mine[key] == pytest.approx(other[key], rel=REBUILD_TOLERANCE), (key, mine["l"])
@@ -392,7 +393,7 @@ def comparison(request, tmp_path_factory):
 def test_each_figure_is_within_its_bound(comparison):
     kit, rows = comparison
     figures = {(row[0], row[1]) for row in rows}
-    assert figures == {(device.name, figure) for device in setup(kit).devices
+    assert figures == {(device.name, figure) for device in char_setup(kit).devices
                        for figure in ("vth", "beta_prime", "gm_id", "flicker")}
     bounds = {"vth": 50, "beta_prime": 10, "gm_id": 2, "flicker": 20}
     for device, figure, point, tabled, simulated, error, bound, unit in rows:
@@ -440,9 +441,10 @@ SHORT = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:gmid_short_
 
 @SHORT
 def test_gm_id_between_short_lengths_is_within_two_percent(tmp_path):
-    from godwit.char import Condition, operate, prepare
+    from godwit.char import Condition, operate
+    from godwit.ngspice import prepare
 
-    kit_setup = setup("sky130")
+    kit_setup = char_setup("sky130")
     device = next(device for device in kit_setup.devices if device.name == "pfet_01v8")
     length, vds, vsb = 0.165, 0.45, 0.15
     vgs = Summary(CHAR / "sky130" / "summary.csv").value(device.name, "tt", "vth", length) + 0.2123
@@ -479,9 +481,10 @@ def test_committed_document_is_that_of_the_committed_tables():
 # cases where the lookup misses a direct operating point, found by probing the tables
 
 def direct(kit, device_name, points, noise=False, folder=None):
-    from godwit.char import Condition, operate, prepare
+    from godwit.char import Condition, operate
+    from godwit.ngspice import prepare
 
-    kit_setup = setup(kit)
+    kit_setup = char_setup(kit)
     device = next(device for device in kit_setup.devices if device.name == device_name)
     condition = Condition("tt", "tt", kit_setup.supply, 27)
     return operate(kit_setup, condition, device, prepare(kit_setup, folder), points, noise=noise)
@@ -530,7 +533,7 @@ FLICKER = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:flicker_o
 def test_flicker_coefficient_predicts_other_sizes_within_twenty_percent(tmp_path, kit, device, width, length):
     summary = Summary(CHAR / kit / "summary.csv")
     vgs = summary.value(device, "tt", "vth", length) + 0.2
-    vds = setup(kit).vds_threshold
+    vds = char_setup(kit).vds_threshold
     found = direct(kit, device, [(width, length, vgs, vds, 0.0)], noise=True, folder=tmp_path / "run")[0]
     at10 = float(found["density"][np.flatnonzero(np.isclose(found["frequency"], 10.0))[0]]) ** 2
     kf, af = (summary.value(device, "tt", key, length) for key in ("kf", "af"))

@@ -4,12 +4,13 @@ from pathlib import Path
 
 import pytest
 
+from godwit.corners import Corner, crossings_config_text, read_crossings, table_conditions
 from godwit.devices import GmId, check_corners
 from godwit.engine import least
 from godwit.errors import GodwitError
 from godwit.passives import load_passives
 from godwit.report import write_measured
-from godwit.spec import Corner, crossings_config_text, read_crossings, read_limits, read_spec, table_conditions
+from godwit.spec import read_limits, read_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ldo_sky130.limits.toml"

@@ -11,9 +11,10 @@ import pytest
 from godwit.devices import GmId, SquareLaw
 from godwit.engine import (Circuit, analyse, as_sizing, common_window, damping_bounds, failures, require,
                            worst_pass_width)
+from godwit.corners import Corner
 from godwit.errors import GodwitError
 from godwit.passives import load_passives
-from godwit.spec import Corner, read_spec
+from godwit.spec import read_spec
 from godwit.tables import Point
 
 ROOT = Path(__file__).resolve().parents[1]

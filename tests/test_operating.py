@@ -5,9 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from godwit.char import setup
 from godwit.errors import GodwitError
-from godwit.kits import kit
+from godwit.kits import char_setup, kit
 from godwit.operating import Operating, load_operating, measure, read_bench, read_cell, read_operating
 from godwit.passives import corners
 
@@ -87,7 +86,7 @@ def test_committed_point_at_tt_and_1_ma():
 
 
 def test_rerun_equals_the_committed_point(tmp_path):
-    kit_setup = setup("sky130")
+    kit_setup = char_setup("sky130")
     corner = next(corner for corner in corners(kit_setup, ROOT) if corner.name == "tt")
     cell = read_cell(DESIGN / "rfc_ldo.spice", kit("sky130"))
     vout, vref = read_bench(DESIGN / "bench.inc")

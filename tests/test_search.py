@@ -421,7 +421,7 @@ def test_the_area_takes_the_larger_of_the_array_and_what_sits_under_it(order):
 
 
 def test_the_pass_length_must_be_one_of_the_measured_ones():
-    from godwit.passives import RECIPES
+    from godwit.kits import RECIPES
 
     for kit in ("sky130", "sg13g2"):
         recipe = RECIPES[kit]

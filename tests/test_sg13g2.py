@@ -27,9 +27,10 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 
 def ngspice(folder, name, lines):
     """Run a deck in a folder prepared as the characterisation prepares its own, and return its output."""
-    from godwit.char import prepare, setup
+    from godwit.kits import char_setup
+    from godwit.ngspice import prepare
 
-    kit_setup = setup("sg13g2")
+    kit_setup = char_setup("sg13g2")
     prepare(kit_setup, folder)
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -201,14 +202,16 @@ def test_the_least_saturation_voltage_against_the_table_read_directly():
 def test_what_mp_leaves_at_slow_hot_against_ngspice(tmp_path):
     """MP's VSG at slow_hot, 1 mA and VSD 0.24 V from the tables, held against a direct operating point of
     one 10 um finger of the 600 carrying its share of the current (a 10 mV error is about 25 % in current)."""
-    from godwit.char import Condition, operate, prepare, setup
+    from godwit.char import Condition, operate
+    from godwit.kits import char_setup
+    from godwit.ngspice import prepare
 
     spec = read_spec(ROOT, "sg13g2")
     corner = next(corner for corner in spec.corners if corner.name == "slow_hot")
     vsd = corner.vdd - spec.design["vout"]
     model = GmId(ROOT, "sg13g2")
     point = model.bias("pfet", "slow_hot", 6000.0, 0.13, 1e-3, vsd, 0.0)
-    kit_setup = setup("sg13g2")
+    kit_setup = char_setup("sg13g2")
     device = next(device for device in kit_setup.devices if device.polarity < 0)
     found = operate(kit_setup, Condition("slow_hot", corner.process, corner.vdd, corner.temp), device,
                     prepare(kit_setup, tmp_path / "run"), [(10.0, 0.13, point.vgs, vsd, 0.0)], noise=False)[0]
