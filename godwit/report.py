@@ -5,8 +5,7 @@ from pathlib import Path
 from .engine.checks import failures, least
 from .engine.circuit import ROLES
 from .engine.noise import NOISE_PATHS
-from .kits import kit as find_kit
-from .passives import RECIPES
+from .kits import RECIPES, kit as find_kit
 from .errors import GodwitError, Infeasible, read_toml
 from .files import read_rows
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from godwit.corners import Corner
 from godwit.devices import GmId, SquareLaw
 from godwit.engine.analysis import analyse
 from godwit.engine.checks import failures, require
@@ -16,7 +17,7 @@ from godwit.engine.parts import common_window, damping_bounds, worst_pass_width
 from godwit.engine.sizes import as_sizing
 from godwit.errors import GodwitError
 from godwit.passives import load_passives
-from godwit.spec import Corner, read_spec
+from godwit.spec import read_spec
 from godwit.tables import Point
 
 ROOT = Path(__file__).resolve().parents[1]

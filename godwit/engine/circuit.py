@@ -3,9 +3,7 @@ import dataclasses
 from scipy.optimize import brentq
 
 from ..errors import GodwitError, TableError
-from ..char import setup as char_setup
-from ..kits import kit as find_kit
-from ..passives import RECIPES
+from ..kits import RECIPES, char_setup, kit as find_kit
 from ..tables import Point
 
 # steps of 1.5 times by which the beta multiplier's search climbs above a device's leakage

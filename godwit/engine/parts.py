@@ -3,7 +3,7 @@ import math
 from scipy.optimize import brentq
 
 from ..errors import GodwitError, Infeasible, TableError
-from ..char import setup as char_setup
+from ..kits import char_setup
 from ..mismatch import ratio_sigma, unit_sigma
 from .circuit import LEAK_STEPS
 from .sizes import copies, fingered, snap
