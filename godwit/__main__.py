@@ -9,10 +9,11 @@ from .chardoc import write as write_char_doc
 from .compare import comparisons_text, compare as run_compare
 from .errors import GodwitError, Infeasible
 from .kits import KITS, kit as find_kit
+from .measured import write_measured
 from .netlist import check_views, write_views
 from .operating import run as run_operating
 from .passives import run as run_passives
-from .report import write_measured, write_sizings
+from .sizer import write_sizings
 from .sizing import read_sizing
 from .times import report
 

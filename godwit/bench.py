@@ -11,7 +11,7 @@ from . import char
 from .engine import failures
 from .errors import GodwitError
 from .kits import kit as find_kit
-from .report import write_sizings
+from .sizer import write_sizings
 
 # the single device (um and V) whose operating point stands for a kit without a netlist
 DEVICE_POINT = {"w": 10.0, "l": 1.0, "vgs": 0.6, "vds": 0.6, "vsb": 0.0}

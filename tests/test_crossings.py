@@ -8,7 +8,7 @@ from godwit.devices import GmId, check_corners
 from godwit.engine import least
 from godwit.errors import GodwitError
 from godwit.passives import load_passives
-from godwit.report import write_measured
+from godwit.measured import write_measured
 from godwit.spec import Corner, crossings_config_text, read_crossings, read_limits, read_spec, table_conditions
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -206,15 +206,19 @@ def test_a_device_below_the_tables_fails_its_saturation_check_even_where_its_vds
 
 
 def test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses(sized):
-    from godwit.report import _crossings
+    from godwit.kits import kit
+    from godwit.report.crossings import crossings
+    from godwit.sizer import Sized, Sizings, accuracy_limits
 
-    spec, *_, result = sized
+    spec, model, _, sizing, result = sized
     loop = result["crossings"]["ff_hot_low"]["loops"][0.001]
     measured = {("accuracy", "ff_hot_low", None): -3.1, ("phase_margin", "ff_hot_low", 0.001): loop["phase_margin"] - 10.5,
                 ("psrr", "ff_hot_low", 0.001): loop["psrr_10k_db"] - 2.9, ("noise", "ff_hot_low", 0.02): 60.0}
-    names = {"spec": "specs/sky130.toml", "crossings_measured": measured, "crossings_run": "a run",
+    names = {"spec": "specs/sky130.toml", "crossings_run": "a run",
              "crossings_file": "design/sky130/crossings_measured.csv"}
-    text = "\n".join(_crossings(spec, result, names))
+    sizings = Sizings(spec, kit("sky130"), Sized("gmid", model, sizing, result), Sized("square", None), names,
+                      crossings_measured=measured, accuracy=accuracy_limits(spec))
+    text = "\n".join(crossings(sizings))
     assert "| ff_hot_low | all | accuracy |  | -3.1000 |  | -2 to 2 | MISSED |" in text
     assert "| ff_hot_low | 20 | noise |  | 60.00 |  | at most 80 | met |" in text
     assert "1 predictions at the crossings miss:" in text and "- phase_margin at ff_hot_low and 1 mA" in text
@@ -224,22 +228,20 @@ def test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses(s
     ("phase_margin", 60.0, 50.0, 49.9), ("phase_margin", 40.0, 50.0, 50.1), ("psrr", 44.0, 41.0, 40.9),
     ("noise", 65.0, 50.01, 49.99), ("quiescent", 125.0, 100.01, 99.99), ("accuracy", -0.02, -0.01, -0.0099)])
 def test_a_prediction_is_outside_its_bound_just_past_it(row, predicted, inside, past):
-    from godwit.report import outside
+    from godwit.report.runs import outside
 
     assert not outside(row, predicted, inside)
     assert outside(row, predicted, past)
 
 
-def test_a_limits_file_without_the_accuracy_limits_is_named(sized, tmp_path):
-    from godwit.report import _crossings
+def test_a_limits_file_without_the_accuracy_limits_is_named(tmp_path):
+    from godwit.sizer import accuracy_limits
 
-    spec, *_, result = sized
+    spec = read_spec(ROOT, "sky130")
     text = LIMITS.read_text().replace('name = "accuracy"\n', 'name = "deviation"\n', 1)
     (tmp_path / "limits.toml").write_text(text)
-    names = {"spec": "specs/sky130.toml", "crossings_measured": {("noise", "ff_hot_low", 0.02): 60.0},
-             "crossings_run": "a run", "crossings_file": "crossings_measured.csv"}
     with pytest.raises(GodwitError, match="limits.toml: missing key spec.accuracy.min or spec.accuracy.max"):
-        _crossings(dataclasses.replace(spec, limits_path=tmp_path / "limits.toml"), result, names)
+        accuracy_limits(dataclasses.replace(spec, limits_path=tmp_path / "limits.toml"))
 
 
 def test_crossings_of_the_first_cut_are_refused(tmp_path):

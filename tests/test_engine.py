@@ -505,8 +505,9 @@ def test_corner_of_another_process_in_the_tables_is_refused(engine):
 @pytest.fixture(scope="module")
 def first_cut(engine):
     from godwit.engine import read_first_cut
+    from godwit.measured import read_measured
     from godwit.operating import load_operating
-    from godwit.report import operating_map, read_measured
+    from godwit.sizer import operating_map
 
     spec, model, passives, *_ = engine
     sizing = read_first_cut(DESIGN / "first_sizing.toml")
@@ -633,7 +634,7 @@ def test_gm_id_path_predicts_the_first_cut_phase_margin_at_fast_cold_within_ten_
 
 @pytest.fixture(scope="module")
 def scored(gmid):
-    from godwit.report import read_measured
+    from godwit.measured import read_measured
 
     spec, model, passives, sizing, result = gmid
     measured, line = read_measured(DESIGN / "measured.csv")
@@ -662,7 +663,7 @@ def test_gm_id_path_predicts_its_own_sizing_at_tt_within_the_benches_bounds(scor
 
 @pytest.mark.xfail(strict=True, reason="listed as godwit:miss:deviation_prediction in signoff/pending")
 def test_gm_id_path_predicts_the_output_deviation_within_a_factor_of_two(scored):
-    from godwit.report import predicted_deviation
+    from godwit.report.runs import predicted_deviation
 
     result, measured, _ = scored
     predicted, actual = predicted_deviation(result, "tt"), measured[("accuracy", "tt", None)]
@@ -712,7 +713,7 @@ def test_each_loop_margin_covers_the_largest_error_measured_at_the_locked_corner
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_largest_error_is_picked_whichever_its_sign_and_order(order):
-    from godwit.report import largest_errors
+    from godwit.report.runs import largest_errors
 
     rows = [["tt", "1", "phase_margin", "70.0", "65.0", ""], ["fast_cold", "20", "phase_margin", "80.0", "86.5", ""],
             ["tt", "20", "noise", "50.0", "40.0", ""], ["slow_hot", "20", "noise", "60.0", "62.0", ""],
@@ -730,7 +731,7 @@ def test_the_largest_error_is_picked_whichever_its_sign_and_order(order):
 def test_the_area_margin_is_set_beside_the_estimates_error_on_the_drawn_cell(estimate, drawn, margin, text):
     from types import SimpleNamespace
 
-    from godwit.report import _margins_against_errors
+    from godwit.report.runs import _margins_against_errors
 
     spec = SimpleNamespace(design={"margins": {"phase": 16.0, "psrr": 2.0, "noise": 0.15, "area": margin}})
     rows = [["fast_cold", "20", "phase_margin", "117.95", "99.20", ""]]
@@ -740,7 +741,7 @@ def test_the_area_margin_is_set_beside_the_estimates_error_on_the_drawn_cell(est
 
 
 def test_a_garbled_figure_among_the_errors_fails():
-    from godwit.report import largest_errors
+    from godwit.report.runs import largest_errors
 
     with pytest.raises(ValueError):
         largest_errors([["tt", "1", "psrr", "45.1", "n/a", ""]])

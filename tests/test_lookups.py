@@ -318,7 +318,7 @@ def signoff_run(folder, netlist_text):
 
 
 def test_measured_figures_are_copied_from_a_run_of_the_same_netlist(tmp_path):
-    from godwit.report import write_measured
+    from godwit.measured import write_measured
 
     netlist = tmp_path / "design" / "sky130" / "rfc_ldo.spice"
     netlist.parent.mkdir(parents=True)
@@ -328,7 +328,7 @@ def test_measured_figures_are_copied_from_a_run_of_the_same_netlist(tmp_path):
 
 
 def test_measured_figures_of_a_run_of_another_netlist_are_refused(tmp_path):
-    from godwit.report import write_measured
+    from godwit.measured import write_measured
 
     netlist = tmp_path / "design" / "sky130" / "rfc_ldo.spice"
     netlist.parent.mkdir(parents=True)

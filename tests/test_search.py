@@ -443,7 +443,7 @@ def test_every_device_under_fifty_millivolts_stands_in_pending_and_no_other(kit)
     import json
 
     from godwit.engine import Circuit, analyse, as_sizing
-    from godwit.report import thin_rows
+    from godwit.report.checks import thin_rows
 
     spec = read_spec(ROOT, kit)
     model, passives = GmId(ROOT, kit), load_passives(ROOT, kit)

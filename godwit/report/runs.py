@@ -1,0 +1,225 @@
+from .cells import ORDER, _figure, _label, _table
+
+# bounds of the proof, and of the design review's comparison with the benches
+BOUNDS = {"gm": 25.0, "cm_edge": 0.05, "phase_margin": 10.0, "psrr": 3.0, "noise": 30.0}
+
+
+def predicted_deviation(result, corner):
+    """The output deviation that the loop's DC gain leaves, the worst of the loads (%)."""
+    loops = result["corners"][corner]["loops"]
+    return min(-100 / (1 + 10 ** (loop["dc_gain_db"] / 20)) for loop in loops.values())
+
+
+def outside(row, predicted, actual):
+    """A prediction of a row that misses its measured figure by more than the comparison bound."""
+    if row in ("phase_margin", "psrr"):
+        return abs(predicted - actual) > BOUNDS[row]
+    if row in ("noise", "quiescent"):
+        return abs(predicted / actual - 1) * 100 > BOUNDS["noise" if row == "noise" else "gm"]
+    return not 0.5 <= predicted / actual <= 2
+
+
+def largest_errors(rows):
+    """The largest error, whichever its sign, of each loop figure and the noise among rows of corner, load,
+    row, predicted and measured: in deg and dB, and for the noise as a fraction of the measured figure. Each
+    is the error with its corner and load, or missing where no row of that figure was measured."""
+    largest = {}
+    for corner, load, row, predicted, actual, *_ in rows:
+        predicted, actual = float(predicted), float(actual)
+        if row in ("phase_margin", "psrr"):
+            error = abs(predicted - actual)
+        elif row == "noise":
+            error = abs(predicted / actual - 1)
+        else:
+            continue
+        if row not in largest or error > largest[row][0]:
+            largest[row] = (error, corner, load)
+    return largest
+
+
+def _margins_against_errors(spec, rows, result, area, spec_name):
+    """A sentence that sets each loop margin of the specs file beside the largest error measured for it."""
+    margins, largest = spec.design["margins"], largest_errors(rows)
+    parts = []
+    for row, key, label, unit, scale in (("phase_margin", "phase", "phase margin", "deg", 1),
+                                         ("psrr", "psrr", "PSRR", "dB", 1), ("noise", "noise", "noise", "%", 100)):
+        if row not in largest:
+            continue
+        error, corner, load = largest[row]
+        where = f"{corner} and {load} mA"
+        verdict = "covers it" if margins[key] >= error else "under it"
+        parts.append(f"{label} {margins[key] * scale:g} {unit} against {error * scale:.2f} {unit} "
+                     f"at {where} ({verdict})")
+    if area is not None:
+        error = 1 - result["area"][1] / area
+        verdict = "covers it" if margins["area"] >= error else "under it"
+        parts.append(f"area {margins['area'] * 100:g} % against an estimate {100 * abs(error):.1f} % "
+                     f"{'under' if error >= 0 else 'over'} the drawn cell ({verdict})")
+    if not parts:
+        return []
+    return [f"The margins of `{spec_name}` against the largest errors above, whichever their sign: "
+            + ", ".join(parts) + ".", ""]
+
+
+def against_run(sizings):
+    """The gm/ID path's predictions for its own sizing against the signoff run of that sizing."""
+    measured = sizings.measured
+    if measured is None:
+        return []
+    spec, result, names = sizings.spec, sizings.main.result, sizings.names
+    low, high = spec.design["load"]
+    corners = [corner.name for corner in spec.corners]
+    lines = ["## Predictions against the signoff run", "",
+             f"The figures that the signoff run measures, predicted by the gm/ID path for this sizing and measured "
+             f"by {names['run']} (`{names['measured']}`). The error is the prediction less the measured figure. The "
+             "output deviation is predicted from the loop's DC gain alone, and the measured one is the largest "
+             "deviation over the load bench's currents.", ""]
+    rows = []
+    for corner in corners:
+        found = result["corners"][corner]
+        for load, loop in sorted(found["loops"].items()):
+            for row, key, unit in (("phase_margin", "phase_margin", "deg"), ("psrr", "psrr_10k_db", "dB")):
+                value = measured.get((row, corner, load))
+                if value is not None:
+                    rows.append([corner, f"{load * 1e3:g}", row, f"{loop[key]:.2f}", f"{value:.2f}",
+                                 f"{loop[key] - value:+.2f} {unit}"])
+        value = measured.get(("noise", corner, high))
+        if value is not None:
+            noise = found["noise"][high]["total"] * 1e6
+            rows.append([corner, f"{high * 1e3:g}", "noise", f"{noise:.2f}", f"{value:.2f}",
+                         f"{100 * (noise / value - 1):+.1f} %"])
+        value = measured.get(("quiescent", corner, low))
+        if value is not None:
+            iq = sum(found["quiescent"].values()) * 1e6
+            rows.append([corner, f"{low * 1e3:g}", "quiescent", f"{iq:.2f}", f"{value:.2f}",
+                         f"{100 * (iq / value - 1):+.1f} %"])
+        value = measured.get(("accuracy", corner, None))
+        if value is not None:
+            deviation = predicted_deviation(result, corner)
+            rows.append([corner, "all", "accuracy", f"{deviation:.4f}", f"{value:.4f}",
+                         f"{deviation - value:+.4f} %"])
+    lines += _table(["corner", "load (mA)", "row", "predicted", "measured", "error"], rows)
+    area = measured.get(("area", "all", None))
+    if area is not None:
+        lines += [f"Cell area: {result['area'][1]:.0f} um2 estimated, {area:.0f} um2 measured.", ""]
+    misses = []
+    for corner, load, row, predicted, actual, _ in rows:
+        predicted, actual = float(predicted), float(actual)
+        if outside(row, predicted, actual):
+            where = f"{corner}, every load" if load == "all" else f"{corner} and {load} mA"
+            misses.append(f"{row} at {where}: {predicted:g} predicted, {actual:g} measured")
+    lines += [f"Outside the bounds of the first-cut comparison below (and a factor of 2 for the deviation), "
+              f"{len(misses)} predictions miss:", ""] + [f"- {miss}" for miss in misses] + [""]
+    lines += _margins_against_errors(spec, rows, result, area, names["spec"])
+    return lines
+
+
+def against_first_cut(sizings):
+    """Both paths' predictions for the first cut against what was measured on it."""
+    if not sizings.first_cut:
+        return []
+    names, first = sizings.names, sizings.first_results
+    labels = [_label(name) for name in first]
+    lines = ["## Predictions against the first cut", "",
+             "Both paths were run on the first cut's sizes, and their predictions are set against the figures "
+             f"that {names['first_run']} measured on the first cut's layout (`{names['first_measured']}`) and "
+             f"against the ngspice operating points of `{names['first_operating']}` (schematic netlist). A "
+             f"prediction that misses by more than the proof's bounds (gm {BOUNDS['gm']:g} %, phase margin "
+             f"{BOUNDS['phase_margin']:g} deg, PSRR {BOUNDS['psrr']:g} dB, noise {BOUNDS['noise']:g} %, and the gm "
+             "bound for the quiescent current) is listed at the end. The common-mode edges are not measured on "
+             "the first cut, because the proof sweeps them.", ""]
+    misses = {name: [] for name in first}
+    lines += _first_cut_loops(sizings, labels, misses)
+    lines += _first_cut_noise(sizings, labels, misses)
+    lines += _first_cut_bias(sizings, labels, misses)
+    lines += ["### Misses", ""]
+    for name, found in misses.items():
+        label = _label(name)
+        if found:
+            lines += [f"{len(found)} predictions of the {label} path miss the first cut's measured figures:", ""]
+            lines += [f"- {miss}" for miss in found] + [""]
+        else:
+            lines += [f"No prediction of the {label} path misses its bound.", ""]
+    return lines
+
+
+def _first_cut_loops(sizings, labels, misses):
+    """The phase margin and PSRR of each corner and load, measured and predicted on both paths."""
+    spec, first, measured = sizings.spec, sizings.first_results, sizings.first_measured
+    corners = [corner.name for corner in spec.corners]
+    rows = []
+    for corner in corners:
+        for load in sorted(first["gmid"]["corners"][corner]["loops"]):
+            pm = measured.get(("phase_margin", corner, load))
+            psrr = measured.get(("psrr", corner, load))
+            row = [corner, f"{load * 1e3:g}", _figure(pm, ".1f")]
+            for name, result in first.items():
+                loop = result["corners"][corner]["loops"][load]
+                row.append(f"{loop['phase_margin']:.1f}")
+                if pm is not None and abs(loop["phase_margin"] - pm) > BOUNDS["phase_margin"]:
+                    misses[name].append(f"phase margin at {corner} and {load * 1e3:g} mA: "
+                                        f"{loop['phase_margin']:.1f} deg predicted, {pm:.1f} deg measured")
+            row.append(_figure(psrr, ".1f"))
+            for name, result in first.items():
+                loop = result["corners"][corner]["loops"][load]
+                row.append(f"{loop['psrr_10k_db']:.1f}")
+                if psrr is not None and abs(loop["psrr_10k_db"] - psrr) > BOUNDS["psrr"]:
+                    misses[name].append(f"PSRR at {corner} and {load * 1e3:g} mA: {loop['psrr_10k_db']:.1f} dB "
+                                        f"predicted, {psrr:.1f} dB measured")
+            rows.append(row)
+    return _table(["corner", "load (mA)", "PM measured (deg)"] + labels + ["PSRR measured (dB)"] + labels, rows)
+
+
+def _first_cut_noise(sizings, labels, misses):
+    """The output noise and quiescent current of each corner, measured and predicted on both paths."""
+    spec, first, measured = sizings.spec, sizings.first_results, sizings.first_measured
+    low, high = spec.design["load"]
+    corners = [corner.name for corner in spec.corners]
+    rows = []
+    for corner in corners:
+        noise_measured = measured.get(("noise", corner, high))
+        iq_measured = measured.get(("quiescent", corner, low))
+        row = [corner, _figure(noise_measured, ".1f")]
+        for name, result in first.items():
+            noise = result["corners"][corner]["noise"][high]["total"] * 1e6
+            row.append(f"{noise:.1f}")
+            if noise_measured is not None and abs(noise / noise_measured - 1) * 100 > BOUNDS["noise"]:
+                misses[name].append(f"output noise at {corner}: {noise:.1f} uV predicted, {noise_measured:.1f} uV "
+                                    "measured")
+        row.append(_figure(iq_measured, ".1f"))
+        for name, result in first.items():
+            iq = sum(result["corners"][corner]["quiescent"].values()) * 1e6
+            row.append(f"{iq:.1f}")
+            if iq_measured is not None and abs(iq / iq_measured - 1) * 100 > BOUNDS["gm"]:
+                misses[name].append(f"quiescent current at {corner}: {iq:.1f} uA predicted, {iq_measured:.1f} uA "
+                                    "measured")
+        rows.append(row)
+    return _table(["corner", f"noise at {high * 1e3:g} mA measured (uV)"] + labels + ["Iq measured (uA)"] + labels,
+                  rows)
+
+
+def _first_cut_bias(sizings, labels, misses):
+    """The VGS and gm of each device at tt and the lightest load, in ngspice and predicted on both paths."""
+    first, operating = sizings.first_results, sizings.first_operating
+    low = sizings.spec.design["load"][0]
+    rows = []
+    for name in ORDER:
+        if name == "MS1" or ("tt", low, name) not in operating:
+            continue
+        actual = operating[("tt", low, name)]
+        row = [name, f"{actual['vgs']:.3f}"]
+        points = {path: result["corners"]["tt"]["states"][low]["devices"].get(path_name)
+                  for path, result in first.items() for path_name in [name]}
+        if any(point is None for point in points.values()):
+            continue
+        row += [f"{point.vgs:.3f}" for point in points.values()]
+        row.append(f"{actual['gm'] * 1e6:.1f}")
+        for path, point in points.items():
+            error = 100 * (point.gm / actual["gm"] - 1)
+            row.append(f"{point.gm * 1e6:.1f} ({error:+.0f} %)")
+            if abs(error) > BOUNDS["gm"]:
+                misses[path].append(f"gm of {name} at tt and {low * 1e3:g} mA: {point.gm * 1e6:.1f} uS predicted, "
+                                    f"{actual['gm'] * 1e6:.1f} uS in ngspice ({error:+.0f} %)")
+        rows.append(row)
+    lines = [f"Device bias at tt and {low * 1e3:g} mA:", ""]
+    return lines + _table(["device", "VGS in ngspice (V)"] + labels + ["gm in ngspice (uS)"] + labels, rows)
