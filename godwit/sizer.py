@@ -6,7 +6,7 @@ from pathlib import Path
 from .devices import GmId, SquareLaw, check_corners
 from .engine.analysis import analyse
 from .engine.checks import failures
-from .engine.circuit import Circuit
+from .engine.circuit import ROLES, Circuit
 from .engine.size import size
 from .engine.sizes import read_first_cut
 from .errors import GodwitError, Infeasible, read_toml
@@ -14,7 +14,6 @@ from .kits import kit as find_kit
 from .measured import read_measured, run_name
 from .operating import load_operating
 from .passives import check_settings, load_passives
-from .report.cells import ORDER
 from .report.document import document
 from .sizing import sizing_text, validate, write_sizing
 from .spec import read_spec
@@ -67,7 +66,7 @@ def operating_map(operating, corners, loads):
     """Measured VGS and gm by (corner, load, device), MP summed over its instances."""
     found = {}
     paths = {name: [path for path in operating.devices() if path.rsplit(".", 1)[-1].upper() == f"X{name}".upper()]
-             for name in ORDER if name != "MP"}
+             for name in ROLES if name != "MP"}
     paths["MP"] = [path for path in operating.devices() if path.upper().startswith("XMP")]
     for corner in corners:
         for load in loads:

@@ -17,7 +17,8 @@ def analyse(spec, circuit):
     # must keep its margins.
     crossings = {}
     for corner in spec.crossings:
-        states = {load: circuit.operate(corner.name, circuit.sizing.vref, load) for load in (d["load"][0], d["load"][1])}
+        states = {load: circuit.operate(corner.name, circuit.sizing.vref, load)
+                  for load in (d["load"][0], d["load"][1])}
         saturation_checks(checks, corner.name, states, d["load"], 0.0, "VDS - VDSsat >= 0")
         loops = loop_checks(spec, circuit, checks, corner.name, states)
         damping_check(spec, circuit, checks, corner.name, loops)

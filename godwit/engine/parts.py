@@ -235,7 +235,8 @@ def divider(spec, circuit):
             element = circuit.kit.divider_element(width)
         except GodwitError as error:
             raise GodwitError(f"{spec.path}: divider.widths: {error}") from None
-        length = max(resistor_length(circuit, corner.name, element, least / units, "divider unit") for corner in spec.corners)
+        length = max(resistor_length(circuit, corner.name, element, least / units, "divider unit")
+                     for corner in spec.corners)
         sigma = ratio_sigma(unit_sigma(circuit.kit.name, width, length), units, units_in)
         if sigma <= d["divider"]["ratio_spread"]:
             return {"units": units, "units_in": units_in, "unit_length": length, "unit_width": width,

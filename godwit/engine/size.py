@@ -105,8 +105,8 @@ def bias_legs(spec, circuit, notes, say):
     targets = {}
     for name, potential, role, length in (("MB8", "vbn1", "nfet", leg["leg_l"]), ("MB6", "vbn2", "nfet", leg["leg_l"]),
                                           ("MB10", "vbp2", "pfet", leg["vbp2_l"])):
-        sizing.devices[name], targets[potential] = place_leg(
-            spec, circuit, name, potential, role, length, {corner: window[potential] for corner, window in windows.items()})
+        edges = {corner: window[potential] for corner, window in windows.items()}
+        sizing.devices[name], targets[potential] = place_leg(spec, circuit, name, potential, role, length, edges)
     notes["targets"] = targets
     say("godwit size: Vbn1 {vbn1:.3f} V, Vbn2 {vbn2:.3f} V, Vbp2 {vbp2:.3f} V at tt".format(**targets))
 

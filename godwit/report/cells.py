@@ -5,13 +5,13 @@ ORDER = ("M0", "M1a", "M1b", "M2a", "M2b", "M3a", "M3b", "M4a", "M4b", "M11", "M
 LABELS = {"gmid": "gm/ID", "square": "square law"}
 
 
-def _table(head, rows):
+def table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    lines += ["| " + " | ".join(str(entry) for entry in row) + " |" for row in rows]
     return lines + [""]
 
 
-def _mv(value):
+def mv(value):
     return f"{value * 1e3:.0f}"
 
 
@@ -19,11 +19,11 @@ def _size(size):
     return f"{size['w']:g} / {size['l']:g} / {size['nf']}"
 
 
-def _where(check):
+def where_text(check):
     return check.corner + (f" {check.load * 1e3:g} mA" if check.load is not None else "")
 
 
-def _label(name):
+def path_label(name):
     return LABELS.get(name, name)
 
 
@@ -32,23 +32,23 @@ def _pass_size(sizing):
             "nf": sizing.passes["nf"] * sizing.passes["instances"]}
 
 
-def _sizes(sizing, name):
+def size_text(sizing, name):
     if sizing is None:
         return "none"
     return _size(_pass_size(sizing) if name == "MP" else sizing.devices[name])
 
 
-def _device_at(path, corner, load, name):
+def device_at(path, corner, load, name):
     if path.result is None:
         return None
     return path.result["corners"][corner]["states"][load]["devices"].get(name)
 
 
-def _cell(value, form, scale=1.0):
+def cell(value, form, scale=1.0):
     return "" if value is None else format(value * scale, form)
 
 
-def _difference(main, other, form, scale=1.0, relative=False):
+def difference(main, other, form, scale=1.0, relative=False):
     if main is None or other is None:
         return ""
     if relative:
@@ -56,11 +56,11 @@ def _difference(main, other, form, scale=1.0, relative=False):
     return format((main - other) * scale, form)
 
 
-def _figure(value, form):
+def figure_text(value, form):
     return "not measured" if value is None else format(value, form)
 
 
-def _corner(spec, name):
+def corner_setting(spec, name):
     corner = next(corner for corner in spec.corners if corner.name == name)
     return f"{corner.process}, {corner.vdd:g} V, {corner.temp:g} C"
 

@@ -1,5 +1,5 @@
 from ..engine.checks import failures, PROOF_MARGIN
-from .cells import _table, _where
+from .cells import table, where_text
 
 
 def checks(sizings):
@@ -8,21 +8,21 @@ def checks(sizings):
     ordered = sorted(result["checks"], key=lambda check: check.margin / (abs(check.limit) or 1.0))
     missed = [check for check in ordered if not check.met]
     met = [check for check in ordered if check.met]
-    row = lambda check: [check.name, _where(check), f"{check.value:.4g} {check.unit}", f"{check.limit:.4g}",
+    row = lambda check: [check.name, where_text(check), f"{check.value:.4g} {check.unit}", f"{check.limit:.4g}",
                          f"{check.margin:+.3g}"]
     if missed:
         lines = ["## Checks", "",
                  f"The gm/ID path holds {len(result['checks'])} inequalities at the {len(spec.corners)} corners and "
                  f"the {len(spec.crossings)} crossings, and this sizing misses {len(missed)} of them. It is written "
                  "with every miss, least relative margin first:", ""]
-        lines += _table(["check", "where", "value", "limit", "margin"], [row(check) for check in missed])
+        lines += table(["check", "where", "value", "limit", "margin"], [row(check) for check in missed])
         lines += ["The ten met checks with the least relative margin:", ""]
     else:
         lines = ["## Checks", "",
                  f"The gm/ID path holds {len(result['checks'])} inequalities at the {len(spec.corners)} corners and "
                  f"the {len(spec.crossings)} crossings, and every one is met. The ten with the least relative "
                  "margin:", ""]
-    lines += _table(["check", "where", "value", "limit", "margin"], [row(check) for check in met[:10]])
+    lines += table(["check", "where", "value", "limit", "margin"], [row(check) for check in met[:10]])
     if other.result:
         failed = failures(other.result)
         lines += [f"The square-law path holds {len(other.result['checks'])} inequalities by its own model, and "
@@ -56,7 +56,7 @@ def thin_margins(sizings):
             kind = "corner" if corner in locked else "crossing"
             rows.append([device, f"{corner} ({kind})", f"{load * 1e3:g}" if load is not None else "",
                          f"{margin * 1e3:.1f}", name])
-    return lines + _table(["device", "where", "load (mA)", "margin (mV)", "pending row"], rows)
+    return lines + table(["device", "where", "load (mA)", "margin (mV)", "pending row"], rows)
 
 
 def starved(sizings):
@@ -67,7 +67,7 @@ def starved(sizings):
     lines = ["These devices were driven below the tables' least VDS, where the model can't tell saturation, "
              "so each was read there and held to that VDS as its saturation voltage (the least VDS of each "
              "device and corner, V):", ""]
-    return lines + _table(["device", "corner", "VDS"], [[name, corner, f"{value:.3f}"] for (name, corner), value
+    return lines + table(["device", "corner", "VDS"], [[name, corner, f"{value:.3f}"] for (name, corner), value
                                                        in sorted(result["starved"].items())])
 
 
@@ -79,5 +79,5 @@ def clamped(sizings):
     lines = [f"The tables end at VSB {result['vsb_max']:g} V. The "
              "gm/ID path read these bodies there, because their source sits further above the bulk (the "
              "largest VSB of each device and corner, V):", ""]
-    return lines + _table(["device", "corner", "VSB"], [[name, corner, f"{value:.3f}"] for (name, corner), value
+    return lines + table(["device", "corner", "VSB"], [[name, corner, f"{value:.3f}"] for (name, corner), value
                                                        in sorted(result["clamped"].items())])

@@ -1,5 +1,5 @@
 from ..engine.checks import least
-from .cells import _table
+from .cells import table
 from .runs import BOUNDS, outside
 
 
@@ -18,7 +18,7 @@ def crossings(sizings):
              "crossing are read from the range of the locked corners. The tables depend on the process and the "
              "temperature alone, so a crossing at those of a locked corner reads that corner's tables, and the "
              "passives are measured at each crossing.", ""]
-    lines += _table(["crossing", "process", "vdd (V)", "temp (C)", "res", "cap", "tables"],
+    lines += table(["crossing", "process", "vdd (V)", "temp (C)", "res", "cap", "tables"],
                     [[c.name, c.process, f"{c.vdd:g}", f"{c.temp:g}", c.res, c.cap, tables[c.name]]
                      for c in spec.crossings])
     rows = []
@@ -32,7 +32,7 @@ def crossings(sizings):
                          f"{loop['phase_margin']:.1f}", f"{loop['loop_10k_db']:.1f}", f"{loop['psrr_10k_db']:.1f}",
                          f"{tightest.name.split()[-1]} at {tightest.load * 1e3:g} mA, {tightest.margin * 1e3:+.0f} mV"
                          if load == min(found["loops"]) else ""])
-    lines += _table(["crossing", "load (mA)", "crossover (MHz)", "PM (deg)", "loop gain 10 kHz (dB)",
+    lines += table(["crossing", "load (mA)", "crossover (MHz)", "PM (deg)", "loop gain 10 kHz (dB)",
                      "PSRR 10 kHz (dB)", "least saturation margin"], rows)
     least_rows = []
     for quantity, row, unit in (("phase_margin", "phase_margin", "deg"), ("psrr_10k_db", "psrr", "dB")):
@@ -40,7 +40,7 @@ def crossings(sizings):
             value, name, kind = least(result, quantity, load)
             least_rows.append([row, f"{load * 1e3:g}", f"{value:.1f} {unit}", f"{name} ({kind})"])
     lines += ["The least predicted figure of each loop check over the locked corners and the crossings:", ""]
-    lines += _table(["row", "load (mA)", "least", "where"], least_rows)
+    lines += table(["row", "load (mA)", "least", "where"], least_rows)
     return lines + _measured_crossings(sizings)
 
 
@@ -79,7 +79,7 @@ def _measured_crossings(sizings):
             rows.append([crossing.name, "all", "accuracy", "", f"{value:.4f}", "",
                          f"{accuracy['min']:g} to {accuracy['max']:g}",
                          "met" if accuracy["min"] <= value <= accuracy["max"] else "MISSED"])
-    lines += _table(["crossing", "load (mA)", "row", "predicted", "measured", "error", "limit", ""], rows)
+    lines += table(["crossing", "load (mA)", "row", "predicted", "measured", "error", "limit", ""], rows)
     lines += [f"Outside the bounds of the first-cut comparison (phase margin {BOUNDS['phase_margin']:g} deg, PSRR "
               f"{BOUNDS['psrr']:g} dB), {len(misses)} predictions at the crossings miss"
               + (":" if misses else "."), ""] + [f"- {miss}" for miss in misses] + ([""] if misses else [])

@@ -1,5 +1,5 @@
 from ..engine.circuit import ROLES
-from .cells import ORDER, _cell, _corner, _device_at, _difference, _label, _mv, _sizes, _table
+from .cells import ORDER, cell, corner_setting, device_at, difference, mv, path_label, size_text, table
 
 POTENTIALS = ("vbp1", "vbp2", "vbn1", "vbn2")
 
@@ -41,30 +41,30 @@ def devices(sizings):
                 f" The {kit.label} regulator has no hand sizing, so no first-cut column is given."), ""]
     rows = []
     for name in ORDER:
-        point = _device_at(main, "tt", low, name)
-        rows.append([name, ROLES[name], _sizes(sizing, name), _sizes(other.sizing, name)]
-                    + ([_sizes(first_cut, name)] if first_cut else [])
-                    + [_cell(point.id if point else None, ".3g", 1e6) or "off"])
-    lines += _table(["device", "type", "gm/ID path", "square-law path"] + (["first cut"] if first_cut else [])
+        point = device_at(main, "tt", low, name)
+        rows.append([name, ROLES[name], size_text(sizing, name), size_text(other.sizing, name)]
+                    + ([size_text(first_cut, name)] if first_cut else [])
+                    + [cell(point.id if point else None, ".3g", 1e6) or "off"])
+    lines += table(["device", "type", "gm/ID path", "square-law path"] + (["first cut"] if first_cut else [])
                     + ["ID at tt (uA)"], rows)
     for corner in corners:
         rows = []
         for name in ORDER:
-            one, full = _device_at(main, corner, low, name), _device_at(main, corner, high, name)
+            one, full = device_at(main, corner, low, name), device_at(main, corner, high, name)
             if one is None or name == "MS1":
                 continue
-            alt, alt_full = _device_at(other, corner, low, name), _device_at(other, corner, high, name)
-            rows.append([name, f"{one.id * 1e6:.4g}", f"{one.vgs:.3f}", _cell(alt.vgs if alt else None, ".3f"),
-                         _difference(one.vgs, alt.vgs if alt else None, ".0f", 1e3), f"{one.vds:.3f}",
-                         f"{one.vdsat:.3f}", _mv(one.vds - one.vdsat), _mv(full.vds - full.vdsat),
-                         _cell(alt_full.vds - alt_full.vdsat if alt_full else None, ".0f", 1e3),
-                         f"{one.gm * 1e6:.4g}", _cell(alt.gm if alt else None, ".4g", 1e6),
-                         _difference(one.gm, alt.gm if alt else None, "", relative=True)])
-        lines += [f"At {corner} ({_corner(spec, corner)}): ID, VDS and VDSsat of the gm/ID path at {low * 1e3:g} mA, "
+            alt, alt_full = device_at(other, corner, low, name), device_at(other, corner, high, name)
+            rows.append([name, f"{one.id * 1e6:.4g}", f"{one.vgs:.3f}", cell(alt.vgs if alt else None, ".3f"),
+                         difference(one.vgs, alt.vgs if alt else None, ".0f", 1e3), f"{one.vds:.3f}",
+                         f"{one.vdsat:.3f}", mv(one.vds - one.vdsat), mv(full.vds - full.vdsat),
+                         cell(alt_full.vds - alt_full.vdsat if alt_full else None, ".0f", 1e3),
+                         f"{one.gm * 1e6:.4g}", cell(alt.gm if alt else None, ".4g", 1e6),
+                         difference(one.gm, alt.gm if alt else None, "", relative=True)])
+        lines += [f"At {corner} ({corner_setting(spec, corner)}): ID, VDS and VDSsat of the gm/ID path at {low * 1e3:g} mA, "
                   f"VGS and gm of both paths with the gm/ID path's difference, and the saturation margin "
                   f"VDS - VDSsat (mV) of both paths at {low * 1e3:g} and {high * 1e3:g} mA. VGS and VDS are "
                   "magnitudes.", ""]
-        lines += _table(["device", "ID (uA)", "VGS gm/ID (V)", "VGS square", "diff (mV)", "VDS (V)", "VDSsat (V)",
+        lines += table(["device", "ID (uA)", "VGS gm/ID (V)", "VGS square", "diff (mV)", "VDS (V)", "VDSsat (V)",
                          f"margin {low * 1e3:g} mA", f"margin {high * 1e3:g} mA", f"square {high * 1e3:g} mA",
                          "gm gm/ID (uS)", "gm square", "diff (%)"], rows)
     return lines
@@ -87,9 +87,9 @@ def pass_device(sizings):
             continue
         notes = path.sizing.notes["pass"]
         widths = ", ".join(f"{width:.0f} at {corner}" for corner, width in notes["widths"].items())
-        rows.append([_label(path.name), widths, notes["worst"],
+        rows.append([path_label(path.name), widths, notes["worst"],
                      f"{path.sizing.passes['instances']} x {path.sizing.passes['w']:g}"])
-    lines += _table(["path", "widths needed (um)", "set by", "drawn (um)"], rows)
+    lines += table(["path", "widths needed (um)", "set by", "drawn (um)"], rows)
     lines += ["The gate reserve is ng less the OTA's output floor, and the last column gives the reserve that a "
               "quarter of MP would leave at the full load on the gm/ID path.", ""]
     rows = []
@@ -98,13 +98,13 @@ def pass_device(sizings):
         for load in (low, high):
             state = result["corners"][corner]["states"][load]
             mp = state["devices"]["MP"]
-            alt = _device_at(other, corner, load, "MP")
+            alt = device_at(other, corner, load, "MP")
             quarter = sizings.quarter[corner] if load == high else None
             vdd = next(item.vdd for item in spec.corners if item.name == corner)
-            rows.append([corner, f"{load * 1e3:g}", f"{mp.vgs:.3f}", _cell(alt.vgs if alt else None, ".3f"),
-                         f"{state['nodes']['ng']:.3f}", _mv(mp.vds - mp.vdsat), _mv(state["nodes"]["ng"] - floor),
-                         _mv(vdd - quarter - floor) if quarter is not None else ""])
-    lines += _table(["corner", "load (mA)", "VSG gm/ID (V)", "VSG square", "ng (V)", "saturation margin (mV)",
+            rows.append([corner, f"{load * 1e3:g}", f"{mp.vgs:.3f}", cell(alt.vgs if alt else None, ".3f"),
+                         f"{state['nodes']['ng']:.3f}", mv(mp.vds - mp.vdsat), mv(state["nodes"]["ng"] - floor),
+                         mv(vdd - quarter - floor) if quarter is not None else ""])
+    lines += table(["corner", "load (mA)", "VSG gm/ID (V)", "VSG square", "ng (V)", "saturation margin (mV)",
                      "gate reserve (mV)", "reserve of a quarter MP (mV)"], rows)
     return lines
 
@@ -127,8 +127,8 @@ def input_window(sizings):
         alt = other.result["corners"][corner]["windows"]["cm"] if other.result else None
         rows.append([corner, f"{w['cm_a'][0]:.3f} to {w['cm_a'][1]:.3f}", f"{w['cm_b'][0]:.3f} to {w['cm_b'][1]:.3f}",
                      f"{w['cm'][0]:.3f} to {w['cm'][1]:.3f}", f"{alt[0]:.3f} to {alt[1]:.3f}" if alt else "",
-                     f"{sizing.vref:.4f}", _mv(sizing.vref - w["cm"][0]), _mv(w["cm"][1] - sizing.vref)])
-    lines += _table(["corner", "M1a/M2a", "M1b/M2b", "window", "window, square law", "vref", "above the floor (mV)",
+                     f"{sizing.vref:.4f}", mv(sizing.vref - w["cm"][0]), mv(w["cm"][1] - sizing.vref)])
+    lines += table(["corner", "M1a/M2a", "M1b/M2b", "window", "window, square law", "vref", "above the floor (mV)",
                      "below the ceiling (mV)"], rows)
     return lines
 
@@ -150,7 +150,7 @@ def output_range(sizings):
         rows.append([corner, f"{w['out'][0]:.3f} to {w['out'][1]:.3f}", f"{alt[0]:.3f} to {alt[1]:.3f}" if alt else "",
                      f"{w['out_thesis'][0]:.3f} to {w['out_thesis'][1]:.3f}",
                      f"{found['states'][low]['nodes']['ng']:.3f}", f"{found['states'][high]['nodes']['ng']:.3f}"])
-    lines += _table(["corner", "drawn circuit", "square law", "equation 3.4", f"ng at {low * 1e3:g} mA",
+    lines += table(["corner", "drawn circuit", "square law", "equation 3.4", f"ng at {low * 1e3:g} mA",
                      f"ng at {high * 1e3:g} mA"], rows)
     return lines
 
@@ -178,10 +178,10 @@ def bias_potentials(sizings):
         for potential in POTENTIALS:
             a, b = found["windows"][potential]
             value = nodes[potential]
-            rows.append([corner, potential, f"{a:.3f} to {b:.3f}", f"{value:.3f}", _mv(value - a), _mv(b - value),
+            rows.append([corner, potential, f"{a:.3f} to {b:.3f}", f"{value:.3f}", mv(value - a), mv(b - value),
                          (f"{alt['windows'][potential][0]:.3f} to {alt['windows'][potential][1]:.3f}" if alt else ""),
-                         _cell(alt["states"][low]["nodes"][potential] if alt else None, ".3f")])
-    lines += _table(["corner", "potential", "window", "value", "above (mV)", "below (mV)", "window, square law",
+                         cell(alt["states"][low]["nodes"][potential] if alt else None, ".3f")])
+    lines += table(["corner", "potential", "window", "value", "above (mV)", "below (mV)", "window, square law",
                      "value, square law"], rows)
     lines += ["Where the printed equations of the reference thesis (section 3.1.3) and their derivations "
               "disagree, the derivation is used:", "",
@@ -200,11 +200,11 @@ def bias_potentials(sizings):
     for corner in corners:
         state = result["corners"][corner]["states"][low]
         alt = other.result["corners"][corner]["states"][low] if other.result else None
-        rows.append([corner, f"{state['unit'] * 1e6:.3f}", _cell(alt["unit"] if alt else None, ".3f", 1e6),
+        rows.append([corner, f"{state['unit'] * 1e6:.3f}", cell(alt["unit"] if alt else None, ".3f", 1e6),
                      f"{2 * state['ib'] * 1e6:.2f}", f"{result['corners'][corner]['elements_rs'] / 1e3:.2f}"])
     lines += [f"The beta multiplier (MB1 and MB2 of ratio {d['bias']['ratio']}) sets the unit current through Rs "
               f"({kit.bias[0]}, {sizing.bias['rs_length']:g} um on the gm/ID path), with MB2's body effect:", ""]
-    lines += _table(["corner", "unit current (uA)", "square law", "tail current 2Ib (uA)", "Rs (kOhm)"], rows)
+    lines += table(["corner", "unit current (uA)", "square law", "tail current 2Ib (uA)", "Rs (kOhm)"], rows)
     gm1 = result["corners"]["tt"]["states"][low]["devices"]["M1a"].gm
     rows = []
     for k in (2, 3, 4):
@@ -214,7 +214,7 @@ def bias_potentials(sizings):
               "density of the four input devices referred to the input, 8kT gamma (1 + K^2) / ((K + 1)^2 gm1), "
               "which rises slowly with K at a fixed gm1, because the b devices reach the output through the K:1 "
               f"mirrors. At tt and Ib = {d['ib'] * 1e6:g} uA on the gm/ID path (K = {d['k']} is drawn):", ""]
-    lines += _table(["K", "OTA gm (uS)", "OTA current (uA)", "input-pair noise density over 4kT gamma / gm1"],
+    lines += table(["K", "OTA gm (uS)", "OTA current (uA)", "input-pair noise density over 4kT gamma / gm1"],
                     rows)
     return lines
 
@@ -229,12 +229,12 @@ def quiescent_and_area(sizings):
         parts = result["corners"][corner]["quiescent"]
         alt = sum(other.result["corners"][corner]["quiescent"].values()) if other.result else None
         rows.append([corner] + [f"{value * 1e6:.1f}" for value in parts.values()]
-                    + [f"{sum(parts.values()) * 1e6:.1f}", _cell(alt, ".1f", 1e6)])
+                    + [f"{sum(parts.values()) * 1e6:.1f}", cell(alt, ".1f", 1e6)])
     lines = ["## Quiescent current and area", "",
              "The bias generator carries five unit currents (MB1, MB2 and the legs MB5, MB7 and MB9), and the "
              "start-up pull-up MS1 conducts with its gate at ground. Currents of the gm/ID path in uA, with the "
              "square-law total:", ""]
-    lines += _table(["corner"] + list(result["corners"]["tt"]["quiescent"]) + ["total", "square"], rows)
+    lines += table(["corner"] + list(result["corners"]["tt"]["quiescent"]) + ["total", "square"], rows)
     parts, area = result["area"]
     alt_area = other.result["area"][1] if other.result else None
     f = d["area"]

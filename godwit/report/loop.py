@@ -1,6 +1,6 @@
 from ..engine.noise import NOISE_PATHS
-from ..passives import RECIPES
-from .cells import _cell, _difference, _label, _table
+from ..kits import RECIPES
+from .cells import cell, difference, path_label, table
 
 SPREAD = {"sky130": "A / sqrt(W L), with A the kit's mismatch parameter sw_mm_sky130_fd_pr__res_xhigh_po",
           "sg13g2": "sqrt((smm_rsh / 100)^2 / (W L) + smm_w^2 / (W^2 L) + smm_l^2 / (W L^2)) with W and L in um, "
@@ -27,22 +27,22 @@ def output_noise(sizings):
         alt = other.result["corners"][corner]["noise"][high]["total"] if other.result else None
         rows.append([corner, f"{density[10.0]['thermal'] * 1e9:.1f}", f"{density[10.0]['flicker'] * 1e9:.1f}",
                      f"{density[1e4]['thermal'] * 1e9:.1f}", f"{density[1e4]['flicker'] * 1e9:.1f}",
-                     f"{noise['total'] * 1e6:.1f}", _cell(alt, ".1f", 1e6),
-                     _difference(noise["total"], alt, "", relative=True)])
+                     f"{noise['total'] * 1e6:.1f}", cell(alt, ".1f", 1e6),
+                     difference(noise["total"], alt, "", relative=True)])
     lines += [f"Input-referred densities of the gm/ID path (nV/rtHz), and the output noise from 10 Hz to 100 kHz at "
               f"{high * 1e3:g} mA (uV) of both paths:", ""]
-    lines += _table(["corner", "thermal 10 Hz", "flicker 10 Hz", "thermal 10 kHz", "flicker 10 kHz",
+    lines += table(["corner", "thermal 10 Hz", "flicker 10 Hz", "thermal 10 kHz", "flicker 10 kHz",
                      "output gm/ID", "output square", "diff (%)"], rows)
     rows = []
     for name in list(NOISE_PATHS) + ["divider"]:
         row = [name]
         for corner in corners:
             row.append(f"{result['corners'][corner]['noise'][high]['output'][name] * 1e6:.1f}")
-            row.append(_cell(other.result["corners"][corner]["noise"][high]["output"][name] if other.result else None,
+            row.append(cell(other.result["corners"][corner]["noise"][high]["output"][name] if other.result else None,
                              ".1f", 1e6))
         rows.append(row)
     lines += ["Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law path:", ""]
-    lines += _table(["contributor"] + [f"{corner} {label}" for corner in corners for label in ("gm/ID", "square")],
+    lines += table(["contributor"] + [f"{corner} {label}" for corner in corners for label in ("gm/ID", "square")],
                     rows)
     return lines
 
@@ -71,13 +71,13 @@ def divider(sizings):
             continue
         notes = path.sizing.notes["divider"]
         chosen = notes["chosen"]
-        rows.append([_label(path.name), f"{notes['window'][0]:.3f} to {notes['window'][1]:.3f}",
+        rows.append([path_label(path.name), f"{notes['window'][0]:.3f} to {notes['window'][1]:.3f}",
                      f"{chosen['units_in']}/{chosen['units']}", f"{chosen['unit_width']:g} x {chosen['unit_length']:g}",
                      f"{path.sizing.vref:.4f}", f"{chosen['spread'] * 100:.3f}"])
-    lines += _table(["path", "window with margin (V)", "n_in/N", "unit (um)", "vref (V)", "ratio spread (%)"], rows)
+    lines += table(["path", "window with margin (V)", "n_in/N", "unit (um)", "vref (V)", "ratio spread (%)"], rows)
     rows = [[corner, f"{result['corners'][corner]['elements']['divider'] / 1e3:.1f}",
              f"{d['vout'] / result['corners'][corner]['elements']['divider'] * 1e6:.2f}"] for corner in corners]
-    lines += _table(["corner", "Rf + Rin, gm/ID path (kOhm)", "current (uA)"], rows)
+    lines += table(["corner", "Rf + Rin, gm/ID path (kOhm)", "current (uA)"], rows)
     return lines
 
 
@@ -102,11 +102,11 @@ def compensation(sizings):
         if path.sizing is None:
             continue
         comp, e, rd = path.sizing.compensation, path.result["corners"]["tt"]["elements"], path.sizing.notes["rdamp"]
-        rows.append([_label(path.name), f"{comp['cc_units']} ({e['cc'] * 1e12:.2f} pF)",
+        rows.append([path_label(path.name), f"{comp['cc_units']} ({e['cc'] * 1e12:.2f} pF)",
                      f"{comp['rz_length']:g} ({e['rz'] / 1e3:.2f} kOhm)",
                      f"{comp['rdamp_length']:g} ({e['rdamp'] / 1e3:.2f} kOhm)",
                      f"{rd['low'] / 1e3:.2f} to {rd['high'] / 1e3:.2f}"])
-    lines += _table(["path", "Cc units", "Rz length (um)", "Rdamp length (um)", "Rdamp bounds, RF to damping (kOhm)"],
+    lines += table(["path", "Cc units", "Rz length (um)", "Rdamp length (um)", "Rdamp bounds, RF to damping (kOhm)"],
                     rows)
     if main.sizing.notes["rdamp"]["low"] > main.sizing.notes["rdamp"]["high"]:
         lines += ["The two bounds of Rdamp cross, so it is set at the damping bound and the RF bound is not met. "
@@ -126,12 +126,12 @@ def compensation(sizings):
         for load, loop in sorted(result["corners"][corner]["loops"].items()):
             alt = other.result["corners"][corner]["loops"][load] if other.result else None
             rows.append([corner, f"{load * 1e3:g}", f"{loop['crossover'] / 1e6:.2f}",
-                         _cell(alt["crossover"] if alt else None, ".2f", 1e-6), f"{loop['phase_margin']:.1f}",
-                         _cell(alt["phase_margin"] if alt else None, ".1f"),
-                         _difference(loop["phase_margin"], alt["phase_margin"] if alt else None, "+.1f"),
+                         cell(alt["crossover"] if alt else None, ".2f", 1e-6), f"{loop['phase_margin']:.1f}",
+                         cell(alt["phase_margin"] if alt else None, ".1f"),
+                         difference(loop["phase_margin"], alt["phase_margin"] if alt else None, "+.1f"),
                          f"{loop['gain_margin']:.1f}", f"{loop['loop_10k_db']:.1f}", f"{loop['psrr_10k_db']:.1f}",
-                         _cell(alt["psrr_10k_db"] if alt else None, ".1f"),
-                         _difference(loop["psrr_10k_db"], alt["psrr_10k_db"] if alt else None, "+.1f")])
-    lines += _table(["corner", "load (mA)", "crossover (MHz)", "square", "PM (deg)", "square", "diff",
+                         cell(alt["psrr_10k_db"] if alt else None, ".1f"),
+                         difference(loop["psrr_10k_db"], alt["psrr_10k_db"] if alt else None, "+.1f")])
+    lines += table(["corner", "load (mA)", "crossover (MHz)", "square", "PM (deg)", "square", "diff",
                      "gain margin (dB)", "loop gain 10 kHz (dB)", "PSRR 10 kHz (dB)", "square", "diff"], rows)
     return lines

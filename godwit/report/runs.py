@@ -1,4 +1,4 @@
-from .cells import ORDER, _figure, _label, _table
+from .cells import ORDER, figure_text, path_label, table
 
 # bounds of the proof, and of the design review's comparison with the benches
 BOUNDS = {"gm": 25.0, "cm_edge": 0.05, "phase_margin": 10.0, "psrr": 3.0, "noise": 30.0}
@@ -98,7 +98,7 @@ def against_run(sizings):
             deviation = predicted_deviation(result, corner)
             rows.append([corner, "all", "accuracy", f"{deviation:.4f}", f"{value:.4f}",
                          f"{deviation - value:+.4f} %"])
-    lines += _table(["corner", "load (mA)", "row", "predicted", "measured", "error"], rows)
+    lines += table(["corner", "load (mA)", "row", "predicted", "measured", "error"], rows)
     area = measured.get(("area", "all", None))
     if area is not None:
         lines += [f"Cell area: {result['area'][1]:.0f} um2 estimated, {area:.0f} um2 measured.", ""]
@@ -119,7 +119,7 @@ def against_first_cut(sizings):
     if not sizings.first_cut:
         return []
     names, first = sizings.names, sizings.first_results
-    labels = [_label(name) for name in first]
+    labels = [path_label(name) for name in first]
     lines = ["## Predictions against the first cut", "",
              "Both paths were run on the first cut's sizes, and their predictions are set against the figures "
              f"that {names['first_run']} measured on the first cut's layout (`{names['first_measured']}`) and "
@@ -134,7 +134,7 @@ def against_first_cut(sizings):
     lines += _first_cut_bias(sizings, labels, misses)
     lines += ["### Misses", ""]
     for name, found in misses.items():
-        label = _label(name)
+        label = path_label(name)
         if found:
             lines += [f"{len(found)} predictions of the {label} path miss the first cut's measured figures:", ""]
             lines += [f"- {miss}" for miss in found] + [""]
@@ -152,14 +152,14 @@ def _first_cut_loops(sizings, labels, misses):
         for load in sorted(first["gmid"]["corners"][corner]["loops"]):
             pm = measured.get(("phase_margin", corner, load))
             psrr = measured.get(("psrr", corner, load))
-            row = [corner, f"{load * 1e3:g}", _figure(pm, ".1f")]
+            row = [corner, f"{load * 1e3:g}", figure_text(pm, ".1f")]
             for name, result in first.items():
                 loop = result["corners"][corner]["loops"][load]
                 row.append(f"{loop['phase_margin']:.1f}")
                 if pm is not None and abs(loop["phase_margin"] - pm) > BOUNDS["phase_margin"]:
                     misses[name].append(f"phase margin at {corner} and {load * 1e3:g} mA: "
                                         f"{loop['phase_margin']:.1f} deg predicted, {pm:.1f} deg measured")
-            row.append(_figure(psrr, ".1f"))
+            row.append(figure_text(psrr, ".1f"))
             for name, result in first.items():
                 loop = result["corners"][corner]["loops"][load]
                 row.append(f"{loop['psrr_10k_db']:.1f}")
@@ -167,7 +167,7 @@ def _first_cut_loops(sizings, labels, misses):
                     misses[name].append(f"PSRR at {corner} and {load * 1e3:g} mA: {loop['psrr_10k_db']:.1f} dB "
                                         f"predicted, {psrr:.1f} dB measured")
             rows.append(row)
-    return _table(["corner", "load (mA)", "PM measured (deg)"] + labels + ["PSRR measured (dB)"] + labels, rows)
+    return table(["corner", "load (mA)", "PM measured (deg)"] + labels + ["PSRR measured (dB)"] + labels, rows)
 
 
 def _first_cut_noise(sizings, labels, misses):
@@ -179,14 +179,14 @@ def _first_cut_noise(sizings, labels, misses):
     for corner in corners:
         noise_measured = measured.get(("noise", corner, high))
         iq_measured = measured.get(("quiescent", corner, low))
-        row = [corner, _figure(noise_measured, ".1f")]
+        row = [corner, figure_text(noise_measured, ".1f")]
         for name, result in first.items():
             noise = result["corners"][corner]["noise"][high]["total"] * 1e6
             row.append(f"{noise:.1f}")
             if noise_measured is not None and abs(noise / noise_measured - 1) * 100 > BOUNDS["noise"]:
                 misses[name].append(f"output noise at {corner}: {noise:.1f} uV predicted, {noise_measured:.1f} uV "
                                     "measured")
-        row.append(_figure(iq_measured, ".1f"))
+        row.append(figure_text(iq_measured, ".1f"))
         for name, result in first.items():
             iq = sum(result["corners"][corner]["quiescent"].values()) * 1e6
             row.append(f"{iq:.1f}")
@@ -194,7 +194,7 @@ def _first_cut_noise(sizings, labels, misses):
                 misses[name].append(f"quiescent current at {corner}: {iq:.1f} uA predicted, {iq_measured:.1f} uA "
                                     "measured")
         rows.append(row)
-    return _table(["corner", f"noise at {high * 1e3:g} mA measured (uV)"] + labels + ["Iq measured (uA)"] + labels,
+    return table(["corner", f"noise at {high * 1e3:g} mA measured (uV)"] + labels + ["Iq measured (uA)"] + labels,
                   rows)
 
 
@@ -222,4 +222,4 @@ def _first_cut_bias(sizings, labels, misses):
                                     f"{actual['gm'] * 1e6:.1f} uS in ngspice ({error:+.0f} %)")
         rows.append(row)
     lines = [f"Device bias at tt and {low * 1e3:g} mA:", ""]
-    return lines + _table(["device", "VGS in ngspice (V)"] + labels + ["gm in ngspice (uS)"] + labels, rows)
+    return lines + table(["device", "VGS in ngspice (V)"] + labels + ["gm in ngspice (uS)"] + labels, rows)
