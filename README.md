@@ -151,3 +151,30 @@ The timing varies by up to a factor of two on this machine from run to run and f
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | doc/ | the design review, the device characterisation and the record of the searches |
 | tests/ | pytest tests, their cases and fixtures |
+
+The package `godwit/` is listed from the kits' facts upwards, and each module imports only modules listed before it.
+
+| module | contents |
+|---|---|
+| `errors.py`, `files.py` | the tool's errors, and the checked reading of TOML, CSV and number tables |
+| `kits.py` | the facts of each kit: device names, the characterisation settings and process corners, and how its passives are measured |
+| `corners.py` | the locked corners of a limits file and the crossings of a specs file |
+| `spec.py` | the specs file, the limits rows that the sizing is held to, the free choices, the study list and the search table |
+| `ngspice.py` | runs of ngspice through spicelib, one thread a run |
+| `char.py` | the device characterisation in ngspice and its tables |
+| `tables.py`, `devices.py` | the gm/ID tables and their lookups, and the gm/ID and square-law device models |
+| `compare.py`, `chardoc.py` | the comparison of tabled figures with a second ngspice run, and `doc/characterisation.md` |
+| `passives.py`, `mismatch.py` | the measured passives and pass-gate capacitances, and the mismatch of the divider units |
+| `netlist.py`, `sizing.py` | the netlist and `bench.inc` of a sizing, and `sizing.json` |
+| `operating.py` | the regulator's operating points in ngspice |
+| `engine/sizes.py` | the engine's form of every size, read from `sizing.json` or the hand sizing |
+| `engine/circuit.py` | the operating point of the regulator at a corner and load, the windows of the common-mode input, the OTA output and the bias potentials, and the values of the passive elements |
+| `engine/loop.py`, `engine/noise.py`, `engine/budgets.py` | the loop gain and PSRR by nodal analysis, the noise by contributor, and the quiescent current and area |
+| `engine/checks.py`, `engine/analysis.py` | the checks, and the analysis that holds a sizing to them at every corner and crossing |
+| `engine/parts.py`, `engine/size.py` | the sizing rule of each part, and the sizing that applies them in order |
+| `measured.py` | the figures of a signoff run |
+| `report/cells.py`, `report/runs.py`, `report/checks.py`, `report/crossings.py`, `report/design.py`, `report/loop.py`, `report/document.py` | the sizing report, one function a section, formatted from what the sizer hands over: the table cells, the predictions against measured runs, the checks, the crossings, the sized design, the noise, divider and loop, and the document in the order it prints |
+| `sizer.py` | `godwit size`: reads the inputs, sizes and analyses both paths and the first cut, and writes the sizing and its report |
+| `study.py`, `search.py` | the study of the specs file's alternatives, and the search of the free choices |
+| `bench.py`, `times.py` | the sizing benchmark, and the times of a signoff run |
+| `__main__.py` | the command line |
