@@ -323,26 +323,26 @@ def _missed_checks(plan, result):
     failed = failures(result)
     if not failed:
         return []
-    lines = ["## Missed checks", "", "| check | where | value | limit | margin |", "|---|---|---|---|---|"]
-    for check in sorted(failed, key=lambda check: check.margin / plan.scales[check.unit]):
-        value, limit, margin = _value(check)
-        lines.append(f"| {check.name} | {_where(check)} | {value} | {limit} | {margin} |")
-    lines.append("")
-    return lines
+    return ["## Missed checks", ""] + _check_table(plan, failed)
 
 
 def _nearest_checks(plan, result):
     """The ten met checks with the least margin over the scale of their unit."""
-    lines = ["## Checks nearest their limits", "",
-             "The ten met checks with the least margin, each over the scale of its unit.", "",
-             "| check | where | value | limit | margin |", "|---|---|---|---|---|"]
     met = sorted((check for check in result["checks"] if check.met),
                  key=lambda check: check.margin / plan.scales[check.unit])
-    for check in met[:10]:
+    return (["## Checks nearest their limits", "",
+             "The ten met checks with the least margin, each over the scale of its unit.", ""]
+            + _check_table(plan, met[:10]))
+
+
+def _check_table(plan, checks):
+    """A table of checks with their values, limits and margins, the least margin over the scale of its unit
+    first."""
+    lines = ["| check | where | value | limit | margin |", "|---|---|---|---|---|"]
+    for check in sorted(checks, key=lambda check: check.margin / plan.scales[check.unit]):
         value, limit, margin = _value(check)
         lines.append(f"| {check.name} | {_where(check)} | {value} | {limit} | {margin} |")
-    lines.append("")
-    return lines
+    return lines + [""]
 
 
 def _rank_by_generation(plan, generations):

@@ -37,21 +37,35 @@ class Sizings:
     first cut on each path by name, first_measured and first_operating the figures of its signoff
     run and its ngspice operating points, and measured and crossings_measured those of the signoff
     runs of this sizing. quarter is the VSG of a quarter of MP at the full load of each corner on
-    the gm/ID path, and names holds the files and runs that the report names.
+    the gm/ID path, and names holds the files and runs that the report names. The first cut's fields
+    are None for a kit without a hand sizing, and a run's figures are None where no run of this sizing
+    is recorded, as is accuracy, which the crossings' run alone needs.
     """
     spec: object
     kit: object
     main: Sized
     other: Sized
     names: dict
-    quarter: dict = None
-    first_cut: object = None
-    first_results: dict = None
-    first_measured: dict = None
-    first_operating: dict = None
-    measured: dict = None
-    crossings_measured: dict = None
-    accuracy: dict = None
+    quarter: dict
+    first_cut: object
+    first_results: dict
+    first_measured: dict
+    first_operating: dict
+    measured: dict
+    crossings_measured: dict
+    accuracy: dict
+
+    @property
+    def corners(self):
+        """The names of the locked corners, in the order of the limits file."""
+        return [corner.name for corner in self.spec.corners]
+
+    def by_corner(self):
+        """Each locked corner's name with its figures on the gm/ID path and on the square-law path, which
+        are None where that path found no sizing."""
+        other = self.other.result
+        return [(name, self.main.result["corners"][name], other["corners"][name] if other else None)
+                for name in self.corners]
 
 
 def check_feasible(result, path):

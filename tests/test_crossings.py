@@ -223,7 +223,8 @@ def test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses(s
     names = {"spec": "specs/sky130.toml", "crossings_run": "a run",
              "crossings_file": "design/sky130/crossings_measured.csv"}
     sizings = Sizings(spec, kit("sky130"), Sized("gmid", model, sizing, result), Sized("square", None), names,
-                      crossings_measured=measured, accuracy=accuracy_limits(spec))
+                      quarter=None, first_cut=None, first_results=None, first_measured=None, first_operating=None,
+                      measured=None, crossings_measured=measured, accuracy=accuracy_limits(spec))
     text = "\n".join(crossings(sizings))
     assert "| ff_hot_low | all | accuracy |  | -3.1000 |  | -2 to 2 | MISSED |" in text
     assert "| ff_hot_low | 20 | noise |  | 60.00 |  | at most 80 | met |" in text

@@ -32,7 +32,6 @@ def devices(sizings):
     sizing = main.sizing
     d = spec.design
     low, high = d["load"]
-    corners = [corner.name for corner in spec.corners]
     lines = ["## Devices", "",
              f"The OTA branch current Ib is {d['ib'] * 1e6:g} uA with K = {d['k']}, so each input device carries "
              f"Ib/2 and each folded branch (K - 1) Ib/2. The tail M0 is {d['bias']['tail_units']} units of MB4. "
@@ -47,7 +46,7 @@ def devices(sizings):
                     + [cell(point.id if point else None, ".3g", 1e6) or "off"])
     lines += table(["device", "type", "gm/ID path", "square-law path"] + (["first cut"] if first_cut else [])
                     + ["ID at tt (uA)"], rows)
-    for corner in corners:
+    for corner in sizings.corners:
         rows = []
         for name in ORDER:
             one, full = device_at(main, corner, low, name), device_at(main, corner, high, name)
@@ -75,7 +74,6 @@ def pass_device(sizings):
     spec, main, other = sizings.spec, sizings.main, sizings.other
     d = spec.design
     low, high = d["load"]
-    corners = [corner.name for corner in spec.corners]
     result = main.result
     lines = ["## Pass device", "",
              f"MP is sized for {high * 1e3:g} mA with the saturation margin of each corner ("
@@ -93,7 +91,7 @@ def pass_device(sizings):
     lines += ["The gate reserve is ng less the OTA's output floor, and the last column gives the reserve that a "
               "quarter of MP would leave at the full load on the gm/ID path.", ""]
     rows = []
-    for corner in corners:
+    for corner in sizings.corners:
         floor = result["corners"][corner]["windows"]["out"][0]
         for load in (low, high):
             state = result["corners"][corner]["states"][load]
@@ -111,9 +109,14 @@ def pass_device(sizings):
 
 def input_window(sizings):
     """The common-mode input window of each corner."""
-    spec, other = sizings.spec, sizings.other
-    sizing, result = sizings.main.sizing, sizings.main.result
-    corners = [corner.name for corner in spec.corners]
+    sizing = sizings.main.sizing
+    rows = []
+    for corner, found, square in sizings.by_corner():
+        w = found["windows"]
+        alt = square["windows"]["cm"] if square else None
+        rows.append([corner, f"{w['cm_a'][0]:.3f} to {w['cm_a'][1]:.3f}", f"{w['cm_b'][0]:.3f} to {w['cm_b'][1]:.3f}",
+                     f"{w['cm'][0]:.3f} to {w['cm'][1]:.3f}", f"{alt[0]:.3f} to {alt[1]:.3f}" if alt else "",
+                     f"{sizing.vref:.4f}", mv(sizing.vref - w["cm"][0]), mv(w["cm"][1] - sizing.vref)])
     lines = ["## Common-mode input window", "",
              "The edges are those of the drawn circuit at each corner. The lower edge of a half is where its "
              "input device leaves saturation (its drain, the folding node na or nb for M1a/M2a and the mirror "
@@ -121,13 +124,6 @@ def input_window(sizings):
              "input devices sit in their own well on the tail node, so their |VTHP| carries no body effect. "
              "The thesis's equation 3.3 bounds the same edges with the folding nodes at their extremes. Values "
              "in V.", ""]
-    rows = []
-    for corner in corners:
-        w = result["corners"][corner]["windows"]
-        alt = other.result["corners"][corner]["windows"]["cm"] if other.result else None
-        rows.append([corner, f"{w['cm_a'][0]:.3f} to {w['cm_a'][1]:.3f}", f"{w['cm_b'][0]:.3f} to {w['cm_b'][1]:.3f}",
-                     f"{w['cm'][0]:.3f} to {w['cm'][1]:.3f}", f"{alt[0]:.3f} to {alt[1]:.3f}" if alt else "",
-                     f"{sizing.vref:.4f}", mv(sizing.vref - w["cm"][0]), mv(w["cm"][1] - sizing.vref)])
     lines += table(["corner", "M1a/M2a", "M1b/M2b", "window", "window, square law", "vref", "above the floor (mV)",
                      "below the ceiling (mV)"], rows)
     return lines
@@ -135,21 +131,18 @@ def input_window(sizings):
 
 def output_range(sizings):
     """The OTA's output range of each corner and the gate voltage that MP needs."""
-    spec, other, result = sizings.spec, sizings.other, sizings.main.result
-    low, high = spec.design["load"]
-    corners = [corner.name for corner in spec.corners]
+    low, high = sizings.spec.design["load"]
+    rows = []
+    for corner, found, square in sizings.by_corner():
+        w = found["windows"]
+        alt = square["windows"]["out"] if square else None
+        rows.append([corner, f"{w['out'][0]:.3f} to {w['out'][1]:.3f}", f"{alt[0]:.3f} to {alt[1]:.3f}" if alt else "",
+                     f"{w['out_thesis'][0]:.3f} to {w['out_thesis'][1]:.3f}",
+                     f"{found['states'][low]['nodes']['ng']:.3f}", f"{found['states'][high]['nodes']['ng']:.3f}"])
     lines = ["## OTA output range", "",
              "The floor is where M6 leaves saturation (nb + VOV6) and the ceiling where M8 does (s10 - VOV8). "
              "Equation 3.4 gives VOV4a + VOV6 to VDD - VOV10 - VOV8, with the folding node and the PMOS cascode "
              "source at their extremes. The gate voltage that MP needs is ng. Values in V.", ""]
-    rows = []
-    for corner in corners:
-        found = result["corners"][corner]
-        w = found["windows"]
-        alt = other.result["corners"][corner]["windows"]["out"] if other.result else None
-        rows.append([corner, f"{w['out'][0]:.3f} to {w['out'][1]:.3f}", f"{alt[0]:.3f} to {alt[1]:.3f}" if alt else "",
-                     f"{w['out_thesis'][0]:.3f} to {w['out_thesis'][1]:.3f}",
-                     f"{found['states'][low]['nodes']['ng']:.3f}", f"{found['states'][high]['nodes']['ng']:.3f}"])
     lines += table(["corner", "drawn circuit", "square law", "equation 3.4", f"ng at {low * 1e3:g} mA",
                      f"ng at {high * 1e3:g} mA"], rows)
     return lines
@@ -157,11 +150,10 @@ def output_range(sizings):
 
 def bias_potentials(sizings):
     """The windows of the bias potentials, the thesis's equations, the beta multiplier and the choice of K."""
-    spec, kit, other = sizings.spec, sizings.kit, sizings.other
+    spec, kit = sizings.spec, sizings.kit
     sizing, result = sizings.main.sizing, sizings.main.result
     d = spec.design
     low = d["load"][0]
-    corners = [corner.name for corner in spec.corners]
     lines = ["## Bias potentials", "",
              "Each window is bounded by the saturation edges of the devices that the potential biases, with the "
              "body effect of each cascode at its edge. Vbp1 sets M0's current, so its window runs from the tail "
@@ -171,10 +163,8 @@ def bias_potentials(sizings):
              "where its smallest margin over the three corners is largest. Windows running past a rail are cut "
              "at it. Values in V.", ""]
     rows = []
-    for corner in corners:
-        found = result["corners"][corner]
+    for corner, found, alt in sizings.by_corner():
         nodes = found["states"][low]["nodes"]
-        alt = other.result["corners"][corner] if other.result else None
         for potential in POTENTIALS:
             a, b = found["windows"][potential]
             value = nodes[potential]
@@ -197,11 +187,11 @@ def bias_potentials(sizings):
               "- The printed forms use one VTHN. On the drawn circuit M11, M12, M5 and M6 have their sources "
               "above ground, so their thresholds carry the body effect.", ""]
     rows = []
-    for corner in corners:
-        state = result["corners"][corner]["states"][low]
-        alt = other.result["corners"][corner]["states"][low] if other.result else None
+    for corner, found, square in sizings.by_corner():
+        state = found["states"][low]
+        alt = square["states"][low] if square else None
         rows.append([corner, f"{state['unit'] * 1e6:.3f}", cell(alt["unit"] if alt else None, ".3f", 1e6),
-                     f"{2 * state['ib'] * 1e6:.2f}", f"{result['corners'][corner]['elements_rs'] / 1e3:.2f}"])
+                     f"{2 * state['ib'] * 1e6:.2f}", f"{found['elements_rs'] / 1e3:.2f}"])
     lines += [f"The beta multiplier (MB1 and MB2 of ratio {d['bias']['ratio']}) sets the unit current through Rs "
               f"({kit.bias[0]}, {sizing.bias['rs_length']:g} um on the gm/ID path), with MB2's body effect:", ""]
     lines += table(["corner", "unit current (uA)", "square law", "tail current 2Ib (uA)", "Rs (kOhm)"], rows)
@@ -223,11 +213,10 @@ def quiescent_and_area(sizings):
     """The quiescent current of each corner by part, and the area estimate."""
     spec, other, result = sizings.spec, sizings.other, sizings.main.result
     d = spec.design
-    corners = [corner.name for corner in spec.corners]
     rows = []
-    for corner in corners:
-        parts = result["corners"][corner]["quiescent"]
-        alt = sum(other.result["corners"][corner]["quiescent"].values()) if other.result else None
+    for corner, found, square in sizings.by_corner():
+        parts = found["quiescent"]
+        alt = sum(square["quiescent"].values()) if square else None
         rows.append([corner] + [f"{value * 1e6:.1f}" for value in parts.values()]
                     + [f"{sum(parts.values()) * 1e6:.1f}", cell(alt, ".1f", 1e6)])
     lines = ["## Quiescent current and area", "",

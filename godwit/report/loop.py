@@ -10,9 +10,16 @@ SPREAD = {"sky130": "A / sqrt(W L), with A the kit's mismatch parameter sw_mm_sk
 
 def output_noise(sizings):
     """The input-referred noise densities and the output noise of each corner, by contributor."""
-    spec, other, result = sizings.spec, sizings.other, sizings.main.result
-    high = spec.design["load"][1]
-    corners = [corner.name for corner in spec.corners]
+    high = sizings.spec.design["load"][1]
+    rows = []
+    for corner, found, square in sizings.by_corner():
+        noise = found["noise"][high]
+        density = noise["density"]
+        alt = square["noise"][high]["total"] if square else None
+        rows.append([corner, f"{density[10.0]['thermal'] * 1e9:.1f}", f"{density[10.0]['flicker'] * 1e9:.1f}",
+                     f"{density[1e4]['thermal'] * 1e9:.1f}", f"{density[1e4]['flicker'] * 1e9:.1f}",
+                     f"{noise['total'] * 1e6:.1f}", cell(alt, ".1f", 1e6),
+                     difference(noise["total"], alt, "", relative=True)])
     lines = ["## Noise", "",
              "The OTA's noise is referred to its input through the gain of each device's drain current to the "
              "output, which is 1 for M1a, M2a, M3a, M4a, M9 and M10 and K for M1b, M2b, M3b and M4b, whose "
@@ -20,15 +27,6 @@ def output_noise(sizings):
              "cascodes and the tail are left out, because their noise is degenerated or common-mode, and so "
              "are the bias generator and MP, whose noise the loop suppresses. The divider's thermal noise is "
              "added at fb. Below the crossover the output noise is the input noise over the divider ratio.", ""]
-    rows = []
-    for corner in corners:
-        noise = result["corners"][corner]["noise"][high]
-        density = noise["density"]
-        alt = other.result["corners"][corner]["noise"][high]["total"] if other.result else None
-        rows.append([corner, f"{density[10.0]['thermal'] * 1e9:.1f}", f"{density[10.0]['flicker'] * 1e9:.1f}",
-                     f"{density[1e4]['thermal'] * 1e9:.1f}", f"{density[1e4]['flicker'] * 1e9:.1f}",
-                     f"{noise['total'] * 1e6:.1f}", cell(alt, ".1f", 1e6),
-                     difference(noise["total"], alt, "", relative=True)])
     lines += [f"Input-referred densities of the gm/ID path (nV/rtHz), and the output noise from 10 Hz to 100 kHz at "
               f"{high * 1e3:g} mA (uV) of both paths:", ""]
     lines += table(["corner", "thermal 10 Hz", "flicker 10 Hz", "thermal 10 kHz", "flicker 10 kHz",
@@ -36,24 +34,21 @@ def output_noise(sizings):
     rows = []
     for name in list(NOISE_PATHS) + ["divider"]:
         row = [name]
-        for corner in corners:
-            row.append(f"{result['corners'][corner]['noise'][high]['output'][name] * 1e6:.1f}")
-            row.append(cell(other.result["corners"][corner]["noise"][high]["output"][name] if other.result else None,
-                             ".1f", 1e6))
+        for _, found, square in sizings.by_corner():
+            row.append(f"{found['noise'][high]['output'][name] * 1e6:.1f}")
+            row.append(cell(square["noise"][high]["output"][name] if square else None, ".1f", 1e6))
         rows.append(row)
     lines += ["Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law path:", ""]
-    lines += table(["contributor"] + [f"{corner} {label}" for corner in corners for label in ("gm/ID", "square")],
-                    rows)
+    head = ["contributor"] + [f"{corner} {label}" for corner in sizings.corners for label in ("gm/ID", "square")]
+    lines += table(head, rows)
     return lines
 
 
 def divider(sizings):
     """The divider's least resistance, its units on both paths and its current at each corner."""
     spec, kit, main, other = sizings.spec, sizings.kit, sizings.main, sizings.other
-    result = main.result
     d = spec.design
     low = d["load"][0]
-    corners = [corner.name for corner in spec.corners]
     least = d["divider"]["raise"] * d["vout"] / (d["divider"]["fraction"] * low)
     lines = ["## Divider", "",
              f"The divider may draw at most {d['divider']['fraction'] * 100:g} % of the {low * 1e3:g} mA minimum "
@@ -75,8 +70,8 @@ def divider(sizings):
                      f"{chosen['units_in']}/{chosen['units']}", f"{chosen['unit_width']:g} x {chosen['unit_length']:g}",
                      f"{path.sizing.vref:.4f}", f"{chosen['spread'] * 100:.3f}"])
     lines += table(["path", "window with margin (V)", "n_in/N", "unit (um)", "vref (V)", "ratio spread (%)"], rows)
-    rows = [[corner, f"{result['corners'][corner]['elements']['divider'] / 1e3:.1f}",
-             f"{d['vout'] / result['corners'][corner]['elements']['divider'] * 1e6:.2f}"] for corner in corners]
+    rows = [[corner, f"{found['elements']['divider'] / 1e3:.1f}", f"{d['vout'] / found['elements']['divider'] * 1e6:.2f}"]
+            for corner, found, _ in sizings.by_corner()]
     lines += table(["corner", "Rf + Rin, gm/ID path (kOhm)", "current (uA)"], rows)
     return lines
 
@@ -84,10 +79,8 @@ def divider(sizings):
 def compensation(sizings):
     """Cc, Rz and Rdamp on both paths, and the loop at each corner and load."""
     spec, kit, main, other = sizings.spec, sizings.kit, sizings.main, sizings.other
-    result = main.result
     d = spec.design
     low = d["load"][0]
-    corners = [corner.name for corner in spec.corners]
     lines = ["## Compensation and loop", "",
              f"Cc is set for a crossover of {d['crossover'] / 1e6:g} MHz at tt from (Rin/(Rf + Rin)) Gm / (2 pi Cc) "
              f"in units of {RECIPES[kit.name].mim[0]} {d['compensation']['cc_width']:g} um by "
@@ -114,17 +107,10 @@ def compensation(sizings):
                   "included), so the RF bound is large. The 1 GHz injection bench that would measure the effect "
                   "is not built yet, and the miss is listed in `signoff/pending` as `godwit:miss:rdamp_rf_bound`.",
                   ""]
-    lines += ["The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and vout, with the "
-              "OTA as a transconductance whose output conductance is split between vdd and ground, MP as gm and "
-              "gds, its gate capacitances from the passives file, 1 nF at the output and the divider as a load. "
-              "Three poles that the first cut's signoff run showed to matter are included: the divider's tap "
-              "resistance with the input devices' gate capacitance, the K:1 mirror gates (ga, gb) and the PMOS "
-              "mirror gate (d7), each gate capacitance from its measured value per area. The crossover is the last "
-              "unity crossing below 1 GHz.", ""]
     rows = []
-    for corner in corners:
-        for load, loop in sorted(result["corners"][corner]["loops"].items()):
-            alt = other.result["corners"][corner]["loops"][load] if other.result else None
+    for corner, found, square in sizings.by_corner():
+        for load, loop in sorted(found["loops"].items()):
+            alt = square["loops"][load] if square else None
             rows.append([corner, f"{load * 1e3:g}", f"{loop['crossover'] / 1e6:.2f}",
                          cell(alt["crossover"] if alt else None, ".2f", 1e-6), f"{loop['phase_margin']:.1f}",
                          cell(alt["phase_margin"] if alt else None, ".1f"),
@@ -132,6 +118,13 @@ def compensation(sizings):
                          f"{loop['gain_margin']:.1f}", f"{loop['loop_10k_db']:.1f}", f"{loop['psrr_10k_db']:.1f}",
                          cell(alt["psrr_10k_db"] if alt else None, ".1f"),
                          difference(loop["psrr_10k_db"], alt["psrr_10k_db"] if alt else None, "+.1f")])
+    lines += ["The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and vout, with the "
+              "OTA as a transconductance whose output conductance is split between vdd and ground, MP as gm and "
+              "gds, its gate capacitances from the passives file, 1 nF at the output and the divider as a load. "
+              "Three poles that the first cut's signoff run showed to matter are included: the divider's tap "
+              "resistance with the input devices' gate capacitance, the K:1 mirror gates (ga, gb) and the PMOS "
+              "mirror gate (d7), each gate capacitance from its measured value per area. The crossover is the last "
+              "unity crossing below 1 GHz.", ""]
     lines += table(["corner", "load (mA)", "crossover (MHz)", "square", "PM (deg)", "square", "diff",
                      "gain margin (dB)", "loop gain 10 kHz (dB)", "PSRR 10 kHz (dB)", "square", "diff"], rows)
     return lines

@@ -68,14 +68,13 @@ def against_run(sizings):
         return []
     spec, result, names = sizings.spec, sizings.main.result, sizings.names
     low, high = spec.design["load"]
-    corners = [corner.name for corner in spec.corners]
     lines = ["## Predictions against the signoff run", "",
              f"The figures that the signoff run measures, predicted by the gm/ID path for this sizing and measured "
              f"by {names['run']} (`{names['measured']}`). The error is the prediction less the measured figure. The "
              "output deviation is predicted from the loop's DC gain alone, and the measured one is the largest "
              "deviation over the load bench's currents.", ""]
     rows = []
-    for corner in corners:
+    for corner in sizings.corners:
         found = result["corners"][corner]
         for load, loop in sorted(found["loops"].items()):
             for row, key, unit in (("phase_margin", "phase_margin", "deg"), ("psrr", "psrr_10k_db", "dB")):
@@ -145,27 +144,21 @@ def against_first_cut(sizings):
 
 def _first_cut_loops(sizings, labels, misses):
     """The phase margin and PSRR of each corner and load, measured and predicted on both paths."""
-    spec, first, measured = sizings.spec, sizings.first_results, sizings.first_measured
-    corners = [corner.name for corner in spec.corners]
+    first, measured = sizings.first_results, sizings.first_measured
     rows = []
-    for corner in corners:
+    for corner in sizings.corners:
         for load in sorted(first["gmid"]["corners"][corner]["loops"]):
-            pm = measured.get(("phase_margin", corner, load))
-            psrr = measured.get(("psrr", corner, load))
-            row = [corner, f"{load * 1e3:g}", figure_text(pm, ".1f")]
-            for name, result in first.items():
-                loop = result["corners"][corner]["loops"][load]
-                row.append(f"{loop['phase_margin']:.1f}")
-                if pm is not None and abs(loop["phase_margin"] - pm) > BOUNDS["phase_margin"]:
-                    misses[name].append(f"phase margin at {corner} and {load * 1e3:g} mA: "
-                                        f"{loop['phase_margin']:.1f} deg predicted, {pm:.1f} deg measured")
-            row.append(figure_text(psrr, ".1f"))
-            for name, result in first.items():
-                loop = result["corners"][corner]["loops"][load]
-                row.append(f"{loop['psrr_10k_db']:.1f}")
-                if psrr is not None and abs(loop["psrr_10k_db"] - psrr) > BOUNDS["psrr"]:
-                    misses[name].append(f"PSRR at {corner} and {load * 1e3:g} mA: {loop['psrr_10k_db']:.1f} dB "
-                                        f"predicted, {psrr:.1f} dB measured")
+            row = [corner, f"{load * 1e3:g}"]
+            for row_name, key, label, unit in (("phase_margin", "phase_margin", "phase margin", "deg"),
+                                               ("psrr", "psrr_10k_db", "PSRR", "dB")):
+                value = measured.get((row_name, corner, load))
+                row.append(figure_text(value, ".1f"))
+                for name, result in first.items():
+                    predicted = result["corners"][corner]["loops"][load][key]
+                    row.append(f"{predicted:.1f}")
+                    if value is not None and abs(predicted - value) > BOUNDS[row_name]:
+                        misses[name].append(f"{label} at {corner} and {load * 1e3:g} mA: {predicted:.1f} {unit} "
+                                            f"predicted, {value:.1f} {unit} measured")
             rows.append(row)
     return table(["corner", "load (mA)", "PM measured (deg)"] + labels + ["PSRR measured (dB)"] + labels, rows)
 
@@ -174,9 +167,8 @@ def _first_cut_noise(sizings, labels, misses):
     """The output noise and quiescent current of each corner, measured and predicted on both paths."""
     spec, first, measured = sizings.spec, sizings.first_results, sizings.first_measured
     low, high = spec.design["load"]
-    corners = [corner.name for corner in spec.corners]
     rows = []
-    for corner in corners:
+    for corner in sizings.corners:
         noise_measured = measured.get(("noise", corner, high))
         iq_measured = measured.get(("quiescent", corner, low))
         row = [corner, figure_text(noise_measured, ".1f")]
