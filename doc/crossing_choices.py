@@ -15,7 +15,10 @@ import numpy
 import scipy
 
 from godwit.devices import GmId
-from godwit.engine import Circuit, analyse, failures, size
+from godwit.engine.analysis import analyse
+from godwit.engine.checks import failures
+from godwit.engine.circuit import Circuit
+from godwit.engine.size import size
 from godwit.passives import load_passives
 from godwit.spec import read_spec
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rfc_ldo import LAYERS, ROOT, TOP, LayoutError, shown, word  # noqa: E402
 
-from godwit.engine import area_estimate  # noqa: E402
+from godwit.engine.budgets import area_estimate  # noqa: E402
 from godwit.errors import GodwitError, read_toml  # noqa: E402
 from godwit.kits import kit as find_kit  # noqa: E402
 from godwit.netlist import BIAS, OTA  # noqa: E402
