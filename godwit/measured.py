@@ -8,6 +8,10 @@ from .files import read_rows
 
 MEASURED = ("phase_margin", "psrr", "noise", "quiescent", "area", "accuracy")
 MEASURED_FIELDS = ("row", "corner", "load", "value", "unit")
+# the rows that the comparisons divide by
+POSITIVE = ("noise", "quiescent", "area")
+# bounds of the proof, and of the design review's comparison with the benches
+BOUNDS = {"gm": 25.0, "cm_edge": 0.05, "phase_margin": 10.0, "psrr": 3.0, "noise": 30.0}
 
 
 def read_measured(path):
@@ -15,6 +19,8 @@ def read_measured(path):
     rows = read_rows(path, MEASURED_FIELDS, "godwit measured", numeric=(3,), key=(0, 1, 2))
     found = {}
     for row, corner, load, value, _ in rows:
+        if row in POSITIVE and not value > 0:
+            raise GodwitError(f"{path}: {row} at {corner}: the figure {value:g} is not positive")
         try:
             found[(row, corner, float(load) if load else None)] = value
         except ValueError:
@@ -91,3 +97,31 @@ def write_measured(folder, target, commit, sizing=None, netlist=None, config="si
 def run_name(first_line):
     """The run named in a measured file's first line."""
     return first_line.split("(", 1)[-1].rstrip(")") if "(" in first_line else first_line
+
+
+def outside(row, predicted, actual):
+    """A prediction of a row that misses its measured figure by more than the comparison bound: the
+    quiescent current is held to the bound of gm, and any other row to a factor of 2."""
+    if row in ("phase_margin", "psrr"):
+        return abs(predicted - actual) > BOUNDS[row]
+    if row in ("noise", "quiescent", "gm"):
+        return abs(predicted / actual - 1) * 100 > BOUNDS["noise" if row == "noise" else "gm"]
+    return not 0.5 <= predicted / actual <= 2
+
+
+def largest_errors(rows):
+    """The largest error, whichever its sign, of each loop figure and the noise among rows of corner, load,
+    row, predicted and measured: in deg and dB, and for the noise as a fraction of the measured figure. Each
+    is the error with its corner and load, or missing where no row of that figure was measured."""
+    largest = {}
+    for corner, load, row, predicted, actual, *_ in rows:
+        predicted, actual = float(predicted), float(actual)
+        if row in ("phase_margin", "psrr"):
+            error = abs(predicted - actual)
+        elif row == "noise":
+            error = abs(predicted / actual - 1)
+        else:
+            continue
+        if row not in largest or error > largest[row][0]:
+            largest[row] = (error, corner, load)
+    return largest

@@ -4,9 +4,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .devices import GmId, SquareLaw, check_corners
-from .engine.analysis import analyse
-from .engine.checks import failures
+from .engine.analysis import analyse, predicted_deviation
+from .engine.checks import failures, least
 from .engine.circuit import ROLES, Circuit
+from .engine.noise import k_choices
 from .engine.size import size
 from .engine.sizes import read_first_cut
 from .errors import GodwitError, Infeasible, read_toml
@@ -37,7 +38,10 @@ class Sizings:
     first cut on each path by name, first_measured and first_operating the figures of its signoff
     run and its ngspice operating points, and measured and crossings_measured those of the signoff
     runs of this sizing. quarter is the VSG of a quarter of MP at the full load of each corner on
-    the gm/ID path, and names holds the files and runs that the report names. The first cut's fields
+    the gm/ID path, deviations the output deviation that its loop's DC gain leaves at each corner,
+    least_loops the least phase margin and PSRR over the corners and crossings at each load of their
+    rows (where there are crossings), and k_choices the OTA's figures for each K at the drawn gm1 and
+    Ib. names holds the files and runs that the report names. The first cut's fields
     are None for a kit without a hand sizing, and a run's figures are None where no run of this sizing
     is recorded, as is accuracy, which the crossings' run alone needs.
     """
@@ -47,6 +51,9 @@ class Sizings:
     other: Sized
     names: dict
     quarter: dict
+    deviations: dict
+    least_loops: list
+    k_choices: list
     first_cut: object
     first_results: dict
     first_measured: dict
@@ -187,6 +194,19 @@ def quarter_gates(spec, path):
                                          corner.vdd - sizing.vout, 0.0).vgs for corner in spec.corners}
 
 
+def predictions(spec, path):
+    """What the report sets beside the analysis of a path: the VSG of a quarter of MP, the output
+    deviation at each corner, the least loop figures and the OTA's figures for each K."""
+    result, low = path.result, spec.design["load"][0]
+    deviations = {corner.name: predicted_deviation(result, corner.name) for corner in spec.corners}
+    least_loops = [(row, load, unit, least(result, quantity, load))
+                   for quantity, row, unit in (("phase_margin", "phase_margin", "deg"), ("psrr_10k_db", "psrr", "dB"))
+                   for load in spec.rows[row].loads] if spec.crossings else []
+    gm1 = result["corners"]["tt"]["states"][low]["devices"]["M1a"].gm
+    return {"quarter": quarter_gates(spec, path), "deviations": deviations, "least_loops": least_loops,
+            "k_choices": k_choices(gm1, spec.design["ib"])}
+
+
 def file_names(root, kit_name, spec, run, first_run, crossings_run):
     """The files that the report names, and the runs that measured its figures."""
     folder = f"design/{kit_name}"
@@ -248,7 +268,7 @@ def write_sizings(root, kit_name, say=print, out=None, misses=False):
     accuracy = accuracy_limits(spec) if spec.crossings and crossings_measured else None
     names = file_names(root, kit_name, spec, run, first_run, crossings_run)
 
-    sizings = Sizings(spec, kit, main, other, names, quarter=quarter_gates(spec, main), first_cut=first_cut,
+    sizings = Sizings(spec, kit, main, other, names, **predictions(spec, main), first_cut=first_cut,
                       first_results=first_results, first_measured=first_measured, first_operating=first_operating,
                       measured=measured, crossings_measured=crossings_measured, accuracy=accuracy)
     write_outputs(folder if out is None else Path(out), sizings, data, digest, say)

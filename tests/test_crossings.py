@@ -214,7 +214,7 @@ def test_a_device_below_the_tables_fails_its_saturation_check_even_where_its_vds
 def test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses(sized):
     from godwit.kits import kit
     from godwit.report.crossings import crossings
-    from godwit.sizer import Sized, Sizings, accuracy_limits
+    from godwit.sizer import Sized, Sizings, accuracy_limits, predictions
 
     spec, model, _, sizing, result = sized
     loop = result["crossings"]["ff_hot_low"]["loops"][0.001]
@@ -222,9 +222,10 @@ def test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses(s
                 ("psrr", "ff_hot_low", 0.001): loop["psrr_10k_db"] - 2.9, ("noise", "ff_hot_low", 0.02): 60.0}
     names = {"spec": "specs/sky130.toml", "crossings_run": "a run",
              "crossings_file": "design/sky130/crossings_measured.csv"}
-    sizings = Sizings(spec, kit("sky130"), Sized("gmid", model, sizing, result), Sized("square", None), names,
-                      quarter=None, first_cut=None, first_results=None, first_measured=None, first_operating=None,
-                      measured=None, crossings_measured=measured, accuracy=accuracy_limits(spec))
+    main = Sized("gmid", model, sizing, result)
+    sizings = Sizings(spec, kit("sky130"), main, Sized("square", None), names, **predictions(spec, main),
+                      first_cut=None, first_results=None, first_measured=None, first_operating=None, measured=None,
+                      crossings_measured=measured, accuracy=accuracy_limits(spec))
     text = "\n".join(crossings(sizings))
     assert "| ff_hot_low | all | accuracy |  | -3.1000 |  | -2 to 2 | MISSED |" in text
     assert "| ff_hot_low | 20 | noise |  | 60.00 |  | at most 80 | met |" in text
@@ -233,9 +234,10 @@ def test_the_report_holds_each_crossing_figure_to_its_row_and_lists_the_misses(s
 
 @pytest.mark.parametrize("row, predicted, inside, past", [
     ("phase_margin", 60.0, 50.0, 49.9), ("phase_margin", 40.0, 50.0, 50.1), ("psrr", 44.0, 41.0, 40.9),
-    ("noise", 65.0, 50.01, 49.99), ("quiescent", 125.0, 100.01, 99.99), ("accuracy", -0.02, -0.01, -0.0099)])
+    ("noise", 65.0, 50.01, 49.99), ("quiescent", 125.0, 100.01, 99.99), ("gm", 125.0, 100.01, 99.99),
+    ("gm", 75.0, 99.99, 100.01), ("accuracy", -0.02, -0.01, -0.0099)])
 def test_a_prediction_is_outside_its_bound_just_past_it(row, predicted, inside, past):
-    from godwit.report.runs import outside
+    from godwit.measured import outside
 
     assert not outside(row, predicted, inside)
     assert outside(row, predicted, past)

@@ -469,6 +469,25 @@ def test_missing_input_is_named(sizing_project, name):
     assert nothing_written(root)
 
 
+@pytest.mark.parametrize("name, row", [("measured.csv", "noise,tt,0.02,"), ("first_cut_measured.csv", "quiescent,tt,0.001,"),
+                                       ("measured.csv", "area,all,,")])
+@pytest.mark.parametrize("value", ["0", "-1"])
+def test_a_measured_figure_that_a_comparison_divides_by_must_be_positive(sizing_project, name, row, value):
+    root = sizing_project
+    path = root / "design" / "sky130" / name
+    lines = path.read_text().splitlines(keepends=True)
+    found = [n for n, line in enumerate(lines) if line.startswith(row)]
+    assert found, row
+    fields = lines[found[0]].split(",")
+    fields[3] = value
+    lines[found[0]] = ",".join(fields)
+    path.write_text("".join(lines))
+    result = godwit(root, *SIZE)
+    assert result.returncode == 2, result.stderr
+    assert f"{name}: {row.split(',')[0]} at {row.split(',')[1]}: the figure {value} is not positive" in result.stderr
+    assert nothing_written(root)
+
+
 def test_missing_corner_in_the_tables_is_named(sizing_project):
     root = sizing_project
     path = root / "char" / "sky130" / "summary.csv"
@@ -667,7 +686,7 @@ def test_gm_id_path_predicts_its_own_sizing_at_tt_within_the_benches_bounds(scor
 
 @pytest.mark.xfail(strict=True, reason="listed as godwit:miss:deviation_prediction in signoff/pending")
 def test_gm_id_path_predicts_the_output_deviation_within_a_factor_of_two(scored):
-    from godwit.report.runs import predicted_deviation
+    from godwit.engine.analysis import predicted_deviation
 
     result, measured, _ = scored
     predicted, actual = predicted_deviation(result, "tt"), measured[("accuracy", "tt", None)]
@@ -717,7 +736,7 @@ def test_each_loop_margin_covers_the_largest_error_measured_at_the_locked_corner
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_largest_error_is_picked_whichever_its_sign_and_order(order):
-    from godwit.report.runs import largest_errors
+    from godwit.measured import largest_errors
 
     rows = [["tt", "1", "phase_margin", "70.0", "65.0", ""], ["fast_cold", "20", "phase_margin", "80.0", "86.5", ""],
             ["tt", "20", "noise", "50.0", "40.0", ""], ["slow_hot", "20", "noise", "60.0", "62.0", ""],
@@ -745,7 +764,7 @@ def test_the_area_margin_is_set_beside_the_estimates_error_on_the_drawn_cell(est
 
 
 def test_a_garbled_figure_among_the_errors_fails():
-    from godwit.report.runs import largest_errors
+    from godwit.measured import largest_errors
 
     with pytest.raises(ValueError):
         largest_errors([["tt", "1", "psrr", "45.1", "n/a", ""]])

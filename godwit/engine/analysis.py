@@ -141,3 +141,9 @@ def loop_checks(spec, circuit, checks, name, states=None):
         require(checks, "PSRR at 10 kHz", f"PSRR >= {row.limit:g} + {d['margins']['psrr']:g} dB", name, load,
                 at(load)["psrr_10k_db"], row.limit + d["margins"]["psrr"], "min", "dB")
     return loops
+
+
+def predicted_deviation(result, corner):
+    """The output deviation that the loop's DC gain leaves, the worst of the loads (%)."""
+    loops = result["corners"][corner]["loops"]
+    return min(-100 / (1 + 10 ** (loop["dc_gain_db"] / 20)) for loop in loops.values())

@@ -14,6 +14,13 @@ NOISE_PATHS = {"M1a": 1, "M2a": 1, "M1b": "K", "M2b": "K", "M3a": 1, "M4a": 1, "
                "M9": 1, "M10": 1}
 
 
+def k_choices(gm1, ib, ks=(2, 3, 4)):
+    """For each K at the input devices' gm1 and the branch current Ib: the OTA's transconductance
+    (K + 1) gm1, its current (K + 1) Ib, and the thermal noise density of the four input devices
+    referred to the input over 4kT gamma / gm1, 2 (1 + K^2) / (K + 1)^2."""
+    return [(k, (k + 1) * gm1, (k + 1) * ib, 2 * (1 + k ** 2) / (k + 1) ** 2) for k in ks]
+
+
 def noise_terms(circuit, corner, state, frequencies):
     """Input-referred thermal and flicker densities (V^2/Hz) of each OTA device at each frequency."""
     temperature = circuit.corners[corner].temp + KELVIN

@@ -240,6 +240,6 @@ def divider(spec, circuit):
         sigma = ratio_sigma(unit_sigma(circuit.kit.name, width, length), units, units_in)
         if sigma <= d["divider"]["ratio_spread"]:
             return {"units": units, "units_in": units_in, "unit_length": length, "unit_width": width,
-                    "vref": d["vout"] * units_in / units, "spread": sigma}
+                    "vref": d["vout"] * units_in / units, "spread": sigma, "least": least}
     raise GodwitError(f"divider: {units_in}/{units} keeps the ratio spread within {d['divider']['ratio_spread'] * 100:g} "
                       f"% at none of the widths of divider.widths ({', '.join(f'{w:g}' for w in d['divider']['widths'])} um)")

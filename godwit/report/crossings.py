@@ -1,6 +1,5 @@
-from ..engine.checks import least
+from ..measured import BOUNDS, outside
 from .cells import table
-from .runs import BOUNDS, outside
 
 
 def crossings(sizings):
@@ -34,11 +33,8 @@ def crossings(sizings):
                          if load == min(found["loops"]) else ""])
     lines += table(["crossing", "load (mA)", "crossover (MHz)", "PM (deg)", "loop gain 10 kHz (dB)",
                      "PSRR 10 kHz (dB)", "least saturation margin"], rows)
-    least_rows = []
-    for quantity, row, unit in (("phase_margin", "phase_margin", "deg"), ("psrr_10k_db", "psrr", "dB")):
-        for load in spec.rows[row].loads:
-            value, name, kind = least(result, quantity, load)
-            least_rows.append([row, f"{load * 1e3:g}", f"{value:.1f} {unit}", f"{name} ({kind})"])
+    least_rows = [[row, f"{load * 1e3:g}", f"{value:.1f} {unit}", f"{name} ({kind})"]
+                  for row, load, unit, (value, name, kind) in sizings.least_loops]
     lines += ["The least predicted figure of each loop check over the locked corners and the crossings:", ""]
     lines += table(["row", "load (mA)", "least", "where"], least_rows)
     return lines + _measured_crossings(sizings)

@@ -150,8 +150,7 @@ def output_range(sizings):
 
 def bias_potentials(sizings):
     """The windows of the bias potentials, the thesis's equations, the beta multiplier and the choice of K."""
-    spec, kit = sizings.spec, sizings.kit
-    sizing, result = sizings.main.sizing, sizings.main.result
+    spec, kit, sizing = sizings.spec, sizings.kit, sizings.main.sizing
     d = spec.design
     low = d["load"][0]
     lines = ["## Bias potentials", "",
@@ -195,11 +194,8 @@ def bias_potentials(sizings):
     lines += [f"The beta multiplier (MB1 and MB2 of ratio {d['bias']['ratio']}) sets the unit current through Rs "
               f"({kit.bias[0]}, {sizing.bias['rs_length']:g} um on the gm/ID path), with MB2's body effect:", ""]
     lines += table(["corner", "unit current (uA)", "square law", "tail current 2Ib (uA)", "Rs (kOhm)"], rows)
-    gm1 = result["corners"]["tt"]["states"][low]["devices"]["M1a"].gm
-    rows = []
-    for k in (2, 3, 4):
-        rows.append([k, f"{(k + 1) * gm1 * 1e6:.0f}", f"{(k + 1) * d['ib'] * 1e6:.0f}",
-                     f"{2 * (1 + k ** 2) / (k + 1) ** 2:.3f}"])
+    rows = [[k, f"{gm * 1e6:.0f}", f"{current * 1e6:.0f}", f"{density:.3f}"]
+            for k, gm, current, density in sizings.k_choices]
     lines += [f"K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and the thermal noise "
               "density of the four input devices referred to the input, 8kT gamma (1 + K^2) / ((K + 1)^2 gm1), "
               "which rises slowly with K at a fixed gm1, because the b devices reach the output through the K:1 "

@@ -49,7 +49,7 @@ def divider(sizings):
     spec, kit, main, other = sizings.spec, sizings.kit, sizings.main, sizings.other
     d = spec.design
     low = d["load"][0]
-    least = d["divider"]["raise"] * d["vout"] / (d["divider"]["fraction"] * low)
+    least = main.sizing.notes["divider"]["chosen"]["least"]
     lines = ["## Divider", "",
              f"The divider may draw at most {d['divider']['fraction'] * 100:g} % of the {low * 1e3:g} mA minimum "
              f"load, so Rf + Rin is at least {least / d['divider']['raise'] / 1e3:g} kOhm, raised "

@@ -1,41 +1,5 @@
+from ..measured import BOUNDS, largest_errors, outside
 from .cells import ORDER, figure_text, path_label, table
-
-# bounds of the proof, and of the design review's comparison with the benches
-BOUNDS = {"gm": 25.0, "cm_edge": 0.05, "phase_margin": 10.0, "psrr": 3.0, "noise": 30.0}
-
-
-def predicted_deviation(result, corner):
-    """The output deviation that the loop's DC gain leaves, the worst of the loads (%)."""
-    loops = result["corners"][corner]["loops"]
-    return min(-100 / (1 + 10 ** (loop["dc_gain_db"] / 20)) for loop in loops.values())
-
-
-def outside(row, predicted, actual):
-    """A prediction of a row that misses its measured figure by more than the comparison bound."""
-    if row in ("phase_margin", "psrr"):
-        return abs(predicted - actual) > BOUNDS[row]
-    if row in ("noise", "quiescent"):
-        return abs(predicted / actual - 1) * 100 > BOUNDS["noise" if row == "noise" else "gm"]
-    return not 0.5 <= predicted / actual <= 2
-
-
-def largest_errors(rows):
-    """The largest error, whichever its sign, of each loop figure and the noise among rows of corner, load,
-    row, predicted and measured: in deg and dB, and for the noise as a fraction of the measured figure. Each
-    is the error with its corner and load, or missing where no row of that figure was measured."""
-    largest = {}
-    for corner, load, row, predicted, actual, *_ in rows:
-        predicted, actual = float(predicted), float(actual)
-        if row in ("phase_margin", "psrr"):
-            error = abs(predicted - actual)
-        elif row == "noise":
-            error = abs(predicted / actual - 1)
-        else:
-            continue
-        if row not in largest or error > largest[row][0]:
-            largest[row] = (error, corner, load)
-    return largest
-
 
 def _margins_against_errors(spec, rows, result, area, spec_name):
     """A sentence that sets each loop margin of the specs file beside the largest error measured for it."""
@@ -94,7 +58,7 @@ def against_run(sizings):
                          f"{100 * (iq / value - 1):+.1f} %"])
         value = measured.get(("accuracy", corner, None))
         if value is not None:
-            deviation = predicted_deviation(result, corner)
+            deviation = sizings.deviations[corner]
             rows.append([corner, "all", "accuracy", f"{deviation:.4f}", f"{value:.4f}",
                          f"{deviation - value:+.4f} %"])
     lines += table(["corner", "load (mA)", "row", "predicted", "measured", "error"], rows)
@@ -156,7 +120,7 @@ def _first_cut_loops(sizings, labels, misses):
                 for name, result in first.items():
                     predicted = result["corners"][corner]["loops"][load][key]
                     row.append(f"{predicted:.1f}")
-                    if value is not None and abs(predicted - value) > BOUNDS[row_name]:
+                    if value is not None and outside(row_name, predicted, value):
                         misses[name].append(f"{label} at {corner} and {load * 1e3:g} mA: {predicted:.1f} {unit} "
                                             f"predicted, {value:.1f} {unit} measured")
             rows.append(row)
@@ -175,14 +139,14 @@ def _first_cut_noise(sizings, labels, misses):
         for name, result in first.items():
             noise = result["corners"][corner]["noise"][high]["total"] * 1e6
             row.append(f"{noise:.1f}")
-            if noise_measured is not None and abs(noise / noise_measured - 1) * 100 > BOUNDS["noise"]:
+            if noise_measured is not None and outside("noise", noise, noise_measured):
                 misses[name].append(f"output noise at {corner}: {noise:.1f} uV predicted, {noise_measured:.1f} uV "
                                     "measured")
         row.append(figure_text(iq_measured, ".1f"))
         for name, result in first.items():
             iq = sum(result["corners"][corner]["quiescent"].values()) * 1e6
             row.append(f"{iq:.1f}")
-            if iq_measured is not None and abs(iq / iq_measured - 1) * 100 > BOUNDS["gm"]:
+            if iq_measured is not None and outside("quiescent", iq, iq_measured):
                 misses[name].append(f"quiescent current at {corner}: {iq:.1f} uA predicted, {iq_measured:.1f} uA "
                                     "measured")
         rows.append(row)
@@ -209,7 +173,7 @@ def _first_cut_bias(sizings, labels, misses):
         for path, point in points.items():
             error = 100 * (point.gm / actual["gm"] - 1)
             row.append(f"{point.gm * 1e6:.1f} ({error:+.0f} %)")
-            if abs(error) > BOUNDS["gm"]:
+            if outside("gm", point.gm, actual["gm"]):
                 misses[path].append(f"gm of {name} at tt and {low * 1e3:g} mA: {point.gm * 1e6:.1f} uS predicted, "
                                     f"{actual['gm'] * 1e6:.1f} uS in ngspice ({error:+.0f} %)")
         rows.append(row)

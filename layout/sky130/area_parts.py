@@ -29,7 +29,7 @@ def fets(table):
 
 
 def bare(sizing, kit):
-    """The bare area of each part, as the engine's Circuit.area sums it."""
+    """The bare area of each part, as the engine's area in godwit/engine/budgets.py sums it."""
     devices = sizing["devices"]
     passing, compensation, divider = sizing["pass"], sizing["compensation"], sizing["divider"]
     return {

@@ -169,12 +169,12 @@ The package `godwit/` is listed from the kits' facts upwards, and each module im
 | `operating.py` | the regulator's operating points in ngspice |
 | `engine/sizes.py` | the engine's form of every size, read from `sizing.json` or the hand sizing |
 | `engine/circuit.py` | the operating point of the regulator at a corner and load, the windows of the common-mode input, the OTA output and the bias potentials, and the values of the passive elements |
-| `engine/loop.py`, `engine/noise.py`, `engine/budgets.py` | the loop gain and PSRR by nodal analysis, the noise by contributor, and the quiescent current and area |
-| `engine/checks.py`, `engine/analysis.py` | the checks, and the analysis that holds a sizing to them at every corner and crossing |
+| `engine/loop.py`, `engine/noise.py`, `engine/budgets.py` | the loop gain and PSRR by nodal analysis, the noise by contributor and the OTA's figures for each K, and the quiescent current and area |
+| `engine/checks.py`, `engine/analysis.py` | the checks, and the analysis that holds a sizing to them at every corner and crossing, with the output deviation that the loop's DC gain leaves |
 | `engine/parts.py`, `engine/size.py` | the sizing rule of each part, and the sizing that applies them in order |
-| `measured.py` | the figures of a signoff run |
+| `measured.py` | the figures of a signoff run, and the bounds that a prediction is held to against them |
 | `report/cells.py`, `report/runs.py`, `report/checks.py`, `report/crossings.py`, `report/design.py`, `report/loop.py`, `report/document.py` | the sizing report, one function a section, formatted from what the sizer hands over: the table cells, the predictions against measured runs, the checks, the crossings, the sized design, the noise, divider and loop, and the document in the order it prints |
-| `sizer.py` | `godwit size`: reads the inputs, sizes and analyses both paths and the first cut, and writes the sizing and its report |
+| `sizer.py` | `godwit size`: reads the inputs, sizes and analyses both paths and the first cut, hands every figure to the report, and writes the sizing and its report |
 | `study.py`, `search.py` | the study of the specs file's alternatives, and the search of the free choices |
 | `bench.py`, `times.py` | the sizing benchmark, and the times of a signoff run |
 | `__main__.py` | the command line |
