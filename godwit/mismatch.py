@@ -7,6 +7,11 @@ from .errors import GodwitError
 
 SKY130_GLOBAL = ("sky130A", "libs.tech", "combined", "continuous", "models_global.spice")
 SG13G2_RESISTORS = ("ihp-sg13g2", "libs.tech", "ngspice", "models", "resistors_mod.lib")
+# the spread of one unit as unit_sigma models it, for the sizing report
+SPREAD = {"sky130": "A / sqrt(W L), with A the kit's mismatch parameter sw_mm_sky130_fd_pr__res_xhigh_po",
+          "sg13g2": "sqrt((smm_rsh / 100)^2 / (W L) + smm_w^2 / (W^2 L) + smm_l^2 / (W L^2)) with W and L in um, "
+                    "from the parameters smm_rsh, smm_w and smm_l of the kit's model rmod_rhigh, which vary the "
+                    "sheet resistance, the width and the length independently"}
 
 
 def _model_file(parts):
