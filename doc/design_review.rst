@@ -697,3 +697,73 @@ The search, the margins and the SG13G2 sizing as built were given to one reader 
      - Partly. The estimate takes the larger of the MIM array and what sits under it, part by part. The SG13G2 factor stays open until a SG13G2 layout is drawn (``ldo_sg13g2`` rows), and both kits hold an area margin of 0.18, the estimate's error on the SKY130 layout.
      - ``test_the_area_takes_the_larger_of_the_array_and_what_sits_under_it``
      - partly
+
+Review of the package's structure
+---------------------------------
+
+The package as split by idea (the kits' facts, the engine's modules, the sizer and the report's sections, on commit 70358f8) was given to one reader who had only the text of the change's requirements, the plan and the locked specification, in a clone of its own, to break by concrete cases. The reader ran every command on copies of the project from the tree before the change (commit 6234378) and from the new one, with the same edits to each copy, and compared the exit statuses, the printed text and the files written. It changed no project file. Its findings follow, with what was mended after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Case tried
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 1
+     - The planted fault ``stale_sizing`` patched ``godwit/engine.py``, which no longer exists, so the patch could not apply and the sign-off could not pass.
+     - high
+     - Mended. The patch sets the grid in ``godwit/engine/sizes.py``. The sign-off's faults stage runs it on every ``make check``.
+     - ``signoff/ldo_sky130.toml``, fault ``stale_sizing``
+     - mended
+   * - 2
+     - ``layout/sky130/area_parts.py`` and ``doc/crossing_choices.py`` imported names from ``godwit.engine`` that moved into its modules, so both stopped at their imports.
+     - medium
+     - Mended. Both import from the engine's modules, and both were loaded once to check it. Neither is run by a test.
+     - none
+     - mended
+   * - 3
+     - ``duplicates --change`` listed seven pairs, five of them written by the split: the preambles and corner loops of the report's sections, the phase-margin and PSRR loops of the first cut, the two check tables of ``search.md``, and the hand-over's fields against those of a search point.
+     - medium
+     - Mended. Each section takes a corner's figures on both paths from the hand-over and builds its rows before its text, one loop writes the first cut's loop figures and one function each check table. The one pair left is the two kits' measurement recipes in ``kits.py``, data of the same shape that stood as the same pair in ``passives.py`` before the change.
+     - ``duplicates --change --base 6234378``
+     - mended
+   * - 4
+     - The report still computed: the output deviation from the loop's DC gain, the least loop figures over the corners and crossings, the figures for each K and the divider's least resistance, and it held the predictions to the comparison bounds itself.
+     - medium
+     - Mended. The deviation and the figures for each K are engine functions, the divider's least resistance comes with the divider's sizing, and the sizer hands all of them over. The bounds and the rules that hold a prediction to a measured figure live in ``measured.py``, which the report applies to the rows it prints. The report still filters and orders the checks that it prints.
+     - ``test_a_prediction_is_outside_its_bound_just_past_it``, ``test_gm_id_path_predicts_the_output_deviation_within_a_factor_of_two`` and the byte-for-byte comparison of the committed reports
+     - mended
+   * - 5
+     - A measured noise of 0 in ``measured.csv`` stopped ``godwit size`` with a division by zero and status 3, on the old tree as on the new.
+     - low
+     - Mended. A measured noise, quiescent current or area that is not positive is refused with its file, row and corner.
+     - ``test_a_measured_figure_that_a_comparison_divides_by_must_be_positive``
+     - mended
+   * - 6
+     - Some facts of a kit are still keyed by the kit's name outside ``kits.py``: the plot lengths and titles of the characterisation document, and the model files that the passives and the divider's mismatch read.
+     - low
+     - Partly. The text of the divider unit's spread moved beside the mismatch model that it describes. The others are code that reads a kit's own files and stays with it.
+     - none
+     - open
+   * - 7
+     - ``search.py`` (460 lines) and ``spec.py`` (442) are over the 400 lines that the requirements set for the engine's modules, and ``sizing.py``, ``sizer.py``, ``engine/size.py`` and ``engine/sizes.py`` have alike names.
+     - low
+     - Open. Every engine module is under 300 lines and no function is over 70. The README's table of the package says what each of the four holds.
+     - ``tests/test_structure.py``
+     - open
+   * - 8
+     - The committed inputs, edited choices (K, Ib, crossover), crossings removed, a first cut edited or missing, measured files cut or of another sizing, about 25 refused inputs, ``study``, a small ``search``, ``crossings``, ``check``, ``netlist``, ``char-doc``, ``measured``, ``operating`` and every ``--help``.
+     - none
+     - Sound. The same status, text and files on both trees, but for printed times and paths.
+     - ``tests/cases/small_search_*.txt``, ``test_the_committed_study_is_that_of_a_fresh_run`` and the comparisons of the committed sizings
+     - sound
+   * - 9
+     - An import circle hidden in an import inside a function, and the README's table of modules against the code.
+     - none
+     - Sound. No circle remains, and the specification reads only the corners, the errors and the kits.
+     - ``test_each_module_imports_only_modules_listed_before_it_in_the_readme``
+     - sound
