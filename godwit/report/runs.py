@@ -164,8 +164,7 @@ def _first_cut_bias(sizings, labels, misses):
             continue
         actual = operating[("tt", low, name)]
         row = [name, f"{actual['vgs']:.3f}"]
-        points = {path: result["corners"]["tt"]["states"][low]["devices"].get(path_name)
-                  for path, result in first.items() for path_name in [name]}
+        points = {path: result["corners"]["tt"]["states"][low]["devices"].get(name) for path, result in first.items()}
         if any(point is None for point in points.values()):
             continue
         row += [f"{point.vgs:.3f}" for point in points.values()]
