@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -22,6 +23,17 @@ OVERDRIVE = 0.2
 FINE_STEP = 0.001
 NOISE_POINTS = (10.0, 1e3, 1e8)
 MAX_TABLE_BYTES = 1_000_000
+# ID/W times L in A/m um at the constant-current threshold, 100 nA W/L
+THRESHOLD_DENSITY = 0.1
+# The width correction: one finger at each of WIDTH_COUNT widths spaced in log from the kit's least
+# width to the tables' width, at VSB 0 and at the tables' drain voltages from WIDTH_VDS, near the
+# saturation edge, to the kit's threshold VDS, deep in saturation. At each overdrive of LEVELS (V) above
+# the table-width curve's constant-current threshold, the correction is the VGS that the finger needs
+# for the same ID/W, less the table-width curve's VGS.
+WIDTH_COUNT = 13
+WIDTH_VDS = 0.15
+LEVELS = (-0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6)
+WIDTH_COLUMNS = ("l", "vds", "w", *(f"s{round(level * 1e3):+d}" for level in LEVELS))
 
 
 @dataclass(frozen=True)
@@ -110,6 +122,38 @@ def threshold_deck(setup, condition, device):
     return "\n".join(lines + [".end"]) + "\n"
 
 
+def measured_widths(setup):
+    """The finger widths of the width correction in um, on a 0.01 um grid, the tables' width last."""
+    return tuple(sorted({round(float(w), 2) for w in np.geomspace(setup.width_min, setup.width, WIDTH_COUNT)}))
+
+
+def width_vds(setup):
+    """The drain voltages of the width correction: the tables' from WIDTH_VDS to the threshold VDS, and that."""
+    return tuple(sorted({vds for vds in setup.vds if WIDTH_VDS <= vds < setup.vds_threshold} | {setup.vds_threshold}))
+
+
+def width_deck(setup, condition, device, refused=()):
+    """One finger of each measured width at each length and both drain voltages of the correction, VSB 0,
+    less the (length, width) indices in refused, which the kit's model refuses."""
+    p = device.polarity
+    lines = _header(setup, condition, device, "width correction")
+    lines.append("vg g 0 0")
+    lines += [f"vd{j} d{j} 0 {p * vds:g}" for j, vds in enumerate(width_vds(setup))]
+    saves = []
+    for i, length in enumerate(setup.lengths):
+        for j in range(len(width_vds(setup))):
+            for k, width in enumerate(measured_widths(setup)):
+                if (i, k) in refused:
+                    continue
+                name = f"x{i}_{j}_{k}"
+                lines.append(setup.instance.format(name=name, d=f"d{j}", g="g", s="0", b="0", model=device.model,
+                                                   w=width, l=length))
+                saves.append(setup.probe.format(name=name, model=device.model, param=setup.params["id"]))
+    lines += [".save " + " ".join(saves[n:n + 5]) for n in range(0, len(saves), 5)]
+    lines.append(f".dc vg 0 {p * setup.vgs_max:g} {p * setup.vgs_step:g}")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
 def bias_deck(setup, condition, device, points, noise=True):
     """Operating point, and input-referred noise if asked, of one device per point (W, L, VGS, VDS, VSB).
 
@@ -193,6 +237,89 @@ def flicker(frequency, density, width, length):
     return kf, af
 
 
+def width_shifts(vgs, reference, found, length):
+    """The VGS shift of a narrower finger at each overdrive of LEVELS above the reference's threshold.
+
+    vgs rises; reference and found are ID/W (A/m) of the tables' width and of the narrower finger, and
+    length is L in um. The threshold is the reference's constant-current one (ID = 100 nA W/L), as the
+    tables define it. The shift at a level is the VGS at which the finger carries the reference's ID/W
+    at that level, less the reference's VGS there. A level that either curve does not reach in the
+    sweep (a leaky or a weak curve) takes the shift of the nearest level that both reach.
+    """
+    vgs, reference, found = (np.asarray(values, float) for values in (vgs, reference, found))
+    if vgs.ndim != 1 or vgs.size < 3 or reference.shape != vgs.shape or found.shape != vgs.shape \
+            or not np.all(np.diff(vgs) > 0):
+        raise GodwitError("width shift: VGS must rise through at least three points, one current of each width each")
+    if np.any(reference <= 0) or np.any(found <= 0):
+        raise GodwitError("width shift: a current is not positive")
+    log_reference, log_found = np.log(reference), np.log(found)
+    if np.any(np.diff(log_reference) <= 0) or np.any(np.diff(log_found) <= 0):
+        raise GodwitError("width shift: a current does not rise with VGS throughout")
+    level = math.log(THRESHOLD_DENSITY / length)
+    if not level < log_reference[-1]:
+        raise GodwitError("width shift: the reference does not rise through ID = 100 nA W/L in the sweep")
+    if log_reference[0] >= level:
+        # leakier than the criterion at VGS 0, as the tables extrapolate such a curve's threshold
+        slope = (log_reference[1] - log_reference[0]) / (vgs[1] - vgs[0])
+        threshold = float(vgs[0] - (log_reference[0] - level) / slope)
+    else:
+        threshold = float(np.interp(level, log_reference, vgs))
+    shifts = []
+    for overdrive in LEVELS:
+        gate = threshold + overdrive
+        if not vgs[0] <= gate <= vgs[-1]:
+            shifts.append(None)
+            continue
+        wanted = float(np.interp(gate, vgs, log_reference))
+        if not log_found[0] <= wanted <= log_found[-1]:
+            shifts.append(None)
+            continue
+        shifts.append(float(np.interp(wanted, log_found, vgs)) - gate)
+    reached = [n for n, shift in enumerate(shifts) if shift is not None]
+    if len(reached) < 3:
+        raise GodwitError(f"width shift: fewer than three of the overdrives {', '.join(f'{v:g}' for v in LEVELS)} V "
+                          "are reached by both curves")
+    return tuple(shift if shift is not None else shifts[min(reached, key=lambda m: abs(m - n))]
+                 for n, shift in enumerate(shifts))
+
+
+# the parameter check of a device model that stops ngspice, and the instance that it names
+REFUSAL = re.compile(r"Fatal: (?P<reason>[^\n]*)\n(?:[^\n]*\n){0,2}?[^\n]*device instance \w\.x(?P<i>\d+)_\d+_(?P<k>\d+)\.")
+# the most (length, width) pairs of one deck that the kit's model may refuse before the deck fails
+MAX_REFUSED = 12
+
+
+def refusal(log):
+    """(length index, width index, reason) of the instance whose model parameters stopped ngspice, or None."""
+    found = REFUSAL.search(log)
+    return None if found is None else (int(found["i"]), int(found["k"]), found["reason"].strip())
+
+
+def width_rows(setup, results, deck, device, refused=()):
+    """The width correction's rows (l, vds, w and the shift at each level) from the width deck's results,
+    with none for the (length, width) indices in refused."""
+    vgs = np.abs(results["v-sweep"])
+    widths = measured_widths(setup)
+    rows = []
+    for i, length in enumerate(setup.lengths):
+        for j, vds in enumerate(width_vds(setup)):
+            def density(k):
+                return _trace(setup, results, deck, f"x{i}_{j}_{k}", "id", device.model) / (widths[k] * 1e-6)
+
+            if (i, len(widths) - 1) in refused:
+                raise GodwitError(f"{deck}: the kit's model refuses the tables' own width at L {length:g}")
+            reference = density(len(widths) - 1)
+            for k, width in enumerate(widths[:-1]):
+                if (i, k) in refused:
+                    continue
+                try:
+                    rows.append((length, vds, width, *width_shifts(vgs, reference, density(k), length)))
+                except GodwitError as error:
+                    raise GodwitError(f"{deck}: L {length:g} VDS {vds:g} W {width:g}: {error}") from None
+            rows.append((length, vds, widths[-1], *(0.0 for _ in LEVELS)))
+    return rows
+
+
 def characterise(setup, condition, device, folder):
     """Tables and summary rows of one device at one condition."""
     folder = prepare(setup, folder)
@@ -238,7 +365,22 @@ def characterise(setup, condition, device, folder):
                         "temp": condition.temp, "vdd": condition.vdd, "l": length, "vds": setup.vds_threshold,
                         "vth": vth, "vth_model": values["vth"], "beta_prime": beta, "id_bias": values["id"],
                         "kf": kf, "af": af, "svg_10hz": density})
-    return rows, summary, time.monotonic() - started
+    refused = {}
+    while True:
+        try:
+            results = run_deck(setup, folder, "widths", width_deck(setup, condition, device, refused),
+                               ["widths.raw"])["widths.raw"]
+            break
+        except GodwitError:
+            log = folder / "widths.log"
+            found = refusal(log.read_text(errors="replace")) if log.is_file() else None
+            if found is None or (found[0], found[1]) in refused or len(refused) >= MAX_REFUSED:
+                raise
+            refused[(found[0], found[1])] = found[2]
+    widths = width_rows(setup, results, folder / "widths.sp", device, refused)
+    notes = [f"L {setup.lengths[i]:g} W {measured_widths(setup)[k]:g}: {reason}"
+             for (i, k), reason in sorted(refused.items())]
+    return rows, summary, (widths, notes), time.monotonic() - started
 
 
 # files
@@ -260,6 +402,23 @@ def table_text(setup, condition, device, rows):
         raise GodwitError(f"char/{setup.kit}/{condition.name}/{device.name}.csv: {size} bytes, over the "
                           f"{MAX_TABLE_BYTES} allowed; the grid is too fine")
     return text
+
+
+def widths_name(device_name):
+    return f"{device_name}_widths.csv"
+
+
+def widths_text(setup, condition, device, rows, refused=()):
+    head = [f"# written by godwit char --kit {setup.kit}",
+            f"# {device.model} at {condition.name} ({condition.process}, {condition.temp:g} C, vdd {condition.vdd:g} V): "
+            f"one finger of width w (um) at length l (um), VDS vds (V) and VSB 0 against W {setup.width:g} um in "
+            "one finger: s<mV> is the VGS (V, a source-referred magnitude) that the finger needs for the ID/W that "
+            f"the {setup.width:g} um finger carries <mV> above its constant-current threshold (ID = 100 nA W/L), "
+            "less that finger's VGS"]
+    head += [f"# the kit's model refuses {note}, so no row is measured there" for note in refused]
+    head.append(",".join(WIDTH_COLUMNS))
+    body = [",".join(_format(value) for value in row) for row in rows]
+    return "\n".join(head + body) + "\n"
 
 
 SUMMARY_UNITS = ("# l in um; vds, vth and vth_model in V as magnitudes; beta_prime in A/V^2 for drawn W/L; "
@@ -333,7 +492,7 @@ def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work
         condition, device = item
         result = characterise(setup, condition, device, work / condition.name / device.name)
         done.append(item)
-        say(f"godwit char: {kit_name} {condition.name} {device.name} done in {result[2]:.1f} s "
+        say(f"godwit char: {kit_name} {condition.name} {device.name} done in {result[3]:.1f} s "
             f"({len(done)} of {len(tasks)})")
         return result
 
@@ -343,8 +502,9 @@ def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work
     texts = {}
     summary = [row for row in previous
                if not any(row["condition"] == c.name and row["device"] == d.name for c, d in tasks)]
-    for (condition, device), (rows, rows_summary, _) in zip(tasks, results):
+    for (condition, device), (rows, rows_summary, widths, _) in zip(tasks, results):
         texts[target / condition.name / f"{device.name}.csv"] = table_text(setup, condition, device, rows)
+        texts[target / condition.name / widths_name(device.name)] = widths_text(setup, condition, device, *widths)
         summary += rows_summary
     order = {c.name: n for n, c in enumerate(every)}
     names = {d.name: n for n, d in enumerate(setup.devices)}
@@ -353,4 +513,4 @@ def run(kit_name, root, jobs=None, only_conditions=None, only_devices=None, work
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-    say(f"godwit char: wrote {len(texts) - 1} tables and {target / 'summary.csv'}")
+    say(f"godwit char: wrote {len(tasks)} tables, their {len(tasks)} width corrections and {target / 'summary.csv'}")

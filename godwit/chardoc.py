@@ -2,7 +2,7 @@ import csv
 import math
 from pathlib import Path
 
-from .char import OVERDRIVE, read_summary
+from .char import LEVELS, OVERDRIVE, WIDTH_COUNT, WIDTH_VDS, read_summary
 from .compare import FIELDS
 from .errors import GodwitError
 from .kits import char_setup
@@ -55,6 +55,87 @@ def plot(table, lengths, title):
         parts.append(f'<text x="{width - right + 38}" y="{top + 18 + 18 * n}">L {length:g} um</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"
+
+
+WIDTH_LENGTHS = {"sky130": (0.15, 0.5, 1.0, 8.0), "sg13g2": (0.13, 0.5, 1.0, 8.0)}
+# the drain voltage of the width correction's plot and table, near the saturation edge
+PLOT_WIDTH_VDS = 0.3
+WIDTH_LEVELS = (0.0, 0.2)
+
+
+def width_plot(widths, lengths, title):
+    """SVG text of the VGS shift of a finger against its width, one colour per length, solid at the
+    threshold and dashed at 0.2 V above it, at VDS = PLOT_WIDTH_VDS."""
+    width, height, left, right, top, bottom = 640, 420, 60, 170, 30, 50
+    least, most = math.log10(widths.widths[0]), math.log10(widths.widths[-1])
+    fingers = [w for w in widths.widths]
+    def shift(w, length, level):
+        try:
+            return 1e3 * widths.shift(w, length, PLOT_WIDTH_VDS, level)
+        except GodwitError:
+            # a width that the kit's model refuses is left out of the curve
+            return math.nan
+
+    shifts = {(length, level): [shift(w, length, level) for w in fingers] for length in lengths for level in WIDTH_LEVELS}
+    values = [value for series in shifts.values() for value in series if math.isfinite(value)]
+    y_low = 25 * math.floor(min(values + [0.0]) / 25)
+    y_high = 25 * math.ceil(max(values + [0.0]) / 25)
+    if y_high == y_low:
+        y_high = y_low + 25
+
+    def x(value):
+        return left + (math.log10(value) - least) / (most - least) * (width - left - right)
+
+    def y(value):
+        return height - bottom - (value - y_low) / (y_high - y_low) * (height - top - bottom)
+
+    parts = [f"<!-- written by {GENERATOR} -->",
+             f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+             f'font-family="sans-serif" font-size="12">',
+             f'<rect width="{width}" height="{height}" fill="white"/>',
+             f'<text x="{left}" y="18">{title}</text>']
+    for tick in (0.2, 0.5, 1.0, 2.0, 5.0, 10.0):
+        if widths.widths[0] <= tick <= widths.widths[-1]:
+            position = x(tick)
+            parts.append(f'<line x1="{position:.1f}" y1="{top}" x2="{position:.1f}" y2="{height - bottom}" stroke="#ddd"/>')
+            parts.append(f'<text x="{position:.1f}" y="{height - bottom + 16}" text-anchor="middle">{tick:g}</text>')
+    step = 25 if y_high - y_low <= 200 else 50
+    for level in range(int(y_low), int(y_high) + 1, step):
+        position = y(level)
+        parts.append(f'<line x1="{left}" y1="{position:.1f}" x2="{width - right}" y2="{position:.1f}" stroke="#ddd"/>')
+        parts.append(f'<text x="{left - 6}" y="{position + 4:.1f}" text-anchor="end">{level}</text>')
+    parts.append(f'<text x="{(left + width - right) / 2}" y="{height - 12}" text-anchor="middle">finger width (um)</text>')
+    parts.append(f'<text x="16" y="{(top + height - bottom) / 2}" text-anchor="middle" '
+                 f'transform="rotate(-90 16 {(top + height - bottom) / 2})">VGS shift (mV)</text>')
+    for n, (length, colour) in enumerate(zip(lengths, COLOURS)):
+        for level, dash in zip(WIDTH_LEVELS, ("", ' stroke-dasharray="6 4"')):
+            points = " L ".join(f"{x(w):.1f} {y(value):.1f}" for w, value in zip(fingers, shifts[(length, level)])
+                                if math.isfinite(value))
+            parts.append(f'<path d="M {points}" fill="none" stroke="{colour}" stroke-width="1.6"{dash}/>')
+        parts.append(f'<line x1="{width - right + 12}" y1="{top + 14 + 18 * n}" x2="{width - right + 32}" '
+                     f'y2="{top + 14 + 18 * n}" stroke="{colour}" stroke-width="2"/>')
+        parts.append(f'<text x="{width - right + 38}" y="{top + 18 + 18 * n}">L {length:g} um</text>')
+    row = top + 18 + 18 * len(lengths) + 10
+    parts.append(f'<text x="{width - right + 12}" y="{row}">solid: at threshold</text>')
+    parts.append(f'<text x="{width - right + 12}" y="{row + 18}">dashed: 0.2 V above</text>')
+    parts.append("</svg>")
+    return "\n".join(parts) + "\n"
+
+
+def _width_grid(widths, lengths):
+    """The threshold shift (mV) at tt and VDS = PLOT_WIDTH_VDS by length and measured width."""
+    head = ["| L (um) | " + " | ".join(f"W {w:g}" for w in widths.widths) + " |",
+            "|---|" + "---|" * len(widths.widths)]
+    body = []
+    for length in lengths:
+        cells = []
+        for w in widths.widths:
+            try:
+                cells.append(f"{1e3 * widths.shift(w, length, PLOT_WIDTH_VDS, 0.0):+.0f}")
+            except GodwitError:
+                cells.append("refused")
+        body.append(f"| {length:g} | " + " | ".join(cells) + " |")
+    return head + body
 
 
 def _grid(rows, key, lengths, scale, digits):
@@ -125,6 +206,24 @@ def _method():
             "eight tabled curves around a query in log L, VDS and VSB at the same distance above each curve's "
             "own constant-current threshold (ID = 100 nA W/L), and blends them linearly. A query outside the "
             "grid is refused.",
+            "",
+            f"A finger narrower than the tables' 10 um carries a different ID/W. `godwit char` measures one finger "
+            f"at {WIDTH_COUNT} widths spaced in log from the kit's least width to 10 um, at every tabled length "
+            f"and condition, VSB 0 and the tables' drain voltages from {WIDTH_VDS:g} V, near the saturation edge, to "
+            "the threshold VDS, deep in saturation, and writes `char/<kit>/<condition>/<device>_widths.csv`. The "
+            "correction is a VGS shift at equal ID/W: at each of the overdrives "
+            f"{', '.join(f'{level:+g}' for level in LEVELS)} V about the 10 um finger's constant-current "
+            "threshold, the VGS that the narrower finger needs for the same ID/W, less the 10 um finger's VGS. "
+            "The gm/ID path reads a finger's shift in log W and log L between the measured widths and lengths, "
+            "linearly in VDS and in overdrive, raises VGS and VTH by it, and divides gm/ID by one plus its slope "
+            "against the overdrive; the square-law path raises VTH by the shift at the threshold and scales "
+            "beta-prime by the current that the shifted curve carries 0.2 V above it. Where the kit's model "
+            "refuses a width and length at a condition, ngspice stops on its parameter check; that pair has no "
+            "row, the file names it, and a finger read from it is refused.",
+            "",
+            "A factor on ID/W with one threshold shift was tried first and does not fit: the VGS shift at equal "
+            "current changes along the curve because a narrow finger's subthreshold slope differs from the wide "
+            "one's (see `doc/width_forms.md`).",
             ""]
 
 
@@ -154,6 +253,15 @@ def _kit_section(root, kit, files):
         files[f"doc/{name}"] = plot(tables[device.name], PLOT_LENGTHS[kit],
                                     f"{device.name} at tt, VDS {PLOT_VDS:g} V, VSB 0")
         text += ["", f"![gm/ID of {device.name} at tt]({name})", ""]
+        widths = tables[device.name].widths
+        name = f"char/{kit}_{device.name}_widths.svg"
+        files[f"doc/{name}"] = width_plot(widths, WIDTH_LENGTHS[kit],
+                                          f"{device.name} at tt, VDS {PLOT_WIDTH_VDS:g} V, VSB 0: VGS shift of a narrower finger")
+        text += [f"Width correction at tt and VDS {PLOT_WIDTH_VDS:g} V: the threshold shift in mV of a finger of each "
+                 f"measured width (um) against the {setup.width:g} um finger of the tables"
+                 + (f"; the kit's model refuses {'; '.join(widths.refused)}" if widths.refused else "") + ":", ""]
+        text += _width_grid(widths, WIDTH_LENGTHS[kit])
+        text += ["", f"![VGS shift of a narrower {device.name} finger at tt]({name})", ""]
     text += ["### Against a second simulation", ""]
     text += _comparisons(root, kit)
     text.append("")

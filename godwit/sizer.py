@@ -190,8 +190,9 @@ def quarter_gates(spec, path):
     """VSG of a quarter of MP at the full load of each corner."""
     sizing, high = path.sizing, spec.design["load"][1]
     width = sizing.passes["w"] * sizing.passes["instances"] / 4
+    fingers = sizing.passes["nf"] * sizing.passes["instances"] / 4
     return {corner.name: path.model.bias("pfet", corner.name, width, sizing.passes["l"], high,
-                                         corner.vdd - sizing.vout, 0.0).vgs for corner in spec.corners}
+                                         corner.vdd - sizing.vout, 0.0, fingers).vgs for corner in spec.corners}
 
 
 def predictions(spec, path):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .char import COLUMNS, read_summary
+from .char import COLUMNS, LEVELS, THRESHOLD_DENSITY, WIDTH_COLUMNS, measured_widths, read_summary, width_vds, widths_name
 from .errors import GodwitError, TableError
 from .files import read_numbers
 from .kits import char_setup
@@ -14,8 +14,6 @@ AXES = COLUMNS[:4]
 FIGURES = COLUMNS[4:]
 # ID/W and gds/ID span decades, so they are interpolated as logarithms
 LOGARITHMIC = {"id_w", "gds_id"}
-# ID/W times L in A/m um at the constant-current threshold, 100 nA W/L
-THRESHOLD_DENSITY = 0.1
 
 
 @dataclass(frozen=True)
@@ -52,6 +50,8 @@ class Table:
         self.device = self.path.stem
         self.axes = axes
         self.width_min = 0.0
+        # the width correction, which load attaches
+        self.widths = None
         self._curves = {name: np.log(values[name]) if name in LOGARITHMIC else values[name] for name in FIGURES}
         density = np.log(values["id_w"] * axes["l"][:, None, None, None])
         self._thresholds = np.apply_along_axis(self._threshold, -1, density)
@@ -282,6 +282,115 @@ class Table:
                      gds=found["gds_id"] * current, gm_id=found["gm_id"], vth=found["vth"], vdsat=found["vdsat"])
 
 
+# the largest VGS shift of a narrow finger that the paths read; the widest measured is 0.38 V, at
+# SKY130's shortest nfet, 0.55 um wide, at VDS 0.15 V and 0.6 V above threshold at fast_cold
+SHIFT_BOUND = 0.55
+
+
+class Widths:
+    """The width correction of one device at one condition, from godwit char.
+
+    A finger narrower than the tables' width needs shift(overdrive) more VGS than the tabled finger for
+    the same ID/W, where overdrive is the tabled finger's VGS above its constant-current threshold.
+    The shifts are measured at the tables' lengths, two drain voltages and VSB 0, and read in log W and
+    log L between the measured widths and lengths, linearly in VDS between the two (at the nearer one
+    outside them), and linearly in overdrive between the levels (at the nearer end outside them).
+    """
+
+    def __init__(self, path, device, lengths, drains, widths, shifts, refused=()):
+        self.path = Path(path)
+        # the notes of the (length, width) pairs that the kit's model refuses, whose shifts are NaN
+        self.refused = tuple(refused)
+        self.device = device
+        self.lengths, self.drains, self.widths = (np.asarray(values, float) for values in (lengths, drains, widths))
+        self.shifts = np.asarray(shifts, float)
+        self.levels = np.asarray(LEVELS, float)
+        self._logs = (np.log(self.lengths), np.log(self.widths))
+        self._found = {}
+
+    @property
+    def least(self):
+        return float(self.widths[0])
+
+    def at(self, finger, l, vds):
+        """The shift (V) at each level for one finger width (um), length (um) and VDS (V)."""
+        key = (finger, l, vds)
+        found = self._found.get(key)
+        if found is None:
+            found = self._found[key] = self._at(finger, l, vds)
+        return found
+
+    def _at(self, finger, l, vds):
+        if not (math.isfinite(finger) and finger > 0):
+            raise GodwitError(f"{self.path}: {self.device} finger width {finger!r} is not a positive width")
+        if finger < self.widths[0] - 1e-9:
+            raise GodwitError(f"{self.path}: {self.device} finger W {finger:.4g} um is below the kit's least width "
+                              f"of {self.widths[0]:g} um")
+        if finger >= self.widths[-1]:
+            return np.zeros(len(self.levels))
+        blend = np.zeros(len(self.levels))
+        for i, wi in self._bracket(self._logs[0], math.log(min(max(l, self.lengths[0]), self.lengths[-1]))):
+            for j, wj in self._bracket(self.drains, min(max(vds, self.drains[0]), self.drains[-1])):
+                for k, wk in self._bracket(self._logs[1], math.log(finger)):
+                    if np.isnan(self.shifts[i, j, k]).any():
+                        raise GodwitError(
+                            f"{self.path}: {self.device} finger W {finger:.4g} um at L {l:g} um is read from the "
+                            f"measured W {self.widths[k]:g} um at L {self.lengths[i]:g} um, which the kit's model "
+                            f"refuses at this condition ({'; '.join(self.refused)})")
+                    blend += wi * wj * wk * self.shifts[i, j, k]
+        return blend
+
+    @staticmethod
+    def _bracket(grid, value):
+        upper = min(max(int(np.searchsorted(grid, value, side="right")), 1), len(grid) - 1)
+        weight = (value - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
+        return [(index, w) for index, w in ((upper - 1, 1 - weight), (upper, weight)) if w != 0]
+
+    def shift(self, finger, l, vds, overdrive):
+        """The extra VGS (V, a magnitude) of a finger at an overdrive above the tabled finger's threshold."""
+        return float(np.interp(overdrive, self.levels, self.at(finger, l, vds)))
+
+    def slope(self, finger, l, vds, overdrive, step=0.01):
+        """d shift / d overdrive, over a step either side."""
+        shifts = np.interp((overdrive - step, overdrive + step), self.levels, self.at(finger, l, vds))
+        return float(shifts[1] - shifts[0]) / (2 * step)
+
+
+def read_widths(path, setup, device):
+    """A width correction file, checked for its header, its numbers and the grid of the kit's settings."""
+    path = Path(path)
+    data = read_numbers(path, WIDTH_COLUMNS, "godwit char")
+    marker = "# the kit's model refuses "
+    refused = [line[len(marker):].split(", so no row")[0] for line in path.read_text(errors="replace").splitlines()
+               if line.startswith(marker)]
+    grid = (setup.lengths, width_vds(setup), measured_widths(setup))
+    shape = tuple(len(axis) for axis in grid)
+    # each row's place in the grid; a (length, width) pair that the kit's model refuses has no rows
+    places = []
+    for row in data:
+        place = tuple(int(np.argmin(np.abs(np.asarray(axis) / value - 1))) for axis, value in zip(grid, row[:3]))
+        if not all(math.isclose(grid[n][place[n]], row[n], rel_tol=1e-4) for n in range(3)):
+            raise GodwitError(f"{path}: the rows are not the lengths, drain voltages and widths of godwit char "
+                              f"--kit {setup.kit}, once each")
+        places.append(place)
+    if len(set(places)) != len(places):
+        raise GodwitError(f"{path}: the rows are not the lengths, drain voltages and widths of godwit char "
+                          f"--kit {setup.kit}, once each")
+    shifts = np.full((*shape, len(LEVELS)), np.nan)
+    for place, row in zip(places, data):
+        shifts[place] = row[3:]
+    missing = {(i, k) for i in range(shape[0]) for k in range(shape[2]) if np.isnan(shifts[i, :, k]).any()}
+    if len(missing) != len(refused) or any(k == shape[2] - 1 for _, k in missing):
+        raise GodwitError(f"{path}: {len(data)} rows do not fill the grid of {' x '.join(map(str, shape))} lengths, "
+                          f"drain voltages and widths less the {len(refused)} pairs that the kit's model refuses")
+    if np.any(np.abs(np.nan_to_num(shifts)) >= SHIFT_BOUND):
+        raise GodwitError(f"{path}: a shift reaches {SHIFT_BOUND:g} V, beyond the gate voltages that the gm/ID path "
+                          "searches for a narrow finger")
+    if np.any(np.nan_to_num(shifts[:, :, -1], nan=1.0) != 0):
+        raise GodwitError(f"{path}: the tables' own width {grid[2][-1]:g} um must have no shift")
+    return Widths(path, device, *grid, shifts, refused)
+
+
 def read_table(path):
     """A table file checked for its header, its numbers and a whole grid."""
     path = Path(path)
@@ -329,6 +438,8 @@ def _load(root, kit, condition):
             raise GodwitError(f"{path}: its first lines do not name kit {kit} and condition {condition}")
         table.width_min = setup.width_min
         tables[device.name] = table
+    for device in setup.devices:
+        tables[device.name].widths = read_widths(folder / widths_name(device.name), setup, device.name)
     return tables
 
 

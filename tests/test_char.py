@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from godwit.char import COLUMNS, SUMMARY, conditions as char_conditions, flicker, read_summary, threshold
+from godwit.char import COLUMNS, SUMMARY, conditions as char_conditions, flicker, read_summary, threshold, widths_name
 from godwit.compare import compare
 from godwit.errors import GodwitError
 from godwit.kits import char_setup
@@ -333,7 +333,7 @@ def test_bad_option_is_refused(tmp_path, option, value):
 
 def test_every_condition_is_tabled():
     for kit in KITS:
-        names = {f"{device.name}.csv" for device in char_setup(kit).devices}
+        names = {name for device in char_setup(kit).devices for name in (f"{device.name}.csv", widths_name(device.name))}
         conditions = sorted(path.name for path in (CHAR / kit).iterdir() if path.is_dir())
         # the locked corners, the process corners at 27 C, and the crossings at a process and
         # temperature of their own
@@ -368,10 +368,12 @@ def test_rebuilt_table_equals_the_committed_one(tmp_path, kit):
     result = godwit(root, "char", "--kit", kit, "--condition", condition, "--device", device, "--jobs", "1")
     assert result.returncode == 0, result.stderr
     assert f"{kit} {condition} {device} done" in result.stdout
-    fresh_header, fresh = numbers(root / "char" / kit / condition / f"{device}.csv")
-    committed_header, committed = numbers(CHAR / kit / condition / f"{device}.csv")
-    assert fresh_header == committed_header and len(fresh) == len(committed)
-    assert np.allclose(np.array(fresh, float), np.array(committed, float), rtol=REBUILD_TOLERANCE, atol=0)
+    # a shift near zero is printed to five digits of its own, so it may differ by a microvolt
+    for name, floor in ((f"{device}.csv", 0), (widths_name(device), 1e-6)):
+        fresh_header, fresh = numbers(root / "char" / kit / condition / name)
+        committed_header, committed = numbers(CHAR / kit / condition / name)
+        assert fresh_header == committed_header and len(fresh) == len(committed), name
+        assert np.allclose(np.array(fresh, float), np.array(committed, float), rtol=REBUILD_TOLERANCE, atol=floor), name
 
     ours = [row for row in read_summary(root / "char" / kit / "summary.csv")]
     theirs = [row for row in read_summary(CHAR / kit / "summary.csv")

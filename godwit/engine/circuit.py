@@ -52,7 +52,8 @@ class Circuit:
 
     def device(self, name, corner, current, vds, vsb):
         if name == "MP":
-            size = {"w": self.sizing.passes["w"] * self.sizing.passes["instances"], "l": self.sizing.passes["l"]}
+            passes = self.sizing.passes
+            size = {"w": passes["w"] * passes["instances"], "l": passes["l"], "nf": passes["nf"] * passes["instances"]}
         else:
             size = self.sizing.devices[name]
         # Below the tables' least VDS the model can't tell saturation. A device driven there is read at
@@ -62,9 +63,9 @@ class Circuit:
         try:
             if vds < floor:
                 self.starved[(name, corner)] = min(vds, self.starved.get((name, corner), floor))
-                point = self.model.bias(ROLES[name], corner, size["w"], size["l"], current, floor, vsb)
+                point = self.model.bias(ROLES[name], corner, size["w"], size["l"], current, floor, vsb, size["nf"])
                 return dataclasses.replace(point, vds=vds, vdsat=max(point.vdsat, floor))
-            return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb)
+            return self.model.bias(ROLES[name], corner, size["w"], size["l"], current, vds, vsb, size["nf"])
         except TableError:
             raise
         except GodwitError as error:
@@ -198,12 +199,12 @@ class Circuit:
     def _startup_leak(self, corner):
         size = self.sizing.devices["MS1"]
         vdd = self.vdd(corner)
-        current = self.model.current("pfet", corner, size["w"], size["l"], vdd, vdd, 0.0)
+        current = self.model.current("pfet", corner, size["w"], size["l"], vdd, vdd, 0.0, size["nf"])
         if not current > 0:
             raise GodwitError(f"start-up at {corner}: MS1 does not conduct with its gate at ground")
         # only the current counts, in the quiescent budget; MS1 sits deep in saturation
         return Point(w=size["w"], l=size["l"], id=current, vgs=vdd, vds=vdd, vsb=0.0, gm=0.0, gds=0.0, gm_id=0.0,
-                     vth=self.model.vth("pfet", corner, size["l"], vdd, 0.0), vdsat=0.0)
+                     vth=self.model.vth("pfet", corner, size["l"], vdd, 0.0, size["w"] / size["nf"]), vdsat=0.0)
 
     # windows
 

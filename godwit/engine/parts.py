@@ -44,16 +44,22 @@ def resistor_units(circuit, corner, element, resistance, name, least=1.0):
 
 
 def _leg(model, role, corner, current, length, potential, width_min, name, finger):
-    """A diode-connected leg whose VGS at current equals the potential."""
+    """A diode-connected leg whose VGS at current equals the potential, with VTH that of its own finger."""
     vth = model.vth(role, corner, length, potential, 0.0)
     if potential - vth < 0.05:
         raise GodwitError(f"{name}: the potential of {potential:.3f} V leaves {(potential - vth) * 1e3:.0f} mV above "
                           f"VTH ({vth:.3f} V), less than the 50 mV that strong inversion needs")
-    width = model.size(role, corner, current, length, potential, 0.0, vgs=potential).w
+    width = model.size(role, corner, current, length, potential, 0.0, vgs=potential, finger=finger).w
     if width < width_min:
         raise GodwitError(f"{name}: W {width:.3g} um at L {length:g} um is below the minimum of {width_min:g} um; "
                           "lengthen the leg")
-    return fingered(width, length, finger)
+    size = fingered(width, length, finger)
+    vth = model.vth(role, corner, length, potential, 0.0, size["w"] / size["nf"])
+    if potential - vth < 0.05:
+        raise GodwitError(f"{name}: the potential of {potential:.3f} V leaves {(potential - vth) * 1e3:.0f} mV above "
+                          f"the VTH of a {size['w'] / size['nf']:.3g} um finger ({vth:.3f} V), less than the 50 mV "
+                          "that strong inversion needs")
+    return size
 
 
 def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
@@ -75,7 +81,8 @@ def place_leg(spec, circuit, name, potential, role, length, windows, points=41):
         margins = []
         try:
             for corner, (edge_low, edge_high) in windows.items():
-                vgs = model.bias(role, corner, size["w"], size["l"], circuit.unit_current(corner), gate, 0.0).vgs
+                vgs = model.bias(role, corner, size["w"], size["l"], circuit.unit_current(corner), gate, 0.0,
+                                 size["nf"]).vgs
                 value = vgs if role == "nfet" else circuit.vdd(corner) - vgs
                 margins.append(min(value - edge_low, edge_high - value))
                 # a leg that can't beat the best one is not followed to the other corners
@@ -106,18 +113,19 @@ def first_sizes(spec, model):
     for group, role, share, names in OTA_GROUPS:
         choice = dict(d["ota"][group])
         length = choice.pop("l")
-        width = model.size(role, "tt", currents[share], length, 0.5, 0.0, **choice).w
+        width = model.size(role, "tt", currents[share], length, 0.5, 0.0, finger=finger, **choice).w
         for name in names:
             devices[name] = fingered(width, length, finger)
     devices["M3a"] = copies(devices["M3b"], k)
     devices["M4a"] = copies(devices["M4b"], k)
 
-    width = model.size("pfet", "tt", unit, bias["mirror_l"], 0.5, 0.0, overdrive=bias["mirror_overdrive"]).w
+    width = model.size("pfet", "tt", unit, bias["mirror_l"], 0.5, 0.0, overdrive=bias["mirror_overdrive"],
+                       finger=finger).w
     mirror = fingered(width, bias["mirror_l"], finger)
     for name in ("MB3", "MB4", "MB5", "MB7"):
         devices[name] = dict(mirror)
     devices["M0"] = copies(mirror, bias["tail_units"])
-    width = model.size("nfet", "tt", unit, bias["l"], 0.5, 0.0, overdrive=bias["overdrive"]).w
+    width = model.size("nfet", "tt", unit, bias["l"], 0.5, 0.0, overdrive=bias["overdrive"], finger=finger).w
     diode = fingered(width, bias["l"], finger)
     devices["MB1"], devices["MB9"] = dict(diode), dict(diode)
     devices["MB2"] = copies(diode, bias["ratio"])
@@ -143,7 +151,8 @@ def bias_resistance(circuit, unit):
 
 def worst_pass_width(spec, model, corners, load, length, vout):
     """The pass-device width for saturation with each corner's margin at the load, at the corner that
-    needs the most."""
+    needs the most, drawn in the specs file's fingers."""
+    finger = spec.design["pass"]["finger"]
     widths = {}
     for corner in corners:
         margin = spec.margin(corner.name)
@@ -154,7 +163,7 @@ def worst_pass_width(spec, model, corners, load, length, vout):
                               f"above the {margin * 1e3:.0f} mV saturation margin")
         # the overdrive whose saturation voltage leaves the margin, which is the overdrive itself in the square law
         def excess(value):
-            return model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=value).vdsat - overdrive
+            return model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=value, finger=finger).vdsat - overdrive
 
         # the search stops 10 mV below the top of the tables' gate voltage
         top = min(1.0, char_setup(spec.design["kit"]).vgs_max - model.vth("pfet", corner.name, length, vsd, 0.0) - 0.01)
@@ -168,7 +177,7 @@ def worst_pass_width(spec, model, corners, load, length, vout):
             except GodwitError:
                 top -= 0.02
         chosen = brentq(excess, 1e-3, top, xtol=1e-7) if excess(1e-3) < 0 < excess(top) else overdrive
-        widths[corner.name] = model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=chosen).w
+        widths[corner.name] = model.size("pfet", corner.name, load, length, vsd, 0.0, overdrive=chosen, finger=finger).w
     worst = max(widths, key=widths.get)
     return worst, widths[worst], widths
 

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from ..devices import finger_count
 from ..errors import GodwitError
 from ..kits import kit as find_kit
 from ..sizing import read_first_sizing
@@ -36,7 +37,7 @@ class Sizing:
 
 def fingered(w, l, finger):
     """W, L and fingers of a device of total width w, in fingers no wider than finger."""
-    fingers = max(1, math.ceil(w / finger - 1e-9))
+    fingers = finger_count(w, finger)
     per_finger = snap(w / fingers)
     return {"w": round(per_finger * fingers, 4), "l": l, "nf": fingers}
 

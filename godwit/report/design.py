@@ -1,3 +1,5 @@
+import math
+
 from ..engine.circuit import ROLES
 from .cells import ORDER, cell, corner_setting, device_at, difference, mv, path_label, size_text, table
 
@@ -67,6 +69,58 @@ def devices(sizings):
                          f"margin {low * 1e3:g} mA", f"margin {high * 1e3:g} mA", f"square {high * 1e3:g} mA",
                          "gm gm/ID (uS)", "gm square", "diff (%)"], rows)
     return lines
+
+
+def largest_narrowing(ratios):
+    """The corner at which a narrow device's current departs most from the tables' finger's, in log."""
+    if not ratios:
+        raise ValueError("largest_narrowing: no corner")
+    if any(not (value > 0 and math.isfinite(value)) for value in ratios.values()):
+        raise ValueError(f"largest_narrowing: a ratio that is not a positive number among {ratios}")
+    return max(ratios, key=lambda corner: abs(math.log(ratios[corner])))
+
+
+def narrow_fingers(sizings):
+    """The devices of the gm/ID path whose fingers are narrower than the tables', and what the width
+    correction does to each."""
+    main, low = sizings.main, sizings.spec.design["load"][0]
+    model = main.model
+    if main.result is None:
+        return []
+    rows = []
+    for name in ORDER:
+        size = _drawn(main.sizing, name)
+        finger = size["w"] / size["nf"]
+        point = device_at(main, "tt", low, name)
+        if point is None or not model.narrow(finger):
+            continue
+        ratios = {}
+        for corner in sizings.corners:
+            at = device_at(main, corner, low, name)
+            tabled = model.current(ROLES[name], corner, size["w"], size["l"], at.vgs, at.vds, at.vsb, None)
+            ratios[corner] = at.id / tabled
+        worst = largest_narrowing(ratios)
+        rows.append([name, ROLES[name], f"{finger:.3g} / {size['l']:g}",
+                     mv(model.threshold_shift(ROLES[name], "tt", finger, size["l"], point.vds)),
+                     f"{100 * (ratios['tt'] - 1):+.1f}", worst, f"{100 * (ratios[worst] - 1):+.1f}"])
+    lines = ["## Narrow fingers", "",
+             f"The tables are drawn at a finger width of {model.table_width:g} um. These devices of the gm/ID path "
+             "have narrower fingers, and the path reads them with the width correction of `godwit char`: the "
+             "threshold shift at tt, and the current at the device's predicted VGS, VDS and VSB at "
+             f"{low * 1e3:g} mA against what a finger of the tables' width carries there, at tt and at the corner "
+             "where the two differ most."
+             + ("" if rows else " No device of this sizing has a narrower finger."), ""]
+    if rows:
+        lines += table(["device", "type", "finger W / L (um)", "VTH shift at tt (mV)", "current at tt (%)",
+                        "largest at", "current there (%)"], rows)
+    return lines
+
+
+def _drawn(sizing, name):
+    if name == "MP":
+        passes = sizing.passes
+        return {"w": passes["w"] * passes["instances"], "l": passes["l"], "nf": passes["nf"] * passes["instances"]}
+    return sizing.devices[name]
 
 
 def pass_device(sizings):

@@ -45,7 +45,7 @@ Every command takes `--root` (the project folder, by default the current one). T
 | `godwit crossings --kit K` | `specs/K.toml` | `signoff/ldo_K_crossings.toml` |
 | `godwit measured --kit K --run R --commit C` | a signoff run's folder | `design/K/measured.csv`, or with `--crossings` `crossings_measured.csv`, or with `--first-cut` `first_cut_measured.csv` |
 | `godwit operating --kit K` | `design/K/rfc_ldo.spice` and `bench.inc`, or with `--first-cut` `first_sizing.toml` | `design/K/operating.csv`, or with `--first-cut` `first_cut_operating.csv` |
-| `godwit char --kit K` | the kit's models | `char/K/<condition>/<device>.csv` and `char/K/summary.csv` |
+| `godwit char --kit K` | the kit's models | `char/K/<condition>/<device>.csv`, the width correction `<device>_widths.csv` beside it, and `char/K/summary.csv` |
 | `godwit passives --kit K` | the kit's models | `char/K/passives.csv` |
 | `godwit compare --kit K` | `char/K/` | `char/K/comparisons.csv` |
 | `godwit char-doc` | `char/` | `doc/characterisation.md` and its plots in `doc/char/` |

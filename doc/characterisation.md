@@ -11,6 +11,10 @@ The threshold VTH is where the tangent to the square root of the drain current, 
 
 The gm/ID tables hold ID/W, gm/ID, gds/ID, the model's vth and its saturation voltage against VGS in 25 mV steps, at each tabled length, drain voltage and source-bulk voltage. The lookup reads the eight tabled curves around a query in log L, VDS and VSB at the same distance above each curve's own constant-current threshold (ID = 100 nA W/L), and blends them linearly. A query outside the grid is refused.
 
+A finger narrower than the tables' 10 um carries a different ID/W. `godwit char` measures one finger at 13 widths spaced in log from the kit's least width to 10 um, at every tabled length and condition, VSB 0 and the tables' drain voltages from 0.15 V, near the saturation edge, to the threshold VDS, deep in saturation, and writes `char/<kit>/<condition>/<device>_widths.csv`. The correction is a VGS shift at equal ID/W: at each of the overdrives -0.2, -0.15, -0.1, -0.05, +0, +0.05, +0.1, +0.15, +0.2, +0.25, +0.3, +0.4, +0.5, +0.6 V about the 10 um finger's constant-current threshold, the VGS that the narrower finger needs for the same ID/W, less the 10 um finger's VGS. The gm/ID path reads a finger's shift in log W and log L between the measured widths and lengths, linearly in VDS and in overdrive, raises VGS and VTH by it, and divides gm/ID by one plus its slope against the overdrive; the square-law path raises VTH by the shift at the threshold and scales beta-prime by the current that the shifted curve carries 0.2 V above it. Where the kit's model refuses a width and length at a condition, ngspice stops on its parameter check; that pair has no row, the file names it, and a finger read from it is refused.
+
+A factor on ID/W with one threshold shift was tried first and does not fit: the VGS shift at equal current changes along the curve because a narrow finger's subthreshold slope differs from the wide one's (see `doc/width_forms.md`).
+
 ## SKY130
 
 Lengths 0.15, 0.18, 0.22, 0.27, 0.35, 0.5, 0.7, 1, 1.4, 2, 4, 8 um; VDS 0.05, 0.15, 0.3, 0.6, 1, 1.9 V; VSB 0, 0.3, 0.6 V; VGS 0 to 1.9 V. The summary holds every length; the tables below show six.
@@ -73,6 +77,17 @@ Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):
 
 ![gm/ID of nfet_01v8 at tt](char/sky130_nfet_01v8_gmid.svg)
 
+Width correction at tt and VDS 0.3 V: the threshold shift in mV of a finger of each measured width (um) against the 10 um finger of the tables:
+
+| L (um) | W 0.42 | W 0.55 | W 0.71 | W 0.93 | W 1.21 | W 1.57 | W 2.05 | W 2.67 | W 3.48 | W 4.53 | W 5.9 | W 7.68 | W 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.15 | +52 | +50 | +43 | +44 | +39 | +33 | +29 | +26 | +23 | +22 | +5 | +0 | +0 |
+| 0.5 | +5 | +6 | +11 | +14 | +13 | +12 | +10 | +9 | +6 | +3 | +1 | +0 | +0 |
+| 1 | -0 | +5 | +3 | +4 | +3 | +3 | +3 | +3 | +2 | +2 | +1 | +0 | +0 |
+| 8 | +10 | +12 | +15 | +16 | +14 | +11 | +9 | +8 | +6 | +4 | +2 | +0 | +0 |
+
+![VGS shift of a narrower nfet_01v8 finger at tt](char/sky130_nfet_01v8_widths.svg)
+
 ### pfet_01v8
 
 VTH in V:
@@ -130,6 +145,17 @@ Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):
 | fs_cold | 0.50 | 0.77 | 1.22 | 1.68 | 1.93 | 1.74 |
 
 ![gm/ID of pfet_01v8 at tt](char/sky130_pfet_01v8_gmid.svg)
+
+Width correction at tt and VDS 0.3 V: the threshold shift in mV of a finger of each measured width (um) against the 10 um finger of the tables:
+
+| L (um) | W 0.42 | W 0.55 | W 0.71 | W 0.93 | W 1.21 | W 1.57 | W 2.05 | W 2.67 | W 3.48 | W 4.53 | W 5.9 | W 7.68 | W 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.15 | -61 | -70 | -68 | -58 | -46 | -35 | -26 | -20 | -12 | -6 | -3 | -2 | +0 |
+| 0.5 | -112 | -103 | -85 | -70 | -54 | -41 | -30 | -22 | -15 | -10 | -5 | -2 | +0 |
+| 1 | -113 | -106 | -90 | -76 | -60 | -45 | -33 | -25 | -18 | -13 | -7 | -2 | +0 |
+| 8 | -154 | -116 | -100 | -87 | -70 | -55 | -42 | -32 | -23 | -14 | -7 | -2 | +0 |
+
+![VGS shift of a narrower pfet_01v8 finger at tt](char/sky130_pfet_01v8_widths.svg)
 
 ### Against a second simulation
 
@@ -206,6 +232,17 @@ Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):
 
 ![gm/ID of sg13_lv_nmos at tt](char/sg13g2_sg13_lv_nmos_gmid.svg)
 
+Width correction at tt and VDS 0.3 V: the threshold shift in mV of a finger of each measured width (um) against the 10 um finger of the tables:
+
+| L (um) | W 0.15 | W 0.21 | W 0.3 | W 0.43 | W 0.61 | W 0.86 | W 1.22 | W 1.74 | W 2.47 | W 3.5 | W 4.97 | W 7.05 | W 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.13 | +22 | +45 | +50 | +50 | +46 | +42 | +38 | +33 | +28 | +22 | +15 | +8 | +0 |
+| 0.5 | +14 | +24 | +30 | +34 | +35 | +35 | +33 | +31 | +27 | +22 | +15 | +8 | +0 |
+| 1 | +10 | +20 | +27 | +31 | +33 | +33 | +32 | +30 | +26 | +22 | +16 | +8 | +0 |
+| 8 | +6 | +16 | +23 | +28 | +31 | +32 | +31 | +29 | +26 | +21 | +15 | +8 | +0 |
+
+![VGS shift of a narrower sg13_lv_nmos finger at tt](char/sg13g2_sg13_lv_nmos_widths.svg)
+
 ### sg13_lv_pmos
 
 VTH in V:
@@ -263,6 +300,17 @@ Flicker coefficient kf in 1e-10 V^2 um^2 (af in the summary):
 | fs_cold | 5.81 | 5.40 | 5.53 | 5.66 | 5.74 | 5.55 |
 
 ![gm/ID of sg13_lv_pmos at tt](char/sg13g2_sg13_lv_pmos_gmid.svg)
+
+Width correction at tt and VDS 0.3 V: the threshold shift in mV of a finger of each measured width (um) against the 10 um finger of the tables:
+
+| L (um) | W 0.15 | W 0.21 | W 0.3 | W 0.43 | W 0.61 | W 0.86 | W 1.22 | W 1.74 | W 2.47 | W 3.5 | W 4.97 | W 7.05 | W 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.13 | +4 | +20 | +16 | +10 | +5 | +3 | +1 | +0 | -0 | -0 | -0 | -0 | +0 |
+| 0.5 | -1 | -4 | -7 | -8 | -8 | -7 | -6 | -4 | -3 | -2 | -1 | -1 | +0 |
+| 1 | -3 | -8 | -11 | -11 | -10 | -9 | -7 | -5 | -4 | -3 | -2 | -1 | +0 |
+| 8 | -7 | -12 | -13 | -12 | -11 | -9 | -7 | -5 | -4 | -3 | -1 | -1 | +0 |
+
+![VGS shift of a narrower sg13_lv_pmos finger at tt](char/sg13g2_sg13_lv_pmos_widths.svg)
 
 ### Against a second simulation
 
