@@ -101,8 +101,8 @@ def main():
              "# Two forms of the width correction",
              "",
              f"Run of `doc/width_forms.py` on commit {commit}: the width deck of `godwit char` at tt for each device "
-             "of both kits, every finger narrower than the tables' 10 um at every tabled length and both drain "
-             "voltages of the correction. Each form is held to the measured drain current at every VGS of the 25 mV "
+             "of both kits, every finger narrower than the tables' 10 um at every tabled length and each drain "
+             "voltage of the correction. Each form is held to the measured drain current at every VGS of the 25 mV "
              f"sweep from {-FIT[0]:g} V below the 10 um finger's constant-current threshold (ID = 100 nA W/L), in "
              "moderate inversion, but from at least 0.1 V above the sweep's start so that both forms read the 10 um "
              f"curve inside the sweep, to where its gm/ID falls to {FIT[1]:g} 1/V. The figure of a finger is the "

@@ -221,9 +221,14 @@ def _method():
             "refuses a width and length at a condition, ngspice stops on its parameter check; that pair has no "
             "row, the file names it, and a finger read from it is refused.",
             "",
-            "A factor on ID/W with one threshold shift was tried first and does not fit: the VGS shift at equal "
-            "current changes along the curve because a narrow finger's subthreshold slope differs from the wide "
-            "one's (see `doc/width_forms.md`).",
+            "A factor on ID/W with one threshold shift, fitted by least squares for each finger, was tried first "
+            "and does not fit: the VGS shift at equal current changes along the curve, because a narrow finger's "
+            "subthreshold slope and its loss of current in strong inversion differ from the wide one's. The "
+            "comparison Two forms of the width correction (written by `doc/width_forms.py`, run on commit "
+            "990dfdf) held both forms to the measured current of the 2304 narrower fingers of the four devices at "
+            "tt, from 0.1 V below threshold to a gm/ID of 5 1/V: the factor and shift missed it by more than 3 % on "
+            "542 of them, by up to 17.6 % (nfet_01v8, L 0.15 um, VDS 0.9 V, W 4.53 um), and the shift curve on "
+            "none, by up to 1.8 %.",
             ""]
 
 
@@ -308,7 +313,8 @@ def _limits():
             "| `godwit:miss:gmid_short_length` | gm/ID between SKY130 lengths below 0.35 um, where the threshold "
             "moves by over 100 mV between neighbouring lengths | 3.5 % |",
             "| `godwit:miss:gmid_vds_midpoint` | gm/ID between tabled drain voltages near the saturation edge | 6.9 % |",
-            "| `godwit:miss:narrow_width` | drain current of a width sized well below the tabled 10 um finger | 22.5 % |",
+            "| `godwit:miss:narrow_width` | drain current of a width sized by the gm/ID path below the tabled 10 um "
+            "finger, with the width correction, at VDS 0.45 V between the tabled drain voltages | 2.4 % |",
             "| `godwit:miss:flicker_other_sizes` | 10 Hz density predicted by kf and af at other sizes | 23 % |",
             "",
             "The extracted VTH is held to ngspice's vth within 50 mV at 1 um only. At SKY130's shortest lengths "

@@ -10,6 +10,7 @@ import pytest
 
 from godwit.char import COLUMNS, SUMMARY, conditions as char_conditions, flicker, read_summary, threshold, widths_name
 from godwit.compare import compare
+from godwit.devices import GmId
 from godwit.errors import GodwitError
 from godwit.kits import char_setup
 from godwit.tables import Summary, load, read_table
@@ -346,7 +347,7 @@ def test_every_condition_is_tabled():
             for name in files:
                 assert (CHAR / kit / condition / name).stat().st_size <= 1_000_000
         summary = read_summary(CHAR / kit / "summary.csv")
-        assert len(summary) == len(conditions) * len(names) * len(char_setup(kit).lengths)
+        assert len(summary) == len(conditions) * len(char_setup(kit).devices) * len(char_setup(kit).lengths)
 
 
 # the committed tables are rebuilt from source, one condition of one device per kit
@@ -511,13 +512,14 @@ def test_gm_id_between_tabled_drain_voltages_is_within_two_percent(tmp_path, kit
 NARROW = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:narrow_width in signoff/pending")
 
 
-@NARROW
 @pytest.mark.parametrize("kit, device, current, l, vds, vsb, gm_id", [
-    ("sky130", "nfet_01v8", 10e-6, 1.0, 0.45, 0.0, 5.0),
+    pytest.param("sky130", "nfet_01v8", 10e-6, 1.0, 0.45, 0.0, 5.0, marks=NARROW),
     ("sg13g2", "sg13_lv_nmos", 10e-6, 0.84, 0.375, 0.15, 15.5),
 ])
 def test_sized_width_carries_its_current(tmp_path, kit, device, current, l, vds, vsb, gm_id):
-    point = load(ROOT, kit, "tt")[device].point(current, l, vds, vsb, gm_id=gm_id)
+    # sized by the gm/ID path, which reads a finger narrower than the tables' with the width correction
+    point = GmId(ROOT, kit).size("nfet", "tt", current, l, vds, vsb, gm_id=gm_id)
+    assert point.w < char_setup(kit).width
     found = direct(kit, device, [(point.w, l, point.vgs, vds, vsb)], folder=tmp_path / "run")[0]
     assert found["id"] == pytest.approx(current, rel=0.02)
 

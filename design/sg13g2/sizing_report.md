@@ -3,12 +3,12 @@
 
 `godwit size --kit sg13g2` sizes every device of `rfc_ldo` twice from the fixed choices in `specs/sg13g2.toml` and the free choices in `design/sg13g2/choices.toml`, and holds both results to the corners and limits of `signoff/ldo_sg13g2.limits.toml`. The gm/ID path writes `design/sg13g2/sizing.json`, from which the netlist, the testbench values and the layout are built. The square-law path writes `design/sg13g2/sizing_square.json` beside it and is reported here for comparison. It gates nothing.
 
-- gm/ID path: Devices are read from the gm/ID tables of each corner by interpolation in log L, VDS and VSB at the same distance above each tabled curve's constant-current threshold. VTH is the model's vth from the tables, and the saturation voltage is the larger of VGS - VTH and the model's vdsat. The flicker coefficients come from the summary.
-- Square-law path: Devices follow the square law, ID = beta'/2 W/L VOV^2, with VTH and beta-prime read per length and corner from the summary. The summary holds VTH at VSB = 0 only, so the threshold's shift with VSB and gds/ID are read from the gm/ID tables of the same corner. The saturation voltage is the overdrive.
+- gm/ID path: Devices are read from the gm/ID tables of each corner by interpolation in log L, VDS and VSB at the same distance above each tabled curve's constant-current threshold. VTH is the model's vth from the tables, and the saturation voltage is the larger of VGS - VTH and the model's vdsat. A finger narrower than the tables' 10 um needs the width correction's VGS shift at equal ID/W more, and its gm/ID is the table's divided by one plus the shift's slope. The flicker coefficients come from the summary.
+- Square-law path: Devices follow the square law, ID = beta'/2 W/L VOV^2, with VTH and beta-prime read per length and corner from the summary. The summary holds VTH at VSB = 0 only, so the threshold's shift with VSB and gds/ID are read from the gm/ID tables of the same corner. The saturation voltage is the overdrive. A finger narrower than the tables' 10 um has VTH raised by the width correction's shift at the threshold and beta-prime scaled by the current of the shifted curve 0.2 V above it.
 
 Both paths read `char/sg13g2/summary.csv` and `char/sg13g2/passives.csv` (passive values and gate capacitances measured at each corner). Every figure below is a prediction unless a column says it was measured.
 
-The square-law path found no sizing: MB8: no leg of L 0.5 um and W of at least 0.15 um puts vbn1 inside 0.543 to 0.693 V at tt. Its columns are empty.
+The square-law path found no sizing: MB8: no leg of L 0.5 um and W of at least 0.15 um puts vbn1 inside 0.558 to 0.744 V at tt. Its columns are empty.
 
 ## Devices
 
@@ -16,34 +16,34 @@ The OTA branch current Ib is 23.68 uA with K = 2, so each input device carries I
 
 | device | type | gm/ID path | square-law path | ID at tt (uA) |
 |---|---|---|---|---|
-| M0 | pfet | 62.88 / 1 / 12 | none | 47.4 |
+| M0 | pfet | 62.28 / 1 / 12 | none | 47.4 |
 | M1a | pfet | 69.54 / 1 / 6 | none | 11.8 |
 | M1b | pfet | 69.54 / 1 / 6 | none | 11.8 |
 | M2a | pfet | 69.54 / 1 / 6 | none | 11.8 |
 | M2b | pfet | 69.54 / 1 / 6 | none | 11.8 |
-| M3a | nfet | 3.46 / 0.7 / 2 | none | 23.7 |
-| M3b | nfet | 1.73 / 0.7 / 1 | none | 11.8 |
-| M4a | nfet | 3.46 / 0.7 / 2 | none | 23.7 |
-| M4b | nfet | 1.73 / 0.7 / 1 | none | 11.8 |
-| M11 | nfet | 14.24 / 0.5 / 2 | none | 11.8 |
-| M12 | nfet | 14.24 / 0.5 / 2 | none | 11.8 |
-| M5 | nfet | 19.02 / 2 / 2 | none | 11.8 |
-| M6 | nfet | 19.02 / 2 / 2 | none | 11.8 |
+| M3a | nfet | 3.64 / 0.7 / 2 | none | 23.7 |
+| M3b | nfet | 1.82 / 0.7 / 1 | none | 11.8 |
+| M4a | nfet | 3.64 / 0.7 / 2 | none | 23.7 |
+| M4b | nfet | 1.82 / 0.7 / 1 | none | 11.8 |
+| M11 | nfet | 14.52 / 0.5 / 2 | none | 11.8 |
+| M12 | nfet | 14.52 / 0.5 / 2 | none | 11.8 |
+| M5 | nfet | 19.06 / 2 / 2 | none | 11.8 |
+| M6 | nfet | 19.06 / 2 / 2 | none | 11.8 |
 | M7 | pfet | 85.12 / 1 / 8 | none | 11.8 |
 | M8 | pfet | 85.12 / 1 / 8 | none | 11.8 |
-| M9 | pfet | 37.8 / 0.5 / 4 | none | 11.8 |
-| M10 | pfet | 37.8 / 0.5 / 4 | none | 11.8 |
-| MB1 | nfet | 3.03 / 2 / 1 | none | 3.95 |
-| MB2 | nfet | 12.12 / 2 / 4 | none | 3.95 |
-| MB3 | pfet | 5.24 / 1 / 1 | none | 3.95 |
-| MB4 | pfet | 5.24 / 1 / 1 | none | 3.95 |
-| MB5 | pfet | 5.24 / 1 / 1 | none | 3.95 |
-| MB6 | nfet | 0.16 / 0.5 / 1 | none | 3.95 |
-| MB7 | pfet | 5.24 / 1 / 1 | none | 3.95 |
-| MB8 | nfet | 0.26 / 0.5 / 1 | none | 3.95 |
-| MB9 | nfet | 3.03 / 2 / 1 | none | 3.95 |
-| MB10 | pfet | 2.3 / 0.7 / 1 | none | 3.95 |
-| MS1 | pfet | 0.15 / 8 / 1 | none | 0.505 |
+| M9 | pfet | 37.76 / 0.5 / 4 | none | 11.8 |
+| M10 | pfet | 37.76 / 0.5 / 4 | none | 11.8 |
+| MB1 | nfet | 3.09 / 2 / 1 | none | 3.95 |
+| MB2 | nfet | 12.36 / 2 / 4 | none | 3.95 |
+| MB3 | pfet | 5.19 / 1 / 1 | none | 3.95 |
+| MB4 | pfet | 5.19 / 1 / 1 | none | 3.95 |
+| MB5 | pfet | 5.19 / 1 / 1 | none | 3.95 |
+| MB6 | nfet | 0.19 / 0.5 / 1 | none | 3.95 |
+| MB7 | pfet | 5.19 / 1 / 1 | none | 3.95 |
+| MB8 | nfet | 0.31 / 0.5 / 1 | none | 3.95 |
+| MB9 | nfet | 3.09 / 2 / 1 | none | 3.95 |
+| MB10 | pfet | 2.13 / 0.7 / 1 | none | 3.95 |
+| MS1 | pfet | 0.15 / 8 / 1 | none | 0.61 |
 | MS2 | nfet | 10 / 0.5 / 1 | none | off |
 | MS3 | nfet | 1 / 1 / 1 | none | off |
 | MP | pfet | 3000 / 0.13 / 300 | none | 1e+03 |
@@ -52,100 +52,129 @@ At tt (tt, 1.2 V, 27 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and g
 
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M0 | 47.36 | 0.476 |  |  | 0.303 | 0.159 | 144 | 144 |  | 588.7 |  |  |
-| M1a | 11.84 | 0.382 |  |  | 0.654 | 0.120 | 534 | 534 |  | 245.9 |  |  |
-| M1b | 11.84 | 0.383 |  |  | 0.500 | 0.120 | 380 | 380 |  | 244.7 |  |  |
-| M2a | 11.84 | 0.382 |  |  | 0.654 | 0.120 | 534 | 534 |  | 245.9 |  |  |
-| M2b | 11.84 | 0.383 |  |  | 0.500 | 0.120 | 380 | 380 |  | 244.7 |  |  |
-| M3a | 23.68 | 0.410 |  |  | 0.243 | 0.188 | 55 | 55 |  | 237.4 |  |  |
-| M3b | 11.84 | 0.414 |  |  | 0.189 | 0.190 | -2 | -2 |  | 114.8 |  |  |
-| M4a | 23.68 | 0.410 |  |  | 0.243 | 0.188 | 55 | 55 |  | 237.4 |  |  |
-| M4b | 11.84 | 0.414 |  |  | 0.189 | 0.190 | -2 | -2 |  | 114.8 |  |  |
-| M11 | 11.84 | 0.292 |  |  | 0.208 | 0.122 | 86 | 86 |  | 262.5 |  |  |
-| M12 | 11.84 | 0.292 |  |  | 0.208 | 0.122 | 86 | 86 |  | 262.5 |  |  |
-| M5 | 11.84 | 0.285 |  |  | 0.567 | 0.132 | 436 | 436 |  | 204.8 |  |  |
-| M6 | 11.84 | 0.285 |  |  | 0.576 | 0.132 | 445 | 269 |  | 204.8 |  |  |
+| M0 | 47.36 | 0.475 |  |  | 0.303 | 0.159 | 144 | 144 |  | 591.2 |  |  |
+| M1a | 11.84 | 0.382 |  |  | 0.651 | 0.120 | 531 | 531 |  | 245.9 |  |  |
+| M1b | 11.84 | 0.383 |  |  | 0.472 | 0.120 | 352 | 352 |  | 244.4 |  |  |
+| M2a | 11.84 | 0.382 |  |  | 0.651 | 0.120 | 531 | 531 |  | 245.9 |  |  |
+| M2b | 11.84 | 0.383 |  |  | 0.472 | 0.120 | 352 | 352 |  | 244.4 |  |  |
+| M3a | 23.68 | 0.438 |  |  | 0.246 | 0.185 | 61 | 61 |  | 238.2 |  |  |
+| M3b | 11.84 | 0.441 |  |  | 0.200 | 0.187 | 13 | 13 |  | 115.9 |  |  |
+| M4a | 23.68 | 0.438 |  |  | 0.246 | 0.185 | 61 | 61 |  | 238.2 |  |  |
+| M4b | 11.84 | 0.441 |  |  | 0.200 | 0.187 | 13 | 13 |  | 115.9 |  |  |
+| M11 | 11.84 | 0.299 |  |  | 0.225 | 0.121 | 104 | 104 |  | 263.1 |  |  |
+| M12 | 11.84 | 0.299 |  |  | 0.225 | 0.121 | 104 | 104 |  | 263.1 |  |  |
+| M5 | 11.84 | 0.287 |  |  | 0.564 | 0.132 | 432 | 432 |  | 204.8 |  |  |
+| M6 | 11.84 | 0.286 |  |  | 0.573 | 0.132 | 441 | 266 |  | 204.8 |  |  |
 | M7 | 11.84 | 0.396 |  |  | 0.264 | 0.118 | 146 | 146 |  | 254.4 |  |  |
 | M8 | 11.84 | 0.396 |  |  | 0.255 | 0.118 | 137 | 311 |  | 254.1 |  |  |
 | M9 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.4 |  |  |
 | M10 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.4 |  |  |
-| MB1 | 3.946 | 0.314 |  |  | 0.308 | 0.156 | 152 | 152 |  | 52.9 |  |  |
-| MB2 | 3.946 | 0.230 |  |  | 0.651 | 0.121 | 531 | 531 |  | 82.53 |  |  |
-| MB3 | 3.946 | 0.472 |  |  | 0.892 | 0.157 | 735 | 735 |  | 50.02 |  |  |
-| MB4 | 3.946 | 0.474 |  |  | 0.474 | 0.158 | 316 | 316 |  | 49.51 |  |  |
-| MB5 | 3.946 | 0.473 |  |  | 0.670 | 0.158 | 513 | 513 |  | 49.79 |  |  |
-| MB6 | 3.946 | 0.528 |  |  | 0.530 | 0.274 | 256 | 256 |  | 27.19 |  |  |
-| MB7 | 3.946 | 0.473 |  |  | 0.734 | 0.157 | 576 | 576 |  | 49.85 |  |  |
-| MB8 | 3.946 | 0.468 |  |  | 0.466 | 0.213 | 253 | 253 |  | 33.56 |  |  |
-| MB9 | 3.946 | 0.303 |  |  | 0.679 | 0.151 | 528 | 528 |  | 53.1 |  |  |
-| MB10 | 3.946 | 0.521 |  |  | 0.521 | 0.181 | 340 | 340 |  | 40.78 |  |  |
+| MB1 | 3.946 | 0.336 |  |  | 0.331 | 0.155 | 176 | 176 |  | 52.72 |  |  |
+| MB2 | 3.946 | 0.253 |  |  | 0.653 | 0.120 | 532 | 532 |  | 82.04 |  |  |
+| MB3 | 3.946 | 0.471 |  |  | 0.869 | 0.158 | 712 | 712 |  | 50.19 |  |  |
+| MB4 | 3.946 | 0.473 |  |  | 0.473 | 0.159 | 314 | 314 |  | 49.71 |  |  |
+| MB5 | 3.946 | 0.472 |  |  | 0.665 | 0.158 | 508 | 508 |  | 49.99 |  |  |
+| MB6 | 3.946 | 0.533 |  |  | 0.535 | 0.254 | 281 | 281 |  | 28.23 |  |  |
+| MB7 | 3.946 | 0.472 |  |  | 0.714 | 0.158 | 556 | 556 |  | 50.04 |  |  |
+| MB8 | 3.946 | 0.486 |  |  | 0.486 | 0.199 | 286 | 286 |  | 34.69 |  |  |
+| MB9 | 3.946 | 0.326 |  |  | 0.679 | 0.150 | 529 | 529 |  | 52.86 |  |  |
+| MB10 | 3.946 | 0.521 |  |  | 0.521 | 0.186 | 335 | 335 |  | 40.57 |  |  |
 | MP | 1000 | 0.381 |  |  | 0.300 | 0.128 | 172 | 116 |  | 2.406e+04 |  |  |
 
 At slow_hot (ss, 1.14 V, 125 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and gm of both paths with the gm/ID path's difference, and the saturation margin VDS - VDSsat (mV) of both paths at 1 and 20 mA. VGS and VDS are magnitudes.
 
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M0 | 61.59 | 0.507 |  |  | 0.249 | 0.212 | 37 | 37 |  | 544 |  |  |
-| M1a | 15.4 | 0.376 |  |  | 0.553 | 0.158 | 395 | 395 |  | 235.4 |  |  |
-| M1b | 15.4 | 0.377 |  |  | 0.437 | 0.158 | 279 | 279 |  | 234.5 |  |  |
-| M2a | 15.4 | 0.376 |  |  | 0.553 | 0.158 | 395 | 395 |  | 235.4 |  |  |
-| M2b | 15.4 | 0.377 |  |  | 0.437 | 0.158 | 279 | 279 |  | 234.5 |  |  |
-| M3a | 30.79 | 0.462 |  |  | 0.338 | 0.260 | 78 | 78 |  | 213.6 |  |  |
-| M3b | 15.4 | 0.470 |  |  | 0.270 | 0.265 | 5 | 5 |  | 101 |  |  |
-| M4a | 30.79 | 0.462 |  |  | 0.338 | 0.260 | 78 | 78 |  | 213.6 |  |  |
-| M4b | 15.4 | 0.470 |  |  | 0.270 | 0.265 | 5 | 5 |  | 101 |  |  |
-| M11 | 15.4 | 0.297 |  |  | 0.184 | 0.159 | 24 | 24 |  | 245.6 |  |  |
-| M12 | 15.4 | 0.297 |  |  | 0.184 | 0.159 | 24 | 24 |  | 245.6 |  |  |
-| M5 | 15.4 | 0.307 |  |  | 0.420 | 0.183 | 237 | 237 |  | 181.4 |  |  |
-| M6 | 15.4 | 0.307 |  |  | 0.435 | 0.183 | 252 | 38 |  | 181.4 |  |  |
-| M7 | 15.4 | 0.398 |  |  | 0.217 | 0.156 | 61 | 61 |  | 243.3 |  |  |
-| M8 | 15.4 | 0.398 |  |  | 0.202 | 0.156 | 46 | 257 |  | 242.7 |  |  |
-| M9 | 15.4 | 0.387 |  |  | 0.165 | 0.160 | 5 | 5 |  | 228.5 |  |  |
-| M10 | 15.4 | 0.387 |  |  | 0.165 | 0.160 | 5 | 5 |  | 228.5 |  |  |
-| MB1 | 5.132 | 0.341 |  |  | 0.335 | 0.218 | 117 | 117 |  | 46.09 |  |  |
-| MB2 | 5.132 | 0.225 |  |  | 0.531 | 0.163 | 368 | 368 |  | 73.49 |  |  |
-| MB3 | 5.132 | 0.499 |  |  | 0.805 | 0.208 | 597 | 597 |  | 48.18 |  |  |
-| MB4 | 5.132 | 0.501 |  |  | 0.501 | 0.209 | 291 | 291 |  | 47.86 |  |  |
-| MB5 | 5.132 | 0.501 |  |  | 0.498 | 0.209 | 289 | 289 |  | 47.86 |  |  |
-| MB6 | 5.132 | 0.634 |  |  | 0.642 | 0.405 | 237 | 237 |  | 23.72 |  |  |
-| MB7 | 5.132 | 0.500 |  |  | 0.593 | 0.209 | 384 | 384 |  | 48 |  |  |
-| MB8 | 5.132 | 0.544 |  |  | 0.547 | 0.315 | 231 | 231 |  | 29.59 |  |  |
-| MB9 | 5.132 | 0.332 |  |  | 0.579 | 0.214 | 365 | 365 |  | 46.2 |  |  |
-| MB10 | 5.132 | 0.560 |  |  | 0.561 | 0.239 | 322 | 322 |  | 39.62 |  |  |
+| M0 | 61.22 | 0.505 |  |  | 0.250 | 0.213 | 37 | 37 |  | 544.9 |  |  |
+| M1a | 15.31 | 0.376 |  |  | 0.541 | 0.158 | 383 | 383 |  | 234.3 |  |  |
+| M1b | 15.31 | 0.377 |  |  | 0.408 | 0.158 | 249 | 249 |  | 233.2 |  |  |
+| M2a | 15.31 | 0.376 |  |  | 0.541 | 0.158 | 383 | 383 |  | 234.3 |  |  |
+| M2b | 15.31 | 0.377 |  |  | 0.408 | 0.158 | 249 | 249 |  | 233.2 |  |  |
+| M3a | 30.61 | 0.491 |  |  | 0.350 | 0.255 | 95 | 95 |  | 214.9 |  |  |
+| M3b | 15.31 | 0.496 |  |  | 0.287 | 0.258 | 29 | 29 |  | 104.7 |  |  |
+| M4a | 30.61 | 0.491 |  |  | 0.350 | 0.255 | 95 | 95 |  | 214.9 |  |  |
+| M4b | 15.31 | 0.496 |  |  | 0.287 | 0.258 | 29 | 29 |  | 104.7 |  |  |
+| M11 | 15.31 | 0.306 |  |  | 0.196 | 0.159 | 37 | 37 |  | 245.4 |  |  |
+| M12 | 15.31 | 0.306 |  |  | 0.196 | 0.159 | 37 | 37 |  | 245.4 |  |  |
+| M5 | 15.31 | 0.309 |  |  | 0.408 | 0.183 | 226 | 226 |  | 180.8 |  |  |
+| M6 | 15.31 | 0.309 |  |  | 0.423 | 0.182 | 240 | 26 |  | 180.8 |  |  |
+| M7 | 15.31 | 0.398 |  |  | 0.216 | 0.156 | 60 | 60 |  | 242.2 |  |  |
+| M8 | 15.31 | 0.398 |  |  | 0.201 | 0.156 | 45 | 256 |  | 241.7 |  |  |
+| M9 | 15.31 | 0.387 |  |  | 0.166 | 0.160 | 6 | 6 |  | 227.6 |  |  |
+| M10 | 15.31 | 0.387 |  |  | 0.166 | 0.160 | 6 | 6 |  | 227.6 |  |  |
+| MB1 | 5.102 | 0.364 |  |  | 0.359 | 0.216 | 143 | 143 |  | 45.98 |  |  |
+| MB2 | 5.102 | 0.250 |  |  | 0.533 | 0.163 | 370 | 370 |  | 73.01 |  |  |
+| MB3 | 5.102 | 0.497 |  |  | 0.781 | 0.209 | 572 | 572 |  | 48.17 |  |  |
+| MB4 | 5.102 | 0.499 |  |  | 0.499 | 0.209 | 289 | 289 |  | 47.87 |  |  |
+| MB5 | 5.102 | 0.499 |  |  | 0.484 | 0.209 | 275 | 275 |  | 47.85 |  |  |
+| MB6 | 5.102 | 0.648 |  |  | 0.656 | 0.364 | 292 | 292 |  | 25.04 |  |  |
+| MB7 | 5.102 | 0.498 |  |  | 0.568 | 0.209 | 359 | 359 |  | 47.97 |  |  |
+| MB8 | 5.102 | 0.569 |  |  | 0.572 | 0.288 | 284 | 284 |  | 31.14 |  |  |
+| MB9 | 5.102 | 0.357 |  |  | 0.578 | 0.213 | 366 | 366 |  | 46.02 |  |  |
+| MB10 | 5.102 | 0.561 |  |  | 0.562 | 0.244 | 317 | 317 |  | 39.18 |  |  |
 | MP | 1000 | 0.367 |  |  | 0.240 | 0.154 | 86 | 23 |  | 1.96e+04 |  |  |
 
 At fast_cold (ff, 1.26 V, -40 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and gm of both paths with the gm/ID path's difference, and the saturation margin VDS - VDSsat (mV) of both paths at 1 and 20 mA. VGS and VDS are magnitudes.
 
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M0 | 40.06 | 0.436 |  |  | 0.383 | 0.126 | 257 | 257 |  | 628.3 |  |  |
-| M1a | 10.01 | 0.362 |  |  | 0.683 | 0.095 | 589 | 589 |  | 265.9 |  |  |
-| M1b | 10.01 | 0.362 |  |  | 0.520 | 0.095 | 425 | 425 |  | 264.2 |  |  |
-| M2a | 10.01 | 0.362 |  |  | 0.683 | 0.095 | 589 | 589 |  | 265.9 |  |  |
-| M2b | 10.01 | 0.362 |  |  | 0.520 | 0.095 | 425 | 425 |  | 264.2 |  |  |
-| M3a | 20.03 | 0.370 |  |  | 0.193 | 0.148 | 45 | 45 |  | 267.5 |  |  |
-| M3b | 10.01 | 0.373 |  |  | 0.146 | 0.150 | -3 | -3 |  | 130.5 |  |  |
-| M4a | 20.03 | 0.370 |  |  | 0.193 | 0.148 | 45 | 45 |  | 267.5 |  |  |
-| M4b | 10.01 | 0.373 |  |  | 0.146 | 0.150 | -3 | -3 |  | 130.5 |  |  |
-| M11 | 10.01 | 0.279 |  |  | 0.210 | 0.097 | 113 | 113 |  | 283.2 |  |  |
-| M12 | 10.01 | 0.279 |  |  | 0.210 | 0.097 | 113 | 113 |  | 283.2 |  |  |
-| M5 | 10.01 | 0.265 |  |  | 0.695 | 0.101 | 594 | 594 |  | 233.3 |  |  |
-| M6 | 10.01 | 0.265 |  |  | 0.700 | 0.101 | 598 | 446 |  | 233.3 |  |  |
-| M7 | 10.01 | 0.373 |  |  | 0.269 | 0.093 | 176 | 176 |  | 273.9 |  |  |
-| M8 | 10.01 | 0.373 |  |  | 0.265 | 0.093 | 171 | 323 |  | 273.8 |  |  |
-| M9 | 10.01 | 0.380 |  |  | 0.102 | 0.099 | 3 | 3 |  | 234.5 |  |  |
-| M10 | 10.01 | 0.380 |  |  | 0.102 | 0.099 | 3 | 3 |  | 234.5 |  |  |
-| MB1 | 3.338 | 0.291 |  |  | 0.285 | 0.121 | 164 | 164 |  | 59.81 |  |  |
-| MB2 | 3.338 | 0.224 |  |  | 0.769 | 0.094 | 675 | 675 |  | 93.77 |  |  |
-| MB3 | 3.338 | 0.433 |  |  | 0.975 | 0.125 | 850 | 850 |  | 53.26 |  |  |
-| MB4 | 3.338 | 0.436 |  |  | 0.435 | 0.126 | 309 | 309 |  | 52.52 |  |  |
-| MB5 | 3.338 | 0.433 |  |  | 0.797 | 0.125 | 672 | 672 |  | 53.08 |  |  |
-| MB6 | 3.338 | 0.464 |  |  | 0.463 | 0.214 | 249 | 249 |  | 30.17 |  |  |
-| MB7 | 3.338 | 0.433 |  |  | 0.846 | 0.125 | 721 | 721 |  | 53.14 |  |  |
-| MB8 | 3.338 | 0.417 |  |  | 0.414 | 0.168 | 246 | 246 |  | 36.92 |  |  |
-| MB9 | 3.338 | 0.279 |  |  | 0.786 | 0.115 | 671 | 671 |  | 60.69 |  |  |
-| MB10 | 3.338 | 0.474 |  |  | 0.474 | 0.145 | 329 | 329 |  | 42.89 |  |  |
+| M0 | 40.23 | 0.435 |  |  | 0.383 | 0.127 | 256 | 256 |  | 632.4 |  |  |
+| M1a | 10.06 | 0.362 |  |  | 0.698 | 0.095 | 603 | 603 |  | 266.8 |  |  |
+| M1b | 10.06 | 0.363 |  |  | 0.495 | 0.095 | 400 | 400 |  | 264.6 |  |  |
+| M2a | 10.06 | 0.362 |  |  | 0.698 | 0.095 | 603 | 603 |  | 266.8 |  |  |
+| M2b | 10.06 | 0.363 |  |  | 0.495 | 0.095 | 400 | 400 |  | 264.6 |  |  |
+| M3a | 20.11 | 0.396 |  |  | 0.179 | 0.147 | 32 | 32 |  | 265.5 |  |  |
+| M3b | 10.06 | 0.399 |  |  | 0.146 | 0.148 | -2 | -2 |  | 130 |  |  |
+| M4a | 20.11 | 0.396 |  |  | 0.179 | 0.147 | 32 | 32 |  | 265.5 |  |  |
+| M4b | 10.06 | 0.399 |  |  | 0.146 | 0.148 | -2 | -2 |  | 130 |  |  |
+| M11 | 10.06 | 0.285 |  |  | 0.236 | 0.097 | 139 | 139 |  | 284.8 |  |  |
+| M12 | 10.06 | 0.285 |  |  | 0.236 | 0.097 | 139 | 139 |  | 284.8 |  |  |
+| M5 | 10.06 | 0.264 |  |  | 0.710 | 0.101 | 608 | 608 |  | 234.1 |  |  |
+| M6 | 10.06 | 0.264 |  |  | 0.714 | 0.101 | 613 | 461 |  | 234.1 |  |  |
+| M7 | 10.06 | 0.373 |  |  | 0.270 | 0.093 | 177 | 177 |  | 274.8 |  |  |
+| M8 | 10.06 | 0.373 |  |  | 0.266 | 0.093 | 173 | 324 |  | 274.6 |  |  |
+| M9 | 10.06 | 0.380 |  |  | 0.101 | 0.100 | 2 | 2 |  | 234.7 |  |  |
+| M10 | 10.06 | 0.380 |  |  | 0.101 | 0.100 | 2 | 2 |  | 234.7 |  |  |
+| MB1 | 3.352 | 0.312 |  |  | 0.306 | 0.120 | 186 | 186 |  | 59.66 |  |  |
+| MB2 | 3.352 | 0.245 |  |  | 0.769 | 0.094 | 675 | 675 |  | 93.25 |  |  |
+| MB3 | 3.352 | 0.432 |  |  | 0.954 | 0.125 | 829 | 829 |  | 53.6 |  |  |
+| MB4 | 3.352 | 0.434 |  |  | 0.434 | 0.127 | 307 | 307 |  | 52.86 |  |  |
+| MB5 | 3.352 | 0.432 |  |  | 0.812 | 0.126 | 687 | 687 |  | 53.45 |  |  |
+| MB6 | 3.352 | 0.449 |  |  | 0.448 | 0.206 | 242 | 242 |  | 30.59 |  |  |
+| MB7 | 3.352 | 0.432 |  |  | 0.840 | 0.125 | 714 | 714 |  | 53.48 |  |  |
+| MB8 | 3.352 | 0.423 |  |  | 0.420 | 0.161 | 259 | 259 |  | 37.23 |  |  |
+| MB9 | 3.352 | 0.300 |  |  | 0.787 | 0.115 | 673 | 673 |  | 60.32 |  |  |
+| MB10 | 3.352 | 0.473 |  |  | 0.473 | 0.149 | 324 | 324 |  | 42.73 |  |  |
 | MP | 1000 | 0.367 |  |  | 0.360 | 0.111 | 249 | 199 |  | 2.811e+04 |  |  |
+
+## Narrow fingers
+
+The tables are drawn at a finger width of 10 um. These devices of the gm/ID path have narrower fingers, and the path reads them with the width correction of `godwit char`: the threshold shift at tt, and the current at the device's predicted VGS, VDS and VSB at 1 mA against what a finger of the tables' width carries there, at tt and at the corner where the two differ most.
+
+| device | type | finger W / L (um) | VTH shift at tt (mV) | current at tt (%) | largest at | current there (%) |
+|---|---|---|---|---|---|---|
+| M0 | pfet | 5.19 / 1 | -1 | +2.6 | fast_cold | +3.2 |
+| M3a | nfet | 1.82 / 0.7 | 30 | -27.2 | fast_cold | -30.7 |
+| M3b | nfet | 1.82 / 0.7 | 30 | -26.7 | fast_cold | -30.3 |
+| M4a | nfet | 1.82 / 0.7 | 30 | -27.2 | fast_cold | -30.7 |
+| M4b | nfet | 1.82 / 0.7 | 30 | -26.7 | fast_cold | -30.3 |
+| M11 | nfet | 7.26 / 0.5 | 8 | -15.2 | fast_cold | -18.3 |
+| M12 | nfet | 7.26 / 0.5 | 8 | -15.2 | fast_cold | -18.3 |
+| M5 | nfet | 9.53 / 2 | 1 | -2.0 | fast_cold | -2.3 |
+| M6 | nfet | 9.53 / 2 | 1 | -2.0 | fast_cold | -2.4 |
+| M9 | pfet | 9.44 / 0.5 | -0 | +0.2 | fast_cold | +0.3 |
+| M10 | pfet | 9.44 / 0.5 | -0 | +0.2 | fast_cold | +0.3 |
+| MB1 | nfet | 3.09 / 2 | 23 | -26.9 | fast_cold | -31.1 |
+| MB2 | nfet | 3.09 / 2 | 23 | -37.0 | fast_cold | -42.0 |
+| MB3 | pfet | 5.19 / 1 | -1 | +2.9 | fast_cold | +3.1 |
+| MB4 | pfet | 5.19 / 1 | -1 | +2.9 | fast_cold | +3.2 |
+| MB5 | pfet | 5.19 / 1 | -1 | +2.9 | fast_cold | +3.1 |
+| MB6 | nfet | 0.19 / 0.5 | 25 | -18.5 | slow_hot | -21.5 |
+| MB7 | pfet | 5.19 / 1 | -1 | +2.9 | fast_cold | +3.1 |
+| MB8 | nfet | 0.31 / 0.5 | 32 | -28.5 | tt | -28.5 |
+| MB9 | nfet | 3.09 / 2 | 23 | -26.9 | fast_cold | -31.1 |
+| MB10 | pfet | 2.13 / 0.7 | -4 | +8.0 | fast_cold | +10.1 |
+| MS1 | pfet | 0.15 / 8 | -6 | +20.8 | fast_cold | +27.9 |
 
 ## Pass device
 
@@ -159,12 +188,12 @@ The gate reserve is ng less the OTA's output floor, and the last column gives th
 
 | corner | load (mA) | VSG gm/ID (V) | VSG square | ng (V) | saturation margin (mV) | gate reserve (mV) | reserve of a quarter MP (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0.381 |  | 0.819 | 172 | 445 |  |
-| tt | 20 | 0.555 |  | 0.645 | 116 | 271 | 102 |
-| slow_hot | 1 | 0.367 |  | 0.773 | 86 | 252 |  |
-| slow_hot | 20 | 0.578 |  | 0.562 | 23 | 42 | -177 |
-| fast_cold | 1 | 0.367 |  | 0.893 | 249 | 598 |  |
-| fast_cold | 20 | 0.518 |  | 0.742 | 199 | 447 | 301 |
+| tt | 1 | 0.381 |  | 0.819 | 172 | 441 |  |
+| tt | 20 | 0.555 |  | 0.645 | 116 | 268 | 98 |
+| slow_hot | 1 | 0.367 |  | 0.773 | 86 | 240 |  |
+| slow_hot | 20 | 0.578 |  | 0.562 | 23 | 30 | -189 |
+| fast_cold | 1 | 0.367 |  | 0.893 | 249 | 613 |  |
+| fast_cold | 20 | 0.518 |  | 0.742 | 199 | 462 | 315 |
 
 ## Common-mode input window
 
@@ -172,9 +201,9 @@ The edges are those of the drawn circuit at each corner. The lower edge of a hal
 
 | corner | M1a/M2a | M1b/M2b | window | window, square law | vref | above the floor (mV) | below the ceiling (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.111 to 0.659 | 0.043 to 0.658 | 0.043 to 0.658 |  | 0.5143 | 471 | 144 |
-| slow_hot | -0.001 to 0.551 | 0.114 to 0.551 | 0.114 to 0.551 |  | 0.5143 | 400 | 37 |
-| fast_cold | -0.143 to 0.772 | 0.020 to 0.771 | 0.020 to 0.771 |  | 0.5143 | 494 | 257 |
+| tt | -0.107 to 0.658 | 0.072 to 0.658 | 0.072 to 0.658 |  | 0.5143 | 443 | 144 |
+| slow_hot | 0.011 to 0.551 | 0.144 to 0.551 | 0.144 to 0.551 |  | 0.5143 | 370 | 37 |
+| fast_cold | -0.158 to 0.771 | 0.045 to 0.770 | 0.045 to 0.770 |  | 0.5143 | 469 | 256 |
 
 ## OTA output range
 
@@ -182,9 +211,9 @@ The floor is where M6 leaves saturation (nb + VOV6) and the ceiling where M8 doe
 
 | corner | drawn circuit | square law | equation 3.4 | ng at 1 mA | ng at 20 mA |
 |---|---|---|---|---|---|
-| tt | 0.374 to 0.956 |  | 0.320 to 0.958 | 0.819 | 0.645 |
-| slow_hot | 0.520 to 0.819 |  | 0.443 to 0.824 | 0.773 | 0.562 |
-| fast_cold | 0.295 to 1.064 |  | 0.249 to 1.067 | 0.893 | 0.742 |
+| tt | 0.378 to 0.956 |  | 0.316 to 0.958 | 0.819 | 0.645 |
+| slow_hot | 0.532 to 0.818 |  | 0.437 to 0.824 | 0.773 | 0.562 |
+| fast_cold | 0.280 to 1.065 |  | 0.248 to 1.067 | 0.893 | 0.742 |
 
 ## Bias potentials
 
@@ -192,18 +221,18 @@ Each window is bounded by the saturation edges of the devices that the potential
 
 | corner | potential | window | value | above (mV) | below (mV) | window, square law | value, square law |
 |---|---|---|---|---|---|---|---|
-| tt | vbp1 | 0.543 to 0.846 | 0.726 | 183 | 120 |  |  |
+| tt | vbp1 | 0.544 to 0.848 | 0.727 | 183 | 120 |  |  |
 | tt | vbp2 | 0.518 to 0.682 | 0.679 | 161 | 3 |  |  |
-| tt | vbn1 | 0.468 to 0.565 | 0.466 | -2 | 99 |  |  |
-| tt | vbn2 | 0.469 to 1.001 | 0.530 | 61 | 471 |  |  |
-| slow_hot | vbp1 | 0.551 to 0.800 | 0.639 | 88 | 161 |  |  |
-| slow_hot | vbp2 | 0.523 to 0.585 | 0.579 | 56 | 6 |  |  |
-| slow_hot | vbn1 | 0.541 to 0.579 | 0.547 | 5 | 32 |  |  |
-| slow_hot | vbn2 | 0.555 to 0.906 | 0.642 | 87 | 264 |  |  |
-| fast_cold | vbp1 | 0.540 to 0.923 | 0.825 | 285 | 98 |  |  |
-| fast_cold | vbp2 | 0.587 to 0.789 | 0.786 | 200 | 3 |  |  |
-| fast_cold | vbn1 | 0.418 to 0.541 | 0.414 | -4 | 127 |  |  |
-| fast_cold | vbn2 | 0.412 to 1.094 | 0.463 | 50 | 632 |  |  |
+| tt | vbn1 | 0.471 to 0.604 | 0.486 | 14 | 118 |  |  |
+| tt | vbn2 | 0.466 to 1.002 | 0.535 | 68 | 467 |  |  |
+| slow_hot | vbp1 | 0.552 to 0.802 | 0.641 | 89 | 160 |  |  |
+| slow_hot | vbp2 | 0.524 to 0.585 | 0.578 | 55 | 7 |  |  |
+| slow_hot | vbn1 | 0.540 to 0.619 | 0.572 | 32 | 46 |  |  |
+| slow_hot | vbn2 | 0.550 to 0.907 | 0.656 | 106 | 251 |  |  |
+| fast_cold | vbp1 | 0.541 to 0.924 | 0.826 | 285 | 98 |  |  |
+| fast_cold | vbp2 | 0.587 to 0.789 | 0.787 | 201 | 2 |  |  |
+| fast_cold | vbn1 | 0.422 to 0.576 | 0.420 | -2 | 156 |  |  |
+| fast_cold | vbn2 | 0.412 to 1.095 | 0.448 | 36 | 648 |  |  |
 
 Where the printed equations of the reference thesis (section 3.1.3) and their derivations disagree, the derivation is used:
 
@@ -212,13 +241,13 @@ Where the printed equations of the reference thesis (section 3.1.3) and their de
 - Equation 3.8 prints the upper edge of Vbp2 as VDD - |VOV10| - |VOV8| - |VTHP|, while its derivation and equation 3.11 give VDD - |VOV9| - |VOV7| - |VTHP|. The two agree because M7 and M8, and M9 and M10, carry the same current. Equations 3.10 and 3.11 differ in the same way.
 - The printed forms use one VTHN. On the drawn circuit M11, M12, M5 and M6 have their sources above ground, so their thresholds carry the body effect.
 
-The beta multiplier (MB1 and MB2 of ratio 4) sets the unit current through Rs (rppd_w1, 73.06 um on the gm/ID path), with MB2's body effect:
+The beta multiplier (MB1 and MB2 of ratio 4) sets the unit current through Rs (rppd_w1, 73.4 um on the gm/ID path), with MB2's body effect:
 
 | corner | unit current (uA) | square law | tail current 2Ib (uA) | Rs (kOhm) |
 |---|---|---|---|---|
-| tt | 3.946 |  | 47.36 | 18.84 |
-| slow_hot | 5.132 |  | 61.59 | 21.13 |
-| fast_cold | 3.338 |  | 40.06 | 16.81 |
+| tt | 3.946 |  | 47.36 | 18.93 |
+| slow_hot | 5.102 |  | 61.22 | 21.23 |
+| fast_cold | 3.352 |  | 40.23 | 16.88 |
 
 K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and the thermal noise density of the four input devices referred to the input, 8kT gamma (1 + K^2) / ((K + 1)^2 gm1), which rises slowly with K at a fixed gm1, because the b devices reach the output through the K:1 mirrors. At tt and Ib = 23.68 uA on the gm/ID path (K = 2 is drawn):
 
@@ -226,7 +255,7 @@ K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and th
 |---|---|---|---|
 | 2 | 738 | 71 | 1.111 |
 | 3 | 984 | 95 | 1.250 |
-| 4 | 1230 | 118 | 1.360 |
+| 4 | 1229 | 118 | 1.360 |
 
 ## Noise
 
@@ -236,9 +265,9 @@ Input-referred densities of the gm/ID path (nV/rtHz), and the output noise from 
 
 | corner | thermal 10 Hz | flicker 10 Hz | thermal 10 kHz | flicker 10 kHz | output gm/ID | output square | diff (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 9.3 | 2761.8 | 9.3 | 87.3 | 49.3 |  |  |
-| slow_hot | 10.9 | 3162.3 | 10.9 | 100.0 | 56.5 |  |  |
-| fast_cold | 8.0 | 2400.0 | 8.0 | 75.9 | 42.6 |  |  |
+| tt | 9.3 | 2724.3 | 9.3 | 86.2 | 48.7 |  |  |
+| slow_hot | 11.0 | 3172.4 | 11.0 | 100.3 | 56.7 |  |  |
+| fast_cold | 7.9 | 2336.7 | 7.9 | 73.9 | 41.6 |  |  |
 
 Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law path:
 
@@ -248,10 +277,10 @@ Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law p
 | M2a | 5.7 |  | 6.8 |  | 4.9 |  |
 | M1b | 11.4 |  | 13.5 |  | 9.8 |  |
 | M2b | 11.4 |  | 13.5 |  | 9.8 |  |
-| M3a | 17.0 |  | 19.4 |  | 14.8 |  |
-| M4a | 17.0 |  | 19.4 |  | 14.8 |  |
-| M3b | 23.3 |  | 26.0 |  | 20.4 |  |
-| M4b | 23.3 |  | 26.0 |  | 20.4 |  |
+| M3a | 16.6 |  | 19.1 |  | 14.3 |  |
+| M4a | 16.6 |  | 19.1 |  | 14.3 |  |
+| M3b | 22.9 |  | 26.3 |  | 19.8 |  |
+| M4b | 22.9 |  | 26.3 |  | 19.8 |  |
 | M9 | 9.8 |  | 12.3 |  | 8.1 |  |
 | M10 | 9.8 |  | 12.3 |  | 8.1 |  |
 | divider | 16.0 |  | 18.4 |  | 13.2 |  |
@@ -262,7 +291,7 @@ The divider may draw at most 5 % of the 1 mA minimum load, so Rf + Rin is at lea
 
 | path | window with margin (V) | n_in/N | unit (um) | vref (V) | ratio spread (%) |
 |---|---|---|---|---|---|
-| gm/ID | 0.134 to 0.531 | 4/7 | 2 x 41.45 | 0.5143 | 0.182 |
+| gm/ID | 0.164 to 0.531 | 4/7 | 2 x 41.45 | 0.5143 | 0.182 |
 
 | corner | Rf + Rin, gm/ID path (kOhm) | current (uA) |
 |---|---|---|
@@ -283,14 +312,14 @@ The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and v
 | corner | load (mA) | crossover (MHz) | square | PM (deg) | square | diff | gain margin (dB) | loop gain 10 kHz (dB) | PSRR 10 kHz (dB) | square | diff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1 | 1.96 |  | 63.7 |  |  | 19.4 | 46.3 | 46.0 |  |  |
-| tt | 5 | 2.15 |  | 84.1 |  |  | 19.4 | 46.2 | 45.8 |  |  |
+| tt | 5 | 2.15 |  | 84.1 |  |  | 19.4 | 46.2 | 45.9 |  |  |
 | tt | 20 | 2.11 |  | 89.7 |  |  | 21.8 | 46.0 | 45.6 |  |  |
-| slow_hot | 1 | 1.73 |  | 67.5 |  |  | 20.5 | 45.1 | 44.8 |  |  |
-| slow_hot | 5 | 1.93 |  | 89.4 |  |  | 19.0 | 44.9 | 44.5 |  |  |
-| slow_hot | 20 | 1.81 |  | 95.2 |  |  | 21.1 | 44.3 | 43.1 |  |  |
-| fast_cold | 1 | 2.28 |  | 60.1 |  |  | 18.4 | 47.9 | 47.7 |  |  |
-| fast_cold | 5 | 2.51 |  | 80.4 |  |  | 19.3 | 47.8 | 47.5 |  |  |
-| fast_cold | 20 | 2.47 |  | 86.1 |  |  | 21.7 | 47.6 | 47.4 |  |  |
+| slow_hot | 1 | 1.72 |  | 67.6 |  |  | 20.5 | 45.0 | 44.8 |  |  |
+| slow_hot | 5 | 1.92 |  | 89.4 |  |  | 19.1 | 44.8 | 44.5 |  |  |
+| slow_hot | 20 | 1.80 |  | 95.2 |  |  | 21.1 | 44.3 | 43.0 |  |  |
+| fast_cold | 1 | 2.29 |  | 60.0 |  |  | 18.4 | 47.9 | 47.7 |  |  |
+| fast_cold | 5 | 2.51 |  | 80.3 |  |  | 19.2 | 47.8 | 47.6 |  |  |
+| fast_cold | 20 | 2.48 |  | 86.1 |  |  | 21.6 | 47.6 | 47.4 |  |  |
 
 ## Corner crossings
 
@@ -309,40 +338,40 @@ The sizing also holds its loop checks at the crossings of `specs/sg13g2.toml`: t
 
 | crossing | load (mA) | crossover (MHz) | PM (deg) | loop gain 10 kHz (dB) | PSRR 10 kHz (dB) | least saturation margin |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 1 | 2.21 | 57.1 | 46.8 | 45.8 | M8 at 1 mA, -135 mV |
-| ff_hot_low | 5 | 2.83 | 83.5 | 48.3 | 47.6 |  |
-| ff_hot_low | 20 | 2.71 | 92.7 | 47.8 | 47.1 |  |
-| ss_cold | 1 | 1.63 | 70.5 | 44.4 | 44.3 | M3b at 1 mA, -6 mV |
-| ss_cold | 5 | 1.67 | 84.4 | 44.2 | 44.1 |  |
-| ss_cold | 20 | 1.59 | 87.9 | 43.8 | 43.6 |  |
-| sf_hot | 1 | 2.28 | 57.0 | 48.0 | 47.0 | M8 at 1 mA, -100 mV |
-| sf_hot | 5 | 2.89 | 83.9 | 48.4 | 47.7 |  |
-| sf_hot | 20 | 2.76 | 93.2 | 47.9 | 47.1 |  |
-| sf_cold | 1 | 1.62 | 67.5 | 44.5 | 44.4 | M3b at 1 mA, -6 mV |
+| ff_hot_low | 1 | 2.20 | 57.2 | 46.8 | 45.5 | M8 at 1 mA, -134 mV |
+| ff_hot_low | 5 | 2.82 | 83.5 | 48.2 | 47.4 |  |
+| ff_hot_low | 20 | 2.70 | 92.7 | 47.8 | 46.9 |  |
+| ss_cold | 1 | 1.64 | 70.5 | 44.5 | 44.4 | M9 at 1 mA, -1 mV |
+| ss_cold | 5 | 1.68 | 84.4 | 44.3 | 44.1 |  |
+| ss_cold | 20 | 1.60 | 87.9 | 43.9 | 43.7 |  |
+| sf_hot | 1 | 2.27 | 57.1 | 48.0 | 47.0 | M8 at 1 mA, -100 mV |
+| sf_hot | 5 | 2.88 | 83.9 | 48.4 | 47.7 |  |
+| sf_hot | 20 | 2.75 | 93.2 | 47.9 | 47.1 |  |
+| sf_cold | 1 | 1.62 | 67.4 | 44.5 | 44.5 | M9 at 1 mA, -3 mV |
 | sf_cold | 5 | 1.68 | 82.3 | 44.4 | 44.3 |  |
-| sf_cold | 20 | 1.65 | 86.0 | 44.2 | 44.1 |  |
-| fs_hot | 1 | 2.31 | 58.5 | 48.5 | 47.8 | M11 at 1 mA, -42 mV |
-| fs_hot | 5 | 2.85 | 85.3 | 48.3 | 47.5 |  |
-| fs_hot | 20 | 2.70 | 94.2 | 47.7 | 45.6 |  |
-| fs_cold | 1 | 1.62 | 69.8 | 44.4 | 44.3 | M3b at 1 mA, -7 mV |
-| fs_cold | 5 | 1.68 | 83.7 | 44.3 | 44.2 |  |
-| fs_cold | 20 | 1.65 | 87.3 | 44.1 | 44.0 |  |
-| slow_hot_low | 1 | 2.36 | 59.1 | 48.6 | 47.9 | M6 at 20 mA, -18 mV |
-| slow_hot_low | 5 | 2.91 | 85.9 | 48.4 | 47.6 |  |
-| slow_hot_low | 20 | 2.76 | 94.7 | 47.7 | 42.5 |  |
-| fast_cold_high | 1 | 1.58 | 66.8 | 44.4 | 44.3 | M3b at 1 mA, -8 mV |
-| fast_cold_high | 5 | 1.64 | 81.8 | 44.3 | 44.2 |  |
+| sf_cold | 20 | 1.66 | 86.0 | 44.3 | 44.2 |  |
+| fs_hot | 1 | 2.30 | 58.6 | 48.4 | 47.7 | M8 at 1 mA, -16 mV |
+| fs_hot | 5 | 2.84 | 85.4 | 48.2 | 47.4 |  |
+| fs_hot | 20 | 2.69 | 94.2 | 47.7 | 46.4 |  |
+| fs_cold | 1 | 1.63 | 69.7 | 44.5 | 44.4 | M9 at 1 mA, -2 mV |
+| fs_cold | 5 | 1.68 | 83.7 | 44.3 | 44.3 |  |
+| fs_cold | 20 | 1.65 | 87.3 | 44.2 | 44.1 |  |
+| slow_hot_low | 1 | 2.35 | 59.2 | 48.6 | 47.9 | M6 at 20 mA, -27 mV |
+| slow_hot_low | 5 | 2.90 | 85.9 | 48.4 | 47.5 |  |
+| slow_hot_low | 20 | 2.74 | 94.7 | 47.6 | 42.2 |  |
+| fast_cold_high | 1 | 1.59 | 66.7 | 44.4 | 44.3 | M3b at 1 mA, -6 mV |
+| fast_cold_high | 5 | 1.65 | 81.7 | 44.3 | 44.2 |  |
 | fast_cold_high | 20 | 1.62 | 85.5 | 44.1 | 44.0 |  |
 
 The least predicted figure of each loop check over the locked corners and the crossings:
 
 | row | load (mA) | least | where |
 |---|---|---|---|
-| phase_margin | 1 | 57.0 deg | sf_hot (crossing) |
-| phase_margin | 5 | 80.4 deg | fast_cold (corner) |
+| phase_margin | 1 | 57.1 deg | sf_hot (crossing) |
+| phase_margin | 5 | 80.3 deg | fast_cold (corner) |
 | phase_margin | 20 | 85.5 deg | fast_cold_high (crossing) |
 | psrr | 1 | 44.3 dB | fast_cold_high (crossing) |
-| psrr | 20 | 42.5 dB | slow_hot_low (crossing) |
+| psrr | 20 | 42.2 dB | slow_hot_low (crossing) |
 
 No signoff run of the crossings is recorded for this sizing (`design/sg13g2/crossings_measured.csv`).
 
@@ -352,84 +381,76 @@ The bias generator carries five unit currents (MB1, MB2 and the legs MB5, MB7 an
 
 | corner | OTA | bias | start-up | divider | total | square |
 |---|---|---|---|---|---|---|
-| tt | 71.0 | 19.7 | 0.5 | 4.4 | 95.6 |  |
-| slow_hot | 92.4 | 25.7 | 0.3 | 4.4 | 122.8 |  |
-| fast_cold | 60.1 | 16.7 | 0.7 | 5.0 | 82.5 |  |
+| tt | 71.0 | 19.7 | 0.6 | 4.4 | 95.7 |  |
+| slow_hot | 91.8 | 25.5 | 0.4 | 4.4 | 122.1 |  |
+| fast_cold | 60.3 | 16.8 | 0.9 | 5.0 | 83.0 |  |
 
-The area estimate gives each part its own layout factor, measured on the drawn SKY130 block. The MIM array (19380 um2 bare, factor 1.36) holds MP (390 um2, factor 5.09) and the resistors (661 um2, factor 2.97) under it, so that block takes the larger of the two. The OTA and bias devices (713 um2, factor 7.18) sit beside it, and a closure factor of 1.26 covers the bounding box's empty corners and routing channels. The estimate is 39660 um2 on the gm/ID path, and the square-law path has no sizing.
+The area estimate gives each part its own layout factor, measured on the drawn SKY130 block. The MIM array (19380 um2 bare, factor 1.36) holds MP (390 um2, factor 5.09) and the resistors (661 um2, factor 2.97) under it, so that block takes the larger of the two. The OTA and bias devices (714 um2, factor 7.18) sit beside it, and a closure factor of 1.26 covers the bounding box's empty corners and routing channels. The estimate is 39666 um2 on the gm/ID path, and the square-law path has no sizing.
 
 ## Checks
 
-The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and this sizing misses 51 of them. It is written with every miss, least relative margin first:
+The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and this sizing misses 43 of them. It is written with every miss, least relative margin first:
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
-| vbn1 window, lower edge | fast_cold | -0.003839 V | 0.02 | -0.0238 |
-| saturation M3b | fast_cold 1 mA | -0.003469 V | 0.02 | -0.0235 |
-| saturation M4b | fast_cold 1 mA | -0.003469 V | 0.02 | -0.0235 |
-| vbn1 window, lower edge | tt | -0.002121 V | 0.05 | -0.0521 |
-| saturation M3b | tt 1 mA | -0.001908 V | 0.05 | -0.0519 |
-| saturation M4b | tt 1 mA | -0.001908 V | 0.05 | -0.0519 |
-| saturation M9 | tt 1 mA | 0.002232 V | 0.05 | -0.0478 |
-| saturation M10 | tt 1 mA | 0.002232 V | 0.05 | -0.0478 |
-| vbp2 window, upper edge | tt | 0.002621 V | 0.05 | -0.0474 |
-| saturation M9 | fast_cold 1 mA | 0.002709 V | 0.02 | -0.0173 |
-| saturation M10 | fast_cold 1 mA | 0.002709 V | 0.02 | -0.0173 |
-| vbp2 window, upper edge | fast_cold | 0.003153 V | 0.02 | -0.0168 |
-| saturation M3b | slow_hot 1 mA | 0.004798 V | 0.02 | -0.0152 |
-| saturation M4b | slow_hot 1 mA | 0.004798 V | 0.02 | -0.0152 |
-| saturation M9 | slow_hot 1 mA | 0.004844 V | 0.02 | -0.0152 |
-| saturation M10 | slow_hot 1 mA | 0.004844 V | 0.02 | -0.0152 |
-| vbn1 window, lower edge | slow_hot | 0.00538 V | 0.02 | -0.0146 |
-| vbp2 window, upper edge | slow_hot | 0.005777 V | 0.02 | -0.0142 |
-| saturation M8 | ff_hot_low 1 mA | -0.1354 V | 0 | -0.135 |
-| saturation M8 | sf_hot 1 mA | -0.1003 V | 0 | -0.1 |
-| saturation M11 | ff_hot_low 1 mA | -0.06658 V | 0 | -0.0666 |
-| saturation M12 | ff_hot_low 1 mA | -0.06658 V | 0 | -0.0666 |
-| saturation M11 | fs_hot 1 mA | -0.04196 V | 0 | -0.042 |
-| saturation M12 | fs_hot 1 mA | -0.04196 V | 0 | -0.042 |
-| saturation M7 | ff_hot_low 1 mA | -0.0383 V | 0 | -0.0383 |
-| saturation M6 | slow_hot_low 20 mA | -0.01837 V | 0 | -0.0184 |
-| saturation M8 | fs_hot 1 mA | -0.01591 V | 0 | -0.0159 |
-| saturation M7 | sf_hot 1 mA | -0.01268 V | 0 | -0.0127 |
-| PSRR at 10 kHz | slow_hot_low 20 mA | 42.51 dB | 43 | -0.486 |
-| output noise | slow_hot 20 mA | 56.52 uV | 56 | -0.521 |
-| saturation M3b | fast_cold_high 1 mA | -0.007876 V | 0 | -0.00788 |
-| saturation M4b | fast_cold_high 1 mA | -0.007876 V | 0 | -0.00788 |
-| saturation M3b | fs_cold 1 mA | -0.007237 V | 0 | -0.00724 |
-| saturation M4b | fs_cold 1 mA | -0.007237 V | 0 | -0.00724 |
-| saturation M3b | sf_cold 1 mA | -0.00623 V | 0 | -0.00623 |
-| saturation M4b | sf_cold 1 mA | -0.00623 V | 0 | -0.00623 |
-| saturation M3b | ss_cold 1 mA | -0.005917 V | 0 | -0.00592 |
-| saturation M4b | ss_cold 1 mA | -0.005917 V | 0 | -0.00592 |
-| saturation M0 | slow_hot_low 1 mA | -0.004951 V | 0 | -0.00495 |
-| saturation M9 | fast_cold_high 1 mA | -0.003678 V | 0 | -0.00368 |
-| saturation M10 | fast_cold_high 1 mA | -0.003678 V | 0 | -0.00368 |
-| saturation M9 | sf_cold 1 mA | -0.002693 V | 0 | -0.00269 |
-| saturation M10 | sf_cold 1 mA | -0.002693 V | 0 | -0.00269 |
-| saturation M9 | fs_cold 1 mA | -0.002381 V | 0 | -0.00238 |
-| saturation M10 | fs_cold 1 mA | -0.002381 V | 0 | -0.00238 |
-| saturation M9 | ss_cold 1 mA | -0.001729 V | 0 | -0.00173 |
-| saturation M10 | ss_cold 1 mA | -0.001729 V | 0 | -0.00173 |
-| saturation M3b | slow_hot_low 1 mA | -0.001462 V | 0 | -0.00146 |
-| saturation M4b | slow_hot_low 1 mA | -0.001462 V | 0 | -0.00146 |
-| saturation M3b | sf_hot 1 mA | -0.0002361 V | 0 | -0.000236 |
-| saturation M4b | sf_hot 1 mA | -0.0002361 V | 0 | -0.000236 |
+| vbn1 window, lower edge | fast_cold | -0.001704 V | 0.02 | -0.0217 |
+| saturation M3b | fast_cold 1 mA | -0.00154 V | 0.02 | -0.0215 |
+| saturation M4b | fast_cold 1 mA | -0.00154 V | 0.02 | -0.0215 |
+| saturation M9 | tt 1 mA | 0.002198 V | 0.05 | -0.0478 |
+| saturation M10 | tt 1 mA | 0.002198 V | 0.05 | -0.0478 |
+| vbp2 window, upper edge | tt | 0.002581 V | 0.05 | -0.0474 |
+| saturation M9 | fast_cold 1 mA | 0.001511 V | 0.02 | -0.0185 |
+| saturation M10 | fast_cold 1 mA | 0.001511 V | 0.02 | -0.0185 |
+| vbp2 window, upper edge | fast_cold | 0.001759 V | 0.02 | -0.0182 |
+| saturation M3b | tt 1 mA | 0.01284 V | 0.05 | -0.0372 |
+| saturation M4b | tt 1 mA | 0.01284 V | 0.05 | -0.0372 |
+| vbn1 window, lower edge | tt | 0.01428 V | 0.05 | -0.0357 |
+| saturation M9 | slow_hot 1 mA | 0.00578 V | 0.02 | -0.0142 |
+| saturation M10 | slow_hot 1 mA | 0.00578 V | 0.02 | -0.0142 |
+| vbp2 window, upper edge | slow_hot | 0.006895 V | 0.02 | -0.0131 |
+| saturation M8 | ff_hot_low 1 mA | -0.1339 V | 0 | -0.134 |
+| saturation M8 | sf_hot 1 mA | -0.09982 V | 0 | -0.0998 |
+| saturation M7 | ff_hot_low 1 mA | -0.03746 V | 0 | -0.0375 |
+| saturation M6 | slow_hot_low 20 mA | -0.02656 V | 0 | -0.0266 |
+| saturation M3b | ff_hot_low 1 mA | -0.02326 V | 0 | -0.0233 |
+| saturation M4b | ff_hot_low 1 mA | -0.02326 V | 0 | -0.0233 |
+| PSRR at 10 kHz | slow_hot_low 20 mA | 42.24 dB | 43 | -0.76 |
+| saturation M8 | fs_hot 1 mA | -0.01646 V | 0 | -0.0165 |
+| saturation M11 | ff_hot_low 1 mA | -0.01613 V | 0 | -0.0161 |
+| saturation M12 | ff_hot_low 1 mA | -0.01613 V | 0 | -0.0161 |
+| saturation M7 | sf_hot 1 mA | -0.01285 V | 0 | -0.0129 |
+| output noise | slow_hot 20 mA | 56.68 uV | 56 | -0.685 |
+| saturation M3b | fs_hot 1 mA | -0.01184 V | 0 | -0.0118 |
+| saturation M4b | fs_hot 1 mA | -0.01184 V | 0 | -0.0118 |
+| saturation M3b | fast_cold_high 1 mA | -0.005751 V | 0 | -0.00575 |
+| saturation M4b | fast_cold_high 1 mA | -0.005751 V | 0 | -0.00575 |
+| saturation M9 | fast_cold_high 1 mA | -0.004855 V | 0 | -0.00485 |
+| saturation M10 | fast_cold_high 1 mA | -0.004855 V | 0 | -0.00485 |
+| saturation M0 | slow_hot_low 1 mA | -0.004787 V | 0 | -0.00479 |
+| saturation M9 | sf_cold 1 mA | -0.003171 V | 0 | -0.00317 |
+| saturation M10 | sf_cold 1 mA | -0.003171 V | 0 | -0.00317 |
+| saturation M9 | fs_cold 1 mA | -0.001618 V | 0 | -0.00162 |
+| saturation M10 | fs_cold 1 mA | -0.001618 V | 0 | -0.00162 |
+| saturation M11 | fs_hot 1 mA | -0.001352 V | 0 | -0.00135 |
+| saturation M12 | fs_hot 1 mA | -0.001352 V | 0 | -0.00135 |
+| saturation M9 | ss_cold 1 mA | -0.0007469 V | 0 | -0.000747 |
+| saturation M10 | ss_cold 1 mA | -0.0007469 V | 0 | -0.000747 |
+| PSRR at 10 kHz | slow_hot 20 mA | 42.97 dB | 43 | -0.0274 |
 
 The ten met checks with the least relative margin:
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
 | divider resistance | fast_cold | 180 kOhm | 180 | +0.00026 |
-| saturation M3b | fs_hot 1 mA | 0.0008597 V | 0 | +0.00086 |
-| saturation M4b | fs_hot 1 mA | 0.0008597 V | 0 | +0.00086 |
-| saturation M3b | ff_hot_low 1 mA | 0.001274 V | 0 | +0.00127 |
-| saturation M4b | ff_hot_low 1 mA | 0.001274 V | 0 | +0.00127 |
-| PSRR at 10 kHz | slow_hot 20 mA | 43.14 dB | 43 | +0.142 |
-| saturation M11 | sf_hot 1 mA | 0.007022 V | 0 | +0.00702 |
-| saturation M12 | sf_hot 1 mA | 0.007022 V | 0 | +0.00702 |
-| saturation M9 | ff_hot_low 1 mA | 0.01082 V | 0 | +0.0108 |
-| saturation M10 | ff_hot_low 1 mA | 0.01082 V | 0 | +0.0108 |
+| saturation M3b | fs_cold 1 mA | 0.005716 V | 0 | +0.00572 |
+| saturation M4b | fs_cold 1 mA | 0.005716 V | 0 | +0.00572 |
+| saturation M9 | ff_hot_low 1 mA | 0.009737 V | 0 | +0.00974 |
+| saturation M10 | ff_hot_low 1 mA | 0.009737 V | 0 | +0.00974 |
+| saturation M3a | ff_hot_low 1 mA | 0.009945 V | 0 | +0.00994 |
+| saturation M4a | ff_hot_low 1 mA | 0.009945 V | 0 | +0.00994 |
+| saturation M3b | sf_hot 1 mA | 0.01006 V | 0 | +0.0101 |
+| saturation M4b | sf_hot 1 mA | 0.01006 V | 0 | +0.0101 |
+| saturation M9 | sf_hot 1 mA | 0.01292 V | 0 | +0.0129 |
 
 ## Saturation margins under 50 mV
 
@@ -437,80 +458,83 @@ The proof holds every device to 50 mV of saturation margin at the corners that i
 
 | device | where | load (mA) | margin (mV) | pending row |
 |---|---|---|---|---|
-| M0 | slow_hot_low (crossing) | 1 | -5.0 | godwit:miss:thin_saturation_sg13g2_M0 |
-| M0 | fs_hot (crossing) | 1 | 25.8 | godwit:miss:thin_saturation_sg13g2_M0 |
-| M0 | slow_hot (corner) | 1 | 36.8 | godwit:miss:thin_saturation_sg13g2_M0 |
-| M10 | fast_cold_high (crossing) | 1 | -3.7 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | sf_cold (crossing) | 1 | -2.7 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fs_cold (crossing) | 1 | -2.4 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | ss_cold (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M0 | slow_hot_low (crossing) | 1 | -4.8 | godwit:miss:thin_saturation_sg13g2_M0 |
+| M0 | fs_hot (crossing) | 1 | 26.4 | godwit:miss:thin_saturation_sg13g2_M0 |
+| M0 | slow_hot (corner) | 1 | 37.0 | godwit:miss:thin_saturation_sg13g2_M0 |
+| M10 | fast_cold_high (crossing) | 1 | -4.9 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | sf_cold (crossing) | 1 | -3.2 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fs_cold (crossing) | 1 | -1.6 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | ss_cold (crossing) | 1 | -0.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fast_cold (corner) | 1 | 1.5 | godwit:miss:thin_saturation_sg13g2_M10 |
 | M10 | tt (corner) | 1 | 2.2 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fast_cold (corner) | 1 | 2.7 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | slow_hot (corner) | 1 | 4.8 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | ff_hot_low (crossing) | 1 | 10.8 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | sf_hot (crossing) | 1 | 13.0 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fs_hot (crossing) | 1 | 14.7 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | slow_hot_low (crossing) | 1 | 17.0 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M11 | ff_hot_low (crossing) | 1 | -66.6 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | fs_hot (crossing) | 1 | -42.0 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | sf_hot (crossing) | 1 | 7.0 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | slow_hot (corner) | 1 | 24.2 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | slow_hot_low (crossing) | 1 | 31.6 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M12 | ff_hot_low (crossing) | 1 | -66.6 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | fs_hot (crossing) | 1 | -42.0 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | sf_hot (crossing) | 1 | 7.0 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | slow_hot (corner) | 1 | 24.2 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | slow_hot_low (crossing) | 1 | 31.6 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M3a | fast_cold_high (crossing) | 1 | 39.6 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fs_cold (crossing) | 1 | 44.1 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fast_cold (corner) | 1 | 45.3 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3b | fast_cold_high (crossing) | 1 | -7.9 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fs_cold (crossing) | 1 | -7.2 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | sf_cold (crossing) | 1 | -6.2 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | ss_cold (crossing) | 1 | -5.9 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fast_cold (corner) | 1 | -3.5 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | tt (corner) | 1 | -1.9 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | slow_hot_low (crossing) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | sf_hot (crossing) | 1 | -0.2 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fs_hot (crossing) | 1 | 0.9 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | ff_hot_low (crossing) | 1 | 1.3 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | slow_hot (corner) | 1 | 4.8 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M4a | fast_cold_high (crossing) | 1 | 39.6 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fs_cold (crossing) | 1 | 44.1 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fast_cold (corner) | 1 | 45.3 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4b | fast_cold_high (crossing) | 1 | -7.9 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fs_cold (crossing) | 1 | -7.2 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | sf_cold (crossing) | 1 | -6.2 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | ss_cold (crossing) | 1 | -5.9 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fast_cold (corner) | 1 | -3.5 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | tt (corner) | 1 | -1.9 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | slow_hot_low (crossing) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | sf_hot (crossing) | 1 | -0.2 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fs_hot (crossing) | 1 | 0.9 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | ff_hot_low (crossing) | 1 | 1.3 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | slow_hot (corner) | 1 | 4.8 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M6 | slow_hot_low (crossing) | 20 | -18.4 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M6 | slow_hot (corner) | 20 | 37.7 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M6 | fs_hot (crossing) | 20 | 48.0 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M7 | ff_hot_low (crossing) | 1 | -38.3 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M7 | sf_hot (crossing) | 1 | -12.7 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M7 | fs_hot (crossing) | 1 | 33.9 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M8 | ff_hot_low (crossing) | 1 | -135.4 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | sf_hot (crossing) | 1 | -100.3 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | fs_hot (crossing) | 1 | -15.9 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | slow_hot_low (crossing) | 1 | 20.8 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | slow_hot (corner) | 1 | 46.2 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M9 | fast_cold_high (crossing) | 1 | -3.7 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | sf_cold (crossing) | 1 | -2.7 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fs_cold (crossing) | 1 | -2.4 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | ss_cold (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M10 | slow_hot (corner) | 1 | 5.8 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | ff_hot_low (crossing) | 1 | 9.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | sf_hot (crossing) | 1 | 12.9 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fs_hot (crossing) | 1 | 15.5 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | slow_hot_low (crossing) | 1 | 18.4 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M11 | ff_hot_low (crossing) | 1 | -16.1 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | fs_hot (crossing) | 1 | -1.4 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | sf_hot (crossing) | 1 | 30.4 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | slow_hot (corner) | 1 | 37.5 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | slow_hot_low (crossing) | 1 | 47.0 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M12 | ff_hot_low (crossing) | 1 | -16.1 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | fs_hot (crossing) | 1 | -1.4 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | sf_hot (crossing) | 1 | 30.4 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | slow_hot (corner) | 1 | 37.5 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | slow_hot_low (crossing) | 1 | 47.0 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M3a | ff_hot_low (crossing) | 1 | 9.9 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fast_cold_high (crossing) | 1 | 26.8 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fs_hot (crossing) | 1 | 30.8 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fast_cold (corner) | 1 | 32.2 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fs_cold (crossing) | 1 | 46.8 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3b | ff_hot_low (crossing) | 1 | -23.3 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fs_hot (crossing) | 1 | -11.8 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fast_cold_high (crossing) | 1 | -5.8 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fast_cold (corner) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fs_cold (crossing) | 1 | 5.7 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | sf_hot (crossing) | 1 | 10.1 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | tt (corner) | 1 | 12.8 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | slow_hot_low (crossing) | 1 | 19.1 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | sf_cold (crossing) | 1 | 26.5 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | slow_hot (corner) | 1 | 28.6 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | ss_cold (crossing) | 1 | 36.5 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M4a | ff_hot_low (crossing) | 1 | 9.9 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fast_cold_high (crossing) | 1 | 26.8 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fs_hot (crossing) | 1 | 30.8 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fast_cold (corner) | 1 | 32.2 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fs_cold (crossing) | 1 | 46.8 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4b | ff_hot_low (crossing) | 1 | -23.3 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fs_hot (crossing) | 1 | -11.8 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fast_cold_high (crossing) | 1 | -5.8 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fast_cold (corner) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fs_cold (crossing) | 1 | 5.7 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | sf_hot (crossing) | 1 | 10.1 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | tt (corner) | 1 | 12.8 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | slow_hot_low (crossing) | 1 | 19.1 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | sf_cold (crossing) | 1 | 26.5 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | slow_hot (corner) | 1 | 28.6 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | ss_cold (crossing) | 1 | 36.5 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M6 | slow_hot_low (crossing) | 20 | -26.6 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M6 | slow_hot (corner) | 20 | 25.6 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M7 | ff_hot_low (crossing) | 1 | -37.5 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M7 | sf_hot (crossing) | 1 | -12.9 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M7 | fs_hot (crossing) | 1 | 32.8 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M8 | ff_hot_low (crossing) | 1 | -133.9 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | sf_hot (crossing) | 1 | -99.8 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | fs_hot (crossing) | 1 | -16.5 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | slow_hot_low (crossing) | 1 | 19.7 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | slow_hot (corner) | 1 | 45.4 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M9 | fast_cold_high (crossing) | 1 | -4.9 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | sf_cold (crossing) | 1 | -3.2 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fs_cold (crossing) | 1 | -1.6 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | ss_cold (crossing) | 1 | -0.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fast_cold (corner) | 1 | 1.5 | godwit:miss:thin_saturation_sg13g2_M9 |
 | M9 | tt (corner) | 1 | 2.2 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fast_cold (corner) | 1 | 2.7 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | slow_hot (corner) | 1 | 4.8 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | ff_hot_low (crossing) | 1 | 10.8 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | sf_hot (crossing) | 1 | 13.0 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fs_hot (crossing) | 1 | 14.7 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | slow_hot_low (crossing) | 1 | 17.0 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | slow_hot (corner) | 1 | 5.8 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | ff_hot_low (crossing) | 1 | 9.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | sf_hot (crossing) | 1 | 12.9 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fs_hot (crossing) | 1 | 15.5 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | slow_hot_low (crossing) | 1 | 18.4 | godwit:miss:thin_saturation_sg13g2_M9 |
 | MP | ff_hot_low (crossing) | 20 | 17.6 | godwit:miss:thin_saturation_sg13g2_MP |
 | MP | sf_hot (crossing) | 20 | 18.5 | godwit:miss:thin_saturation_sg13g2_MP |
 | MP | fs_hot (crossing) | 20 | 21.0 | godwit:miss:thin_saturation_sg13g2_MP |
@@ -521,7 +545,7 @@ These devices were driven below the tables' least VDS, where the model can't tel
 
 | device | corner | VDS |
 |---|---|---|
-| M8 | ff_hot_low | 0.038 |
+| M8 | ff_hot_low | 0.039 |
 
 The tables end at VSB 0.6 V. The gm/ID path read these bodies there, because their source sits further above the bulk (the largest VSB of each device and corner, V):
 
