@@ -462,10 +462,10 @@ def test_every_device_under_fifty_millivolts_stands_in_pending_and_no_other(kit)
     assert set(rows) == listed
 
 
-# the package split by idea moves no prediction: every point of a small search scores as on main before it
+# every point of a small search scores as the committed record of it
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_a_small_search_scores_every_point_as_before_the_package_was_split(kit):
+def test_a_small_search_scores_every_point_as_its_committed_record(kit):
     import importlib.util
 
     source = ROOT / "tests" / "cases" / "small_search.py"

@@ -101,7 +101,7 @@ def narrow_fingers(sizings):
             ratios[corner] = at.id / tabled
         worst = largest_narrowing(ratios)
         rows.append([name, ROLES[name], f"{finger:.3g} / {size['l']:g}",
-                     mv(model.threshold_shift(ROLES[name], "tt", finger, size["l"], point.vds)),
+                     f"{1e3 * model.threshold_shift(ROLES[name], 'tt', finger, size['l'], point.vds):+.1f}",
                      f"{100 * (ratios['tt'] - 1):+.1f}", worst, f"{100 * (ratios[worst] - 1):+.1f}"])
     lines = ["## Narrow fingers", "",
              f"The tables are drawn at a finger width of {model.table_width:g} um. These devices of the gm/ID path "

@@ -2,8 +2,9 @@
 """Write tests/cases/small_search_<kit>.txt: every point of a small search of each kit, as scored.
 
 The search is that of specs/<kit>.toml with one point per free choice and one generation (40
-evaluations) from seed 5 on two workers. The committed files were written on the tree of commit
-6234378, before the package was split by idea, so that the tests hold the split package to it.
+evaluations) from seed 5 on two workers. The first line of each file names the commit whose godwit
+wrote it. A change of the tool that moves no prediction must score every point as that file does,
+and a change that moves one (as the width correction did) writes the files again.
 """
 import argparse
 import dataclasses

@@ -114,7 +114,7 @@ The sign-off never writes into `design/`. `make check` sizes again from the comm
 
 ## Characterisation
 
-`make char` measures the device tables of both kits in ngspice, holds each kind of tabled figure against a second simulation, measures the passive elements and the gate capacitances that the loop model needs at every locked corner and crossing, and writes `doc/characterisation.md`. The tables of the locked corners and the process corners took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine, and each device at each of the six crossing conditions took 18 to 32 s on SKY130 and 10 to 15 s on SG13G2, with both kits run at once on seven workers. `make char` is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit).
+`make char` measures the device tables of both kits in ngspice, holds each kind of tabled figure against a second simulation, measures the passive elements and the gate capacitances that the loop model needs at every locked corner and crossing, and writes `doc/characterisation.md`. The tables of the locked corners and the process corners took 64 s for SKY130 and 45 s for SG13G2 with six workers on this machine, and each device at each of the six crossing conditions took 18 to 32 s on SKY130 and 10 to 15 s on SG13G2, with both kits run at once on seven workers. The width correction adds one deck per device and condition, with one finger at each of 13 widths, every length and four drain voltages. In the run that wrote the tables and corrections of commit 990dfdf, those decks took 346 s of ngspice time in all on SKY130 (13.3 s each) and 58 s on SG13G2 (2.2 s each), and `godwit char` took 229 s for SKY130 on five workers and 130 s for SG13G2 on three, both kits at once. `make char` is not part of `make check`, whose tests rebuild one condition of one device per kit and compare every value with the committed table within 0.02 % (one unit in the fifth printed digit), and every shift of its width correction within the same 0.02 % or 1 uV.
 
 ## Sizing benchmark
 
@@ -149,7 +149,7 @@ The timing varies by up to a factor of two on this machine from run to run and f
 | benches/ | ngspice testbenches, shared by both kits |
 | layout/sky130/ | Magic device generation and the KLayout placement script |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| doc/ | the design review, the device characterisation and the record of the searches |
+| doc/ | the design review, the device characterisation with the comparison of the width correction's two forms (`doc/width_forms.py` and what it wrote), and the record of the searches |
 | tests/ | pytest tests, their cases and fixtures |
 
 The package `godwit/` is listed from the kits' facts upwards, and each module imports only modules listed before it.

@@ -153,28 +153,28 @@ The tables are drawn at a finger width of 10 um. These devices of the gm/ID path
 
 | device | type | finger W / L (um) | VTH shift at tt (mV) | current at tt (%) | largest at | current there (%) |
 |---|---|---|---|---|---|---|
-| M0 | pfet | 5.19 / 1 | -1 | +2.6 | fast_cold | +3.2 |
-| M3a | nfet | 1.82 / 0.7 | 30 | -27.2 | fast_cold | -30.7 |
-| M3b | nfet | 1.82 / 0.7 | 30 | -26.7 | fast_cold | -30.3 |
-| M4a | nfet | 1.82 / 0.7 | 30 | -27.2 | fast_cold | -30.7 |
-| M4b | nfet | 1.82 / 0.7 | 30 | -26.7 | fast_cold | -30.3 |
-| M11 | nfet | 7.26 / 0.5 | 8 | -15.2 | fast_cold | -18.3 |
-| M12 | nfet | 7.26 / 0.5 | 8 | -15.2 | fast_cold | -18.3 |
-| M5 | nfet | 9.53 / 2 | 1 | -2.0 | fast_cold | -2.3 |
-| M6 | nfet | 9.53 / 2 | 1 | -2.0 | fast_cold | -2.4 |
-| M9 | pfet | 9.44 / 0.5 | -0 | +0.2 | fast_cold | +0.3 |
-| M10 | pfet | 9.44 / 0.5 | -0 | +0.2 | fast_cold | +0.3 |
-| MB1 | nfet | 3.09 / 2 | 23 | -26.9 | fast_cold | -31.1 |
-| MB2 | nfet | 3.09 / 2 | 23 | -37.0 | fast_cold | -42.0 |
-| MB3 | pfet | 5.19 / 1 | -1 | +2.9 | fast_cold | +3.1 |
-| MB4 | pfet | 5.19 / 1 | -1 | +2.9 | fast_cold | +3.2 |
-| MB5 | pfet | 5.19 / 1 | -1 | +2.9 | fast_cold | +3.1 |
-| MB6 | nfet | 0.19 / 0.5 | 25 | -18.5 | slow_hot | -21.5 |
-| MB7 | pfet | 5.19 / 1 | -1 | +2.9 | fast_cold | +3.1 |
-| MB8 | nfet | 0.31 / 0.5 | 32 | -28.5 | tt | -28.5 |
-| MB9 | nfet | 3.09 / 2 | 23 | -26.9 | fast_cold | -31.1 |
-| MB10 | pfet | 2.13 / 0.7 | -4 | +8.0 | fast_cold | +10.1 |
-| MS1 | pfet | 0.15 / 8 | -6 | +20.8 | fast_cold | +27.9 |
+| M0 | pfet | 5.19 / 1 | -1.4 | +2.6 | fast_cold | +3.2 |
+| M3a | nfet | 1.82 / 0.7 | +30.0 | -27.2 | fast_cold | -30.7 |
+| M3b | nfet | 1.82 / 0.7 | +30.1 | -26.7 | fast_cold | -30.3 |
+| M4a | nfet | 1.82 / 0.7 | +30.0 | -27.2 | fast_cold | -30.7 |
+| M4b | nfet | 1.82 / 0.7 | +30.1 | -26.7 | fast_cold | -30.3 |
+| M11 | nfet | 7.26 / 0.5 | +7.5 | -15.2 | fast_cold | -18.3 |
+| M12 | nfet | 7.26 / 0.5 | +7.5 | -15.2 | fast_cold | -18.3 |
+| M5 | nfet | 9.53 / 2 | +1.1 | -2.0 | fast_cold | -2.3 |
+| M6 | nfet | 9.53 / 2 | +1.1 | -2.0 | fast_cold | -2.4 |
+| M9 | pfet | 9.44 / 0.5 | -0.1 | +0.2 | fast_cold | +0.3 |
+| M10 | pfet | 9.44 / 0.5 | -0.1 | +0.2 | fast_cold | +0.3 |
+| MB1 | nfet | 3.09 / 2 | +23.0 | -26.9 | fast_cold | -31.1 |
+| MB2 | nfet | 3.09 / 2 | +22.8 | -37.0 | fast_cold | -42.0 |
+| MB3 | pfet | 5.19 / 1 | -1.4 | +2.9 | fast_cold | +3.1 |
+| MB4 | pfet | 5.19 / 1 | -1.4 | +2.9 | fast_cold | +3.2 |
+| MB5 | pfet | 5.19 / 1 | -1.4 | +2.9 | fast_cold | +3.1 |
+| MB6 | nfet | 0.19 / 0.5 | +25.1 | -18.5 | slow_hot | -21.5 |
+| MB7 | pfet | 5.19 / 1 | -1.4 | +2.9 | fast_cold | +3.1 |
+| MB8 | nfet | 0.31 / 0.5 | +32.4 | -28.5 | tt | -28.5 |
+| MB9 | nfet | 3.09 / 2 | +22.8 | -26.9 | fast_cold | -31.1 |
+| MB10 | pfet | 2.13 / 0.7 | -4.0 | +8.0 | fast_cold | +10.1 |
+| MS1 | pfet | 0.15 / 8 | -6.4 | +20.8 | fast_cold | +27.9 |
 
 ## Pass device
 
