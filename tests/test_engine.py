@@ -770,12 +770,8 @@ def test_a_garbled_figure_among_the_errors_fails():
         largest_errors([["tt", "1", "psrr", "45.1", "n/a", ""]])
 
 
-NARROW = pytest.mark.xfail(strict=True, reason="listed as godwit:miss:bias_leg_narrow in signoff/pending")
-
-
-@pytest.mark.parametrize("corner, node", [("tt", "vbn1"), ("slow_hot", "vbn1"),
-                                          pytest.param("tt", "vbp2", marks=NARROW),
-                                          pytest.param("slow_hot", "vbp2", marks=NARROW)])
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+@pytest.mark.parametrize("node", ["vbn1", "vbn2", "vbp2"])
 def test_bias_legs_set_their_potential_within_thirty_millivolts_of_ngspice(gmid, corner, node):
     from godwit.operating import load_operating
 

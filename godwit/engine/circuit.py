@@ -71,6 +71,16 @@ class Circuit:
         except GodwitError as error:
             raise GodwitError(f"{name} at {corner}: {error}") from None
 
+    def _diode(self, name, corner, current):
+        """VGS of a diode-connected device, whose VDS is its own VGS."""
+        vgs = self.device(name, corner, current, 0.5, 0.0).vgs
+        for _ in range(20):
+            found = self.device(name, corner, current, vgs, 0.0).vgs
+            if abs(found - vgs) < 1e-9:
+                break
+            vgs = found
+        return found
+
     def resistor(self, corner, element, length):
         return (self.passives.value(corner, element, "ohm_end")
                 + self.passives.value(corner, element, "ohm_per_um") * length)
@@ -155,20 +165,25 @@ class Circuit:
         half, branch = ib / 2, (self.k - 1) * ib / 2
         rs = unit * self.bias_resistor(corner)
         nodes = {"vdd": vdd, "vref": vref, "vout": self.sizing.vout, "rs": rs}
-        nodes["vn"] = self.device("MB1", corner, unit, 0.5, 0.0).vgs
-        nodes["vbp1"] = vdd - self.device("MB4", corner, unit, 0.5, 0.0).vgs
+        nodes["vn"] = self._diode("MB1", corner, unit)
+        nodes["vbp1"] = vdd - self._diode("MB4", corner, unit)
+        # before the legs are sized, the windows read the gates at a VDS of 0.5 V
         nodes["ga"] = nodes["gb"] = self.device("M3b", corner, half, 0.5, 0.0).vgs
         nodes["d7"] = vdd - self.device("M9", corner, branch, 0.5, 0.0).vgs
         if potentials is None:
-            nodes["vbn1"] = self.device("MB8", corner, unit, 0.5, 0.0).vgs
-            nodes["vbn2"] = self.device("MB6", corner, unit, 0.5, 0.0).vgs
-            nodes["vbp2"] = vdd - self.device("MB10", corner, unit, 0.5, 0.0).vgs
+            nodes["vbn1"] = self._diode("MB8", corner, unit)
+            nodes["vbn2"] = self._diode("MB6", corner, unit)
+            nodes["vbp2"] = vdd - self._diode("MB10", corner, unit)
         else:
             nodes.update(potentials(nodes, corner, half, branch))
         nodes["sa"] = nodes["sb"] = self._source("M11", corner, half, nodes["vbn1"])
         nodes["na"] = self._source("M5", corner, branch, nodes["vbn2"])
         nodes["nb"] = self._source("M6", corner, branch, nodes["vbn2"])
         nodes["s9"] = nodes["s10"] = self._source("M7", corner, branch, nodes["vbp2"], nfet=False, start=vdd - 0.2)
+        if potentials is None:
+            # the mirror gates with each device at its own VDS, under its cascode
+            nodes["ga"] = nodes["gb"] = self.device("M3b", corner, half, nodes["sa"], 0.0).vgs
+            nodes["d7"] = vdd - self.device("M9", corner, branch, vdd - nodes["s9"], 0.0).vgs
         nodes["tail"] = vref + self.device("M1a", corner, half, 0.5, 0.0).vgs
         nodes["ng"] = nodes["pg"] = vdd - self.device("MP", corner, load, vdd - self.sizing.vout, 0.0).vgs
         nodes["su"] = 0.0

@@ -9,12 +9,15 @@ Every run below made 6000 evaluations (100 points for 59 generations) with scipy
 | kit | phase-margin margin (deg) | seed | workers | time (s) | best point | committed |
 |---|---|---|---|---|---|---|
 | SKY130 | 14.5 | 1 | 8 | 371 | meets every check | commit a870c13 |
-| SKY130 | 16 | 1 | 7 | 466 | meets every check | commit bfa8500, the present sizing |
+| SKY130 | 16 | 1 | 7 | 466 | meets every check | commit bfa8500 |
+| SKY130, with the width correction | 16 | 1 | 6 | 784 | meets every check | commit e57ff5c, the present sizing |
 | SKY130 | 19 | 1 | 4 | 796 | misses 2 of 462 checks, 1.272 scales | record commit 0396b7d |
 | SKY130 | 19 | 2 | 8 | 378 | misses 4 of 462 checks, 0.910 scales | record commit 4345b79 |
 | SG13G2, no area margin | 10 | 1 | 8 | 450 | 108.1 scales (terminal output, report not committed) | no |
 | SG13G2, no area margin | 10 | 2 | 6 | 555 | misses 46 of 462 checks, 99.4 scales | commit a870c13 |
-| SG13G2 | 10 | 2 | 4 | 854 | misses 51 of 462 checks, 114.3 scales | the present sizing |
+| SG13G2 | 10 | 2 | 4 | 854 | misses 51 of 462 checks, 114.3 scales, and 43 with the width correction (commit 84c1da0) | the present sizing |
+
+The width correction of the characterisation moved the SKY130 legs' gate voltages. With it, the same choices as commit bfa8500 sized again missed 1 of 462 checks (M8 5.7 mV under saturation at fs_hot and 1 mA), so the search was run again with the same margins and seed, on the engine of commit 990dfdf. Its point signed off OPEN on only the two listed faults (signoff run of commit e57ff5c). The next commit solves each diode-connected bias device at its own VDS instead of 0.5 V, which moves no size of that point, and it still meets every check. With both changes the sizing of commit bfa8500 misses 9 checks (M9 and M10 under their saturation margin and the Vbp2 window's upper edge at each locked corner), and its choices sized again miss 2 (M9 and M10 1.7 mV under their margin at fast_cold and 1 mA).
 
 Until commit 9de9101 the search wrote its choices and report straight into `design/<kit>/`, so each run above was adopted by its own commit.
 
@@ -42,7 +45,8 @@ Each figure is predicted by the gm/ID path, with the figure of the point's own s
 |---|---|---|---|---|---|
 | before the search (commit a9dd5f4) | 61.4 (59.4) | 66.7 (67.4) | 126.0 (118.7) | 36776, one factor | 38951 |
 | first round (commit a870c13) | 52.4 (51.3) | 58.6 (59.6) | 132.2 (123.6) | 31619 | 31494 |
-| second round (commit bfa8500), the present sizing | 57.1 (53.4) | 60.3 (60.3) | 125.3 (116.6) | 29879 | 36379 |
+| second round (commit bfa8500) | 57.1 (53.4) | 60.3 (60.3) | 125.3 (116.6) | 29879 | 36379 |
+| second round's margins, searched again with the width correction (commit e57ff5c), the present sizing | 52.0 (51.2) | 57.8 (59.0) | 133.8 (122.9) | 37531 | 36105 |
 
 The area estimate gives each part its own factor, measured by `layout/sky130/area_parts.py` on the drawn block of the sizing before the search (38951 um2): the MIM array with MP and the resistors under it, the OTA and bias devices beside it, and a closure factor for the bounding box. The "one factor" estimate is that sizing's own report, made before the factors per part. The estimate came 0.4 % over the first round's layout and 17.9 % under the second's, so both specs files hold an area margin of 0.18. The cause of the second round's error has not been analysed.
 
