@@ -91,20 +91,20 @@ The hand sizing of `design/sky130/first_sizing.toml` stays as a reference, and t
 
 ## Present figures
 
-SKY130 is sized from the search of commit bfa8500 (sizing e6263221157d). The figures below are the worst over the three locked corners and the loads of each row, measured by the signoff run of commit bfa8500 on the layout netlist with C extraction (`design/sky130/measured.csv`), and predicted by the gm/ID path.
+SKY130 is sized from the search of commit e57ff5c (sizing 258db0efec29), run again once the characterisation had its width correction. The figures below are the worst over the three locked corners and the loads of each row, measured by the signoff run of commit e57ff5c on the layout netlist with C extraction (`design/sky130/measured.csv`), and predicted by the gm/ID path.
 
 | row | limit | measured | where | predicted |
 |---|---|---|---|---|
-| accuracy | -2 to 2 % | -0.0218 % | slow_hot | -0.0090 % |
-| quiescent current | 300 uA (stretch 150 uA) | 130.5 uA | slow_hot | 136.9 uA |
-| phase margin | at least 45 deg | 70.35 deg | fast_cold, 1 mA | 75.87 deg |
-| output noise, 10 Hz to 100 kHz | 80 uV (stretch 30 uV) | 60.28 uV | slow_hot, 20 mA | 60.33 uV |
-| PSRR at 10 kHz | at least 40 dB | 42.40 dB | slow_hot, 20 mA | 42.87 dB |
-| area | 50000 um2 | 36379 um2 | drawn cell | 29879 um2 |
+| accuracy | -2 to 2 % | -0.0214 % | tt | -0.0030 % |
+| quiescent current | 300 uA (stretch 150 uA) | 137.0 uA | slow_hot | 146.2 uA |
+| phase margin | at least 45 deg | 67.73 deg | fast_cold, 1 mA | 75.82 deg |
+| output noise, 10 Hz to 100 kHz | 80 uV (stretch 30 uV) | 59.01 uV | slow_hot, 20 mA | 57.78 uV |
+| PSRR at 10 kHz | at least 40 dB | 41.73 dB | slow_hot, 20 mA | 42.75 dB |
+| area | 50000 um2 | 36105 um2 | drawn cell | 37531 um2 |
 
-The output noise misses its 30 uV stretch row, and the quiescent current meets its own. The crossings' run of commit bfa8500 (`design/sky130/crossings_measured.csv`) met every binding row, with the least phase margin 59.5 deg at slow_hot_low and 1 mA and the least PSRR 41.3 dB at ss_cold and 20 mA. The gm/ID path predicts the phase margin 4.7 to 5.5 deg high at 1 mA and up to 18.75 deg high at 20 mA, which `signoff/pending` lists.
+The output noise misses its 30 uV stretch row, and the quiescent current meets its own. CROSSINGS The gm/ID path predicts the phase margin 7.2 to 8.1 deg high at 1 mA and up to 19.16 deg high at 20 mA, which `signoff/pending` lists. The bias potentials Vbp1, Vbp2, Vbn1 and Vbn2 lie within 7.5 mV of the ngspice operating point at each locked corner and 1 mA (`design/sky130/operating.csv`).
 
-SG13G2 is sized from the best point of its search, which misses 51 of 462 checks (`design/sg13g2/sizing_report.md`, written by `godwit size --kit sg13g2 --misses`). The OTA's stack has no room at 1 mA, and the output noise and PSRR miss their margins by 0.5 uV and 0.5 dB. `signoff/pending` keeps it as `godwit:sizing:gmid`, the first of three recorded attempts. SG13G2 has no netlist or layout yet.
+SG13G2 is sized from the best point of its search, which missed 51 of 462 checks when it ran and misses 38 with the width correction (`design/sg13g2/sizing_report.md`, written by `godwit size --kit sg13g2 --misses`). The OTA's stack has no room at 1 mA, and the output noise and PSRR miss their margins by 0.5 uV and 0.3 dB. `signoff/pending` keeps it as `godwit:sizing:gmid`, the first of three recorded attempts. SG13G2 has no netlist or layout yet.
 
 ## Sign-off
 

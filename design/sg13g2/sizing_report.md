@@ -53,30 +53,30 @@ At tt (tt, 1.2 V, 27 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and g
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | M0 | 47.36 | 0.475 |  |  | 0.303 | 0.159 | 144 | 144 |  | 591.2 |  |  |
-| M1a | 11.84 | 0.382 |  |  | 0.651 | 0.120 | 531 | 531 |  | 245.9 |  |  |
-| M1b | 11.84 | 0.383 |  |  | 0.472 | 0.120 | 352 | 352 |  | 244.4 |  |  |
-| M2a | 11.84 | 0.382 |  |  | 0.651 | 0.120 | 531 | 531 |  | 245.9 |  |  |
-| M2b | 11.84 | 0.383 |  |  | 0.472 | 0.120 | 352 | 352 |  | 244.4 |  |  |
-| M3a | 23.68 | 0.438 |  |  | 0.246 | 0.185 | 61 | 61 |  | 238.2 |  |  |
+| M1a | 11.84 | 0.382 |  |  | 0.652 | 0.120 | 532 | 532 |  | 245.9 |  |  |
+| M1b | 11.84 | 0.383 |  |  | 0.455 | 0.120 | 335 | 335 |  | 244.2 |  |  |
+| M2a | 11.84 | 0.382 |  |  | 0.652 | 0.120 | 532 | 532 |  | 245.9 |  |  |
+| M2b | 11.84 | 0.383 |  |  | 0.455 | 0.120 | 335 | 335 |  | 244.2 |  |  |
+| M3a | 23.68 | 0.438 |  |  | 0.245 | 0.185 | 60 | 60 |  | 238 |  |  |
 | M3b | 11.84 | 0.441 |  |  | 0.200 | 0.187 | 13 | 13 |  | 115.9 |  |  |
-| M4a | 23.68 | 0.438 |  |  | 0.246 | 0.185 | 61 | 61 |  | 238.2 |  |  |
+| M4a | 23.68 | 0.438 |  |  | 0.245 | 0.185 | 60 | 60 |  | 238 |  |  |
 | M4b | 11.84 | 0.441 |  |  | 0.200 | 0.187 | 13 | 13 |  | 115.9 |  |  |
-| M11 | 11.84 | 0.299 |  |  | 0.225 | 0.121 | 104 | 104 |  | 263.1 |  |  |
-| M12 | 11.84 | 0.299 |  |  | 0.225 | 0.121 | 104 | 104 |  | 263.1 |  |  |
-| M5 | 11.84 | 0.287 |  |  | 0.564 | 0.132 | 432 | 432 |  | 204.8 |  |  |
-| M6 | 11.84 | 0.286 |  |  | 0.573 | 0.132 | 441 | 266 |  | 204.8 |  |  |
-| M7 | 11.84 | 0.396 |  |  | 0.264 | 0.118 | 146 | 146 |  | 254.4 |  |  |
-| M8 | 11.84 | 0.396 |  |  | 0.255 | 0.118 | 137 | 311 |  | 254.1 |  |  |
-| M9 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.4 |  |  |
-| M10 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.4 |  |  |
-| MB1 | 3.946 | 0.336 |  |  | 0.331 | 0.155 | 176 | 176 |  | 52.72 |  |  |
-| MB2 | 3.946 | 0.253 |  |  | 0.653 | 0.120 | 532 | 532 |  | 82.04 |  |  |
-| MB3 | 3.946 | 0.471 |  |  | 0.869 | 0.158 | 712 | 712 |  | 50.19 |  |  |
+| M11 | 11.84 | 0.298 |  |  | 0.241 | 0.121 | 120 | 120 |  | 263.2 |  |  |
+| M12 | 11.84 | 0.298 |  |  | 0.241 | 0.121 | 120 | 120 |  | 263.2 |  |  |
+| M5 | 11.84 | 0.287 |  |  | 0.557 | 0.132 | 425 | 425 |  | 204.8 |  |  |
+| M6 | 11.84 | 0.286 |  |  | 0.574 | 0.131 | 442 | 267 |  | 204.8 |  |  |
+| M7 | 11.84 | 0.396 |  |  | 0.272 | 0.118 | 154 | 154 |  | 254.7 |  |  |
+| M8 | 11.84 | 0.396 |  |  | 0.255 | 0.118 | 137 | 311 |  | 254.2 |  |  |
+| M9 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.3 |  |  |
+| M10 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.3 |  |  |
+| MB1 | 3.946 | 0.336 |  |  | 0.336 | 0.155 | 181 | 181 |  | 52.72 |  |  |
+| MB2 | 3.946 | 0.253 |  |  | 0.652 | 0.120 | 532 | 532 |  | 82.04 |  |  |
+| MB3 | 3.946 | 0.471 |  |  | 0.864 | 0.158 | 707 | 707 |  | 50.19 |  |  |
 | MB4 | 3.946 | 0.473 |  |  | 0.473 | 0.159 | 314 | 314 |  | 49.71 |  |  |
-| MB5 | 3.946 | 0.472 |  |  | 0.665 | 0.158 | 508 | 508 |  | 49.99 |  |  |
-| MB6 | 3.946 | 0.533 |  |  | 0.535 | 0.254 | 281 | 281 |  | 28.23 |  |  |
+| MB5 | 3.946 | 0.472 |  |  | 0.667 | 0.158 | 509 | 509 |  | 49.99 |  |  |
+| MB6 | 3.946 | 0.533 |  |  | 0.533 | 0.254 | 279 | 279 |  | 28.23 |  |  |
 | MB7 | 3.946 | 0.472 |  |  | 0.714 | 0.158 | 556 | 556 |  | 50.04 |  |  |
-| MB8 | 3.946 | 0.486 |  |  | 0.486 | 0.199 | 286 | 286 |  | 34.69 |  |  |
+| MB8 | 3.946 | 0.486 |  |  | 0.486 | 0.199 | 287 | 287 |  | 34.69 |  |  |
 | MB9 | 3.946 | 0.326 |  |  | 0.679 | 0.150 | 529 | 529 |  | 52.86 |  |  |
 | MB10 | 3.946 | 0.521 |  |  | 0.521 | 0.186 | 335 | 335 |  | 40.57 |  |  |
 | MP | 1000 | 0.381 |  |  | 0.300 | 0.128 | 172 | 116 |  | 2.406e+04 |  |  |
@@ -86,32 +86,32 @@ At slow_hot (ss, 1.14 V, 125 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, V
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | M0 | 61.22 | 0.505 |  |  | 0.250 | 0.213 | 37 | 37 |  | 544.9 |  |  |
-| M1a | 15.31 | 0.376 |  |  | 0.541 | 0.158 | 383 | 383 |  | 234.3 |  |  |
-| M1b | 15.31 | 0.377 |  |  | 0.408 | 0.158 | 249 | 249 |  | 233.2 |  |  |
-| M2a | 15.31 | 0.376 |  |  | 0.541 | 0.158 | 383 | 383 |  | 234.3 |  |  |
-| M2b | 15.31 | 0.377 |  |  | 0.408 | 0.158 | 249 | 249 |  | 233.2 |  |  |
-| M3a | 30.61 | 0.491 |  |  | 0.350 | 0.255 | 95 | 95 |  | 214.9 |  |  |
-| M3b | 15.31 | 0.496 |  |  | 0.287 | 0.258 | 29 | 29 |  | 104.7 |  |  |
-| M4a | 30.61 | 0.491 |  |  | 0.350 | 0.255 | 95 | 95 |  | 214.9 |  |  |
-| M4b | 15.31 | 0.496 |  |  | 0.287 | 0.258 | 29 | 29 |  | 104.7 |  |  |
-| M11 | 15.31 | 0.306 |  |  | 0.196 | 0.159 | 37 | 37 |  | 245.4 |  |  |
-| M12 | 15.31 | 0.306 |  |  | 0.196 | 0.159 | 37 | 37 |  | 245.4 |  |  |
-| M5 | 15.31 | 0.309 |  |  | 0.408 | 0.183 | 226 | 226 |  | 180.8 |  |  |
-| M6 | 15.31 | 0.309 |  |  | 0.423 | 0.182 | 240 | 26 |  | 180.8 |  |  |
-| M7 | 15.31 | 0.398 |  |  | 0.216 | 0.156 | 60 | 60 |  | 242.2 |  |  |
-| M8 | 15.31 | 0.398 |  |  | 0.201 | 0.156 | 45 | 256 |  | 241.7 |  |  |
-| M9 | 15.31 | 0.387 |  |  | 0.166 | 0.160 | 6 | 6 |  | 227.6 |  |  |
-| M10 | 15.31 | 0.387 |  |  | 0.166 | 0.160 | 6 | 6 |  | 227.6 |  |  |
-| MB1 | 5.102 | 0.364 |  |  | 0.359 | 0.216 | 143 | 143 |  | 45.98 |  |  |
+| M1a | 15.31 | 0.376 |  |  | 0.548 | 0.158 | 390 | 390 |  | 234.4 |  |  |
+| M1b | 15.31 | 0.377 |  |  | 0.393 | 0.158 | 235 | 235 |  | 233 |  |  |
+| M2a | 15.31 | 0.376 |  |  | 0.548 | 0.158 | 390 | 390 |  | 234.4 |  |  |
+| M2b | 15.31 | 0.377 |  |  | 0.393 | 0.158 | 235 | 235 |  | 233 |  |  |
+| M3a | 30.61 | 0.491 |  |  | 0.343 | 0.255 | 88 | 88 |  | 214.8 |  |  |
+| M3b | 15.31 | 0.497 |  |  | 0.284 | 0.258 | 25 | 25 |  | 104.2 |  |  |
+| M4a | 30.61 | 0.491 |  |  | 0.343 | 0.255 | 88 | 88 |  | 214.8 |  |  |
+| M4b | 15.31 | 0.497 |  |  | 0.284 | 0.258 | 25 | 25 |  | 104.2 |  |  |
+| M11 | 15.31 | 0.304 |  |  | 0.213 | 0.158 | 55 | 55 |  | 245.6 |  |  |
+| M12 | 15.31 | 0.304 |  |  | 0.213 | 0.158 | 55 | 55 |  | 245.6 |  |  |
+| M5 | 15.31 | 0.309 |  |  | 0.410 | 0.183 | 228 | 228 |  | 180.8 |  |  |
+| M6 | 15.31 | 0.308 |  |  | 0.430 | 0.182 | 248 | 33 |  | 180.7 |  |  |
+| M7 | 15.31 | 0.398 |  |  | 0.221 | 0.156 | 66 | 66 |  | 242.4 |  |  |
+| M8 | 15.31 | 0.398 |  |  | 0.202 | 0.156 | 46 | 257 |  | 241.7 |  |  |
+| M9 | 15.31 | 0.387 |  |  | 0.166 | 0.160 | 5 | 5 |  | 227.6 |  |  |
+| M10 | 15.31 | 0.387 |  |  | 0.166 | 0.160 | 5 | 5 |  | 227.6 |  |  |
+| MB1 | 5.102 | 0.364 |  |  | 0.364 | 0.216 | 148 | 148 |  | 45.99 |  |  |
 | MB2 | 5.102 | 0.250 |  |  | 0.533 | 0.163 | 370 | 370 |  | 73.01 |  |  |
-| MB3 | 5.102 | 0.497 |  |  | 0.781 | 0.209 | 572 | 572 |  | 48.17 |  |  |
+| MB3 | 5.102 | 0.497 |  |  | 0.776 | 0.209 | 567 | 567 |  | 48.17 |  |  |
 | MB4 | 5.102 | 0.499 |  |  | 0.499 | 0.209 | 289 | 289 |  | 47.87 |  |  |
-| MB5 | 5.102 | 0.499 |  |  | 0.484 | 0.209 | 275 | 275 |  | 47.85 |  |  |
-| MB6 | 5.102 | 0.648 |  |  | 0.656 | 0.364 | 292 | 292 |  | 25.04 |  |  |
-| MB7 | 5.102 | 0.498 |  |  | 0.568 | 0.209 | 359 | 359 |  | 47.97 |  |  |
-| MB8 | 5.102 | 0.569 |  |  | 0.572 | 0.288 | 284 | 284 |  | 31.14 |  |  |
-| MB9 | 5.102 | 0.357 |  |  | 0.578 | 0.213 | 366 | 366 |  | 46.02 |  |  |
-| MB10 | 5.102 | 0.561 |  |  | 0.562 | 0.244 | 317 | 317 |  | 39.18 |  |  |
+| MB5 | 5.102 | 0.499 |  |  | 0.492 | 0.209 | 283 | 283 |  | 47.86 |  |  |
+| MB6 | 5.102 | 0.648 |  |  | 0.648 | 0.364 | 284 | 284 |  | 25.03 |  |  |
+| MB7 | 5.102 | 0.498 |  |  | 0.571 | 0.209 | 362 | 362 |  | 47.98 |  |  |
+| MB8 | 5.102 | 0.569 |  |  | 0.569 | 0.289 | 280 | 280 |  | 31.13 |  |  |
+| MB9 | 5.102 | 0.357 |  |  | 0.579 | 0.213 | 366 | 366 |  | 46.02 |  |  |
+| MB10 | 5.102 | 0.561 |  |  | 0.561 | 0.244 | 317 | 317 |  | 39.17 |  |  |
 | MP | 1000 | 0.367 |  |  | 0.240 | 0.154 | 86 | 23 |  | 1.96e+04 |  |  |
 
 At fast_cold (ff, 1.26 V, -40 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and gm of both paths with the gm/ID path's difference, and the saturation margin VDS - VDSsat (mV) of both paths at 1 and 20 mA. VGS and VDS are magnitudes.
@@ -119,31 +119,31 @@ At fast_cold (ff, 1.26 V, -40 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, 
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | M0 | 40.23 | 0.435 |  |  | 0.383 | 0.127 | 256 | 256 |  | 632.4 |  |  |
-| M1a | 10.06 | 0.362 |  |  | 0.698 | 0.095 | 603 | 603 |  | 266.8 |  |  |
-| M1b | 10.06 | 0.363 |  |  | 0.495 | 0.095 | 400 | 400 |  | 264.6 |  |  |
-| M2a | 10.06 | 0.362 |  |  | 0.698 | 0.095 | 603 | 603 |  | 266.8 |  |  |
-| M2b | 10.06 | 0.363 |  |  | 0.495 | 0.095 | 400 | 400 |  | 264.6 |  |  |
-| M3a | 20.11 | 0.396 |  |  | 0.179 | 0.147 | 32 | 32 |  | 265.5 |  |  |
-| M3b | 10.06 | 0.399 |  |  | 0.146 | 0.148 | -2 | -2 |  | 130 |  |  |
-| M4a | 20.11 | 0.396 |  |  | 0.179 | 0.147 | 32 | 32 |  | 265.5 |  |  |
-| M4b | 10.06 | 0.399 |  |  | 0.146 | 0.148 | -2 | -2 |  | 130 |  |  |
-| M11 | 10.06 | 0.285 |  |  | 0.236 | 0.097 | 139 | 139 |  | 284.8 |  |  |
-| M12 | 10.06 | 0.285 |  |  | 0.236 | 0.097 | 139 | 139 |  | 284.8 |  |  |
-| M5 | 10.06 | 0.264 |  |  | 0.710 | 0.101 | 608 | 608 |  | 234.1 |  |  |
-| M6 | 10.06 | 0.264 |  |  | 0.714 | 0.101 | 613 | 461 |  | 234.1 |  |  |
-| M7 | 10.06 | 0.373 |  |  | 0.270 | 0.093 | 177 | 177 |  | 274.8 |  |  |
-| M8 | 10.06 | 0.373 |  |  | 0.266 | 0.093 | 173 | 324 |  | 274.6 |  |  |
-| M9 | 10.06 | 0.380 |  |  | 0.101 | 0.100 | 2 | 2 |  | 234.7 |  |  |
-| M10 | 10.06 | 0.380 |  |  | 0.101 | 0.100 | 2 | 2 |  | 234.7 |  |  |
-| MB1 | 3.352 | 0.312 |  |  | 0.306 | 0.120 | 186 | 186 |  | 59.66 |  |  |
-| MB2 | 3.352 | 0.245 |  |  | 0.769 | 0.094 | 675 | 675 |  | 93.25 |  |  |
-| MB3 | 3.352 | 0.432 |  |  | 0.954 | 0.125 | 829 | 829 |  | 53.6 |  |  |
-| MB4 | 3.352 | 0.434 |  |  | 0.434 | 0.127 | 307 | 307 |  | 52.86 |  |  |
-| MB5 | 3.352 | 0.432 |  |  | 0.812 | 0.126 | 687 | 687 |  | 53.45 |  |  |
-| MB6 | 3.352 | 0.449 |  |  | 0.448 | 0.206 | 242 | 242 |  | 30.59 |  |  |
-| MB7 | 3.352 | 0.432 |  |  | 0.840 | 0.125 | 714 | 714 |  | 53.48 |  |  |
-| MB8 | 3.352 | 0.423 |  |  | 0.420 | 0.161 | 259 | 259 |  | 37.23 |  |  |
-| MB9 | 3.352 | 0.300 |  |  | 0.787 | 0.115 | 673 | 673 |  | 60.32 |  |  |
+| M1a | 10.06 | 0.362 |  |  | 0.697 | 0.095 | 602 | 602 |  | 266.8 |  |  |
+| M1b | 10.06 | 0.363 |  |  | 0.479 | 0.095 | 384 | 384 |  | 264.4 |  |  |
+| M2a | 10.06 | 0.362 |  |  | 0.697 | 0.095 | 602 | 602 |  | 266.8 |  |  |
+| M2b | 10.06 | 0.363 |  |  | 0.479 | 0.095 | 384 | 384 |  | 264.4 |  |  |
+| M3a | 20.11 | 0.396 |  |  | 0.180 | 0.146 | 34 | 34 |  | 265.6 |  |  |
+| M3b | 10.06 | 0.398 |  |  | 0.149 | 0.148 | 2 | 2 |  | 131.4 |  |  |
+| M4a | 20.11 | 0.396 |  |  | 0.180 | 0.146 | 34 | 34 |  | 265.6 |  |  |
+| M4b | 10.06 | 0.398 |  |  | 0.149 | 0.148 | 2 | 2 |  | 131.4 |  |  |
+| M11 | 10.06 | 0.284 |  |  | 0.249 | 0.097 | 152 | 152 |  | 285.2 |  |  |
+| M12 | 10.06 | 0.284 |  |  | 0.249 | 0.097 | 152 | 152 |  | 285.2 |  |  |
+| M5 | 10.06 | 0.265 |  |  | 0.700 | 0.101 | 598 | 598 |  | 234 |  |  |
+| M6 | 10.06 | 0.265 |  |  | 0.713 | 0.101 | 611 | 459 |  | 234.1 |  |  |
+| M7 | 10.06 | 0.373 |  |  | 0.279 | 0.093 | 185 | 185 |  | 275.1 |  |  |
+| M8 | 10.06 | 0.373 |  |  | 0.266 | 0.093 | 172 | 323 |  | 274.6 |  |  |
+| M9 | 10.06 | 0.380 |  |  | 0.101 | 0.100 | 2 | 2 |  | 234.8 |  |  |
+| M10 | 10.06 | 0.380 |  |  | 0.101 | 0.100 | 2 | 2 |  | 234.8 |  |  |
+| MB1 | 3.352 | 0.311 |  |  | 0.311 | 0.120 | 191 | 191 |  | 59.67 |  |  |
+| MB2 | 3.352 | 0.245 |  |  | 0.769 | 0.094 | 675 | 675 |  | 93.24 |  |  |
+| MB3 | 3.352 | 0.432 |  |  | 0.949 | 0.125 | 823 | 823 |  | 53.59 |  |  |
+| MB4 | 3.352 | 0.434 |  |  | 0.434 | 0.127 | 308 | 308 |  | 52.86 |  |  |
+| MB5 | 3.352 | 0.432 |  |  | 0.811 | 0.126 | 685 | 685 |  | 53.45 |  |  |
+| MB6 | 3.352 | 0.449 |  |  | 0.449 | 0.206 | 244 | 244 |  | 30.6 |  |  |
+| MB7 | 3.352 | 0.432 |  |  | 0.837 | 0.125 | 711 | 711 |  | 53.48 |  |  |
+| MB8 | 3.352 | 0.423 |  |  | 0.423 | 0.161 | 262 | 262 |  | 37.23 |  |  |
+| MB9 | 3.352 | 0.300 |  |  | 0.787 | 0.115 | 672 | 672 |  | 60.32 |  |  |
 | MB10 | 3.352 | 0.473 |  |  | 0.473 | 0.149 | 324 | 324 |  | 42.73 |  |  |
 | MP | 1000 | 0.367 |  |  | 0.360 | 0.111 | 249 | 199 |  | 2.811e+04 |  |  |
 
@@ -154,14 +154,14 @@ The tables are drawn at a finger width of 10 um. These devices of the gm/ID path
 | device | type | finger W / L (um) | VTH shift at tt (mV) | current at tt (%) | largest at | current there (%) |
 |---|---|---|---|---|---|---|
 | M0 | pfet | 5.19 / 1 | -1.4 | +2.6 | fast_cold | +3.2 |
-| M3a | nfet | 1.82 / 0.7 | +30.0 | -27.2 | fast_cold | -30.7 |
-| M3b | nfet | 1.82 / 0.7 | +30.1 | -26.7 | fast_cold | -30.3 |
-| M4a | nfet | 1.82 / 0.7 | +30.0 | -27.2 | fast_cold | -30.7 |
-| M4b | nfet | 1.82 / 0.7 | +30.1 | -26.7 | fast_cold | -30.3 |
-| M11 | nfet | 7.26 / 0.5 | +7.5 | -15.2 | fast_cold | -18.3 |
-| M12 | nfet | 7.26 / 0.5 | +7.5 | -15.2 | fast_cold | -18.3 |
+| M3a | nfet | 1.82 / 0.7 | +30.0 | -27.1 | fast_cold | -30.7 |
+| M3b | nfet | 1.82 / 0.7 | +30.1 | -26.7 | fast_cold | -30.5 |
+| M4a | nfet | 1.82 / 0.7 | +30.0 | -27.1 | fast_cold | -30.7 |
+| M4b | nfet | 1.82 / 0.7 | +30.1 | -26.7 | fast_cold | -30.5 |
+| M11 | nfet | 7.26 / 0.5 | +7.5 | -15.3 | fast_cold | -18.2 |
+| M12 | nfet | 7.26 / 0.5 | +7.5 | -15.3 | fast_cold | -18.2 |
 | M5 | nfet | 9.53 / 2 | +1.1 | -2.0 | fast_cold | -2.3 |
-| M6 | nfet | 9.53 / 2 | +1.1 | -2.0 | fast_cold | -2.4 |
+| M6 | nfet | 9.53 / 2 | +1.1 | -2.0 | fast_cold | -2.3 |
 | M9 | pfet | 9.44 / 0.5 | -0.1 | +0.2 | fast_cold | +0.3 |
 | M10 | pfet | 9.44 / 0.5 | -0.1 | +0.2 | fast_cold | +0.3 |
 | MB1 | nfet | 3.09 / 2 | +23.0 | -26.9 | fast_cold | -31.1 |
@@ -188,12 +188,12 @@ The gate reserve is ng less the OTA's output floor, and the last column gives th
 
 | corner | load (mA) | VSG gm/ID (V) | VSG square | ng (V) | saturation margin (mV) | gate reserve (mV) | reserve of a quarter MP (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0.381 |  | 0.819 | 172 | 441 |  |
-| tt | 20 | 0.555 |  | 0.645 | 116 | 268 | 98 |
-| slow_hot | 1 | 0.367 |  | 0.773 | 86 | 240 |  |
-| slow_hot | 20 | 0.578 |  | 0.562 | 23 | 30 | -189 |
-| fast_cold | 1 | 0.367 |  | 0.893 | 249 | 613 |  |
-| fast_cold | 20 | 0.518 |  | 0.742 | 199 | 462 | 315 |
+| tt | 1 | 0.381 |  | 0.819 | 172 | 442 |  |
+| tt | 20 | 0.555 |  | 0.645 | 116 | 269 | 100 |
+| slow_hot | 1 | 0.367 |  | 0.773 | 86 | 248 |  |
+| slow_hot | 20 | 0.578 |  | 0.562 | 23 | 37 | -182 |
+| fast_cold | 1 | 0.367 |  | 0.893 | 249 | 611 |  |
+| fast_cold | 20 | 0.518 |  | 0.742 | 199 | 460 | 314 |
 
 ## Common-mode input window
 
@@ -201,9 +201,9 @@ The edges are those of the drawn circuit at each corner. The lower edge of a hal
 
 | corner | M1a/M2a | M1b/M2b | window | window, square law | vref | above the floor (mV) | below the ceiling (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.107 to 0.658 | 0.072 to 0.658 | 0.072 to 0.658 |  | 0.5143 | 443 | 144 |
-| slow_hot | 0.011 to 0.551 | 0.144 to 0.551 | 0.144 to 0.551 |  | 0.5143 | 370 | 37 |
-| fast_cold | -0.158 to 0.771 | 0.045 to 0.770 | 0.045 to 0.770 |  | 0.5143 | 469 | 256 |
+| tt | -0.108 to 0.658 | 0.088 to 0.658 | 0.088 to 0.658 |  | 0.5143 | 426 | 143 |
+| slow_hot | 0.004 to 0.552 | 0.158 to 0.551 | 0.158 to 0.551 |  | 0.5143 | 356 | 36 |
+| fast_cold | -0.156 to 0.771 | 0.061 to 0.770 | 0.061 to 0.770 |  | 0.5143 | 453 | 256 |
 
 ## OTA output range
 
@@ -211,9 +211,9 @@ The floor is where M6 leaves saturation (nb + VOV6) and the ceiling where M8 doe
 
 | corner | drawn circuit | square law | equation 3.4 | ng at 1 mA | ng at 20 mA |
 |---|---|---|---|---|---|
-| tt | 0.378 to 0.956 |  | 0.316 to 0.958 | 0.819 | 0.645 |
-| slow_hot | 0.532 to 0.818 |  | 0.437 to 0.824 | 0.773 | 0.562 |
-| fast_cold | 0.280 to 1.065 |  | 0.248 to 1.067 | 0.893 | 0.742 |
+| tt | 0.376 to 0.956 |  | 0.316 to 0.958 | 0.819 | 0.645 |
+| slow_hot | 0.525 to 0.819 |  | 0.437 to 0.824 | 0.773 | 0.562 |
+| fast_cold | 0.282 to 1.065 |  | 0.248 to 1.067 | 0.893 | 0.742 |
 
 ## Bias potentials
 
@@ -222,17 +222,17 @@ Each window is bounded by the saturation edges of the devices that the potential
 | corner | potential | window | value | above (mV) | below (mV) | window, square law | value, square law |
 |---|---|---|---|---|---|---|---|
 | tt | vbp1 | 0.544 to 0.848 | 0.727 | 183 | 120 |  |  |
-| tt | vbp2 | 0.518 to 0.682 | 0.679 | 161 | 3 |  |  |
-| tt | vbn1 | 0.471 to 0.604 | 0.486 | 14 | 118 |  |  |
-| tt | vbn2 | 0.466 to 1.002 | 0.535 | 68 | 467 |  |  |
+| tt | vbp2 | 0.518 to 0.682 | 0.679 | 161 | 2 |  |  |
+| tt | vbn1 | 0.471 to 0.622 | 0.486 | 15 | 136 |  |  |
+| tt | vbn2 | 0.466 to 0.994 | 0.533 | 67 | 461 |  |  |
 | slow_hot | vbp1 | 0.552 to 0.802 | 0.641 | 89 | 160 |  |  |
-| slow_hot | vbp2 | 0.524 to 0.585 | 0.578 | 55 | 7 |  |  |
-| slow_hot | vbn1 | 0.540 to 0.619 | 0.572 | 32 | 46 |  |  |
-| slow_hot | vbn2 | 0.550 to 0.907 | 0.656 | 106 | 251 |  |  |
-| fast_cold | vbp1 | 0.541 to 0.924 | 0.826 | 285 | 98 |  |  |
-| fast_cold | vbp2 | 0.587 to 0.789 | 0.787 | 201 | 2 |  |  |
-| fast_cold | vbn1 | 0.422 to 0.576 | 0.420 | -2 | 156 |  |  |
-| fast_cold | vbn2 | 0.412 to 1.095 | 0.448 | 36 | 648 |  |  |
+| slow_hot | vbp2 | 0.524 to 0.585 | 0.579 | 55 | 6 |  |  |
+| slow_hot | vbn1 | 0.541 to 0.634 | 0.569 | 28 | 65 |  |  |
+| slow_hot | vbn2 | 0.550 to 0.902 | 0.648 | 98 | 254 |  |  |
+| fast_cold | vbp1 | 0.541 to 0.924 | 0.826 | 284 | 99 |  |  |
+| fast_cold | vbp2 | 0.587 to 0.789 | 0.787 | 200 | 2 |  |  |
+| fast_cold | vbn1 | 0.421 to 0.593 | 0.423 | 2 | 170 |  |  |
+| fast_cold | vbn2 | 0.412 to 1.087 | 0.449 | 37 | 637 |  |  |
 
 Where the printed equations of the reference thesis (section 3.1.3) and their derivations disagree, the derivation is used:
 
@@ -255,7 +255,7 @@ K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and th
 |---|---|---|---|
 | 2 | 738 | 71 | 1.111 |
 | 3 | 984 | 95 | 1.250 |
-| 4 | 1229 | 118 | 1.360 |
+| 4 | 1230 | 118 | 1.360 |
 
 ## Noise
 
@@ -265,9 +265,9 @@ Input-referred densities of the gm/ID path (nV/rtHz), and the output noise from 
 
 | corner | thermal 10 Hz | flicker 10 Hz | thermal 10 kHz | flicker 10 kHz | output gm/ID | output square | diff (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 9.3 | 2724.3 | 9.3 | 86.2 | 48.7 |  |  |
-| slow_hot | 11.0 | 3172.4 | 11.0 | 100.3 | 56.7 |  |  |
-| fast_cold | 7.9 | 2336.7 | 7.9 | 73.9 | 41.6 |  |  |
+| tt | 9.3 | 2723.8 | 9.3 | 86.1 | 48.7 |  |  |
+| slow_hot | 11.0 | 3163.5 | 11.0 | 100.0 | 56.5 |  |  |
+| fast_cold | 7.9 | 2350.0 | 7.9 | 74.3 | 41.8 |  |  |
 
 Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law path:
 
@@ -279,8 +279,8 @@ Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law p
 | M2b | 11.4 |  | 13.5 |  | 9.8 |  |
 | M3a | 16.6 |  | 19.1 |  | 14.3 |  |
 | M4a | 16.6 |  | 19.1 |  | 14.3 |  |
-| M3b | 22.9 |  | 26.3 |  | 19.8 |  |
-| M4b | 22.9 |  | 26.3 |  | 19.8 |  |
+| M3b | 22.9 |  | 26.2 |  | 20.0 |  |
+| M4b | 22.9 |  | 26.2 |  | 20.0 |  |
 | M9 | 9.8 |  | 12.3 |  | 8.1 |  |
 | M10 | 9.8 |  | 12.3 |  | 8.1 |  |
 | divider | 16.0 |  | 18.4 |  | 13.2 |  |
@@ -291,7 +291,7 @@ The divider may draw at most 5 % of the 1 mA minimum load, so Rf + Rin is at lea
 
 | path | window with margin (V) | n_in/N | unit (um) | vref (V) | ratio spread (%) |
 |---|---|---|---|---|---|
-| gm/ID | 0.164 to 0.531 | 4/7 | 2 x 41.45 | 0.5143 | 0.182 |
+| gm/ID | 0.178 to 0.531 | 4/7 | 2 x 41.45 | 0.5143 | 0.182 |
 
 | corner | Rf + Rin, gm/ID path (kOhm) | current (uA) |
 |---|---|---|
@@ -316,7 +316,7 @@ The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and v
 | tt | 20 | 2.11 |  | 89.7 |  |  | 21.8 | 46.0 | 45.6 |  |  |
 | slow_hot | 1 | 1.72 |  | 67.6 |  |  | 20.5 | 45.0 | 44.8 |  |  |
 | slow_hot | 5 | 1.92 |  | 89.4 |  |  | 19.1 | 44.8 | 44.5 |  |  |
-| slow_hot | 20 | 1.80 |  | 95.2 |  |  | 21.1 | 44.3 | 43.0 |  |  |
+| slow_hot | 20 | 1.80 |  | 95.2 |  |  | 21.1 | 44.3 | 43.1 |  |  |
 | fast_cold | 1 | 2.29 |  | 60.0 |  |  | 18.4 | 47.9 | 47.7 |  |  |
 | fast_cold | 5 | 2.51 |  | 80.3 |  |  | 19.2 | 47.8 | 47.6 |  |  |
 | fast_cold | 20 | 2.48 |  | 86.1 |  |  | 21.6 | 47.6 | 47.4 |  |  |
@@ -340,7 +340,7 @@ The sizing also holds its loop checks at the crossings of `specs/sg13g2.toml`: t
 |---|---|---|---|---|---|---|
 | ff_hot_low | 1 | 2.20 | 57.2 | 46.8 | 45.5 | M8 at 1 mA, -134 mV |
 | ff_hot_low | 5 | 2.82 | 83.5 | 48.2 | 47.4 |  |
-| ff_hot_low | 20 | 2.70 | 92.7 | 47.8 | 46.9 |  |
+| ff_hot_low | 20 | 2.70 | 92.7 | 47.8 | 46.8 |  |
 | ss_cold | 1 | 1.64 | 70.5 | 44.5 | 44.4 | M9 at 1 mA, -1 mV |
 | ss_cold | 5 | 1.68 | 84.4 | 44.3 | 44.1 |  |
 | ss_cold | 20 | 1.60 | 87.9 | 43.9 | 43.7 |  |
@@ -352,14 +352,14 @@ The sizing also holds its loop checks at the crossings of `specs/sg13g2.toml`: t
 | sf_cold | 20 | 1.66 | 86.0 | 44.3 | 44.2 |  |
 | fs_hot | 1 | 2.30 | 58.6 | 48.4 | 47.7 | M8 at 1 mA, -16 mV |
 | fs_hot | 5 | 2.84 | 85.4 | 48.2 | 47.4 |  |
-| fs_hot | 20 | 2.69 | 94.2 | 47.7 | 46.4 |  |
+| fs_hot | 20 | 2.69 | 94.2 | 47.7 | 46.5 |  |
 | fs_cold | 1 | 1.63 | 69.7 | 44.5 | 44.4 | M9 at 1 mA, -2 mV |
 | fs_cold | 5 | 1.68 | 83.7 | 44.3 | 44.3 |  |
 | fs_cold | 20 | 1.65 | 87.3 | 44.2 | 44.1 |  |
-| slow_hot_low | 1 | 2.35 | 59.2 | 48.6 | 47.9 | M6 at 20 mA, -27 mV |
-| slow_hot_low | 5 | 2.90 | 85.9 | 48.4 | 47.5 |  |
-| slow_hot_low | 20 | 2.74 | 94.7 | 47.6 | 42.2 |  |
-| fast_cold_high | 1 | 1.59 | 66.7 | 44.4 | 44.3 | M3b at 1 mA, -6 mV |
+| slow_hot_low | 1 | 2.35 | 59.2 | 48.6 | 47.9 | M6 at 20 mA, -15 mV |
+| slow_hot_low | 5 | 2.90 | 85.9 | 48.4 | 47.6 |  |
+| slow_hot_low | 20 | 2.74 | 94.7 | 47.7 | 42.7 |  |
+| fast_cold_high | 1 | 1.59 | 66.7 | 44.4 | 44.3 | M9 at 1 mA, -4 mV |
 | fast_cold_high | 5 | 1.65 | 81.7 | 44.3 | 44.2 |  |
 | fast_cold_high | 20 | 1.62 | 85.5 | 44.1 | 44.0 |  |
 
@@ -371,7 +371,7 @@ The least predicted figure of each loop check over the locked corners and the cr
 | phase_margin | 5 | 80.3 deg | fast_cold (corner) |
 | phase_margin | 20 | 85.5 deg | fast_cold_high (crossing) |
 | psrr | 1 | 44.3 dB | fast_cold_high (crossing) |
-| psrr | 20 | 42.2 dB | slow_hot_low (crossing) |
+| psrr | 20 | 42.7 dB | slow_hot_low (crossing) |
 
 No signoff run of the crossings is recorded for this sizing (`design/sg13g2/crossings_measured.csv`).
 
@@ -389,68 +389,63 @@ The area estimate gives each part its own layout factor, measured on the drawn S
 
 ## Checks
 
-The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and this sizing misses 43 of them. It is written with every miss, least relative margin first:
+The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and this sizing misses 38 of them. It is written with every miss, least relative margin first:
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
-| vbn1 window, lower edge | fast_cold | -0.001704 V | 0.02 | -0.0217 |
-| saturation M3b | fast_cold 1 mA | -0.00154 V | 0.02 | -0.0215 |
-| saturation M4b | fast_cold 1 mA | -0.00154 V | 0.02 | -0.0215 |
-| saturation M9 | tt 1 mA | 0.002198 V | 0.05 | -0.0478 |
-| saturation M10 | tt 1 mA | 0.002198 V | 0.05 | -0.0478 |
-| vbp2 window, upper edge | tt | 0.002581 V | 0.05 | -0.0474 |
-| saturation M9 | fast_cold 1 mA | 0.001511 V | 0.02 | -0.0185 |
-| saturation M10 | fast_cold 1 mA | 0.001511 V | 0.02 | -0.0185 |
-| vbp2 window, upper edge | fast_cold | 0.001759 V | 0.02 | -0.0182 |
-| saturation M3b | tt 1 mA | 0.01284 V | 0.05 | -0.0372 |
-| saturation M4b | tt 1 mA | 0.01284 V | 0.05 | -0.0372 |
-| vbn1 window, lower edge | tt | 0.01428 V | 0.05 | -0.0357 |
-| saturation M9 | slow_hot 1 mA | 0.00578 V | 0.02 | -0.0142 |
-| saturation M10 | slow_hot 1 mA | 0.00578 V | 0.02 | -0.0142 |
-| vbp2 window, upper edge | slow_hot | 0.006895 V | 0.02 | -0.0131 |
-| saturation M8 | ff_hot_low 1 mA | -0.1339 V | 0 | -0.134 |
-| saturation M8 | sf_hot 1 mA | -0.09982 V | 0 | -0.0998 |
-| saturation M7 | ff_hot_low 1 mA | -0.03746 V | 0 | -0.0375 |
-| saturation M6 | slow_hot_low 20 mA | -0.02656 V | 0 | -0.0266 |
-| saturation M3b | ff_hot_low 1 mA | -0.02326 V | 0 | -0.0233 |
-| saturation M4b | ff_hot_low 1 mA | -0.02326 V | 0 | -0.0233 |
-| PSRR at 10 kHz | slow_hot_low 20 mA | 42.24 dB | 43 | -0.76 |
-| saturation M8 | fs_hot 1 mA | -0.01646 V | 0 | -0.0165 |
-| saturation M11 | ff_hot_low 1 mA | -0.01613 V | 0 | -0.0161 |
-| saturation M12 | ff_hot_low 1 mA | -0.01613 V | 0 | -0.0161 |
-| saturation M7 | sf_hot 1 mA | -0.01285 V | 0 | -0.0129 |
-| output noise | slow_hot 20 mA | 56.68 uV | 56 | -0.685 |
-| saturation M3b | fs_hot 1 mA | -0.01184 V | 0 | -0.0118 |
-| saturation M4b | fs_hot 1 mA | -0.01184 V | 0 | -0.0118 |
-| saturation M3b | fast_cold_high 1 mA | -0.005751 V | 0 | -0.00575 |
-| saturation M4b | fast_cold_high 1 mA | -0.005751 V | 0 | -0.00575 |
-| saturation M9 | fast_cold_high 1 mA | -0.004855 V | 0 | -0.00485 |
-| saturation M10 | fast_cold_high 1 mA | -0.004855 V | 0 | -0.00485 |
+| saturation M9 | tt 1 mA | 0.001993 V | 0.05 | -0.048 |
+| saturation M10 | tt 1 mA | 0.001993 V | 0.05 | -0.048 |
+| vbp2 window, upper edge | tt | 0.00234 V | 0.05 | -0.0477 |
+| saturation M3b | fast_cold 1 mA | 0.001547 V | 0.02 | -0.0185 |
+| saturation M4b | fast_cold 1 mA | 0.001547 V | 0.02 | -0.0185 |
+| vbn1 window, lower edge | fast_cold | 0.001712 V | 0.02 | -0.0183 |
+| saturation M9 | fast_cold 1 mA | 0.001754 V | 0.02 | -0.0182 |
+| saturation M10 | fast_cold 1 mA | 0.001754 V | 0.02 | -0.0182 |
+| vbp2 window, upper edge | fast_cold | 0.002041 V | 0.02 | -0.018 |
+| saturation M9 | slow_hot 1 mA | 0.005174 V | 0.02 | -0.0148 |
+| saturation M10 | slow_hot 1 mA | 0.005174 V | 0.02 | -0.0148 |
+| saturation M3b | tt 1 mA | 0.01333 V | 0.05 | -0.0367 |
+| saturation M4b | tt 1 mA | 0.01333 V | 0.05 | -0.0367 |
+| vbn1 window, lower edge | tt | 0.01482 V | 0.05 | -0.0352 |
+| vbp2 window, upper edge | slow_hot | 0.006172 V | 0.02 | -0.0138 |
+| saturation M8 | ff_hot_low 1 mA | -0.134 V | 0 | -0.134 |
+| saturation M8 | sf_hot 1 mA | -0.09951 V | 0 | -0.0995 |
+| saturation M7 | ff_hot_low 1 mA | -0.03147 V | 0 | -0.0315 |
+| saturation M3b | ff_hot_low 1 mA | -0.02169 V | 0 | -0.0217 |
+| saturation M4b | ff_hot_low 1 mA | -0.02169 V | 0 | -0.0217 |
+| saturation M8 | fs_hot 1 mA | -0.01551 V | 0 | -0.0155 |
+| saturation M6 | slow_hot_low 20 mA | -0.01525 V | 0 | -0.0152 |
+| saturation M3b | fs_hot 1 mA | -0.01241 V | 0 | -0.0124 |
+| saturation M4b | fs_hot 1 mA | -0.01241 V | 0 | -0.0124 |
+| output noise | slow_hot 20 mA | 56.54 uV | 56 | -0.543 |
+| saturation M7 | sf_hot 1 mA | -0.006915 V | 0 | -0.00691 |
+| PSRR at 10 kHz | slow_hot_low 20 mA | 42.73 dB | 43 | -0.268 |
 | saturation M0 | slow_hot_low 1 mA | -0.004787 V | 0 | -0.00479 |
-| saturation M9 | sf_cold 1 mA | -0.003171 V | 0 | -0.00317 |
-| saturation M10 | sf_cold 1 mA | -0.003171 V | 0 | -0.00317 |
-| saturation M9 | fs_cold 1 mA | -0.001618 V | 0 | -0.00162 |
-| saturation M10 | fs_cold 1 mA | -0.001618 V | 0 | -0.00162 |
-| saturation M11 | fs_hot 1 mA | -0.001352 V | 0 | -0.00135 |
-| saturation M12 | fs_hot 1 mA | -0.001352 V | 0 | -0.00135 |
-| saturation M9 | ss_cold 1 mA | -0.0007469 V | 0 | -0.000747 |
-| saturation M10 | ss_cold 1 mA | -0.0007469 V | 0 | -0.000747 |
-| PSRR at 10 kHz | slow_hot 20 mA | 42.97 dB | 43 | -0.0274 |
+| saturation M9 | fast_cold_high 1 mA | -0.004474 V | 0 | -0.00447 |
+| saturation M10 | fast_cold_high 1 mA | -0.004474 V | 0 | -0.00447 |
+| saturation M9 | sf_cold 1 mA | -0.002997 V | 0 | -0.003 |
+| saturation M10 | sf_cold 1 mA | -0.002997 V | 0 | -0.003 |
+| saturation M9 | fs_cold 1 mA | -0.001836 V | 0 | -0.00184 |
+| saturation M10 | fs_cold 1 mA | -0.001836 V | 0 | -0.00184 |
+| saturation M3b | fast_cold_high 1 mA | -0.001691 V | 0 | -0.00169 |
+| saturation M4b | fast_cold_high 1 mA | -0.001691 V | 0 | -0.00169 |
+| saturation M9 | ss_cold 1 mA | -0.001177 V | 0 | -0.00118 |
+| saturation M10 | ss_cold 1 mA | -0.001177 V | 0 | -0.00118 |
 
 The ten met checks with the least relative margin:
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
 | divider resistance | fast_cold | 180 kOhm | 180 | +0.00026 |
-| saturation M3b | fs_cold 1 mA | 0.005716 V | 0 | +0.00572 |
-| saturation M4b | fs_cold 1 mA | 0.005716 V | 0 | +0.00572 |
-| saturation M9 | ff_hot_low 1 mA | 0.009737 V | 0 | +0.00974 |
-| saturation M10 | ff_hot_low 1 mA | 0.009737 V | 0 | +0.00974 |
-| saturation M3a | ff_hot_low 1 mA | 0.009945 V | 0 | +0.00994 |
-| saturation M4a | ff_hot_low 1 mA | 0.009945 V | 0 | +0.00994 |
-| saturation M3b | sf_hot 1 mA | 0.01006 V | 0 | +0.0101 |
-| saturation M4b | sf_hot 1 mA | 0.01006 V | 0 | +0.0101 |
-| saturation M9 | sf_hot 1 mA | 0.01292 V | 0 | +0.0129 |
+| PSRR at 10 kHz | slow_hot 20 mA | 43.07 dB | 43 | +0.0712 |
+| saturation M11 | ff_hot_low 1 mA | 0.002401 V | 0 | +0.0024 |
+| saturation M12 | ff_hot_low 1 mA | 0.002401 V | 0 | +0.0024 |
+| saturation M3b | sf_hot 1 mA | 0.005802 V | 0 | +0.0058 |
+| saturation M4b | sf_hot 1 mA | 0.005802 V | 0 | +0.0058 |
+| saturation M3a | ff_hot_low 1 mA | 0.007147 V | 0 | +0.00715 |
+| saturation M4a | ff_hot_low 1 mA | 0.007147 V | 0 | +0.00715 |
+| saturation M3b | fs_cold 1 mA | 0.008101 V | 0 | +0.0081 |
+| saturation M4b | fs_cold 1 mA | 0.008101 V | 0 | +0.0081 |
 
 ## Saturation margins under 50 mV
 
@@ -461,80 +456,76 @@ The proof holds every device to 50 mV of saturation margin at the corners that i
 | M0 | slow_hot_low (crossing) | 1 | -4.8 | godwit:miss:thin_saturation_sg13g2_M0 |
 | M0 | fs_hot (crossing) | 1 | 26.4 | godwit:miss:thin_saturation_sg13g2_M0 |
 | M0 | slow_hot (corner) | 1 | 37.0 | godwit:miss:thin_saturation_sg13g2_M0 |
-| M10 | fast_cold_high (crossing) | 1 | -4.9 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | sf_cold (crossing) | 1 | -3.2 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fs_cold (crossing) | 1 | -1.6 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | ss_cold (crossing) | 1 | -0.7 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fast_cold (corner) | 1 | 1.5 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | tt (corner) | 1 | 2.2 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | slow_hot (corner) | 1 | 5.8 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | ff_hot_low (crossing) | 1 | 9.7 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | sf_hot (crossing) | 1 | 12.9 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | fs_hot (crossing) | 1 | 15.5 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M10 | slow_hot_low (crossing) | 1 | 18.4 | godwit:miss:thin_saturation_sg13g2_M10 |
-| M11 | ff_hot_low (crossing) | 1 | -16.1 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | fs_hot (crossing) | 1 | -1.4 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | sf_hot (crossing) | 1 | 30.4 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | slow_hot (corner) | 1 | 37.5 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M11 | slow_hot_low (crossing) | 1 | 47.0 | godwit:miss:thin_saturation_sg13g2_M11 |
-| M12 | ff_hot_low (crossing) | 1 | -16.1 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | fs_hot (crossing) | 1 | -1.4 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | sf_hot (crossing) | 1 | 30.4 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | slow_hot (corner) | 1 | 37.5 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M12 | slow_hot_low (crossing) | 1 | 47.0 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M3a | ff_hot_low (crossing) | 1 | 9.9 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fast_cold_high (crossing) | 1 | 26.8 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fs_hot (crossing) | 1 | 30.8 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fast_cold (corner) | 1 | 32.2 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fs_cold (crossing) | 1 | 46.8 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3b | ff_hot_low (crossing) | 1 | -23.3 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fs_hot (crossing) | 1 | -11.8 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fast_cold_high (crossing) | 1 | -5.8 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fast_cold (corner) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | fs_cold (crossing) | 1 | 5.7 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | sf_hot (crossing) | 1 | 10.1 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | tt (corner) | 1 | 12.8 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | slow_hot_low (crossing) | 1 | 19.1 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | sf_cold (crossing) | 1 | 26.5 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | slow_hot (corner) | 1 | 28.6 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M3b | ss_cold (crossing) | 1 | 36.5 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M4a | ff_hot_low (crossing) | 1 | 9.9 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fast_cold_high (crossing) | 1 | 26.8 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fs_hot (crossing) | 1 | 30.8 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fast_cold (corner) | 1 | 32.2 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fs_cold (crossing) | 1 | 46.8 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4b | ff_hot_low (crossing) | 1 | -23.3 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fs_hot (crossing) | 1 | -11.8 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fast_cold_high (crossing) | 1 | -5.8 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fast_cold (corner) | 1 | -1.5 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | fs_cold (crossing) | 1 | 5.7 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | sf_hot (crossing) | 1 | 10.1 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | tt (corner) | 1 | 12.8 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | slow_hot_low (crossing) | 1 | 19.1 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | sf_cold (crossing) | 1 | 26.5 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | slow_hot (corner) | 1 | 28.6 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M4b | ss_cold (crossing) | 1 | 36.5 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M6 | slow_hot_low (crossing) | 20 | -26.6 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M6 | slow_hot (corner) | 20 | 25.6 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M7 | ff_hot_low (crossing) | 1 | -37.5 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M7 | sf_hot (crossing) | 1 | -12.9 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M7 | fs_hot (crossing) | 1 | 32.8 | godwit:miss:thin_saturation_sg13g2_M7 |
-| M8 | ff_hot_low (crossing) | 1 | -133.9 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | sf_hot (crossing) | 1 | -99.8 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | fs_hot (crossing) | 1 | -16.5 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | slow_hot_low (crossing) | 1 | 19.7 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M8 | slow_hot (corner) | 1 | 45.4 | godwit:miss:thin_saturation_sg13g2_M8 |
-| M9 | fast_cold_high (crossing) | 1 | -4.9 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | sf_cold (crossing) | 1 | -3.2 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fs_cold (crossing) | 1 | -1.6 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | ss_cold (crossing) | 1 | -0.7 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fast_cold (corner) | 1 | 1.5 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | tt (corner) | 1 | 2.2 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | slow_hot (corner) | 1 | 5.8 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | ff_hot_low (crossing) | 1 | 9.7 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | sf_hot (crossing) | 1 | 12.9 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | fs_hot (crossing) | 1 | 15.5 | godwit:miss:thin_saturation_sg13g2_M9 |
-| M9 | slow_hot_low (crossing) | 1 | 18.4 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M10 | fast_cold_high (crossing) | 1 | -4.5 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | sf_cold (crossing) | 1 | -3.0 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fs_cold (crossing) | 1 | -1.8 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | ss_cold (crossing) | 1 | -1.2 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fast_cold (corner) | 1 | 1.8 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | tt (corner) | 1 | 2.0 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | slow_hot (corner) | 1 | 5.2 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | ff_hot_low (crossing) | 1 | 9.8 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | sf_hot (crossing) | 1 | 12.6 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | fs_hot (crossing) | 1 | 14.7 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M10 | slow_hot_low (crossing) | 1 | 17.2 | godwit:miss:thin_saturation_sg13g2_M10 |
+| M11 | ff_hot_low (crossing) | 1 | 2.4 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | fs_hot (crossing) | 1 | 16.3 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M11 | sf_hot (crossing) | 1 | 46.2 | godwit:miss:thin_saturation_sg13g2_M11 |
+| M12 | ff_hot_low (crossing) | 1 | 2.4 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | fs_hot (crossing) | 1 | 16.3 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M12 | sf_hot (crossing) | 1 | 46.2 | godwit:miss:thin_saturation_sg13g2_M12 |
+| M3a | ff_hot_low (crossing) | 1 | 7.1 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fs_hot (crossing) | 1 | 25.5 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fast_cold_high (crossing) | 1 | 29.3 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fast_cold (corner) | 1 | 33.9 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fs_cold (crossing) | 1 | 48.0 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3b | ff_hot_low (crossing) | 1 | -21.7 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fs_hot (crossing) | 1 | -12.4 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fast_cold_high (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fast_cold (corner) | 1 | 1.5 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | sf_hot (crossing) | 1 | 5.8 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | fs_cold (crossing) | 1 | 8.1 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | slow_hot_low (crossing) | 1 | 13.1 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | tt (corner) | 1 | 13.3 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | slow_hot (corner) | 1 | 25.3 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | sf_cold (crossing) | 1 | 26.4 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M3b | ss_cold (crossing) | 1 | 35.5 | godwit:miss:thin_saturation_sg13g2_M3b |
+| M4a | ff_hot_low (crossing) | 1 | 7.1 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fs_hot (crossing) | 1 | 25.5 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fast_cold_high (crossing) | 1 | 29.3 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fast_cold (corner) | 1 | 33.9 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fs_cold (crossing) | 1 | 48.0 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4b | ff_hot_low (crossing) | 1 | -21.7 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fs_hot (crossing) | 1 | -12.4 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fast_cold_high (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fast_cold (corner) | 1 | 1.5 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | sf_hot (crossing) | 1 | 5.8 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | fs_cold (crossing) | 1 | 8.1 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | slow_hot_low (crossing) | 1 | 13.1 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | tt (corner) | 1 | 13.3 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | slow_hot (corner) | 1 | 25.3 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | sf_cold (crossing) | 1 | 26.4 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M4b | ss_cold (crossing) | 1 | 35.5 | godwit:miss:thin_saturation_sg13g2_M4b |
+| M6 | slow_hot_low (crossing) | 20 | -15.2 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M6 | slow_hot (corner) | 20 | 32.9 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M7 | ff_hot_low (crossing) | 1 | -31.5 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M7 | sf_hot (crossing) | 1 | -6.9 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M7 | fs_hot (crossing) | 1 | 39.3 | godwit:miss:thin_saturation_sg13g2_M7 |
+| M8 | ff_hot_low (crossing) | 1 | -134.0 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | sf_hot (crossing) | 1 | -99.5 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | fs_hot (crossing) | 1 | -15.5 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | slow_hot_low (crossing) | 1 | 20.9 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M8 | slow_hot (corner) | 1 | 46.0 | godwit:miss:thin_saturation_sg13g2_M8 |
+| M9 | fast_cold_high (crossing) | 1 | -4.5 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | sf_cold (crossing) | 1 | -3.0 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fs_cold (crossing) | 1 | -1.8 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | ss_cold (crossing) | 1 | -1.2 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fast_cold (corner) | 1 | 1.8 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | tt (corner) | 1 | 2.0 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | slow_hot (corner) | 1 | 5.2 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | ff_hot_low (crossing) | 1 | 9.8 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | sf_hot (crossing) | 1 | 12.6 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | fs_hot (crossing) | 1 | 14.7 | godwit:miss:thin_saturation_sg13g2_M9 |
+| M9 | slow_hot_low (crossing) | 1 | 17.2 | godwit:miss:thin_saturation_sg13g2_M9 |
 | MP | ff_hot_low (crossing) | 20 | 17.6 | godwit:miss:thin_saturation_sg13g2_MP |
 | MP | sf_hot (crossing) | 20 | 18.5 | godwit:miss:thin_saturation_sg13g2_MP |
 | MP | fs_hot (crossing) | 20 | 21.0 | godwit:miss:thin_saturation_sg13g2_MP |
@@ -551,6 +542,6 @@ The tables end at VSB 0.6 V. The gm/ID path read these bodies there, because the
 
 | device | corner | VSB |
 |---|---|---|
-| M5 | fast_cold | 0.787 |
-| M5 | tt | 0.678 |
+| M5 | fast_cold | 0.778 |
+| M5 | tt | 0.670 |
 
