@@ -207,22 +207,23 @@ def test_pass_device_is_sized_at_the_corner_with_least_headroom_in_either_order(
 # windows and edges against a hand calculation
 
 class Ideal:
-    """Square-law devices with fixed thresholds and no body effect, for hand calculation."""
+    """Square-law devices with fixed thresholds, no body effect and no effect of a finger's width, for hand
+    calculation."""
 
     name = "ideal"
     beta = {"nfet": 200e-6, "pfet": 50e-6}
     threshold = {"nfet": 0.5, "pfet": 0.8}
 
-    def vth(self, role, corner, l, vds, vsb):
+    def vth(self, role, corner, l, vds, vsb, finger=None):
         return self.threshold[role]
 
-    def bias(self, role, corner, w, l, current, vds, vsb):
+    def bias(self, role, corner, w, l, current, vds, vsb, fingers=1):
         overdrive = math.sqrt(2 * current * l / (self.beta[role] * w))
         vth = self.threshold[role]
         return Point(w=w, l=l, id=current, vgs=vth + overdrive, vds=vds, vsb=vsb, gm=2 * current / overdrive,
                      gds=0.01 * current, gm_id=2 / overdrive, vth=vth, vdsat=overdrive)
 
-    def current(self, role, corner, w, l, vgs, vds, vsb):
+    def current(self, role, corner, w, l, vgs, vds, vsb, fingers=1):
         return self.beta[role] / 2 * w / l * max(vgs - self.threshold[role], 0) ** 2
 
     def flicker(self, role, corner, l):
