@@ -372,7 +372,103 @@ The least predicted figure of each loop check over the locked corners and the cr
 | psrr | 1 | 42.7 dB | fast_cold_high (crossing) |
 | psrr | 20 | 42.6 dB | fast_cold_high (crossing) |
 
-No signoff run of the crossings is recorded for this sizing (`design/sky130/crossings_measured.csv`).
+Measured by signoff run signoff/ldo_sky130_crossings.toml on commit e57ff5c, sizing 258db0efec29, layout netlist with C extraction (`design/sky130/crossings_measured.csv`), each figure held to the locked limit of its row. The error is the prediction less the measured figure, and the accuracy is the largest deviation over the load bench's currents.
+
+| crossing | load (mA) | row | predicted | measured | error | limit |  |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 1 | phase_margin | 61.90 | 58.41 | +3.49 deg | at least 45 | met |
+| ff_hot_low | 1 | psrr | 48.05 | 46.79 | +1.27 dB | at least 40 | met |
+| ff_hot_low | 5 | phase_margin | 97.20 | 88.17 | +9.03 deg | at least 45 | met |
+| ff_hot_low | 20 | phase_margin | 114.63 | 99.28 | +15.36 deg | at least 45 | met |
+| ff_hot_low | 20 | psrr | 47.55 | 46.31 | +1.24 dB | at least 40 | met |
+| ff_hot_low | 20 | noise |  | 52.71 |  | at most 80 | met |
+| ff_hot_low | 1 | quiescent |  | 199.96 |  | at most 300 | met |
+| ff_hot_low | 20 | quiescent |  | 199.94 |  | at most 300 | met |
+| ff_hot_low | all | accuracy |  | -0.0181 |  | -2 to 2 | met |
+| ss_cold | 1 | phase_margin | 93.04 | 81.69 | +11.35 deg | at least 45 | met |
+| ss_cold | 1 | psrr | 43.04 | 41.40 | +1.63 dB | at least 40 | met |
+| ss_cold | 5 | phase_margin | 117.05 | 98.83 | +18.22 deg | at least 45 | met |
+| ss_cold | 20 | phase_margin | 121.55 | 102.30 | +19.25 deg | at least 45 | met |
+| ss_cold | 20 | psrr | 42.74 | 41.12 | +1.63 dB | at least 40 | met |
+| ss_cold | 20 | noise |  | 48.91 |  | at most 80 | met |
+| ss_cold | 1 | quiescent |  | 79.43 |  | at most 300 | met |
+| ss_cold | 20 | quiescent |  | 79.42 |  | at most 300 | met |
+| ss_cold | all | accuracy |  | -0.0227 |  | -2 to 2 | met |
+| sf_hot | 1 | phase_margin | 62.23 | 57.20 | +5.03 deg | at least 45 | met |
+| sf_hot | 1 | psrr | 48.20 | 47.03 | +1.17 dB | at least 40 | met |
+| sf_hot | 5 | phase_margin | 97.54 | 86.82 | +10.72 deg | at least 45 | met |
+| sf_hot | 20 | phase_margin | 115.04 | 98.35 | +16.69 deg | at least 45 | met |
+| sf_hot | 20 | psrr | 47.68 | 46.54 | +1.13 dB | at least 40 | met |
+| sf_hot | 20 | noise |  | 52.91 |  | at most 80 | met |
+| sf_hot | 1 | quiescent |  | 198.87 |  | at most 300 | met |
+| sf_hot | 20 | quiescent |  | 198.85 |  | at most 300 | met |
+| sf_hot | all | accuracy |  | -0.0185 |  | -2 to 2 | met |
+| sf_cold | 1 | phase_margin | 93.69 | 82.01 | +11.69 deg | at least 45 | met |
+| sf_cold | 1 | psrr | 42.85 | 41.66 | +1.19 dB | at least 40 | met |
+| sf_cold | 5 | phase_margin | 117.37 | 99.89 | +17.47 deg | at least 45 | met |
+| sf_cold | 20 | phase_margin | 122.19 | 103.69 | +18.50 deg | at least 45 | met |
+| sf_cold | 20 | psrr | 42.71 | 41.54 | +1.17 dB | at least 40 | met |
+| sf_cold | 20 | noise |  | 48.59 |  | at most 80 | met |
+| sf_cold | 1 | quiescent |  | 83.82 |  | at most 300 | met |
+| sf_cold | 20 | quiescent |  | 83.81 |  | at most 300 | met |
+| sf_cold | all | accuracy |  | -0.0226 |  | -2 to 2 | met |
+| fs_hot | 1 | phase_margin | 61.48 | 57.08 | +4.40 deg | at least 45 | met |
+| fs_hot | 1 | psrr | 48.24 | 47.07 | +1.17 dB | at least 40 | met |
+| fs_hot | 5 | phase_margin | 96.19 | 86.63 | +9.56 deg | at least 45 | met |
+| fs_hot | 20 | phase_margin | 114.21 | 98.49 | +15.72 deg | at least 45 | met |
+| fs_hot | 20 | psrr | 47.68 | 46.53 | +1.15 dB | at least 40 | met |
+| fs_hot | 20 | noise |  | 52.66 |  | at most 80 | met |
+| fs_hot | 1 | quiescent |  | 200.68 |  | at most 300 | met |
+| fs_hot | 20 | quiescent |  | 200.66 |  | at most 300 | met |
+| fs_hot | all | accuracy |  | -0.0188 |  | -2 to 2 | met |
+| fs_cold | 1 | phase_margin | 92.13 | 81.50 | +10.63 deg | at least 45 | met |
+| fs_cold | 1 | psrr | 42.92 | 41.81 | +1.11 dB | at least 40 | met |
+| fs_cold | 5 | phase_margin | 116.57 | 99.63 | +16.94 deg | at least 45 | met |
+| fs_cold | 20 | phase_margin | 121.66 | 103.61 | +18.04 deg | at least 45 | met |
+| fs_cold | 20 | psrr | 42.78 | 41.69 | +1.09 dB | at least 40 | met |
+| fs_cold | 20 | noise |  | 48.38 |  | at most 80 | met |
+| fs_cold | 1 | quiescent |  | 84.89 |  | at most 300 | met |
+| fs_cold | 20 | quiescent |  | 84.89 |  | at most 300 | met |
+| fs_cold | all | accuracy |  | -0.0219 |  | -2 to 2 | met |
+| slow_hot_low | 1 | phase_margin | 61.95 | 56.38 | +5.57 deg | at least 45 | met |
+| slow_hot_low | 1 | psrr | 48.37 | 47.22 | +1.15 dB | at least 40 | met |
+| slow_hot_low | 5 | phase_margin | 96.67 | 85.70 | +10.97 deg | at least 45 | met |
+| slow_hot_low | 20 | phase_margin | 114.61 | 97.69 | +16.92 deg | at least 45 | met |
+| slow_hot_low | 20 | psrr | 47.79 | 46.68 | +1.11 dB | at least 40 | met |
+| slow_hot_low | 20 | noise |  | 52.87 |  | at most 80 | met |
+| slow_hot_low | 1 | quiescent |  | 199.76 |  | at most 300 | met |
+| slow_hot_low | 20 | quiescent |  | 199.74 |  | at most 300 | met |
+| slow_hot_low | all | accuracy |  | -0.0192 |  | -2 to 2 | met |
+| fast_cold_high | 1 | phase_margin | 93.11 | 82.97 | +10.14 deg | at least 45 | met |
+| fast_cold_high | 1 | psrr | 42.73 | 41.48 | +1.25 dB | at least 40 | met |
+| fast_cold_high | 5 | phase_margin | 116.83 | 100.15 | +16.68 deg | at least 45 | met |
+| fast_cold_high | 20 | phase_margin | 121.66 | 103.77 | +17.88 deg | at least 45 | met |
+| fast_cold_high | 20 | psrr | 42.61 | 41.38 | +1.24 dB | at least 40 | met |
+| fast_cold_high | 20 | noise |  | 48.47 |  | at most 80 | met |
+| fast_cold_high | 1 | quiescent |  | 84.69 |  | at most 300 | met |
+| fast_cold_high | 20 | quiescent |  | 84.68 |  | at most 300 | met |
+| fast_cold_high | all | accuracy |  | -0.0214 |  | -2 to 2 | met |
+
+Outside the bounds of the first-cut comparison (phase margin 10 deg, PSRR 3 dB), 18 predictions at the crossings miss:
+
+- phase_margin at ff_hot_low and 20 mA: 114.634 predicted, 99.2771 measured
+- phase_margin at ss_cold and 1 mA: 93.0351 predicted, 81.6884 measured
+- phase_margin at ss_cold and 5 mA: 117.05 predicted, 98.8263 measured
+- phase_margin at ss_cold and 20 mA: 121.554 predicted, 102.299 measured
+- phase_margin at sf_hot and 5 mA: 97.5378 predicted, 86.8213 measured
+- phase_margin at sf_hot and 20 mA: 115.039 predicted, 98.3522 measured
+- phase_margin at sf_cold and 1 mA: 93.6927 predicted, 82.0054 measured
+- phase_margin at sf_cold and 5 mA: 117.365 predicted, 99.8949 measured
+- phase_margin at sf_cold and 20 mA: 122.188 predicted, 103.692 measured
+- phase_margin at fs_hot and 20 mA: 114.206 predicted, 98.4907 measured
+- phase_margin at fs_cold and 1 mA: 92.1283 predicted, 81.4978 measured
+- phase_margin at fs_cold and 5 mA: 116.57 predicted, 99.6274 measured
+- phase_margin at fs_cold and 20 mA: 121.658 predicted, 103.615 measured
+- phase_margin at slow_hot_low and 5 mA: 96.6731 predicted, 85.7025 measured
+- phase_margin at slow_hot_low and 20 mA: 114.608 predicted, 97.6853 measured
+- phase_margin at fast_cold_high and 1 mA: 93.1079 predicted, 82.9724 measured
+- phase_margin at fast_cold_high and 5 mA: 116.833 predicted, 100.149 measured
+- phase_margin at fast_cold_high and 20 mA: 121.657 predicted, 103.773 measured
 
 ## Quiescent current and area
 
