@@ -92,18 +92,31 @@ class DeviceModel:
             return 0.0
         return self._table(role, corner).widths.shift(finger, l, vds, 0.0)
 
-    def _fixed_point(self, finger, sized):
-        """sized(finger width or None) for the width that it gives, drawn in fingers no wider than finger."""
+    def _fixed_point(self, role, corner, finger, sized, settle):
+        """sized(finger width or None) for the width that it gives, drawn in fingers no wider than finger.
+
+        While the width is sought, a finger under the kit's least width is read at the least width, and
+        the width found is then refused if its finger is under it. Where the width steps between two
+        finger counts and never settles, the wider of the two is drawn and settle(w, fingers) gives its
+        bias at the drawn finger count.
+        """
+        table = self._table(role, corner)
+        least = table.widths.least if table.widths is not None else 0.0
         found, width = [], None
         for _ in range(NARROW_ROUNDS):
-            point = sized(width if self.narrow(width) else None)
+            point = sized(max(width, least) if self.narrow(width) else None)
             new = point.w / finger_count(point.w, finger)
             if width is not None and (abs(new - width) <= 1e-9 * new or not (self.narrow(new) or self.narrow(width))):
-                return point
+                break
             found.append(point)
             width = new
-        # a width that steps between finger counts: the wider of the last two
-        return max(found[-2:], key=lambda point: point.w)
+        else:
+            wider = max(found[-2:], key=lambda point: point.w)
+            point = settle(wider.w, finger_count(wider.w, finger))
+        if point.w / finger_count(point.w, finger) < table.width_min - 1e-9:
+            raise GodwitError(f"{table.path}: {table.device} W {point.w:.4g} um for {point.id:g} A is below the kit's "
+                              f"minimum of {table.width_min:g} um")
+        return point
 
     def vds_floor(self, role, corner):
         """The least VDS that the model reads; below it a device is out of saturation."""
@@ -196,7 +209,8 @@ class SquareLaw(DeviceModel):
             width = 2 * current * l / (self.beta(role, corner, l, vds, narrow) * chosen ** 2)
             return self._point(role, corner, width, l, current, vds, vsb, chosen, narrow)
 
-        return self._fixed_point(finger, sized)
+        return self._fixed_point(role, corner, finger, sized,
+                                 lambda w, fingers: self.bias(role, corner, w, l, current, vds, vsb, fingers))
 
     def bias(self, role, corner, w, l, current, vds, vsb, fingers=1):
         """The bias of a drawn device of that many fingers that carries current."""
@@ -285,9 +299,10 @@ class GmId(DeviceModel):
             else:
                 target = vgs if vgs is not None else self.vth(role, corner, l, vds, vsb, narrow) + overdrive
                 gate = self.reference_gate(role, corner, narrow, l, vds, vsb, target)
-            return self._narrowed(role, corner, table.point(current, l, vds, vsb, vgs=gate), narrow)
+            return self._narrowed(role, corner, table.point(current, l, vds, vsb, vgs=gate, least=False), narrow)
 
-        return self._point(self._fixed_point(finger, sized))
+        return self._point(self._fixed_point(role, corner, finger, sized,
+                                             lambda w, fingers: self.bias(role, corner, w, l, current, vds, vsb, fingers)))
 
     def current(self, role, corner, w, l, vgs, vds, vsb, fingers=1):
         """The drain current at a gate voltage; with fingers None, as the tables' finger carries it.

@@ -265,8 +265,9 @@ class Table:
         """The VGS at which a device of width w (um) carries current (A)."""
         return self.biased(current, w, l, vds, vsb)[0]
 
-    def point(self, current, l, vds, vsb, gm_id=None, vgs=None):
-        """Size the device for a drain current (A) from either its gm/ID or its VGS."""
+    def point(self, current, l, vds, vsb, gm_id=None, vgs=None, least=True):
+        """Size the device for a drain current (A) from either its gm/ID or its VGS; with least, a width
+        under the kit's least is refused."""
         if (gm_id is None) == (vgs is None):
             raise GodwitError(f"{self.path}: give either gm/ID or VGS, not both or neither")
         if not (current > 0 and math.isfinite(current)):
@@ -275,7 +276,7 @@ class Table:
             vgs = self.vgs_for(gm_id, l, vds, vsb)
         found = self.at(l, vds, vsb, vgs)
         width = current / found["id_w"] * 1e6
-        if width < self.width_min:
+        if least and width < self.width_min:
             raise GodwitError(f"{self.path}: {self.device} W {width:.4g} um for {current:g} A is below the kit's "
                               f"minimum of {self.width_min:g} um")
         return Point(w=width, l=l, id=current, vgs=vgs, vds=vds, vsb=vsb, gm=found["gm_id"] * current,
@@ -356,10 +357,14 @@ class Widths:
         return float(shifts[1] - shifts[0]) / (2 * step)
 
 
-def read_widths(path, setup, device):
-    """A width correction file, checked for its header, its numbers and the grid of the kit's settings."""
+def read_widths(path, setup, device, condition):
+    """A width correction file of one device (a kit's Device) at one condition, checked for the kit, device
+    and condition that its first lines name, its header, its numbers and the grid of the kit's settings."""
     path = Path(path)
     data = read_numbers(path, WIDTH_COLUMNS, "godwit char")
+    lines = path.read_text(errors="replace").splitlines()[:2]
+    if len(lines) < 2 or lines[0].split()[-1] != setup.kit or not lines[1].startswith(f"# {device.model} at {condition} ("):
+        raise GodwitError(f"{path}: its first lines do not name kit {setup.kit}, {device.model} and condition {condition}")
     marker = "# the kit's model refuses "
     refused = [line[len(marker):].split(", so no row")[0] for line in path.read_text(errors="replace").splitlines()
                if line.startswith(marker)]
@@ -388,7 +393,7 @@ def read_widths(path, setup, device):
                           "searches for a narrow finger")
     if np.any(np.nan_to_num(shifts[:, :, -1], nan=1.0) != 0):
         raise GodwitError(f"{path}: the tables' own width {grid[2][-1]:g} um must have no shift")
-    return Widths(path, device, *grid, shifts, refused)
+    return Widths(path, device.name, *grid, shifts, refused)
 
 
 def read_table(path):
@@ -439,7 +444,7 @@ def _load(root, kit, condition):
         table.width_min = setup.width_min
         tables[device.name] = table
     for device in setup.devices:
-        tables[device.name].widths = read_widths(folder / widths_name(device.name), setup, device.name)
+        tables[device.name].widths = read_widths(folder / widths_name(device.name), setup, device, condition)
     return tables
 
 

@@ -68,7 +68,7 @@ def test_every_condition_holds_a_correction_of_each_device_on_the_kits_grid(kit)
     assert set(width_vds(setup)[:-1]) <= set(setup.vds)
     for folder in sorted(path for path in (ROOT / "char" / kit).iterdir() if path.is_dir()):
         for device in setup.devices:
-            widths = read_widths(folder / widths_name(device.name), setup, device.name)
+            widths = read_widths(folder / widths_name(device.name), setup, device, folder.name)
             assert widths.shifts.shape == (len(setup.lengths), len(width_vds(setup)), len(measured_widths(setup)), len(LEVELS))
 
 

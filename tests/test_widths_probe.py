@@ -82,6 +82,30 @@ def test_a_finger_just_over_a_sky130_bin_edge(tmp_path, role, w, l):
     check_biased(tmp_path, "sky130", "tt", role, w, l, 12.0, 0.6, 0.0)
 
 
+def test_a_least_width_nfet_that_the_tables_finger_sizes_under_the_least_width(tmp_path):
+    point = GmId(ROOT, "sg13g2").size("nfet", "tt", 10e-6, 0.5, 0.45, 0.0, gm_id=4.0)
+    assert point.w >= char_setup("sg13g2").width_min
+    found, gate = alone(tmp_path, "sg13g2", "tt", "nfet", point.w, 0.5, point.vgs, 0.45, 0.0, 10e-6)
+    assert abs(found / 10e-6 - 1) <= 0.03 and abs(gate - point.vgs) <= 0.005, (found, gate, point.vgs)
+
+
+@pytest.mark.parametrize("role, finger, l, multiple", [("pfet", 1.0, 0.5, 0.925), ("nfet", 0.5, 1.0, 5.0)])
+def test_a_sized_device_biases_back_to_its_gate_at_the_drawn_finger_count(role, finger, l, multiple):
+    current = density("sky130", "tt", role, l, 0.3, 0.0, 8.0) * finger * multiple
+    model = GmId(ROOT, "sky130")
+    point = model.size(role, "tt", current, l, 0.3, 0.0, gm_id=8.0, finger=finger)
+    drawn = model.bias(role, "tt", point.w, l, current, 0.3, 0.0, finger_count(point.w, finger))
+    assert abs(drawn.vgs - point.vgs) <= 0.005, (point.w, point.vgs, drawn.vgs)
+
+
+def test_a_correction_of_another_device_and_condition_is_refused(tmp_path):
+    folder = tmp_path / "char" / "sky130" / "slow_hot"
+    shutil.copytree(ROOT / "char" / "sky130" / "slow_hot", folder)
+    shutil.copy(ROOT / "char" / "sky130" / "tt" / widths_name("pfet_01v8"), folder / widths_name("nfet_01v8"))
+    with pytest.raises(TableError, match="nfet_01v8_widths.csv"):
+        load(tmp_path, "sky130", "slow_hot")
+
+
 # misses
 
 @pending("width_multifinger_sky130")
@@ -140,33 +164,6 @@ def test_a_narrow_pfet_in_strong_inversion(tmp_path):
 def test_a_pfet_beside_the_refused_sky130_bin_corner(tmp_path):
     # ngspice refuses W 0.55 um at L 8 um at the ff corners, and runs W 0.6 um there
     check_biased(tmp_path, "sky130", "fast_cold", "pfet", 0.6, 8.0, 12.0, 0.6, 0.0)
-
-
-@pending("width_refused_before_correction")
-def test_a_least_width_nfet_that_the_tables_finger_sizes_under_the_least_width(tmp_path):
-    point = GmId(ROOT, "sg13g2").size("nfet", "tt", 10e-6, 0.5, 0.45, 0.0, gm_id=4.0)
-    assert point.w >= char_setup("sg13g2").width_min
-    found, gate = alone(tmp_path, "sg13g2", "tt", "nfet", point.w, 0.5, point.vgs, 0.45, 0.0, 10e-6)
-    assert abs(found / 10e-6 - 1) <= 0.03 and abs(gate - point.vgs) <= 0.005, (found, gate, point.vgs)
-
-
-@pending("width_finger_count_cycle")
-@pytest.mark.parametrize("role, finger, l, multiple", [("pfet", 1.0, 0.5, 0.925), ("nfet", 0.5, 1.0, 5.0)])
-def test_a_sized_device_biases_back_to_its_gate_at_the_drawn_finger_count(role, finger, l, multiple):
-    current = density("sky130", "tt", role, l, 0.3, 0.0, 8.0) * finger * multiple
-    model = GmId(ROOT, "sky130")
-    point = model.size(role, "tt", current, l, 0.3, 0.0, gm_id=8.0, finger=finger)
-    drawn = model.bias(role, "tt", point.w, l, current, 0.3, 0.0, finger_count(point.w, finger))
-    assert abs(drawn.vgs - point.vgs) <= 0.005, (point.w, point.vgs, drawn.vgs)
-
-
-@pending("width_file_condition")
-def test_a_correction_of_another_device_and_condition_is_refused(tmp_path):
-    folder = tmp_path / "char" / "sky130" / "slow_hot"
-    shutil.copytree(ROOT / "char" / "sky130" / "slow_hot", folder)
-    shutil.copy(ROOT / "char" / "sky130" / "tt" / widths_name("pfet_01v8"), folder / widths_name("nfet_01v8"))
-    with pytest.raises(TableError, match="nfet_01v8_widths.csv"):
-        load(tmp_path, "sky130", "slow_hot")
 
 
 @pending("width_single_finger_wide")

@@ -38,7 +38,7 @@ The OTA branch current Ib is 23.68 uA with K = 2, so each input device carries I
 | MB3 | pfet | 5.19 / 1 / 1 | none | 3.95 |
 | MB4 | pfet | 5.19 / 1 / 1 | none | 3.95 |
 | MB5 | pfet | 5.19 / 1 / 1 | none | 3.95 |
-| MB6 | nfet | 0.19 / 0.5 / 1 | none | 3.95 |
+| MB6 | nfet | 0.17 / 0.5 / 1 | none | 3.95 |
 | MB7 | pfet | 5.19 / 1 / 1 | none | 3.95 |
 | MB8 | nfet | 0.31 / 0.5 / 1 | none | 3.95 |
 | MB9 | nfet | 3.09 / 2 / 1 | none | 3.95 |
@@ -53,18 +53,18 @@ At tt (tt, 1.2 V, 27 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and g
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | M0 | 47.36 | 0.475 |  |  | 0.303 | 0.159 | 144 | 144 |  | 591.2 |  |  |
-| M1a | 11.84 | 0.382 |  |  | 0.652 | 0.120 | 532 | 532 |  | 245.9 |  |  |
+| M1a | 11.84 | 0.382 |  |  | 0.643 | 0.120 | 523 | 523 |  | 245.8 |  |  |
 | M1b | 11.84 | 0.383 |  |  | 0.455 | 0.120 | 335 | 335 |  | 244.2 |  |  |
-| M2a | 11.84 | 0.382 |  |  | 0.652 | 0.120 | 532 | 532 |  | 245.9 |  |  |
+| M2a | 11.84 | 0.382 |  |  | 0.643 | 0.120 | 523 | 523 |  | 245.8 |  |  |
 | M2b | 11.84 | 0.383 |  |  | 0.455 | 0.120 | 335 | 335 |  | 244.2 |  |  |
-| M3a | 23.68 | 0.438 |  |  | 0.245 | 0.185 | 60 | 60 |  | 238 |  |  |
+| M3a | 23.68 | 0.437 |  |  | 0.254 | 0.185 | 69 | 69 |  | 239.3 |  |  |
 | M3b | 11.84 | 0.441 |  |  | 0.200 | 0.187 | 13 | 13 |  | 115.9 |  |  |
-| M4a | 23.68 | 0.438 |  |  | 0.245 | 0.185 | 60 | 60 |  | 238 |  |  |
+| M4a | 23.68 | 0.437 |  |  | 0.254 | 0.185 | 69 | 69 |  | 239.3 |  |  |
 | M4b | 11.84 | 0.441 |  |  | 0.200 | 0.187 | 13 | 13 |  | 115.9 |  |  |
 | M11 | 11.84 | 0.298 |  |  | 0.241 | 0.121 | 120 | 120 |  | 263.2 |  |  |
 | M12 | 11.84 | 0.298 |  |  | 0.241 | 0.121 | 120 | 120 |  | 263.2 |  |  |
-| M5 | 11.84 | 0.287 |  |  | 0.557 | 0.132 | 425 | 425 |  | 204.8 |  |  |
-| M6 | 11.84 | 0.286 |  |  | 0.574 | 0.131 | 442 | 267 |  | 204.8 |  |  |
+| M5 | 11.84 | 0.288 |  |  | 0.548 | 0.132 | 416 | 416 |  | 204.8 |  |  |
+| M6 | 11.84 | 0.288 |  |  | 0.565 | 0.132 | 433 | 258 |  | 204.8 |  |  |
 | M7 | 11.84 | 0.396 |  |  | 0.272 | 0.118 | 154 | 154 |  | 254.7 |  |  |
 | M8 | 11.84 | 0.396 |  |  | 0.255 | 0.118 | 137 | 311 |  | 254.2 |  |  |
 | M9 | 11.84 | 0.398 |  |  | 0.126 | 0.124 | 2 | 2 |  | 225.3 |  |  |
@@ -73,8 +73,8 @@ At tt (tt, 1.2 V, 27 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, VGS and g
 | MB2 | 3.946 | 0.253 |  |  | 0.652 | 0.120 | 532 | 532 |  | 82.04 |  |  |
 | MB3 | 3.946 | 0.471 |  |  | 0.864 | 0.158 | 707 | 707 |  | 50.19 |  |  |
 | MB4 | 3.946 | 0.473 |  |  | 0.473 | 0.159 | 314 | 314 |  | 49.71 |  |  |
-| MB5 | 3.946 | 0.472 |  |  | 0.667 | 0.158 | 509 | 509 |  | 49.99 |  |  |
-| MB6 | 3.946 | 0.533 |  |  | 0.533 | 0.254 | 279 | 279 |  | 28.23 |  |  |
+| MB5 | 3.946 | 0.472 |  |  | 0.657 | 0.158 | 499 | 499 |  | 49.98 |  |  |
+| MB6 | 3.946 | 0.543 |  |  | 0.543 | 0.266 | 277 | 277 |  | 27 |  |  |
 | MB7 | 3.946 | 0.472 |  |  | 0.714 | 0.158 | 556 | 556 |  | 50.04 |  |  |
 | MB8 | 3.946 | 0.486 |  |  | 0.486 | 0.199 | 287 | 287 |  | 34.69 |  |  |
 | MB9 | 3.946 | 0.326 |  |  | 0.679 | 0.150 | 529 | 529 |  | 52.86 |  |  |
@@ -86,18 +86,18 @@ At slow_hot (ss, 1.14 V, 125 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, V
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | M0 | 61.22 | 0.505 |  |  | 0.250 | 0.213 | 37 | 37 |  | 544.9 |  |  |
-| M1a | 15.31 | 0.376 |  |  | 0.548 | 0.158 | 390 | 390 |  | 234.4 |  |  |
+| M1a | 15.31 | 0.376 |  |  | 0.531 | 0.158 | 373 | 373 |  | 234.2 |  |  |
 | M1b | 15.31 | 0.377 |  |  | 0.393 | 0.158 | 235 | 235 |  | 233 |  |  |
-| M2a | 15.31 | 0.376 |  |  | 0.548 | 0.158 | 390 | 390 |  | 234.4 |  |  |
+| M2a | 15.31 | 0.376 |  |  | 0.531 | 0.158 | 373 | 373 |  | 234.2 |  |  |
 | M2b | 15.31 | 0.377 |  |  | 0.393 | 0.158 | 235 | 235 |  | 233 |  |  |
-| M3a | 30.61 | 0.491 |  |  | 0.343 | 0.255 | 88 | 88 |  | 214.8 |  |  |
+| M3a | 30.61 | 0.490 |  |  | 0.359 | 0.255 | 104 | 104 |  | 215.2 |  |  |
 | M3b | 15.31 | 0.497 |  |  | 0.284 | 0.258 | 25 | 25 |  | 104.2 |  |  |
-| M4a | 30.61 | 0.491 |  |  | 0.343 | 0.255 | 88 | 88 |  | 214.8 |  |  |
+| M4a | 30.61 | 0.490 |  |  | 0.359 | 0.255 | 104 | 104 |  | 215.2 |  |  |
 | M4b | 15.31 | 0.497 |  |  | 0.284 | 0.258 | 25 | 25 |  | 104.2 |  |  |
 | M11 | 15.31 | 0.304 |  |  | 0.213 | 0.158 | 55 | 55 |  | 245.6 |  |  |
 | M12 | 15.31 | 0.304 |  |  | 0.213 | 0.158 | 55 | 55 |  | 245.6 |  |  |
-| M5 | 15.31 | 0.309 |  |  | 0.410 | 0.183 | 228 | 228 |  | 180.8 |  |  |
-| M6 | 15.31 | 0.308 |  |  | 0.430 | 0.182 | 248 | 33 |  | 180.7 |  |  |
+| M5 | 15.31 | 0.311 |  |  | 0.394 | 0.183 | 211 | 211 |  | 180.9 |  |  |
+| M6 | 15.31 | 0.310 |  |  | 0.413 | 0.183 | 231 | 16 |  | 180.8 |  |  |
 | M7 | 15.31 | 0.398 |  |  | 0.221 | 0.156 | 66 | 66 |  | 242.4 |  |  |
 | M8 | 15.31 | 0.398 |  |  | 0.202 | 0.156 | 46 | 257 |  | 241.7 |  |  |
 | M9 | 15.31 | 0.387 |  |  | 0.166 | 0.160 | 5 | 5 |  | 227.6 |  |  |
@@ -106,8 +106,8 @@ At slow_hot (ss, 1.14 V, 125 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, V
 | MB2 | 5.102 | 0.250 |  |  | 0.533 | 0.163 | 370 | 370 |  | 73.01 |  |  |
 | MB3 | 5.102 | 0.497 |  |  | 0.776 | 0.209 | 567 | 567 |  | 48.17 |  |  |
 | MB4 | 5.102 | 0.499 |  |  | 0.499 | 0.209 | 289 | 289 |  | 47.87 |  |  |
-| MB5 | 5.102 | 0.499 |  |  | 0.492 | 0.209 | 283 | 283 |  | 47.86 |  |  |
-| MB6 | 5.102 | 0.648 |  |  | 0.648 | 0.364 | 284 | 284 |  | 25.03 |  |  |
+| MB5 | 5.102 | 0.499 |  |  | 0.474 | 0.209 | 264 | 264 |  | 47.84 |  |  |
+| MB6 | 5.102 | 0.666 |  |  | 0.666 | 0.382 | 284 | 284 |  | 23.95 |  |  |
 | MB7 | 5.102 | 0.498 |  |  | 0.571 | 0.209 | 362 | 362 |  | 47.98 |  |  |
 | MB8 | 5.102 | 0.569 |  |  | 0.569 | 0.289 | 280 | 280 |  | 31.13 |  |  |
 | MB9 | 5.102 | 0.357 |  |  | 0.579 | 0.213 | 366 | 366 |  | 46.02 |  |  |
@@ -119,18 +119,18 @@ At fast_cold (ff, 1.26 V, -40 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, 
 | device | ID (uA) | VGS gm/ID (V) | VGS square | diff (mV) | VDS (V) | VDSsat (V) | margin 1 mA | margin 20 mA | square 20 mA | gm gm/ID (uS) | gm square | diff (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | M0 | 40.23 | 0.435 |  |  | 0.383 | 0.127 | 256 | 256 |  | 632.4 |  |  |
-| M1a | 10.06 | 0.362 |  |  | 0.697 | 0.095 | 602 | 602 |  | 266.8 |  |  |
+| M1a | 10.06 | 0.362 |  |  | 0.692 | 0.095 | 597 | 597 |  | 266.7 |  |  |
 | M1b | 10.06 | 0.363 |  |  | 0.479 | 0.095 | 384 | 384 |  | 264.4 |  |  |
-| M2a | 10.06 | 0.362 |  |  | 0.697 | 0.095 | 602 | 602 |  | 266.8 |  |  |
+| M2a | 10.06 | 0.362 |  |  | 0.692 | 0.095 | 597 | 597 |  | 266.7 |  |  |
 | M2b | 10.06 | 0.363 |  |  | 0.479 | 0.095 | 384 | 384 |  | 264.4 |  |  |
-| M3a | 20.11 | 0.396 |  |  | 0.180 | 0.146 | 34 | 34 |  | 265.6 |  |  |
+| M3a | 20.11 | 0.396 |  |  | 0.185 | 0.146 | 38 | 38 |  | 265.8 |  |  |
 | M3b | 10.06 | 0.398 |  |  | 0.149 | 0.148 | 2 | 2 |  | 131.4 |  |  |
-| M4a | 20.11 | 0.396 |  |  | 0.180 | 0.146 | 34 | 34 |  | 265.6 |  |  |
+| M4a | 20.11 | 0.396 |  |  | 0.185 | 0.146 | 38 | 38 |  | 265.8 |  |  |
 | M4b | 10.06 | 0.398 |  |  | 0.149 | 0.148 | 2 | 2 |  | 131.4 |  |  |
 | M11 | 10.06 | 0.284 |  |  | 0.249 | 0.097 | 152 | 152 |  | 285.2 |  |  |
 | M12 | 10.06 | 0.284 |  |  | 0.249 | 0.097 | 152 | 152 |  | 285.2 |  |  |
-| M5 | 10.06 | 0.265 |  |  | 0.700 | 0.101 | 598 | 598 |  | 234 |  |  |
-| M6 | 10.06 | 0.265 |  |  | 0.713 | 0.101 | 611 | 459 |  | 234.1 |  |  |
+| M5 | 10.06 | 0.265 |  |  | 0.695 | 0.102 | 594 | 594 |  | 233.9 |  |  |
+| M6 | 10.06 | 0.265 |  |  | 0.708 | 0.101 | 607 | 455 |  | 234.1 |  |  |
 | M7 | 10.06 | 0.373 |  |  | 0.279 | 0.093 | 185 | 185 |  | 275.1 |  |  |
 | M8 | 10.06 | 0.373 |  |  | 0.266 | 0.093 | 172 | 323 |  | 274.6 |  |  |
 | M9 | 10.06 | 0.380 |  |  | 0.101 | 0.100 | 2 | 2 |  | 234.8 |  |  |
@@ -139,8 +139,8 @@ At fast_cold (ff, 1.26 V, -40 C): ID, VDS and VDSsat of the gm/ID path at 1 mA, 
 | MB2 | 3.352 | 0.245 |  |  | 0.769 | 0.094 | 675 | 675 |  | 93.24 |  |  |
 | MB3 | 3.352 | 0.432 |  |  | 0.949 | 0.125 | 823 | 823 |  | 53.59 |  |  |
 | MB4 | 3.352 | 0.434 |  |  | 0.434 | 0.127 | 308 | 308 |  | 52.86 |  |  |
-| MB5 | 3.352 | 0.432 |  |  | 0.811 | 0.126 | 685 | 685 |  | 53.45 |  |  |
-| MB6 | 3.352 | 0.449 |  |  | 0.449 | 0.206 | 244 | 244 |  | 30.6 |  |  |
+| MB5 | 3.352 | 0.432 |  |  | 0.806 | 0.126 | 680 | 680 |  | 53.44 |  |  |
+| MB6 | 3.352 | 0.454 |  |  | 0.454 | 0.216 | 238 | 238 |  | 29.31 |  |  |
 | MB7 | 3.352 | 0.432 |  |  | 0.837 | 0.125 | 711 | 711 |  | 53.48 |  |  |
 | MB8 | 3.352 | 0.423 |  |  | 0.423 | 0.161 | 262 | 262 |  | 37.23 |  |  |
 | MB9 | 3.352 | 0.300 |  |  | 0.787 | 0.115 | 672 | 672 |  | 60.32 |  |  |
@@ -154,13 +154,13 @@ The tables are drawn at a finger width of 10 um. These devices of the gm/ID path
 | device | type | finger W / L (um) | VTH shift at tt (mV) | current at tt (%) | largest at | current there (%) |
 |---|---|---|---|---|---|---|
 | M0 | pfet | 5.19 / 1 | -1.4 | +2.6 | fast_cold | +3.2 |
-| M3a | nfet | 1.82 / 0.7 | +30.0 | -27.1 | fast_cold | -30.7 |
+| M3a | nfet | 1.82 / 0.7 | +30.0 | -27.2 | fast_cold | -30.8 |
 | M3b | nfet | 1.82 / 0.7 | +30.1 | -26.7 | fast_cold | -30.5 |
-| M4a | nfet | 1.82 / 0.7 | +30.0 | -27.1 | fast_cold | -30.7 |
+| M4a | nfet | 1.82 / 0.7 | +30.0 | -27.2 | fast_cold | -30.8 |
 | M4b | nfet | 1.82 / 0.7 | +30.1 | -26.7 | fast_cold | -30.5 |
 | M11 | nfet | 7.26 / 0.5 | +7.5 | -15.3 | fast_cold | -18.2 |
 | M12 | nfet | 7.26 / 0.5 | +7.5 | -15.3 | fast_cold | -18.2 |
-| M5 | nfet | 9.53 / 2 | +1.1 | -2.0 | fast_cold | -2.3 |
+| M5 | nfet | 9.53 / 2 | +1.1 | -2.1 | fast_cold | -2.3 |
 | M6 | nfet | 9.53 / 2 | +1.1 | -2.0 | fast_cold | -2.3 |
 | M9 | pfet | 9.44 / 0.5 | -0.1 | +0.2 | fast_cold | +0.3 |
 | M10 | pfet | 9.44 / 0.5 | -0.1 | +0.2 | fast_cold | +0.3 |
@@ -169,7 +169,7 @@ The tables are drawn at a finger width of 10 um. These devices of the gm/ID path
 | MB3 | pfet | 5.19 / 1 | -1.4 | +2.9 | fast_cold | +3.1 |
 | MB4 | pfet | 5.19 / 1 | -1.4 | +2.9 | fast_cold | +3.2 |
 | MB5 | pfet | 5.19 / 1 | -1.4 | +2.9 | fast_cold | +3.1 |
-| MB6 | nfet | 0.19 / 0.5 | +25.1 | -18.5 | slow_hot | -21.5 |
+| MB6 | nfet | 0.17 / 0.5 | +22.5 | -15.1 | slow_hot | -19.2 |
 | MB7 | pfet | 5.19 / 1 | -1.4 | +2.9 | fast_cold | +3.1 |
 | MB8 | nfet | 0.31 / 0.5 | +32.4 | -28.5 | tt | -28.5 |
 | MB9 | nfet | 3.09 / 2 | +22.8 | -26.9 | fast_cold | -31.1 |
@@ -188,12 +188,12 @@ The gate reserve is ng less the OTA's output floor, and the last column gives th
 
 | corner | load (mA) | VSG gm/ID (V) | VSG square | ng (V) | saturation margin (mV) | gate reserve (mV) | reserve of a quarter MP (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0.381 |  | 0.819 | 172 | 442 |  |
-| tt | 20 | 0.555 |  | 0.645 | 116 | 269 | 100 |
-| slow_hot | 1 | 0.367 |  | 0.773 | 86 | 248 |  |
-| slow_hot | 20 | 0.578 |  | 0.562 | 23 | 37 | -182 |
-| fast_cold | 1 | 0.367 |  | 0.893 | 249 | 611 |  |
-| fast_cold | 20 | 0.518 |  | 0.742 | 199 | 460 | 314 |
+| tt | 1 | 0.381 |  | 0.819 | 172 | 433 |  |
+| tt | 20 | 0.555 |  | 0.645 | 116 | 260 | 91 |
+| slow_hot | 1 | 0.367 |  | 0.773 | 86 | 231 |  |
+| slow_hot | 20 | 0.578 |  | 0.562 | 23 | 21 | -199 |
+| fast_cold | 1 | 0.367 |  | 0.893 | 249 | 607 |  |
+| fast_cold | 20 | 0.518 |  | 0.742 | 199 | 456 | 309 |
 
 ## Common-mode input window
 
@@ -201,9 +201,9 @@ The edges are those of the drawn circuit at each corner. The lower edge of a hal
 
 | corner | M1a/M2a | M1b/M2b | window | window, square law | vref | above the floor (mV) | below the ceiling (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.108 to 0.658 | 0.088 to 0.658 | 0.088 to 0.658 |  | 0.5143 | 426 | 143 |
-| slow_hot | 0.004 to 0.552 | 0.158 to 0.551 | 0.158 to 0.551 |  | 0.5143 | 356 | 36 |
-| fast_cold | -0.156 to 0.771 | 0.061 to 0.770 | 0.061 to 0.770 |  | 0.5143 | 453 | 256 |
+| tt | -0.099 to 0.658 | 0.088 to 0.658 | 0.088 to 0.658 |  | 0.5143 | 426 | 143 |
+| slow_hot | 0.020 to 0.551 | 0.158 to 0.551 | 0.158 to 0.551 |  | 0.5143 | 356 | 36 |
+| fast_cold | -0.152 to 0.771 | 0.061 to 0.770 | 0.061 to 0.770 |  | 0.5143 | 453 | 256 |
 
 ## OTA output range
 
@@ -211,9 +211,9 @@ The floor is where M6 leaves saturation (nb + VOV6) and the ceiling where M8 doe
 
 | corner | drawn circuit | square law | equation 3.4 | ng at 1 mA | ng at 20 mA |
 |---|---|---|---|---|---|
-| tt | 0.376 to 0.956 |  | 0.316 to 0.958 | 0.819 | 0.645 |
-| slow_hot | 0.525 to 0.819 |  | 0.437 to 0.824 | 0.773 | 0.562 |
-| fast_cold | 0.282 to 1.065 |  | 0.248 to 1.067 | 0.893 | 0.742 |
+| tt | 0.385 to 0.956 |  | 0.316 to 0.958 | 0.819 | 0.645 |
+| slow_hot | 0.542 to 0.819 |  | 0.437 to 0.824 | 0.773 | 0.562 |
+| fast_cold | 0.286 to 1.065 |  | 0.248 to 1.067 | 0.893 | 0.742 |
 
 ## Bias potentials
 
@@ -224,15 +224,15 @@ Each window is bounded by the saturation edges of the devices that the potential
 | tt | vbp1 | 0.544 to 0.848 | 0.727 | 183 | 120 |  |  |
 | tt | vbp2 | 0.518 to 0.682 | 0.679 | 161 | 2 |  |  |
 | tt | vbn1 | 0.471 to 0.622 | 0.486 | 15 | 136 |  |  |
-| tt | vbn2 | 0.466 to 0.994 | 0.533 | 67 | 461 |  |  |
+| tt | vbn2 | 0.466 to 0.994 | 0.543 | 77 | 451 |  |  |
 | slow_hot | vbp1 | 0.552 to 0.802 | 0.641 | 89 | 160 |  |  |
 | slow_hot | vbp2 | 0.524 to 0.585 | 0.579 | 55 | 6 |  |  |
 | slow_hot | vbn1 | 0.541 to 0.634 | 0.569 | 28 | 65 |  |  |
-| slow_hot | vbn2 | 0.550 to 0.902 | 0.648 | 98 | 254 |  |  |
+| slow_hot | vbn2 | 0.550 to 0.902 | 0.666 | 116 | 235 |  |  |
 | fast_cold | vbp1 | 0.541 to 0.924 | 0.826 | 284 | 99 |  |  |
 | fast_cold | vbp2 | 0.587 to 0.789 | 0.787 | 200 | 2 |  |  |
 | fast_cold | vbn1 | 0.421 to 0.593 | 0.423 | 2 | 170 |  |  |
-| fast_cold | vbn2 | 0.412 to 1.087 | 0.449 | 37 | 637 |  |  |
+| fast_cold | vbn2 | 0.412 to 1.087 | 0.454 | 42 | 633 |  |  |
 
 Where the printed equations of the reference thesis (section 3.1.3) and their derivations disagree, the derivation is used:
 
@@ -254,8 +254,8 @@ K sets the OTA's transconductance (K + 1) gm1 at a current of (K + 1) Ib, and th
 | K | OTA gm (uS) | OTA current (uA) | input-pair noise density over 4kT gamma / gm1 |
 |---|---|---|---|
 | 2 | 738 | 71 | 1.111 |
-| 3 | 984 | 95 | 1.250 |
-| 4 | 1230 | 118 | 1.360 |
+| 3 | 983 | 95 | 1.250 |
+| 4 | 1229 | 118 | 1.360 |
 
 ## Noise
 
@@ -265,9 +265,9 @@ Input-referred densities of the gm/ID path (nV/rtHz), and the output noise from 
 
 | corner | thermal 10 Hz | flicker 10 Hz | thermal 10 kHz | flicker 10 kHz | output gm/ID | output square | diff (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 9.3 | 2723.8 | 9.3 | 86.1 | 48.7 |  |  |
-| slow_hot | 11.0 | 3163.5 | 11.0 | 100.0 | 56.5 |  |  |
-| fast_cold | 7.9 | 2350.0 | 7.9 | 74.3 | 41.8 |  |  |
+| tt | 9.3 | 2728.1 | 9.3 | 86.3 | 48.8 |  |  |
+| slow_hot | 11.0 | 3166.5 | 11.0 | 100.1 | 56.6 |  |  |
+| fast_cold | 7.9 | 2350.9 | 7.9 | 74.3 | 41.9 |  |  |
 
 Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law path:
 
@@ -277,8 +277,8 @@ Output noise by contributor (uV, 10 Hz to 100 kHz), gm/ID path then square-law p
 | M2a | 5.7 |  | 6.8 |  | 4.9 |  |
 | M1b | 11.4 |  | 13.5 |  | 9.8 |  |
 | M2b | 11.4 |  | 13.5 |  | 9.8 |  |
-| M3a | 16.6 |  | 19.1 |  | 14.3 |  |
-| M4a | 16.6 |  | 19.1 |  | 14.3 |  |
+| M3a | 16.7 |  | 19.2 |  | 14.3 |  |
+| M4a | 16.7 |  | 19.2 |  | 14.3 |  |
 | M3b | 22.9 |  | 26.2 |  | 20.0 |  |
 | M4b | 22.9 |  | 26.2 |  | 20.0 |  |
 | M9 | 9.8 |  | 12.3 |  | 8.1 |  |
@@ -311,12 +311,12 @@ The loop is solved by nodal analysis on ng, the node between Rz and Cc, pg and v
 
 | corner | load (mA) | crossover (MHz) | square | PM (deg) | square | diff | gain margin (dB) | loop gain 10 kHz (dB) | PSRR 10 kHz (dB) | square | diff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 1.96 |  | 63.7 |  |  | 19.4 | 46.3 | 46.0 |  |  |
+| tt | 1 | 1.95 |  | 63.7 |  |  | 19.4 | 46.3 | 46.1 |  |  |
 | tt | 5 | 2.15 |  | 84.1 |  |  | 19.4 | 46.2 | 45.9 |  |  |
 | tt | 20 | 2.11 |  | 89.7 |  |  | 21.8 | 46.0 | 45.6 |  |  |
 | slow_hot | 1 | 1.72 |  | 67.6 |  |  | 20.5 | 45.0 | 44.8 |  |  |
 | slow_hot | 5 | 1.92 |  | 89.4 |  |  | 19.1 | 44.8 | 44.5 |  |  |
-| slow_hot | 20 | 1.80 |  | 95.2 |  |  | 21.1 | 44.3 | 43.1 |  |  |
+| slow_hot | 20 | 1.80 |  | 95.2 |  |  | 21.1 | 44.3 | 42.8 |  |  |
 | fast_cold | 1 | 2.29 |  | 60.0 |  |  | 18.4 | 47.9 | 47.7 |  |  |
 | fast_cold | 5 | 2.51 |  | 80.3 |  |  | 19.2 | 47.8 | 47.6 |  |  |
 | fast_cold | 20 | 2.48 |  | 86.1 |  |  | 21.6 | 47.6 | 47.4 |  |  |
@@ -338,27 +338,27 @@ The sizing also holds its loop checks at the crossings of `specs/sg13g2.toml`: t
 
 | crossing | load (mA) | crossover (MHz) | PM (deg) | loop gain 10 kHz (dB) | PSRR 10 kHz (dB) | least saturation margin |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 1 | 2.20 | 57.2 | 46.8 | 45.5 | M8 at 1 mA, -134 mV |
-| ff_hot_low | 5 | 2.82 | 83.5 | 48.2 | 47.4 |  |
-| ff_hot_low | 20 | 2.70 | 92.7 | 47.8 | 46.8 |  |
+| ff_hot_low | 1 | 2.20 | 57.2 | 46.8 | 45.6 | M8 at 1 mA, -134 mV |
+| ff_hot_low | 5 | 2.82 | 83.5 | 48.2 | 47.5 |  |
+| ff_hot_low | 20 | 2.70 | 92.7 | 47.8 | 47.0 |  |
 | ss_cold | 1 | 1.64 | 70.5 | 44.5 | 44.4 | M9 at 1 mA, -1 mV |
 | ss_cold | 5 | 1.68 | 84.4 | 44.3 | 44.1 |  |
 | ss_cold | 20 | 1.60 | 87.9 | 43.9 | 43.7 |  |
-| sf_hot | 1 | 2.27 | 57.1 | 48.0 | 47.0 | M8 at 1 mA, -100 mV |
-| sf_hot | 5 | 2.88 | 83.9 | 48.4 | 47.7 |  |
+| sf_hot | 1 | 2.27 | 57.1 | 48.0 | 47.1 | M8 at 1 mA, -100 mV |
+| sf_hot | 5 | 2.88 | 84.0 | 48.4 | 47.7 |  |
 | sf_hot | 20 | 2.75 | 93.2 | 47.9 | 47.1 |  |
 | sf_cold | 1 | 1.62 | 67.4 | 44.5 | 44.5 | M9 at 1 mA, -3 mV |
 | sf_cold | 5 | 1.68 | 82.3 | 44.4 | 44.3 |  |
 | sf_cold | 20 | 1.66 | 86.0 | 44.3 | 44.2 |  |
 | fs_hot | 1 | 2.30 | 58.6 | 48.4 | 47.7 | M8 at 1 mA, -16 mV |
-| fs_hot | 5 | 2.84 | 85.4 | 48.2 | 47.4 |  |
-| fs_hot | 20 | 2.69 | 94.2 | 47.7 | 46.5 |  |
+| fs_hot | 5 | 2.83 | 85.4 | 48.2 | 47.4 |  |
+| fs_hot | 20 | 2.69 | 94.2 | 47.7 | 46.3 |  |
 | fs_cold | 1 | 1.63 | 69.7 | 44.5 | 44.4 | M9 at 1 mA, -2 mV |
 | fs_cold | 5 | 1.68 | 83.7 | 44.3 | 44.3 |  |
 | fs_cold | 20 | 1.65 | 87.3 | 44.2 | 44.1 |  |
-| slow_hot_low | 1 | 2.35 | 59.2 | 48.6 | 47.9 | M6 at 20 mA, -15 mV |
-| slow_hot_low | 5 | 2.90 | 85.9 | 48.4 | 47.6 |  |
-| slow_hot_low | 20 | 2.74 | 94.7 | 47.7 | 42.7 |  |
+| slow_hot_low | 1 | 2.35 | 59.2 | 48.6 | 48.0 | M6 at 20 mA, -36 mV |
+| slow_hot_low | 5 | 2.90 | 85.9 | 48.4 | 47.4 |  |
+| slow_hot_low | 20 | 2.74 | 94.7 | 47.6 | 41.8 |  |
 | fast_cold_high | 1 | 1.59 | 66.7 | 44.4 | 44.3 | M9 at 1 mA, -4 mV |
 | fast_cold_high | 5 | 1.65 | 81.7 | 44.3 | 44.2 |  |
 | fast_cold_high | 20 | 1.62 | 85.5 | 44.1 | 44.0 |  |
@@ -371,7 +371,7 @@ The least predicted figure of each loop check over the locked corners and the cr
 | phase_margin | 5 | 80.3 deg | fast_cold (corner) |
 | phase_margin | 20 | 85.5 deg | fast_cold_high (crossing) |
 | psrr | 1 | 44.3 dB | fast_cold_high (crossing) |
-| psrr | 20 | 42.7 dB | slow_hot_low (crossing) |
+| psrr | 20 | 41.8 dB | slow_hot_low (crossing) |
 
 No signoff run of the crossings is recorded for this sizing (`design/sg13g2/crossings_measured.csv`).
 
@@ -389,7 +389,7 @@ The area estimate gives each part its own layout factor, measured on the drawn S
 
 ## Checks
 
-The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and this sizing misses 38 of them. It is written with every miss, least relative margin first:
+The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and this sizing misses 40 of them. It is written with every miss, least relative margin first:
 
 | check | where | value | limit | margin |
 |---|---|---|---|---|
@@ -408,21 +408,23 @@ The gm/ID path holds 462 inequalities at the 3 corners and the 8 crossings, and 
 | saturation M4b | tt 1 mA | 0.01333 V | 0.05 | -0.0367 |
 | vbn1 window, lower edge | tt | 0.01482 V | 0.05 | -0.0352 |
 | vbp2 window, upper edge | slow_hot | 0.006172 V | 0.02 | -0.0138 |
+| saturation M6 | slow_hot 20 mA | 0.01601 V | 0.02 | -0.00399 |
 | saturation M8 | ff_hot_low 1 mA | -0.134 V | 0 | -0.134 |
 | saturation M8 | sf_hot 1 mA | -0.09951 V | 0 | -0.0995 |
+| saturation M6 | slow_hot_low 20 mA | -0.03565 V | 0 | -0.0356 |
 | saturation M7 | ff_hot_low 1 mA | -0.03147 V | 0 | -0.0315 |
+| PSRR at 10 kHz | slow_hot_low 20 mA | 41.83 dB | 43 | -1.17 |
 | saturation M3b | ff_hot_low 1 mA | -0.02169 V | 0 | -0.0217 |
 | saturation M4b | ff_hot_low 1 mA | -0.02169 V | 0 | -0.0217 |
 | saturation M8 | fs_hot 1 mA | -0.01551 V | 0 | -0.0155 |
-| saturation M6 | slow_hot_low 20 mA | -0.01525 V | 0 | -0.0152 |
 | saturation M3b | fs_hot 1 mA | -0.01241 V | 0 | -0.0124 |
 | saturation M4b | fs_hot 1 mA | -0.01241 V | 0 | -0.0124 |
-| output noise | slow_hot 20 mA | 56.54 uV | 56 | -0.543 |
+| output noise | slow_hot 20 mA | 56.59 uV | 56 | -0.592 |
 | saturation M7 | sf_hot 1 mA | -0.006915 V | 0 | -0.00691 |
-| PSRR at 10 kHz | slow_hot_low 20 mA | 42.73 dB | 43 | -0.268 |
 | saturation M0 | slow_hot_low 1 mA | -0.004787 V | 0 | -0.00479 |
 | saturation M9 | fast_cold_high 1 mA | -0.004474 V | 0 | -0.00447 |
 | saturation M10 | fast_cold_high 1 mA | -0.004474 V | 0 | -0.00447 |
+| PSRR at 10 kHz | slow_hot 20 mA | 42.83 dB | 43 | -0.167 |
 | saturation M9 | sf_cold 1 mA | -0.002997 V | 0 | -0.003 |
 | saturation M10 | sf_cold 1 mA | -0.002997 V | 0 | -0.003 |
 | saturation M9 | fs_cold 1 mA | -0.001836 V | 0 | -0.00184 |
@@ -437,15 +439,15 @@ The ten met checks with the least relative margin:
 | check | where | value | limit | margin |
 |---|---|---|---|---|
 | divider resistance | fast_cold | 180 kOhm | 180 | +0.00026 |
-| PSRR at 10 kHz | slow_hot 20 mA | 43.07 dB | 43 | +0.0712 |
 | saturation M11 | ff_hot_low 1 mA | 0.002401 V | 0 | +0.0024 |
 | saturation M12 | ff_hot_low 1 mA | 0.002401 V | 0 | +0.0024 |
 | saturation M3b | sf_hot 1 mA | 0.005802 V | 0 | +0.0058 |
 | saturation M4b | sf_hot 1 mA | 0.005802 V | 0 | +0.0058 |
-| saturation M3a | ff_hot_low 1 mA | 0.007147 V | 0 | +0.00715 |
-| saturation M4a | ff_hot_low 1 mA | 0.007147 V | 0 | +0.00715 |
 | saturation M3b | fs_cold 1 mA | 0.008101 V | 0 | +0.0081 |
 | saturation M4b | fs_cold 1 mA | 0.008101 V | 0 | +0.0081 |
+| saturation M9 | ff_hot_low 1 mA | 0.009827 V | 0 | +0.00983 |
+| saturation M10 | ff_hot_low 1 mA | 0.009827 V | 0 | +0.00983 |
+| saturation M9 | sf_hot 1 mA | 0.01265 V | 0 | +0.0126 |
 
 ## Saturation margins under 50 mV
 
@@ -473,11 +475,10 @@ The proof holds every device to 50 mV of saturation margin at the corners that i
 | M12 | ff_hot_low (crossing) | 1 | 2.4 | godwit:miss:thin_saturation_sg13g2_M12 |
 | M12 | fs_hot (crossing) | 1 | 16.3 | godwit:miss:thin_saturation_sg13g2_M12 |
 | M12 | sf_hot (crossing) | 1 | 46.2 | godwit:miss:thin_saturation_sg13g2_M12 |
-| M3a | ff_hot_low (crossing) | 1 | 7.1 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fs_hot (crossing) | 1 | 25.5 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fast_cold_high (crossing) | 1 | 29.3 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fast_cold (corner) | 1 | 33.9 | godwit:miss:thin_saturation_sg13g2_M3a |
-| M3a | fs_cold (crossing) | 1 | 48.0 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | ff_hot_low (crossing) | 1 | 20.6 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fast_cold_high (crossing) | 1 | 32.4 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fast_cold (corner) | 1 | 38.2 | godwit:miss:thin_saturation_sg13g2_M3a |
+| M3a | fs_hot (crossing) | 1 | 39.3 | godwit:miss:thin_saturation_sg13g2_M3a |
 | M3b | ff_hot_low (crossing) | 1 | -21.7 | godwit:miss:thin_saturation_sg13g2_M3b |
 | M3b | fs_hot (crossing) | 1 | -12.4 | godwit:miss:thin_saturation_sg13g2_M3b |
 | M3b | fast_cold_high (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M3b |
@@ -489,11 +490,10 @@ The proof holds every device to 50 mV of saturation margin at the corners that i
 | M3b | slow_hot (corner) | 1 | 25.3 | godwit:miss:thin_saturation_sg13g2_M3b |
 | M3b | sf_cold (crossing) | 1 | 26.4 | godwit:miss:thin_saturation_sg13g2_M3b |
 | M3b | ss_cold (crossing) | 1 | 35.5 | godwit:miss:thin_saturation_sg13g2_M3b |
-| M4a | ff_hot_low (crossing) | 1 | 7.1 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fs_hot (crossing) | 1 | 25.5 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fast_cold_high (crossing) | 1 | 29.3 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fast_cold (corner) | 1 | 33.9 | godwit:miss:thin_saturation_sg13g2_M4a |
-| M4a | fs_cold (crossing) | 1 | 48.0 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | ff_hot_low (crossing) | 1 | 20.6 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fast_cold_high (crossing) | 1 | 32.4 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fast_cold (corner) | 1 | 38.2 | godwit:miss:thin_saturation_sg13g2_M4a |
+| M4a | fs_hot (crossing) | 1 | 39.3 | godwit:miss:thin_saturation_sg13g2_M4a |
 | M4b | ff_hot_low (crossing) | 1 | -21.7 | godwit:miss:thin_saturation_sg13g2_M4b |
 | M4b | fs_hot (crossing) | 1 | -12.4 | godwit:miss:thin_saturation_sg13g2_M4b |
 | M4b | fast_cold_high (crossing) | 1 | -1.7 | godwit:miss:thin_saturation_sg13g2_M4b |
@@ -505,8 +505,8 @@ The proof holds every device to 50 mV of saturation margin at the corners that i
 | M4b | slow_hot (corner) | 1 | 25.3 | godwit:miss:thin_saturation_sg13g2_M4b |
 | M4b | sf_cold (crossing) | 1 | 26.4 | godwit:miss:thin_saturation_sg13g2_M4b |
 | M4b | ss_cold (crossing) | 1 | 35.5 | godwit:miss:thin_saturation_sg13g2_M4b |
-| M6 | slow_hot_low (crossing) | 20 | -15.2 | godwit:miss:thin_saturation_sg13g2_M6 |
-| M6 | slow_hot (corner) | 20 | 32.9 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M6 | slow_hot_low (crossing) | 20 | -35.6 | godwit:miss:thin_saturation_sg13g2_M6 |
+| M6 | slow_hot (corner) | 20 | 16.0 | godwit:miss:thin_saturation_sg13g2_M6 |
 | M7 | ff_hot_low (crossing) | 1 | -31.5 | godwit:miss:thin_saturation_sg13g2_M7 |
 | M7 | sf_hot (crossing) | 1 | -6.9 | godwit:miss:thin_saturation_sg13g2_M7 |
 | M7 | fs_hot (crossing) | 1 | 39.3 | godwit:miss:thin_saturation_sg13g2_M7 |
