@@ -15,7 +15,7 @@ Every run below made 6000 evaluations (100 points for 59 generations) with scipy
 | SKY130 | 19 | 2 | 8 | 378 | misses 4 of 462 checks, 0.910 scales | record commit 4345b79 |
 | SG13G2, no area margin | 10 | 1 | 8 | 450 | 108.1 scales (terminal output, report not committed) | no |
 | SG13G2, no area margin | 10 | 2 | 6 | 555 | misses 46 of 462 checks, 99.4 scales | commit a870c13 |
-| SG13G2 | 10 | 2 | 4 | 854 | misses 51 of 462 checks, 114.3 scales, and 38 with the width correction and the diode-connected bias devices solved at their own VDS (engine of commit 0b417c3) | the present sizing |
+| SG13G2 | 10 | 2 | 4 | 854 | misses 51 of 462 checks, 114.3 scales, and 40 with the width correction and the diode-connected bias devices solved at their own VDS (engine of commit e54c000) | the present sizing |
 
 The width correction of the characterisation moved the SKY130 legs' gate voltages. With it, the same choices as commit bfa8500 sized again missed 1 of 462 checks (M8 5.7 mV under saturation at fs_hot and 1 mA), so the search was run again with the same margins and seed, on the engine of commit 990dfdf. Its point signed off OPEN on only the two listed faults (signoff run of commit e57ff5c). The next commit solves each diode-connected bias device at its own VDS instead of 0.5 V, which moves no size of that point, and it still meets every check. With both changes the sizing of commit bfa8500 misses 9 checks (M9 and M10 under their saturation margin and the Vbp2 window's upper edge at each locked corner), and its choices sized again miss 2 (M9 and M10 1.7 mV under their margin at fast_cold and 1 mA).
 
