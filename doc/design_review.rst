@@ -767,3 +767,87 @@ The package as split by idea (the kits' facts, the engine's modules, the sizer a
      - Sound. No circle remains, and the specification reads only the corners, the errors and the kits.
      - ``test_each_module_imports_only_modules_listed_before_it_in_the_readme``
      - sound
+
+Review of the width correction
+------------------------------
+
+The width correction of the characterisation and the gm/ID path's reading of it (commits 990dfdf to 01ed5d6) were given to one reader with the text of the change's requirements and the code, in a clone of its own, to break by concrete cases. The reader ran about 400 single-device ngspice decks, each device biased by the gm/ID path and swept in VGS around its predicted bias, with the same device at W 10 um beside it so that a miss could be laid on the correction and not on the tables. It held a case to 3 % of current and 5 mV of VGS, and wrote every case that it kept as a test. Its findings follow, with what was done after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - Case tried
+     - Severity
+     - Fix or finding
+     - Covered by
+     - Status
+   * - 1
+     - SKY130 devices drawn with nf > 1: nfet_01v8 W 0.9 um nf 2 at tt carries 13.9 % less than predicted, pfet_01v8 at sf 46.8 % more, and pfet W 1.2 um nf 2 is refused by the model. ngspice picks the model bin from the total W and the correction is read at W/nf.
+     - medium
+     - Listed. The regulator's multi-finger devices M0, M9 and MB2 hold within 2 %. SG13G2 with ng up to 8 holds.
+     - ``test_sky130_fingers_drawn_with_nf`` (strict xfail)
+     - open
+   * - 2
+     - A narrow finger above its bulk: pfet_01v8 W 0.42 um at VSB 0.6 V misses by 16.9 %, sg13_lv_nmos W 0.15 um by 15.7 %. The correction is measured at VSB 0 only.
+     - medium
+     - Listed.
+     - ``test_a_narrow_finger_above_its_bulk`` (strict xfail)
+     - open
+   * - 3
+     - A drain voltage above the correction's top one (0.9 V on SKY130, 0.6 V on SG13G2): pfet_01v8 W 0.42 um L 0.15 um at VDS 1.2 V misses by 23.7 %.
+     - medium
+     - Listed.
+     - ``test_a_short_narrow_pfet_above_the_measured_drain_voltages`` (strict xfail)
+     - open
+   * - 4
+     - Between measured widths of a short SKY130 nfet in weak inversion: W 5.0 um L 0.15 um at gm/ID 20 misses by 12.4 %.
+     - low
+     - Listed.
+     - ``test_a_short_nfet_between_measured_widths_in_weak_inversion`` (strict xfail)
+     - open
+   * - 5
+     - Near L 0.25 um the correction adds 3.2 to 3.6 % where the 10 um finger holds.
+     - low
+     - Listed.
+     - ``test_a_least_width_finger_near_the_quarter_micron_length`` (strict xfail)
+     - open
+   * - 6
+     - Beyond 0.6 V of overdrive the shift is held: the start-up pull-up MS1 of SG13G2 carries 18.2 % more than predicted at tt, and pfet_01v8 W 0.42 um L 8 um 13.0 % more at fast_cold.
+     - low
+     - Listed. MS1 carries under 1 % of the quiescent current.
+     - ``test_the_startup_pullup_current``, ``test_a_narrow_pfet_in_strong_inversion`` (strict xfail)
+     - open
+   * - 7
+     - At the ff conditions every pfet_01v8 finger from 0.42 to 0.71 um at L above 4 um is refused, because ngspice refuses the measured W 0.55 um at L 8 um, while it runs W 0.6 um there.
+     - low
+     - Listed.
+     - ``test_a_pfet_beside_the_refused_sky130_bin_corner`` (strict xfail)
+     - open
+   * - 8
+     - A device that the 10 um finger sizes under the kit's least width was refused before the correction, though its narrow finger is wide enough: sg13_lv_nmos for 10 uA at gm/ID 4 and L 0.5 um.
+     - medium
+     - Mended. The width is sought with a finger under the least width read at the least width, and the width found is refused only where its drawn finger is under it.
+     - ``test_a_least_width_nfet_that_the_tables_finger_sizes_under_the_least_width``
+     - mended
+   * - 9
+     - The width iteration stepped between two finger counts and returned the VGS of the other count, 39.7 mV from the bias of the drawn device (pfet_01v8 at gm/ID 8 in fingers of 1 um).
+     - medium
+     - Mended. Where the width does not settle, the wider of the two is drawn and biased at its own finger count.
+     - ``test_a_sized_device_biases_back_to_its_gate_at_the_drawn_finger_count``
+     - mended
+   * - 10
+     - A correction file of another device and condition was read without complaint (the tt pfet_01v8 file in place of the slow_hot nfet_01v8 one).
+     - medium
+     - Mended. A correction file must name its kit, device and condition in its first lines, as a table must.
+     - ``test_a_correction_of_another_device_and_condition_is_refused``
+     - mended
+   * - 11
+     - A single finger wider than 10 um is read as the 10 um finger: sg13_lv_nmos W 20 um at gm/ID 12 carries 24.4 % more than predicted. The sizings draw fingers up to 11.99 um.
+     - medium
+     - Listed.
+     - ``test_a_single_sg13g2_finger_wider_than_the_tables`` (strict xfail)
+     - open
+
+The reader found no miss over 3 % in 116 single-finger cases at VSB 0 and the measured drain voltages, at slow_hot, fast_cold and four crossings on both kits, nor at drain voltages between the measured ones, widths just over SKY130's bin edges, or gm/ID 4 to 6. It did not run the square-law path against ngspice, nor nf > 1 with VSB or at slow_hot.
