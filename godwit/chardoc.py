@@ -225,7 +225,7 @@ def _method():
             "and does not fit: the VGS shift at equal current changes along the curve, because a narrow finger's "
             "subthreshold slope and its loss of current in strong inversion differ from the wide one's. The "
             "comparison Two forms of the width correction (written by `doc/width_forms.py`, run on commit "
-            "990dfdf) held both forms to the measured current of the 2304 narrower fingers of the four devices at "
+            "84148f8) held both forms to the measured current of the 2304 narrower fingers of the four devices at "
             "tt, from 0.1 V below threshold to a gm/ID of 5 1/V: the factor and shift missed it by more than 3 % on "
             "542 of them, by up to 17.6 % (nfet_01v8, L 0.15 um, VDS 0.9 V, W 4.53 um), and the shift curve on "
             "none, by up to 1.8 %.",

@@ -13,7 +13,7 @@ The gm/ID tables hold ID/W, gm/ID, gds/ID, the model's vth and its saturation vo
 
 A finger narrower than the tables' 10 um carries a different ID/W. `godwit char` measures one finger at 13 widths spaced in log from the kit's least width to 10 um, at every tabled length and condition, VSB 0 and the tables' drain voltages from 0.15 V, near the saturation edge, to the threshold VDS, deep in saturation, and writes `char/<kit>/<condition>/<device>_widths.csv`. The correction is a VGS shift at equal ID/W: at each of the overdrives -0.2, -0.15, -0.1, -0.05, +0, +0.05, +0.1, +0.15, +0.2, +0.25, +0.3, +0.4, +0.5, +0.6 V about the 10 um finger's constant-current threshold, the VGS that the narrower finger needs for the same ID/W, less the 10 um finger's VGS. The gm/ID path reads a finger's shift in log W and log L between the measured widths and lengths, linearly in VDS and in overdrive, raises VGS and VTH by it, and divides gm/ID by one plus its slope against the overdrive; the square-law path raises VTH by the shift at the threshold and scales beta-prime by the current that the shifted curve carries 0.2 V above it. Where the kit's model refuses a width and length at a condition, ngspice stops on its parameter check; that pair has no row, the file names it, and a finger read from it is refused.
 
-A factor on ID/W with one threshold shift, fitted by least squares for each finger, was tried first and does not fit: the VGS shift at equal current changes along the curve, because a narrow finger's subthreshold slope and its loss of current in strong inversion differ from the wide one's. The comparison Two forms of the width correction (written by `doc/width_forms.py`, run on commit 990dfdf) held both forms to the measured current of the 2304 narrower fingers of the four devices at tt, from 0.1 V below threshold to a gm/ID of 5 1/V: the factor and shift missed it by more than 3 % on 542 of them, by up to 17.6 % (nfet_01v8, L 0.15 um, VDS 0.9 V, W 4.53 um), and the shift curve on none, by up to 1.8 %.
+A factor on ID/W with one threshold shift, fitted by least squares for each finger, was tried first and does not fit: the VGS shift at equal current changes along the curve, because a narrow finger's subthreshold slope and its loss of current in strong inversion differ from the wide one's. The comparison Two forms of the width correction (written by `doc/width_forms.py`, run on commit 84148f8) held both forms to the measured current of the 2304 narrower fingers of the four devices at tt, from 0.1 V below threshold to a gm/ID of 5 1/V: the factor and shift missed it by more than 3 % on 542 of them, by up to 17.6 % (nfet_01v8, L 0.15 um, VDS 0.9 V, W 4.53 um), and the shift curve on none, by up to 1.8 %.
 
 ## SKY130
 
