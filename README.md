@@ -161,8 +161,8 @@ The package `godwit/` is listed from the kits' facts upwards, and each module im
 | `corners.py` | the locked corners of a limits file and the crossings of a specs file |
 | `spec.py` | the specs file, the limits rows that the sizing is held to, the free choices, the study list and the search table |
 | `ngspice.py` | runs of ngspice through spicelib, one thread a run |
-| `char.py` | the device characterisation in ngspice and its tables |
-| `tables.py`, `devices.py` | the gm/ID tables and their lookups, and the gm/ID and square-law device models |
+| `char.py` | the device characterisation in ngspice, its tables and the width correction of narrow fingers |
+| `tables.py`, `devices.py` | the gm/ID tables, the width correction and their lookups, and the gm/ID and square-law device models, which read a narrow finger with its correction |
 | `compare.py`, `chardoc.py` | the comparison of tabled figures with a second ngspice run, and `doc/characterisation.md` |
 | `passives.py`, `mismatch.py` | the measured passives and pass-gate capacitances, and the mismatch of the divider units |
 | `netlist.py`, `sizing.py` | the netlist and `bench.inc` of a sizing, and `sizing.json` |

@@ -347,4 +347,6 @@ The lookup is held to 2 % of a direct operating point at one off-grid point per 
 | `godwit:miss:narrow_width` | drain current of a width sized by the gm/ID path below the tabled 10 um finger, with the width correction, at VDS 0.45 V between the tabled drain voltages | 2.4 % |
 | `godwit:miss:flicker_other_sizes` | 10 Hz density predicted by kf and af at other sizes | 23 % |
 
+The width correction is held to ngspice by devices sized by the gm/ID path and run alone, within 3 % of current and 5 mV of VGS. The cases that it misses (fingers drawn with nf above 1 on SKY130, a body bias, drain voltages above the measured ones, overdrives beyond 0.6 V and a single finger wider than 10 um among them) are kept as failing tests and listed in `signoff/pending` under `godwit:miss:width_`.
+
 The extracted VTH is held to ngspice's vth within 50 mV at 1 um only. At SKY130's shortest lengths the two differ by up to 112 mV (nfet_01v8 at tt and 0.15 um), for the reason given above. Far below threshold the drain current of the PMOS devices at high VBS is junction leakage, and the tabled gm/ID there is meaningless, so the gm/ID lookup only reads curves above a thousandth of the threshold current.
