@@ -365,6 +365,12 @@ def characterise(setup, condition, device, folder):
                         "temp": condition.temp, "vdd": condition.vdd, "l": length, "vds": setup.vds_threshold,
                         "vth": vth, "vth_model": values["vth"], "beta_prime": beta, "id_bias": values["id"],
                         "kf": kf, "af": af, "svg_10hz": density})
+    return rows, summary, width_correction(setup, condition, device, folder), time.monotonic() - started
+
+
+def width_correction(setup, condition, device, folder):
+    """The width correction's rows of one device at one condition, and a note of each (length, width) pair
+    that the kit's model refuses, which the deck is run again without."""
     refused = {}
     while True:
         try:
@@ -377,10 +383,10 @@ def characterise(setup, condition, device, folder):
             if found is None or (found[0], found[1]) in refused or len(refused) >= MAX_REFUSED:
                 raise
             refused[(found[0], found[1])] = found[2]
-    widths = width_rows(setup, results, folder / "widths.sp", device, refused)
-    notes = [f"L {setup.lengths[i]:g} W {measured_widths(setup)[k]:g}: {reason}"
-             for (i, k), reason in sorted(refused.items())]
-    return rows, summary, (widths, notes), time.monotonic() - started
+    rows = width_rows(setup, results, folder / "widths.sp", device, refused)
+    widths = measured_widths(setup)
+    notes = [f"L {setup.lengths[i]:g} W {widths[k]:g}: {reason}" for (i, k), reason in sorted(refused.items())]
+    return rows, notes
 
 
 # files
