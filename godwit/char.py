@@ -133,8 +133,8 @@ def width_vds(setup):
 
 
 def width_deck(setup, condition, device, refused=()):
-    """One finger of each measured width at each length and both drain voltages of the correction, VSB 0,
-    less the (length, width) indices in refused, which the kit's model refuses."""
+    """One finger of each measured width at each length and drain voltage of the correction, VSB 0, less
+    the (length, width) indices in refused, which the kit's model refuses."""
     p = device.polarity
     lines = _header(setup, condition, device, "width correction")
     lines.append("vg g 0 0")

@@ -77,6 +77,8 @@ class Table:
     def forget(self):
         self._blends.clear()
         self._floor = None
+        if self.widths is not None:
+            self.widths.forget()
 
     def _threshold(self, log_density):
         target = math.log(THRESHOLD_DENSITY)
@@ -293,9 +295,10 @@ class Widths:
 
     A finger narrower than the tables' width needs shift(overdrive) more VGS than the tabled finger for
     the same ID/W, where overdrive is the tabled finger's VGS above its constant-current threshold.
-    The shifts are measured at the tables' lengths, two drain voltages and VSB 0, and read in log W and
-    log L between the measured widths and lengths, linearly in VDS between the two (at the nearer one
-    outside them), and linearly in overdrive between the levels (at the nearer end outside them).
+    The shifts are measured at the tables' lengths, the drain voltages of godwit char's width deck and
+    VSB 0, and read in log W and log L between the measured widths and lengths, linearly in VDS between
+    the measured drain voltages (at the nearer one outside them), and linearly in overdrive between the
+    levels (at the nearer end outside them).
     """
 
     def __init__(self, path, device, lengths, drains, widths, shifts, refused=()):
@@ -318,8 +321,14 @@ class Widths:
         key = (finger, l, vds)
         found = self._found.get(key)
         if found is None:
+            # bounded by count; a search reads thousands of fingers
+            if len(self._found) >= 20000:
+                self._found.clear()
             found = self._found[key] = self._at(finger, l, vds)
         return found
+
+    def forget(self):
+        self._found.clear()
 
     def _at(self, finger, l, vds):
         if not (math.isfinite(finger) and finger > 0):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from godwit.char import LEVELS, measured_widths, width_shifts, width_vds, widths_name
+from godwit.char import LEVELS, measured_widths, refusal, width_shifts, width_vds, widths_name
 from godwit.devices import GmId, SquareLaw
 from godwit.errors import GodwitError, TableError
 from godwit.kits import char_setup
@@ -52,6 +52,31 @@ def test_a_finger_that_carries_less_in_strong_inversion_needs_more_vgs_there():
 def test_a_curve_that_the_shift_cannot_read_is_refused(vgs, reference, found, words):
     with pytest.raises(GodwitError, match=words):
         width_shifts(vgs, reference, found, 1.0)
+
+
+# a width and length that the kit's model refuses
+
+REFUSED_LOG = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Using SPARSE 1.3 as Direct Linear Solver
+Checking parameters for BSIM 4.5 model x11_1_1:pshort_model.42
+Fatal: Pclm = -0.145353 is not positive.
+Fatal error: detected during BSIM4v5.5.0 parameter checking for
+    model x11_1_1:pshort_model.42 of device instance m.x11_1_1.msky130_fd_pr__pfet_01v8
+doAnalyses: no such parameter on this device or parameter is missing
+"""
+
+
+def test_the_instance_that_the_kits_model_refuses_is_read_from_the_log():
+    assert refusal(REFUSED_LOG) == (11, 1, "Pclm = -0.145353 is not positive.")
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    REFUSED_LOG.replace("device instance m.x11_1_1.", "device instance m.vg."),
+    REFUSED_LOG.replace("Fatal: Pclm", "Warning: Pclm"),
+])
+def test_a_log_that_names_no_refused_width_deck_instance_gives_none(log):
+    assert refusal(log) is None
 
 
 # the committed corrections

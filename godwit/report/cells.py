@@ -27,15 +27,18 @@ def path_label(name):
     return LABELS.get(name, name)
 
 
-def _pass_size(sizing):
-    return {"w": sizing.passes["w"] * sizing.passes["instances"], "l": sizing.passes["l"],
-            "nf": sizing.passes["nf"] * sizing.passes["instances"]}
+def drawn_size(sizing, name):
+    """W, L and nf of a device as drawn, MP's instances together."""
+    if name == "MP":
+        return {"w": sizing.passes["w"] * sizing.passes["instances"], "l": sizing.passes["l"],
+                "nf": sizing.passes["nf"] * sizing.passes["instances"]}
+    return sizing.devices[name]
 
 
 def size_text(sizing, name):
     if sizing is None:
         return "none"
-    return _size(_pass_size(sizing) if name == "MP" else sizing.devices[name])
+    return _size(drawn_size(sizing, name))
 
 
 def device_at(path, corner, load, name):

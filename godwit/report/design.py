@@ -1,7 +1,7 @@
 import math
 
 from ..engine.circuit import ROLES
-from .cells import ORDER, cell, corner_setting, device_at, difference, mv, path_label, size_text, table
+from .cells import ORDER, cell, corner_setting, device_at, difference, drawn_size, mv, path_label, size_text, table
 
 POTENTIALS = ("vbp1", "vbp2", "vbn1", "vbn2")
 
@@ -89,7 +89,7 @@ def narrow_fingers(sizings):
         return []
     rows = []
     for name in ORDER:
-        size = _drawn(main.sizing, name)
+        size = drawn_size(main.sizing, name)
         finger = size["w"] / size["nf"]
         point = device_at(main, "tt", low, name)
         if point is None or not model.narrow(finger):
@@ -114,13 +114,6 @@ def narrow_fingers(sizings):
         lines += table(["device", "type", "finger W / L (um)", "VTH shift at tt (mV)", "current at tt (%)",
                         "largest at", "current there (%)"], rows)
     return lines
-
-
-def _drawn(sizing, name):
-    if name == "MP":
-        passes = sizing.passes
-        return {"w": passes["w"] * passes["instances"], "l": passes["l"], "nf": passes["nf"] * passes["instances"]}
-    return sizing.devices[name]
 
 
 def pass_device(sizings):
