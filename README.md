@@ -118,14 +118,14 @@ The sign-off never writes into `design/`. `make check` sizes again from the comm
 
 ## Sizing benchmark
 
-`make bench-size` times the engine for each kit with every run on one core. It prints the median of five gm/ID sizings with their analysis at the locked corners and the crossings, each started with every lookup cache emptied and the tables read once before the first. It also prints the time of `godwit size --misses` as a command of its own (both paths and the report), the ngspice runs that `godwit size` starts, and the time of one ngspice operating point, with the ratio of the median to it. The operating point is the regulator's netlist with its `bench.inc` at tt and 1 mA on SKY130, and one device of the characterisation's operating-point deck on SG13G2, which has no netlist yet. The target fails where `godwit size` stops or starts ngspice, and never on a time. `make check` runs it, and its run inside `.ci/run` on a clean clone of commit b43745a (2026-12-25, a machine of eight cores, every run on core 0) printed:
+`make bench-size` times the engine for each kit with every run on one core. It prints the median of five gm/ID sizings with their analysis at the locked corners and the crossings, each started with every lookup cache emptied and the tables read once before the first. It also prints the time of `godwit size --misses` as a command of its own (both paths and the report), the ngspice runs that `godwit size` starts, and the time of one ngspice operating point, with the ratio of the median to it. The operating point is the regulator's netlist with its `bench.inc` at tt and 1 mA on SKY130, and one device of the characterisation's operating-point deck on SG13G2, which has no netlist yet. The target fails where `godwit size` stops or starts ngspice, and never on a time. `make check` runs it, and its run inside `.ci/run` on a clean clone of commit 042a5d2 (2026-12-25, a machine of eight cores, every run on core 0) printed:
 
 | kit | median of 5 sizings (s) | `godwit size --misses` (s) | ngspice runs | operating point (s) | median / operating point | sizing |
 |---|---|---|---|---|---|---|
-| SKY130 | 0.424 | 2.92 | 0 | 0.701 | 0.61 | meets all 462 checks |
-| SG13G2 | 0.646 | 2.01 | 0 | 0.135 | 4.77 | written, misses 51 of 462 checks |
+| SKY130 | 0.682 | 4.67 | 0 | 0.579 | 1.18 | meets all 462 checks |
+| SG13G2 | 0.645 | 2.36 | 0 | 0.116 | 5.54 | written, misses 40 of 462 checks |
 
-The timing varies by up to a factor of two on this machine from run to run and from core to core. With the eight crossings a sizing no longer meets the plan's aim of 0.3 s on one core.
+On commit b43745a, before the width correction and the present SKY130 point, the medians were 0.424 s for SKY130 and 0.646 s for SG13G2. The timing varies by up to a factor of two on this machine from run to run and from core to core. With the eight crossings a sizing no longer meets the plan's aim of 0.3 s on one core.
 
 ## Tools
 
