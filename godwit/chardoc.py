@@ -16,45 +16,66 @@ COLOURS = ("#1b5e9b", "#c0392b", "#2e8b57", "#8e44ad", "#d4a017", "#555555")
 GENERATOR = "godwit char-doc"
 
 
-def plot(table, lengths, title):
-    """SVG text of gm/ID against ID/W, one curve per length, at VDS = PLOT_VDS and VSB = 0."""
-    width, height, left, right, top, bottom = 640, 420, 60, 150, 30, 50
-    x_low, x_high, y_high = -2.0, 3.0, 35.0
+def _svg(title, x_range, y_range, ticks, labels, curves, legend, notes=(), right=150):
+    """SVG text of curves on a log x axis and a linear y axis.
+
+    x_range is in decades and y_range in the y unit; ticks holds the x ticks and the y ticks as (value,
+    text); curves are (points, colour, dash) with points as (x, y); legend is (colour, text) a line, and
+    notes are lines of text under it.
+    """
+    width, height, left, top, bottom = 640, 420, 60, 30, 50
+    (x_low, x_high), (y_low, y_high) = x_range, y_range
 
     def x(value):
         return left + (math.log10(value) - x_low) / (x_high - x_low) * (width - left - right)
 
     def y(value):
-        return height - bottom - value / y_high * (height - top - bottom)
+        return height - bottom - (value - y_low) / (y_high - y_low) * (height - top - bottom)
 
     parts = [f"<!-- written by {GENERATOR} -->",
              f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
              f'font-family="sans-serif" font-size="12">',
              f'<rect width="{width}" height="{height}" fill="white"/>',
              f'<text x="{left}" y="18">{title}</text>']
-    for decade in range(int(x_low), int(x_high) + 1):
-        position = x(10.0 ** decade)
+    x_ticks, y_ticks = ticks
+    for value, text in x_ticks:
+        position = x(value)
         parts.append(f'<line x1="{position:.1f}" y1="{top}" x2="{position:.1f}" y2="{height - bottom}" stroke="#ddd"/>')
-        parts.append(f'<text x="{position:.1f}" y="{height - bottom + 16}" text-anchor="middle">1e{decade}</text>')
-    for level in range(0, int(y_high) + 1, 5):
-        position = y(level)
+        parts.append(f'<text x="{position:.1f}" y="{height - bottom + 16}" text-anchor="middle">{text}</text>')
+    for value, text in y_ticks:
+        position = y(value)
         parts.append(f'<line x1="{left}" y1="{position:.1f}" x2="{width - right}" y2="{position:.1f}" stroke="#ddd"/>')
-        parts.append(f'<text x="{left - 6}" y="{position + 4:.1f}" text-anchor="end">{level}</text>')
-    parts.append(f'<text x="{(left + width - right) / 2}" y="{height - 12}" text-anchor="middle">ID/W (A/m)</text>')
+        parts.append(f'<text x="{left - 6}" y="{position + 4:.1f}" text-anchor="end">{text}</text>')
+    x_label, y_label = labels
+    parts.append(f'<text x="{(left + width - right) / 2}" y="{height - 12}" text-anchor="middle">{x_label}</text>')
     parts.append(f'<text x="16" y="{(top + height - bottom) / 2}" text-anchor="middle" '
-                 f'transform="rotate(-90 16 {(top + height - bottom) / 2})">gm/ID (1/V)</text>')
-    for n, (length, colour) in enumerate(zip(lengths, COLOURS)):
-        gates = table.axes["vgs"]
-        found = table.curve(length, PLOT_VDS, 0.0, gates)
-        keep = (found["id_w"] >= 10.0 ** x_low) & (found["id_w"] <= 10.0 ** x_high)
-        points = " L ".join(f"{x(current):.1f} {y(min(ratio, y_high)):.1f}"
-                            for current, ratio in zip(found["id_w"][keep], found["gm_id"][keep]))
-        parts.append(f'<path d="M {points}" fill="none" stroke="{colour}" stroke-width="1.6"/>')
+                 f'transform="rotate(-90 16 {(top + height - bottom) / 2})">{y_label}</text>')
+    for points, colour, dash in curves:
+        path = " L ".join(f"{x(a):.1f} {y(b):.1f}" for a, b in points)
+        parts.append(f'<path d="M {path}" fill="none" stroke="{colour}" stroke-width="1.6"{dash}/>')
+    for n, (colour, text) in enumerate(legend):
         parts.append(f'<line x1="{width - right + 12}" y1="{top + 14 + 18 * n}" x2="{width - right + 32}" '
                      f'y2="{top + 14 + 18 * n}" stroke="{colour}" stroke-width="2"/>')
-        parts.append(f'<text x="{width - right + 38}" y="{top + 18 + 18 * n}">L {length:g} um</text>')
+        parts.append(f'<text x="{width - right + 38}" y="{top + 18 + 18 * n}">{text}</text>')
+    for n, text in enumerate(notes):
+        parts.append(f'<text x="{width - right + 12}" y="{top + 28 + 18 * (len(legend) + n)}">{text}</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"
+
+
+def plot(table, lengths, title):
+    """SVG text of gm/ID against ID/W, one curve per length, at VDS = PLOT_VDS and VSB = 0."""
+    x_low, x_high, y_high = -2.0, 3.0, 35.0
+    curves, legend = [], []
+    for length, colour in zip(lengths, COLOURS):
+        found = table.curve(length, PLOT_VDS, 0.0, table.axes["vgs"])
+        keep = (found["id_w"] >= 10.0 ** x_low) & (found["id_w"] <= 10.0 ** x_high)
+        points = [(current, min(ratio, y_high)) for current, ratio in zip(found["id_w"][keep], found["gm_id"][keep])]
+        curves.append((points, colour, ""))
+        legend.append((colour, f"L {length:g} um"))
+    ticks = ([(10.0 ** decade, f"1e{decade}") for decade in range(int(x_low), int(x_high) + 1)],
+             [(level, level) for level in range(0, int(y_high) + 1, 5)])
+    return _svg(title, (x_low, x_high), (0.0, y_high), ticks, ("ID/W (A/m)", "gm/ID (1/V)"), curves, legend)
 
 
 WIDTH_LENGTHS = {"sky130": (0.15, 0.5, 1.0, 8.0), "sg13g2": (0.13, 0.5, 1.0, 8.0)}
@@ -66,9 +87,6 @@ WIDTH_LEVELS = (0.0, 0.2)
 def width_plot(widths, lengths, title):
     """SVG text of the VGS shift of a finger against its width, one colour per length, solid at the
     threshold and dashed at 0.2 V above it, at VDS = PLOT_WIDTH_VDS."""
-    width, height, left, right, top, bottom = 640, 420, 60, 170, 30, 50
-    least, most = math.log10(widths.widths[0]), math.log10(widths.widths[-1])
-    fingers = [w for w in widths.widths]
     def shift(w, length, level):
         try:
             return 1e3 * widths.shift(w, length, PLOT_WIDTH_VDS, level)
@@ -76,50 +94,23 @@ def width_plot(widths, lengths, title):
             # a width that the kit's model refuses is left out of the curve
             return math.nan
 
-    shifts = {(length, level): [shift(w, length, level) for w in fingers] for length in lengths for level in WIDTH_LEVELS}
-    values = [value for series in shifts.values() for value in series if math.isfinite(value)]
-    y_low = 25 * math.floor(min(values + [0.0]) / 25)
-    y_high = 25 * math.ceil(max(values + [0.0]) / 25)
+    curves, legend, values = [], [], [0.0]
+    for length, colour in zip(lengths, COLOURS):
+        for level, dash in zip(WIDTH_LEVELS, ("", ' stroke-dasharray="6 4"')):
+            points = [(w, shift(w, length, level)) for w in widths.widths]
+            points = [(w, value) for w, value in points if math.isfinite(value)]
+            values += [value for _, value in points]
+            curves.append((points, colour, dash))
+        legend.append((colour, f"L {length:g} um"))
+    y_low, y_high = 25 * math.floor(min(values) / 25), 25 * math.ceil(max(values) / 25)
     if y_high == y_low:
         y_high = y_low + 25
-
-    def x(value):
-        return left + (math.log10(value) - least) / (most - least) * (width - left - right)
-
-    def y(value):
-        return height - bottom - (value - y_low) / (y_high - y_low) * (height - top - bottom)
-
-    parts = [f"<!-- written by {GENERATOR} -->",
-             f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
-             f'font-family="sans-serif" font-size="12">',
-             f'<rect width="{width}" height="{height}" fill="white"/>',
-             f'<text x="{left}" y="18">{title}</text>']
-    for tick in (0.2, 0.5, 1.0, 2.0, 5.0, 10.0):
-        if widths.widths[0] <= tick <= widths.widths[-1]:
-            position = x(tick)
-            parts.append(f'<line x1="{position:.1f}" y1="{top}" x2="{position:.1f}" y2="{height - bottom}" stroke="#ddd"/>')
-            parts.append(f'<text x="{position:.1f}" y="{height - bottom + 16}" text-anchor="middle">{tick:g}</text>')
     step = 25 if y_high - y_low <= 200 else 50
-    for level in range(int(y_low), int(y_high) + 1, step):
-        position = y(level)
-        parts.append(f'<line x1="{left}" y1="{position:.1f}" x2="{width - right}" y2="{position:.1f}" stroke="#ddd"/>')
-        parts.append(f'<text x="{left - 6}" y="{position + 4:.1f}" text-anchor="end">{level}</text>')
-    parts.append(f'<text x="{(left + width - right) / 2}" y="{height - 12}" text-anchor="middle">finger width (um)</text>')
-    parts.append(f'<text x="16" y="{(top + height - bottom) / 2}" text-anchor="middle" '
-                 f'transform="rotate(-90 16 {(top + height - bottom) / 2})">VGS shift (mV)</text>')
-    for n, (length, colour) in enumerate(zip(lengths, COLOURS)):
-        for level, dash in zip(WIDTH_LEVELS, ("", ' stroke-dasharray="6 4"')):
-            points = " L ".join(f"{x(w):.1f} {y(value):.1f}" for w, value in zip(fingers, shifts[(length, level)])
-                                if math.isfinite(value))
-            parts.append(f'<path d="M {points}" fill="none" stroke="{colour}" stroke-width="1.6"{dash}/>')
-        parts.append(f'<line x1="{width - right + 12}" y1="{top + 14 + 18 * n}" x2="{width - right + 32}" '
-                     f'y2="{top + 14 + 18 * n}" stroke="{colour}" stroke-width="2"/>')
-        parts.append(f'<text x="{width - right + 38}" y="{top + 18 + 18 * n}">L {length:g} um</text>')
-    row = top + 18 + 18 * len(lengths) + 10
-    parts.append(f'<text x="{width - right + 12}" y="{row}">solid: at threshold</text>')
-    parts.append(f'<text x="{width - right + 12}" y="{row + 18}">dashed: 0.2 V above</text>')
-    parts.append("</svg>")
-    return "\n".join(parts) + "\n"
+    ticks = ([(tick, f"{tick:g}") for tick in (0.2, 0.5, 1.0, 2.0, 5.0, 10.0) if widths.least <= tick <= widths.widths[-1]],
+             [(level, level) for level in range(int(y_low), int(y_high) + 1, step)])
+    return _svg(title, (math.log10(widths.least), math.log10(widths.widths[-1])), (y_low, y_high), ticks,
+                ("finger width (um)", "VGS shift (mV)"), curves, legend,
+                notes=("solid: at threshold", "dashed: 0.2 V above"), right=170)
 
 
 def _width_grid(widths, lengths):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import run_alone
 from godwit.char import LEVELS, measured_widths, refusal, width_shifts, width_vds, widths_name
 from godwit.devices import GmId, SquareLaw
 from godwit.errors import GodwitError, TableError
@@ -218,29 +219,6 @@ def test_a_sized_narrow_device_biases_back_to_its_gate_voltage(model_class):
 
 # second simulation: devices sized by the gm/ID path, each run alone in ngspice at its predicted bias
 
-def run_alone(tmp_path, kit, corner, role, point):
-    """The current at the predicted VGS, and the VGS at the sized current, of one finger in ngspice."""
-    from godwit.char import _header, conditions
-    from godwit.ngspice import prepare, run_deck
-
-    setup = char_setup(kit)
-    condition = next(c for c in conditions(setup, ROOT) if c.name == corner)
-    device = next(d for d in setup.devices if (d.polarity > 0) == (role == "nfet"))
-    p = device.polarity
-    lines = _header(setup, condition, device, "second simulation")
-    lines += ["vg g 0 0", f"vd d 0 {p * point.vds:.6f}", f"vb b 0 {-p * point.vsb:.6f}",
-              setup.instance.format(name="x0", d="d", g="g", s="0", b="b", model=device.model, w=point.w, l=point.l),
-              ".save " + setup.probe.format(name="x0", model=device.model, param=setup.params["id"]),
-              f".dc vg {p * (point.vgs - 0.06):.6f} {p * (point.vgs + 0.06):.6f} {p * 0.0005:g}", ".end"]
-    results = run_deck(setup, prepare(setup, tmp_path / "run"), "alone", "\n".join(lines) + "\n", ["alone.raw"])
-    traces = results["alone.raw"]
-    vgs = np.abs(traces["v-sweep"])
-    current = np.abs(traces[setup.probe.format(name="x0", model=device.model, param=setup.params["id"])])
-    order = np.argsort(vgs)
-    vgs, current = vgs[order], current[order]
-    return float(np.interp(point.vgs, vgs, current)), float(np.interp(math.log(point.id), np.log(current), vgs))
-
-
 # (kit, corner, role, current, L, VDS, VSB, choice): a width under 1 um, both types, two lengths and
 # slow_hot in each kit
 ALONE = [
@@ -260,6 +238,6 @@ def test_a_sized_narrow_device_carries_its_current_within_three_percent_and_five
         tmp_path, kit, corner, role, current, l, vds, vsb, choice):
     point = GmId(ROOT, kit).size(role, corner, current, l, vds, vsb, **choice)
     assert point.w < char_setup(kit).width
-    found, gate = run_alone(tmp_path, kit, corner, role, point)
+    found, gate = run_alone(tmp_path / "run", kit, corner, role, point.w, l, point.vgs, vds, vsb, current)
     assert abs(100 * (found / current - 1)) <= 3, (point.w, found)
     assert abs(gate - point.vgs) <= 0.005, (point.w, gate, point.vgs)

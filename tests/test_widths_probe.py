@@ -1,15 +1,13 @@
-import math
 import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from godwit.char import _header, conditions, widths_name
+from conftest import run_alone
+from godwit.char import widths_name
 from godwit.devices import GmId, finger_count
 from godwit.errors import TableError
 from godwit.kits import char_setup
-from godwit.ngspice import prepare, run_deck
 from godwit.tables import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,34 +23,12 @@ def density(kit, corner, role, l, vds, vsb, gm_id):
     return 1e-3 / table.point(1e-3, l, vds, vsb, gm_id=gm_id).w
 
 
-def alone(tmp_path, kit, corner, role, w, l, vgs, vds, vsb, current, fingers=1):
-    """The current at vgs, and the VGS at current, of the drawn device alone in ngspice."""
-    setup = char_setup(kit)
-    condition = next(c for c in conditions(setup, ROOT) if c.name == corner)
-    device = next(d for d in setup.devices if (d.polarity > 0) == (role == "nfet"))
-    p = device.polarity
-    # the kits' instance line draws one finger; nf on SKY130 and ng on SG13G2 set the count
-    instance = setup.instance.replace("nf=1", f"nf={fingers}").replace("ng=1", f"ng={fingers}")
-    probe = setup.probe.format(name="x0", model=device.model, param=setup.params["id"])
-    lines = _header(setup, condition, device, "width probe")
-    lines += ["vg g 0 0", f"vd d 0 {p * vds:.6f}", f"vb b 0 {-p * vsb:.6f}",
-              instance.format(name="x0", d="d", g="g", s="0", b="b", model=device.model, w=w, l=l),
-              ".save " + probe,
-              f".dc vg {p * (vgs - 0.15):.6f} {p * (vgs + 0.15):.6f} {p * 0.0005:g}", ".end"]
-    traces = run_deck(setup, prepare(setup, tmp_path / "run"), "alone", "\n".join(lines) + "\n", ["alone.raw"])["alone.raw"]
-    gates = np.abs(traces["v-sweep"])
-    currents = np.abs(traces[probe])
-    order = np.argsort(gates)
-    gates, currents = gates[order], currents[order]
-    return float(np.interp(vgs, gates, currents)), float(np.interp(math.log(current), np.log(currents), gates))
-
-
 def check_biased(tmp_path, kit, corner, role, w, l, gm_id, vds, vsb, fingers=1):
     """Bias a drawn device at the current that gives the tables' finger that gm/ID, and hold it to
     ngspice within 3 % of current and 5 mV of VGS."""
     current = density(kit, corner, role, l, vds, vsb, gm_id) * w
     point = GmId(ROOT, kit).bias(role, corner, w, l, current, vds, vsb, fingers)
-    found, gate = alone(tmp_path, kit, corner, role, w, l, point.vgs, vds, vsb, current, fingers)
+    found, gate = run_alone(tmp_path / "run", kit, corner, role, w, l, point.vgs, vds, vsb, current, fingers)
     assert abs(found / current - 1) <= 0.03, (found, current)
     assert abs(gate - point.vgs) <= 0.005, (gate, point.vgs)
 
@@ -85,7 +61,7 @@ def test_a_finger_just_over_a_sky130_bin_edge(tmp_path, role, w, l):
 def test_a_least_width_nfet_that_the_tables_finger_sizes_under_the_least_width(tmp_path):
     point = GmId(ROOT, "sg13g2").size("nfet", "tt", 10e-6, 0.5, 0.45, 0.0, gm_id=4.0)
     assert point.w >= char_setup("sg13g2").width_min
-    found, gate = alone(tmp_path, "sg13g2", "tt", "nfet", point.w, 0.5, point.vgs, 0.45, 0.0, 10e-6)
+    found, gate = run_alone(tmp_path / "run", "sg13g2", "tt", "nfet", point.w, 0.5, point.vgs, 0.45, 0.0, 10e-6)
     assert abs(found / 10e-6 - 1) <= 0.03 and abs(gate - point.vgs) <= 0.005, (found, gate, point.vgs)
 
 
@@ -151,7 +127,7 @@ def test_a_least_width_finger_near_the_quarter_micron_length(tmp_path, role, l):
 @pytest.mark.parametrize("kit, corner, w, vdd", [("sg13g2", "tt", 0.15, 1.2), ("sky130", "fast_cold", 0.42, 1.89)])
 def test_the_startup_pullup_current(tmp_path, kit, corner, w, vdd):
     current = GmId(ROOT, kit).current("pfet", corner, w, 8.0, vdd, vdd, 0.0, 1)
-    found, _ = alone(tmp_path, kit, corner, "pfet", w, 8.0, vdd, vdd, 0.0, current)
+    found, _ = run_alone(tmp_path / "run", kit, corner, "pfet", w, 8.0, vdd, vdd, 0.0, current)
     assert abs(found / current - 1) <= 0.03, (found, current)
 
 

@@ -102,7 +102,7 @@ SKY130 is sized from the search of commit e57ff5c (sizing 258db0efec29), run aga
 | PSRR at 10 kHz | at least 40 dB | 41.73 dB | slow_hot, 20 mA | 42.75 dB |
 | area | 50000 um2 | 36105 um2 | drawn cell | 37531 um2 |
 
-The output noise misses its 30 uV stretch row, and the quiescent current meets its own. The crossings' run of commit e57ff5c (`design/sky130/crossings_measured.csv`) met every binding row, with the least phase margin 56.38 deg at slow_hot_low and 1 mA and the least PSRR 41.12 dB at ss_cold and 20 mA, and missed the quiescent current's stretch row at the hot crossings (200.7 uA at fs_hot against 150 uA). The gm/ID path predicts the phase margin 7.2 to 8.1 deg high at 1 mA at the locked corners and 3.5 to 11.7 deg high at the crossings, and up to 19.25 deg high at 20 mA (ss_cold), which `signoff/pending` lists. The bias potentials Vbp1, Vbp2, Vbn1 and Vbn2 lie within 7.5 mV of the ngspice operating point at each locked corner and 1 mA (`design/sky130/operating.csv`).
+The output noise misses its 30 uV stretch row, and the quiescent current meets its own. The crossings' run of commit e57ff5c (`design/sky130/crossings_measured.csv`) met every binding row, with the least phase margin 56.38 deg at slow_hot_low and 1 mA and the least PSRR 41.12 dB at ss_cold and 20 mA, and missed the quiescent current's stretch row at the hot crossings (200.7 uA at fs_hot against 150 uA). The gm/ID path predicts the phase margin 7.2 to 8.1 deg high at 1 mA at the locked corners and 3.5 to 11.7 deg high at the crossings, and up to 19.25 deg high at 20 mA (ss_cold), which `signoff/pending` lists. The bias potentials Vbp1, Vbp2, Vbn1 and Vbn2 lie within 7.5 mV of the ngspice operating point at each locked corner and 1 mA (`godwit operating` on sizing 258db0efec29, `design/sky130/operating.csv`).
 
 SG13G2 is sized from the best point of its search, which missed 51 of 462 checks when it ran and misses 40 with the width correction (`design/sg13g2/sizing_report.md`, written by `godwit size --kit sg13g2 --misses`). The OTA's stack has no room at 1 mA, and the output noise and PSRR miss their margins by 0.6 uV and 1.2 dB. `signoff/pending` keeps it as `godwit:sizing:gmid`, the first of three recorded attempts. SG13G2 has no netlist or layout yet.
 
